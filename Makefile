@@ -1,0 +1,69 @@
+# FALIX
+
+SHELL      := /bin/bash
+CORNER     ?= tt
+CONFIG     := signoff/falix.toml
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+PYTHON     ?= python3
+JOBS       ?= $(shell nproc)
+
+# Time limits of the test steps, in seconds
+MEAS_LIMIT    ?= 600
+SIGNOFF_LIMIT ?= 5400
+
+.PHONY: all netlist loop osc prescaler lockdet cpfilter lockplot test test-meas signoff clean
+# Later issues add: model layout logic sweeps datasheet
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Refuse an unconnected pin, which xschem netlists as an auto-named net (netN)
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@if grep -Eq '(^| )net[0-9]+( |$$)' $@; then echo "$@: unconnected pin (auto-named net)"; grep -En '(^| )net[0-9]+( |$$)' $@; rm -f $@; exit 1; fi
+
+# Whole-transistor settling run, outside CI
+loop: netlist
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+
+osc: netlist
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+prescaler: netlist
+	signoff sim $(CONFIG) prescaler --corner $(CORNER)
+	signoff sim $(CONFIG) prescaler_top --corner $(CORNER)
+
+lockdet: netlist
+	signoff sim $(CONFIG) lockdet --corner $(CORNER)
+
+cpfilter: netlist
+	signoff sim $(CONFIG) cpfilter --corner $(CORNER)
+
+# Copy the lock transient of the last bench loop run at tt
+lockplot:
+	@test -f build/signoff/falix.sim.loop/spec/loop/tt/lock.png || { echo "run: signoff sim $(CONFIG) loop --corner tt"; exit 1; }
+	mkdir -p doc/plots
+	cp build/signoff/falix.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
+
+# Run a step under a time limit and print its wall time; $(1) name, $(2) seconds, $(3) command
+define timed
+	@start=$$(date +%s); rc=0; timeout --kill-after=30 $(2) $(3) || rc=$$?; \
+	echo "step $(1): $$(( $$(date +%s) - start )) s of $(2) s allowed, exit $$rc"; \
+	if [ $$rc -eq 124 ] || [ $$rc -eq 137 ]; then echo "step $(1) timed out"; fi; exit $$rc
+endef
+
+test-meas:
+	$(call timed,meas,$(MEAS_LIMIT),$(PYTHON) -m pytest -q meas/tests)
+
+signoff: netlist
+	$(call timed,signoff,$(SIGNOFF_LIMIT),signoff run $(CONFIG) -j $(JOBS))
+
+test: netlist test-meas signoff
+
+clean:
+	rm -rf build

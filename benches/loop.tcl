@@ -1,0 +1,460 @@
+# loop.tcl: bench loop, the settling run and the transistor run
+
+set root [pwd]
+source [file join $root benches osclib.tcl]
+
+set NDIV    30
+set P       8
+set S       2
+set CODE_I  4
+set CODE_P  4
+set FREF    40e6
+set TREF    [expr {1.0 / $FREF}]
+set FC      [expr {$NDIV * $FREF}]
+
+# settling run: preset released at THOLD, reference step at TSTEP
+set THOLD   0.5e-6
+set TFIRST  [expr {$THOLD + 2e-9}]
+set TSTEP   2.5e-6
+set DSTEP   1e-9
+set TSTOP   5.0e-6
+set T0      [expr {$TSTOP - 1e-6}]
+set SETTLE_MAXSTEP 100p
+
+# transistor run: twenty judged cycles, the reference steps after ten
+set TPRE    100e-9
+set LEAD    150e-12
+set RSTEP   300e-12
+set NJUDGE  20
+set MAXSTEP 16p
+
+::osc::setup
+set vdd $::osc::vdd
+set dir $::osc::dir
+set half [expr {$vdd / 2.0}]
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]
+
+proc bits {value n} {
+    set out {}
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { lappend out [expr {($value >> $i) & 1}] }
+    return $out
+}
+proc level {bit} { return [expr {$bit ? "{vdd}" : "0"}] }
+
+proc fail {message} {
+    puts stderr "loop.tcl: $message"
+    exit 1
+}
+
+proc elapsed {start} { return [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]] }
+
+# meas_batch: runs the jobs, returns a dict job -> name -> value
+proc meas_batch {path lines} {
+    set fh [open $path w]; puts $fh [join $lines "\n"]; close $fh
+    if {[catch {exec python3 -m meas batch $path 2>@stderr} out]} { fail "meas batch $path failed: $out" }
+    set m [dict create]
+    foreach line [split $out "\n"] {
+        if {![regexp {^(\w+)\.(\w+) = (\S+)$} $line -> job k v]} { fail "unparsed line from meas: $line" }
+        dict set m $job $k $v
+    }
+    foreach line $lines {
+        if {[regexp {^(\w+):} $line -> job] && ![dict exists $m $job]} { fail "meas printed no figure of job $job" }
+    }
+    return $m
+}
+
+# internal_nodes: the nets of a cell that are not its ports or supplies
+proc internal_nodes {cell} {
+    set fh [open $::osc::netlist]; set text [read $fh]; close $fh
+    set text [string map {"\n+" " "} $text]
+    set inside 0
+    set nodes {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $words]} continue
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports [lrange $words 2 end]
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[lindex $words 0] eq ".ends"} break
+        set first [string index [lindex $words 0] 0]
+        if {$first eq "x"} {
+            set nets {}
+            foreach w [lrange $words 1 end] {
+                if {[string match *sky130_fd_pr__* $w] || [string match *=* $w]} break
+                lappend nets $w
+            }
+        } elseif {$first in {c r}} {
+            set nets [lrange $words 1 2]
+        } else {
+            continue
+        }
+        foreach n $nets {
+            if {$n ni $ports && $n ni {vdd vss 0} && $n ni $nodes} { lappend nodes $n }
+        }
+    }
+    if {!$inside} { fail "cell $cell is not in $::osc::netlist" }
+    return $nodes
+}
+
+set clock_bench [clock milliseconds]
+
+# Tune the oscillator for N f_ref
+set clock_part [clock milliseconds]
+lassign [osc_tune $FC] band vint0 fosc
+lassign [osc_vmon_trips] vtrip_low vtrip_high
+set vwin_low [expr {$vtrip_low + 0.02}]
+set vwin_high [expr {$vtrip_high - 0.02}]
+set time_tune [elapsed $clock_part]
+puts stderr "loop.tcl: band $band, vint $vint0 V, [format %.2f [expr {$fosc / 1e6}]] MHz, tuned in $time_tune s"
+
+# Fit f(vint, vprop - vref) around the tuned point
+# Every point is a transistor deck of osclib at this corner. The frequency is taken as a
+# function of vint (dvprop = 0) plus a table in dvprop (vint at the tuned point), held
+# flat beyond the +-0.25 V clamp. In vint a parabola runs through the tuned point and
+# the points HSPAN either side, and straight lines run on to the window's edges: a
+# cubic through all five missed the tuned point by 948 ppm at tt.
+set clock_part [clock milliseconds]
+set HSPAN 0.1
+set vint_lo [expr {max($vint0 - $HSPAN, $vwin_low)}]
+set vint_hi [expr {min($vint0 + $HSPAN, $vwin_high)}]
+if {$vint_hi - $vint0 < 0.02 || $vint0 - $vint_lo < 0.02} { fail "tuned vint $vint0 V lies within 20 mV of a window edge" }
+set fit_vint {}
+set vrings {}
+foreach {name v} [list lo $vint_lo hi $vint_hi edge_lo $vwin_low edge_hi $vwin_high] {
+    if {[string match edge* $name] && ($v == $vint_lo || $v == $vint_hi)} continue
+    set r [osc_measure $band $v 0 -fmin 0.6e9 -name loop_fit_vint_$name]
+    dict set fit_vint $name [list $v [dict get $r f]]
+    lappend vrings [dict get $r vring]
+}
+set fit_prop [list [list 0.0 0.0]]
+foreach d {-0.25 -0.1 0.1 0.25} {
+    set r [osc_measure $band $vint0 $d -fmin 0.6e9 -name loop_fit_prop_[llength $fit_prop]]
+    lappend fit_prop [list $d [expr {[dict get $r f] - $fosc}]]
+}
+set fit_prop [lsort -real -index 0 $fit_prop]
+set vring [expr {[tcl::mathop::+ {*}$vrings] / double([llength $vrings])}]
+
+# parabola through (lo, 0, hi) in x = vint - vint0, lines beyond
+lassign [dict get $fit_vint lo] vlo flo
+lassign [dict get $fit_vint hi] vhi fhi
+set xl [expr {$vlo - $vint0}]
+set xh [expr {$vhi - $vint0}]
+set slope_l [expr {($fosc - $flo) / -$xl}]
+set slope_h [expr {($fhi - $fosc) / $xh}]
+set curv [expr {($slope_h - $slope_l) / ($xh - $xl)}]
+set kint [expr {$slope_l + $curv * (0 - $xl)}]
+set fx "($fosc + $kint*X + $curv*X*X)"
+foreach {side xe fe} [list low $xl $flo high $xh $fhi] {
+    set edge [expr {$side eq "low" ? "edge_lo" : "edge_hi"}]
+    if {[dict exists $fit_vint $edge]} {
+        lassign [dict get $fit_vint $edge] ve fv
+        set line($side) "($fe + [expr {($fv - $fe) / ($ve - $vint0 - $xe)}]*(X-($xe)))"
+    } else {
+        set line($side) $fx
+    }
+}
+set fvint "(X < $xl ? $line(low) : (X > $xh ? $line(high) : $fx))"
+set pwl_prop [join [lmap pt $fit_prop {format "%.4f,%.6e" {*}$pt}] ","]
+set kprop [expr {([lindex $fit_prop 3 1] - [lindex $fit_prop 1 1]) / 0.2}]
+set fh [open [file join $dir loop_osc_fit.txt] w]
+puts $fh "band $band vint0 $vint0 f0 $fosc vring $vring window $vwin_low $vwin_high"
+puts $fh "vint points (V Hz): [dict values $fit_vint]"
+puts $fh "vprop points (V Hz, minus f0): $fit_prop"
+puts $fh "f(vint), X = vint - vint0: $fvint"
+close $fh
+set time_fit [elapsed $clock_part]
+puts stderr "loop.tcl: oscillator fit: K_I [format %.1f [expr {$kint / 1e6}]] MHz/V, K_P [format %.1f [expr {$kprop / 1e6}]] MHz/V at the tuned point, in $time_fit s"
+
+# Settling run deck
+# The oscillator and the divider are behavioural: the excess phase th (VCO cycles against
+# N f_ref) integrates the fitted frequency from the release on, and fb rises where the
+# divided phase f_ref t + th / N crosses an integer. Integrating the excess phase, not the
+# whole phase, keeps th small, so ngspice's relative tolerances hold it to well under a ps.
+# vtoi and band_dac stay transistors as the loads of vint, vprop and the bias, their
+# output on a source at the ring's supply voltage.
+set fexpr [string map [list X "(min(max(v(vint),$vwin_low),$vwin_high)-($vint0))"] $fvint]
+set gexpr "pwl(min(max(v(vprop)-v(vref),-0.25),0.25),$pwl_prop)"
+set psi0 [expr {0.75 - fmod($FREF * $THOLD, 1.0)}]
+
+proc settling_deck {} {
+    global NDIV band vint0 vring fexpr gexpr psi0 FREF FC TREF THOLD TFIRST TSTEP DSTEP TSTOP T0 CODE_I CODE_P SETTLE_MAXSTEP dir
+    set t "* FALIX settling run, N = $NDIV, band $band, behavioural oscillator and divider\n"
+    append t ".include $::osc::header\n.include $::osc::netlist\n"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpreset preset 0 0\n"
+    foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
+    foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
+    foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
+
+    # reference: 50 ps edges through 500 Ohm, DSTEP later from TSTEP on
+    set pwl "0 0"
+    for {set k 0} {1} {incr k} {
+        set te [expr {$TFIRST + $k * $TREF}]
+        if {$te >= $TSTEP} { set te [expr {$te + $DSTEP}] }
+        if {$te > $TSTOP} break
+        append pwl [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $te [expr {$te + 50e-12}] [expr {$te + $TREF / 2}] [expr {$te + $TREF / 2 + 50e-12}]]
+    }
+    append t "Vref refs 0 PWL($pwl)\nRref refs ref 500\n"
+
+    # transistors
+    append t "xbias en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
+    append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
+    append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
+    append t "xcpi up upb dn dnb en preset vpreset icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
+    append t "xcpp up upb dn dnb en icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
+    append t "xlf vint vprop vref vdd 0 loop_filter\n"
+    append t "xvmon vint vlow vhigh vdd 0 vmon\n"
+    append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
+    append t "Vring vring 0 $vring\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
+
+    # behavioural oscillator and divider
+    append t "Bth 0 th I = ($fexpr + $gexpr - $FC) * (time > $THOLD)\nCth th 0 1\nRth th 0 1e12\n"
+    append t "Bfb fbs 0 V = {vdd}*0.5*(1+tanh(220*sin(6.283185307179586*($FREF*time + v(th)/$NDIV + $psi0))))*(time > $THOLD)\n"
+    append t "Rfb fbs fb 500\nCfbs fbs 0 2f\n"
+
+    # preset: vint held at the tuned value while the bias starts
+    append t "Bhold vint 0 I = 10m*(v(vint)-($vint0))*(time < $THOLD)\n"
+
+    set saves {v(ref) v(fb) v(up) v(dn) v(phase_ok) v(vint) v(vprop) v(vref) v(th) i(vdd)}
+    set ic_nodes {}
+    foreach {cell inst} {bias xbias cp_int xcpi cp_prop xcpp vtoi xvtoi band_dac xdac vmon xvmon} {
+        foreach n [internal_nodes $cell] { lappend ic_nodes "$inst.$n" }
+    }
+    set ic_nodes [concat $ic_nodes {vref vpreset iref_cpi iref_cpp iref_vtoi iref_dac}]
+    append t ".save [join $saves] [join [lmap n $ic_nodes {string cat v( $n )}]]\n"
+    append t ".option method=trap $::osc::options\n"
+    append t ".tran $SETTLE_MAXSTEP $TSTOP 0 $SETTLE_MAXSTEP uic\n"
+    append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+    append t "wrdata loop_settle_edges.txt v(ref) v(fb) v(up) v(dn) v(phase_ok)\n"
+    append t "wrdata loop_settle_slow.txt v(vint) v(vprop) v(vref) v(th) i(vdd)\n"
+    set k 0
+    foreach n $ic_nodes { append t "meas tran ic$k find v($n) at=[expr {$TSTOP - 13e-9}]\n"; incr k }
+    append t ".endc\n.end\n"
+    return [list $t $ic_nodes]
+}
+
+# Run the settling run
+set clock_part [clock milliseconds]
+lassign [settling_deck] text ic_nodes
+set log [::osc::run loop_settle $text]
+set ic_values {}
+for {set k 0} {$k < [llength $ic_nodes]} {incr k} { lappend ic_values [::osc::value $log ic$k] }
+set time_settle [elapsed $clock_part]
+puts stderr "loop.tcl: settling run, $TSTOP s, in $time_settle s"
+
+# Measure the settling run
+set edges [file join $dir loop_settle_edges.txt]
+set slow [file join $dir loop_settle_slow.txt]
+set TPH [expr {$TSTOP - $TREF}]
+set w "--level $half --t0 $T0 --t1 $TSTOP"
+set settle [meas_batch [file join $dir loop_settle_meas.txt] [list \
+    "f: freq $edges --sig fb $w --f-target $FREF" \
+    "ph: phase $edges --ref ref --fb fb --level $half --t0 $T0 --t1 $TPH" \
+    "sp: pmspur $slow --phase th --unit cycles --f-ref $FREF --t0 $T0 --t1 $TSTOP" \
+    "tr: track $edges --ref ref --fb fb --level $half --t0 $TSTEP --t1 $TPH --write [file join $dir loop_phase_step.txt]" \
+    "up: pulses $edges --sig up $w" \
+    "dn: pulses $edges --sig dn $w" \
+    "vi: value $slow --sig vint --t0 $T0 --t1 $TSTOP" \
+    "vp: value $slow --sig vprop --t0 $T0 --t1 $TSTOP" \
+    "lp: lockplot $edges $slow --ref ref --fb fb --level $half --t0 0 --t1 $TPH --png [file join $dir lock.png] --title \"loop settling run, corner $corner, N = $NDIV, band $band\"" \
+]]
+set static_signed [dict get $settle ph phase_error_ps_signed]
+set vint_end [dict get $settle vi last]
+set vprop_end [dict get $settle vp last]
+
+puts "freq_error_ppm = [dict get $settle f freq_error_ppm]"
+puts "static_phase_error_ps = [dict get $settle ph static_phase_error_ps]"
+puts "ref_spur_dbc = [dict get $settle sp ref_spur_dbc]"
+puts stderr "loop.tcl: settling run: static error $static_signed ps (positive: fb lags), vint [format %.4f $vint_end] V,\
+    vint drift [format %.2f [expr {1000 * [dict get $settle vi drift]}]] mV and vprop ripple\
+    [format %.1f [expr {1000 * [dict get $settle vp pp]}]] mV over the last microsecond"
+puts "settle_phase_error_signed_ps = $static_signed"
+puts "settle_phase_error_max_ps = [dict get $settle tr phase_error_max_ps]"
+puts "settle_up_pulses = [dict get $settle up pulses]"
+puts "settle_dn_pulses = [dict get $settle dn pulses]"
+puts "settle_pump_pulse_min_ps = [expr {min([dict get $settle up pulse_min_ps], [dict get $settle dn pulse_min_ps])}]"
+puts "settle_vint_v = $vint_end"
+puts "settle_vprop_ripple_mv = [expr {1000.0 * [dict get $settle vp pp]}]"
+puts "settle_ref_spur_2_dbc = [dict get $settle sp ref_spur_2_dbc]"
+
+# Flatten falix_core's nets
+# The closed run starts where the pre-run ended: every net of the core gets its final
+# pre-run voltage as an .ic, and the operating point then solves only the devices'
+# internal nodes. This continues the pre-run without repeating its bias settling.
+proc read_subckts {paths} {
+    set subckts [dict create]
+    foreach path $paths {
+        set fh [open $path]; set text [string tolower [read $fh]]; close $fh
+        set name ""
+        foreach line [split [string map {"\n+" " "} $text] "\n"] {
+            set words [regexp -all -inline {\S+} $line]
+            if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
+            if {[lindex $words 0] eq ".subckt"} {
+                set name [lindex $words 1]
+                dict set subckts $name ports [lrange $words 2 end]
+                dict set subckts $name lines {}
+            } elseif {[lindex $words 0] eq ".ends"} {
+                set name ""
+            } elseif {$name ne ""} {
+                dict with subckts $name { lappend lines $words }
+            }
+        }
+    }
+    return $subckts
+}
+
+proc flat_nets {subckts cell prefix} {
+    set ports [dict get $subckts $cell ports]
+    set nets {}
+    foreach words [dict get $subckts $cell lines] {
+        set kind [string index [lindex $words 0] 0]
+        if {$kind in {c r}} {
+            set conn [lrange $words 1 2]
+            set child ""
+        } elseif {$kind eq "x"} {
+            set conn {}
+            foreach w [lrange $words 1 end] {
+                if {[string match *=* $w]} break
+                lappend conn $w
+            }
+            set child [lindex $conn end]
+            set conn [lrange $conn 0 end-1]
+            if {![dict exists $subckts $child]} { set child "" }
+        } else {
+            continue
+        }
+        foreach n $conn {
+            if {$n ni $ports && $n ni {vdd vss 0}} { lappend nets "$prefix$n" }
+        }
+        if {$child ne ""} {
+            lappend nets {*}[flat_nets $subckts $child "$prefix[lindex $words 0]."]
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Transistor decks
+# The pre-run starts from the settling run's bias and pump state, with the ring started
+# by one node pair and its supply node at the running value the fit measured. vint and
+# vprop are held by 1 S pulls until the release.
+proc transistor_deck {title ic vint_hold release ref_edges tstop saves control} {
+    global NDIV band P S CODE_I CODE_P MAXSTEP vprop_end root
+    set t "* $title\n.include $::osc::header\n.include $::osc::netlist\n"
+    foreach s {vco prescaler divider falix_core} { append t ".include [file join $root spice $s.sp]\n" }
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpreset preset 0 0\nVhold hold 0 0\n"
+    foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
+    foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
+    foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
+    foreach i {3 2 1 0} b [bits $P 4] { append t "Vp$i p$i 0 [level $b]\n" }
+    foreach i {1 0} b [bits $S 2] { append t "Vs$i s$i 0 [level $b]\n" }
+    if {$ref_edges eq "fb"} {
+        append t "Bref refs 0 V = v(fb)\n"
+    } else {
+        set pwl "0 0"
+        foreach te $ref_edges {
+            append pwl [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $te [expr {$te + 50e-12}] [expr {$te + 12.5e-9}] [expr {$te + 12.55e-9}]]
+        }
+        append t "Vref refs 0 PWL($pwl)\n"
+    }
+    append t "Rref refs ref 500\n"
+    append t "xpll ref out en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+    append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\nCfb fb 0 5f\n"
+    append t "Bhint vint 0 I = 1*(v(vint)-($vint_hold))*(time < $release)\n"
+    append t "Bhprop vprop 0 I = 1*(v(vprop)-($vprop_end))*(time < $release)\n"
+    foreach {n v} $ic { append t ".ic v($n)=$v\n" }
+    if {$saves ne ""} { append t ".save $saves\n" }
+    append t ".option method=trap $::osc::options\n"
+    append t ".tran $MAXSTEP $tstop 0 $MAXSTEP\n"
+    append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n$control\n.endc\n.end\n"
+    return $t
+}
+
+set subckts [read_subckts [concat [list $::osc::netlist] [lmap s {vco prescaler divider falix_core} {file join $root spice $s.sp}]]]
+set core_nets [concat [flat_nets $subckts falix_core xpll.] {ref refs fb out phase_ok vlow vhigh}]
+
+# Pre-run: loop open, vint and vprop held, fb as the reference
+# The PFD and the pumps then run in the pattern of a locked loop, with both pulses at the
+# reset width each cycle; without a reference dn stayed high through the pre-run, and the
+# pumps' first pulses after it threw the closed run far from lock.
+set clock_part [clock milliseconds]
+set ic [list vint $vint_end vprop $vprop_end xpll.xvco.op0 0 xpll.xvco.on0 $vdd xpll.xvco.vring $vring]
+foreach n $ic_nodes v $ic_values {
+    lappend ic xpll.[string map {xvtoi. xvco.xvtoi. xdac. xvco.xdac.} $n] $v
+}
+set pre [file join $dir loop_pre.txt]
+set control "wrdata $pre v(fb) v(xpll.ck)\nlet last = length(time) - 1\n"
+foreach n $core_nets { append control "print v($n)\[last\]\n" }
+::osc::run loop_pre [transistor_deck "FALIX transistor pre-run, loop open" $ic $vint_end 1 fb $TPRE "" $control]
+set time_pre [elapsed $clock_part]
+set fh [open [file join $dir loop_pre.log]]; set log [read $fh]; close $fh
+set final [dict create]
+foreach {- n v} [regexp -all -inline -line {^v\(([^)]+)\)\[last\] = ([-+0-9.eE]+)$} $log] { dict set final $n $v }
+foreach n $core_nets {
+    if {![dict exists $final $n]} { fail "pre-run: no final voltage of $n in loop_pre.log" }
+}
+set pm [meas_batch [file join $dir loop_pre_meas.txt] [list \
+    "fb: edgetimes $pre --sig fb --level $half --t0 0 --t1 $TPRE --last 2" \
+    "ck: freq $pre --sig xpll.ck --level $half --t0 [expr {$TPRE - 30e-9}] --t1 $TPRE" \
+]]
+set fb_last [dict get $pm fb last_0]
+set fb_period [expr {$fb_last - [dict get $pm fb last_1]}]
+set fmeas [dict get $pm ck freq_hz]
+if {abs($fb_period * $fmeas / $NDIV - 1) > 0.01} { fail "pre-run: fb period $fb_period s is not N VCO periods: the divider has not settled" }
+
+# Correct vint to the transistor oscillator's frequency
+# The fit's decks and the core differ by some hundred ppm, which would walk the phase by
+# tens of ps a cycle; vint is moved by the fitted K_I at the closed run's start.
+set vint_run [expr {$vint_end + ($FC - $fmeas) / $kint}]
+set fb_next [expr {($NDIV - ($TPRE - $fb_last) * $fmeas) / $FC}]
+if {$fb_next - $LEAD < 1e-9} { set fb_next [expr {$fb_next + $TREF}] }
+puts stderr "loop.tcl: pre-run in $time_pre s: f [format %.4f [expr {$fmeas / 1e9}]] GHz\
+    ([format %.0f [expr {($fmeas / $FC - 1) * 1e6}]] ppm), vint [format %.5f $vint_end] -> [format %.5f $vint_run] V"
+
+# Closed run: reference LEAD ahead of fb, RSTEP later after ten judged cycles
+set ref_edges {}
+for {set k 0} {$k <= $NJUDGE + 1} {incr k} {
+    set te [expr {$fb_next - $LEAD + $k * $TREF}]
+    if {$k > 10} { set te [expr {$te + $RSTEP}] }
+    lappend ref_edges $te
+}
+set release [expr {$fb_next - $LEAD + 0.5 * $TREF}]
+set judge0 $release
+set judge1 [expr {$release + $NJUDGE * $TREF}]
+set tstop [expr {[lindex $ref_edges end] + 1e-9}]
+set ic {}
+dict for {n v} $final { if {$n ni {vint ref refs}} { lappend ic $n $v } }
+lappend ic vint $vint_run
+set clock_part [clock milliseconds]
+set closed [file join $dir loop_closed.txt]
+set vectors "v(ref) v(fb) v(xpll.ck) v(xpll.xdiv.pout) v(xpll.up) v(xpll.dn) v(phase_ok) v(vint) v(vprop) i(vdd)"
+::osc::run loop_closed [transistor_deck "FALIX transistor run, N = $NDIV, closed loop" $ic $vint_run $release \
+    $ref_edges $tstop $vectors "wrdata $closed $vectors"]
+set time_closed [elapsed $clock_part]
+puts stderr "loop.tcl: transistor run, [format %.0f [expr {$tstop * 1e9}]] ns, in $time_closed s"
+
+set tpw [expr {$judge1 - 5 * $TREF}]
+set run [meas_batch [file join $dir loop_closed_meas.txt] [list \
+    "ce: counts $closed --ck xpll.ck --fb fb --level $half --n $NDIV --t0 [expr {max(0.0, $judge0 - $TREF)}] --t1 $judge1 --periods $NJUDGE" \
+    "wc: corrections $closed --ref ref --fb fb --vint vint --level $half --static-ps $static_signed --t0 $judge0 --t1 $judge1" \
+    "pw: power $closed --i i(vdd) --v-value $vdd --t0 $tpw --t1 $judge1" \
+    "pr: divider $closed --ck xpll.ck --out xpll.xdiv.pout --level $half --pattern [join [concat [lrepeat $S 3] [lrepeat [expr {$P - $S}] 4]] ,] --periods [expr {$P * ($NJUDGE - 1)}] --t0 $judge0" \
+    "tr: track $closed --ref ref --fb fb --level $half --t0 $judge0 --t1 $judge1 --write [file join $dir loop_closed_track.txt]" \
+    "up: pulses $closed --sig xpll.up --level $half --t0 $judge0 --t1 $judge1" \
+    "dn: pulses $closed --sig xpll.dn --level $half --t0 $judge0 --t1 $judge1" \
+]]
+puts "count_errors = [dict get $run ce count_errors]"
+puts "wrong_corrections = [dict get $run wc wrong_corrections]"
+puts "power_mw = [dict get $run pw power_mw]"
+puts "run_fb_periods = [dict get $run ce periods]"
+puts "run_judged_cycles = [dict get $run wc judged]"
+puts "run_prescaler_miscounts = [dict get $run pr miscounts]"
+puts "run_phase_error_max_ps = [dict get $run tr phase_error_max_ps]"
+puts "run_up_pulses = [dict get $run up pulses]"
+puts "run_dn_pulses = [dict get $run dn pulses]"
+puts "band = $band"
+puts "vint_preset_v = $vint0"
+puts stderr "loop.tcl: wall time: tune $time_tune s, fit $time_fit s, settling run $time_settle s,\
+    pre-run $time_pre s, transistor run $time_closed s, bench [elapsed $clock_bench] s"

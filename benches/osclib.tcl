@@ -1,0 +1,497 @@
+# Oscillator decks for the benches
+
+# Many operating points share one ngspice process (::osc::batch): the sources are altered and
+# the transient repeated, so the models and the netlist load once. Each point's stop time and
+# step come from an estimate of its frequency, and a point that ends short is rerun longer.
+# Device bypass is off in these decks because it jitters the ring's period by about 0.3 % a
+# cycle.
+
+namespace eval ::osc {
+    variable root   [pwd]
+    variable ready  0
+    variable seq    0
+    variable header ""
+    variable netlist ""
+    variable dir    ""
+    variable vdd    ""
+    variable trips  ""
+    variable vpre   ""
+    variable have_div 0
+    variable fcache [dict create]
+    variable nset   10
+    variable ncnt   10
+    variable maxstep 6p
+    # Device bypass: on the prescaler's lock deck it cut the run time by 24 % and moved the
+    # ring's phase by 20 ps over 100 ns.
+    variable options "bypass=1"
+    variable batch_options "bypass=0"
+    variable fmin_default 0.3e9
+    variable fguess_default 0.6e9
+    variable step_default 10e-12
+    variable ic ".ic v(xvco.op0)=0 v(xvco.op1)=1 v(xvco.op2)=0 v(xvco.on0)=1 v(xvco.on1)=0 v(xvco.on2)=1"
+    variable error_patterns {{(?i)^error} {(?i)fatal} {(?i)could not find} {(?i)simulation interrupted} {(?i)no simulations run}}
+}
+
+# osc_cells: no arguments. The leaf cells that the oscillator decks use.
+proc osc_cells {} {
+    return {bias vtoi band_dac ring ring_buf vmon tspc_div2 outbuf}
+}
+
+# ::osc::setup: reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD once and
+# checks that the netlist holds the oscillator's cells.
+proc ::osc::setup {} {
+    variable ready; variable header; variable netlist; variable dir; variable vdd; variable root
+    variable have_div
+    if {$ready} return
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($v)] || $::env($v) eq ""} { error "osclib: $v is not set" }
+    }
+    set header  $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set dir     $::env(SIGNOFF_DIR)
+    foreach f [list $header $netlist [file join $root spice vco.sp]] {
+        if {![file readable $f]} { error "osclib: cannot read $f" }
+    }
+    if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
+        set vdd $::env(SIGNOFF_VDD)
+    } else {
+        set fh [open $header]; set t [read $fh]; close $fh
+        if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $t -> vdd]} {
+            error "osclib: no vdd in SIGNOFF_VDD or in $header"
+        }
+    }
+    set fh [open $netlist]; set t [string tolower [read $fh]]; close $fh
+    foreach c {bias vtoi band_dac ring ring_buf vmon outbuf} {
+        if {![regexp -line "^\\.subckt\\s+$c\\s" $t]} { error "osclib: cell $c is not in $netlist" }
+    }
+    set have_div [regexp -line {^\.subckt\s+tspc_div2\s} $t]
+    set ready 1
+}
+
+# osc_vdd: no arguments. This corner's supply in volts.
+proc osc_vdd {} { ::osc::setup; return $::osc::vdd }
+
+# ::osc::check_log name text ?allowed?: errors on an ngspice error line in a log, except lines
+# that match the regular expression allowed.
+proc ::osc::check_log {name out {allowed ""}} {
+    variable error_patterns
+    foreach line [split $out "\n"] {
+        if {$allowed ne "" && [regexp -- $allowed $line]} continue
+        foreach pat $error_patterns {
+            if {[regexp -- $pat $line]} { error "osclib: ngspice error in $name: $line" }
+        }
+    }
+}
+
+# ::osc::run name text: writes NAME.sp into $SIGNOFF_DIR, runs ngspice there with the output
+# in NAME.log, and returns the log text. Errors when ngspice fails or reports an error.
+proc ::osc::run {name text} {
+    variable dir
+    set sp [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set fh [open $sp w]; puts $fh $text; close $fh
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $sp > $log 2>@1} msg]
+    cd $here
+    set fh [open $log]; set out [read $fh]; close $fh
+    if {$rc} { error "osclib: ngspice failed on $sp (see $log): $msg" }
+    ::osc::check_log $log $out
+    return $out
+}
+
+# ::osc::run_all names texts: as ::osc::run for several decks, all ngspice runs at once (one
+# thread each), waiting for all of them. Errors when any fails or reports an error.
+proc ::osc::run_all {names texts} {
+    variable dir
+    set sh ""
+    foreach name $names text $texts {
+        set fh [open [file join $dir $name.sp] w]; puts $fh $text; close $fh
+        file delete -force [file join $dir $name.rc]
+        append sh "(ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc) &\n"
+    }
+    append sh "wait\n"
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec sh -c $sh 2>@1} msg]
+    cd $here
+    if {$rc} { error "osclib: running $names failed: $msg" }
+    foreach name $names {
+        set log [file join $dir $name.log]
+        set fh [open [file join $dir $name.rc]]; set code [string trim [read $fh]]; close $fh
+        set fh [open $log]; set out [read $fh]; close $fh
+        if {$code ne "0"} { error "osclib: ngspice failed on $name.sp (see $log): exit $code" }
+        ::osc::check_log $log $out
+    }
+}
+
+# ::osc::value log name: the number that ngspice printed as `name = number`. Errors when the
+# measure failed or was not printed.
+proc ::osc::value {log name} {
+    if {[regexp -line -nocase "^\\s*meas\\S*\\s+\\S+\\s+$name\\s.*failed" $log] || [regexp -line -nocase "^\\s*$name\\s*:?.*failed" $log]} {
+        error "osclib: measure $name failed"
+    }
+    if {![regexp -line -nocase "^\\s*$name\\s*=\\s*(\[-+0-9.eE\]+)" $log -> v]} {
+        error "osclib: measure $name missing"
+    }
+    return $v
+}
+
+# ::osc::common title: the shared part of every deck (models, cells, vco, bias, vmon).
+proc ::osc::common {title} {
+    variable header; variable netlist; variable root
+    set t "* $title\n.include $header\n\n.include $netlist\n.include [file join $root spice vco.sp]\n"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    append t "xbias en icpi icpp ivtoi idac vref vpre vdd 0 bias\n"
+    append t "* the pumps' reference sinks, each from its own 0 V source on vdd\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
+    append t "xmon vint vlow vhigh vdd 0 vmon\nClow vlow 0 5f\nChigh vhigh 0 5f\n"
+    return $t
+}
+
+# ::osc::vco_lines band vint dvprop: the deck lines of the vco at band (0..7), vint (V) and
+# vprop = vref + dvprop (V), on its own supply source Vosc, after ::osc::common.
+proc ::osc::vco_lines {band vint dvprop} {
+    set t "Vint vint 0 $vint\nBprop vprop 0 V=v(vref)+($dvprop)\n"
+    foreach i {2 1 0} {
+        if {($band >> $i) & 1} { set lv "{vdd}" } else { set lv 0 }
+        append t "Vb$i band$i 0 $lv\n"
+    }
+    append t "Vosc vddo 0 {vdd}\n"
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
+    return $t
+}
+
+# ::osc::loads: ck's loads, tspc_div2 (or its input as 10 fF when the netlist lacks it) and
+# outbuf into 200 fF.
+proc ::osc::loads {} {
+    if {$::osc::have_div} {
+        set t "xdiv ck q2 q2b vdd 0 tspc_div2\n"
+    } else {
+        set t "* tspc_div2 not in the netlist: its clock input as an equivalent load\nCdiv ck 0 10f\n"
+    }
+    append t "xob ck out vdd 0 outbuf\nCout out 0 200f\n"
+    return $t
+}
+
+# ::osc::meas_lines prefix nset ncnt level: control lines that measure one point into vectors
+# named PREFIX_t1, _t2, _tf, _tf2, _iosc, _vring, _vref.
+proc ::osc::meas_lines {prefix nset ncnt level} {
+    set n1 [expr {$nset + 1}]
+    set n2 [expr {$nset + 1 + $ncnt}]
+    set t ""
+    append t "meas tran ${prefix}_t1 when v(ck)=$level rise=$n1\n"
+    append t "meas tran ${prefix}_t2 when v(ck)=$level rise=$n2\n"
+    append t "meas tran ${prefix}_tf when v(ck)=$level fall=$n1\n"
+    append t "meas tran ${prefix}_tf2 when v(ck)=$level fall=$n2\n"
+    append t "meas tran ${prefix}_iosc avg i(Vosc) from=${prefix}_t1 to=${prefix}_t2\n"
+    append t "meas tran ${prefix}_vring avg v(xvco.vring) from=${prefix}_t1 to=${prefix}_t2\n"
+    append t "meas tran ${prefix}_vref avg v(vref) from=${prefix}_t1 to=${prefix}_t2\n"
+    return $t
+}
+
+# ::osc::point_result log prefix ncnt vdd: the dict {f duty p_osc vring vref} of one point
+# measured by ::osc::meas_lines. Errors when a measure failed.
+proc ::osc::point_result {log prefix ncnt vdd} {
+    set t1 [::osc::value $log ${prefix}_t1]; set t2 [::osc::value $log ${prefix}_t2]
+    set tf [::osc::value $log ${prefix}_tf]; set tf2 [::osc::value $log ${prefix}_tf2]
+    if {$t2 <= $t1} { error "osclib: no cycles counted at $prefix" }
+    set period [expr {($t2 - $t1) / double($ncnt)}]
+
+    # duty from ck's first fall after each end of the counted span, both ends averaged
+    set h1 [expr {fmod($tf - $t1 + 10 * $period, $period)}]
+    set h2 [expr {fmod($tf2 - $t2 + 10 * $period, $period)}]
+    set duty [expr {0.5 * ($h1 + $h2) / $period}]
+    set iosc [::osc::value $log ${prefix}_iosc]
+    return [dict create f [expr {1.0 / $period}] duty $duty p_osc [expr {-$iosc * $vdd}] \
+                vring [::osc::value $log ${prefix}_vring] vref [::osc::value $log ${prefix}_vref]]
+}
+
+# ::osc::key band vint dvprop: the cache key of an operating point.
+proc ::osc::key {band vint dvprop} {
+    return [format "%d %.6g %.6g" $band $vint $dvprop]
+}
+
+# ::osc::estimate band vint temp: a guess of the frequency (Hz) from the nearest point
+# measured so far (at this temperature if there is one), scaled by about 10 % a band and 60 %
+# a volt of vint. Empty when nothing is measured yet.
+proc ::osc::estimate {band vint temp} {
+    variable fcache
+    set best ""
+    dict for {k v} $fcache {
+        lassign $k b x d tk
+        if {$d != 0 || ![string is double -strict $x] || ($tk ne "" && ![string is double -strict $tk])} continue
+        set cost [expr {abs($b - $band) + abs($x - $vint) + ($tk eq $temp ? 0 : 10)}]
+        if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $b $x $v] }
+    }
+    if {$best eq ""} { return "" }
+    lassign $best - b x r
+    return [expr {[dict get $r f] * pow(1.1, $band - $b) * max(0.3, 1.0 + 0.6 * ($vint - $x))}]
+}
+
+# ::osc::batch points ?-temp T? ?-name NAME?: measures the operating points {band vint dvprop}
+# in one ngspice process and returns their dicts {f duty p_osc vring vref} in the same order.
+# -temp moves the run to T (degrees C, a .temp card after the header). Points are cached.
+proc ::osc::batch {points args} {
+    variable fcache; variable nset; variable ncnt
+    ::osc::setup
+    set o [dict create -temp "" -name ""]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { error "::osc::batch: unknown option $k" }
+        dict set o $k $v
+    }
+    set temp [dict get $o -temp]
+    set base [dict get $o -name]
+    if {$base eq ""} { set base "oscb_[incr ::osc::seq]" }
+
+    # the middle point alone first when nothing gives an estimate yet
+    set first [lindex $points [expr {[llength $points] / 2}]]
+    if {[llength $points] > 1 && [::osc::estimate [lindex $first 0] [lindex $first 1] $temp] eq ""} {
+        ::osc::batch [list $first] -temp $temp -name ${base}_first
+    }
+
+    # points not yet measured, each with its stop time and step
+    set todo {}
+    foreach p $points {
+        lassign $p band vint dvprop
+        if {![string is integer -strict $band] || $band < 0 || $band > 7} { error "::osc::batch: band $band not in 0..7" }
+        set key "[::osc::key $band $vint $dvprop] $temp"
+        if {[dict exists $fcache $key] || $key in [lmap q $todo {lindex $q 0}]} continue
+        set guess [::osc::estimate $band $vint $temp]
+        if {$guess eq ""} {
+            set flow $::osc::fguess_default
+            set step $::osc::step_default
+        } else {
+            set flow [expr {0.8 * $guess}]
+            set step [expr {min(40e-12, max(5e-12, 1.0 / (60 * $guess)))}]
+        }
+        set tstop [expr {($nset + $ncnt + 2.0) / $flow}]
+        lappend todo [list $key $band $vint $dvprop $tstop $step]
+    }
+
+    # run, then rerun the points that ended short with a longer stop time
+    for {set attempt 1} {[llength $todo] > 0} {incr attempt} {
+        if {$attempt > 3} { error "::osc::batch: [llength $todo] points counted no $ncnt cycles" }
+        set log [::osc::batch_run "${base}_$attempt" $todo $temp]
+        set again {}
+        set i 0
+        foreach q $todo {
+            lassign $q key band vint dvprop tstop step
+            if {[catch {::osc::point_result $log p$i $ncnt $::osc::vdd} r]} {
+                lappend again [list $key $band $vint $dvprop [expr {2.5 * $tstop}] $step]
+            } else {
+                dict set fcache $key $r
+            }
+            incr i
+        }
+        set todo $again
+    }
+    return [lmap p $points {
+        lassign $p band vint dvprop
+        dict get $fcache "[::osc::key $band $vint $dvprop] $temp"
+    }]
+}
+
+# ::osc::batch_run name todo temp: writes and runs one batch deck, returns its log. Failed
+# measures of the points are allowed here (::osc::batch reruns them); any other error is not.
+proc ::osc::batch_run {name todo temp} {
+    variable vdd; variable dir; variable header
+    set t [::osc::common "oscillator: [llength $todo] operating points"]
+    if {$temp ne ""} {
+        set t [string map [list ".include $header\n" ".include $header\n.temp $temp\n"] $t]
+    }
+    append t "Vint vint 0 0\nVdp vprop vref 0\nVb2 band2 0 0\nVb1 band1 0 0\nVb0 band0 0 0\n"
+    append t "Vosc vddo 0 {vdd}\n"
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
+    append t [::osc::loads]
+    append t "$::osc::ic\n.option method=trap $::osc::batch_options\n.control\n"
+    set level [expr {$vdd / 2.0}]
+    set i 0
+    foreach q $todo {
+        lassign $q key band vint dvprop tstop step
+        foreach b {2 1 0} {
+            append t "alter vb$b dc=[expr {($band >> $b) & 1 ? $vdd : 0}]\n"
+        }
+        append t "alter vint dc=$vint\nalter vdp dc=$dvprop\n"
+        set s [format %.3g $step]
+        append t "tran $s [format %.4g $tstop] 0 $s\n"
+        append t [::osc::meas_lines p$i $::osc::nset $::osc::ncnt $level]
+        append t "destroy all\n"
+        incr i
+    }
+    append t ".endc\n.end\n"
+    set sp [file join $dir $name.sp]
+    set lg [file join $dir $name.log]
+    set fh [open $sp w]; puts $fh $t; close $fh
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $sp > $lg 2>@1} msg]
+    cd $here
+    set fh [open $lg]; set out [read $fh]; close $fh
+    if {$rc} { error "osclib: ngspice failed on $sp (see $lg): $msg" }
+    ::osc::check_log $lg $out {(?i)(measure|meas tran)\s+p[0-9]+_|p[0-9]+_\S+:? .*(failed|out of interval)|^Error: (measure|meas)}
+    return $out
+}
+
+# osc_measure band vint dvprop ?-nset N? ?-ncnt N? ?-fmin Hz? ?-name NAME? ?-extra TEXT?
+#   band    0..7, the band_dac code
+#   vint    integral control voltage (V)
+#   dvprop  vprop - vref (V), vprop follows the bias's vref
+#   -nset   settling cycles of ck before counting (default 10)
+#   -ncnt   counted cycles (default 10)
+#   -fmin   lowest frequency expected (Hz, default 0.3e9): sets the stop time so that
+#           nset+ncnt+2 cycles fit; a slower ring fails the measure rather than reads short
+#   -name   deck name (default osc_N)
+#   -extra  more deck lines (e.g. a probe), placed before .control
+# One deck of its own at a step of ::osc::maxstep. Returns a dict: f (Hz), duty (ck high
+# fraction), p_osc (W, the vco cell's supply: ring + vtoi + band_dac + ring_buf), vring (V,
+# average), vref (V, average), deck.
+proc osc_measure {band vint dvprop args} {
+    ::osc::setup
+    set o [dict create -nset $::osc::nset -ncnt $::osc::ncnt -fmin $::osc::fmin_default -name "" -extra ""]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { error "osc_measure: unknown option $k" }
+        dict set o $k $v
+    }
+    if {![string is integer -strict $band] || $band < 0 || $band > 7} { error "osc_measure: band $band not in 0..7" }
+    set nset [dict get $o -nset]; set ncnt [dict get $o -ncnt]
+    set name [dict get $o -name]
+    if {$name eq ""} { set name "osc_[incr ::osc::seq]" }
+    set tstop [expr {($nset + $ncnt + 2.0) / [dict get $o -fmin]}]
+    set vdd $::osc::vdd
+    set t [::osc::common "oscillator: band $band vint $vint dvprop $dvprop"]
+    append t [::osc::vco_lines $band $vint $dvprop]
+    append t [::osc::loads]
+    append t [dict get $o -extra] "\n"
+    append t "$::osc::ic\n.option method=trap $::osc::options\n"
+    append t ".tran $::osc::maxstep $tstop 0 $::osc::maxstep\n"
+    append t ".control\nrun\n"
+    append t [::osc::meas_lines m $nset $ncnt [expr {$vdd / 2.0}]]
+    append t ".endc\n.end\n"
+    set log [::osc::run $name $t]
+    set r [::osc::point_result $log m $ncnt $vdd]
+    dict set r deck $name
+    return $r
+}
+
+# osc_freq band vint dvprop ?options?: the frequency in Hz at band (0..7), vint (V) and
+# vprop - vref = dvprop (V). Without options the point runs through ::osc::batch (and its
+# cache); with options it is an osc_measure deck of its own.
+proc osc_freq {band vint dvprop args} {
+    if {[llength $args] == 0} {
+        return [dict get [lindex [::osc::batch [list [list $band $vint $dvprop]]] 0] f]
+    }
+    set key "[::osc::key $band $vint $dvprop] $args"
+    if {![dict exists $::osc::fcache $key]} {
+        dict set ::osc::fcache $key [osc_measure $band $vint $dvprop {*}$args]
+    }
+    return [dict get $::osc::fcache $key f]
+}
+
+# osc_vmon_trips: no arguments. vmon's two thresholds at this corner from a DC sweep of vint:
+# {vlow_trip vhigh_trip}, where vlow and vhigh cross vdd/2. A 10 mV sweep over 0..vdd finds
+# them, and a 0.5 mV sweep over 30 mV around each sets them. Also reads the bias's vpreset at
+# the same operating point (see osc_vpreset).
+proc osc_vmon_trips {} {
+    ::osc::setup
+    if {$::osc::trips ne ""} { return $::osc::trips }
+    set vdd $::osc::vdd
+    set half [expr {$vdd / 2.0}]
+    set t [::osc::common "vmon thresholds and vpreset"]
+    append t "Vint vint 0 0.9\n.control\nop\nprint v(vpre)\n"
+    append t "dc Vint 0 $vdd 0.01\n"
+    append t "meas dc coarse_lt when v(vlow)=$half fall=1\nmeas dc coarse_ht when v(vhigh)=$half rise=1\n"
+    append t "let a = coarse_lt - 0.015\nlet b = coarse_lt + 0.015\nlet c = coarse_ht - 0.015\nlet d = coarse_ht + 0.015\n"
+    append t "set a = \$&a\nset b = \$&b\nset c = \$&c\nset d = \$&d\n"
+    append t "dc Vint \$a \$b 0.0005\nmeas dc vlt when v(vlow)=$half fall=1\n"
+    append t "dc Vint \$c \$d 0.0005\nmeas dc vht when v(vhigh)=$half rise=1\n"
+    append t ".endc\n.end\n"
+    set log [::osc::run "osc_vmon_[incr ::osc::seq]" $t]
+    if {![regexp -line -nocase {^\s*v\(vpre\)\s*=\s*([-+0-9.eE]+)} $log -> vp]} { error "osc_vmon_trips: vpreset not printed" }
+    set ::osc::vpre $vp
+    set ::osc::trips [list [::osc::value $log vlt] [::osc::value $log vht]]
+    return $::osc::trips
+}
+
+# osc_vpreset: no arguments. The bias's vpreset output (V) at this corner's operating point.
+proc osc_vpreset {} {
+    osc_vmon_trips
+    return $::osc::vpre
+}
+
+# ::osc::window: the control window {low high} (V), vmon's trip points less 20 mV each end.
+proc ::osc::window {} {
+    lassign [osc_vmon_trips] vl vh
+    return [list [expr {$vl + 0.02}] [expr {$vh - 0.02}]]
+}
+
+# osc_tune f_target ?-tol REL? ?-maxit N?
+#   f_target  frequency wanted (Hz)
+#   -tol      relative error allowed (default 0.002, i.e. 0.2%)
+#   -maxit    secant steps allowed (default 8)
+# Picks, among the bands whose range over the control window holds f_target, the one whose
+# frequency at vpreset is nearest f_target; then finds vint by a secant search from vpreset
+# (dvprop = 0). Returns {band vint f}. Errors when no band holds f_target or the search does
+# not converge.
+proc osc_tune {f_target args} {
+    set o [dict create -tol 0.002 -maxit 8]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { error "osc_tune: unknown option $k" }
+        dict set o $k $v
+    }
+    set tol [dict get $o -tol]
+    lassign [::osc::window] wl wh
+    set vp [osc_vpreset]
+
+    # Probe band 4, then the bands around the estimate of the nearest one. The frequency rises
+    # with the band code (bench osc checks every step), so once the nearest measured band has
+    # a measured band on each side that is farther from f_target, no other band is nearer.
+    set fp [dict create]
+    dict set fp 4 [osc_freq 4 $vp 0]
+    set guess [expr {4 + round(log($f_target / [dict get $fp 4]) / log(1.1))}]
+    set want [list [expr {$guess - 1}] $guess [expr {$guess + 1}]]
+    while {1} {
+        set want [lsort -integer -unique [lmap b $want {expr {min(7, max(0, $b))}}]]
+        set new [lmap b $want {expr {[dict exists $fp $b] ? [continue] : $b}}]
+        foreach b $new r [::osc::batch [lmap b $new {list $b $vp 0}]] { dict set fp $b [dict get $r f] }
+        set order [lsort -real -index 1 [lmap b [dict keys $fp] {list $b [expr {abs([dict get $fp $b] - $f_target)}] [dict get $fp $b]}]]
+        set near [lindex $order 0 0]
+        set want {}
+        foreach b [list [expr {$near - 1}] [expr {$near + 1}]] {
+            if {$b >= 0 && $b <= 7 && ![dict exists $fp $b]} { lappend want $b }
+        }
+        if {[llength $want] == 0} break
+    }
+
+    # bands in order of distance from f_target at vpreset, the rest measured if needed
+    set tried {}
+    foreach pass {near all} {
+        if {$pass eq "all"} {
+            set rest [lmap b {0 1 2 3 4 5 6 7} {expr {[dict exists $fp $b] ? [continue] : $b}}]
+            foreach b $rest r [::osc::batch [lmap b $rest {list $b $vp 0}]] { dict set fp $b [dict get $r f] }
+        }
+        set order [lsort -real -index 1 [lmap b [dict keys $fp] {list $b [expr {abs([dict get $fp $b] - $f_target)}] [dict get $fp $b]}]]
+        if {$pass eq "near"} { set order [lrange $order 0 0] }
+        foreach cand $order {
+            lassign $cand b - f0
+            if {$b in $tried} continue
+            lappend tried $b
+            if {abs($f0 - $f_target) <= $tol * $f_target} { return [list $b $vp $f0] }
+
+            # the window edge on the side of the target
+            set ve [expr {$f_target > $f0 ? $wh : $wl}]
+            set fe [osc_freq $b $ve 0]
+            if {($f_target - $f0) * ($f_target - $fe) > 0} continue
+
+            # secant, guarded as regula falsi, between (vp, f0) and (ve, fe)
+            set xa $vp; set fa $f0; set xb $ve; set fb $fe
+            for {set i 0} {$i < [dict get $o -maxit]} {incr i} {
+                set x [expr {$xa + ($f_target - $fa) * ($xb - $xa) / ($fb - $fa)}]
+                set fx [osc_freq $b $x 0]
+                if {abs($fx - $f_target) <= $tol * $f_target} { return [list $b $x $fx] }
+                if {($fx - $f_target) * ($fa - $f_target) > 0} { set xa $x; set fa $fx } else { set xb $x; set fb $fx }
+            }
+            error "osc_tune: band $b: no vint within [expr {100*$tol}]% of $f_target Hz after [dict get $o -maxit] steps"
+        }
+    }
+    error "osc_tune: no band holds $f_target Hz between vint $wl and $wh V"
+}

@@ -1,0 +1,299 @@
+# Bench prescaler: the divider in lock at 1.2 GHz
+
+source [file join [pwd] benches osclib.tcl]
+
+namespace eval ::div {
+    variable root [pwd]
+    variable dir $::env(SIGNOFF_DIR)
+    variable vdd [osc_vdd]
+    variable level [expr {$vdd / 2.0}]
+    # The counters have no reset, so the first divider periods after power-up are not judged.
+    variable skip_periods 2
+    # Prescaler cycles of slack at each deck's end. The bias and ring start slowest at
+    # ss_cold, where eight cycles (27 ns) left the S = 0 deck one period short.
+    variable spare 16
+    variable tstart 3e-9
+    # The TSPC stages' internal nodes float at DC for one clock level, and the operating
+    # point then needs gmin and source stepping that took minutes or failed. A 1 TOhm shunt
+    # on every node gives them a path: 1.8 pA at most and a 10 ms time constant on 10 fF.
+    variable rshunt ".option rshunt=1e12"
+    variable vectors {v(ck) v(ckb) v(xdiv.pout) v(fb) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3) v(xdiv.xpre.xmux.s1b) v(xdiv.xpre.xmux.s0b)}
+}
+
+proc ::div::fig {name value} { puts [format "%s = %.6g" $name $value] }
+proc ::div::note {text} { puts stderr "prescaler: $text" }
+
+# Run python3 -m meas and return its figures
+proc ::div::meas {args} {
+    if {[catch {exec python3 -m meas {*}$args 2>@1} out]} { error "meas $args failed: $out" }
+    set d [dict create]
+    foreach line [split [string trim $out] \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> k v] || ![string is double -strict $v]} {
+            error "meas $args: unparsed line '$line'"
+        }
+        dict set d $k $v
+    }
+    return $d
+}
+
+# Read the rising crossings of vdd/2 in wrdata columns
+proc ::div::rises {file cols} {
+    variable level
+    set fh [open $file]
+    set names [regexp -all -inline {\S+} [gets $fh]]
+    set idx {}
+    foreach c $cols {
+        set i [lsearch -exact -nocase $names $c]
+        if {$i < 0} { close $fh; error "column $c not in $file" }
+        lappend idx $i
+    }
+    set out [lrepeat [llength $cols] {}]
+    set prev {}
+    while {[gets $fh line] >= 0} {
+        set v [regexp -all -inline {\S+} $line]
+        if {[llength $v] != [llength $names]} { close $fh; error "short line in $file" }
+        if {$prev ne ""} {
+            set t0 [lindex $prev 0]
+            set t1 [lindex $v 0]
+            set j 0
+            foreach i $idx {
+                set a [lindex $prev $i]
+                set b [lindex $v $i]
+                if {$a < $level && $b >= $level} {
+                    lset out $j end+1 [expr {$t0 + ($level - $a) / ($b - $a) * ($t1 - $t0)}]
+                }
+                incr j
+            }
+        }
+        set prev $v
+    }
+    close $fh
+    return $out
+}
+
+# Choose the clock column that pout's periods are counted against
+# pout's rise can sit within a picosecond of a ck rise, where the count of one period
+# would flip on noise. ckb is taken instead when any of the first 40 pout rises lies
+# within 0.2 T of a ck rise. Returns the column and the smallest distance in T.
+proc ::div::count_clock {ck po} {
+    set po [lmap x $po {expr {$x >= 2e-9 ? $x : [continue]}}]
+    if {[llength $ck] < 100 || [llength $po] < 4} { error "too few edges to place pout against ck" }
+    set T [expr {([lindex $ck 90] - [lindex $ck 50]) / 40.0}]
+    set worst 1.0
+    set k 0
+    foreach p [lrange $po 0 40] {
+        while {$k + 1 < [llength $ck] && [lindex $ck [expr {$k + 1}]] <= $p} { incr k }
+        set f [expr {($p - [lindex $ck $k]) / $T}]
+        set f [expr {$f - floor($f)}]
+        set worst [expr {min($worst, $f, 1.0 - $f)}]
+    }
+    if {$worst >= 0.2} { return [list v(ck) $worst] }
+    return [list v(ckb) $worst]
+}
+
+# Build a deck of the ring, its loads and the divider at fixed P and S
+# bias, vtoi, band_dac, ring and ring_buf run as in the oscillator bench; ck drives the
+# divider and outbuf into 200 fF, and fb drives 5 fF for the PFD input. vmon is left out,
+# as it is not on the divider's path.
+proc ::div::deck {name band vint dvprop f p s tstop} {
+    variable root
+    variable dir
+    variable rshunt
+    variable vectors
+    set t "* divider on the ring: $name\n.include $::osc::header\n.include $::osc::netlist\n"
+    foreach cell {vco prescaler divider} { append t ".include [file join $root spice $cell.sp]\n" }
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    append t "xbias en icpi icpp ivtoi idac vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
+    append t [::osc::vco_lines $band $vint $dvprop]
+    append t "xob ck out vdd 0 outbuf\nCout out 0 200f\n"
+    foreach i {3 2 1 0} {
+        append t "Vp$i p$i 0 [expr {($p >> $i) & 1 ? "{vdd}" : 0}]\n"
+    }
+    foreach i {1 0} {
+        append t "Vs$i s$i 0 [expr {($s >> $i) & 1 ? "{vdd}" : 0}]\n"
+    }
+    append t "Vhold hold 0 0\n"
+    append t "xdiv ck p3 p2 p1 p0 s1 s0 hold fb vdd 0 divider\nCfb fb 0 5f\n"
+    append t ".ic v(xvco.op0)=0 v(xvco.on0)={vdd}\n.option method=trap $::osc::options\n$rshunt\n"
+    set step [format %.4g [expr {1.0 / $f / 50.0}]]
+    # Save only the measured vectors: every node over 200 000 time points took 3.5 GB.
+    append t ".save $vectors\n.tran $step $tstop 0 $step\n"
+    append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+    append t "wrdata [file join $dir $name.txt] $vectors\n.endc\n.end\n"
+    return $t
+}
+
+# Length of a deck that judges ncyc prescaler cycles
+# The skip and the spare are timed at four VCO periods a cycle, the judged cycles at N/P.
+proc ::div::deck_time {T p s ncyc} {
+    variable skip_periods
+    variable spare
+    variable tstart
+    set n [expr {4 * $p - $s}]
+    return [expr {$tstart + (($skip_periods * $p + $spare) * 4.0 + $ncyc * double($n) / $p) * $T}]
+}
+
+# Run decks side by side and return their data files
+proc ::div::run_decks {names texts} {
+    variable dir
+    foreach name $names { file delete -force [file join $dir $name.txt] }
+    ::osc::run_all $names $texts
+    set files {}
+    foreach name $names {
+        set f [file join $dir $name.txt]
+        if {![file exists $f]} { error "$name: ngspice wrote no data" }
+        lappend files $f
+    }
+    return $files
+}
+
+proc ::div::pattern {p s} {
+    set out {}
+    for {set i 0} {$i < $p} {incr i} { lappend out [expr {$i < $s ? 3 : 4}] }
+    return [join $out ,]
+}
+
+# Judge one divider run: prescaler and divider periods, and the window margin
+# Returns a dict with prescaler and divider (wrong periods), f (ck's frequency in Hz),
+# margin (ps) and swallows. f and margin are "" when a miscounting run leaves them
+# nothing to measure.
+proc ::div::judge {label file p s ncyc} {
+    variable level
+    variable skip_periods
+    set n [expr {4 * $p - $s}]
+    set skip [expr {$skip_periods * $p}]
+    lassign [rises $file {v(ck) v(xdiv.pout) v(fb)}] ck po fb
+    lassign [count_clock $ck $po] col d
+    note "$label: pout counted against $col, its rise [format %.2f $d] T from the nearest ck rise"
+    set r [meas divider $file --ck $col --out v(xdiv.pout) --level $level --pattern [pattern $p $s] \
+               --periods $ncyc --skip $skip --t0 0]
+
+    # Count fb against its own clock column
+    # fb follows pout by the program counter's delay, so its rise can sit on a ck rise
+    # where pout's does not (ff_hot, 1.64 GHz).
+    lassign [count_clock $ck $fb] colfb d
+    note "$label: fb counted against $colfb, its rise [format %.2f $d] T from the nearest ck rise"
+    set nfb [expr {$ncyc / $p}]
+    set rf [meas divider $file --ck $colfb --out v(fb) --level $level --pattern $n \
+                --periods $nfb --skip $skip_periods --t0 0]
+    set wrong [expr {[dict get $r miscounts] + [dict get $rf miscounts]}]
+    set result [dict create prescaler [dict get $r miscounts] divider [dict get $rf miscounts] margin "" swallows 0 f ""]
+    note "$label N=$n: prescaler periods wrong [dict get $r miscounts] of $ncyc, divider periods wrong [dict get $rf miscounts] of $nfb"
+
+    # Take ck's frequency over the judged pout cycles
+    set first [lindex $po $skip]
+    set last [lindex $po [expr {min($skip + $ncyc, [llength $po] - 1)}]]
+    if {$first eq "" || $last <= $first} {
+        if {$wrong == 0} { error "$label: too few pout edges after the skip" }
+        note "$label: too few pout edges after the skip, no frequency and no window margin"
+        return $result
+    }
+    set ckin [lmap x $ck {expr {$x >= $first && $x <= $last ? $x : [continue]}}]
+    dict set result f [expr {([llength $ckin] - 1) / ([lindex $ckin end] - [lindex $ckin 0])}]
+    if {$s == 0} { return $result }
+
+    # Take the window margin over the judged pout cycles
+    if {[catch {meas window $file --ph v(xdiv.ph0),v(xdiv.ph1),v(xdiv.ph2),v(xdiv.ph3) \
+                    --sel v(xdiv.xpre.xmux.s1b),v(xdiv.xpre.xmux.s0b) --codes 3,2,0,1 \
+                    --ck v(ck) --level $level --t0 $first --t1 $last} w]} {
+        # A divider that miscounts may leave no select change to measure, or one that
+        # selects no phase. Its miscounts stand, and the margin is then left out so that
+        # its row fails as not measured. In a run without a wrong period this is an error.
+        if {$wrong == 0} { error $w }
+        note "$label: no window margin ([lindex [split [string trim $w] \n] end])"
+        return $result
+    }
+    note "$label: window margin [dict get $w window_margin_ps] ps over [dict get $w swallows] select changes"
+    dict set result margin [dict get $w window_margin_ps]
+    dict set result swallows [dict get $w swallows]
+    return $result
+}
+
+# Take the largest phase spacing error over 60 VCO periods near a deck's end
+proc ::div::quad_spacing {file T tend} {
+    lassign [rises $file {v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3)}] r0 r1 r2 r3
+    set tq1 [expr {$tend - 8 * $T}]
+    set tq0 [expr {$tq1 - 60 * $T}]
+    set worst 0.0
+    set count 0
+    foreach a $r0 {
+        if {$a < $tq0 || $a > $tq1} continue
+        set prev $a
+        foreach rr [list $r1 $r2 $r3 $r0] {
+            set nxt ""
+            foreach x $rr { if {$x > $prev} { set nxt $x; break } }
+            if {$nxt eq ""} { error "phase spacing: no following phase edge" }
+            set worst [expr {max($worst, abs($nxt - $prev - $T))}]
+            set prev $nxt
+        }
+        incr count
+    }
+    if {$count < 5} { error "phase spacing: too few ph0 cycles ($count)" }
+    return $worst
+}
+
+proc ::div::main {} {
+    variable dir
+
+    # Tune the ring to 1.2 GHz
+    lassign [osc_tune 1.2e9] band vint flock
+    note "lock: band $band vint $vint f [expr {$flock / 1e6}] MHz"
+    set T [expr {1.0 / $flock}]
+
+    # Run one deck for each swallow value, side by side
+    set ncyc 250
+    set cases {{0 7} {1 7} {2 8} {3 8}}
+    set names {}
+    set texts {}
+    set ends {}
+    foreach c $cases {
+        lassign $c s p
+        set tstop [deck_time $T $p $s $ncyc]
+        lappend names lock_s$s
+        lappend texts [deck lock_s$s $band $vint 0 $flock $p $s $tstop]
+        lappend ends $tstop
+    }
+    set files [run_decks $names $texts]
+
+    # Judge every deck
+    set miscounts 0
+    set fb_errors 0
+    set margins {}
+    set unstepped {}
+    set freqs {}
+    foreach c $cases file $files tend $ends {
+        lassign $c s p
+        set r [judge "lock S=$s" $file $p $s $ncyc]
+        incr miscounts [expr {[dict get $r prescaler] + [dict get $r divider]}]
+        incr fb_errors [dict get $r divider]
+        if {[dict get $r f] ne ""} { lappend freqs [dict get $r f] }
+        if {$s == 0} {
+            if {[dict get $r f] ne ""} { set qerr [quad_spacing $file [expr {1.0 / [dict get $r f]}] $tend] }
+        } elseif {[dict get $r margin] eq ""} {
+            lappend unstepped $s
+        } else {
+            lappend margins [dict get $r margin]
+        }
+    }
+
+    # Print the figures
+    fig miscounts $miscounts
+    if {[llength $unstepped]} {
+        note "window_margin_ps and t_path_max_ps not printed: no window margin with S = $unstepped"
+    } else {
+        set wm [tcl::mathfunc::min {*}$margins]
+        fig window_margin_ps $wm
+        fig t_path_max_ps [expr {$T * 1e12 - 150.0 - $wm}]
+    }
+    if {[llength $freqs]} {
+        fig f_lock_mhz [expr {[tcl::mathfunc::min {*}$freqs] / 1e6}]
+        fig f_lock_max_mhz [expr {[tcl::mathfunc::max {*}$freqs] / 1e6}]
+    }
+    fig f_tune_mhz [expr {$flock / 1e6}]
+    fig fb_period_errors $fb_errors
+    if {[info exists qerr]} { fig quad_spacing_err_ps [expr {$qerr * 1e12}] }
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    ::div::main
+}

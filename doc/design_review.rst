@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again after the first loop's
+CI ran out of time. Each finding below is a failing case worked through the plan, its
+severity, the fix the plan now carries, and the test or run in this project that covers
+it with its latest result. A finding marked *next issue* has no test yet and stands in
+``signoff/pending`` under ``review.R<n>``. Severity: *high* stops the PLL from locking
+or meeting a binding row; *medium* costs margin or a budget; *low* affects a figure's
+meaning only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, latest result
+   * - R1
+     - The band search kept the band below the target, which vint could not reach.
+     - high
+     - Keep the nearer of bands b and b+1; half-span at least 13 % at every corner.
+     - Next issue: the model's cold start and an RTL bench with a behavioural VCO.
+   * - R2
+     - Band step and tuning span moved apart over corners.
+     - medium
+     - band_dac and vtoi currents as V/R from one vref.
+     - Bench ``osc`` prints step, reach and overlap at every corner. RESULT_R2
+   * - R3
+     - Controller dead ends (N rewritten while locked, no fb, partial loads).
+     - high
+     - Search on any write, ACQUIRE timeout, no-fb status, Gray fb counter.
+     - Next issue: Icarus and Verilator runs of the controller.
+   * - R4
+     - The divider's top frequency and swallow window were understated.
+     - high
+     - vprop clamp, window budget with the mux and buffer delays, top-probe and
+       headroom rows.
+     - Benches ``prescaler`` (rows ``divider_count``, ``swallow_window``) and
+       ``prescaler_top`` (``divider_search_count``, ``divider_headroom``); planted fault
+       ``late_swallow`` on ``divider_count``. RESULT_R4
+   * - R5
+     - Loss of lock went unseen (warming, stopped reference).
+     - high
+     - vmon flags, loss tests in LOCKED, fb watchdog, drift in the reach budget.
+     - Next issue: the model and the co-simulation with a temperature ramp.
+   * - R6
+     - The C_P pole sat at 5.3 f_c, so the margin at ss held only by luck.
+     - medium
+     - C_P about 0.5 pF with vtoi's input, pole at least 8 f_c at ss.
+     - Bench ``cpfilter``, project row ``vprop_pole`` (at least 10.4 MHz, tt and ss).
+       RESULT_R6
+   * - R7
+     - The lock-time figure left out the lock detector.
+     - medium
+     - Lock time taken at the flag; zero at least 300 kHz; parameters in one package.
+     - Next issue: Icarus bench from ACQUIRE and the model's cold start.
+   * - R8
+     - The corners missed where the ring is fastest and slowest.
+     - high
+     - Corners ss_cold and ff_hot join tt, ss and ff.
+     - Every binding row runs at the five corners of the locked limits in ``signoff run``.
+   * - R9
+     - A whole-transistor lock run at every corner cannot fit in CI.
+     - high
+     - Two lock runs: a settling run with a fitted behavioural oscillator and dividers,
+       and twenty reference cycles on transistors started in lock.
+     - Bench ``loop`` (rows ``lock_typical``, ``lock``, ``lock_count``,
+       ``lock_correction``); ``make loop`` keeps the whole-transistor run. RESULT_R9
+   * - R10
+     - Warming drives a locked loop to a vmon trip point.
+     - high
+     - Drift at most 4 % from −40 to 125 °C; reach at least search error, drift and 2 %.
+     - Bench ``osc`` prints ``drift_pct`` and ``reach_margin_pct``; project row
+       ``drift_hold``. RESULT_R10
+   * - R11
+     - No block produced the phase check that decides lock.
+     - high
+     - Cell ``lockdet`` with a window t_w of 1.0 ns (0.7 to 1.4 ns over corners).
+     - Bench ``lockdet``, project row ``lockdet_window``. RESULT_R11
+   * - R12
+     - Range and overlap were measured where the controller declares loss of lock.
+     - medium
+     - Every figure taken inside vmon's trip points less 20 mV.
+     - Bench ``osc`` prints the trip points and window it used beside fmin, fmax and
+       overlap. RESULT_R12
+   * - R13
+     - Loss-of-lock tests in ACQUIRE aborted a normal acquisition.
+     - high
+     - In ACQUIRE only a timeout of five count windows; loss tests armed in LOCKED.
+     - Next issue: the controller's Icarus bench released 8 ns off, and the model's cold
+       start.
+   * - R14
+     - The vtoi gain could not give the reach budget at ss.
+     - high
+     - K_I/f at least 0.37 per volt at ss; each reach measured on its own side.
+     - Bench ``osc`` prints ``reach_low_pct``, ``reach_high_pct`` and the gains.
+       RESULT_R14
+   * - R15
+     - V/R tuning currents with a gm-tracking ring drift about 15 %.
+     - high
+     - Ring biased so that its frequency follows its current; drift measured before the
+       window is frozen.
+     - Bench ``osc`` ``drift_pct`` at every corner. RESULT_R15
+   * - R16
+     - ``wrong_corrections`` failed a correct loop that rests at its static error.
+     - medium
+     - Count only cycles more than 30 ps from the settled static error, judged on vint.
+     - Bench ``loop`` (row ``lock_correction``); known-answer test of the counting code
+       at a 45 ps static error. RESULT_R16
+   * - R17
+     - The CI time budget left out the faults and underrated the prescaler.
+     - high
+     - A CPU budget per bench; top-frequency runs in their own bench.
+     - ``.ci/run`` prints each step's time and each bench run's CPU time. RESULT_R17
+   * - R18
+     - P and S could land in the counters' load aperture outside lock.
+     - medium
+     - Codes change only at SEARCH entry under program_ctr's hold.
+     - program_ctr has its hold port; the co-simulation that sweeps fb's phase is for the
+       next issue.
+   * - R19
+     - The plan's pump currents put the −3 dB bandwidth at its limit.
+     - medium
+     - I_P about 36 µA and I_I about 5 µA at N = 30; bandwidth defined as the closed-loop
+       −3 dB frequency.
+     - Next issue: the model prints f_c, margin and bandwidth at every corner and N.

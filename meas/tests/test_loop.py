@@ -1,0 +1,221 @@
+"""Known answers for the lock-run figures: phase spur, counts, correction signs, values."""
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from meas import MeasError
+from meas.loop import phase_tones_rad, phase_spur_dbc, count_errors, wrong_corrections, waveform_values
+from .signals import pwl_wave, write_wrdata, VDD
+
+F_REF, N = 40e6, 30
+F_C = N * F_REF
+T_REF = 1 / F_REF
+
+
+def uneven_times(t_end, n, seed):
+    rng = np.random.default_rng(seed)
+    return np.sort(np.concatenate(([0.0, t_end], rng.uniform(0, t_end, n))))
+
+
+def excess_phase_cycles(t, dbc, offset_hz=0.0, dbc2=None):
+    """Excess phase in VCO cycles with a tone at f_ref of the given sideband level."""
+    a = 2 * 10 ** (dbc / 20) / (2 * np.pi)
+    p = offset_hz * t + a * np.sin(2 * np.pi * F_REF * t + 0.4)
+    if dbc2 is not None:
+        p += 2 * 10 ** (dbc2 / 20) / (2 * np.pi) * np.cos(4 * np.pi * F_REF * t + 1.3)
+    return p
+
+
+@pytest.mark.parametrize("dbc", [-25.0, -33.0, -50.0])
+def test_phase_spur_on_uneven_samples(dbc):
+    print(f"phase spur at {dbc} dBc")
+    t = uneven_times(2e-6, 40000, 3)
+    p = 2 * np.pi * excess_phase_cycles(t, dbc, offset_hz=3e3)
+    assert phase_spur_dbc(t, p, F_REF, 0.5e-6, 1.5e-6) == pytest.approx(dbc, abs=0.05)
+
+
+def test_second_harmonic_apart_and_clean_phase_far_below():
+    t = uneven_times(2e-6, 40000, 5)
+    p = 2 * np.pi * excess_phase_cycles(t, -45.0, dbc2=-52.0)
+    amp = phase_tones_rad(t, p, F_REF, 0.2e-6, 1.2e-6)
+    assert 20 * math.log10(amp[1] / 2) == pytest.approx(-45.0, abs=0.05)
+    assert 20 * math.log10(amp[2] / 2) == pytest.approx(-52.0, abs=0.05)
+    ramp = 2 * np.pi * 1e5 * t
+    assert phase_spur_dbc(t, ramp, F_REF, 0.2e-6, 1.2e-6) < -150
+
+
+def test_phase_spur_refuses_short_window_and_data_outside():
+    t = np.linspace(0, 1e-6, 5001)
+    p = excess_phase_cycles(t, -40.0)
+    with pytest.raises(MeasError):
+        phase_tones_rad(t, p, F_REF, 0.2e-6, 0.2e-6 + 1.5 * T_REF)
+    with pytest.raises(MeasError):
+        phase_tones_rad(t, p, F_REF, 0.5e-6, 1.5e-6)
+    bad = p.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasError):
+        phase_tones_rad(t, bad, F_REF, 0.1e-6, 0.9e-6)
+
+
+def clock_and_fb(lengths, t_vco=1 / F_C):
+    ck = np.arange(1, sum(lengths) + 2 * N) * t_vco
+    fb = ck[np.concatenate(([0], np.cumsum(lengths)))] + 0.4 * t_vco
+    return ck, fb
+
+
+def test_counts_of_a_clean_divider_and_of_a_planted_error():
+    print("count errors: clean, one long period, one short period, a missing edge")
+    ck, fb = clock_and_fb([N] * 20)
+    assert count_errors(ck, fb, N, 0, fb[-1] + 1e-12, 20) == (0, 20)
+    for k, extra in ((4, 1), (15, -1)):
+        lengths = [N] * 20
+        lengths[k] += extra
+        ck, fb = clock_and_fb(lengths)
+        assert count_errors(ck, fb, N, 0, fb[-1] + 1e-12, 20) == (1, 20)
+    ck, fb = clock_and_fb([N] * 20)
+    # one long period of 2N, and one period short of the twenty
+    assert count_errors(ck, np.delete(fb, 10), N, 0, fb[-1] + 1e-12, 20) == (2, 19)
+    assert count_errors(ck, fb[:15], N, 0, fb[-1] + 1e-12, 20) == (6, 14)
+
+
+def test_counts_refuse_bad_input():
+    ck, fb = clock_and_fb([N] * 20)
+    with pytest.raises(MeasError):
+        count_errors(ck, fb, N, 0, fb[-1] + 1e-12, 10)
+    with pytest.raises(MeasError):
+        count_errors(ck, fb, 0, 0, fb[-1] + 1e-12, 20)
+    with pytest.raises(MeasError):
+        count_errors(ck[:10], fb, N, 0, fb[-1] + 1e-12, 20)
+
+
+def settling_loop(errors_ps, static_ps, sign):
+    """Reference edges, fb edges with the given errors, and vint stepping at each edge by
+    sign * (error - static) * 2 uV/ps, as a pump of the right (+1) or swapped (-1) sign."""
+    ref = 100e-9 + np.arange(len(errors_ps) + 2) * T_REF
+    fb = ref[1:-1] + np.asarray(errors_ps) * 1e-12
+    t = np.sort(np.concatenate((ref - 1e-9, ref + 1e-9, [0, ref[-1] + T_REF])))
+    steps = np.concatenate(([0.0], sign * (np.asarray(errors_ps) - static_ps) * 2e-6, [0.0]))
+    level = 0.9 + np.cumsum(steps)
+    v = level[np.clip(np.searchsorted(ref, t, side="left") - 1, 0, len(level) - 1)]
+    v[t < ref[0]] = 0.9
+    return ref, fb, t, v
+
+
+def twenty_cycles(static_ps):
+    """fb 150 ps late decaying to the static error, then the reference 300 ps later."""
+    k = np.arange(10)
+    first = static_ps + (150 - static_ps) * 0.75 ** k
+    second = static_ps + (-150 - static_ps) * 0.75 ** k
+    return np.concatenate((first, second))
+
+
+def test_correct_loop_with_a_45_ps_static_error_gives_none():
+    print("wrong corrections: settled error 45 ps, correct and swapped integral pump")
+    errors = twenty_cycles(45.0)
+    ref, fb, t, v = settling_loop(errors, 45.0, +1)
+    wrong, judged = wrong_corrections(ref, fb, t, v, 45.0, ref[1], ref[-2])
+    assert wrong == 0 and judged == int(np.sum(np.abs(errors - 45.0) > 30))
+    ref, fb, t, v = settling_loop(errors, 45.0, -1)
+    assert wrong_corrections(ref, fb, t, v, 45.0, ref[1], ref[-2]) == (judged, judged)
+
+
+def test_static_error_decides_the_strip_near_it():
+    # cycles between 30 and 45 ps, moving vint down toward the 45 ps rest, are wrong only
+    # when judged against zero
+    errors = np.array([40.0, 38.0, 36.0, 42.0])
+    ref, fb, t, v = settling_loop(errors, 45.0, +1)
+    assert wrong_corrections(ref, fb, t, v, 45.0, ref[1], ref[-2]) == (0, 0)
+    assert wrong_corrections(ref, fb, t, v, 0.0, ref[1], ref[-2]) == (4, 4)
+
+
+def test_corrections_refuse_bad_input():
+    ref, fb, t, v = settling_loop(twenty_cycles(0.0), 0.0, +1)
+    with pytest.raises(MeasError):
+        wrong_corrections(ref, fb, t, v, 0.0, ref[0], ref[-2])
+    with pytest.raises(MeasError):
+        wrong_corrections(ref, fb, t, v, float("nan"), ref[1], ref[-2])
+    with pytest.raises(MeasError):
+        wrong_corrections(ref, fb + 13e-9, t, v, 0.0, ref[1], ref[-2])
+    with pytest.raises(MeasError):
+        wrong_corrections(ref, fb, t[: len(t) // 2], v[: len(t) // 2], 0.0, ref[1], ref[-2])
+
+
+def test_waveform_values():
+    t = np.linspace(0, 1e-6, 11)
+    v = 0.5 + 1e5 * t
+    s = waveform_values(t, v, 0.25e-6, 0.75e-6)
+    assert s["first"] == pytest.approx(0.525) and s["last"] == pytest.approx(0.575)
+    assert s["mean"] == pytest.approx(0.55) and s["pp"] == pytest.approx(0.05)
+    with pytest.raises(MeasError):
+        waveform_values(t, v, 0.5e-6, 1.5e-6)
+
+
+def run(*args):
+    p = subprocess.run([sys.executable, "-m", "meas", *map(str, args)], capture_output=True, text=True)
+    return p.returncode, dict(line.split(" = ") for line in p.stdout.splitlines()), p.stderr
+
+
+def test_command_line(tmp_path):
+    print("command line: pmspur, counts, corrections, value, edgetimes, track --write")
+    t = np.arange(0, 1.2e-6, 2e-12)
+    ref_edges = 50e-9 + np.arange(40) * T_REF
+    fb_edges = ref_edges + 60e-12
+    ck_edges = fb_edges[0] - 0.4 / F_C + np.arange(1, 1200) / F_C
+    cols = {
+        "v(ref)": pwl_wave(t, ref_edges, ref_edges + T_REF / 2),
+        "v(fb)": pwl_wave(t, fb_edges, fb_edges + T_REF / 2),
+        "v(ck)": pwl_wave(t, ck_edges, ck_edges + 0.5 / F_C, ramp=10e-12),
+        "v(vint)": 0.9 + 1e3 * t,
+        "v(th)": excess_phase_cycles(t, -40.0),
+    }
+    path = tmp_path / "w.txt"
+    write_wrdata(path, t, cols)
+
+    rc, f, err = run("pmspur", path, "--phase", "th", "--unit", "cycles", "--f-ref", F_REF, "--t0", 0.1e-6, "--t1", 1.1e-6)
+    assert rc == 0, err
+    assert float(f["ref_spur_dbc"]) == pytest.approx(-40.0, abs=0.05)
+    rc, f, err = run("pmspur", path, "--phase", "th", "--unit", "rad", "--f-ref", F_REF, "--t0", 0.1e-6, "--t1", 1.1e-6)
+    assert rc == 0 and float(f["ref_spur_dbc"]) == pytest.approx(-40.0 - 20 * math.log10(2 * math.pi), abs=0.05)
+
+    rc, f, err = run("counts", path, "--ck", "ck", "--fb", "fb", "--level", VDD / 2, "--n", N,
+                     "--periods", 30, "--t0", fb_edges[0] - 1e-9, "--t1", fb_edges[30] + 1e-9)
+    assert rc == 0, err
+    assert f == {"count_errors": "0", "periods": "30"}
+
+    rc, f, err = run("corrections", path, "--ref", "ref", "--fb", "fb", "--vint", "vint", "--level", VDD / 2,
+                     "--static-ps", 0, "--t0", ref_edges[1], "--t1", ref_edges[-2])
+    assert rc == 0, err
+    assert f == {"wrong_corrections": "0", "judged": "38"}
+    rc, f, err = run("corrections", path, "--ref", "ref", "--fb", "fb", "--vint", "vint", "--level", VDD / 2,
+                     "--static-ps", 100, "--t0", ref_edges[1], "--t1", ref_edges[-2])
+    assert rc == 0 and f == {"wrong_corrections": "38", "judged": "38"}
+
+    rc, f, err = run("value", path, "--sig", "vint", "--t0", 0.2e-6, "--t1", 0.7e-6)
+    assert rc == 0, err
+    assert float(f["drift"]) == pytest.approx(5e-4, rel=1e-6) and float(f["last"]) == pytest.approx(0.9007)
+
+    rc, f, err = run("edgetimes", path, "--sig", "fb", "--level", VDD / 2, "--t0", 0, "--t1", 0.2e-6, "--last", 2)
+    assert rc == 0, err
+    assert float(f["last_0"]) == pytest.approx(fb_edges[5], abs=1e-15)
+    assert float(f["last_1"]) == pytest.approx(fb_edges[4], abs=1e-15)
+
+    track = tmp_path / "track.txt"
+    rc, f, err = run("track", path, "--ref", "ref", "--fb", "fb", "--level", VDD / 2, "--t0", 0.1e-6, "--t1", 1e-6, "--write", track)
+    assert rc == 0, err
+    data = np.loadtxt(track, skiprows=1)
+    assert data.shape == (int(f["fb_edges"]), 2) and np.allclose(data[:, 1], 60.0, atol=1e-3)
+
+
+def test_command_line_fails_on_missing_or_garbled_input(tmp_path):
+    rc, f, err = run("pmspur", tmp_path / "none.txt", "--phase", "th", "--unit", "cycles", "--f-ref", F_REF, "--t0", 0, "--t1", 1e-6)
+    assert rc == 1 and f == {}
+    path = tmp_path / "g.txt"
+    path.write_text("time v(th)\n0 0\n1e-9 abc\n2e-9 0.1\n")
+    rc, f, err = run("value", path, "--sig", "th", "--t0", 0, "--t1", 2e-9)
+    assert rc == 1 and f == {} and "unreadable" in err
+    rc, f, err = run("edgetimes", path, "--sig", "th", "--level", 0.05, "--t0", 0, "--t1", 2e-9)
+    assert rc == 1 and f == {}

@@ -1,0 +1,96 @@
+# Benches prescaler and prescaler_top
+
+The divider is judged by two command benches on the ring's own edges. Bench prescaler
+holds the lock run, which the specification also asks for under mismatch, and bench
+prescaler_top holds the two runs at the divider's top frequencies, which are taken at
+the nominal corners only. Run one of them at one corner with:
+
+    make netlist && signoff sim signoff/falix.toml prescaler --corner tt --samples 0
+
+Without `--samples 0`, `signoff sim` at tt or ss also runs that corner's eight mismatch
+samples, and each of them is a whole lock run.
+
+## Bench prescaler
+
+The ring is tuned to 1.2 GHz by osc_tune (the band nearest 1.2 GHz at vpreset, then vint).
+Four decks then run side by side, one for each swallow value, each from power-up with P and
+S fixed:
+
+| S | P | N | Prescaler cycles judged | Divider periods judged |
+|---|---|---|---|---|
+| 0 | 7 | 28 | 250 | 35 |
+| 1 | 7 | 27 | 250 | 35 |
+| 2 | 8 | 30 | 250 | 31 |
+| 3 | 8 | 29 | 250 | 31 |
+
+Each deck holds bias, vtoi, band_dac, ring and ring_buf as in the oscillator bench, with the
+ring's real loads (the divider and outbuf into 200 fF). fb drives 5 fF for the PFD input and
+hold is tied low. vmon is left out, because it is not on the divider's path. The counters have
+no reset, so the first two divider periods of each deck are not judged. The judged cycles
+take N/P VCO periods each, and the skip and a spare of eight cycles take four. A divider
+that fails to swallow therefore runs out of clock before its last periods, and `meas
+divider` counts each missing period as wrong because the clock still holds the periods
+that a right divider would have made.
+
+Every pout period is checked against the pattern of S periods of 3 and P − S periods of 4,
+and every fb period against N. pout is counted against ckb instead of ck when a pout rise
+lies within 0.2 T of a ck rise, and fb is placed in the same way by its own rises. The window margin of each swallow is T − 150 ps less the
+time from phase k's fall at the mux input to the select change at the mux's last select
+nodes (xmux.s1b, xmux.s0b).
+
+| Figure | Meaning |
+|---|---|
+| miscounts | wrong prescaler and divider periods over the four decks (row divider_count) |
+| window_margin_ps | smallest window margin over every swallow (row swallow_window) |
+| t_path_max_ps | T − 150 ps − window_margin_ps, the longest select path |
+| f_lock_mhz, f_lock_max_mhz | lowest and highest ck frequency of the four decks over their judged cycles |
+| f_tune_mhz | the frequency that osc_tune found |
+| fb_period_errors | wrong divider periods alone |
+| quad_spacing_err_ps | largest error of the phase spacing against T, S = 0 deck |
+
+A run that miscounts may leave no select change to measure. Its miscounts are printed, and
+window_margin_ps and t_path_max_ps are then left out, so that their row fails as not
+measured. In a run without a wrong period a failed window measure stops the bench.
+
+## Bench prescaler_top
+
+The search deck runs the same divider at band 7 and vpreset, the band search's highest
+probe, with P = 8 and S = 3 for 250 judged prescaler cycles. The front deck drives the
+prescaler alone (tspc_div2, quad_div2 and the mux as the phases' load) with a pulse at
+1.15 f_ring_max, where f_ring_max is band 7 with vint at vdd − 0.40 V and vprop − vref at
++0.25 V. The pulse has the swing, duty and 20-80 % edge times that ck shows there. ph0 is
+checked against ck for 250 cycles at a ratio of 4. Both decks run side by side.
+
+| Figure | Meaning |
+|---|---|
+| search_miscounts | wrong prescaler and divider periods of the search deck (row divider_search_count) |
+| front_lost_edges | lost and extra ph0 edges and wrong ph0 periods (row divider_headroom) |
+| search_window_margin_ps | smallest window margin in the search deck, printed when it has no wrong period |
+| f_search_mhz, f_ring_max_mhz, f_front_mhz | the frequencies of the two decks |
+
+
+## Run time
+
+The budget is 5 CPU minutes for a run of bench prescaler and 3 for bench prescaler_top.
+Both are missed by far (see the results below). The lock decks are about 210,000 time
+points in all, at the step of T/50, and the tune costs under a minute.
+
+The cost of a time point was measured on 50 ns scratch decks at tt (3,600 points at a
+13.9 ps step, bypass on, two decks at a time, not benches):
+
+| Deck content | Default solver, s | KLU, s |
+|---|---|---|
+| bias, vco, outbuf, tspc_div2 as the ring's load | not run | 3.0 |
+| the same with the whole prescaler | 5.2 | 4.5 |
+| the same with swallow_ctr and program_ctr (the bench's deck) | 18.4 | 13.4 |
+
+The counters (332 devices) are about 70 % of a point's cost. Even a deck without them
+would need about 5 CPU minutes for the four lock decks with the default solver, so the
+budget cannot be met by smaller counters alone.
+
+KLU is not used. It cut the deck's time by 31 %, but it reaches another operating point:
+at tt vref is 0.893 V against 0.905 V and vring 1.52 V against 1.19 V. From there the ring
+started 18 ns late at tt and 31 ns late at ss_cold. Its period came within 0.2 % of the
+default solver's only after about 90 ns at tt, and at ss_cold it was still 1.3 % short after
+150 ns. A lock run with KLU would therefore not be at the tuned frequency for its first
+judged cycles.
