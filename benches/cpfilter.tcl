@@ -53,6 +53,7 @@
 #                    as ps of a 25 ns reference cycle at its code-4 current
 #   cpi_preset_ns    transient: time for preset to bring vint (C_I) from 0.40 V
 #                    and from vdd - 0.40 V to within 10 mV of vpreset, the slower
+source [file join [pwd] benches cputime.tcl]
 
 set root [pwd]
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -503,3 +504,4 @@ fig cpp_offset_ps $offp %.2f
 fig pfd_cp_power_uw $power %.1f
 fig cpi_leak_ps $leak_ps %.3f
 fig cpi_preset_ns $preset_ns %.1f
+puts [format "cpu_min = %.2f" [cpu_minutes]]

@@ -1,4 +1,5 @@
 # lockdet: the lock detector's window
+source [file join [pwd] benches cputime.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -302,3 +303,4 @@ fig t_w_resolution_ps [expr {max($resolution(up), $resolution(dn))}] %.1f
 fig ok_small_error $small %d
 fig flags_large_error $large %d
 fig lockdet_power_uw $power %.3f
+puts [format "cpu_min = %.2f" [cpu_minutes]]

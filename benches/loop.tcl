@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root benches osclib.tcl]
+source [file join [pwd] benches cputime.tcl]
 
 set NDIV    30
 set P       8
@@ -458,3 +459,4 @@ puts "band = $band"
 puts "vint_preset_v = $vint0"
 puts stderr "loop.tcl: wall time: tune $time_tune s, fit $time_fit s, settling run $time_settle s,\
     pre-run $time_pre s, transistor run $time_closed s, bench [elapsed $clock_bench] s"
+puts [format "cpu_min = %.2f" [cpu_minutes]]

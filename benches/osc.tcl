@@ -1,6 +1,7 @@
 # Oscillator bench
 
 source [file join [pwd] benches osclib.tcl]
+source [file join [pwd] benches cputime.tcl]
 
 proc fig {name value} { puts [format "%s = %.6g" $name $value] }
 proc note {text} { puts stderr "osc: $text" }
@@ -142,3 +143,4 @@ fig fring_max_mhz [expr {$fring / 1e6}]
 fig osc_power_mw [expr {[dict get $at p_osc] * 1e3}]
 fig ck_duty_pct [expr {100.0 * [dict get $at duty]}]
 note [format "done in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+puts [format "cpu_min = %.2f" [cpu_minutes]]

@@ -100,28 +100,12 @@ proc ::osc::run {name text} {
     return $out
 }
 
-# ::osc::run_all names texts: as ::osc::run for several decks, all ngspice runs at once (one
-# thread each), waiting for all of them. Errors when any fails or reports an error.
+# ::osc::run_all names texts: as ::osc::run for several decks, one after the other. signoff
+# gives each bench run one core, so decks run side by side would only share it and stretch
+# the run's wall time towards its time-out.
 proc ::osc::run_all {names texts} {
-    variable dir
-    set sh ""
     foreach name $names text $texts {
-        set fh [open [file join $dir $name.sp] w]; puts $fh $text; close $fh
-        file delete -force [file join $dir $name.rc]
-        append sh "(ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc) &\n"
-    }
-    append sh "wait\n"
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec sh -c $sh 2>@1} msg]
-    cd $here
-    if {$rc} { error "osclib: running $names failed: $msg" }
-    foreach name $names {
-        set log [file join $dir $name.log]
-        set fh [open [file join $dir $name.rc]]; set code [string trim [read $fh]]; close $fh
-        set fh [open $log]; set out [read $fh]; close $fh
-        if {$code ne "0"} { error "osclib: ngspice failed on $name.sp (see $log): exit $code" }
-        ::osc::check_log $log $out
+        ::osc::run $name $text
     }
 }
 

@@ -1,6 +1,7 @@
 # Bench prescaler: the divider in lock at 1.2 GHz
 
 source [file join [pwd] benches osclib.tcl]
+source [file join [pwd] benches cputime.tcl]
 
 namespace eval ::div {
     variable root [pwd]
@@ -133,7 +134,7 @@ proc ::div::deck_time {T p s ncyc} {
     return [expr {$tstart + (($skip_periods * $p + $spare) * 4.0 + $ncyc * double($n) / $p) * $T}]
 }
 
-# Run decks side by side and return their data files
+# Run the decks and return their data files
 proc ::div::run_decks {names texts} {
     variable dir
     foreach name $names { file delete -force [file join $dir $name.txt] }
@@ -240,7 +241,7 @@ proc ::div::main {} {
     note "lock: band $band vint $vint f [expr {$flock / 1e6}] MHz"
     set T [expr {1.0 / $flock}]
 
-    # Run one deck for each swallow value, side by side
+    # Run one deck for each swallow value
     set ncyc 250
     set cases {{0 7} {1 7} {2 8} {3 8}}
     set names {}
@@ -292,6 +293,7 @@ proc ::div::main {} {
     fig f_tune_mhz [expr {$flock / 1e6}]
     fig fb_period_errors $fb_errors
     if {[info exists qerr]} { fig quad_spacing_err_ps [expr {$qerr * 1e12}] }
+    fig cpu_min [cpu_minutes]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

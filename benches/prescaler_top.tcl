@@ -63,7 +63,7 @@ proc ::div::top_main {} {
     set Tf [expr {1.0 / $ffront}]
     note "front: f_ring_max [expr {$fmax / 1e6}] MHz, drive [expr {$ffront / 1e6}] MHz, ck 20-80 % rise $trise fall $tfall s, duty [dict get $x duty]"
 
-    # Run the search deck (P = 8, S = 3) and the front deck side by side
+    # Run the search deck (P = 8, S = 3) and the front deck
     set tsearch [deck_time [expr {1.0 / $fsearch}] 8 3 $ncyc]
     set tfront [expr {(4 * ($ncyc + 8) + 8) * $Tf}]
     lassign [front_deck $ffront $trise $tfall [dict get $x duty] $tfront] front tr
@@ -94,3 +94,4 @@ proc ::div::top_main {} {
 }
 
 ::div::top_main
+puts [format "cpu_min = %.2f" [cpu_minutes]]

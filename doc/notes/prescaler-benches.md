@@ -13,7 +13,7 @@ samples, and each of them is a whole lock run.
 ## Bench prescaler
 
 The ring is tuned to 1.2 GHz by osc_tune (the band nearest 1.2 GHz at vpreset, then vint).
-Four decks then run side by side, one for each swallow value, each from power-up with P and
+Four decks then run one after the other, one for each swallow value, each from power-up with P and
 S fixed:
 
 | S | P | N | Prescaler cycles judged | Divider periods judged |
@@ -59,7 +59,7 @@ probe, with P = 8 and S = 3 for 250 judged prescaler cycles. The front deck driv
 prescaler alone (tspc_div2, quad_div2 and the mux as the phases' load) with a pulse at
 1.15 f_ring_max, where f_ring_max is band 7 with vint at vdd − 0.40 V and vprop − vref at
 +0.25 V. The pulse has the swing, duty and 20-80 % edge times that ck shows there. ph0 is
-checked against ck for 250 cycles at a ratio of 4. Both decks run side by side.
+checked against ck for 250 cycles at a ratio of 4. The two decks run one after the other.
 
 | Figure | Meaning |
 |---|---|
