@@ -20,14 +20,16 @@ The run folder is `build/signoff/falix.sim.loop_whole/spec/loop_whole/tt`.
 | Run | Band, vint preset | freq_error_ppm | static_phase_error_ps | Largest fb − ref after the step | CPU time |
 |---|---|---|---|---|---|
 | 1 | 4, 0.9123 V (1.1994 GHz) | 31.9 (fb), 64.0 (out) | 8.1 (fb leads) | 1007 ps, no cycle slip | 44.1 min transient, 2.2 min tuning |
-| 2 | RUN2_BAND | RUN2_FREQ | RUN2_STATIC | RUN2_MAX | RUN2_CPU |
+| 2 | 4, 0.8990 V | 7.4 (fb) | 7.1 (fb leads) | 1006 ps, no cycle slip | 39.7 min transient |
 
 The loop locked in both runs. The transient took 8.8 CPU minutes a simulated
-microsecond in run 1, on this machine with three other benches running.
+microsecond in run 1 and 7.9 in run 2, each with three to five other ngspice runs on
+the machine.
 
 In run 1 the transient ran to its end, but the script's conversion of the raw file then
 stopped: ngspice refused a batch deck that held no circuit element. The figures of run 1
 were measured from that run's raw file with the corrected conversion (a dummy resistor
 and an operating point ahead of `load`) and the same `python3 -m meas` commands that the
-script runs. Run 2 is the corrected script from the start, with the oscillator library
-and vmon as they stood then, so its band and preset differ from run 1.
+script runs. Run 2 is `make loop` at commit 2f99db0 on 2026-12-23, with the corrected script from
+the start. Its band and preset come from the oscillator library of that commit, so the
+preset differs from run 1.
