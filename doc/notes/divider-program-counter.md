@@ -57,5 +57,4 @@ prescaler cycles. Every later period held 29.
 Likely cause, not yet confirmed by a deck: from the DC operating point, with pout near
 mid-rail, the load and fb flops settle through fb edges that the old cell did not make, and
 the swallow counter is not yet in its sequence in the first real period. The fix should keep
-fb low from the operating point until the first load. It was not made, and benches prescaler
-and loop were not rerun after it.
+fb low from the operating point until the first load. It has not been made.
