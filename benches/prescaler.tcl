@@ -8,11 +8,13 @@ namespace eval ::div {
     variable dir $::env(SIGNOFF_DIR)
     variable vdd [osc_vdd]
     variable level [expr {$vdd / 2.0}]
-    # The counters have no reset, so the first divider periods after power-up are not judged.
-    variable skip_periods 2
-    # Prescaler cycles of slack at each deck's end. The bias and ring start slowest at
-    # ss_cold, where eight cycles (27 ns) left the S = 0 deck one period short.
+    # The counters have no reset and enter their sequence within 17 prescaler cycles of the
+    # ring's start, so the first 24 pout periods after it are not judged. The ring starts
+    # up to 30 ns late at ss and ss_cold, and pout and fb can pass a rail before it runs.
+    variable entry_cycles 24
+    # Prescaler cycles of slack at each deck's end, for the ring's start and the tuning error
     variable spare 16
+    variable bias ""
     variable tstart 3e-9
     # The TSPC stages' internal nodes float at DC for one clock level, and the operating
     # point then needs gmin and source stepping that took minutes or failed. A 1 TOhm shunt
@@ -72,12 +74,23 @@ proc ::div::rises {file cols} {
     return $out
 }
 
+# Find the ck rise from which the ring runs: the last one after a period over 3 T
+proc ::div::ring_start {ck} {
+    if {[llength $ck] < 200} { error "too few ck edges to find the ring's start" }
+    set T [expr {([lindex $ck end] - [lindex $ck end-100]) / 100.0}]
+    set start [lindex $ck 0]
+    for {set i 1} {$i < [llength $ck]} {incr i} {
+        if {[lindex $ck $i] - [lindex $ck [expr {$i - 1}]] > 3.0 * $T} { set start [lindex $ck $i] }
+    }
+    return $start
+}
+
 # Choose the clock column that pout's periods are counted against
 # pout's rise can sit within a picosecond of a ck rise, where the count of one period
 # would flip on noise. ckb is taken instead when any of the first 40 pout rises lies
 # within 0.2 T of a ck rise. Returns the column and the smallest distance in T.
 proc ::div::count_clock {ck po} {
-    set po [lmap x $po {expr {$x >= 2e-9 ? $x : [continue]}}]
+    set po [lmap x $po {expr {$x >= [ring_start $ck] ? $x : [continue]}}]
     if {[llength $ck] < 100 || [llength $po] < 4} { error "too few edges to place pout against ck" }
     set T [expr {([lindex $ck 90] - [lindex $ck 50]) / 40.0}]
     set worst 1.0
@@ -92,19 +105,48 @@ proc ::div::count_clock {ck po} {
     return [list v(ckb) $worst]
 }
 
+# Find the bias cell's operating point with the oscillator as its load
+# Returns vref and the currents that bias sinks from vtoi and band_dac.
+proc ::div::bias_point {band vint} {
+    variable root
+    variable bias
+    if {$bias ne ""} { return $bias }
+    set t "* bias operating point\n.include $::osc::header\n.include $::osc::netlist\n"
+    append t ".include [file join $root spice vco.sp]\nVdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    append t "xbias en icpi icpp ivtoi_b idac_b vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
+    append t "Vmv ivtoi ivtoi_b 0\nVmd idac idac_b 0\n"
+    append t [::osc::vco_lines $band $vint 0]
+    append t "$::div::rshunt\n.control\nop\nprint v(vref) i(Vmv) i(Vmd)\n.endc\n.end\n"
+    set log [::osc::run bias_op $t]
+    set bias [dict create]
+    foreach {key pattern} {vref {^v\(vref\)\s*=\s*(\S+)} ivtoi {^i\(vmv\)\s*=\s*(\S+)} idac {^i\(vmd\)\s*=\s*(\S+)}} {
+        if {![regexp -line -nocase $pattern $log -> v] || ![string is double -strict $v]} {
+            error "bias_op: no $key in its log"
+        }
+        dict set bias $key $v
+    }
+    # Refuse the zero-current solution that a beta multiplier also has
+    if {[dict get $bias ivtoi] < 1e-6 || [dict get $bias idac] < 1e-6} { error "bias_op: the bias cell did not start: $bias" }
+    note "bias: vref [dict get $bias vref] V, vtoi [dict get $bias ivtoi] A, band_dac [dict get $bias idac] A"
+    return $bias
+}
+
 # Build a deck of the ring, its loads and the divider at fixed P and S
-# bias, vtoi, band_dac, ring and ring_buf run as in the oscillator bench; ck drives the
-# divider and outbuf into 200 fF, and fb drives 5 fF for the PFD input. vmon is left out,
-# as it is not on the divider's path.
+# vtoi, band_dac, ring and ring_buf run as in the oscillator bench, from ideal sources at
+# the bias cell's operating point; ck drives the divider and outbuf into 200 fF, and fb
+# drives 5 fF for the PFD input. vmon is left out, as it is not on the divider's path.
+# bias is not simulated in the deck, because it costs a tenth of the time and only sets
+# the ring's currents, which the tuning holds at the target frequency.
 proc ::div::deck {name band vint dvprop f p s tstop} {
     variable root
     variable dir
     variable rshunt
     variable vectors
+    set b [bias_point $band $vint]
     set t "* divider on the ring: $name\n.include $::osc::header\n.include $::osc::netlist\n"
     foreach cell {vco prescaler divider} { append t ".include [file join $root spice $cell.sp]\n" }
-    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
-    append t "xbias en icpi icpp ivtoi idac vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
+    append t "Vdd vdd 0 {vdd}\n"
+    append t "Vref vref 0 [dict get $b vref]\nIvtoi ivtoi 0 [dict get $b ivtoi]\nIdac idac 0 [dict get $b idac]\n"
     append t [::osc::vco_lines $band $vint $dvprop]
     append t "xob ck out vdd 0 outbuf\nCout out 0 200f\n"
     foreach i {3 2 1 0} {
@@ -127,11 +169,11 @@ proc ::div::deck {name band vint dvprop f p s tstop} {
 # Length of a deck that judges ncyc prescaler cycles
 # The skip and the spare are timed at four VCO periods a cycle, the judged cycles at N/P.
 proc ::div::deck_time {T p s ncyc} {
-    variable skip_periods
+    variable entry_cycles
     variable spare
     variable tstart
     set n [expr {4 * $p - $s}]
-    return [expr {$tstart + (($skip_periods * $p + $spare) * 4.0 + $ncyc * double($n) / $p) * $T}]
+    return [expr {$tstart + (($entry_cycles + $spare) * 4.0 + $ncyc * double($n) / $p) * $T}]
 }
 
 # Run the decks and return their data files
@@ -160,14 +202,18 @@ proc ::div::pattern {p s} {
 # nothing to measure.
 proc ::div::judge {label file p s ncyc} {
     variable level
-    variable skip_periods
+    variable entry_cycles
     set n [expr {4 * $p - $s}]
-    set skip [expr {$skip_periods * $p}]
+    set skip $entry_cycles
+    set skip_fb [expr {($entry_cycles + $p - 1) / $p}]
     lassign [rises $file {v(ck) v(xdiv.pout) v(fb)}] ck po fb
+    set t_run [ring_start $ck]
+    set po [lmap x $po {expr {$x >= $t_run ? $x : [continue]}}]
+    note "$label: ring runs from [format %.1f [expr {$t_run * 1e9}]] ns"
     lassign [count_clock $ck $po] col d
     note "$label: pout counted against $col, its rise [format %.2f $d] T from the nearest ck rise"
     set r [meas divider $file --ck $col --out v(xdiv.pout) --level $level --pattern [pattern $p $s] \
-               --periods $ncyc --skip $skip --t0 0]
+               --periods $ncyc --skip $skip --t0 $t_run]
 
     # Count fb against its own clock column
     # fb follows pout by the program counter's delay, so its rise can sit on a ck rise
@@ -176,7 +222,7 @@ proc ::div::judge {label file p s ncyc} {
     note "$label: fb counted against $colfb, its rise [format %.2f $d] T from the nearest ck rise"
     set nfb [expr {$ncyc / $p}]
     set rf [meas divider $file --ck $colfb --out v(fb) --level $level --pattern $n \
-                --periods $nfb --skip $skip_periods --t0 0]
+                --periods $nfb --skip $skip_fb --t0 $t_run]
     set wrong [expr {[dict get $r miscounts] + [dict get $rf miscounts]}]
     set result [dict create prescaler [dict get $r miscounts] divider [dict get $rf miscounts] margin "" swallows 0 f ""]
     note "$label N=$n: prescaler periods wrong [dict get $r miscounts] of $ncyc, divider periods wrong [dict get $rf miscounts] of $nfb"

@@ -9,7 +9,7 @@ partial load can make a long divider period. program_ctr and divider carry the p
 | divider | ck p3 p2 p1 p0 s1 s0 hold fb vdd vss |
 
 hold is a level input, asserted high. It enters the load flop's next-state gate, so that
-load' = hold or ((v = 2) and not load). While hold is high, load stays high, both counters
+load' = hold or ((v = 2) and not load) in the first cut, and load' = hold or (cov and not load) in the ripple counter that replaced it. While hold is high, load stays high, both counters
 reload on every pout rise and fb stays high. With S > 0 the pointer then steps on every
 cycle, so pout runs at f/3. After hold falls, the counters start a whole period of N at the
 next pout rise, and the next fb rise ends it. The benches tie hold low.

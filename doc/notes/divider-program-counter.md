@@ -22,10 +22,10 @@ spread by a few seconds:
 | bench deck without program_ctr | 14.2 s |
 
 Bench prescaler (`signoff sim signoff/falix.toml prescaler --corner tt --samples 0`, and the
-same at ss) gave 0 miscounts and 0 fb period errors at both corners, window margins of
+same at ss, before the entry fix below) gave 0 miscounts and 0 fb period errors at both corners, window margins of
 255.29 ps (tt) and 133.58 ps (ss), and 14.1 and 13.8 CPU minutes.
 
-## Limit met at ss
+## Detect path at ss
 
 Seen: development deck of the cell alone (scratch, not a bench; ideal pout, high 2T and low T on every cycle with T = 575 ps, the
 1.74 GHz swallow cycle), ss at 1.71 V and 125 C. Every period for P = 8 and P = 6 was one
@@ -44,17 +44,20 @@ swallowed, so at P >= S + 2 the detect cycle is a whole 4T. With P from 5 to 8 a
 that holds for every N from 20 to 30. A P below S + 2 (N below 20) would need the detect
 registered once more.
 
-## Open: bench prescaler_top at ss
+## Counter entry after power-up
 
 Seen: `signoff sim signoff/falix.toml prescaler_top --corner ss --samples 0` gave
-search_miscounts 1 (prescaler periods wrong 0 of 250, divider periods wrong 1 of 31, search
-probe at 1182.3 MHz) and front_lost_edges 0. In the search deck fb rose twice within the
-first 0.25 ns, while the ring was still starting, and then at 39.7 ns. The bench skips the
-first two divider periods, so these two start-up edges used up the skip. The period from
-39.7 ns was the counters' first after power-up and held 30 VCO periods for 29, with 8
-prescaler cycles. Every later period held 29.
+search_miscounts 1 (one divider period of 30 VCO periods for 29, the first judged), and
+bench prescaler at ss_cold gave 2 wrong prescaler periods at S = 1 and none at the other
+swallow values. In the ss search deck fb passed a rail twice in the first 0.25 ns. In the
+ss_cold S = 1 deck the ring ran only from 30 ns, pout had two edges before it, and one
+swallow fell a prescaler cycle late about 100 ns in, 17 cycles after the ring started.
 
-Likely cause, not yet confirmed by a deck: from the DC operating point, with pout near
-mid-rail, the load and fb flops settle through fb edges that the old cell did not make, and
-the swallow counter is not yet in its sequence in the first real period. The fix should keep
-fb low from the operating point until the first load. It has not been made.
+Cause: the bench. Its skip of two divider periods was counted from time zero, so edges
+before the ring ran used part of it, and the counters, which have no reset, were judged
+before they had entered their sequence (at most 17 prescaler cycles from any state).
+
+Fix: bench prescaler finds the ck rise from which the ring runs (the last after a period
+over 3 T) and judges pout and fb only after 24 pout periods from there; each deck holds
+24 entry cycles in place of two divider periods. On the data of that ss_cold run, S = 1
+then gave no wrong period over the 240 periods the shorter deck held.

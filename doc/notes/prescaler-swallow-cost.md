@@ -1,7 +1,7 @@
 # prescaler bench: over its CPU budget, swallow_ctr's count side
 
 Seen: bench prescaler took about 16 to 19 CPU minutes a run, and its time-out is 15.
-In the 100 ns timing deck of the bench (/work/pexp_ref, tt), the whole deck took 22.8 s
+In a 100 ns cut of the bench's S = 0 lock deck at tt (a scratch deck), the whole deck took 22.8 s
 and 13.6 s without swallow_ctr. swallow_ctr had 176 devices. 108 of them were the count
 side, off the select path: two count flops and two enable flops (en, enb), each a static
 transmission-gate flop with two keepers, plus load muxes, decrement and zero detect.
@@ -25,7 +25,8 @@ Result:
 - bench prescaler at tt: miscounts 0, window margin 255.391 ps, t_path_max 429.135 ps,
   fb_period_errors 0, cpu_min 14.55.
 - bench prescaler_top at ss: search_miscounts 0, front_lost_edges 0.
-- pout's rise to enb's edge: at most 491 ps on an ideal 1.74 GHz clock at ss with S = 3.
-  The old cell took 518 ps.
-The bench's CPU time is now under its time-out, but only by a little. Going further
-means a leaner pointer side or program_ctr (158 devices).
+- pout's rise to enb's edge: at most 491 ps on an ideal 1.74 GHz clock with S = 3, against
+  518 ps for the old cell. That scratch deck mixed ss and tt model files, so it is a
+  comparison of the two cells only.
+The bench's CPU time is now under its time-out, but only by a little. program_ctr was
+made lean next (see the note on the program counter).
