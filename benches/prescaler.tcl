@@ -12,8 +12,10 @@ namespace eval ::div {
     # ring's start, so the first 24 pout periods after it are not judged. The ring starts
     # up to 30 ns late at ss and ss_cold, and pout and fb can pass a rail before it runs.
     variable entry_cycles 24
-    # Prescaler cycles of slack at each deck's end, for the ring's start and the tuning error
-    variable spare 16
+    # Prescaler cycles of slack at each deck's end, for the ring's start and the tuning error.
+    # Under mismatch the lock deck ran up to 2 % below the tuned frequency, and 16 cycles
+    # left two decks one fb period short.
+    variable spare 24
     variable bias ""
     variable tstart 3e-9
     # The TSPC stages' internal nodes float at DC for one clock level, and the operating
@@ -85,24 +87,29 @@ proc ::div::ring_start {ck} {
     return $start
 }
 
-# Choose the clock column that pout's periods are counted against
-# pout's rise can sit within a picosecond of a ck rise, where the count of one period
-# would flip on noise. ckb is taken instead when any of the first 40 pout rises lies
-# within 0.2 T of a ck rise. Returns the column and the smallest distance in T.
-proc ::div::count_clock {ck po} {
-    set po [lmap x $po {expr {$x >= [ring_start $ck] ? $x : [continue]}}]
-    if {[llength $ck] < 100 || [llength $po] < 4} { error "too few edges to place pout against ck" }
-    set T [expr {([lindex $ck 90] - [lindex $ck 50]) / 40.0}]
-    set worst 1.0
-    set k 0
-    foreach p [lrange $po 0 40] {
-        while {$k + 1 < [llength $ck] && [lindex $ck [expr {$k + 1}]] <= $p} { incr k }
-        set f [expr {($p - [lindex $ck $k]) / $T}]
-        set f [expr {$f - floor($f)}]
-        set worst [expr {min($worst, $f, 1.0 - $f)}]
+# Choose the clock column that a signal's periods are counted against
+# A rise of pout or fb can sit within a picosecond of a ck rise, where the count of one
+# period would flip on noise. Of ck and ckb, the one whose rises lie farthest from every
+# judged rise of the signal is taken; the phases' own delays move pout's rise by up to
+# 0.06 T from one selected phase to the next. Returns the column and that distance in T.
+proc ::div::count_clock {ck ckb rises} {
+    if {[llength $ck] < 200 || [llength $rises] < 4} { error "too few edges to place a signal against ck" }
+    set T [expr {([lindex $ck end] - [lindex $ck end-100]) / 100.0}]
+    set best ""
+    foreach col {v(ck) v(ckb)} clock [list $ck $ckb] {
+        set worst 1.0
+        set k 0
+        foreach r $rises {
+            while {$k + 1 < [llength $clock] && [lindex $clock [expr {$k + 1}]] <= $r} { incr k }
+            if {[lindex $clock $k] > $r} continue
+            set f [expr {($r - [lindex $clock $k]) / $T}]
+            set f [expr {$f - floor($f)}]
+            set worst [expr {min($worst, $f, 1.0 - $f)}]
+        }
+        if {$best eq "" || $worst > [lindex $best 1]} { set best [list $col $worst] }
     }
-    if {$worst >= 0.2} { return [list v(ck) $worst] }
-    return [list v(ckb) $worst]
+    if {[lindex $best 1] < 0.1} { error "no clock column lies 0.1 T from every rise: [lindex $best 0] at [lindex $best 1] T" }
+    return $best
 }
 
 # Find the bias cell's operating point with the oscillator as its load
@@ -206,20 +213,21 @@ proc ::div::judge {label file p s ncyc} {
     set n [expr {4 * $p - $s}]
     set skip $entry_cycles
     set skip_fb [expr {($entry_cycles + $p - 1) / $p}]
-    lassign [rises $file {v(ck) v(xdiv.pout) v(fb)}] ck po fb
+    lassign [rises $file {v(ck) v(ckb) v(xdiv.pout) v(fb)}] ck ckb po fb
     set t_run [ring_start $ck]
     set po [lmap x $po {expr {$x >= $t_run ? $x : [continue]}}]
+    set fb [lmap x $fb {expr {$x >= $t_run ? $x : [continue]}}]
     note "$label: ring runs from [format %.1f [expr {$t_run * 1e9}]] ns"
-    lassign [count_clock $ck $po] col d
-    note "$label: pout counted against $col, its rise [format %.2f $d] T from the nearest ck rise"
+    lassign [count_clock $ck $ckb [lrange $po $skip end]] col d
+    note "$label: pout counted against $col, its rise [format %.2f $d] T from that clock's nearest rise"
     set r [meas divider $file --ck $col --out v(xdiv.pout) --level $level --pattern [pattern $p $s] \
                --periods $ncyc --skip $skip --t0 $t_run]
 
     # Count fb against its own clock column
     # fb follows pout by the program counter's delay, so its rise can sit on a ck rise
     # where pout's does not (ff_hot, 1.64 GHz).
-    lassign [count_clock $ck $fb] colfb d
-    note "$label: fb counted against $colfb, its rise [format %.2f $d] T from the nearest ck rise"
+    lassign [count_clock $ck $ckb [lrange $fb $skip_fb end]] colfb d
+    note "$label: fb counted against $colfb, its rise [format %.2f $d] T from that clock's nearest rise"
     set nfb [expr {$ncyc / $p}]
     set rf [meas divider $file --ck $colfb --out v(fb) --level $level --pattern $n \
                 --periods $nfb --skip $skip_fb --t0 $t_run]

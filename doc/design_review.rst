@@ -27,7 +27,7 @@ meaning only.
      - Band step and tuning span moved apart over corners.
      - medium
      - band_dac and vtoi currents as V/R from one vref.
-     - Bench ``osc`` prints step, reach and overlap at every corner. RESULT_R2
+     - Bench ``osc`` prints step, reach and overlap at every corner. CI run of ebf8b60: band step 4.7 to 9.4 %, overlap at least 29.8 %, at the five corners.
    * - R3
      - Controller dead ends (N rewritten while locked, no fb, partial loads).
      - high
@@ -40,7 +40,7 @@ meaning only.
        headroom rows.
      - Benches ``prescaler`` (rows ``divider_count``, ``swallow_window``) and
        ``prescaler_top`` (``divider_search_count``, ``divider_headroom``); planted fault
-       ``late_swallow`` on ``divider_count``. RESULT_R4
+       ``late_swallow`` on ``divider_count``. CI run of ebf8b60: no wrong period at the five corners and in the 16 mismatch samples; window margin 120.2 ps (ss_cold) to 350.5 ps (ff); top probe and front without a miscount or lost edge at the five corners. The samples ran up to 3 % off 1.2 GHz (``test.prescaler_mismatch_frequency``).
    * - R5
      - Loss of lock went unseen (warming, stopped reference).
      - high
@@ -74,7 +74,7 @@ meaning only.
      - high
      - Drift at most 4 % from −40 to 125 °C; reach at least search error, drift and 2 %.
      - Bench ``osc`` prints ``drift_pct`` and ``reach_margin_pct``; project row
-       ``drift_hold``. RESULT_R10
+       ``drift_hold``. CI run of ebf8b60: drift 0.9 to 2.2 %, reach margin 2.8 % (ss) to 18.3 % (ff); ``drift_hold`` met at the five corners.
    * - R11
      - No block produced the phase check that decides lock.
      - high
@@ -85,7 +85,7 @@ meaning only.
      - medium
      - Every figure taken inside vmon's trip points less 20 mV.
      - Bench ``osc`` prints the trip points and window it used beside fmin, fmax and
-       overlap. RESULT_R12
+       overlap. CI run of ebf8b60: trip points 0.378 to 0.419 V and 1.325 to 1.468 V; range 451 to 691 MHz low and 1370 to 2075 MHz high, inside them.
    * - R13
      - Loss-of-lock tests in ACQUIRE aborted a normal acquisition.
      - high
@@ -97,13 +97,13 @@ meaning only.
      - high
      - K_I/f at least 0.37 per volt at ss; each reach measured on its own side.
      - Bench ``osc`` prints ``reach_low_pct``, ``reach_high_pct`` and the gains.
-       RESULT_R14
+       CI run of ebf8b60: reach at ss 18.0 % low and 15.9 % high; K_I/f 0.3696 per volt at ss, just under its 0.37 (``budget.k_int``).
    * - R15
      - V/R tuning currents with a gm-tracking ring drift about 15 %.
      - high
      - Ring biased so that its frequency follows its current; drift measured before the
        window is frozen.
-     - Bench ``osc`` ``drift_pct`` at every corner. RESULT_R15
+     - Bench ``osc`` ``drift_pct`` at every corner. CI run of ebf8b60: drift 0.9 % (tt) to 2.2 % (ff_hot), within the 4 % budget.
    * - R16
      - ``wrong_corrections`` failed a correct loop that rests at its static error.
      - medium

@@ -21,7 +21,10 @@ Seen: bench prescaler at tt takes about 16 to 19 CPU minutes (four lock decks of
 against a budget of 5. Its run times out at 15 minutes under load.
 
 Measured on a 100 ns cut of the S = 0 lock deck at tt (one ngspice, trap, 16.7 ps
-maximum step, device bypass, 6,000 time points, about 4 Newton iterations a point):
+maximum step, device bypass, 6,000 time points, about 4 Newton iterations a point).
+These scratch runs were started outside signoff, so ngspice ran with its default thread
+count (its user time was twice its wall time). They compare the decks with each other,
+not with a bench run's one thread:
 
 | Deck | Devices | Equations | Analysis time |
 |---|---|---|---|
@@ -36,6 +39,16 @@ and about 70 % of the time, so the cost follows the device count, and the plan's
 budget of about 210 devices for ring, prescaler and counters cannot hold with the
 counters of the first cut.
 
-Fix in progress: leaner counters (dynamic flops on the count side, the select path
-unchanged). The budget row `budget.prescaler_cpu` in `signoff/pending` holds the
-current figure.
+Fix: both counters were made lean (the notes on the swallow counter's cost and on the
+program counter give the designs), 541 devices in the deck became 419, and the
+prescaler decks take the bias cell's operating point as ideal sources (vref and the two
+reference currents, from an operating point of bias with the oscillator as its load),
+which leaves 374 devices.
+The ring's period over 60 cycles moved by 0.06 % with the ideal sources. The same 100 ns
+cut, now with one thread: 16.4 s alone, 18 to 24 s with eight at once.
+
+Bench prescaler then took 12.8 to 13.7 CPU minutes a run at the five corners with seven
+to nine bench runs at once (`signoff sim` at each corner, commit ebf8b60 less its CI
+change), and at ff one run reached its 15-minute time-out as its last deck ended. `.ci/run`
+therefore runs six bench runs at once. The run stays over its budget of 5 minutes, and
+`budget.prescaler_cpu` in `signoff/pending` holds the figure.
