@@ -108,7 +108,9 @@ proc ::div::count_clock {ck ckb rises} {
         }
         if {$best eq "" || $worst > [lindex $best 1]} { set best [list $col $worst] }
     }
-    if {[lindex $best 1] < 0.1} { error "no clock column lies 0.1 T from every rise: [lindex $best 0] at [lindex $best 1] T" }
+    # A divider whose select moves late makes rises that no clock avoids; its periods are
+    # still counted, and they come out wrong
+    if {[lindex $best 1] < 0.1} { note "no clock lies 0.1 T from every rise: [lindex $best 0] at [format %.3f [lindex $best 1]] T" }
     return $best
 }
 

@@ -51,7 +51,7 @@ meaning only.
      - medium
      - C_P about 0.5 pF with vtoi's input, pole at least 8 f_c at ss.
      - Bench ``cpfilter``, project row ``vprop_pole`` (at least 10.4 MHz, tt and ss).
-       RESULT_R6
+       CI run of ebf8b60: 22.5 MHz at tt, 16.8 MHz at ss.
    * - R7
      - The lock-time figure left out the lock detector.
      - medium
@@ -68,7 +68,7 @@ meaning only.
      - Two lock runs: a settling run with a fitted behavioural oscillator and dividers,
        and twenty reference cycles on transistors started in lock.
      - Bench ``loop`` (rows ``lock_typical``, ``lock``, ``lock_count``,
-       ``lock_correction``); ``make loop`` keeps the whole-transistor run. RESULT_R9
+       ``lock_correction``); ``make loop`` keeps the whole-transistor run. CI run of ebf8b60: the settling run locks at the five corners (1.0 to 37.3 ppm, static error 1.0 to 20.9 ps); the transistor run has no count error at tt, ss and ff, and one wrong correction at ss (``signoff/pending``); whole loop at tt by ``make loop``: 7.4 ppm, 7.1 ps.
    * - R10
      - Warming drives a locked loop to a vmon trip point.
      - high
@@ -79,7 +79,7 @@ meaning only.
      - No block produced the phase check that decides lock.
      - high
      - Cell ``lockdet`` with a window t_w of 1.0 ns (0.7 to 1.4 ns over corners).
-     - Bench ``lockdet``, project row ``lockdet_window``. RESULT_R11
+     - Bench ``lockdet``, project row ``lockdet_window``. CI run of ebf8b60: t_w 0.84 ns (ff_hot) to 1.25 ns (ss_cold).
    * - R12
      - Range and overlap were measured where the controller declares loss of lock.
      - medium
@@ -109,12 +109,12 @@ meaning only.
      - medium
      - Count only cycles more than 30 ps from the settled static error, judged on vint.
      - Bench ``loop`` (row ``lock_correction``); known-answer test of the counting code
-       at a 45 ps static error. RESULT_R16
+       at a 45 ps static error. CI run of ebf8b60: no wrong correction at tt and ff, one at ss, where the transistor loop rests about 42 ps from the settling run's static error (open, with its note).
    * - R17
      - The CI time budget left out the faults and underrated the prescaler.
      - high
      - A CPU budget per bench; top-frequency runs in their own bench.
-     - ``.ci/run`` prints each step's time and each bench run's CPU time. RESULT_R17
+     - ``.ci/run`` prints each step's time and each bench run's CPU time. CI run of c0768cd: 68 minutes on 8 cores with seven bench runs at once, bench prescaler 11.5 to 13.8 CPU minutes a run against 5, loop 8.6 to 9.5 against 5; over the budget, listed as ``budget.*`` rows.
    * - R18
      - P and S could land in the counters' load aperture outside lock.
      - medium
