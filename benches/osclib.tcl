@@ -22,8 +22,11 @@ namespace eval ::osc {
     variable ncnt   10
     variable maxstep 6p
     # Device bypass: on the prescaler's lock deck it cut the run time by 24 % and moved the
-    # ring's phase by 20 ps over 100 ns.
-    variable options "bypass=1"
+    # ring's phase by 20 ps over 100 ns. KLU in place of the default sparse solver cut the
+    # same deck's analysis time by 19 % (200 ns at tt) and changed its window margin by
+    # 0.2 ps and its frequency by 0.03 % over the whole deck. .noise needs the sparse solver;
+    # no deck that takes these options runs .noise.
+    variable options "bypass=1 klu"
     variable batch_options "bypass=0"
     variable fmin_default 0.3e9
     variable fguess_default 0.6e9

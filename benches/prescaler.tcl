@@ -12,12 +12,20 @@ namespace eval ::div {
     # ring's start, so the first 24 pout periods after it are not judged. The ring starts
     # up to 30 ns late at ss and ss_cold, and pout and fb can pass a rail before it runs.
     variable entry_cycles 24
-    # Prescaler cycles of slack at each deck's end, for the ring's start and the tuning error.
-    # Under mismatch the lock deck ran up to 2 % below the tuned frequency, and 16 cycles
-    # left two decks one fb period short.
-    variable spare 24
-    variable bias ""
-    variable tstart 3e-9
+    # Prescaler cycles of slack at each deck's end. The trim deck gives the ring's frequency
+    # in the lock deck's own netlist within about 0.5 % (trim), 1.3 cycles over 250. A lock deck's
+    # late start is held by start_allow.
+    variable spare 4
+    # The trim deck: the ring's start is allowed this long, then 160 or 400 VCO periods
+    variable trim_start 45e-9
+    # A lock deck's ring may start later than the trim deck's (note at ring_freq): its
+    # length allows a start at 30 ns at least
+    variable start_allow 30e-9
+    variable trim_tol 0.004
+    # Each lock deck's own frequency, over its judged cycles, must lie this close to 1.2 GHz
+    variable lock_tol 0.01
+    # The bias cell's operating points, by band and vint
+    variable bias [dict create]
     # The TSPC stages' internal nodes float at DC for one clock level, and the operating
     # point then needs gmin and source stepping that took minutes or failed. A 1 TOhm shunt
     # on every node gives them a path: 1.8 pA at most and a 10 ms time constant on 10 fF.
@@ -119,33 +127,34 @@ proc ::div::count_clock {ck ckb rises} {
 proc ::div::bias_point {band vint} {
     variable root
     variable bias
-    if {$bias ne ""} { return $bias }
+    if {[dict exists $bias "$band $vint"]} { return [dict get $bias "$band $vint"] }
     set t "* bias operating point\n.include $::osc::header\n.include $::osc::netlist\n"
     append t ".include [file join $root spice vco.sp]\nVdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
     append t "xbias en icpi icpp ivtoi_b idac_b vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
     append t "Vmv ivtoi ivtoi_b 0\nVmd idac idac_b 0\n"
     append t [::osc::vco_lines $band $vint 0]
     append t "$::div::rshunt\n.control\nop\nprint v(vref) i(Vmv) i(Vmd)\n.endc\n.end\n"
-    set log [::osc::run bias_op $t]
-    set bias [dict create]
+    set log [::osc::run bias_op_[dict size $bias] $t]
+    set op [dict create]
     foreach {key pattern} {vref {^v\(vref\)\s*=\s*(\S+)} ivtoi {^i\(vmv\)\s*=\s*(\S+)} idac {^i\(vmd\)\s*=\s*(\S+)}} {
         if {![regexp -line -nocase $pattern $log -> v] || ![string is double -strict $v]} {
             error "bias_op: no $key in its log"
         }
-        dict set bias $key $v
+        dict set op $key $v
     }
     # Refuse the zero-current solution that a beta multiplier also has
-    if {[dict get $bias ivtoi] < 1e-6 || [dict get $bias idac] < 1e-6} { error "bias_op: the bias cell did not start: $bias" }
-    note "bias: vref [dict get $bias vref] V, vtoi [dict get $bias ivtoi] A, band_dac [dict get $bias idac] A"
-    return $bias
+    if {[dict get $op ivtoi] < 1e-6 || [dict get $op idac] < 1e-6} { error "bias_op: the bias cell did not start: $op" }
+    note "bias at band $band, vint $vint: vref [dict get $op vref] V, vtoi [dict get $op ivtoi] A, band_dac [dict get $op idac] A"
+    dict set bias "$band $vint" $op
+    return $op
 }
 
 # Build a deck of the ring, its loads and the divider at fixed P and S
 # vtoi, band_dac, ring and ring_buf run as in the oscillator bench, from ideal sources at
 # the bias cell's operating point; ck drives the divider and outbuf into 200 fF, and fb
 # drives 5 fF for the PFD input. vmon is left out, as it is not on the divider's path.
-# bias is not simulated in the deck, because it costs a tenth of the time and only sets
-# the ring's currents, which the tuning holds at the target frequency.
+# bias is not simulated in the deck: its 45 devices would add an eighth to the deck's 374,
+# and it only sets the ring's currents, which the trim holds at the target frequency.
 proc ::div::deck {name band vint dvprop f p s tstop} {
     variable root
     variable dir
@@ -175,14 +184,82 @@ proc ::div::deck {name band vint dvprop f p s tstop} {
     return $t
 }
 
-# Length of a deck that judges ncyc prescaler cycles
-# The skip and the spare are timed at four VCO periods a cycle, the judged cycles at N/P.
-proc ::div::deck_time {T p s ncyc} {
+# Length of a deck that judges ncyc prescaler cycles, from the ring's start t_run (at least
+# start_allow)
+# It holds the entry, the judged pout cycles and the judged fb periods (with their own skip
+# of whole divider periods, and up to one divider period before fb's first rise), then
+# the spare. The entry is timed at four VCO periods a cycle, the rest at N/P.
+proc ::div::deck_time {t_run T p s ncyc} {
     variable entry_cycles
     variable spare
-    variable tstart
+    variable start_allow
+    set t_run [expr {max($t_run, $start_allow)}]
     set n [expr {4 * $p - $s}]
-    return [expr {$tstart + (($entry_cycles + $spare) * 4.0 + $ncyc * double($n) / $p) * $T}]
+    set skip_fb [expr {($entry_cycles + $p - 1) / $p}]
+    set cycles [expr {max($entry_cycles + $ncyc + 1, ($skip_fb + $ncyc / $p + 1) * $p) + $spare}]
+    return [expr {$t_run + 2e-9 + ($entry_cycles * 4.0 + ($cycles - $entry_cycles) * double($n) / $p) * $T}]
+}
+
+# The ring's start and frequency from ck's rises in a trim deck
+# The start is the last rise after a period over 3 T. The ring's supply node vring sits
+# near 1.5 V at the operating point, against about 1.0 V running. On some starts, at tt,
+# ss and ff_hot, with the bench's start state and with others, vring collapses to a few
+# tens of mV within a nanosecond and charges only slowly from there: the ring stands still
+# for about 24 ns and then runs up to 4 % fast while vring settles, which takes about 100
+# periods. The divider's load repeats every N = 28 periods of the trim deck and moves the
+# period by about 0.1 % within that pattern, so the frequency is taken over the last two
+# patterns (56 periods). Returns {t_run f settle}, settle being the relative change of the
+# period from the two patterns before them (1.0 where the run holds fewer than four).
+proc ::div::ring_freq {ck} {
+    if {[llength $ck] < 60} { error "trim deck: too few ck edges ([llength $ck]): the ring did not run" }
+    set T [expr {([lindex $ck end] - [lindex $ck end-56]) / 56.0}]
+    set i0 0
+    for {set i 1} {$i < [llength $ck]} {incr i} {
+        if {[lindex $ck $i] - [lindex $ck [expr {$i - 1}]] > 3.0 * $T} { set i0 $i }
+    }
+    if {[llength $ck] - $i0 < 113} { return [list [lindex $ck $i0] [expr {1.0 / $T}] 1.0] }
+    set Tb [expr {([lindex $ck end-56] - [lindex $ck end-112]) / 56.0}]
+    return [list [lindex $ck $i0] [expr {1.0 / $T}] [expr {abs($Tb / $T - 1.0)}]]
+}
+
+# Run a trim deck and return {t_run f}
+# A deck of 160 VCO periods whose ring has not settled within 0.3 % is run again with 400.
+# Settled, the period of two patterns still wanders by up to 0.15 % over 400 periods at
+# ff_hot; a ring still settling from a late start moved by 0.6 to 1.6 % at 160 periods.
+proc ::div::trim_deck {name band vint fosc} {
+    variable trim_start
+    foreach len {160 400} {
+        set tstop [expr {$trim_start + $len / $fosc}]
+        set file [lindex [run_decks [list ${name}_$len] [list [deck ${name}_$len $band $vint 0 $fosc 7 0 $tstop]]] 0]
+        lassign [ring_freq [lindex [rises $file {v(ck)}] 0]] t_run f settle
+        if {$settle <= 3e-3} { return [list $t_run $f] }
+        note "$name: the ring's period still moves by [format %.2f [expr {$settle * 100}]] % after $len periods (start at [format %.1f [expr {$t_run * 1e9}]] ns)"
+    }
+    error "trim deck: the ring has not settled within 0.3 % after 400 periods"
+}
+
+# Tune the ring to f_target in the lock deck's own netlist
+# A mismatch sample draws each device's offsets in the order of the deck's instances, so the
+# oscillator decks of osc_tune, which also hold the bias cell and vmon, give the ring other
+# draws than the lock deck does: the lock decks ran up to 3 % off the frequency osc_tune had
+# found, while the four lock decks of one sample agreed within 0.05 %. A trim deck of the
+# lock deck's netlist (S = 0, P = 7) measures the ring at osc_tune's point. Where it is off
+# by more than trim_tol, osc_tune is asked once more, for the target divided by the ratio of
+# the two frequencies: over three samples at tt that ratio held within 0.2 % from band to
+# band (0.977 to 0.978 in one sample, 0.982 to 0.984 in another). Returns {band vint f
+# t_run}, f being the frequency the trim deck measured or, after the second tuning, the one
+# the ratio predicts; main checks every lock deck's own frequency against f_target.
+proc ::div::trim {f_target} {
+    variable trim_tol
+    lassign [osc_tune $f_target] band vint fosc
+    lassign [trim_deck trim $band $vint $fosc] t_run f
+    note "trim: band $band vint $vint: [format %.2f [expr {$f / 1e6}]] MHz in the lock netlist, [format %.2f [expr {$fosc / 1e6}]] MHz in the oscillator decks, ring runs from [format %.1f [expr {$t_run * 1e9}]] ns"
+    if {abs($f - $f_target) <= $trim_tol * $f_target} { return [list $band $vint $f $t_run] }
+    set ratio [expr {$f / $fosc}]
+    lassign [osc_tune [expr {$f_target / $ratio}]] band vint fosc
+    set f [expr {$fosc * $ratio}]
+    note "trim: band $band vint $vint: [format %.2f [expr {$fosc / 1e6}]] MHz in the oscillator decks, [format %.2f [expr {$f / 1e6}]] MHz in the lock netlist by the ratio [format %.5f $ratio]"
+    return [list $band $vint $f $t_run]
 }
 
 # Run the decks and return their data files
@@ -291,9 +368,10 @@ proc ::div::quad_spacing {file T tend} {
 
 proc ::div::main {} {
     variable dir
+    variable lock_tol
 
-    # Tune the ring to 1.2 GHz
-    lassign [osc_tune 1.2e9] band vint flock
+    # Tune the ring to 1.2 GHz in the lock deck's netlist
+    lassign [trim 1.2e9] band vint flock t_run
     note "lock: band $band vint $vint f [expr {$flock / 1e6}] MHz"
     set T [expr {1.0 / $flock}]
 
@@ -305,7 +383,7 @@ proc ::div::main {} {
     set ends {}
     foreach c $cases {
         lassign $c s p
-        set tstop [deck_time $T $p $s $ncyc]
+        set tstop [deck_time $t_run $T $p $s $ncyc]
         lappend names lock_s$s
         lappend texts [deck lock_s$s $band $vint 0 $flock $p $s $tstop]
         lappend ends $tstop
@@ -330,6 +408,13 @@ proc ::div::main {} {
             lappend unstepped $s
         } else {
             lappend margins [dict get $r margin]
+        }
+    }
+
+    # Every lock deck must have run within lock_tol of 1.2 GHz
+    foreach f $freqs {
+        if {abs($f / 1.2e9 - 1.0) > $lock_tol} {
+            error "a lock deck ran at [format %.2f [expr {$f / 1e6}]] MHz, more than [expr {100 * $lock_tol}] % from 1200 MHz"
         }
     }
 

@@ -64,7 +64,7 @@ proc ::div::top_main {} {
     note "front: f_ring_max [expr {$fmax / 1e6}] MHz, drive [expr {$ffront / 1e6}] MHz, ck 20-80 % rise $trise fall $tfall s, duty [dict get $x duty]"
 
     # Run the search deck (P = 8, S = 3) and the front deck
-    set tsearch [deck_time [expr {1.0 / $fsearch}] 8 3 $ncyc]
+    set tsearch [deck_time 0 [expr {1.0 / $fsearch}] 8 3 $ncyc]
     set tfront [expr {(4 * ($ncyc + 8) + 8) * $Tf}]
     lassign [front_deck $ffront $trise $tfall [dict get $x duty] $tfront] front tr
     lassign [run_decks {search front} [list [deck search 7 $vpre 0 $fsearch 8 3 $tsearch] $front]] fsearch_file ffront_file

@@ -40,7 +40,7 @@ meaning only.
        headroom rows.
      - Benches ``prescaler`` (rows ``divider_count``, ``swallow_window``) and
        ``prescaler_top`` (``divider_search_count``, ``divider_headroom``); planted fault
-       ``late_swallow`` on ``divider_count``. CI run of ebf8b60: no wrong period at the five corners and in the 16 mismatch samples; window margin 120.2 ps (ss_cold) to 350.5 ps (ff); top probe and front without a miscount or lost edge at the five corners. The samples ran up to 3 % off 1.2 GHz (``test.prescaler_mismatch_frequency``).
+       ``late_swallow`` on ``divider_count``. CI run of ebf8b60: no wrong period at the five corners and in the 16 mismatch samples; window margin 120.2 ps (ss_cold) to 350.5 ps (ff); top probe and front without a miscount or lost edge at the five corners. The samples ran up to 3 % off 1.2 GHz in that run; since then the ring is tuned in the lock deck's own netlist, and in ``signoff sim`` runs at tt and ss with samples 1 to 3 every lock deck ran within 0.3 % of it.
    * - R5
      - Loss of lock went unseen (warming, stopped reference).
      - high

@@ -8,4 +8,4 @@ out of reach, the row's `out_of_reach` names the three records.
 | Row | Attempts | Status |
 |---|---|---|
 | drift_hold (project row) | drift_hold-1, drift_hold-2 | met at the five corners after attempt 2 (bench osc) |
-| budget.prescaler_cpu (the plan's budget, not a limit) | budget.prescaler_cpu-1, budget.prescaler_cpu-2 | 10.8 to 12.3 CPU minutes a run against 5 |
+| budget.prescaler_cpu (the plan's budget, not a limit) | budget.prescaler_cpu-1, -2, -3 | 8.9 to 10.1 CPU minutes a run against 5 (signoff sim runs of attempt 3) |

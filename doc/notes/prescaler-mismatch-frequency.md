@@ -6,17 +6,39 @@ tuning put the ring at 1200 to 1202 MHz (`f_tune_mhz`) in every sample. The wind
 margins follow the frequency: 227 ps at 1235 MHz and 269 ps at 1180 MHz at tt. At the
 nominal corners the two frequencies agree within 0.4 %.
 
-Likely cause, not yet confirmed by a deck: each sample keeps its seed, but a device's
-mismatch draw depends on the deck it is in. The tuning decks hold the bias cell and
-vmon, while the lock decks take vref and the reference currents as ideal sources from a
-separate operating-point deck, so the ring, vtoi and band_dac of the lock deck do not
-carry the tuning decks' draws. The earlier lock decks, which held the bias cell, gave
-window margins within 1 ps of each other over three samples at tt.
+Cause, confirmed by decks of the lock netlist at tt samples 1 to 3: each sample keeps its
+seed, but a device's mismatch draw depends on the deck it is in. The tuning decks hold the
+bias cell and vmon, while the lock decks take vref and the reference currents as ideal
+sources, so the ring, vtoi and band_dac of the lock deck carry other draws. The ratio of
+the lock netlist's frequency to the tuning decks' held within 0.2 % from band to band in
+one sample (0.977 to 0.978 in sample 1, 0.982 to 0.984 in sample 2, 1.026 to 1.028 in
+sample 3), and the four lock decks of one sample agreed within 0.05 %.
 
-Fix, still open: tune the ring in the lock deck's own instance order (a short deck of
-the same netlist ahead of the lock run), so that every sample is judged at 1.2 GHz. Until
-then the rows under mismatch are judged at up to 3 % off 1.2 GHz, in both directions, and
-`signoff/pending` lists the item as `test.prescaler_mismatch_frequency`.
+Fix: the bench tunes the ring in the lock deck's own netlist. A trim deck (the S = 0 lock
+deck, 45 ns and 160 VCO periods) measures the ring at osc_tune's point; where it is more
+than 0.4 % off 1.2 GHz, osc_tune is asked for the target divided by the measured ratio.
+Every lock deck's own frequency must then lie within 1 % of 1.2 GHz, or the run fails.
+With `signoff sim signoff/falix.toml prescaler --corner tt --samples 3` the lock decks of
+samples 1 to 3 ran at 1197.5 to 1200.7 MHz, against 1174.6, 1180.2 and 1234.8 MHz in the
+CI run of c0768cd, and their window margins moved from 270.3, 268.8 and 227.3 ps to 252.1
+to 252.4 ps.
+
+## The ring's start
+
+Seen while building the trim deck: on some starts (at tt, ss and ff_hot, with the bench's
+start state on two ring nodes, with the oscillator bench's on six, and with none) the
+ring's supply node vring falls from about 1.5 V at the operating point to a few tens of
+mV within a nanosecond. It then charges only slowly, the ring stands still for about
+24 ns, and it runs up to 4 % fast while vring settles over about 100 periods. Which start
+a deck takes changes with small differences between decks. The first trim decks measured
+that settling as a frequency error of up to 4 %.
+
+Fix in the bench: the trim deck takes the ring's period over its last two divider
+patterns (56 periods) and compares it with the two before; where they differ by more than
+0.3 %, the trim deck runs again with 400 periods. Settled, the period still wanders by up
+to 0.15 % at ff_hot. Each lock deck's length allows the ring's start at 30 ns at least.
+Why vring charges so slowly after the collapse is not known yet; the loop's cold start
+in the phase-domain model and the controller's first band probe are where it would show.
 
 ## Two faults of the bench that it exposed
 
@@ -36,6 +58,6 @@ rise of pout (and of fb). The CI run of c0768cd stopped the planted late-swallow
 runs with an error where neither clock lay 0.1 T from all rises, so the fault went
 uncaught; the bench now notes that case and counts on, and on that run's data the fault
 gives 124 wrong periods at tt and 126 at ss. The decks
-hold 24 spare cycles. Judged again with the new choice, the data of the 21 prescaler runs (five corners and 16 samples)
+held 24 spare cycles then (since the trim, 4 after a start allowance of 30 ns). Judged again with the new choice, the data of the 21 prescaler runs (five corners and 16 samples)
 of that CI run gave no wrong period; the two short decks still ended short, since their
 length was set when they ran.

@@ -52,3 +52,17 @@ to nine bench runs at once (`signoff sim` at each corner, commit ebf8b60 less it
 change), and at ff one run reached its 15-minute time-out as its last deck ended. `.ci/run`
 therefore runs six bench runs at once. The run stays over its budget of 5 minutes, and
 `budget.prescaler_cpu` in `signoff/pending` holds the figure.
+
+## Prescaler runs past their time-out in CI
+
+Seen: the CI run of 7d783eb (six bench runs at once) took 80 minutes and ended SIGNOFF
+FAIL. 13 of the 21 runs of bench prescaler printed nothing, and the runs that did print
+took 12.7 to 14.9 CPU minutes, against 11.5 to 13.8 in the run of c0768cd on this
+machine; the others passed the bench's 15 minutes. With no figure at tt, the planted
+late-swallow fault's check found `divider_count` failing without the fault too.
+
+Cause: the run's CPU time stood within 10 % of its time-out, and the CI machine ran the
+same decks about a fifth slower.
+
+Fix: the record `budget.prescaler_cpu-3` in `doc/attempts/` gives the changes (the KLU
+solver, a trim deck in the lock deck's own netlist, shorter spares) and their figures.
