@@ -40,7 +40,7 @@ meaning only.
        headroom rows.
      - Benches ``prescaler`` (rows ``divider_count``, ``swallow_window``) and
        ``prescaler_top`` (``divider_search_count``, ``divider_headroom``); planted fault
-       ``late_swallow`` on ``divider_count``. CI run of ebf8b60: no wrong period at the five corners and in the 16 mismatch samples; window margin 120.2 ps (ss_cold) to 350.5 ps (ff); top probe and front without a miscount or lost edge at the five corners. The samples ran up to 3 % off 1.2 GHz in that run; since then the ring is tuned in the lock deck's own netlist, and in ``signoff sim`` runs at tt and ss with samples 1 to 3 every lock deck ran within 0.3 % of it.
+       ``late_swallow`` on ``divider_count``. CI run of ebf8b60: no wrong period at the five corners and in the 16 mismatch samples; window margin 120.2 ps (ss_cold) to 350.5 ps (ff); top probe and front without a miscount or lost edge at the five corners. The samples ran up to 3 % off 1.2 GHz in that run; since then the ring is tuned in the lock deck's own netlist; CI run of f27eca4: no wrong period at the five corners and in the 16 samples, every lock deck at 1197.4 to 1205.7 MHz, window margin 120.3 (ss_cold) to 350.3 ps (ff).
    * - R5
      - Loss of lock went unseen (warming, stopped reference).
      - high
@@ -68,7 +68,7 @@ meaning only.
      - Two lock runs: a settling run with a fitted behavioural oscillator and dividers,
        and twenty reference cycles on transistors started in lock.
      - Bench ``loop`` (rows ``lock_typical``, ``lock``, ``lock_count``,
-       ``lock_correction``); ``make loop`` keeps the whole-transistor run. CI run of ebf8b60: the settling run locks at the five corners (1.0 to 37.3 ppm, static error 1.0 to 20.9 ps); the transistor run has no count error at tt, ss and ff, and one wrong correction at ss (``signoff/pending``); whole loop at tt by ``make loop``: 7.4 ppm, 7.1 ps.
+       ``lock_correction``); ``make loop`` keeps the whole-transistor run. CI run of f27eca4: the settling run locks at the five corners (0.8 to 23.4 ppm, static error 1.0 to 24.7 ps); the transistor run has no count error and no wrong correction at the five corners, with the transistor loop resting about 42 ps from the settling run's static error at ss (``test.loop_fb_edge``); whole loop at tt by ``make loop``: 7.4 ppm, 7.1 ps.
    * - R10
      - Warming drives a locked loop to a vmon trip point.
      - high
@@ -109,12 +109,12 @@ meaning only.
      - medium
      - Count only cycles more than 30 ps from the settled static error, judged on vint.
      - Bench ``loop`` (row ``lock_correction``); known-answer test of the counting code
-       at a 45 ps static error. CI run of ebf8b60: no wrong correction at tt and ff, one at ss, where the transistor loop rests about 42 ps from the settling run's static error (open, with its note).
+       at a 45 ps static error. CI run of f27eca4: no wrong correction at the five corners; at ss the transistor loop still rests about 42 ps from the settling run's static error, most of it from fb's slow edge (``test.loop_fb_edge``, with its note).
    * - R17
      - The CI time budget left out the faults and underrated the prescaler.
      - high
      - A CPU budget per bench; top-frequency runs in their own bench.
-     - ``.ci/run`` prints each step's time and each bench run's CPU time. CI run of c0768cd: 68 minutes on 8 cores with seven bench runs at once, bench prescaler 11.5 to 13.8 CPU minutes a run against 5, loop 8.6 to 9.5 against 5; over the budget, listed as ``budget.*`` rows.
+     - ``.ci/run`` prints each step's time and each bench run's CPU time. CI run of f27eca4: 57 minutes on 8 cores with six bench runs at once, bench prescaler 9.3 to 11.7 CPU minutes a run against 5, loop 5.5 to 6.0 against 5, prescaler_top 2.9 to 3.1 against 2; over the budget, listed as ``budget.*`` rows.
    * - R18
      - P and S could land in the counters' load aperture outside lock.
      - medium

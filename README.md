@@ -27,11 +27,11 @@ controller, the phase-domain model and the layout are not built yet.
 ## Results
 
 Every figure below is from the sign-off run in `.ci/run` on a clean clone of commit
-c0768cd (8 cores, seven bench runs at once, 2026-12-23; `.ci/run` now runs six), read from its benches' logs. Its
-verdict was SIGNOFF FAIL, on the planted late-swallow fault's check alone: the bench stopped on the fault's irregular edges instead of counting them, which was fixed after that run (the note on the prescaler's lock frequency under mismatch); every failing row of the specification was on the open list. All cells are schematics with estimated wire loads; nothing is
-drawn yet. The rows that the phase-domain model and the controller judge (bandwidth,
-phase margin, lock time, jitter, model agreement, the logic rows) are not built yet and
-stand in `signoff/pending` with every other open item.
+f27eca4 (8 cores, six bench runs at once, 2026-12-23), read from its benches' logs. Its
+verdict was SIGNOFF OPEN: every failing row is one that the phase-domain model or the
+controller judges (bandwidth, phase margin, lock time, jitter, model agreement, the logic
+rows), not built yet and on the open list, `signoff/pending`, with every other open item.
+All cells are schematics with estimated wire loads; nothing is drawn yet.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -41,12 +41,12 @@ stand in `signoff/pending` with every other open item.
 | Divider, 1000 cycles at 1.2 GHz (`divider_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divider at the top search probe (`divider_search_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divide-by-2 stages at 1.15 f_ring_max (`divider_headroom`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 2.7 | 2.3 | 1.2 | 37.3 | 1.0 |
+| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 3.5 | 1.8 | 0.8 | 23.4 | 5.2 |
 | Count errors, transistor run (`lock_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Wrong corrections, transistor run (`lock_correction`) | 0 | 0 | 1 | 0 | 0 | 0 |
-| Static phase error (`static_phase_error`), ps | ≤ 120 | 4.8 | 1.0 | 7.2 | 20.9 | 8.2 |
-| Reference spur (`reference_spur`), dBc | ≤ −33 | −45.8 | −51.4 | −41.4 | −62.2 | −47.6 |
-| Power at 1.2 GHz (`power`), mW | ≤ 14 (tt) | 6.07 | 5.24 | 7.07 | 5.03 | 7.40 |
+| Wrong corrections, transistor run (`lock_correction`) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Static phase error (`static_phase_error`), ps | ≤ 120 | 5.3 | 1.0 | 6.4 | 24.7 | 8.9 |
+| Reference spur (`reference_spur`), dBc | ≤ −33 | −45.6 | −51.4 | −41.8 | −63.0 | −47.2 |
+| Power at 1.2 GHz (`power`), mW | ≤ 14 (tt) | 6.07 | 5.24 | 7.08 | 5.04 | 7.40 |
 | Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.3 | 2.8 | 18.3 | 8.5 | 9.2 |
 | Lock detector window (`lockdet_window`, project row), ns | 0.7 to 1.4 | 0.99 | 1.09 | 0.90 | 1.25 | 0.84 |
 | vprop pole (`vprop_pole`, project row), MHz | ≥ 10.4 (tt, ss) | 22.5 | 16.8 |  |  |  |
@@ -54,11 +54,12 @@ stand in `signoff/pending` with every other open item.
 The divider under mismatch (`divider_count_mismatch`, `swallow_window`, 8 samples each
 at tt and ss):
 
-- tt: miscounts 0,0,0,0,0,0,0,0; window margin mean 248.2 ps, σ 17.8 ps, mean − 3σ 194.9 ps over 8 samples
-- ss: miscounts 0,0,0,0,0,0,0,0; window margin mean 129.6 ps, σ 12.7 ps, mean − 3σ 91.5 ps over 8 samples
+- tt: miscounts 0,0,0,0,0,0,0,0; window margin mean 252.5 ps, σ 2.2 ps, mean − 3σ 245.8 ps over 8 samples
+- ss: miscounts 0,0,0,0,0,0,0,0; window margin mean 131.4 ps, σ 2.8 ps, mean − 3σ 123.1 ps over 8 samples
 
-The lock decks of the mismatch samples ran up to 3 % off 1.2 GHz, as the note on the
-prescaler's lock frequency under mismatch explains; `signoff/pending` lists it.
+Each run tunes the ring in the lock deck's own netlist, so every lock deck of that run,
+samples included, ran at 1197.4 to 1205.7 MHz (note on the prescaler's lock frequency
+under mismatch).
 
 The whole loop on transistors at tt (`make loop`, 2f99db0) locked from a preset band and
 vint: 7.4 ppm, a static phase error of 7.1 ps, and the 1 ns reference step taken
@@ -110,15 +111,16 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 
 | Bench | What one run simulates | CPU min a run (tt) | Budget |
 |---|---|---|---|
-| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures | 1.3 to 1.5 | 2 |
-| prescaler | 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3), about 3.9 µs in all | 11.5 to 13.8 | 5 |
-| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max | 4.0 to 4.8 | 2 |
-| lockdet | the lock detector's window at both inputs | 0.5 to 0.7 | |
-| loop | oscillator fit, the settling run (4 µs) and 20 reference cycles on transistors | 8.6 to 9.5 | 5 |
-| cpfilter | pumps' currents and match over the window, PFD reset, the vprop pole | 2.1 to 2.6 | |
+| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures | 1.2 to 1.4 | 2 |
+| prescaler | a trim deck, then 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3), about 3.9 µs in all | 9.3 to 11.7 | 5 |
+| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max | 2.9 to 3.1 | 2 |
+| lockdet | the lock detector's window at both inputs | 0.4 to 0.5 | |
+| loop | oscillator fit, the settling run (4 µs) and 20 reference cycles on transistors | 5.5 to 6.0 | 5 |
+| cpfilter | pumps' currents and match over the window, PFD reset, the vprop pole | 1.9 to 2.2 | |
 
-`.ci/run` on a clean clone of c0768cd took 68 minutes on 8 cores, almost all of it in
-`signoff run`, against the plan's time budget of about 30 minutes; `budget.ci_time` in
+`.ci/run` on a clean clone of f27eca4 took 57 minutes on 8 cores (3443 s; `signoff run`
+3420 s, of which the spec check 2831 s and the planted fault's five prescaler runs 587 s),
+against the issue's 45 and the plan's time budget of about 30; `budget.ci_time` in
 `signoff/pending` holds it. The CPU minutes above are the range over the corners and
 samples of that run.
 

@@ -15,20 +15,29 @@ ss therefore rests about 42 ps from the settling run's static error, and the cyc
 7.5 ps at mid-window and 30.9 ps at the window's low end (bench cpfilter), which does not
 explain 42 ps alone.
 
-Likely cause, from the decks of `signoff sim signoff/falix.toml loop --corner ss` with the
-KLU solver: the transistor oscillator has not settled when the pre-run measures it. In the
-100 ns pre-run the ring's period, over groups of ten, creeps from 829.2 to 834.7 ps, and
-the pre-run takes the frequency from its last 30 ns, from which the closed run's vint is
-set. In the closed run the period, over groups of 30, starts at 831.3 ps and reaches
-834.8 ps only after about 400 ns. The ring thus runs about 0.2 % fast in the first cycles
-of the closed run, fb leads, and the error rests at -70 to -103 ps before the reference
-step while the integral path takes the frequency error up (track: +45, +20, +2, -45, -84,
--100, -103, -70, -73, -83 ps). At tt the same creep is smaller (821 to 834 ps in the
-pre-run, mostly in its first ten periods). That run gave no wrong correction at ss
-(the cycle near the loop's own rest point fell on the right side of it this time), and
-none at tt.
+Cause: fb's edge. The settling run's behavioural fb (a tanh edge through 500 Ohm and
+2 fF) rose in 42 ps (10 to 90 %) at ss, like ref, while the transistor divider's fb,
+driven by program_ctr's 1.68/0.84 um output inverter, rose in 158 ps. The PFD's delay
+grows with its input's rise time, so the two runs rest at different phase errors measured
+at vdd/2. Decks of the settling run at ss (`signoff sim` of bench loop, KLU), with only
+the behavioural fb slowed by a larger resistor: static error +1.0 ps at a 42 ps rise,
+-23.7 ps at 163 ps, -50.0 ps at 367 ps. Most of the 42 ps is this.
 
-Fix, not made yet: let the pre-run's oscillator settle before its frequency is taken (a
-longer pre-run, or vint corrected from the period over its last divider periods after a
-settling check, as bench prescaler's trim deck does), then judge the corrections against a
-loop that starts in equilibrium.
+Also seen on the way, and not the cause: in the 100 ns pre-run the ring's period, over
+groups of ten, creeps from 829.2 to 834.7 ps and is flat within 0.05 % over its last 50
+periods, from which the closed run's vint is set.
+
+Fix, tried and not landed yet: program_ctr's fb driver at 6.72/3.36 um with its first
+stage at 1.68/0.84 um (a fanout of 4 each). fb then rose in 73.5 ps at ss in the
+transistor run. That run (`signoff sim signoff/falix.toml loop --corner ss`, beside the CI
+run of f27eca4) gave no wrong correction and tracked +153, +135, +102, +92, +81, +67, +44,
++17, -22, +8 ps before the 300 ps step and -256, -208, -156, -87, -56, -43, -24, -17, -39,
+-21 ps after it; without the change the same run rested at -70 to -103 ps before the
+step. With the change, `signoff sim` of bench loop gave no count error and no wrong
+correction at the five corners, and bench prescaler at tt and ss and prescaler_top at tt
+no wrong period. It was not committed because its CI run could not finish in the same
+session; `test.loop_fb_edge` in `signoff/pending` holds it.
+
+The CI run of f27eca4 (without the change, KLU solver) gave no wrong correction at any
+corner, ss included: the cycle near the transistor loop's own rest point fell on the right
+side of it in that run, so the row passes there with the offset still in place.
