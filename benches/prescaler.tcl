@@ -84,15 +84,26 @@ proc ::div::rises {file cols} {
     return $out
 }
 
-# Find the ck rise from which the ring runs: the last one after a period over 3 T
+# Index of the ck rise from which the ring runs: the last one after a period over 3 T
+proc ::div::start_index {ck T} {
+    set i0 0
+    for {set i 1} {$i < [llength $ck]} {incr i} {
+        if {[lindex $ck $i] - [lindex $ck [expr {$i - 1}]] > 3.0 * $T} { set i0 $i }
+    }
+    return $i0
+}
+
+# Find the ck rise from which the ring runs, T taken over the last 100 periods
 proc ::div::ring_start {ck} {
     if {[llength $ck] < 200} { error "too few ck edges to find the ring's start" }
     set T [expr {([lindex $ck end] - [lindex $ck end-100]) / 100.0}]
-    set start [lindex $ck 0]
-    for {set i 1} {$i < [llength $ck]} {incr i} {
-        if {[lindex $ck $i] - [lindex $ck [expr {$i - 1}]] > 3.0 * $T} { set start [lindex $ck $i] }
-    }
-    return $start
+    return [lindex $ck [start_index $ck $T]]
+}
+
+# Divider periods of fb skipped after the ring's start: the entry, in whole periods
+proc ::div::fb_skip {p} {
+    variable entry_cycles
+    return [expr {($entry_cycles + $p - 1) / $p}]
 }
 
 # Choose the clock column that a signal's periods are counted against
@@ -195,7 +206,7 @@ proc ::div::deck_time {t_run T p s ncyc} {
     variable start_allow
     set t_run [expr {max($t_run, $start_allow)}]
     set n [expr {4 * $p - $s}]
-    set skip_fb [expr {($entry_cycles + $p - 1) / $p}]
+    set skip_fb [fb_skip $p]
     set cycles [expr {max($entry_cycles + $ncyc + 1, ($skip_fb + $ncyc / $p + 1) * $p) + $spare}]
     return [expr {$t_run + 2e-9 + ($entry_cycles * 4.0 + ($cycles - $entry_cycles) * double($n) / $p) * $T}]
 }
@@ -213,10 +224,7 @@ proc ::div::deck_time {t_run T p s ncyc} {
 proc ::div::ring_freq {ck} {
     if {[llength $ck] < 60} { error "trim deck: too few ck edges ([llength $ck]): the ring did not run" }
     set T [expr {([lindex $ck end] - [lindex $ck end-56]) / 56.0}]
-    set i0 0
-    for {set i 1} {$i < [llength $ck]} {incr i} {
-        if {[lindex $ck $i] - [lindex $ck [expr {$i - 1}]] > 3.0 * $T} { set i0 $i }
-    }
+    set i0 [start_index $ck $T]
     if {[llength $ck] - $i0 < 113} { return [list [lindex $ck $i0] [expr {1.0 / $T}] 1.0] }
     set Tb [expr {([lindex $ck end-56] - [lindex $ck end-112]) / 56.0}]
     return [list [lindex $ck $i0] [expr {1.0 / $T}] [expr {abs($Tb / $T - 1.0)}]]
@@ -291,7 +299,7 @@ proc ::div::judge {label file p s ncyc} {
     variable entry_cycles
     set n [expr {4 * $p - $s}]
     set skip $entry_cycles
-    set skip_fb [expr {($entry_cycles + $p - 1) / $p}]
+    set skip_fb [fb_skip $p]
     lassign [rises $file {v(ck) v(ckb) v(xdiv.pout) v(fb)}] ck ckb po fb
     set t_run [ring_start $ck]
     set po [lmap x $po {expr {$x >= $t_run ? $x : [continue]}}]
