@@ -143,8 +143,8 @@ proc ::osc::vco_lines {band vint dvprop} {
         if {($band >> $i) & 1} { set lv "{vdd}" } else { set lv 0 }
         append t "Vb$i band$i 0 $lv\n"
     }
-    append t "Vosc vddo 0 {vdd}\n"
-    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
+    append t "Vosc vddo 0 {vdd}\nVfast fast 0 0\n"
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac fast ck ckb vddo 0 vco\n"
     return $t
 }
 
@@ -287,8 +287,8 @@ proc ::osc::batch_run {name todo temp} {
         set t [string map [list ".include $header\n" ".include $header\n.temp $temp\n"] $t]
     }
     append t "Vint vint 0 0\nVdp vprop vref 0\nVb2 band2 0 0\nVb1 band1 0 0\nVb0 band0 0 0\n"
-    append t "Vosc vddo 0 {vdd}\n"
-    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
+    append t "Vosc vddo 0 {vdd}\nVfast fast 0 0\n"
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac fast ck ckb vddo 0 vco\n"
     append t [::osc::loads]
     append t "$::osc::ic\n.option method=trap $::osc::batch_options\n.control\n"
     set level [expr {$vdd / 2.0}]
