@@ -13,8 +13,8 @@ JOBS       ?= $(shell nproc)
 MEAS_LIMIT    ?= 600
 SIGNOFF_LIMIT ?= 5400
 
-.PHONY: all netlist loop osc prescaler lockdet cpfilter lockplot test test-meas signoff clean
-# Later issues add: model layout logic sweeps datasheet
+.PHONY: all netlist loop osc prescaler lockdet cpfilter model lockplot test test-meas signoff clean
+# Later issues add: layout logic sweeps datasheet
 
 all: netlist
 
@@ -43,6 +43,10 @@ lockdet: netlist
 
 cpfilter: netlist
 	signoff sim $(CONFIG) cpfilter --corner $(CORNER)
+
+# Bandwidth and margin over N and the control window, from this corner's block decks
+model: netlist
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Copy the lock transient of the last bench loop run at tt
 lockplot:

@@ -1,0 +1,184 @@
+"""Block measurements of bench model and the loop over N and the control window."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
+
+from .codes import N_MIN, N_MAX, pump_code
+from .errors import ModelError
+from .loop import Loop
+
+# record: number of values after the record's name
+SCALARS = {"f_ref_hz": 1, "window_v": 2, "vpreset_v": 1, "vref_v": 1, "dvprop_v": 1, "filter": 3}
+TABLES = {"osc": 4, "pump": 6}
+
+
+def read_inputs(path):
+    """Records of a bench input file: `name value...` a line, `#` comments.
+
+    Scalars: f_ref_hz, window_v (low high), vpreset_v, vref_v, dvprop_v, filter (R_P ohm,
+    C_P F, C_I F). Tables: osc (band, vint V, vprop - vref V, f Hz) and pump (code, vout V,
+    integral up, integral dn, proportional up, proportional dn, each A and positive).
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    scalars, tables = {}, {name: [] for name in TABLES}
+    for number, line in enumerate(lines, 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        name, text = words[0], words[1:]
+        width = SCALARS.get(name, TABLES.get(name))
+        if width is None:
+            raise ModelError(f"{path}:{number}: unknown record {name!r}")
+        if len(text) != width:
+            raise ModelError(f"{path}:{number}: {name} needs {width} values, has {len(text)}")
+        try:
+            values = [float(word) for word in text]
+        except ValueError as error:
+            raise ModelError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(v) for v in values):
+            raise ModelError(f"{path}:{number}: value not finite")
+        if name in TABLES:
+            tables[name].append(values)
+        elif name in scalars:
+            raise ModelError(f"{path}:{number}: {name} given twice")
+        else:
+            scalars[name] = values if width > 1 else values[0]
+    missing = [name for name in SCALARS if name not in scalars] + [name for name in TABLES if not tables[name]]
+    if missing:
+        raise ModelError(f"{path}: missing records: {', '.join(missing)}")
+    return scalars, {name: np.array(rows) for name, rows in tables.items()}
+
+
+@dataclass
+class Band:
+    """One band over the control window's vint grid: f, K_I = df/dvint and K_P = df/dvprop."""
+
+    code: int
+    vint: np.ndarray
+    f: np.ndarray
+    k_int: np.ndarray
+    k_prop: np.ndarray
+
+    def holds(self, f):
+        return self.f[0] <= f <= self.f[-1]
+
+    def frequency(self, vint):
+        return float(CubicSpline(self.vint, self.f)(vint))
+
+    def lock_point(self, f):
+        """vint, K_I and K_P where the band runs at f."""
+        spline = CubicSpline(self.vint, self.f)
+        vint = brentq(lambda v: spline(v) - f, self.vint[0], self.vint[-1], xtol=1e-9)
+        return vint, float(spline.derivative()(vint)), float(np.interp(vint, self.vint, self.k_prop))
+
+
+def fit_bands(osc, dvprop, window):
+    """Bands from the osc table, each measured on one vint grid spanning the window with
+    vprop - vref = +-dvprop at every vint:
+
+        f(vint) = (f(vint, +dvprop) + f(vint, -dvprop)) / 2
+        K_P(vint) = (f(vint, +dvprop) - f(vint, -dvprop)) / (2 dvprop)
+        K_I(vint) = df/dvint of a cubic spline through f(vint)
+
+    The mean lies within about 0.1 % of f at vprop = vref (bench model at tt, 50 mV); the
+    difference changes by under 0.1 % of K_I over the window.
+    """
+    if dvprop <= 0:
+        raise ModelError(f"dvprop_v must be positive, not {dvprop}")
+    for value in np.unique(osc[:, 0]):
+        if value != round(value) or not 0 <= value <= 7:
+            raise ModelError(f"band {value} is not a code 0 to 7")
+    if not np.all(np.isclose(np.abs(osc[:, 2]), dvprop, atol=1e-9)):
+        raise ModelError(f"a vprop - vref other than +-{dvprop} V")
+    bands = {}
+    for code in sorted({int(b) for b in osc[:, 0]}):
+        rows = osc[osc[:, 0] == code]
+        low = rows[rows[:, 2] < 0]
+        high = rows[rows[:, 2] > 0]
+        low, high = low[np.argsort(low[:, 1])], high[np.argsort(high[:, 1])]
+        grid = high[:, 1]
+        if len(np.unique(grid)) != len(grid) or len(np.unique(low[:, 1])) != len(low[:, 1]):
+            raise ModelError(f"band {code}: a vint measured twice")
+        if len(grid) < 4:
+            raise ModelError(f"band {code}: {len(grid)} vint points, at least 4 needed")
+        if len(low) != len(high) or not np.allclose(low[:, 1], grid, atol=1e-9, rtol=0):
+            raise ModelError(f"band {code}: vprop - vref = -{dvprop} and +{dvprop} V not on one vint grid")
+        if abs(grid[0] - window[0]) > 1e-6 or abs(grid[-1] - window[1]) > 1e-6:
+            raise ModelError(f"band {code}: vint grid {grid[0]} to {grid[-1]} V is not the window")
+        f = (high[:, 3] + low[:, 3]) / 2
+        if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+            raise ModelError(f"band {code}: frequency does not rise with vint")
+        k_int = CubicSpline(grid, f).derivative()(grid)
+        k_prop = (high[:, 3] - low[:, 3]) / (2 * dvprop)
+        if np.any(k_int <= 0) or np.any(k_prop <= 0):
+            raise ModelError(f"band {code}: K_I or K_P not positive over the window")
+        bands[code] = Band(code, grid, f, k_int, k_prop)
+    if not bands:
+        raise ModelError("no band measured over the control window")
+    return bands
+
+
+def locked_band(bands, f, vpreset):
+    """The band that the search keeps for f: of the bands that hold f over the control window,
+    the one whose frequency at vpreset lies nearest f."""
+    holding = [b for b in bands.values() if b.holds(f)]
+    if not holding:
+        raise ModelError(f"no measured band holds {f / 1e6:.1f} MHz over the control window")
+    return min(holding, key=lambda b: (abs(b.frequency(vpreset) - f), b.code))
+
+
+def pump_currents(pump, code, vout):
+    """Mean of up and dn of both pumps at a code, each interpolated at vout:
+    (integral A, proportional A, integral mismatch, proportional mismatch)."""
+    rows = pump[np.isclose(pump[:, 0], code)]
+    if len(rows) < 2:
+        raise ModelError(f"pump code {code} not measured")
+    rows = rows[np.argsort(rows[:, 1])]
+    if np.any(rows[:, 2:] <= 0):
+        raise ModelError(f"pump code {code}: a current is not positive")
+    if not rows[0, 1] - 1e-9 <= vout <= rows[-1, 1] + 1e-9:
+        raise ModelError(f"pump code {code}: vout {vout} V outside {rows[0, 1]} to {rows[-1, 1]} V")
+    up_int, dn_int, up_prop, dn_prop = (np.interp(vout, rows[:, 1], rows[:, k]) for k in range(2, 6))
+    return ((up_int + dn_int) / 2, (up_prop + dn_prop) / 2,
+            abs(up_int - dn_int) / (up_int + dn_int) * 2, abs(up_prop - dn_prop) / (up_prop + dn_prop) * 2)
+
+
+def sweep(scalars, tables):
+    """Every case of the loop: for each N, the locked band at every vint of the control window's
+    grid, with K_I and K_P there, the integral pump's current at vout = vint and the proportional
+    pump's at vref. Returns a list of dicts: n, band, vint, code and the loop's figures."""
+    window = scalars["window_v"]
+    if not window[0] < scalars["vpreset_v"] < window[1]:
+        raise ModelError(f"vpreset {scalars['vpreset_v']} V outside the window {window}")
+    r_prop, c_prop, c_int = scalars["filter"]
+    bands = fit_bands(tables["osc"], scalars["dvprop_v"], window)
+    f_ref = scalars["f_ref_hz"]
+    cases = []
+    for n in range(N_MIN, N_MAX + 1):
+        code = pump_code(n)
+        band = locked_band(bands, n * f_ref, scalars["vpreset_v"])
+        for vint, k_int, k_prop in zip(band.vint, band.k_int, band.k_prop):
+            i_int, _, _, _ = pump_currents(tables["pump"], code, vint)
+            _, i_prop, _, _ = pump_currents(tables["pump"], code, scalars["vref_v"])
+            loop = Loop(k_int=k_int, k_prop=k_prop, i_int=i_int, i_prop=i_prop, c_int=c_int,
+                        r_prop=r_prop, c_prop=c_prop, n=n, f_ref=f_ref)
+            case = dict(n=n, band=band.code, vint=float(vint), code=code, k_int=float(k_int),
+                        k_prop=float(k_prop), i_int=i_int, i_prop=i_prop)
+            case.update(loop.figures())
+            cases.append(case)
+    return cases
+
+
+def worst(cases, key, pick):
+    """The case with the smallest (pick=min) or largest (pick=max) value of key."""
+    if not cases:
+        raise ModelError("no case to judge")
+    return pick(cases, key=lambda case: case[key])

@@ -1,0 +1,99 @@
+"""Command line of the model: pump codes, and the loop over N and the control window."""
+
+import argparse
+import sys
+
+from .blocks import read_inputs, sweep, worst, fit_bands, pump_currents
+from .codes import N_MIN, N_MAX, pump_code
+from .errors import ModelError
+from .loop import Loop
+
+
+def note(text):
+    print(f"model: {text}", file=sys.stderr)
+
+
+def print_codes(args):
+    for n in range(N_MIN, N_MAX + 1):
+        print(n, pump_code(n))
+
+
+def print_sweep(args):
+    scalars, tables = read_inputs(args.inputs)
+    cases = sweep(scalars, tables)
+
+    # Report each N at its lock point and over the window
+    bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"])
+    r_prop, c_prop, c_int = scalars["filter"]
+    f_ref = scalars["f_ref_hz"]
+    note(f"R_P {r_prop / 1e3:.2f} kOhm, C_P {c_prop * 1e12:.3f} pF, C_I {c_int * 1e12:.3f} pF, "
+         f"PFD delay T_ref/2 = {0.5e9 / f_ref:.2f} ns")
+    for band in bands.values():
+        note(f"band {band.code}: {band.f[0] / 1e6:.1f} to {band.f[-1] / 1e6:.1f} MHz over the window, "
+             f"K_I {band.k_int.min() / 1e6:.0f} to {band.k_int.max() / 1e6:.0f}, "
+             f"K_P {band.k_prop.min() / 1e6:.0f} to {band.k_prop.max() / 1e6:.0f} MHz/V")
+    for n in range(N_MIN, N_MAX + 1):
+        mine = [c for c in cases if c["n"] == n]
+        band = bands[mine[0]["band"]]
+        vint, k_int, k_prop = band.lock_point(n * f_ref)
+        i_int, _, mm_int, _ = pump_currents(tables["pump"], pump_code(n), vint)
+        _, i_prop, _, mm_prop = pump_currents(tables["pump"], pump_code(n), scalars["vref_v"])
+        at_lock = Loop(k_int=k_int, k_prop=k_prop, i_int=i_int, i_prop=i_prop, c_int=c_int,
+                       r_prop=r_prop, c_prop=c_prop, n=n, f_ref=f_ref).figures()
+        note(f"N {n} code {pump_code(n)} band {band.code} lock vint {vint:.3f} V: "
+             f"K_I {k_int / 1e6:.0f} K_P {k_prop / 1e6:.0f} MHz/V, I_I {i_int * 1e6:.2f} "
+             f"I_P {i_prop * 1e6:.2f} uA (up/dn {100 * mm_int:.1f} {100 * mm_prop:.1f} %), "
+             f"f_c {at_lock['fc_hz'] / 1e6:.3f} MHz, PM {at_lock['pm_deg']:.1f} deg, "
+             f"-3 dB {at_lock['bw_hz'] / 1e6:.3f} MHz; over the window -3 dB "
+             f"{min(c['bw_hz'] for c in mine) / 1e6:.3f} to {max(c['bw_hz'] for c in mine) / 1e6:.3f} MHz, "
+             f"PM from {min(c['pm_deg'] for c in mine):.1f} deg")
+    if args.write:
+        with open(args.write, "w") as handle:
+            keys = list(cases[0])
+            handle.write(" ".join(keys) + "\n")
+            for case in cases:
+                handle.write(" ".join(f"{case[k]:.6g}" for k in keys) + "\n")
+
+    # Print the worst cases
+    bw_min = worst(cases, "bw_hz", min)
+    bw_max = worst(cases, "bw_hz", max)
+    pm_min = worst(cases, "pm_deg", min)
+    note("every figure below is an estimate of the phase-domain model from this corner's block decks, "
+         f"over N = {N_MIN} to {N_MAX} and the locked band's vint grid over the control window "
+         f"({len(cases)} cases)")
+    for label, case in (("lowest -3 dB", bw_min), ("highest -3 dB", bw_max), ("lowest margin", pm_min)):
+        note(f"{label}: N {case['n']} band {case['band']} vint {case['vint']:.3f} V")
+    figures = [
+        ("bw_min_mhz", bw_min["bw_hz"] / 1e6, "%.4f"),
+        ("bw_max_mhz", bw_max["bw_hz"] / 1e6, "%.4f"),
+        ("pm_min_deg", pm_min["pm_deg"], "%.2f"),
+        ("fc_min_mhz", worst(cases, "fc_hz", min)["fc_hz"] / 1e6, "%.4f"),
+        ("fc_max_mhz", worst(cases, "fc_hz", max)["fc_hz"] / 1e6, "%.4f"),
+        ("zero_min_khz", worst(cases, "zero_hz", min)["zero_hz"] / 1e3, "%.1f"),
+        ("peaking_max_db", worst(cases, "peaking_db", max)["peaking_db"], "%.3f"),
+        ("bw_min_n", bw_min["n"], "%d"),
+        ("bw_min_band", bw_min["band"], "%d"),
+        ("bw_max_n", bw_max["n"], "%d"),
+        ("bw_max_band", bw_max["band"], "%d"),
+        ("pm_min_n", pm_min["n"], "%d"),
+        ("pm_min_band", pm_min["band"], "%d"),
+    ]
+    for name, value, fmt in figures:
+        print(f"{name} = {fmt % value}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("codes", help="pump code for each N").set_defaults(run=print_codes)
+    run = commands.add_parser("sweep", help="the loop over N and the control window from a bench's inputs")
+    run.add_argument("inputs")
+    run.add_argument("--write", help="file for every case's figures")
+    run.set_defaults(run=print_sweep)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except ModelError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    return 0
