@@ -53,22 +53,36 @@ foreach line [python_lines codes] {
     dict set codes $n $code
 }
 set code_list [lsort -integer -unique [dict values $codes]]
-set f_lo [expr {[tcl::mathfunc::min {*}[dict keys $codes]] * $FREF}]
 set f_hi [expr {[tcl::mathfunc::max {*}[dict keys $codes]] * $FREF}]
 puts stderr "model.tcl: corner $corner, window $wl to $wh V, vpreset $vpre V, pump codes $code_list"
 
-# Measure every band on the window's grid with vprop at vref +- DVPROP
-# The grid holds both window edges and vpreset, where the search compares the bands.
+# Measure the bands on the window's grid with vprop at vref +- DVPROP
+# The grid holds both window edges and vpreset, where the search compares the bands. Only
+# the bands whose range over the window holds some N f_ref get the inner points.
 set grid [list $wl [expr {($wl + $vpre) / 2}] $vpre [expr {($vpre + $wh) / 2}] $wh]
-# osclib sizes each point's run from points measured at vprop = vref only, so each band is
-# seeded there at vpreset first.
+set steps [list -$DVPROP $DVPROP]
+
+# Seed osclib's run lengths, which it estimates from points at vprop = vref only
 ::osc::batch [lmap b {0 1 2 3 4 5 6 7} {list $b $vpre 0}] -name model_seed
+
+# Find the bands that hold some N f_ref
 set points {}
+foreach b {0 1 2 3 4 5 6 7} { foreach v [list $wl $wh] { foreach d $steps { lappend points [list $b $v $d] } } }
+set results [::osc::batch $points -name model_edges]
+set kept {}
 foreach b {0 1 2 3 4 5 6 7} {
-    foreach v $grid {
-        foreach d [list -$DVPROP $DVPROP] { lappend points [list $b $v $d] }
-    }
+    lassign [lmap r [lrange $results [expr {4 * $b}] [expr {4 * $b + 3}]] {dict get $r f}] low_minus low_plus high_minus high_plus
+    set f_low [expr {($low_minus + $low_plus) / 2}]
+    set f_high [expr {($high_minus + $high_plus) / 2}]
+    set holds [llength [lmap n [dict keys $codes] {expr {$f_low <= $n * $FREF && $n * $FREF <= $f_high ? $n : [continue]}}]]
+    puts stderr [format "model.tcl: band %d, %.1f to %.1f MHz over the window, holds %d of the N f_ref" $b [expr {$f_low / 1e6}] [expr {$f_high / 1e6}] $holds]
+    if {$holds} { lappend kept $b }
 }
+if {![llength $kept]} { fail "no band holds any N f_ref over the control window" }
+
+# Measure the kept bands over the whole grid
+set points {}
+foreach b $kept { foreach v $grid { foreach d $steps { lappend points [list $b $v $d] } } }
 set osc_rows {}
 set vring_pick {}
 foreach p $points r [::osc::batch $points -name model_grid] {
@@ -81,7 +95,7 @@ foreach p $points r [::osc::batch $points -name model_grid] {
     }
 }
 set vring [lindex $vring_pick 1]
-puts stderr "model.tcl: 8 + [llength $points] oscillator points, vring [format %.3f $vring] V for the .ac deck"
+puts stderr "model.tcl: bands $kept; oscillator points: 8 seeds, 32 at the window's edges, [expr {6 * [llength $kept]}] inside; vring [format %.3f $vring] V for the .ac deck"
 
 # Pump currents: DC deck, each pump fed by its bias cell
 # One bias cell feeds the up copies, another the dn copies. The outputs sit on one swept
