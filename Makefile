@@ -62,7 +62,7 @@ define timed
 endef
 
 test-meas:
-	$(call timed,meas,$(MEAS_LIMIT),$(PYTHON) -m pytest -q meas/tests)
+	$(call timed,meas,$(MEAS_LIMIT),$(PYTHON) -m pytest -q meas/tests model/tests)
 
 signoff: netlist
 	$(call timed,signoff,$(SIGNOFF_LIMIT),signoff run $(CONFIG) -j $(JOBS))
