@@ -1,0 +1,38 @@
+"""Command-line subcommand of the start-up bench: startup."""
+
+from .errors import MeasError
+from .edges import edges
+from .startup import settle_time, longest_gap, clock_pin
+
+
+def cmd_startup(a, tr):
+    if a.t0 is None:
+        raise MeasError("startup: --t0, the enable's time, is required")
+    t, ck = tr.get(a.ck)
+    e = edges(t, ck, a.level)
+    e = e[e > a.t0]
+    if len(e) < 2:
+        raise MeasError(f"{a.ck}: {len(e)} edges after the start, the oscillator did not run")
+    settle, f_final = settle_time(e, a.t0, a.tol, a.window, a.final)
+    gap, gap_end = longest_gap(e)
+    period = 1.0 / f_final
+    t1 = e[-1]
+    t0 = e[-1 - a.last]
+    tp, vp = tr.get(a.out)
+    pin = clock_pin(tp, vp, a.vdd, t0 - 0.25 * period, t1 + 0.25 * period)
+    return [("settle_ns", settle * 1e9), ("stall_ns", gap * 1e9), ("stall_end_ns", gap_end * 1e9),
+            ("first_edge_ns", (e[0] - a.t0) * 1e9), ("f_final_mhz", f_final * 1e-6),
+            ("out_duty_pct", pin["duty_pct"]), ("out_swing_v", pin["swing_v"]),
+            ("out_rise_ps", pin["rise_ps"]), ("out_fall_ps", pin["fall_ps"]), ("out_periods", pin["periods"])]
+
+
+def add_commands(add):
+    """Register the subcommand through cli.parser's add(name, func, help, level, window)."""
+    s = add("startup", cmd_startup, "oscillator start from an enable, and the clock pin over the last periods", window="t0")
+    s.add_argument("--ck", required=True, help="oscillator clock column, crossed at --level")
+    s.add_argument("--out", required=True, help="clock pin column")
+    s.add_argument("--vdd", type=float, required=True, help="supply in V: pin crossings at vdd/2, edges 20-80 % of vdd")
+    s.add_argument("--tol", type=float, default=0.005, help="settled: frequency within this fraction of the final")
+    s.add_argument("--window", type=int, default=8, help="periods in each frequency reading")
+    s.add_argument("--final", type=int, default=100, help="last periods that give the final frequency")
+    s.add_argument("--last", type=int, default=50, help="last periods over which the pin is measured")

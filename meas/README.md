@@ -54,6 +54,7 @@ rising unless stated.
 | `pulses` | `--sig COL --level V --t0 --t1` | `pulses`: high pulses starting in the window and ending before the next; `pulse_min_ps`, `pulse_max_ps` |
 | `lockplot` | `--ref COL --fb COL --level V --t0 --t1 --png FILE [--title T]` | writes a PNG of fb − ref at each fb edge, vint and vprop (columns `vint`, `vprop`); `plotted_fb_edges` |
 | `lost` | `--in COL --out COL --ratio R --level V --t0 --t1` | `lost_edges`, `extra_edges`, `wrong_periods` of a divide-by-R stage |
+| `startup` | `--ck COL --out COL --level V --vdd V --t0 S [--tol 0.005] [--window 8] [--final 100] [--last 50]` | an oscillator's start from an enable at t0 and its clock pin (below) |
 | `batch` | `JOBFILE` | every job's figures, as `LABEL.NAME` (below) |
 
 ### batch
@@ -115,6 +116,20 @@ The margin of the change is T − guard − (t_sel − t_fall_k), t_fall_k the l
 fall of phase k at or before t_sel (architecture, 'Prescaler timing'); guard
 defaults to 150 ps. T is `--period`, or the mean period of `--ck` in the window.
 
+### startup
+
+The clock's rising crossings of `--level` after t0 are its edges. `f_final_mhz` is
+the mean frequency over the last `--final` periods. The frequency at each edge is
+taken over the `--window` periods that end there; `settle_ns` runs from t0 to the
+end of the last window more than `--tol` off the final frequency, and the measure
+fails when that window lies inside the final stretch. `stall_ns` is the longest
+time between two successive edges (`stall_end_ns` the edge that ends it) and
+`first_edge_ns` the first edge after t0. The pin (`--out`) is judged over the whole
+periods of the last `--last` clock periods, each from one rising crossing of
+vdd/2 to the next: `out_duty_pct` is the mean high fraction, `out_swing_v` the
+smallest max − min of a period, `out_rise_ps` and `out_fall_ps` the slowest
+20–80 % edge of vdd; a period without one whole edge each way fails the measure.
+
 ### lost
 
 Counting starts at the first output edge o_1 in the window: `lost_edges` =
@@ -141,7 +156,8 @@ R input edges (a stage that misses one input edge shows there).
 `phase_tones_rad(t, phase_rad, f_ref, t0, t1)`, `phase_spur_dbc(...)`,
 `count_errors(ck_edges, fb_edges, n, t0, t1, periods)`,
 `wrong_corrections(ref_edges, fb_edges, t_vint, vint, static_ps, t0, t1, threshold_ps=30)`,
-`waveform_values(t, v, t0, t1)`. Each raises
+`waveform_values(t, v, t0, t1)`; in `meas.startup`: `settle_time(edges, t_start, tol, window, final)`,
+`longest_gap(edges)`, `clock_pin(t, v, vdd, t0, t1)`, `final_frequency_hz(edges, final)`. Each raises
 `meas.MeasError` when it cannot measure. Signed values are returned signed; the
 command line prints the absolute value where a limit is a lone maximum.
 
