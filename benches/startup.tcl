@@ -22,7 +22,7 @@ namespace eval ::startup {
     variable tol 0.005
     variable vectors {v(en) v(ck) v(out) v(vint) v(vprop) v(vref) v(vpre) v(xvco.vring)
         v(xvco.op0) v(xvco.op1) v(xvco.op2) v(xvco.on0) v(xvco.on1) v(xvco.on2)
-        v(xvco.xvtoi.nb) v(xvco.xvtoi.s1) v(xvco.xvtoi.s2) v(ivtoi) v(idac) i(vob)}
+        v(xvco.xvtoi.nb) v(xvco.xvtoi.s1) v(xvco.xvtoi.s2) v(ivtoi) v(idac) i(vosc) i(vob)}
 }
 
 proc ::startup::fig {name value} { puts [format "%s = %.6g" $name $value] }
@@ -110,7 +110,7 @@ proc ::startup::run {name band f_band ncyc} {
     set file [file join $dir $name.txt]
     if {![file exists $file]} { error "startup: $name: ngspice wrote no data" }
     set t_en [::osc::value $log t_en]
-    set r [meas startup $file --ck v(ck) --out v(out) --level [expr {$::startup::vdd / 2.0}] \
+    set r [meas startup $file --ck v(ck) --out v(out) --supply i(vosc) --level [expr {$::startup::vdd / 2.0}] \
                --vdd $::startup::vdd --t0 $t_en --tol $::startup::tol --window $::startup::window \
                --final $::startup::final --last $::startup::last]
 
@@ -144,7 +144,9 @@ proc ::startup::main {} {
         note "not settled after $ncyc cycles: [lindex [split [string trim $r] \n] end]"
         set r ""
     }
-    note [format "first clock edge %.1f ns after bias_en, longest gap %.2f ns ending at %.1f ns" \
+    note [format "oscillator current at half its final value %.1f ns after bias_en, %d clock edges before it" \
+              [dict get $r on_ns] [expr {int([dict get $r edges_before_on])}]]
+    note [format "first clock edge after it %.1f ns after bias_en, longest gap %.2f ns ending at %.1f ns" \
               [dict get $r first_edge_ns] [dict get $r stall_ns] [dict get $r stall_end_ns]]
     note [format "vint %.4f V while disabled, %.4f V at the end (vpreset %.4f V)" \
               [dict get $r vint_disabled_v] [dict get $r vint_end_v] $vp]
@@ -157,6 +159,8 @@ proc ::startup::main {} {
     fig settle_ns [dict get $r settle_ns]
     fig stall_ns [dict get $r stall_ns]
     fig stall_periods [expr {[dict get $r stall_ns] * [dict get $r f_final_mhz] / 1e3}]
+    fig on_ns [dict get $r on_ns]
+    fig edges_before_on [dict get $r edges_before_on]
     fig first_edge_ns [dict get $r first_edge_ns]
     fig out_duty_pct [dict get $r out_duty_pct]
     fig out_swing_v [dict get $r out_swing_v]

@@ -48,6 +48,23 @@ def settle_time(edge_times, t_start, tol=0.005, window=8, final=100):
     return e[k] - t_start, f_final
 
 
+def supply_on_time(t, i, t_final, fraction=0.5):
+    """The first time the supply current's magnitude reaches `fraction` of its mean
+    magnitude over [t_final, t[-1]]."""
+    t = np.asarray(t, dtype=float)
+    i = np.abs(np.asarray(i, dtype=float))
+    if t.ndim != 1 or t.shape != i.shape or not np.all(np.isfinite(t)) or not np.all(np.isfinite(i)):
+        raise MeasError("supply: time and current must be finite arrays of one length")
+    k = t >= t_final
+    if np.count_nonzero(k) < 2:
+        raise MeasError("supply: no samples in the final stretch")
+    level = fraction * np.mean(i[k])
+    if not level > 0:
+        raise MeasError("supply: no current in the final stretch")
+    above = np.nonzero(i >= level)[0]
+    return t[above[0]]
+
+
 def longest_gap(edge_times):
     """The longest time between two successive edges, and the edge that ends it."""
     e = _times(edge_times, "clock", 2)

@@ -2,7 +2,7 @@
 
 from .errors import MeasError
 from .edges import edges
-from .startup import settle_time, longest_gap, clock_pin
+from .startup import settle_time, longest_gap, clock_pin, supply_on_time
 
 
 def cmd_startup(a, tr):
@@ -14,14 +14,26 @@ def cmd_startup(a, tr):
     if len(e) < 2:
         raise MeasError(f"{a.ck}: {len(e)} edges after the start, the oscillator did not run")
     settle, f_final = settle_time(e, a.t0, a.tol, a.window, a.final)
-    gap, gap_end = longest_gap(e)
+
+    # Judge gaps from the edge after the supply current is up
+    # A disabled ring can crawl on leakage (ss, 125 C) before its current arrives; those
+    # edges are counted apart.
+    t_on = a.t0
+    if a.supply is not None:
+        ts, i = tr.get(a.supply)
+        t_on = max(a.t0, supply_on_time(ts, i, e[-1 - a.final]))
+    running = e[e >= t_on]
+    if len(running) < 2:
+        raise MeasError(f"{a.ck}: fewer than 2 edges after the supply current came up")
+    gap, gap_end = longest_gap(running)
     period = 1.0 / f_final
     t1 = e[-1]
     t0 = e[-1 - a.last]
     tp, vp = tr.get(a.out)
     pin = clock_pin(tp, vp, a.vdd, t0 - 0.25 * period, t1 + 0.25 * period)
     return [("settle_ns", settle * 1e9), ("stall_ns", gap * 1e9), ("stall_end_ns", gap_end * 1e9),
-            ("first_edge_ns", (e[0] - a.t0) * 1e9), ("f_final_mhz", f_final * 1e-6),
+            ("first_edge_ns", (running[0] - a.t0) * 1e9), ("on_ns", (t_on - a.t0) * 1e9),
+            ("edges_before_on", len(e) - len(running)), ("f_final_mhz", f_final * 1e-6),
             ("out_duty_pct", pin["duty_pct"]), ("out_swing_v", pin["swing_v"]),
             ("out_rise_ps", pin["rise_ps"]), ("out_fall_ps", pin["fall_ps"]), ("out_periods", pin["periods"])]
 
@@ -32,6 +44,7 @@ def add_commands(add):
     s.add_argument("--ck", required=True, help="oscillator clock column, crossed at --level")
     s.add_argument("--out", required=True, help="clock pin column")
     s.add_argument("--vdd", type=float, required=True, help="supply in V: pin crossings at vdd/2, edges 20-80 % of vdd")
+    s.add_argument("--supply", help="supply current column: gaps count from its rise to half its final value")
     s.add_argument("--tol", type=float, default=0.005, help="settled: frequency within this fraction of the final")
     s.add_argument("--window", type=int, default=8, help="periods in each frequency reading")
     s.add_argument("--final", type=int, default=100, help="last periods that give the final frequency")

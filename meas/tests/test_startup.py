@@ -5,7 +5,7 @@ import pytest
 
 from meas import MeasError
 from meas.cli import main
-from meas.startup import settle_time, longest_gap, clock_pin, final_frequency_hz
+from meas.startup import settle_time, longest_gap, clock_pin, final_frequency_hz, supply_on_time
 from .signals import write_wrdata
 
 
@@ -72,6 +72,18 @@ def test_settle_needs_edges_and_order():
 def test_final_frequency():
     e = np.arange(500) / 0.9e9
     assert final_frequency_hz(e, 100) == pytest.approx(0.9e9, rel=1e-12)
+
+
+def test_supply_on_time_ramp():
+    # a delivering source's current is negative: -1 mA reached by a ramp from 10 to 20 ns
+    t = np.linspace(0, 100e-9, 10001)
+    i = -1e-3 * np.clip((t - 10e-9) / 10e-9, 0, 1)
+    assert supply_on_time(t, i, 50e-9) == pytest.approx(15e-9, abs=0.011e-9)
+    assert supply_on_time(t, -i, 50e-9, fraction=0.2) == pytest.approx(12e-9, abs=0.011e-9)
+    with pytest.raises(MeasError):
+        supply_on_time(t, np.zeros_like(t), 50e-9)
+    with pytest.raises(MeasError):
+        supply_on_time(t, i, 200e-9)
 
 
 def test_longest_gap_in_both_orders():
@@ -156,6 +168,35 @@ def test_cli_startup(tmp_path, capsys):
     assert got["settle_ns"] == pytest.approx((rises[38] - 5e-9) * 1e9, abs=0.01)
     assert got["out_swing_v"] == pytest.approx(1.7, abs=1e-6)
     assert got["out_duty_pct"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_cli_startup_supply(tmp_path, capsys):
+    # three slow edges 30 ns apart on leakage, the current up at 100 ns, then a ring whose
+    # one 2.5 ns gap after the start is the stall
+    T = 0.8e-9
+    crawl = 10e-9 + np.arange(3) * 30e-9
+    p = np.r_[np.full(20, T), 2.5e-9, np.full(400, T)]
+    run = 101e-9 + np.r_[0.0, np.cumsum(p)]
+    rises = np.r_[crawl, run]
+    dt = 4e-12
+    t = np.arange(0, rises[-1] + T, dt)
+    ck = np.zeros_like(t)
+    for r in rises:
+        ck[(t >= r) & (t < r + 0.4e-9)] = 1.8
+    i = -1e-3 * np.clip((t - 95e-9) / 10e-9, 0, 1)
+    path = tmp_path / "st.txt"
+    write_wrdata(path, t, {"v(ck)": ck, "v(out)": ck, "i(vosc)": i})
+    args = ["startup", str(path), "--ck", "v(ck)", "--out", "v(out)", "--level", "0.9", "--vdd", "1.8", "--t0", "2e-9"]
+    assert main(args + ["--supply", "i(vosc)"]) == 0
+    got = dict((k.strip(), float(v)) for k, v in (x.split("=") for x in capsys.readouterr().out.splitlines()))
+    assert got["on_ns"] == pytest.approx(98.0, abs=0.01)
+    assert got["edges_before_on"] == 3
+    assert got["first_edge_ns"] == pytest.approx(99.0, abs=0.01)
+    assert got["stall_ns"] == pytest.approx(2.5, abs=0.01)
+    assert main(args) == 0
+    got = dict((k.strip(), float(v)) for k, v in (x.split("=") for x in capsys.readouterr().out.splitlines()))
+    assert got["stall_ns"] == pytest.approx(31.0, abs=0.01)
+    assert got["edges_before_on"] == 0
 
 
 def test_cli_startup_garbled(tmp_path, capsys):
