@@ -121,7 +121,7 @@ proc ::startup::run {name band f_band ncyc} {
     dict set r outbuf_power_mw [dict get $p power_mw]
 
     # levels where the run ends
-    set v [meas value $file --sig v(vint) --t0 [expr {$tstop - 10 * $period}] --t1 $tstop]
+    set v [meas value $file --sig v(vint) --t0 [expr {$tstop - 10 * $period}] --t1 [expr {$tstop - $period}]]
     dict set r vint_end_v [dict get $v last]
     set v [meas value $file --sig v(vint) --t0 0 --t1 $t_en]
     dict set r vint_disabled_v [dict get $v last]

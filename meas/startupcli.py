@@ -16,12 +16,12 @@ def cmd_startup(a, tr):
     settle, f_final = settle_time(e, a.t0, a.tol, a.window, a.final)
 
     # Judge gaps from the edge after the supply current is up
-    # A disabled ring can crawl on leakage (ss, 125 C) before its current arrives; those
-    # edges are counted apart.
+    # A disabled ring can crawl on leakage (ss and ff_hot) before its current arrives;
+    # those edges are counted apart.
     t_on = a.t0
     if a.supply is not None:
         ts, i = tr.get(a.supply)
-        t_on = max(a.t0, supply_on_time(ts, i, e[-1 - a.final]))
+        t_on = max(a.t0, supply_on_time(ts, i, e[-1 - a.final], span=a.window / f_final))
     running = e[e >= t_on]
     if len(running) < 2:
         raise MeasError(f"{a.ck}: fewer than 2 edges after the supply current came up")
@@ -44,7 +44,7 @@ def add_commands(add):
     s.add_argument("--ck", required=True, help="oscillator clock column, crossed at --level")
     s.add_argument("--out", required=True, help="clock pin column")
     s.add_argument("--vdd", type=float, required=True, help="supply in V: pin crossings at vdd/2, edges 20-80 % of vdd")
-    s.add_argument("--supply", help="supply current column: gaps count from its rise to half its final value")
+    s.add_argument("--supply", help="supply current column: gaps count from the rise of its mean over a window to half its final value")
     s.add_argument("--tol", type=float, default=0.005, help="settled: frequency within this fraction of the final")
     s.add_argument("--window", type=int, default=8, help="periods in each frequency reading")
     s.add_argument("--final", type=int, default=100, help="last periods that give the final frequency")

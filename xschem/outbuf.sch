@@ -23,12 +23,13 @@ C {devices/lab_pin.sym} 180 120 0 0 {name=l6 lab=ck}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 120 0 0 {name=l8 lab=vss}
 T {pmos twice the nmos} 260 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=n1}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=n2}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {second stage: 1 um pmos; its skew cancels most of the first's} 660 -10 0 0 0.2 0.2 {}
+T {second stage: its skew cancels most of the first's; 1.1 um pmos sets the pin's duty,
+about 1.3 % per 0.1 um, near 50 % on ring_buf's ck (48 % high at tt)} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 90 0 0 {name=l13 lab=n2}
 C {devices/lab_pin.sym} 580 120 0 0 {name=l14 lab=n1}

@@ -237,4 +237,4 @@ C {devices/lab_pin.sym} 200 1470 0 0 {name=l224 lab=op0}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l225 lab=vss}
 T {start-up seed, a few fF on op0 alone: a ring whose nodes start equal otherwise runs
 in common mode (op_i = on_i, ck still) for 7 ns at tt until a differential mode grows;
-the imbalance makes that mode win within a period. It slows the ring by 0.4 %.} 260 1490 0 0 0.15 0.15 {}
+the imbalance makes that mode win within a period. It slows the ring by 0.7 % (tt).} 260 1490 0 0 0.15 0.15 {}

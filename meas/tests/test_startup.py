@@ -80,10 +80,21 @@ def test_supply_on_time_ramp():
     i = -1e-3 * np.clip((t - 10e-9) / 10e-9, 0, 1)
     assert supply_on_time(t, i, 50e-9) == pytest.approx(15e-9, abs=0.011e-9)
     assert supply_on_time(t, -i, 50e-9, fraction=0.2) == pytest.approx(12e-9, abs=0.011e-9)
+    # averaged over 4 ns, a ramp reads its value 2 ns earlier
+    assert supply_on_time(t, i, 50e-9, span=4e-9) == pytest.approx(17e-9, abs=0.011e-9)
     with pytest.raises(MeasError):
         supply_on_time(t, np.zeros_like(t), 50e-9)
     with pytest.raises(MeasError):
         supply_on_time(t, i, 200e-9)
+
+
+def test_supply_spikes_ignored_by_the_average():
+    # 2 mA spikes of 50 ps every 1.5 ns from 5 ns, the real 1 mA from 60 ns
+    t = np.arange(0, 120e-9, 5e-12)
+    i = np.where(t >= 60e-9, 1e-3, 0.0)
+    i[(t >= 5e-9) & (np.mod(t - 5e-9, 1.5e-9) < 50e-12) & (t < 60e-9)] = 2e-3
+    assert supply_on_time(t, -i, 80e-9) < 6e-9
+    assert supply_on_time(t, -i, 80e-9, span=6e-9) == pytest.approx(63e-9, abs=0.3e-9)
 
 
 def test_longest_gap_in_both_orders():
@@ -171,7 +182,7 @@ def test_cli_startup(tmp_path, capsys):
 
 
 def test_cli_startup_supply(tmp_path, capsys):
-    # three slow edges 30 ns apart on leakage, the current up at 100 ns, then a ring whose
+    # three slow edges 30 ns apart on leakage, the current ramping from 88 to 98 ns, then a ring whose
     # one 2.5 ns gap after the start is the stall
     T = 0.8e-9
     crawl = 10e-9 + np.arange(3) * 30e-9
@@ -183,13 +194,14 @@ def test_cli_startup_supply(tmp_path, capsys):
     ck = np.zeros_like(t)
     for r in rises:
         ck[(t >= r) & (t < r + 0.4e-9)] = 1.8
-    i = -1e-3 * np.clip((t - 95e-9) / 10e-9, 0, 1)
+    i = -1e-3 * np.clip((t - 88e-9) / 10e-9, 0, 1)
     path = tmp_path / "st.txt"
     write_wrdata(path, t, {"v(ck)": ck, "v(out)": ck, "i(vosc)": i})
     args = ["startup", str(path), "--ck", "v(ck)", "--out", "v(out)", "--level", "0.9", "--vdd", "1.8", "--t0", "2e-9"]
     assert main(args + ["--supply", "i(vosc)"]) == 0
     got = dict((k.strip(), float(v)) for k, v in (x.split("=") for x in capsys.readouterr().out.splitlines()))
-    assert got["on_ns"] == pytest.approx(98.0, abs=0.01)
+    # the ramp, averaged over 8 periods (6.4 ns), reaches half at 96.2 ns
+    assert got["on_ns"] == pytest.approx(94.2, abs=0.01)
     assert got["edges_before_on"] == 3
     assert got["first_edge_ns"] == pytest.approx(99.0, abs=0.01)
     assert got["stall_ns"] == pytest.approx(2.5, abs=0.01)
