@@ -22,7 +22,7 @@ namespace eval ::startup {
     variable tol 0.005
     variable vectors {v(en) v(ck) v(out) v(vint) v(vprop) v(vref) v(vpre) v(xvco.vring)
         v(xvco.op0) v(xvco.op1) v(xvco.op2) v(xvco.on0) v(xvco.on1) v(xvco.on2)
-        v(xvco.xvtoi.nb) v(xvco.xvtoi.s1) v(xvco.xvtoi.s2) v(ivtoi) v(idac) i(vosc) i(vob)}
+        v(xvco.xvtoi.nb) v(xvco.xvtoi.s1) v(xvco.xvtoi.s2) v(ivtoi) v(idac) i(vosc) i(vmv) i(vob)}
 }
 
 proc ::startup::fig {name value} { puts [format "%s = %.6g" $name $value] }
@@ -70,7 +70,8 @@ proc ::startup::deck {name band tstop step} {
     append t "xdrv1 enin enb vdd 0 startup_inv\nxdrv2 enb en vdd 0 startup_inv\n"
 
     # bias, cp_int in preset, loop filter, vmon
-    append t "xbias en icpi icpp ivtoi idac vref vpre vdd 0 bias\nVcpp vdd icpp 0\n"
+    append t "xbias en icpi icpp ivtoi_b idac vref vpre vdd 0 bias\nVcpp vdd icpp 0\n"
+    append t "* vtoi's reference current, which marks the oscillator on\nVmv ivtoi ivtoi_b 0\n"
     append t "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
     append t "Vcpen cpen 0 0\nVpreset preset 0 {vdd}\n"
     append t "Vic2 icode2 0 {vdd}\nVic1 icode1 0 0\nVic0 icode0 0 0\n"
@@ -110,7 +111,7 @@ proc ::startup::run {name band f_band ncyc} {
     set file [file join $dir $name.txt]
     if {![file exists $file]} { error "startup: $name: ngspice wrote no data" }
     set t_en [::osc::value $log t_en]
-    set r [meas startup $file --ck v(ck) --out v(out) --supply i(vosc) --level [expr {$::startup::vdd / 2.0}] \
+    set r [meas startup $file --ck v(ck) --out v(out) --on-current i(vmv) --level [expr {$::startup::vdd / 2.0}] \
                --vdd $::startup::vdd --t0 $t_en --tol $::startup::tol --window $::startup::window \
                --final $::startup::final --last $::startup::last]
 
@@ -144,7 +145,7 @@ proc ::startup::main {} {
         note "not settled after $ncyc cycles: [lindex [split [string trim $r] \n] end]"
         set r ""
     }
-    note [format "oscillator current at half its final value %.1f ns after bias_en, %d clock edges before it" \
+    note [format "vtoi's reference current at half its final value %.1f ns after bias_en, %d clock edges before it" \
               [dict get $r on_ns] [expr {int([dict get $r edges_before_on])}]]
     note [format "first clock edge after it %.1f ns after bias_en, longest gap %.2f ns ending at %.1f ns" \
               [dict get $r first_edge_ns] [dict get $r stall_ns] [dict get $r stall_end_ns]]

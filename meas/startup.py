@@ -48,29 +48,28 @@ def settle_time(edge_times, t_start, tol=0.005, window=8, final=100):
     return e[k] - t_start, f_final
 
 
-def supply_on_time(t, i, t_final, fraction=0.5, span=0.0):
-    """The first time the supply current's magnitude, averaged over the `span` seconds
-    before, reaches `fraction` of its mean magnitude over [t_final, t[-1]]. The average
-    keeps the switching spikes of a ring that crawls on leakage from tripping it."""
+def current_on_time(t, i, t_final, fraction=0.5, span=0.0):
+    """The first time a current's magnitude, averaged over the `span` seconds before,
+    reaches `fraction` of its mean magnitude over [t_final, t[-1]]."""
     t = np.asarray(t, dtype=float)
     i = np.abs(np.asarray(i, dtype=float))
     if t.ndim != 1 or t.shape != i.shape or not np.all(np.isfinite(t)) or not np.all(np.isfinite(i)):
-        raise MeasError("supply: time and current must be finite arrays of one length")
+        raise MeasError("current: time and current must be finite arrays of one length")
     if span < 0 or np.any(np.diff(t) <= 0):
-        raise MeasError("supply: need increasing time and span >= 0")
+        raise MeasError("current: need increasing time and span >= 0")
     k = t >= t_final
     if np.count_nonzero(k) < 2:
-        raise MeasError("supply: no samples in the final stretch")
+        raise MeasError("current: no samples in the final stretch")
     level = fraction * np.mean(i[k])
     if not level > 0:
-        raise MeasError("supply: no current in the final stretch")
+        raise MeasError("current: no current in the final stretch")
     if span > 0:
         charge = np.r_[0.0, np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))]
         start = t >= t[0] + span
         t, i = t[start], (charge[start] - np.interp(t[start] - span, t, charge)) / span
     above = np.nonzero(i >= level)[0]
     if len(above) == 0:
-        raise MeasError("supply: the averaged current never reaches the level")
+        raise MeasError("current: the averaged current never reaches the level")
     return t[above[0]]
 
 

@@ -2,7 +2,7 @@
 
 from .errors import MeasError
 from .edges import edges
-from .startup import settle_time, longest_gap, clock_pin, supply_on_time
+from .startup import settle_time, longest_gap, clock_pin, current_on_time
 
 
 def cmd_startup(a, tr):
@@ -15,16 +15,16 @@ def cmd_startup(a, tr):
         raise MeasError(f"{a.ck}: {len(e)} edges after the start, the oscillator did not run")
     settle, f_final = settle_time(e, a.t0, a.tol, a.window, a.final)
 
-    # Judge gaps from the edge after the supply current is up
-    # A disabled ring can crawl on leakage (ss and ff_hot) before its current arrives;
+    # Judge gaps from the edge after the oscillator's current is up
+    # A disabled ring can crawl on leakage (ss and ff_hot) before the bias cell feeds it;
     # those edges are counted apart.
     t_on = a.t0
-    if a.supply is not None:
-        ts, i = tr.get(a.supply)
-        t_on = max(a.t0, supply_on_time(ts, i, e[-1 - a.final], span=a.window / f_final))
+    if a.on_current is not None:
+        ts, i = tr.get(a.on_current)
+        t_on = max(a.t0, current_on_time(ts, i, e[-1 - a.final], span=a.window / f_final))
     running = e[e >= t_on]
     if len(running) < 2:
-        raise MeasError(f"{a.ck}: fewer than 2 edges after the supply current came up")
+        raise MeasError(f"{a.ck}: fewer than 2 edges after the oscillator's current came up")
     gap, gap_end = longest_gap(running)
     period = 1.0 / f_final
     t1 = e[-1]
@@ -44,7 +44,8 @@ def add_commands(add):
     s.add_argument("--ck", required=True, help="oscillator clock column, crossed at --level")
     s.add_argument("--out", required=True, help="clock pin column")
     s.add_argument("--vdd", type=float, required=True, help="supply in V: pin crossings at vdd/2, edges 20-80 % of vdd")
-    s.add_argument("--supply", help="supply current column: gaps count from the rise of its mean over a window to half its final value")
+    s.add_argument("--on-current", help="current column that marks the oscillator on: gaps count from the first edge "
+                   "after its mean over --window periods reaches half its final value")
     s.add_argument("--tol", type=float, default=0.005, help="settled: frequency within this fraction of the final")
     s.add_argument("--window", type=int, default=8, help="periods in each frequency reading")
     s.add_argument("--final", type=int, default=100, help="last periods that give the final frequency")

@@ -5,7 +5,7 @@ import pytest
 
 from meas import MeasError
 from meas.cli import main
-from meas.startup import settle_time, longest_gap, clock_pin, final_frequency_hz, supply_on_time
+from meas.startup import settle_time, longest_gap, clock_pin, final_frequency_hz, current_on_time
 from .signals import write_wrdata
 
 
@@ -74,27 +74,27 @@ def test_final_frequency():
     assert final_frequency_hz(e, 100) == pytest.approx(0.9e9, rel=1e-12)
 
 
-def test_supply_on_time_ramp():
+def test_current_on_time_ramp():
     # a delivering source's current is negative: -1 mA reached by a ramp from 10 to 20 ns
     t = np.linspace(0, 100e-9, 10001)
     i = -1e-3 * np.clip((t - 10e-9) / 10e-9, 0, 1)
-    assert supply_on_time(t, i, 50e-9) == pytest.approx(15e-9, abs=0.011e-9)
-    assert supply_on_time(t, -i, 50e-9, fraction=0.2) == pytest.approx(12e-9, abs=0.011e-9)
+    assert current_on_time(t, i, 50e-9) == pytest.approx(15e-9, abs=0.011e-9)
+    assert current_on_time(t, -i, 50e-9, fraction=0.2) == pytest.approx(12e-9, abs=0.011e-9)
     # averaged over 4 ns, a ramp reads its value 2 ns earlier
-    assert supply_on_time(t, i, 50e-9, span=4e-9) == pytest.approx(17e-9, abs=0.011e-9)
+    assert current_on_time(t, i, 50e-9, span=4e-9) == pytest.approx(17e-9, abs=0.011e-9)
     with pytest.raises(MeasError):
-        supply_on_time(t, np.zeros_like(t), 50e-9)
+        current_on_time(t, np.zeros_like(t), 50e-9)
     with pytest.raises(MeasError):
-        supply_on_time(t, i, 200e-9)
+        current_on_time(t, i, 200e-9)
 
 
-def test_supply_spikes_ignored_by_the_average():
+def test_current_spikes_ignored_by_the_average():
     # 2 mA spikes of 50 ps every 1.5 ns from 5 ns, the real 1 mA from 60 ns
     t = np.arange(0, 120e-9, 5e-12)
     i = np.where(t >= 60e-9, 1e-3, 0.0)
     i[(t >= 5e-9) & (np.mod(t - 5e-9, 1.5e-9) < 50e-12) & (t < 60e-9)] = 2e-3
-    assert supply_on_time(t, -i, 80e-9) < 6e-9
-    assert supply_on_time(t, -i, 80e-9, span=6e-9) == pytest.approx(63e-9, abs=0.3e-9)
+    assert current_on_time(t, -i, 80e-9) < 6e-9
+    assert current_on_time(t, -i, 80e-9, span=6e-9) == pytest.approx(63e-9, abs=0.3e-9)
 
 
 def test_longest_gap_in_both_orders():
@@ -198,7 +198,7 @@ def test_cli_startup_supply(tmp_path, capsys):
     path = tmp_path / "st.txt"
     write_wrdata(path, t, {"v(ck)": ck, "v(out)": ck, "i(vosc)": i})
     args = ["startup", str(path), "--ck", "v(ck)", "--out", "v(out)", "--level", "0.9", "--vdd", "1.8", "--t0", "2e-9"]
-    assert main(args + ["--supply", "i(vosc)"]) == 0
+    assert main(args + ["--on-current", "i(vosc)"]) == 0
     got = dict((k.strip(), float(v)) for k, v in (x.split("=") for x in capsys.readouterr().out.splitlines()))
     # the ramp, averaged over 8 periods (6.4 ns), reaches half at 96.2 ns
     assert got["on_ns"] == pytest.approx(94.2, abs=0.01)

@@ -54,7 +54,7 @@ rising unless stated.
 | `pulses` | `--sig COL --level V --t0 --t1` | `pulses`: high pulses starting in the window and ending before the next; `pulse_min_ps`, `pulse_max_ps` |
 | `lockplot` | `--ref COL --fb COL --level V --t0 --t1 --png FILE [--title T]` | writes a PNG of fb − ref at each fb edge, vint and vprop (columns `vint`, `vprop`); `plotted_fb_edges` |
 | `lost` | `--in COL --out COL --ratio R --level V --t0 --t1` | `lost_edges`, `extra_edges`, `wrong_periods` of a divide-by-R stage |
-| `startup` | `--ck COL --out COL --level V --vdd V --t0 S [--tol 0.005] [--window 8] [--final 100] [--last 50]` | an oscillator's start from an enable at t0 and its clock pin (below) |
+| `startup` | `--ck COL --out COL --level V --vdd V --t0 S [--on-current COL] [--tol 0.005] [--window 8] [--final 100] [--last 50]` | an oscillator's start from an enable at t0 and its clock pin (below) |
 | `batch` | `JOBFILE` | every job's figures, as `LABEL.NAME` (below) |
 
 ### batch
@@ -124,7 +124,10 @@ taken over the `--window` periods that end there; `settle_ns` runs from t0 to th
 end of the last window more than `--tol` off the final frequency, and the measure
 fails when that window lies inside the final stretch. `stall_ns` is the longest
 time between two successive edges (`stall_end_ns` the edge that ends it) and
-`first_edge_ns` the first edge after t0. The pin (`--out`) is judged over the whole
+`first_edge_ns` the first edge after t0. With `--on-current`, gaps and the first
+edge count only from the first edge after that current, averaged over `--window`
+final periods, reaches half its mean over the final stretch (`on_ns`); the edges
+before it are `edges_before_on`. The pin (`--out`) is judged over the whole
 periods of the last `--last` clock periods, each from one rising crossing of
 vdd/2 to the next: `out_duty_pct` is the mean high fraction, `out_swing_v` the
 smallest max − min of a period, `out_rise_ps` and `out_fall_ps` the slowest
@@ -157,7 +160,7 @@ R input edges (a stage that misses one input edge shows there).
 `count_errors(ck_edges, fb_edges, n, t0, t1, periods)`,
 `wrong_corrections(ref_edges, fb_edges, t_vint, vint, static_ps, t0, t1, threshold_ps=30)`,
 `waveform_values(t, v, t0, t1)`; in `meas.startup`: `settle_time(edges, t_start, tol, window, final)`,
-`longest_gap(edges)`, `clock_pin(t, v, vdd, t0, t1)`, `final_frequency_hz(edges, final)`. Each raises
+`longest_gap(edges)`, `current_on_time(t, i, t_final, fraction, span)`, `clock_pin(t, v, vdd, t0, t1)`, `final_frequency_hz(edges, final)`. Each raises
 `meas.MeasError` when it cannot measure. Signed values are returned signed; the
 command line prints the absolute value where a limit is a lone maximum.
 
