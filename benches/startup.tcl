@@ -147,8 +147,8 @@ proc ::startup::main {} {
     }
     note [format "vtoi's reference current at half its final value %.1f ns after bias_en, %d clock edges before it" \
               [dict get $r on_ns] [expr {int([dict get $r edges_before_on])}]]
-    note [format "first clock edge after it %.1f ns after bias_en, longest gap %.2f ns ending at %.1f ns" \
-              [dict get $r first_edge_ns] [dict get $r stall_ns] [dict get $r stall_end_ns]]
+    note [format "first clock edge after it %.1f ns after bias_en, longest gap %.2f ns, longest growing gap %.2f ns ending at %.1f ns" \
+              [dict get $r first_edge_ns] [dict get $r gap_max_ns] [dict get $r stall_ns] [dict get $r stall_end_ns]]
     note [format "vint %.4f V while disabled, %.4f V at the end (vpreset %.4f V)" \
               [dict get $r vint_disabled_v] [dict get $r vint_end_v] $vp]
 
@@ -159,6 +159,7 @@ proc ::startup::main {} {
     fig f_final_mhz [dict get $r f_final_mhz]
     fig settle_ns [dict get $r settle_ns]
     fig stall_ns [dict get $r stall_ns]
+    fig gap_max_ns [dict get $r gap_max_ns]
     fig stall_periods [expr {[dict get $r stall_ns] * [dict get $r f_final_mhz] / 1e3}]
     fig on_ns [dict get $r on_ns]
     fig edges_before_on [dict get $r edges_before_on]

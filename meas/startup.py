@@ -73,6 +73,26 @@ def current_on_time(t, i, t_final, fraction=0.5, span=0.0):
     return t[above[0]]
 
 
+def longest_stop(edge_times, first=0):
+    """The longest gap between successive edges, from edge `first` on, that is at least as
+    long as the gap before it, and the edge that ends it.
+
+    The periods of a ring coming up only shrink, so a gap that grows is the ring slowing
+    down or standing still. The gap before edge `first` may lie before it; a first gap
+    without one before it counts. A clock whose gaps all shrink gives its last gap.
+    """
+    e = _times(edge_times, "clock", 2)
+    if not 0 <= first < len(e) - 1:
+        raise MeasError(f"stop: no gap after edge {first} of {len(e)}")
+    gaps = np.diff(e)
+    grows = np.r_[True, gaps[1:] >= gaps[:-1]]
+    k = np.nonzero(grows[first:])[0] + first
+    if len(k) == 0:
+        return gaps[-1], e[-1]
+    j = k[np.argmax(gaps[k])]
+    return gaps[j], e[j + 1]
+
+
 def longest_gap(edge_times):
     """The longest time between two successive edges, and the edge that ends it."""
     e = _times(edge_times, "clock", 2)

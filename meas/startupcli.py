@@ -2,7 +2,7 @@
 
 from .errors import MeasError
 from .edges import edges
-from .startup import settle_time, longest_gap, clock_pin, current_on_time
+from .startup import settle_time, longest_gap, longest_stop, clock_pin, current_on_time
 
 
 def cmd_startup(a, tr):
@@ -25,13 +25,15 @@ def cmd_startup(a, tr):
     running = e[e >= t_on]
     if len(running) < 2:
         raise MeasError(f"{a.ck}: fewer than 2 edges after the oscillator's current came up")
-    gap, gap_end = longest_gap(running)
+    gap, _ = longest_gap(running)
+    stop, stop_end = longest_stop(e, len(e) - len(running))
     period = 1.0 / f_final
     t1 = e[-1]
     t0 = e[-1 - a.last]
     tp, vp = tr.get(a.out)
     pin = clock_pin(tp, vp, a.vdd, t0 - 0.25 * period, t1 + 0.25 * period)
-    return [("settle_ns", settle * 1e9), ("stall_ns", gap * 1e9), ("stall_end_ns", gap_end * 1e9),
+    return [("settle_ns", settle * 1e9), ("stall_ns", stop * 1e9), ("stall_end_ns", stop_end * 1e9),
+            ("gap_max_ns", gap * 1e9),
             ("first_edge_ns", (running[0] - a.t0) * 1e9), ("on_ns", (t_on - a.t0) * 1e9),
             ("edges_before_on", len(e) - len(running)), ("f_final_mhz", f_final * 1e-6),
             ("out_duty_pct", pin["duty_pct"]), ("out_swing_v", pin["swing_v"]),

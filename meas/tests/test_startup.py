@@ -5,7 +5,7 @@ import pytest
 
 from meas import MeasError
 from meas.cli import main
-from meas.startup import settle_time, longest_gap, clock_pin, final_frequency_hz, current_on_time
+from meas.startup import settle_time, longest_gap, longest_stop, clock_pin, final_frequency_hz, current_on_time
 from .signals import write_wrdata
 
 
@@ -106,6 +106,46 @@ def test_longest_gap_in_both_orders():
         gap, end = longest_gap(e)
         assert gap == pytest.approx(1e-9 + max(first, second), abs=1e-18)
         assert end == pytest.approx(e[30] if first > second else e[60], abs=1e-18)
+
+
+def ramp_then_steady(stops):
+    """Gaps shrinking from 5 ns to 0.8 ns, then 0.8 ns, with a standstill added after
+    each (index, extra) in stops; the edge times."""
+    gaps = np.r_[5e-9 * 0.8 ** np.arange(9), np.full(200, 0.8e-9)]
+    for k, extra in stops:
+        gaps[k] += extra
+    return 1e-9 + np.r_[0.0, np.cumsum(gaps)]
+
+
+def test_longest_stop_ignores_the_ramp():
+    # from edge 1, so that the ramp's first gap has one before it
+    e = ramp_then_steady([])
+    stop, end = longest_stop(e, 1)
+    assert stop == pytest.approx(0.8e-9, rel=1e-9)
+    assert longest_stop(e)[0] == pytest.approx(5e-9, rel=1e-12)
+    assert longest_gap(e)[0] == pytest.approx(5e-9, rel=1e-12)
+
+
+def test_longest_stop_in_both_orders():
+    for first, second in ((3e-9, 1.5e-9), (1.5e-9, 3e-9)):
+        e = ramp_then_steady([(40, first), (120, second)])
+        stop, end = longest_stop(e, 1)
+        assert stop == pytest.approx(0.8e-9 + max(first, second), rel=1e-9)
+        assert end == pytest.approx(e[41] if first > second else e[121], abs=1e-18)
+
+
+def test_longest_stop_from_an_edge():
+    # a ring that runs two periods, then stands still 27 ns: counted from edge 0 and from
+    # edge 1; from edge 2 on only the steady periods are left
+    gaps = np.r_[1e-9, 1e-9, 27e-9, np.full(100, 1e-9)]
+    e = np.r_[0.0, np.cumsum(gaps)]
+    assert longest_stop(e)[0] == pytest.approx(27e-9, rel=1e-12)
+    assert longest_stop(e, 2)[0] == pytest.approx(27e-9, rel=1e-12)
+    assert longest_stop(e, 3)[0] == pytest.approx(1e-9, rel=1e-9)
+    # the first gap counts when nothing comes before it
+    assert longest_stop(np.r_[0.0, 6e-9 + np.arange(50) * 1e-9])[0] == pytest.approx(6e-9, rel=1e-12)
+    with pytest.raises(MeasError):
+        longest_stop(e, len(e) - 1)
 
 
 def test_longest_gap_regular_clock():

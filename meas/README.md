@@ -123,8 +123,11 @@ the mean frequency over the last `--final` periods. The frequency at each edge i
 taken over the `--window` periods that end there; `settle_ns` runs from t0 to the
 end of the last window more than `--tol` off the final frequency, and the measure
 fails when that window lies inside the final stretch. `stall_ns` is the longest
-time between two successive edges (`stall_end_ns` the edge that ends it) and
-`first_edge_ns` the first edge after t0. With `--on-current`, gaps and the first
+gap between two successive edges that is at least as long as the gap before it
+(`stall_end_ns` the edge that ends it; a first gap with none before it counts): the
+periods of a ring coming up only shrink, so a growing gap is the ring slowing down
+or standing still. `gap_max_ns` is the longest gap of all and `first_edge_ns` the
+first edge after t0. With `--on-current`, gaps and the first
 edge count only from the first edge after that current, averaged over `--window`
 final periods, reaches half its mean over the final stretch (`on_ns`); the edges
 before it are `edges_before_on`. The pin (`--out`) is judged over the whole
@@ -160,7 +163,7 @@ R input edges (a stage that misses one input edge shows there).
 `count_errors(ck_edges, fb_edges, n, t0, t1, periods)`,
 `wrong_corrections(ref_edges, fb_edges, t_vint, vint, static_ps, t0, t1, threshold_ps=30)`,
 `waveform_values(t, v, t0, t1)`; in `meas.startup`: `settle_time(edges, t_start, tol, window, final)`,
-`longest_gap(edges)`, `current_on_time(t, i, t_final, fraction, span)`, `clock_pin(t, v, vdd, t0, t1)`, `final_frequency_hz(edges, final)`. Each raises
+`longest_gap(edges)`, `longest_stop(edges, first)`, `current_on_time(t, i, t_final, fraction, span)`, `clock_pin(t, v, vdd, t0, t1)`, `final_frequency_hz(edges, final)`. Each raises
 `meas.MeasError` when it cannot measure. Signed values are returned signed; the
 command line prints the absolute value where a limit is a lone maximum.
 
