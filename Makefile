@@ -13,7 +13,7 @@ JOBS       ?= $(shell nproc)
 MEAS_LIMIT    ?= 600
 SIGNOFF_LIMIT ?= 5400
 
-.PHONY: all netlist loop osc prescaler lockdet cpfilter lockplot test test-meas signoff clean
+.PHONY: all netlist loop osc prescaler lockdet cpfilter startup lockplot test test-meas signoff clean
 # Later issues add: model layout logic sweeps datasheet
 
 all: netlist
@@ -43,6 +43,9 @@ lockdet: netlist
 
 cpfilter: netlist
 	signoff sim $(CONFIG) cpfilter --corner $(CORNER)
+
+startup: netlist
+	signoff sim $(CONFIG) startup --corner $(CORNER)
 
 # Copy the lock transient of the last bench loop run at tt
 lockplot:

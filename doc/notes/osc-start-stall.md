@@ -9,7 +9,8 @@ the design, and it is fixed in the ring.
 ## Prescaler decks: a false operating point collapses vring
 
 Seen: the prescaler bench's trim deck at ss (band 7, vint 0.898 V, `.ic` on op0 and on0
-as that bench sets it) rebuilt at commit 4bc579f. vring starts at 1.491 V, falls to 22 mV
+as that bench sets it), run outside signoff from the bench's own deck procedure on
+commit 3491faa. vring starts at 1.491 V, falls to 22 mV
 within 2 ns and stays below 40 mV. ck rises at 0.0 and 1.0 ns and then not until
 28.7 ns, a gap of 27.6 ns, after which the ring runs fast while vring settles. The same
 deck at tt and ff_hot started cleanly (longest ck gap 0.838 and 0.837 ns).
@@ -53,8 +54,8 @@ millivolt), so the ring oscillated in common mode and ring_buf's ck stood still 
 Cause: with bias_en low the ring has no current and its six nodes rest at one level.
 Current then arrives on both halves alike, which excites the common mode, whose gain the
 weak latches damp but do not remove. The differential mode grows only from the
-simulator's rounding. Mismatch gives it a real seed: with the kit's mismatch on (seed 1)
-the same deck at tt left the common mode within about a nanosecond (longest gap
+simulator's rounding. Mismatch gives it a real seed: in a design deck of the same circuit with the kit's
+mismatch on (seed 1), the ring at tt left the common mode within about a nanosecond (longest gap
 1.28 ns).
 
 Fix: a start-up seed in the ring, a 1 x 1 um MIM capacitor on op0 alone (ring, CS). Tried
