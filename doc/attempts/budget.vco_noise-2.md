@@ -73,7 +73,10 @@ The deck reproduces the bench's 3fee9cb figures. At tt and 1 MHz the largest con
 are the OTA's own current sources: MT 3.23e-11 (flicker 2.50e-11), MTL 1.81e-11, MPI
 1.34e-11 and MQ 1.09e-11, then MB 8.7e-12, MA 8.0e-12, R_P 6.0e-12 and RI 4.8e-12. The OTA's
 devices together give about 4.0e-11, which over the slope of 546 uA/V is about
-73 nV/sqrt(Hz) at its input: the OTA, not the mirrors, is the new floor.
+73 nV/sqrt(Hz) at its input: the OTA, not the mirrors, is the new floor. With the
+OTA's currents doubled (tail 40 uA, MQ 40 uA, MT 20 uA) the tt figure was 4.41e-11 at
+1 MHz and s1 - vint +0.056 V at 0.9 V, so the sources' flicker noise, not their thermal
+noise, sets it.
 
 Supply current of vtoi at the tt point: 1.735 mA for 3fee9cb and 0.976 mA for this design
 (697 and 710 uA into the ring), about 1.37 mW less at 1.8 V. osc_power_mw would then be
