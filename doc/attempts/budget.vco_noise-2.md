@@ -88,7 +88,10 @@ of the step 14.8, 11.1 and 20.2 ns after it. ss and ff were not run.
 
 A try with MT, MTL and MQ at W/L 0.25 (L = 4 um) on the existing 8/1 and 4/1 diodes
 latched g at 0 V: the sources then carry a fraction of their intended currents, so long
-sources need long diodes of their own.
+sources need long diodes of their own. A second try gave them their own diodes (pmos 1/8
+and nmos 2/8 at 10 uA) and latched as well: these W/L are too small for 10 uA (the nmos
+diode sat at 1.14 V, and the pmos diode could not carry its current with its gate at
+0.05 V), so MQ delivered 9 uA and MT 2 uA. Long sources need W/L near 1 (W = L = 8 um).
 
 ## Next
 
