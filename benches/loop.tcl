@@ -7,8 +7,8 @@ source [file join [pwd] benches cputime.tcl]
 set NDIV    30
 set P       8
 set S       2
-set CODE_I  4
-set CODE_P  4
+set CODE_I  7
+set CODE_P  7
 set FREF    40e6
 set TREF    [expr {1.0 / $FREF}]
 set FC      [expr {$NDIV * $FREF}]
