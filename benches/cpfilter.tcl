@@ -1,7 +1,7 @@
 # cpfilter: charge pumps, PFD and loop filter at one corner (a command bench).
 #
 # Reads SIGNOFF_HEADER (models, .temp, .param vdd), SIGNOFF_NETLIST (the leaf
-# cells pfd, cp_int, cp_prop, loop_filter, vtoi) and SIGNOFF_DIR; writes its decks
+# cells bias, pfd, cp_int, cp_prop, loop_filter, vtoi) and SIGNOFF_DIR; writes its decks
 # there, runs each with `ngspice -b` and prints only figures, `name = number`.
 # Any failed run, missing measure or unparsed line ends the script non-zero.
 #
@@ -158,16 +158,6 @@ proc fig {name value fmt} {
 }
 
 set common "* cpfilter\n.include $header\n.include $cells\n"
-set fh [open $cells r]
-set cells_text [read $fh]
-close $fh
-if {![regexp {bias[.a-z]*\.spice} $cells_text]} {
-    set bias_netlist [file join $root build netlist bias.spice]
-    if {![file readable $bias_netlist]} {
-        fail "cannot read $bias_netlist (make netlist)"
-    }
-    append common ".include $bias_netlist\n"
-}
 
 # One bias cell, enabled, on the supply vddb: its pump sinks into the nodes given,
 # its vtoi sink into the third node (vddb when unused), band_dac's sink to vddb.
