@@ -65,7 +65,6 @@
 #                    and from vdd - 0.40 V to within 10 mV of vpreset, the slower
 source [file join [pwd] benches cputime.tcl]
 
-set root [pwd]
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($v)] || $::env($v) eq ""} {
         puts stderr "cpfilter: environment variable $v is not set"
