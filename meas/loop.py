@@ -217,6 +217,39 @@ def settle_time(fb_times, err_ps, bound_ps):
     return float(f[out[-1] + 1] if len(out) else f[0])
 
 
+def track_floor_ps(times, err_ps):
+    """rms residual in ps of a phase-error track about e = a + b exp(-(t - t_0) / tau), the
+    loop's settling after a step: the spread that its smooth transient does not explain.
+
+    a and b are least-squares values for each tau of a logarithmic grid from a tenth to a
+    hundred times the track's length, refined between the best point's neighbours, and
+    the smallest residual is kept; the rms divides by the points less 3. Needs at least
+    5 points.
+    """
+    t = np.asarray(times, dtype=float)
+    e = np.asarray(err_ps, dtype=float)
+    if t.ndim != 1 or t.shape != e.shape:
+        raise MeasError("floor: times and errors differ in shape")
+    if len(t) < 5:
+        raise MeasError(f"floor: {len(t)} fb edges, at least 5 needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))):
+        raise MeasError("floor: NaN in the track")
+    span = t[-1] - t[0]
+    if not span > 0 or np.any(np.diff(t) <= 0):
+        raise MeasError("floor: the fb edges do not advance in time")
+    def residual(tau):
+        m = np.column_stack((np.ones_like(t), np.exp(-(t - t[0]) / tau)))
+        coef, _, _, _ = np.linalg.lstsq(m, e, rcond=None)
+        return float(np.sum((e - m @ coef) ** 2))
+
+    grid = span * np.logspace(-1, 2, 301)
+    cost = [residual(tau) for tau in grid]
+    j = int(np.argmin(cost))
+    fine = np.linspace(grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)], 201)
+    best = min(min(cost), min(residual(tau) for tau in fine))
+    return float(np.sqrt(best / (len(e) - 3)))
+
+
 def waveform_values(t, v, t0, t1):
     """first, last (interpolated at t0 and t1), mean (trapezoid), peak-to-peak and largest
     absolute value of the samples and ends in [t0, t1]."""

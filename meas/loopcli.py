@@ -7,7 +7,7 @@ import numpy as np
 from .errors import MeasError
 from .edges import edges, in_window, phase_errors_ps
 from .loop import (phase_spur_dbc, phase_tones_rad, count_errors, cycle_changes, rest_error_ps, wrong_corrections,
-                   waveform_values, transition_times_ps, settle_time)
+                   waveform_values, transition_times_ps, settle_time, track_floor_ps)
 
 UNITS = {"rad": 1.0, "cycles": 2 * math.pi}
 
@@ -54,6 +54,12 @@ def cmd_transition(a, tr):
     return [("rise_ps", float(np.mean(rise))), ("fall_ps", float(np.mean(fall))),
             ("rise_max_ps", float(np.max(rise))), ("fall_max_ps", float(np.max(fall))),
             ("rises", len(rise)), ("falls", len(fall))]
+
+
+def cmd_floor(a, tr):
+    ref, fb = _edges(tr, a.ref, a.level), _edges(tr, a.fb, a.level)
+    err = phase_errors_ps(ref, fb, a.t0, a.t1)
+    return [("floor_ps", track_floor_ps(in_window(fb, a.t0, a.t1), err)), ("fb_edges", len(err))]
 
 
 def cmd_settle(a, tr):
@@ -114,6 +120,10 @@ def add_commands(add):
     s.add_argument("--sig", required=True)
     s.add_argument("--low", type=float, required=True, help="lower level in V, e.g. 0.1 vdd")
     s.add_argument("--high", type=float, required=True, help="upper level in V, e.g. 0.9 vdd")
+
+    s = add("floor", cmd_floor, "rms spread of fb - ref about an exponential settling over the window", window="required")
+    s.add_argument("--ref", required=True)
+    s.add_argument("--fb", required=True)
 
     s = add("settle", cmd_settle, "first fb edge from which the phase error stays within a bound", window="required")
     s.add_argument("--ref", required=True)

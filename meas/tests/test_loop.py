@@ -9,7 +9,7 @@ import pytest
 
 from meas import MeasError
 from meas.loop import (phase_tones_rad, phase_spur_dbc, count_errors, cycle_changes, rest_error_ps, wrong_corrections,
-                       waveform_values, transition_times_ps, settle_time)
+                       waveform_values, transition_times_ps, settle_time, track_floor_ps)
 from .signals import pwl_wave, write_wrdata, VDD
 
 F_REF, N = 40e6, 30
@@ -283,6 +283,28 @@ def test_settle_time():
     with pytest.raises(MeasError):
         settle_time(f, e[:5], 100.0)
 
+
+
+@pytest.mark.parametrize("sigma", [0.0, 2.0, 6.0])
+def test_track_floor(sigma):
+    print(f"track floor: decaying step with {sigma} ps of seeded noise")
+    t = 1e-6 + np.arange(10) * T_REF
+    smooth = -20.0 - 180.0 * 0.7 ** np.arange(10)
+    noise = np.random.default_rng(7).normal(0.0, 1.0, len(t))
+    noise = sigma * (noise - noise.mean()) / noise.std()
+    floor = track_floor_ps(t, smooth + noise)
+    assert floor == pytest.approx(sigma, abs=0.05 + 0.35 * sigma)
+
+
+def test_track_floor_refuses_short_or_garbled_tracks():
+    with pytest.raises(MeasError):
+        track_floor_ps(np.arange(4) * T_REF, np.ones(4))
+    with pytest.raises(MeasError):
+        track_floor_ps(np.arange(8) * T_REF, np.append(np.ones(7), np.nan))
+    with pytest.raises(MeasError):
+        track_floor_ps(np.zeros(8), np.ones(8))
+    with pytest.raises(MeasError):
+        track_floor_ps(np.arange(8) * T_REF, np.ones(7))
 
 def test_waveform_values():
     t = np.linspace(0, 1e-6, 11)

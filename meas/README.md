@@ -48,8 +48,11 @@ rising unless stated.
 | `track` | `--ref COL --fb COL --level V --t0 --t1 [--write FILE]` | `phase_error_max_ps`: largest absolute fb − nearest ref edge over the fb edges in the window (a cycle slip reaches half a reference period); `fb_edges`; with `--write` the track itself (fb edge time in s, fb − ref in ps), for the phase-step response |
 | `pmspur` | `--phase COL --unit cycles\|rad --f-ref HZ --t0 --t1` | `ref_spur_dbc`, `ref_spur_2_dbc` from an oscillator's excess phase waveform (below) |
 | `counts` | `--ck COL --fb COL --level V --n N --periods K --t0 --t1` | `count_errors`: fb periods in the window that do not hold exactly N rising `--ck` edges, plus the periods missing from K; `periods` found |
-| `corrections` | `--ref COL --fb COL --vint COL --level V --static-ps PS [--threshold-ps 30] --t0 --t1` | `wrong_corrections`: cycles whose phase error lies more than the threshold from the settled error and in which vint moved against that difference (below); `judged` |
-| `value` | `--sig COL --t0 --t1` | `first`, `last` (interpolated at the window's ends), `mean`, `pp`, `drift` = last − first |
+| `rest` | `--ref COL --fb COL --vint COL --level V --t0 --t1` | `rest_error_ps`: the phase error at which vint's change per cycle crosses zero (below); `bracket_ps`; `cycles` |
+| `corrections` | `--ref COL --fb COL --vint COL --level V --rest-ps PS [--threshold-ps 30] --t0 --t1` | `wrong_corrections`: cycles whose phase error lies more than the threshold from the rest error and in which vint moved against that difference (below); `judged` |
+| `value` | `--sig COL --t0 --t1` | `first`, `last` (interpolated at the window's ends), `mean`, `pp`, `drift` = last − first, `absmax` (largest absolute value) |
+| `transition` | `--sig COL --low V --high V --t0 --t1` | `rise_ps`, `fall_ps`: mean time from one level to the other over the whole edges in the window (below); `rise_max_ps`, `fall_max_ps`, `rises`, `falls` |
+| `settle` | `--ref COL --fb COL --level V --bound-ps PS --t0 --t1` | `settle_s`: the first fb edge in the window from which fb − nearest ref edge stays within the bound to the window's end; `fb_edges` |
 | `edgetimes` | `--sig COL --level V --t0 --t1 [--last K]` | `edges` in the window, `last_0` (the latest) to `last_K-1` in s |
 | `pulses` | `--sig COL --level V --t0 --t1` | `pulses`: high pulses starting in the window and ending before the next; `pulse_min_ps`, `pulse_max_ps` |
 | `lockplot` | `--ref COL --fb COL --level V --t0 --t1 --png FILE [--title T]` | writes a PNG of fb − ref at each fb edge, vint and vprop (columns `vint`, `vprop`); `plotted_fb_edges` |
@@ -87,14 +90,35 @@ N f_ref. Over a whole number of reference periods from t0, the phase is resample
 256 points a period and fitted with a straight line (the frequency offset) plus sines
 at f_ref and 2 f_ref. A peak deviation A rad gives sidebands of 20 log10(A/2) dBc.
 
+### rest
+
+The cycles are those of `corrections` below, each with its phase error e and vint's
+change dv. Sorted by e, the cycles that lowered vint should lie below those that
+raised it. The two cycles of highest e that lowered vint and the two of lowest e that
+raised it are fitted by least squares with a line that bends at its root,
+dv = k_below (e − rest) below it and k_above (e − rest) above it, because the up and
+down pumps need not match; the root is searched in 0.01 ps steps over the four
+cycles' span. With one cycle on a side, the root is interpolated between the two
+cycles that bracket it. `bracket_ps` is the lowest raising cycle's e less the
+highest lowering cycle's e, negative where the two sets overlap. A cycle with no
+change takes no part. The measure fails when no cycle lowered or none raised vint,
+or when vint's change does not rise with e over all the cycles.
+
 ### corrections
 
 For each reference edge r_j in the window, the phase error is fb − r_j of the nearest
 fb edge (positive: fb lags) and vint's change is taken between the midpoints of the
 reference periods on either side of r_j, where the pumps are idle. A cycle is judged
-when its error lies more than the threshold from `--static-ps`, the settling run's
-signed static error, and counts as wrong when vint moved against that difference: a
+when its error lies more than the threshold from `--rest-ps`, the loop's own rest
+error (`rest`), and counts as wrong when vint moved against that difference: a
 lagging fb must raise vint. vprop returns within each cycle, so it is not read.
+
+### transition
+
+A rising edge runs from the last rising crossing of `--low` to the first rising
+crossing of `--high` after it, with no other crossing of `--high` between; a falling
+edge mirrors this. Only edges that start and end in the window count, and the
+measure fails without a whole edge of each direction.
 
 ### divider
 
@@ -140,7 +164,9 @@ R input edges (a stage that misses one input edge shows there).
 (signed: negative for extra edges), `read_wrdata(paths)`; in `meas.loop`:
 `phase_tones_rad(t, phase_rad, f_ref, t0, t1)`, `phase_spur_dbc(...)`,
 `count_errors(ck_edges, fb_edges, n, t0, t1, periods)`,
-`wrong_corrections(ref_edges, fb_edges, t_vint, vint, static_ps, t0, t1, threshold_ps=30)`,
+`cycle_changes(ref_edges, fb_edges, t_vint, vint, t0, t1)`, `rest_error_ps(err_ps, dv)`,
+`wrong_corrections(ref_edges, fb_edges, t_vint, vint, rest_ps, t0, t1, threshold_ps=30)`,
+`transition_times_ps(t, v, low, high, t0, t1, rising=True)`, `settle_time(fb_times, err_ps, bound_ps)`,
 `waveform_values(t, v, t0, t1)`. Each raises
 `meas.MeasError` when it cannot measure. Signed values are returned signed; the
 command line prints the absolute value where a limit is a lone maximum.
