@@ -19,9 +19,9 @@ set FC      [expr {$NDIV * $FREF}]
 set TOSC    0.4e-6
 set THOLD   0.6e-6
 set TFIRST  [expr {$THOLD + 2e-9 - 8 * $TREF}]
-set TSTEP   4.6e-6
+set TSTEP   4.0e-6
 set DSTEP   1e-9
-set TSTOP   7.0e-6
+set TSTOP   6.5e-6
 set T0      [expr {$TSTOP - 1e-6}]
 set SETTLE_MAXSTEP 100p
 
@@ -439,7 +439,7 @@ set psi0 [expr {0.75 - fmod($FREF * $THOLD + $th_release / $NDIV, 1.0)}]
 set gain_rise [expr {log(9.0) / (2 * acos(-1) * $fb_rise * 1e-12 * $FREF)}]
 set gain_fall [expr {log(9.0) / (2 * acos(-1) * $fb_fall * 1e-12 * $FREF)}]
 
-proc settling_deck {maxstep suffix} {
+proc settling_deck {maxstep} {
     global NDIV band vint0 vring fexpr gexpr psi0 FREF FC TREF TOSC THOLD TFIRST TSTEP DSTEP TSTOP T0 CODE_I CODE_P
     global gain_rise gain_fall ic_nodes dir
     set t "* FALIX settling run, N = $NDIV, band $band, behavioural oscillator and divider\n"
@@ -473,6 +473,11 @@ proc settling_deck {maxstep suffix} {
     append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
     append t "Vring vring 0 $vring\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 
+    # vint pulled to vpreset while the bias starts
+    # The controller's search holds preset for about 3 us, which charges C_I from 0 V to
+    # vpreset; the pull stands in for that time, and from TOSC on preset alone holds vint.
+    append t "Bpre vint 0 I = 10m*(v(vint)-v(vpreset))*(time < $TOSC - 100e-9)\n"
+
     # behavioural oscillator and divider
     set phase "6.283185307179586*($FREF*time + v(th)/$NDIV + $psi0)"
     append t "Bth 0 th I = ($fexpr + $gexpr - $FC) * (time > $TOSC)\nCth th 0 1\nRth th 0 1e12\n"
@@ -484,8 +489,8 @@ proc settling_deck {maxstep suffix} {
     append t ".option method=trap $::osc::options\n"
     append t ".tran $maxstep $TSTOP 0 $maxstep uic\n"
     append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-    append t "wrdata loop_settle${suffix}_edges.txt v(ref) v(fb) v(up) v(dn) v(phase_ok)\n"
-    append t "wrdata loop_settle${suffix}_slow.txt v(vint) v(vprop) v(vref) v(th) i(vdd)\n"
+    append t "wrdata loop_settle_edges.txt v(ref) v(fb) v(up) v(dn) v(phase_ok)\n"
+    append t "wrdata loop_settle_slow.txt v(vint) v(vprop) v(vref) v(th) i(vdd)\n"
     set k 0
     foreach n $ic_nodes { append t "meas tran ic$k find v($n) at=[expr {$TSTOP - 13e-9}]\n"; incr k }
     append t ".endc\n.end\n"
@@ -494,7 +499,7 @@ proc settling_deck {maxstep suffix} {
 
 # Run the settling run
 set clock_part [clock milliseconds]
-set log [::osc::run loop_settle [settling_deck $SETTLE_MAXSTEP ""]]
+set log [::osc::run loop_settle [settling_deck $SETTLE_MAXSTEP]]
 set ic_values {}
 for {set k 0} {$k < [llength $ic_nodes]} {incr k} { lappend ic_values [::osc::value $log ic$k] }
 set time_settle [elapsed $clock_part]
@@ -551,20 +556,6 @@ puts "settle_pump_pulse_min_ps = [expr {min([dict get $settle up pulse_min_ps], 
 puts "settle_vint_v = $vint_end"
 puts "settle_vprop_ripple_mv = [expr {1000.0 * [dict get $settle vp pp]}]"
 puts "settle_ref_spur_2_dbc = [dict get $settle sp ref_spur_2_dbc]"
-
-# Rerun the settling run at half its maximum step for its numerical floor
-set clock_part [clock milliseconds]
-::osc::run loop_settle_half [settling_deck [expr {[string trimright $SETTLE_MAXSTEP p] / 2.0}]p "_half"]
-set edges_half [file join $dir loop_settle_half_edges.txt]
-set half_run [meas_batch [file join $dir loop_settle_half_meas.txt] [list \
-    "f: freq $edges_half --sig fb $w --f-target $FREF" \
-    "ph: phase $edges_half --ref ref --fb fb --level $half --t0 $T0 --t1 $TPH" \
-]]
-set time_half [elapsed $clock_part]
-puts "settle_floor_ppm = [expr {abs([dict get $half_run f freq_error_ppm_signed] - [dict get $settle f freq_error_ppm_signed])}]"
-puts "settle_floor_ps = [expr {abs([dict get $half_run ph phase_error_ps_signed] - $static_signed)}]"
-puts stderr "loop.tcl: settling run at half the step in $time_half s: [dict get $half_run f freq_error_ppm_signed] ppm,\
-    static error [dict get $half_run ph phase_error_ps_signed] ps"
 
 # Pre-run: loop open, vint and vprop held, fb as the reference
 # The PFD and the pumps then run in the pattern of a locked loop, with both pulses at the

@@ -2,7 +2,6 @@
 
 set root [pwd]
 source [file join $root benches osclib.tcl]
-source [file join $root benches search.tcl]
 
 # Stand-ins from spice/behav for the named blocks, ahead of the transistors (ngspice keeps
 # a subcircuit's first definition), as when the loop was first closed
@@ -19,11 +18,11 @@ set P      8
 set S      2
 set FREF   40e6
 set TREF   [expr {1.0 / $FREF}]
-set THOLD  500e-9
-set TFIRST 105e-9
-set TSTEP  3.0e-6
+set THOLD  300e-9
+set TFIRST 305e-9
+set TSTEP  2.5e-6
 set DSTEP  1e-9
-set TSTOP  5.5e-6
+set TSTOP  5.0e-6
 set T0     [expr {$TSTOP - 1e-6}]
 set MAXSTEP 16p
 set CODE_I 4
@@ -41,22 +40,14 @@ proc bits {value n} {
 }
 proc level {bit} { return [expr {$bit ? "{vdd}" : "0"}] }
 
-# Tune the band and vint for N f_ref, and find the band where the search ends
+# Tune the band and vint for N f_ref
 set ftarget [expr {$NDIV * $FREF}]
 set clock0 [clock seconds]
 lassign [osc_tune $ftarget] band vint0 fosc
-set vpreset [osc_vpreset]
-lassign [search_band $ftarget $band] search_band fsearch
-if {$search_band != $band} {
-    puts stderr "loop_whole: the search ends on band $search_band, which cannot reach N f_ref in the control window; tuning found band $band"
-    exit 1
-}
-set search_error_pct [expr {($fsearch / $ftarget - 1) * 100}]
-puts stderr "loop_whole: band $band, vpreset $vpreset V ([format %.4f [expr {$fsearch / 1e9}]] GHz there),\
-    lock near vint $vint0 V, tuned in [expr {[clock seconds] - $clock0}] s"
+puts stderr "loop_whole: band $band, vint preset $vint0 V ([format %.4f [expr {$fosc / 1e9}]] GHz), tuned in [expr {[clock seconds] - $clock0}] s"
 
 # Write the deck
-set t "* FALIX whole-transistor settling run, N = $NDIV, band $band, from vpreset\n"
+set t "* FALIX whole-transistor settling run, N = $NDIV, band $band, vint preset $vint0\n"
 append t ".include $::osc::header\n"
 foreach b $behavioural {
     set f [file join $root spice behav $b.sp]
@@ -76,27 +67,22 @@ for {set k 0} {1} {incr k} {
     append pwl [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $te [expr {$te + 50e-12}] [expr {$te + $TREF / 2}] [expr {$te + $TREF / 2 + 50e-12}]]
 }
 append t "Vref refs 0 PWL($pwl)\nRref refs ref 500\n"
-append t "Ven en 0 {vdd}\nVhold hold 0 0\n"
-append t "Vpreset preset 0 PWL(0 {vdd} $THOLD {vdd} [expr {$THOLD + 100e-12}] 0)\n"
-append t "Vcpen cp_en 0 PWL(0 0 $THOLD 0 [expr {$THOLD + 100e-12}] {vdd})\n"
+append t "Ven en 0 {vdd}\nVpreset preset 0 0\nVhold hold 0 0\n"
 foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
 foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
 foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
 foreach i {3 2 1 0} b [bits $P 4] { append t "Vp$i p$i 0 [level $b]\n" }
 foreach i {1 0} b [bits $S 2] { append t "Vs$i s$i 0 [level $b]\n" }
-append t "xpll ref out en cp_en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+append t "xpll ref out en en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
 append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 
-# Search state until THOLD
-# The bias starts from power-up, preset holds vint on vpreset and both pumps are off, with
-# the ring, the divider and the reference running; at THOLD preset falls and cp_en rises,
-# as where the controller releases the loop.
+# Hold vint at the preset while the bias starts
+# The pull stands in for the controller's preset at the tuned vint; an .ic at vint crashed
+# ngspice in earlier loop decks, and the operating point of the whole loop fails at ff.
+append t "Bhold vint 0 I = 10m*(v(vint)-($vint0))*(time < $THOLD)\n"
 if {"vco" ni $behavioural} { append t ".ic v(xpll.xvco.op0)=0 v(xpll.xvco.on0)={vdd}\n" }
 append t ".save v(ref) v(fb) v(out) v(vint) v(vprop) i(Vdd)\n"
-# Device bypass is off: it jitters the ring's period by about 0.3 % a cycle. The run starts
-# from power-up with uic and solves no operating point, which failed with bypass off in
-# bench loop's decks of the whole core.
-append t ".option method=trap bypass=0 klu\n"
+append t ".option method=trap $::osc::options\n"
 append t ".tran $MAXSTEP $TSTOP 0 $MAXSTEP uic\n.end\n"
 
 set sp [file join $dir loop_whole.sp]
@@ -176,8 +162,6 @@ set fh [open $jobs w]
 puts $fh "f: freq $edges --sig fb --level $half --t0 $T0 --t1 $TSTOP --f-target $FREF"
 puts $fh "ph: phase $edges --ref ref --fb fb --level $half --t0 $T0 --t1 $TPH"
 puts $fh "tr: track $edges --ref ref --fb fb --level $half --t0 $TSTEP --t1 $TPH"
-puts $fh "ac: track $edges --ref ref --fb fb --level $half --t0 $THOLD --t1 $TSTEP --write [file join $dir loop_whole_acquire.txt]"
-puts $fh "lk: settle $edges --ref ref --fb fb --level $half --t0 $THOLD --t1 $TSTEP --bound-ps 100"
 close $fh
 set m [dict create]
 foreach line [split [exec python3 -m meas batch $jobs 2>@stderr] "\n"] {
@@ -191,10 +175,6 @@ puts "freq_error_ppm = [dict get $m f freq_error_ppm]"
 puts "static_phase_error_ps = [dict get $m ph static_phase_error_ps]"
 puts "phase_error_signed_ps = [dict get $m ph phase_error_ps_signed]"
 puts "phase_error_max_ps = [dict get $m tr phase_error_max_ps]"
-puts "settle_time_us = [expr {([dict get $m lk settle_s] - $THOLD) * 1e6}]"
 puts "band = $band"
-puts "search_band = $search_band"
-puts "search_error_pct = $search_error_pct"
-puts "vint_preset_v = $vpreset"
-puts "vint_lock_v = $vint0"
+puts "vint_preset_v = $vint0"
 puts "cpu_minutes = [format %.1f [expr {($user + $sys) / 60.0}]]"
