@@ -365,6 +365,21 @@ foreach {cell inst} {bias xbias cp_int xcpi cp_prop xcpp vtoi xvtoi band_dac xda
 set ic_nodes [concat $ic_nodes {vref vpreset iref_cpi iref_cpp iref_vtoi iref_dac}]
 proc core_name {n} { return xpll.[string map {xvtoi. xvco.xvtoi. xdac. xvco.xdac.} $n] }
 
+# loop_cells: the cells that the settling run keeps on transistors, vtoi and band_dac
+# with their output on vring
+proc loop_cells {} {
+    set t "xbias en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
+    append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
+    append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
+    append t "xcpi up upb dn dnb cp_en preset vpreset icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
+    append t "xcpp up upb dn dnb cp_en icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
+    append t "xlf vint vprop vref vdd 0 loop_filter\n"
+    append t "xvmon vint vlow vhigh vdd 0 vmon\n"
+    append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
+    return $t
+}
+
 # Search deck: the core as the controller searches
 # bias_en high, cp_en low and preset high, the reference running and the transistor
 # divider making fb, vprop pulled OFFSET above vref for the first ns. The operating point
@@ -378,15 +393,8 @@ append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVcpen cp_en 0 0\nVpreset preset 0 {vd
 foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
 foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
 foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
-append t "xbias en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
-append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
-append t "xcpi up upb dn dnb cp_en preset vpreset icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
-append t "xcpp up upb dn dnb cp_en icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
-append t "xlf vint vprop vref vdd 0 loop_filter\n"
-append t "xvmon vint vlow vhigh vdd 0 vmon\n"
-append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
-append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
-append t "Vring vring 0 $vring_preset\nClow vlow 0 5f\nChigh vhigh 0 5f\n"
+append t [loop_cells]
+append t "Vring vring 0 $vring_preset\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 append t ".option $::osc::options\n.control\nop\n"
 foreach n $ic_nodes { append t "print v($n)\n" }
 append t ".endc\n.end\n"
@@ -462,15 +470,7 @@ proc settling_deck {maxstep} {
     append t "Vref refs 0 PWL($pwl)\nRref refs ref 500\n"
 
     # transistors
-    append t "xbias en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
-    append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
-    append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
-    append t "xcpi up upb dn dnb cp_en preset vpreset icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
-    append t "xcpp up upb dn dnb cp_en icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
-    append t "xlf vint vprop vref vdd 0 loop_filter\n"
-    append t "xvmon vint vlow vhigh vdd 0 vmon\n"
-    append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
-    append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
+    append t [loop_cells]
     append t "Vring vring 0 $vring\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 
     # vint pulled to vpreset while the bias starts
