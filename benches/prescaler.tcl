@@ -24,8 +24,6 @@ namespace eval ::div {
     variable trim_tol 0.004
     # Each lock deck's own frequency, over its judged cycles, must lie this close to 1.2 GHz
     variable lock_tol 0.01
-    # The bias cell's operating points, by band and vint
-    variable bias [dict create]
     # The TSPC stages' internal nodes float at DC for one clock level, and the operating
     # point then needs gmin and source stepping that took minutes or failed. A 1 TOhm shunt
     # on every node gives them a path: 1.8 pA at most and a 10 ms time constant on 10 fF.
@@ -133,49 +131,20 @@ proc ::div::count_clock {ck ckb rises} {
     return $best
 }
 
-# Find the bias cell's operating point with the oscillator as its load
-# Returns vref and the currents that bias sinks from vtoi and band_dac.
-proc ::div::bias_point {band vint} {
-    variable root
-    variable bias
-    if {[dict exists $bias "$band $vint"]} { return [dict get $bias "$band $vint"] }
-    set t "* bias operating point\n.include $::osc::header\n.include $::osc::netlist\n"
-    append t ".include [file join $root spice vco.sp]\nVdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
-    append t "xbias en icpi icpp ivtoi_b idac_b vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
-    append t "Vmv ivtoi ivtoi_b 0\nVmd idac idac_b 0\n"
-    append t [::osc::vco_lines $band $vint 0]
-    append t "$::div::rshunt\n.control\nop\nprint v(vref) i(Vmv) i(Vmd)\n.endc\n.end\n"
-    set log [::osc::run bias_op_[dict size $bias] $t]
-    set op [dict create]
-    foreach {key pattern} {vref {^v\(vref\)\s*=\s*(\S+)} ivtoi {^i\(vmv\)\s*=\s*(\S+)} idac {^i\(vmd\)\s*=\s*(\S+)}} {
-        if {![regexp -line -nocase $pattern $log -> v] || ![string is double -strict $v]} {
-            error "bias_op: no $key in its log"
-        }
-        dict set op $key $v
-    }
-    # Refuse the zero-current solution that a beta multiplier also has
-    if {[dict get $op ivtoi] < 1e-6 || [dict get $op idac] < 1e-6} { error "bias_op: the bias cell did not start: $op" }
-    note "bias at band $band, vint $vint: vref [dict get $op vref] V, vtoi [dict get $op ivtoi] A, band_dac [dict get $op idac] A"
-    dict set bias "$band $vint" $op
-    return $op
-}
-
 # Build a deck of the ring, its loads and the divider at fixed P and S
-# vtoi, band_dac, ring and ring_buf run as in the oscillator bench, from ideal sources at
-# the bias cell's operating point; ck drives the divider and outbuf into 200 fF, and fb
-# drives 5 fF for the PFD input. vmon is left out, as it is not on the divider's path.
-# bias is not simulated in the deck: its 45 devices would add an eighth to the deck's 374,
-# and it only sets the ring's currents, which the trim holds at the target frequency.
+# bias (enabled), vtoi, band_dac, ring and ring_buf run as in the oscillator bench; ck
+# drives the divider and outbuf into 200 fF, and fb drives 5 fF for the PFD input. vmon is
+# left out, as it is not on the divider's path. The pumps' reference outputs each sink
+# from a 0 V source on vdd, as in the oscillator decks.
 proc ::div::deck {name band vint dvprop f p s tstop} {
     variable root
     variable dir
     variable rshunt
     variable vectors
-    set b [bias_point $band $vint]
     set t "* divider on the ring: $name\n.include $::osc::header\n.include $::osc::netlist\n"
     foreach cell {vco prescaler divider} { append t ".include [file join $root spice $cell.sp]\n" }
-    append t "Vdd vdd 0 {vdd}\n"
-    append t "Vref vref 0 [dict get $b vref]\nIvtoi ivtoi 0 [dict get $b ivtoi]\nIdac idac 0 [dict get $b idac]\n"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    append t "xbias en icpi icpp ivtoi idac vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
     append t [::osc::vco_lines $band $vint $dvprop]
     append t "xob ck out vdd 0 outbuf\nCout out 0 200f\n"
     foreach i {3 2 1 0} {
@@ -248,15 +217,16 @@ proc ::div::trim_deck {name band vint fosc} {
 
 # Tune the ring to f_target in the lock deck's own netlist
 # A mismatch sample draws each device's offsets in the order of the deck's instances, so the
-# oscillator decks of osc_tune, which also hold the bias cell and vmon, give the ring other
-# draws than the lock deck does: the lock decks ran up to 3 % off the frequency osc_tune had
-# found, while the four lock decks of one sample agreed within 0.05 %. A trim deck of the
-# lock deck's netlist (S = 0, P = 7) measures the ring at osc_tune's point. Where it is off
-# by more than trim_tol, osc_tune is asked once more, for the target divided by the ratio of
-# the two frequencies: over three samples at tt that ratio held within 0.2 % from band to
-# band (0.977 to 0.978 in one sample, 0.982 to 0.984 in another). Returns {band vint f
-# t_run}, f being the frequency the trim deck measured or, after the second tuning, the one
-# the ratio predicts; main checks every lock deck's own frequency against f_target.
+# oscillator decks of osc_tune, which also hold vmon and place their instances in another
+# order, give the ring other draws than the lock deck does: the lock decks ran up to 3 % off
+# the frequency osc_tune had found, while the four lock decks of one sample agreed within
+# 0.05 %. A trim deck of the lock deck's netlist (S = 0, P = 7) measures the ring at
+# osc_tune's point. Where it is off by more than trim_tol, osc_tune is asked once more, for
+# the target divided by the ratio of the two frequencies: over three samples at tt that
+# ratio held within 0.2 % from band to band (0.977 to 0.978 in one sample, 0.982 to 0.984
+# in another). Returns {band vint f t_run}, f being the frequency the trim deck measured
+# or, after the second tuning, the one the ratio predicts; main checks every lock deck's
+# own frequency against f_target.
 proc ::div::trim {f_target} {
     variable trim_tol
     lassign [osc_tune $f_target] band vint fosc
