@@ -28,6 +28,12 @@ namespace eval ::div {
     # point then needs gmin and source stepping that took minutes or failed. A 1 TOhm shunt
     # on every node gives them a path: 1.8 pA at most and a 10 ms time constant on 10 fF.
     variable rshunt ".option rshunt=1e12"
+    # The quadrature tail, in VCO periods. Device bypass jitters the ring's period by about
+    # 0.3 % a cycle, which the phase spacing would read as error, so the S = 0 deck runs on
+    # with bypass off for a settle, the 60 periods that are judged, and an end margin.
+    variable tail_settle 16
+    variable tail_periods 60
+    variable tail_end 8
     variable vectors {v(ck) v(ckb) v(xdiv.pout) v(fb) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3) v(xdiv.xpre.xmux.s1b) v(xdiv.xpre.xmux.s0b)}
 }
 
@@ -136,7 +142,7 @@ proc ::div::count_clock {ck ckb rises} {
 # drives the divider and outbuf into 200 fF, and fb drives 5 fF for the PFD input. vmon is
 # left out, as it is not on the divider's path. The pumps' reference outputs each sink
 # from a 0 V source on vdd, as in the oscillator decks.
-proc ::div::deck {name band vint dvprop f p s tstop} {
+proc ::div::deck {name band vint dvprop f p s tstop {tail ""}} {
     variable root
     variable dir
     variable rshunt
@@ -159,7 +165,16 @@ proc ::div::deck {name band vint dvprop f p s tstop} {
     set step [format %.4g [expr {1.0 / $f / 50.0}]]
     # Save only the measured vectors: every node over 200 000 time points took 3.5 GB.
     append t ".save $vectors\n.tran $step $tstop 0 $step\n"
-    append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+    append t ".control\n"
+
+    # Switch device bypass off for the tail
+    # The stop condition stays true once met, so it is deleted before the run resumes.
+    if {$tail ne ""} {
+        append t "stop when time > [format %.6g $tail]\nrun\noption bypass=0\ndelete all\nresume\n"
+    } else {
+        append t "run\n"
+    }
+    append t "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
     append t "wrdata [file join $dir $name.txt] $vectors\n.endc\n.end\n"
     return $t
 }
@@ -321,15 +336,36 @@ proc ::div::judge {label file p s ncyc} {
     return $result
 }
 
-# Take the largest phase spacing error over 60 VCO periods near a deck's end
-proc ::div::quad_spacing {file T tend} {
-    lassign [rises $file {v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3)}] r0 r1 r2 r3
-    set tq1 [expr {$tend - 8 * $T}]
-    set tq0 [expr {$tq1 - 60 * $T}]
+# Take the phase spacing error and the ring's period spread over the quadrature tail
+# The spacing error is the largest |rise of ph(k+1) - rise of ph(k) - T| over tail_periods
+# VCO periods, T being ck's mean period there. The standard deviation of ck's periods over
+# the same span bounds the error's numerical floor from above: it also holds the divider
+# load's own pattern, about 0.1 % of the period. Returns {error sigma} in seconds.
+proc ::div::quad_tail {file t_tail} {
+    variable tail_settle
+    variable tail_periods
+    lassign [rises $file {v(ck) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3)}] ck r0 r1 r2 r3
+    set ck [lmap x $ck {expr {$x > $t_tail ? $x : [continue]}}]
+    set first [expr {$tail_settle}]
+    set last [expr {$tail_settle + $tail_periods}]
+    if {[llength $ck] <= $last} { error "quadrature tail: [llength $ck] ck rises after [format %.1f [expr {$t_tail * 1e9}]] ns, [expr {$last + 1}] needed" }
+    set tq0 [lindex $ck $first]
+    set tq1 [lindex $ck $last]
+    set T [expr {($tq1 - $tq0) / double($tail_periods)}]
+
+    # Spread of ck's periods
+    set sum 0.0
+    for {set i $first} {$i < $last} {incr i} {
+        set d [expr {[lindex $ck [expr {$i + 1}]] - [lindex $ck $i] - $T}]
+        set sum [expr {$sum + $d * $d}]
+    }
+    set sigma [expr {sqrt($sum / $tail_periods)}]
+
+    # Spacing of each ph0 cycle that ends inside the span
     set worst 0.0
     set count 0
     foreach a $r0 {
-        if {$a < $tq0 || $a > $tq1} continue
+        if {$a < $tq0 || $a > $tq1 - 4.5 * $T} continue
         set prev $a
         foreach rr [list $r1 $r2 $r3 $r0] {
             set nxt ""
@@ -340,8 +376,9 @@ proc ::div::quad_spacing {file T tend} {
         }
         incr count
     }
-    if {$count < 5} { error "phase spacing: too few ph0 cycles ($count)" }
-    return $worst
+    if {$count < 10} { error "phase spacing: too few ph0 cycles in the tail ($count)" }
+    note "quadrature tail: $count ph0 cycles from [format %.1f [expr {$tq0 * 1e9}]] ns, T [format %.3f [expr {$T * 1e12}]] ps, bypass off"
+    return [list $worst $sigma]
 }
 
 proc ::div::main {} {
@@ -358,13 +395,17 @@ proc ::div::main {} {
     set cases {{0 7} {1 7} {2 8} {3 8}}
     set names {}
     set texts {}
-    set ends {}
     foreach c $cases {
         lassign $c s p
         set tstop [deck_time $t_run $T $p $s $ncyc]
+        set tail ""
+        if {$s == 0} {
+            set tail $tstop
+            set tstop [expr {$tail + ($::div::tail_settle + $::div::tail_periods + $::div::tail_end) * $T}]
+        }
         lappend names lock_s$s
-        lappend texts [deck lock_s$s $band $vint 0 $flock $p $s $tstop]
-        lappend ends $tstop
+        lappend texts [deck lock_s$s $band $vint 0 $flock $p $s $tstop $tail]
+        if {$s == 0} { set t_tail $tail }
     }
     set files [run_decks $names $texts]
 
@@ -374,14 +415,14 @@ proc ::div::main {} {
     set margins {}
     set unstepped {}
     set freqs {}
-    foreach c $cases file $files tend $ends {
+    foreach c $cases file $files {
         lassign $c s p
         set r [judge "lock S=$s" $file $p $s $ncyc]
         incr miscounts [expr {[dict get $r prescaler] + [dict get $r divider]}]
         incr fb_errors [dict get $r divider]
         if {[dict get $r f] ne ""} { lappend freqs [dict get $r f] }
         if {$s == 0} {
-            if {[dict get $r f] ne ""} { set qerr [quad_spacing $file [expr {1.0 / [dict get $r f]}] $tend] }
+            lassign [quad_tail $file $t_tail] qerr qsigma
         } elseif {[dict get $r margin] eq ""} {
             lappend unstepped $s
         } else {
@@ -411,7 +452,8 @@ proc ::div::main {} {
     }
     fig f_tune_mhz [expr {$flock / 1e6}]
     fig fb_period_errors $fb_errors
-    if {[info exists qerr]} { fig quad_spacing_err_ps [expr {$qerr * 1e12}] }
+    fig quad_spacing_err_ps [expr {$qerr * 1e12}]
+    fig quad_period_sigma_ps [expr {$qsigma * 1e12}]
     fig cpu_min [cpu_minutes]
 }
 
