@@ -255,11 +255,40 @@ proc ::div::trim {f_target} {
     return [list $band $vint $f $t_run]
 }
 
+# Run a deck whose run stops at t_stop and resumes with other options
+# ngspice reports the stop as "run simulation interrupted", which the oscillator library
+# takes as an error. That one line is allowed here, and only after the stop condition has
+# been met; any other error line still fails the deck.
+proc ::div::run_tail_deck {name text t_stop} {
+    variable dir
+    set sp [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set fh [open $sp w]; puts $fh $text; close $fh
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $sp > $log 2>@1} msg]
+    cd $here
+    set fh [open $log]; set out [read $fh]; close $fh
+    if {$rc} { error "prescaler: ngspice failed on $sp (see $log): $msg" }
+    set stops [regexp -all -line {condition met: stop\s+when time > } $out]
+    set breaks [regexp -all -line {^run simulation interrupted\s*$} $out]
+    if {$stops < 1 || $breaks != 1} {
+        error "prescaler: $name did not stop once at [format %.4g $t_stop] s ($stops stop lines, $breaks interruptions; see $log)"
+    }
+    ::osc::check_log $log $out {^run simulation interrupted\s*$}
+}
+
 # Run the decks and return their data files
 proc ::div::run_decks {names texts} {
     variable dir
     foreach name $names { file delete -force [file join $dir $name.txt] }
-    ::osc::run_all $names $texts
+    foreach name $names text $texts {
+        if {[regexp {stop when time > (\S+)} $text -> t_stop]} {
+            run_tail_deck $name $text $t_stop
+        } else {
+            ::osc::run $name $text
+        }
+    }
     set files {}
     foreach name $names {
         set f [file join $dir $name.txt]
