@@ -18,7 +18,9 @@ the circuit unchanged), under the same load:
 | ss_cold | 15.31 | 16.1 |
 | ff_hot | 14.48 | 15.5 |
 
-Three of the five would have failed at 15 minutes. The same bench without the tail and
+Three of the five would have failed at 15 minutes. The same tt run, repeated beside two
+mismatch samples, took 15.58 CPU minutes, and the samples 14.07 to 15.87, so the CPU time
+itself moves by 15 % with the machine's load. The same bench without the tail and
 without the bias cell took 9.3 to 11.7 CPU minutes in a CI run, where each run has a core
 of its own. The bias cell costs about 10 % (note on the bias cell in the divider decks);
 the rest of the rise from those CI figures was not separated from the machine's load.
