@@ -384,9 +384,11 @@ proc loop_cells {} {
 # bias_en high, cp_en low and preset high, the reference running and the transistor
 # divider making fb, vprop pulled OFFSET above vref for the first ns. The operating point
 # of the whole core does not converge with the pumps off and preset on, so it is solved
-# with the pumps on and preset off, the reference following fb and the bias nets guessed
-# from an operating point of the bias, pumps, filter, vtoi and band_dac; cp_en and preset
-# then change in the deck's first 0.2 ns.
+# with the pumps on and preset off, the reference following fb and the bias nets held at
+# an operating point of the bias, pumps, filter, vtoi and band_dac; cp_en and preset then
+# change in the deck's first 0.2 ns. Given only as guesses, those nets let the operating
+# point settle at ss on a false state after dynamic gmin stepping failed, with the ring at
+# a fraction of its swing and no fb edge.
 set clock_part [clock milliseconds]
 set t "* bias operating point, pumps off, preset on\n.include $::osc::header\n.include $::osc::netlist\n"
 append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVfast fast 0 0\nVcpen cp_en 0 0\nVpreset preset 0 {vdd}\nVref ref 0 0\nVfb fb 0 0\n"
@@ -413,7 +415,7 @@ for {set te 5e-9} {$te < $TSEARCH} {set te [expr {$te + $TREF}]} { lappend ref_e
 set ic [list xpll.xvco.op0 0 xpll.xvco.on0 $vdd xpll.xvco.vring $vring_preset]
 set search [file join $dir loop_search.txt]
 set control "let dprop = v(vprop) - v(xpll.vref)\nwrdata $search v(ref) v(fb) dprop v(vint) v(xpll.up) v(xpll.dn) v(xpll.ck)\n"
-::osc::run loop_search [transistor_deck "FALIX search state, pumps off, preset on" $sources $ref_edges 2e-9 $ic $nodeset \
+::osc::run loop_search [transistor_deck "FALIX search state, pumps off, preset on" $sources $ref_edges 2e-9 [concat $ic $nodeset] {} \
     $TSEARCH "v(ref) v(fb) v(vprop) v(xpll.vref) v(vint) v(xpll.up) v(xpll.dn) v(xpll.ck)" $control]
 set sm [meas_batch [file join $dir loop_search_meas.txt] [list \
     "dp: value $search --sig dprop --t0 [expr {$TSEARCH - $TSEARCH_JUDGE}] --t1 $TSEARCH" \
