@@ -6,8 +6,10 @@ reference by N = 4P − S (N = 20 to 30) through a glitch-free phase-switching 4
 prescaler with reverse switching and no retiming, a charge-pump loop with separate
 integral and proportional paths, and a three-stage pseudo-differential ring with a
 3-bit band DAC. This repository holds its transistor-level design (xschem leaf cells
-and the SPICE levels above them), its benches and its measurement code. The
-controller, the phase-domain model and the layout are not built yet.
+and the SPICE levels above them), its benches, its measurement code and the first part
+of its phase-domain model (bandwidth and phase margin from the blocks measured at each
+corner). The controller, the model's lock time and jitter, and the layout are not
+built yet.
 
 ## Block diagram
 
@@ -22,6 +24,8 @@ controller, the phase-domain model and the layout are not built yet.
             │ swallow_ctr (S)│──────────►│ → phase_mux (Gray tree)          │
             └────────────────┘           └──────────────────────────────────┘
  bias (beta multiplier with start-up): reference currents, vref, vpreset
+ controller inputs of falix_core: bias_en, cp_en (both pumps), preset, fast (bypass of
+ vtoi's and band_dac's bias filters), band[2:0], pump codes, P, S, hold
 ```
 
 ## Results
@@ -83,7 +87,7 @@ without a cycle slip. The settling run of bench loop at tt:
 Two commands set everything up and run on a fresh machine:
 
     make loop        # the whole loop on transistors at tt (CORNER=ss for another corner)
-    make test        # measurement-code tests, then signoff run signoff/falix.toml
+    make test        # measurement and model tests, then signoff run signoff/falix.toml
 
 `make loop` runs bench `loop_whole`: every leaf cell on transistors, from a preset band
 and vint with a 1 ns reference step, for 5 µs. It takes about 45 minutes of one core and
@@ -103,6 +107,8 @@ Other targets:
 | `make prescaler` | benches prescaler (1000 cycles at 1.2 GHz) and prescaler_top |
 | `make lockdet` | bench lockdet: the lock detector's window |
 | `make cpfilter` | bench cpfilter: pumps, filter and PFD |
+| `make model` | bench model: the blocks measured at the corner, then bandwidth, margin and crossover over N = 20 to 30 |
+| `make startup` | bench startup: the oscillator from bias_en, and the clock pin's duty and swing |
 | `make lockplot` | copies the lock transient of the last bench loop run at tt |
 
 Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
@@ -132,6 +138,7 @@ samples of that run.
 | `spice/` | the levels above (`vco`, `prescaler`, `divider`, `falix_core`) and, in `behav/`, the behavioural blocks of the settling run |
 | `benches/` | Tcl benches that `signoff` runs |
 | `meas/` | measurement code (Python) and its known-answer tests |
+| `model/` | the phase-domain model (NumPy, SciPy) and its known-answer tests |
 | `signoff/` | the configuration `falix.toml`, the locked limits and `pending` |
 | `tests/faults/` | planted faults, each a patch that a check applies to a copy |
 | `doc/` | `design_review.rst` (review findings and their tests), `notes/` (design failures met), `attempts/`, `runs/`, `plots/` |

@@ -113,3 +113,22 @@ with the bias cell's small vpreset current, with a time constant near 100 ns, so
 ring settles to 0.5 % only 160 to 460 ns after bias_en. That start value is set by
 leakage and is not defined by the design; the controller's BIAS wait must cover it, or
 vpreset needs a defined level while disabled.
+
+## With the filtered vtoi and band_dac
+
+Seen: bench `startup` on the merge of the filtered vtoi and band_dac (73abdd0, `fast`
+held high for 0.7 µs after bias_en) gave `stall_periods` 3.06 at tt and 3.99 at ss, over
+the project row's 2. At tt the ring's first rising edges come at 95.3, 97.5, 99.5, 102.0,
+104.5 and 106.7 ns: periods of 2.20, 1.93, 2.54, 2.48, 2.26 and 2.07 ns while vring
+climbs from 0.6 to 1.07 V between 80 and 200 ns, and the 2.54 ns period after the
+1.93 ns one is what the measure counts. The ring does not stand still, but it comes up
+over about 100 ns as vtoi's filter capacitors charge through the bypass switches, and
+its first periods do not shrink steadily.
+
+Cause: not settled. The measure takes any gap longer than the one before it as a stall,
+which a ring whose current rises over a hundred periods can meet without stopping.
+
+Fix: not made. The row `osc_start` stays in `signoff/pending` with these figures until
+either the ring's current comes up within a few periods with `fast` high, or the
+measure is changed to tell a stopped ring from a slow one, with known-answer tests of
+both.
