@@ -532,16 +532,3 @@ proc osc_ring_noise {band vint vring} {
     }
     return $r
 }
-
-# osc_band_near f_target: the band (0..7) whose frequency at vpreset lies nearest f_target
-# (Hz), from one batch of all eight bands. Returns {band f}.
-proc osc_band_near {f_target} {
-    set vp [osc_vpreset]
-    set bands {0 1 2 3 4 5 6 7}
-    set best ""
-    foreach b $bands r [::osc::batch [lmap b $bands {list $b $vp 0}] -name osc_near] {
-        set f [dict get $r f]
-        if {$best eq "" || abs($f - $f_target) < abs([lindex $best 1] - $f_target)} { set best [list $b $f] }
-    }
-    return $best
-}

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, again after the first loop's CI ran
-out of time, and a third time after the first loop landed (R20 to R35). Each finding below is a failing case worked through the plan, its
+The plan was reviewed before any circuit was drawn, and again after the first loop's
+CI ran out of time. Each finding below is a failing case worked through the plan, its
 severity, the fix the plan now carries, and the test or run in this project that covers
 it with its latest result. A finding marked *next issue* has no test yet and stands in
 ``signoff/pending`` under ``review.R<n>``. Severity: *high* stops the PLL from locking
@@ -126,102 +126,4 @@ meaning only.
      - medium
      - I_P about 36 µA and I_I about 5 µA at N = 30; bandwidth defined as the closed-loop
        −3 dB frequency.
-     - Bench ``model`` prints f_c, the margin and the −3 dB bandwidth over N = 20 to 30
-       and the control window at every corner (rows ``bandwidth_low``,
-       ``bandwidth_high``, ``phase_margin``); its known-answer tests hold a hand-solved
-       type-2 loop and the plan's own loop (36 and 5 µA: f_c 1.32 MHz, 66.8°, 1.90 MHz).
-       @R19@
-
-   * - R20
-     - The pumps still gave the first plan's currents (10 and 50 µA): bandwidth and
-       margin fail.
-     - high
-     - cp_int about 5 µA and cp_prop about 35 µA at N = 30, codes from N
-       (8 + code = ceil(N/2)).
-     - Bench ``cpfilter`` prints both currents at the codes of N = 30 and N = 20, fed by
-       the bias cell. @R20@
-   * - R21
-     - vtoi's unfiltered 1 mA mirrors put about 40 ps of jitter into the ring's current.
-     - high
-     - Filtered bias gates (res_high_po, MOS capacitor, bypassed while ``fast`` is high)
-       in vtoi and band_dac; the ring's current is still a difference of two mirrors.
-     - Bench ``osc`` prints the ring current's noise from a ``.noise`` of bias, vtoi and
-       band_dac. @R21@
-   * - R22
-     - One enable for bias and pumps: cp_prop pumped through the band search.
-     - high
-     - ``falix_core`` brings out ``bias_en`` and ``cp_en`` apart.
-     - Bench ``loop``'s search deck (``search_vprop_offset_mv``). @R22@
-   * - R23
-     - outbuf too weak for its 200 fF pin (44.8 % duty, 1.54 V swing at ss).
-     - medium
-     - Four stages in two pairs, last stage 15/5 µm.
-     - Bench ``startup``, project rows ``out_duty`` and ``out_swing``. @R23@
-   * - R24
-     - The transistor run rested 42 ps from the settling run at ss, from fb's slow edge.
-     - medium
-     - fb driver 6.72/3.36 µm; the settling run takes the divider's measured fb edge;
-       the transistor run's own rest error; the static error is the larger of the two.
-     - Rows ``static_phase_error`` and ``lock_correction``. @R24@
-   * - R25
-     - Device bypass puts tens of ps of false phase wander into the judged runs.
-     - medium
-     - Bypass off where a phase or period is judged.
-     - Bench ``prescaler`` takes the quadrature spacing from a bypass-off tail.
-       @R25@
-   * - R26
-     - Tones below the reference were never measured.
-     - medium
-     - Tones from fb − ref of cycles of equal pointer phase, carried out with the model.
-     - Not built yet (``review.R26`` in ``signoff/pending``).
-   * - R27
-     - The reference spur came from a behavioural oscillator only.
-     - medium
-     - The spur also from the transistor run, the worse of the two.
-     - Not built yet (``review.R27``).
-   * - R28
-     - No lock run started where the controller releases the loop.
-     - high
-     - The settling run starts from vpreset on the band the search ends on.
-     - Bench ``loop`` (rows ``lock``, ``lock_typical``). @R28@
-   * - R29
-     - The ring sometimes stood still for about 24 ns after its start.
-     - medium
-     - False operating points after failed gmin stepping found as the cause in the
-       divider decks and the search deck; a seed capacitor for a common-mode start.
-     - Bench ``startup``, project row ``osc_start``. @R29@
-   * - R30
-     - Cells that differed from the specification or were not hand-made.
-     - medium
-     - program_ctr's schematic is its source; the bias cell in the divider decks; bias's
-       V/R loop given headroom at ss_cold. The 2-bit TSPC swallow counter is not built.
-     - Benches ``prescaler``, ``prescaler_top`` and ``osc``. @R30@
-   * - R31
-     - Filtered mirrors make the cold start miss its lock time.
-     - high
-     - Switches across the filter resistors (input ``fast``), a start-up bench.
-     - Bench ``startup`` from bias_en with a 0.7 µs bias wait. @R31@
-   * - R32
-     - Filtering vref only at vtoi turned vref's noise into proportional noise.
-     - medium
-     - vref filtered only into the integral common gate; the proportional pair keeps
-       the node R_P returns to.
-     - Bench ``osc`` prints the noise of vprop − vref. @R32@
-   * - R33
-     - With R20's currents the bandwidth spans its whole window.
-     - high
-     - K_P/f spread at most 1.5:1, or pump codes trimmed by the controller.
-     - Bench ``model`` (``bw_min_mhz``, ``bw_max_mhz``). @R33@
-   * - R34
-     - Sixteen quiet cycles and a period floor do not measure what they judge.
-     - medium
-     - The rest error where vint's per-cycle change crosses zero; floors in each
-       figure's own unit.
-     - Bench ``loop`` prints ``run_rest_error_ps`` and ``run_floor_ps``; known-answer tests
-       of the rest error. @R34@
-   * - R35
-     - The 80-minute budget did not hold with the plan's additions.
-     - high
-     - CI budget 90 minutes, step limits under 115, late_swallow aimed at
-       ``prescaler_top``.
-     - ``.ci/run`` prints each step's time and each run's CPU time. @R35@
+     - Next issue: the model prints f_c, margin and bandwidth at every corner and N.
