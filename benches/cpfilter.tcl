@@ -174,7 +174,7 @@ Xpb vss vdd vss vdd vdd vdd 0 0 ibb vpb vdd vss cp_prop
 Xfb vint vpb vref vdd vss loop_filter
 Irv ibv 0 40u
 Vring iring 0 1.0
-Xvb vint vpb vref ibv vss iring vdd vss vtoi
+Xvb vint vpb vref ibv iring vdd vss vtoi
 Iacb vss vpb DC 0 AC 1
 .control
 ac dec 100 1k 1G

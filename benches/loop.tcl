@@ -207,9 +207,8 @@ proc settling_deck {} {
     append t "xcpp up upb dn dnb en icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
     append t "xlf vint vprop vref vdd 0 loop_filter\n"
     append t "xvmon vint vlow vhigh vdd 0 vmon\n"
-    append t "Vfast fast 0 PWL(0 {vdd} [expr {$THOLD - 100e-9}] {vdd} [expr {$THOLD - 99e-9}] 0)\n"
-    append t "xvtoi vint vprop vref iref_vtoi fast vring vdd 0 vtoi\n"
-    append t "xdac band2 band1 band0 iref_dac fast vring vdd 0 band_dac\n"
+    append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
     append t "Vring vring 0 $vring\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 
     # behavioural oscillator and divider
@@ -362,7 +361,7 @@ proc transistor_deck {title ic vint_hold release ref_edges tstop saves control} 
         append t "Vref refs 0 PWL($pwl)\n"
     }
     append t "Rref refs ref 500\n"
-    append t "xpll ref out en en 0 preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+    append t "xpll ref out en en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
     append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\nCfb fb 0 5f\n"
     append t "Bhint vint 0 I = 1*(v(vint)-($vint_hold))*(time < $release)\n"
     append t "Bhprop vprop 0 I = 1*(v(vprop)-($vprop_end))*(time < $release)\n"

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again after the first loop's
-CI ran out of time. Each finding below is a failing case worked through the plan, its
+The plan was reviewed before any circuit was drawn, again after the first loop's CI ran
+out of time, and a third time after the first loop landed (R20 to R35). Each finding below is a failing case worked through the plan, its
 severity, the fix the plan now carries, and the test or run in this project that covers
 it with its latest result. A finding marked *next issue* has no test yet and stands in
 ``signoff/pending`` under ``review.R<n>``. Severity: *high* stops the PLL from locking
@@ -126,4 +126,88 @@ meaning only.
      - medium
      - I_P about 36 µA and I_I about 5 µA at N = 30; bandwidth defined as the closed-loop
        −3 dB frequency.
-     - Next issue: the model prints f_c, margin and bandwidth at every corner and N.
+     - Bench ``model`` prints f_c, the margin and the −3 dB bandwidth over N = 20 to 30
+       and the control window at every corner; its known-answer tests hold a hand-solved
+       type-2 loop and the plan's own loop (36 and 5 µA: f_c 1.32 MHz, 66.8°, 1.90 MHz).
+       ``signoff sim`` at the five corners (cf82ccf): bw_max 3.45 (ss) to 7.36 MHz (ff),
+       margin 53.8° at ff, with the first pump currents.
+   * - R20
+     - The pumps still gave the first plan's currents: bandwidth and margin fail.
+     - high
+     - About 5 and 36 µA at N = 30, codes from N.
+     - Bench ``model`` confirms the failure (R19's row). The repaired pumps (4.98 and 34.6 µA at tt) are in the history of 48b3aa3, not in this tree.
+   * - R21
+     - vtoi's unfiltered 1 mA mirrors put about 40 ps of jitter into the ring's current.
+     - high
+     - Filtered bias gates with a bypass, no difference of large currents.
+     - Filtered cells cut the noise 6-fold at tt (bench osc, 48b3aa3's history) but failed bench prescaler together with the other repairs; not in this tree.
+   * - R22
+     - One enable for bias and pumps: cp_prop pumped through the band search.
+     - high
+     - ``falix_core`` brings out ``bias_en`` and ``cp_en`` apart.
+     - Port split in this tree; the core-level check is in 48b3aa3's history, not here.
+   * - R23
+     - outbuf too weak for its 200 fF pin.
+     - medium
+     - A larger last stage, P:N about 3.
+     - Built with bench ``startup`` in 48b3aa3's history; not in this tree.
+   * - R24
+     - The transistor run rested 42 ps from the settling run at ss.
+     - medium
+     - fb driver, measured fb edge in the settling run, the run's own rest error.
+     - In 48b3aa3's history; not in this tree (``test.loop_fb_edge``).
+   * - R25
+     - Device bypass puts false phase wander into judged runs.
+     - medium
+     - Bypass off where a phase or period is judged.
+     - Open.
+   * - R26
+     - Tones below the reference were never measured.
+     - medium
+     - Tones from the transistor run, carried out with the model.
+     - Open.
+   * - R27
+     - The reference spur came from a behavioural oscillator only.
+     - medium
+     - The spur also from the transistor run.
+     - Open.
+   * - R28
+     - No lock run started where the controller releases the loop.
+     - high
+     - Start from vpreset on the searched band.
+     - In bench loop of 48b3aa3's history; not in this tree.
+   * - R29
+     - The ring sometimes stood still for about 24 ns after its start.
+     - medium
+     - Find the cause; a start-up check.
+     - Cause found: a false operating point after failed gmin stepping (note on the repairs not landed); open.
+   * - R30
+     - Cells that differed from the specification or were not hand-made.
+     - medium
+     - 2-bit TSPC swallow counter, hand-edited program_ctr, bias cell in the divider decks, bias headroom.
+     - Open in this tree.
+   * - R31
+     - Filtered mirrors make the cold start miss its lock time.
+     - high
+     - Bypass switches, a start-up bench.
+     - Open in this tree.
+   * - R32
+     - Filtering vref only at vtoi turned vref's noise into proportional noise.
+     - medium
+     - vref filtered into the integral common gate only.
+     - Open in this tree.
+   * - R33
+     - With R20's currents the bandwidth spans its whole window.
+     - high
+     - K_P/f spread at most 1.5:1 or a controller trim.
+     - Bench ``model`` (cf82ccf): K_P 314 to 645 MHz/V at N = 30; open.
+   * - R34
+     - Sixteen quiet cycles and a period floor do not measure what they judge.
+     - medium
+     - Rest error from vint's per-cycle change; floors in each figure's unit.
+     - Open in this tree.
+   * - R35
+     - The 80-minute budget did not hold with the plan's additions.
+     - high
+     - CI budget 90 minutes, step limits under 115.
+     - ``.ci/run``'s step limits add up to 112 minutes; @CI@

@@ -53,6 +53,19 @@ All cells are schematics with estimated wire loads; nothing is drawn yet.
 | Lock detector window (`lockdet_window`, project row), ns | 0.7 to 1.4 | 0.99 | 1.09 | 0.90 | 1.25 | 0.84 |
 | vprop pole (`vprop_pole`, project row), MHz | ≥ 10.4 (tt, ss) | 22.5 | 16.8 |  |  |  |
 
+Bench `model`'s estimates (`signoff sim` at the five corners on cf82ccf, the same cells),
+over N = 20 to 30 and the control window, with the first pump currents:
+
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Bandwidth, lowest (`bandwidth_low`), MHz | ≥ 1.3 | 3.37 | 2.16 | 5.32 | 2.73 | 3.74 |
+| Bandwidth, highest (`bandwidth_high`), MHz | ≤ 3.0 | 5.37 | 3.45 | 7.36 | 3.84 | 5.62 |
+| Phase margin (`phase_margin`), ° | ≥ 55 | 58.3 | 60.7 | 53.8 | 60.8 | 55.9 |
+
+The bandwidth is too high because the pumps still give 10 and 50 µA at code 4 (11.5 and
+57 µA at N = 30's code 7), and K_P spreads 2:1 over the corners; both are open
+(`signoff/pending`, review R20 and R33).
+
 The divider under mismatch (`divider_count_mismatch`, `swallow_window`, 8 samples each
 at tt and ss):
 
@@ -120,6 +133,7 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | lockdet | the lock detector's window at both inputs | 0.4 to 0.5 | |
 | loop | oscillator fit, the settling run (4 µs) and 20 reference cycles on transistors | 5.5 to 6.0 | 5 |
 | cpfilter | pumps' currents and match over the window, PFD reset, the vprop pole | 1.9 to 2.2 | |
+| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), then the loop over N and the window | 3.0 to 4.1 (signoff sim, cf82ccf) | 5 |
 
 `.ci/run` on a clean clone of f27eca4 took 57 minutes on 8 cores (3443 s; `signoff run`
 3420 s, of which the spec check 2831 s and the planted fault's five prescaler runs 587 s),

@@ -16,7 +16,10 @@ a false state; holding those nets with `.ic` fixed the search deck at ss (bench 
 met every row there), and bypassing the filters in the divider decks (fast high) fixed
 the trim decks but not the drift of every lock deck.
 
-Fix: not made. This tree keeps the cells and benches of 2c6a5a0, whose parts were
-verified: the cells of the CI run of ba49ab1 and bench model, run at the five corners
-(`signoff sim`, cf82ccf). The repairs stay in the history of 48b3aa3 with their notes,
+Fix: not made. This tree keeps the cells and benches of 626ecec with bench model added
+(93216a4), whose parts were verified: the cells of the CI run of ba49ab1, with
+falix_core's enables split, and bench model, run at the five corners (`signoff sim`,
+cf82ccf). A first restore to 2c6a5a0 still held the filtered vtoi and band_dac, and
+its `.ci/run` failed in bench prescaler the same way (the ring at 3.3 GHz in the tt lock
+netlist, where the divider decks still fed vtoi from ideal sources with fast low). The repairs stay in the history of 48b3aa3 with their notes,
 figures and attempt records; each review row in `signoff/pending` says where.
