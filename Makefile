@@ -13,7 +13,7 @@ JOBS       ?= $(shell nproc)
 MEAS_LIMIT    ?= 600
 SIGNOFF_LIMIT ?= 5400
 
-.PHONY: all netlist loop osc prescaler lockdet cpfilter model lockplot test test-meas signoff clean
+.PHONY: all netlist loop osc prescaler lockdet cpfilter model startup lockplot test test-meas signoff clean
 # Later issues add: layout logic sweeps datasheet
 
 all: netlist
@@ -47,6 +47,9 @@ cpfilter: netlist
 # Bandwidth and margin over N and the control window, from this corner's block decks
 model: netlist
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+startup: netlist
+	signoff sim $(CONFIG) startup --corner $(CORNER)
 
 # Copy the lock transient of the last bench loop run at tt
 lockplot:

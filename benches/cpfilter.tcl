@@ -1,17 +1,23 @@
 # cpfilter: charge pumps, PFD and loop filter at one corner (a command bench).
 #
 # Reads SIGNOFF_HEADER (models, .temp, .param vdd), SIGNOFF_NETLIST (the leaf
-# cells pfd, cp_int, cp_prop, loop_filter) and SIGNOFF_DIR; writes three decks
+# cells bias, pfd, cp_int, cp_prop, loop_filter, vtoi) and SIGNOFF_DIR; writes its decks
 # there, runs each with `ngspice -b` and prints only figures, `name = number`.
 # Any failed run, missing measure or unparsed line ends the script non-zero.
 #
 # Stand-ins (no cell of this bench owns them):
 #   vref     an ideal source at vdd/2 (the bias cell's vref sits near 0.9 V);
-#   vtoi     in the .ac deck both the vtoi cell (40 uA sunk from its ibias, iout
-#            held at 1.0 V) and, as a second copy, the 50 fF the plan assumed;
-#            in the transient deck the 50 fF (vprop is held there anyway);
-#   ibias    Iref ibias 0 10u on each pump, the bias cell's sink;
-#   vint     held by an ideal source at vdd/2 in the .ac and transient decks.
+#   vtoi     in the .ac deck both the vtoi cell (iout held at 1.0 V) and, as
+#            a second copy, the 50 fF the plan assumed; in the transient deck
+#            the 50 fF (vprop is held there anyway);
+#   vint     held by an ideal source at vdd/2 in the .ac and transient decks;
+#   vpreset  an ideal source at vdd/2 (the bias cell's vpreset buffer).
+# Each pump's ibias (and vtoi's in the .ac deck) is a sink of a bias cell, enabled,
+# on a supply of its own, with its unused sinks tied to that supply. The bench's
+# cell list holds no bias, so the decks include the bias netlist from
+# build/netlist when SIGNOFF_NETLIST lacks it.
+#
+# Pump codes: 8 + code = ceil(N / 2), code 7 at N = 30 and code 2 at N = 20.
 #
 # Figures:
 #   vprop_pole_mhz   .ac: frequency where the impedance that cp_prop's current
@@ -25,9 +31,11 @@
 #   cpi_mismatch_pct, cpp_mismatch_pct
 #                    DC: largest |I_up - I_dn| / mean over vout = 0.40 .. vdd - 0.40 V
 #                    and over all eight pump codes, up or dn held on
-#   cpi_ua, cpp_ua   mean of I_up and I_dn at code 4, vout = vdd/2
+#   cpi_ua, cpp_ua   mean of I_up and I_dn at code 7 (N = 30), vout = vdd/2
+#   cpi_n20_ua, cpp_n20_ua
+#                    the same at code 2 (N = 20)
 #   cpi_win_lo_v .. cpp_win_hi_v
-#                    the pumps' output window at code 4: the vout range around
+#                    the pumps' output window at code 7: the vout range around
 #                    vdd/2 over which the mismatch stays within 5 %
 #   pfd_reset_ps     transient: width of the both-high pulse of up and dn, ref
 #                    and fb edges coinciding (pumps and filter as the load)
@@ -42,20 +50,21 @@
 #                    value well below 100)
 #   cpi_offset_ps, cpp_offset_ps
 #                    net charge each pump puts into its held output in one
-#                    cycle with coinciding edges, over its code-4 current
+#                    cycle with coinciding edges, over its code-7 current
 #                    (positive: net up charge, as if ref led fb), vint = vdd/2
 #   cpi_offset_lo_ps, cpi_offset_hi_ps
 #                    the same with vint held at 0.40 V and at vdd - 0.40 V
-#   pfd_cp_power_uw  supply power of the PFD and both pumps (bias branches
-#                    included) over that cycle
-#   cpi_leak_ps      DC: largest current out of or into the idle cp_int (enabled,
-#                    up and dn off, preset off) over vout = 0.40 .. vdd - 0.40 V,
-#                    as ps of a 25 ns reference cycle at its code-4 current
+#   cpi_offset_n20_ps, cpi_offset_n20_lo_ps, cpi_offset_n20_hi_ps
+#                    cp_int's three at code 2, over its code-2 current
+#   pfd_cp_power_uw  supply power of the PFD and both pumps (their bias branches
+#                    included, the bias cell on a supply of its own) over that cycle
+#   cpi_leak_na      DC: largest current out of or into the idle cp_int (enabled
+#                    at code 7, up and dn off, preset off) over vout = 0.40 .. vdd - 0.40 V
+#   cpi_leak_ps      the same as ps of a 25 ns reference cycle at its code-7 current
 #   cpi_preset_ns    transient: time for preset to bring vint (C_I) from 0.40 V
 #                    and from vdd - 0.40 V to within 10 mV of vpreset, the slower
 source [file join [pwd] benches cputime.tcl]
 
-set root [pwd]
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($v)] || $::env($v) eq ""} {
         puts stderr "cpfilter: environment variable $v is not set"
@@ -149,30 +158,36 @@ proc fig {name value fmt} {
 
 set common "* cpfilter\n.include $header\n.include $cells\n"
 
+# One bias cell, enabled, on the supply vddb: its pump sinks into the nodes given,
+# its vtoi sink into the third node (vddb when unused), band_dac's sink to vddb.
+proc bias_inst {name cpi cpp {vtoi vddb}} {
+    return "X$name vddb $cpi $cpp $vtoi vddb vref_$name vpre_$name vddb 0 bias\n"
+}
+
 # ---------------------------------------------------------------- .ac: vprop pole
 # Two copies in one deck: (a) vtoi's vprop input as the 50 fF the plan assumed,
-# (b) the vtoi cell itself, biased as in the loop: 40 uA sunk from its ibias
-# (the bias cell's share for vtoi), iout held at 1.0 V (the ring's supply node in
-# the osc bench), vint and vref at vdd/2. vprop_pole_mhz is (b).
+# (b) the vtoi cell itself, biased as in the loop: its ibias from the bias cell's
+# vtoi sink, iout held at 1.0 V (the ring's supply node in the osc bench), vint
+# and vref at vdd/2. vprop_pole_mhz is (b).
 set ac $common
+append ac [bias_inst ba vddb iba]
+append ac [bias_inst bb vddb ibb ibv]
 append ac {
 .option method=trap
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
 Vref vref 0 {vdd/2}
 Vint vint 0 {vdd/2}
-* (a) cp_prop at code 4, enabled, both currents steered to its dummy node
-Ira iba 0 10u
-Xpa vss vdd vss vdd vdd vdd 0 0 iba vpa vdd vss cp_prop
+* (a) cp_prop at code 7, enabled, both currents steered to its dummy node
+Xpa vss vdd vss vdd vdd vdd vdd vdd iba vpa vdd vss cp_prop
 Xfa vint vpa vref vdd vss loop_filter
 Cvtoi vpa vss 50f
 * unit test current into vprop: v(vprop) is the impedance
 Iaca vss vpa DC 0 AC 1
 * (b) the same with vtoi's input
-Irb ibb 0 10u
-Xpb vss vdd vss vdd vdd vdd 0 0 ibb vpb vdd vss cp_prop
+Xpb vss vdd vss vdd vdd vdd vdd vdd ibb vpb vdd vss cp_prop
 Xfb vint vpb vref vdd vss loop_filter
-Irv ibv 0 40u
 Vring iring 0 1.0
 Xvb vint vpb vref ibv iring vdd vss vtoi
 Iacb vss vpb DC 0 AC 1
@@ -204,18 +219,23 @@ set cvtoi_ff [expr {50.0 + 1e3 * ($cv_pf - $cv50_pf)}]
 
 # ---------------------------------------------------------------- DC: mismatch
 # One instance of each pump with up held on and one with dn held on, plus an
-# idle cp_int (enabled at code 4, up and dn off, preset off: its output current
+# idle cp_int (enabled at code 7, up and dn off, preset off: its output current
 # is leakage). All outputs sit on one swept source vo through 0 V ammeters. The
 # code bits come from E-sources set by `alter` between sweeps, one sweep and one
 # data file per code (see the note on the pumps bench's run time: 33 instances
 # took minutes to set up, and under signoff's start-up, ngbehavior=hsa, about a
 # third of the sweep points need gmin stepping, some 0.25 s each).
-# Code 4 sweeps vo over 0.10 .. vdd - 0.10 V in 10 mV steps (the window search,
-# the code-4 currents and the leakage); the other codes sweep the control
-# window 0.40 .. vdd - 0.40 V in 25 mV steps (their mismatch).
+# Code 7 sweeps vo over 0.10 .. vdd - 0.10 V in 10 mV steps (the window search,
+# the N = 30 currents and the leakage); the other codes sweep the control
+# window 0.40 .. vdd - 0.40 V in 25 mV steps (their mismatch; code 2 gives the
+# N = 20 currents at vdd/2).
 set dc $common
+append dc [bias_inst bu ibiu ibpu]
+append dc [bias_inst bd ibid ibpd]
+append dc [bias_inst bl ibL vddb]
 append dc {
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
 Vpre vpre 0 {vdd/2}
 Va va 0 0.1
@@ -228,28 +248,23 @@ Eb2 b2 0 s2 0 {vdd}
 Eb1 b1 0 s1 0 {vdd}
 Eb0 b0 0 s0 0 {vdd}
 Xiu vdd vss vss vdd vdd vss vpre b2 b1 b0 ibiu oiu vdd vss cp_int
-Iiu ibiu 0 10u
 Viu vo oiu 0
 Xid vss vdd vdd vss vdd vss vpre b2 b1 b0 ibid oid vdd vss cp_int
-Iid ibid 0 10u
 Vid vo oid 0
 Xpu vdd vss vss vdd vdd b2 b1 b0 ibpu opu vdd vss cp_prop
-Ipu ibpu 0 10u
 Vpu vo opu 0
 Xpd vss vdd vdd vss vdd b2 b1 b0 ibpd opd vdd vss cp_prop
-Ipd ibpd 0 10u
 Vpd vo opd 0
-XiL vss vdd vss vdd vdd vss vpre vdd vss vss ibL oL vdd vss cp_int
-IiL ibL 0 10u
+XiL vss vdd vss vdd vdd vss vpre vdd vdd vdd ibL oL vdd vss cp_int
 ViL vo oL 0
 .control
 set wr_singlescale
 }
-foreach c {4 0 1 2 3 5 6 7} {
+foreach c {7 0 1 2 3 4 5 6} {
     foreach b {2 1 0} {
         append dc "alter Vs$b dc=[expr {($c >> $b) & 1}]\n"
     }
-    if {$c == 4} {
+    if {$c == 7} {
         append dc "alter Va dc=0.1\ndc Vx 0 1 0.00625\n"
     } else {
         append dc "alter Va dc=0.4\ndc Vx 0 1 0.025\n"
@@ -268,15 +283,15 @@ for {set c 0} {$c < 8} {incr c} {
         }
     }
 }
-set n4 [llength $tab(4)]
-if {$n4 != 161} {
-    fail "code 4: $n4 sweep points, 161 expected"
+set n7 [llength $tab(7)]
+if {$n7 != 161} {
+    fail "code 7: $n7 sweep points, 161 expected"
 }
-set vdd [expr {2 * [lindex [lindex $tab(4) 80] 1]}]
+set vdd [expr {2 * [lindex [lindex $tab(7) 80] 1]}]
 for {set c 0} {$c < 8} {incr c} {
     set first [lindex [lindex $tab($c) 0] 1]
     set last [lindex [lindex $tab($c) end] 1]
-    set want [expr {$c == 4 ? 0.10 : 0.40}]
+    set want [expr {$c == 7 ? 0.10 : 0.40}]
     if {abs($first - $want) > 1e-6 || abs($last - ($vdd - $want)) > 1e-6} {
         fail "code $c: vo swept $first .. $last V, $want .. [expr {$vdd - $want}] V expected"
     }
@@ -304,29 +319,35 @@ foreach tag {i p} col {2 4} {
         }
     }
     set mis($tag) $worst
-    # code 4: current at mid and the window where the mismatch stays within 5 %
+    # code 7: current at mid and the window where the mismatch stays within 5 %
     set imid 80
-    set row [lindex $tab(4) $imid]
+    set row [lindex $tab(7) $imid]
     set iavg($tag) [expr {(-[lindex $row $col] + [lindex $row [expr {$col + 1}]]) / 2.0}]
     set lo $imid
     while {$lo > 0} {
-        set mm [pump_mm [lindex $tab(4) [expr {$lo - 1}]] $col]
+        set mm [pump_mm [lindex $tab(7) [expr {$lo - 1}]] $col]
         if {$mm < 0 || $mm > 5.0} break
         incr lo -1
     }
     set hi $imid
-    while {$hi < $n4 - 1} {
-        set mm [pump_mm [lindex $tab(4) [expr {$hi + 1}]] $col]
+    while {$hi < $n7 - 1} {
+        set mm [pump_mm [lindex $tab(7) [expr {$hi + 1}]] $col]
         if {$mm < 0 || $mm > 5.0} break
         incr hi
     }
-    set win_lo($tag) [lindex [lindex $tab(4) $lo] 1]
-    set win_hi($tag) [lindex [lindex $tab(4) $hi] 1]
+    set win_lo($tag) [lindex [lindex $tab(7) $lo] 1]
+    set win_hi($tag) [lindex [lindex $tab(7) $hi] 1]
+    # code 2 at vdd/2
+    set row [lindex $tab(2) 20]
+    if {abs([lindex $row 1] - $vdd / 2) > 1e-6} {
+        fail "code 2: point 20 at vout = [lindex $row 1] V, vdd/2 expected"
+    }
+    set iavg20($tag) [expr {(-[lindex $row $col] + [lindex $row [expr {$col + 1}]]) / 2.0}]
 }
 
 # leakage of the idle integral pump over the window, as ps of a reference cycle
 set leak 0.0
-foreach row $tab(4) {
+foreach row $tab(7) {
     set vo [lindex $row 1]
     if {$vo < 0.40 - 1e-6 || $vo > $vdd - 0.40 + 1e-6} continue
     set il [expr {abs([lindex $row 6])}]
@@ -338,17 +359,18 @@ set leak_ps [expr {$leak * 25e-9 / $iavg(i) * 1e12}]
 # cp_int with preset = 1 pulls vint (C_I of loop_filter) from 0.40 V and from
 # vdd - 0.40 V to vpreset = vdd/2; the figure is the slower time to within 10 mV.
 set pr $common
+append pr [bias_inst ba ia vddb]
+append pr [bias_inst bb ib vddb]
 append pr {
 .option method=trap
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
 Vpre vpre 0 {vdd/2}
 Vref vref 0 {vdd/2}
 Vpr preset 0 PWL(0 0 1n 0 1.05n {vdd})
-Ia ia 0 10u
-Ib ib 0 10u
-Xa vss vdd vss vdd vdd preset vpre vdd vss vss ia vinta vdd vss cp_int
-Xb vss vdd vss vdd vdd preset vpre vdd vss vss ib vintb vdd vss cp_int
+Xa vss vdd vss vdd vdd preset vpre vdd vdd vdd ia vinta vdd vss cp_int
+Xb vss vdd vss vdd vdd preset vpre vdd vdd vdd ib vintb vdd vss cp_int
 Xfa vinta vpa vref vdd vss loop_filter
 Xfb vintb vpb vref vdd vss loop_filter
 .ic v(vinta)=0.40 v(vintb)={vdd-0.40}
@@ -365,9 +387,10 @@ set preset_ns [expr {(max($tpa, $tpb) - 1e-9) * 1e9}]
 # ---------------------------------------------------------------- transient: PFD
 # 40 MHz. Cycle 0 settles, cycle 1 has coinciding edges, cycle 2 ref leads by
 # 100 ps, cycle 3 fb leads by 100 ps, cycles 4 and 5 the same by 20 ps. The PFD
-# drives both pumps at code 4; vint and vprop are held by sources so that each
-# pump's net charge per cycle can be read. Two shorter decks (cycles 0 and 1)
-# hold vint at the ends of the control window. Max step 3 ps, finer than T/200 of the 1.2 GHz output: with
+# drives both pumps at code 7; vint and vprop are held by sources so that each
+# pump's net charge per cycle can be read. Shorter decks (cycles 0 and 1) hold
+# vint at the ends of the control window at code 7, and at both ends and vdd/2
+# at code 2. Max step 3 ps, finer than T/200 of the 1.2 GHz output: with
 # 4 ps, ngspice stopped on a time step of 5e-24 s at a ref falling edge
 # (a time point landing on the source's breakpoint).
 set T 25e-9
@@ -382,9 +405,9 @@ proc pwl {edges} {
     }
     return "PWL($p)"
 }
-# One transient deck: the edge offsets of its cycles, the held vint, and whether
-# it measures the PFD's edges.
-proc tran_deck {offs vint edges} {
+# One transient deck: the edge offsets of its cycles, the held vint, whether it
+# measures the PFD's edges, and the pumps' code.
+proc tran_deck {offs vint edges {code 7}} {
     global common T t0
     set refe {}
     set fbe {}
@@ -395,21 +418,25 @@ proc tran_deck {offs vint edges} {
     }
     set ncyc [llength $offs]
     set tstop [expr {$t0 + $ncyc * $T}]
+    set bits {}
+    foreach b {2 1 0} {
+        lappend bits [expr {($code >> $b) & 1 ? "vdd" : "vss"}]
+    }
     set d $common
+    append d [bias_inst bp ibi ibp]
     append d "
 .option method=trap
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
 Vref ref 0 [pwl $refe]
 Vfb fb 0 [pwl $fbe]
 Vpre vpre 0 {vdd/2}
 Vvref vref 0 {vdd/2}
-Iri ibi 0 10u
-Irp ibp 0 10u
 Xpfd ref fb up upb dn dnb vdd vss pfd
-* code 4 (N = 30), enabled, preset off
-Xi up upb dn dnb vdd vss vpre vdd vss vss ibi vinti vdd vss cp_int
-Xp up upb dn dnb vdd vdd vss vss ibp vpropi vdd vss cp_prop
+* code $code, enabled, preset off
+Xi up upb dn dnb vdd vss vpre $bits ibi vinti vdd vss cp_int
+Xp up upb dn dnb vdd $bits ibp vpropi vdd vss cp_prop
 Xf vint vprop vref vdd vss loop_filter
 Cvtoi vprop vss 50f
 * the pumps' outputs are held by 0 V ammeters on held filter nodes
@@ -442,6 +469,10 @@ set ncyc [llength $offs]
 foreach {tag v} {lo 0.40 hi vdd-0.40} {
     set o [run_deck cpfilter_tran_$tag [tran_deck {0 0} $v 0]]
     set qend($tag) [measure $o qi]
+}
+foreach {tag v} {lo 0.40 mid vdd/2 hi vdd-0.40} {
+    set o [run_deck cpfilter_tran_n20_$tag [tran_deck {0 0} $v 0 2]]
+    set q20($tag) [measure $o qi]
 }
 set tr_deck [tran_deck $offs vdd/2 1]
 set out [run_deck cpfilter_tran $tr_deck]
@@ -476,6 +507,9 @@ set offi [expr {$qi / $iavg(i) * 1e12}]
 set offp [expr {$qp / $iavg(p) * 1e12}]
 set offi_lo [expr {$qend(lo) / $iavg(i) * 1e12}]
 set offi_hi [expr {$qend(hi) / $iavg(i) * 1e12}]
+foreach tag {lo mid hi} {
+    set offi20($tag) [expr {$q20($tag) / $iavg20(i) * 1e12}]
+}
 set power [expr {-$ivdd * $vddv * 1e6}]
 
 fig vprop_pole_mhz $pole_mhz %.3f
@@ -487,6 +521,8 @@ fig cpi_mismatch_pct $mis(i) %.3f
 fig cpp_mismatch_pct $mis(p) %.3f
 fig cpi_ua [expr {$iavg(i) * 1e6}] %.3f
 fig cpp_ua [expr {$iavg(p) * 1e6}] %.3f
+fig cpi_n20_ua [expr {$iavg20(i) * 1e6}] %.3f
+fig cpp_n20_ua [expr {$iavg20(p) * 1e6}] %.3f
 fig cpi_win_lo_v $win_lo(i) %.3f
 fig cpi_win_hi_v $win_hi(i) %.3f
 fig cpp_win_lo_v $win_lo(p) %.3f
@@ -500,8 +536,12 @@ fig pfd_gain20_pct $gain20 %.1f
 fig cpi_offset_ps $offi %.2f
 fig cpi_offset_lo_ps $offi_lo %.2f
 fig cpi_offset_hi_ps $offi_hi %.2f
+fig cpi_offset_n20_ps $offi20(mid) %.2f
+fig cpi_offset_n20_lo_ps $offi20(lo) %.2f
+fig cpi_offset_n20_hi_ps $offi20(hi) %.2f
 fig cpp_offset_ps $offp %.2f
 fig pfd_cp_power_uw $power %.1f
+fig cpi_leak_na [expr {$leak * 1e9}] %.3f
 fig cpi_leak_ps $leak_ps %.3f
 fig cpi_preset_ns $preset_ns %.1f
 puts [format "cpu_min = %.2f" [cpu_minutes]]

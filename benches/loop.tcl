@@ -3,24 +3,32 @@
 set root [pwd]
 source [file join $root benches osclib.tcl]
 source [file join [pwd] benches cputime.tcl]
+source [file join $root benches search.tcl]
 
 set NDIV    30
 set P       8
 set S       2
-set CODE_I  4
-set CODE_P  4
+set CODE_I  7
+set CODE_P  7
 set FREF    40e6
 set TREF    [expr {1.0 / $FREF}]
 set FC      [expr {$NDIV * $FREF}]
 
-# settling run: preset released at THOLD, reference step at TSTEP
-set THOLD   0.5e-6
-set TFIRST  [expr {$THOLD + 2e-9}]
-set TSTEP   2.5e-6
+# settling run: oscillator and reference from TOSC in the search state, loop released at
+# THOLD, reference step at TSTEP
+set TOSC    0.4e-6
+set THOLD   0.6e-6
+set TFIRST  [expr {$THOLD + 2e-9 - 8 * $TREF}]
+set TSTEP   4.0e-6
 set DSTEP   1e-9
-set TSTOP   5.0e-6
+set TSTOP   6.5e-6
 set T0      [expr {$TSTOP - 1e-6}]
 set SETTLE_MAXSTEP 100p
+
+# search deck: vprop started OFFSET off vref, judged over its last TSEARCH_JUDGE
+set TSEARCH 80e-9
+set TSEARCH_JUDGE 20e-9
+set OFFSET  0.04
 
 # transistor run: twenty judged cycles, the reference steps after ten
 set TPRE    100e-9
@@ -106,29 +114,58 @@ set clock_bench [clock milliseconds]
 set clock_part [clock milliseconds]
 lassign [osc_tune $FC] band vint0 fosc
 lassign [osc_vmon_trips] vtrip_low vtrip_high
+set vpreset [osc_vpreset]
 set vwin_low [expr {$vtrip_low + 0.02}]
 set vwin_high [expr {$vtrip_high - 0.02}]
 set time_tune [elapsed $clock_part]
 puts stderr "loop.tcl: band $band, vint $vint0 V, [format %.2f [expr {$fosc / 1e6}]] MHz, tuned in $time_tune s"
 
-# Fit f(vint, vprop - vref) around the tuned point
+# Find the band where the search ends
+lassign [search_band $FC $band] search_band fsearch
+if {$search_band != $band} {
+    fail "the search ends on band $search_band ([format %.2f [expr {$fsearch / 1e6}]] MHz at vpreset $vpreset V), which cannot reach N f_ref in the control window; tuning found band $band"
+}
+puts stderr "loop.tcl: the search ends on band $search_band, [format %.2f [expr {$fsearch / 1e6}]] MHz at vpreset $vpreset V"
+
+# Fit f(vint, vprop - vref) from vpreset to the lock point
 # Every point is a transistor deck of osclib at this corner. The frequency is taken as a
 # function of vint (dvprop = 0) plus a table in dvprop (vint at the tuned point), held
-# flat beyond the +-0.25 V clamp. In vint a parabola runs through the tuned point and
-# the points HSPAN either side, and straight lines run on to the window's edges: a
-# cubic through all five missed the tuned point by 948 ppm at tt.
+# flat beyond the +-0.25 V clamp. In vint a polynomial is fitted by least squares to
+# points at most 0.1 V apart from HSPAN below the lower of vpreset and the lock point to
+# HSPAN above the higher, vpreset and the lock point among them; straight lines run on to
+# the window's edges. A cubic through five points over the whole window missed the tuned
+# point by 948 ppm at tt.
 set clock_part [clock milliseconds]
 set HSPAN 0.1
-set vint_lo [expr {max($vint0 - $HSPAN, $vwin_low)}]
-set vint_hi [expr {min($vint0 + $HSPAN, $vwin_high)}]
+set vint_lo [expr {max(min($vint0, $vpreset) - $HSPAN, $vwin_low)}]
+set vint_hi [expr {min(max($vint0, $vpreset) + $HSPAN, $vwin_high)}]
 if {$vint_hi - $vint0 < 0.02 || $vint0 - $vint_lo < 0.02} { fail "tuned vint $vint0 V lies within 20 mV of a window edge" }
+set nstep [expr {max(4, int(ceil(($vint_hi - $vint_lo) / 0.1)))}]
+set vpoints [list $vint0]
+if {abs($vpreset - $vint0) > 0.005} { lappend vpoints $vpreset }
+for {set k 0} {$k <= $nstep} {incr k} {
+    set v [expr {$vint_lo + $k * ($vint_hi - $vint_lo) / $nstep}]
+    if {abs($v - $vint0) > 0.005 && abs($v - $vpreset) > 0.005} { lappend vpoints $v }
+}
+set vpoints [lsort -real $vpoints]
 set fit_vint {}
-set vrings {}
-foreach {name v} [list lo $vint_lo hi $vint_hi edge_lo $vwin_low edge_hi $vwin_high] {
-    if {[string match edge* $name] && ($v == $vint_lo || $v == $vint_hi)} continue
-    set r [osc_measure $band $v 0 -fmin 0.6e9 -name loop_fit_vint_$name]
-    dict set fit_vint $name [list $v [dict get $r f]]
-    lappend vrings [dict get $r vring]
+foreach v $vpoints {
+    if {$v == $vint0} {
+        set r [osc_measure $band $v 0 -fmin 0.6e9 -name loop_fit_vint_lock]
+        set fosc [dict get $r f]
+    } else {
+        set r [osc_measure $band $v 0 -fmin 0.6e9 -name loop_fit_vint_[llength $fit_vint]]
+    }
+    lappend fit_vint [list $v [dict get $r f]]
+    if {$v == $vint0} { set vring [dict get $r vring] }
+    if {$v == $vpreset} { set vring_preset [dict get $r vring] }
+}
+if {![info exists vring_preset]} { set vring_preset $vring }
+set fit_edges {}
+foreach {name v} [list lo $vwin_low hi $vwin_high] {
+    if {abs($v - [lindex $vpoints [expr {$name eq "lo" ? 0 : "end"}]]) < 0.005} continue
+    set r [osc_measure $band $v 0 -fmin 0.6e9 -name loop_fit_vint_edge_$name]
+    dict set fit_edges $name [list $v [dict get $r f]]
 }
 set fit_prop [list [list 0.0 0.0]]
 foreach d {-0.25 -0.1 0.1 0.25} {
@@ -136,22 +173,72 @@ foreach d {-0.25 -0.1 0.1 0.25} {
     lappend fit_prop [list $d [expr {[dict get $r f] - $fosc}]]
 }
 set fit_prop [lsort -real -index 0 $fit_prop]
-set vring [expr {[tcl::mathop::+ {*}$vrings] / double([llength $vrings])}]
 
-# parabola through (lo, 0, hi) in x = vint - vint0, lines beyond
-lassign [dict get $fit_vint lo] vlo flo
-lassign [dict get $fit_vint hi] vhi fhi
-set xl [expr {$vlo - $vint0}]
-set xh [expr {$vhi - $vint0}]
-set slope_l [expr {($fosc - $flo) / -$xl}]
-set slope_h [expr {($fhi - $fosc) / $xh}]
-set curv [expr {($slope_h - $slope_l) / ($xh - $xl)}]
-set kint [expr {$slope_l + $curv * (0 - $xl)}]
-set fx "($fosc + $kint*X + $curv*X*X)"
-foreach {side xe fe} [list low $xl $flo high $xh $fhi] {
-    set edge [expr {$side eq "low" ? "edge_lo" : "edge_hi"}]
-    if {[dict exists $fit_vint $edge]} {
-        lassign [dict get $fit_vint $edge] ve fv
+# lstsq_poly xs ys degree: least-squares polynomial coefficients, constant first
+proc lstsq_poly {xs ys degree} {
+    set n [expr {$degree + 1}]
+    set rows {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        for {set j 0} {$j < $n} {incr j} {
+            set sum 0.0
+            foreach x $xs { set sum [expr {$sum + pow($x, $i + $j)}] }
+            lappend row $sum
+        }
+        set sum 0.0
+        foreach x $xs y $ys { set sum [expr {$sum + $y * pow($x, $i)}] }
+        lappend row $sum
+        lappend rows $row
+    }
+    for {set c 0} {$c < $n} {incr c} {
+        set p $c
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $rows $r $c]) > abs([lindex $rows $p $c])} { set p $r }
+        }
+        set tmp [lindex $rows $c]; lset rows $c [lindex $rows $p]; lset rows $p $tmp
+        set pivot [lindex $rows $c $c]
+        if {$pivot == 0} { fail "oscillator fit: singular least-squares system" }
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} continue
+            set m [expr {[lindex $rows $r $c] / $pivot}]
+            for {set j $c} {$j <= $n} {incr j} {
+                lset rows $r $j [expr {[lindex $rows $r $j] - $m * [lindex $rows $c $j]}]
+            }
+        }
+    }
+    set coef {}
+    for {set i 0} {$i < $n} {incr i} { lappend coef [expr {[lindex $rows $i $n] / [lindex $rows $i $i]}] }
+    return $coef
+}
+proc poly_value {coef x} {
+    set y 0.0
+    foreach c [lreverse $coef] { set y [expr {$y * $x + $c}] }
+    return $y
+}
+proc poly_expr {coef} {
+    set e [lindex $coef end]
+    foreach c [lrange [lreverse $coef] 1 end] { set e "($c + X*$e)" }
+    return $e
+}
+
+# Fit the polynomial in x = vint - vint0 (quadratic up to five points, cubic beyond), lines beyond
+set xs [lmap pt $fit_vint {expr {[lindex $pt 0] - $vint0}}]
+set fs [lmap pt $fit_vint {lindex $pt 1}]
+set degree [expr {[llength $xs] > 5 ? 3 : 2}]
+set coef [lstsq_poly $xs [lmap f $fs {expr {$f - $fosc}}] $degree]
+set coef [lreplace $coef 0 0 [expr {[lindex $coef 0] + $fosc}]]
+set fit_errors {}
+foreach x $xs f $fs { lappend fit_errors [expr {([poly_value $coef $x] / $f - 1) * 1e6}] }
+set fit_error_max [tcl::mathfunc::max {*}[lmap e $fit_errors {expr {abs($e)}}]]
+set kint [lindex $coef 1]
+set fx [poly_expr $coef]
+set xl [lindex $xs 0]
+set xh [lindex $xs end]
+foreach {side xe} [list low $xl high $xh] {
+    set fe [poly_value $coef $xe]
+    set edge [expr {$side eq "low" ? "lo" : "hi"}]
+    if {[dict exists $fit_edges $edge]} {
+        lassign [dict get $fit_edges $edge] ve fv
         set line($side) "($fe + [expr {($fv - $fe) / ($ve - $vint0 - $xe)}]*(X-($xe)))"
     } else {
         set line($side) $fx
@@ -160,126 +247,20 @@ foreach {side xe fe} [list low $xl $flo high $xh $fhi] {
 set fvint "(X < $xl ? $line(low) : (X > $xh ? $line(high) : $fx))"
 set pwl_prop [join [lmap pt $fit_prop {format "%.4f,%.6e" {*}$pt}] ","]
 set kprop [expr {([lindex $fit_prop 3 1] - [lindex $fit_prop 1 1]) / 0.2}]
+set f_preset [poly_value $coef [expr {$vpreset - $vint0}]]
+set search_error_pct [expr {($f_preset / $FC - 1) * 100}]
 set fh [open [file join $dir loop_osc_fit.txt] w]
-puts $fh "band $band vint0 $vint0 f0 $fosc vring $vring window $vwin_low $vwin_high"
-puts $fh "vint points (V Hz): [dict values $fit_vint]"
+puts $fh "band $band vint0 $vint0 f0 $fosc vpreset $vpreset vring $vring window $vwin_low $vwin_high"
+puts $fh "vint points (V Hz): $fit_vint"
+puts $fh "fit errors at the vint points (ppm): $fit_errors"
+puts $fh "window edges (V Hz): [dict values $fit_edges]"
 puts $fh "vprop points (V Hz, minus f0): $fit_prop"
 puts $fh "f(vint), X = vint - vint0: $fvint"
 close $fh
 set time_fit [elapsed $clock_part]
-puts stderr "loop.tcl: oscillator fit: K_I [format %.1f [expr {$kint / 1e6}]] MHz/V, K_P [format %.1f [expr {$kprop / 1e6}]] MHz/V at the tuned point, in $time_fit s"
-
-# Settling run deck
-# The oscillator and the divider are behavioural: the excess phase th (VCO cycles against
-# N f_ref) integrates the fitted frequency from the release on, and fb rises where the
-# divided phase f_ref t + th / N crosses an integer. Integrating the excess phase, not the
-# whole phase, keeps th small, so ngspice's relative tolerances hold it to well under a ps.
-# vtoi and band_dac stay transistors as the loads of vint, vprop and the bias, their
-# output on a source at the ring's supply voltage.
-set fexpr [string map [list X "(min(max(v(vint),$vwin_low),$vwin_high)-($vint0))"] $fvint]
-set gexpr "pwl(min(max(v(vprop)-v(vref),-0.25),0.25),$pwl_prop)"
-set psi0 [expr {0.75 - fmod($FREF * $THOLD, 1.0)}]
-
-proc settling_deck {} {
-    global NDIV band vint0 vring fexpr gexpr psi0 FREF FC TREF THOLD TFIRST TSTEP DSTEP TSTOP T0 CODE_I CODE_P SETTLE_MAXSTEP dir
-    set t "* FALIX settling run, N = $NDIV, band $band, behavioural oscillator and divider\n"
-    append t ".include $::osc::header\n.include $::osc::netlist\n"
-    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpreset preset 0 0\n"
-    foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
-    foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
-    foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
-
-    # reference: 50 ps edges through 500 Ohm, DSTEP later from TSTEP on
-    set pwl "0 0"
-    for {set k 0} {1} {incr k} {
-        set te [expr {$TFIRST + $k * $TREF}]
-        if {$te >= $TSTEP} { set te [expr {$te + $DSTEP}] }
-        if {$te > $TSTOP} break
-        append pwl [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $te [expr {$te + 50e-12}] [expr {$te + $TREF / 2}] [expr {$te + $TREF / 2 + 50e-12}]]
-    }
-    append t "Vref refs 0 PWL($pwl)\nRref refs ref 500\n"
-
-    # transistors
-    append t "xbias en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
-    append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
-    append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
-    append t "xcpi up upb dn dnb en preset vpreset icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
-    append t "xcpp up upb dn dnb en icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
-    append t "xlf vint vprop vref vdd 0 loop_filter\n"
-    append t "xvmon vint vlow vhigh vdd 0 vmon\n"
-    append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
-    append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
-    append t "Vring vring 0 $vring\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
-
-    # behavioural oscillator and divider
-    append t "Bth 0 th I = ($fexpr + $gexpr - $FC) * (time > $THOLD)\nCth th 0 1\nRth th 0 1e12\n"
-    append t "Bfb fbs 0 V = {vdd}*0.5*(1+tanh(220*sin(6.283185307179586*($FREF*time + v(th)/$NDIV + $psi0))))*(time > $THOLD)\n"
-    append t "Rfb fbs fb 500\nCfbs fbs 0 2f\n"
-
-    # preset: vint held at the tuned value while the bias starts
-    append t "Bhold vint 0 I = 10m*(v(vint)-($vint0))*(time < $THOLD)\n"
-
-    set saves {v(ref) v(fb) v(up) v(dn) v(phase_ok) v(vint) v(vprop) v(vref) v(th) i(vdd)}
-    set ic_nodes {}
-    foreach {cell inst} {bias xbias cp_int xcpi cp_prop xcpp vtoi xvtoi band_dac xdac vmon xvmon} {
-        foreach n [internal_nodes $cell] { lappend ic_nodes "$inst.$n" }
-    }
-    set ic_nodes [concat $ic_nodes {vref vpreset iref_cpi iref_cpp iref_vtoi iref_dac}]
-    append t ".save [join $saves] [join [lmap n $ic_nodes {string cat v( $n )}]]\n"
-    append t ".option method=trap $::osc::options\n"
-    append t ".tran $SETTLE_MAXSTEP $TSTOP 0 $SETTLE_MAXSTEP uic\n"
-    append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-    append t "wrdata loop_settle_edges.txt v(ref) v(fb) v(up) v(dn) v(phase_ok)\n"
-    append t "wrdata loop_settle_slow.txt v(vint) v(vprop) v(vref) v(th) i(vdd)\n"
-    set k 0
-    foreach n $ic_nodes { append t "meas tran ic$k find v($n) at=[expr {$TSTOP - 13e-9}]\n"; incr k }
-    append t ".endc\n.end\n"
-    return [list $t $ic_nodes]
-}
-
-# Run the settling run
-set clock_part [clock milliseconds]
-lassign [settling_deck] text ic_nodes
-set log [::osc::run loop_settle $text]
-set ic_values {}
-for {set k 0} {$k < [llength $ic_nodes]} {incr k} { lappend ic_values [::osc::value $log ic$k] }
-set time_settle [elapsed $clock_part]
-puts stderr "loop.tcl: settling run, $TSTOP s, in $time_settle s"
-
-# Measure the settling run
-set edges [file join $dir loop_settle_edges.txt]
-set slow [file join $dir loop_settle_slow.txt]
-set TPH [expr {$TSTOP - $TREF}]
-set w "--level $half --t0 $T0 --t1 $TSTOP"
-set settle [meas_batch [file join $dir loop_settle_meas.txt] [list \
-    "f: freq $edges --sig fb $w --f-target $FREF" \
-    "ph: phase $edges --ref ref --fb fb --level $half --t0 $T0 --t1 $TPH" \
-    "sp: pmspur $slow --phase th --unit cycles --f-ref $FREF --t0 $T0 --t1 $TSTOP" \
-    "tr: track $edges --ref ref --fb fb --level $half --t0 $TSTEP --t1 $TPH --write [file join $dir loop_phase_step.txt]" \
-    "up: pulses $edges --sig up $w" \
-    "dn: pulses $edges --sig dn $w" \
-    "vi: value $slow --sig vint --t0 $T0 --t1 $TSTOP" \
-    "vp: value $slow --sig vprop --t0 $T0 --t1 $TSTOP" \
-    "lp: lockplot $edges $slow --ref ref --fb fb --level $half --t0 0 --t1 $TPH --png [file join $dir lock.png] --title \"loop settling run, corner $corner, N = $NDIV, band $band\"" \
-]]
-set static_signed [dict get $settle ph phase_error_ps_signed]
-set vint_end [dict get $settle vi last]
-set vprop_end [dict get $settle vp last]
-
-puts "freq_error_ppm = [dict get $settle f freq_error_ppm]"
-puts "static_phase_error_ps = [dict get $settle ph static_phase_error_ps]"
-puts "ref_spur_dbc = [dict get $settle sp ref_spur_dbc]"
-puts stderr "loop.tcl: settling run: static error $static_signed ps (positive: fb lags), vint [format %.4f $vint_end] V,\
-    vint drift [format %.2f [expr {1000 * [dict get $settle vi drift]}]] mV and vprop ripple\
-    [format %.1f [expr {1000 * [dict get $settle vp pp]}]] mV over the last microsecond"
-puts "settle_phase_error_signed_ps = $static_signed"
-puts "settle_phase_error_max_ps = [dict get $settle tr phase_error_max_ps]"
-puts "settle_up_pulses = [dict get $settle up pulses]"
-puts "settle_dn_pulses = [dict get $settle dn pulses]"
-puts "settle_pump_pulse_min_ps = [expr {min([dict get $settle up pulse_min_ps], [dict get $settle dn pulse_min_ps])}]"
-puts "settle_vint_v = $vint_end"
-puts "settle_vprop_ripple_mv = [expr {1000.0 * [dict get $settle vp pp]}]"
-puts "settle_ref_spur_2_dbc = [dict get $settle sp ref_spur_2_dbc]"
+puts stderr "loop.tcl: oscillator fit over vint [format %.3f [lindex $vpoints 0]] to [format %.3f [lindex $vpoints end]] V,\
+    degree $degree: errors [join [lmap e $fit_errors {format %.0f $e}] {, }] ppm at its points;\
+    K_I [format %.1f [expr {$kint / 1e6}]] MHz/V, K_P [format %.1f [expr {$kprop / 1e6}]] MHz/V at the tuned point, in $time_fit s"
 
 # Flatten falix_core's nets
 # The closed run starts where the pre-run ended: every net of the core gets its final
@@ -338,34 +319,34 @@ proc flat_nets {subckts cell prefix} {
 }
 
 # Transistor decks
-# The pre-run starts from the settling run's bias and pump state, with the ring started
-# by one node pair and its supply node at the running value the fit measured. vint and
-# vprop are held by 1 S pulls until the release.
-proc transistor_deck {title ic vint_hold release ref_edges tstop saves control} {
-    global NDIV band P S CODE_I CODE_P MAXSTEP vprop_end root
+# Each deck sets its own enables, preset and pulls in `sources`. The reference is a PWL of
+# ref_edges; it follows fb until `follow` (s), and throughout when ref_edges is empty.
+proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves control} {
+    global NDIV band P S CODE_I CODE_P MAXSTEP root
     set t "* $title\n.include $::osc::header\n.include $::osc::netlist\n"
     foreach s {vco prescaler divider falix_core} { append t ".include [file join $root spice $s.sp]\n" }
-    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpreset preset 0 0\nVhold hold 0 0\n"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVhold hold 0 0\n$sources"
     foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
     foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
     foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
     foreach i {3 2 1 0} b [bits $P 4] { append t "Vp$i p$i 0 [level $b]\n" }
     foreach i {1 0} b [bits $S 2] { append t "Vs$i s$i 0 [level $b]\n" }
-    if {$ref_edges eq "fb"} {
+    set pwl "0 0"
+    foreach te $ref_edges {
+        append pwl [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $te [expr {$te + 50e-12}] [expr {$te + 12.5e-9}] [expr {$te + 12.55e-9}]]
+    }
+    if {![llength $ref_edges]} {
         append t "Bref refs 0 V = v(fb)\n"
+    } elseif {$follow > 0} {
+        append t "Vrefp refp 0 PWL($pwl)\nBref refs 0 V = time < $follow ? v(fb) : v(refp)\n"
     } else {
-        set pwl "0 0"
-        foreach te $ref_edges {
-            append pwl [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $te [expr {$te + 50e-12}] [expr {$te + 12.5e-9}] [expr {$te + 12.55e-9}]]
-        }
         append t "Vref refs 0 PWL($pwl)\n"
     }
     append t "Rref refs ref 500\n"
-    append t "xpll ref out en en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+    append t "xpll ref out en cp_en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
     append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\nCfb fb 0 5f\n"
-    append t "Bhint vint 0 I = 1*(v(vint)-($vint_hold))*(time < $release)\n"
-    append t "Bhprop vprop 0 I = 1*(v(vprop)-($vprop_end))*(time < $release)\n"
     foreach {n v} $ic { append t ".ic v($n)=$v\n" }
+    foreach {n v} $nodeset { append t ".nodeset v($n)=$v\n" }
     if {$saves ne ""} { append t ".save $saves\n" }
     append t ".option method=trap $::osc::options\n"
     append t ".tran $MAXSTEP $tstop 0 $MAXSTEP\n"
@@ -376,19 +357,224 @@ proc transistor_deck {title ic vint_hold release ref_edges tstop saves control} 
 set subckts [read_subckts [concat [list $::osc::netlist] [lmap s {vco prescaler divider falix_core} {file join $root spice $s.sp}]]]
 set core_nets [concat [flat_nets $subckts falix_core xpll.] {ref refs fb out phase_ok vlow vhigh}]
 
+# the nets of the cells that the settling run keeps on transistors, and their core names
+set ic_nodes {}
+foreach {cell inst} {bias xbias cp_int xcpi cp_prop xcpp vtoi xvtoi band_dac xdac vmon xvmon} {
+    foreach n [internal_nodes $cell] { lappend ic_nodes "$inst.$n" }
+}
+set ic_nodes [concat $ic_nodes {vref vpreset iref_cpi iref_cpp iref_vtoi iref_dac}]
+proc core_name {n} { return xpll.[string map {xvtoi. xvco.xvtoi. xdac. xvco.xdac.} $n] }
+
+# loop_cells: the cells that the settling run keeps on transistors, vtoi and band_dac
+# with their output on vring
+proc loop_cells {} {
+    set t "xbias en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
+    append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
+    append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
+    append t "xcpi up upb dn dnb cp_en preset vpreset icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
+    append t "xcpp up upb dn dnb cp_en icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
+    append t "xlf vint vprop vref vdd 0 loop_filter\n"
+    append t "xvmon vint vlow vhigh vdd 0 vmon\n"
+    append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
+    return $t
+}
+
+# Search deck: the core as the controller searches
+# bias_en high, cp_en low and preset high, the reference running and the transistor
+# divider making fb, vprop pulled OFFSET above vref for the first ns. The operating point
+# of the whole core does not converge with the pumps off and preset on, so it is solved
+# with the pumps on and preset off, the reference following fb and the bias nets held at
+# an operating point of the bias, pumps, filter, vtoi and band_dac; cp_en and preset then
+# change in the deck's first 0.2 ns. Given only as guesses, those nets let the operating
+# point settle at ss on a false state after dynamic gmin stepping failed, with the ring at
+# a fraction of its swing and no fb edge.
+set clock_part [clock milliseconds]
+set t "* bias operating point, pumps off, preset on\n.include $::osc::header\n.include $::osc::netlist\n"
+append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVcpen cp_en 0 0\nVpreset preset 0 {vdd}\nVref ref 0 0\nVfb fb 0 0\n"
+foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
+foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
+foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
+append t [loop_cells]
+append t "Vring vring 0 $vring_preset\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
+append t ".option $::osc::options\n.control\nop\n"
+foreach n $ic_nodes { append t "print v($n)\n" }
+append t ".endc\n.end\n"
+set log [::osc::run loop_search_op $t]
+set nodeset [list vint $vpreset]
+foreach n $ic_nodes {
+    if {![regexp -line -nocase "^v\\([string map {. \\.} $n]\\) = (\[-+0-9.eE\]+)$" $log -> v]} { fail "search operating point: no voltage of $n" }
+    lappend nodeset [core_name $n] $v
+}
+
+set sources "Vcpen cp_en 0 PWL(0 {vdd} 0.1n {vdd} 0.2n 0)\nVpreset preset 0 PWL(0 0 0.1n 0 0.2n {vdd})\n"
+append sources "Bhint vint 0 I = 1*(v(vint)-($vpreset))*(time < 1n)\n"
+append sources "Bhprop vprop 0 I = 1*(v(vprop)-v(xpll.vref)-($OFFSET))*(time < 1n)\n"
+set ref_edges {}
+for {set te 5e-9} {$te < $TSEARCH} {set te [expr {$te + $TREF}]} { lappend ref_edges $te }
+set ic [list xpll.xvco.op0 0 xpll.xvco.on0 $vdd xpll.xvco.vring $vring_preset]
+set search [file join $dir loop_search.txt]
+set control "let dprop = v(vprop) - v(xpll.vref)\nwrdata $search v(ref) v(fb) dprop v(vint) v(xpll.up) v(xpll.dn) v(xpll.ck)\n"
+::osc::run loop_search [transistor_deck "FALIX search state, pumps off, preset on" $sources $ref_edges 2e-9 [concat $ic $nodeset] {} \
+    $TSEARCH "v(ref) v(fb) v(vprop) v(xpll.vref) v(vint) v(xpll.up) v(xpll.dn) v(xpll.ck)" $control]
+set sm [meas_batch [file join $dir loop_search_meas.txt] [list \
+    "dp: value $search --sig dprop --t0 [expr {$TSEARCH - $TSEARCH_JUDGE}] --t1 $TSEARCH" \
+    "st: value $search --sig dprop --t0 0 --t1 1e-9" \
+    "ck: freq $search --sig xpll.ck --level $half --t0 [expr {$TSEARCH - $TSEARCH_JUDGE}] --t1 $TSEARCH" \
+    "fb: transition $search --sig fb --low [expr {0.1 * $vdd}] --high [expr {0.9 * $vdd}] --t0 [expr {$TREF / 2}] --t1 $TSEARCH" \
+]]
+set search_offset_mv [expr {1000 * [dict get $sm dp absmax]}]
+set fb_rise [dict get $sm fb rise_ps]
+set fb_fall [dict get $sm fb fall_ps]
+set time_search [elapsed $clock_part]
+puts stderr "loop.tcl: search deck in $time_search s: vprop - vref [format %.1f [expr {1000 * [dict get $sm st first]}]] mV at the start,\
+    at most [format %.2f $search_offset_mv] mV over the last [format %.0f [expr {$TSEARCH_JUDGE * 1e9}]] ns;\
+    the ring at [format %.1f [expr {[dict get $sm ck freq_hz] / 1e6}]] MHz there;\
+    fb rises in [format %.1f $fb_rise] ps and falls in [format %.1f $fb_fall] ps (10 to 90 %)"
+
+# Settling run deck
+# The oscillator and the divider are behavioural: the excess phase th (VCO cycles against
+# N f_ref) integrates the fitted frequency from TOSC on, and fb rises where the divided
+# phase f_ref t + th / N crosses an integer. Integrating the excess phase, not the whole
+# phase, keeps th small, so ngspice's relative tolerances hold it to well under a ps.
+# fb's rise and fall take the search deck's measured 10 to 90 % times: tanh(g sin(2 pi x))
+# passes 10 to 90 % in ln(9) / (2 pi g) reference cycles. vtoi and band_dac stay
+# transistors as the loads of vint, vprop and the bias, their output on a source at the
+# ring's supply voltage. Until THOLD the loop is in the search state: preset on, both
+# pumps off, vint on vpreset, the oscillator at the searched band's frequency there.
+set fexpr [string map [list X "(min(max(v(vint),$vwin_low),$vwin_high)-($vint0))"] $fvint]
+set gexpr "pwl(min(max(v(vprop)-v(vref),-0.25),0.25),$pwl_prop)"
+set th_release [expr {($f_preset - $FC) * ($THOLD - $TOSC)}]
+set psi0 [expr {0.75 - fmod($FREF * $THOLD + $th_release / $NDIV, 1.0)}]
+set gain_rise [expr {log(9.0) / (2 * acos(-1) * $fb_rise * 1e-12 * $FREF)}]
+set gain_fall [expr {log(9.0) / (2 * acos(-1) * $fb_fall * 1e-12 * $FREF)}]
+
+proc settling_deck {maxstep} {
+    global NDIV band vint0 vring fexpr gexpr psi0 FREF FC TREF TOSC THOLD TFIRST TSTEP DSTEP TSTOP T0 CODE_I CODE_P
+    global gain_rise gain_fall ic_nodes dir
+    set t "* FALIX settling run, N = $NDIV, band $band, behavioural oscillator and divider\n"
+    append t ".include $::osc::header\n.include $::osc::netlist\n"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    append t "Vpreset preset 0 PWL(0 {vdd} $THOLD {vdd} [expr {$THOLD + 100e-12}] 0)\n"
+    append t "Vcpen cp_en 0 PWL(0 0 $THOLD 0 [expr {$THOLD + 100e-12}] {vdd})\n"
+    foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
+    foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
+    foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
+
+    # reference: 50 ps edges through 500 Ohm, DSTEP later from TSTEP on
+    set pwl "0 0"
+    for {set k 0} {1} {incr k} {
+        set te [expr {$TFIRST + $k * $TREF}]
+        if {$te >= $TSTEP} { set te [expr {$te + $DSTEP}] }
+        if {$te > $TSTOP} break
+        append pwl [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $te [expr {$te + 50e-12}] [expr {$te + $TREF / 2}] [expr {$te + $TREF / 2 + 50e-12}]]
+    }
+    append t "Vref refs 0 PWL($pwl)\nRref refs ref 500\n"
+
+    # transistors
+    append t [loop_cells]
+    append t "Vring vring 0 $vring\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
+
+    # vint pulled to vpreset while the bias starts
+    # The controller's search holds preset for about 3 us, which charges C_I from 0 V to
+    # vpreset; the pull stands in for that time, and from TOSC on preset alone holds vint.
+    append t "Bpre vint 0 I = 10m*(v(vint)-v(vpreset))*(time < $TOSC - 100e-9)\n"
+
+    # behavioural oscillator and divider
+    set phase "6.283185307179586*($FREF*time + v(th)/$NDIV + $psi0)"
+    append t "Bth 0 th I = ($fexpr + $gexpr - $FC) * (time > $TOSC)\nCth th 0 1\nRth th 0 1e12\n"
+    append t "Bfb fbs 0 V = {vdd}*0.5*(1+tanh((cos($phase) > 0 ? $gain_rise : $gain_fall)*sin($phase)))*(time > $TOSC)\n"
+    append t "Rfb fbs fb 50\nCfb fb 0 5f\n"
+
+    set saves {v(ref) v(fb) v(up) v(dn) v(phase_ok) v(vint) v(vprop) v(vref) v(th) i(vdd)}
+    append t ".save [join $saves] [join [lmap n $ic_nodes {string cat v( $n )}]]\n"
+    append t ".option method=trap $::osc::options\n"
+    append t ".tran $maxstep $TSTOP 0 $maxstep uic\n"
+    append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+    append t "wrdata loop_settle_edges.txt v(ref) v(fb) v(up) v(dn) v(phase_ok)\n"
+    append t "wrdata loop_settle_slow.txt v(vint) v(vprop) v(vref) v(th) i(vdd)\n"
+    set k 0
+    foreach n $ic_nodes { append t "meas tran ic$k find v($n) at=[expr {$TSTOP - 13e-9}]\n"; incr k }
+    append t ".endc\n.end\n"
+    return $t
+}
+
+# Run the settling run
+set clock_part [clock milliseconds]
+set log [::osc::run loop_settle [settling_deck $SETTLE_MAXSTEP]]
+set ic_values {}
+for {set k 0} {$k < [llength $ic_nodes]} {incr k} { lappend ic_values [::osc::value $log ic$k] }
+set time_settle [elapsed $clock_part]
+puts stderr "loop.tcl: settling run, $TSTOP s, in $time_settle s"
+
+# Measure the settling run
+set edges [file join $dir loop_settle_edges.txt]
+set slow [file join $dir loop_settle_slow.txt]
+set TPH [expr {$TSTOP - $TREF}]
+set w "--level $half --t0 $T0 --t1 $TSTOP"
+set settle [meas_batch [file join $dir loop_settle_meas.txt] [list \
+    "f: freq $edges --sig fb $w --f-target $FREF" \
+    "ph: phase $edges --ref ref --fb fb --level $half --t0 $T0 --t1 $TPH" \
+    "sp: pmspur $slow --phase th --unit cycles --f-ref $FREF --t0 $T0 --t1 $TSTOP" \
+    "tr: track $edges --ref ref --fb fb --level $half --t0 $TSTEP --t1 $TPH --write [file join $dir loop_phase_step.txt]" \
+    "ac: track $edges --ref ref --fb fb --level $half --t0 $THOLD --t1 $TSTEP --write [file join $dir loop_acquire.txt]" \
+    "lk: settle $edges --ref ref --fb fb --level $half --t0 $THOLD --t1 $TSTEP --bound-ps 100" \
+    "sf: freq $edges --sig fb --level $half --t0 $TOSC --t1 $THOLD" \
+    "fe: transition $edges --sig fb --low [expr {0.1 * $vdd}] --high [expr {0.9 * $vdd}] --t0 $T0 --t1 $TSTOP" \
+    "up: pulses $edges --sig up $w" \
+    "dn: pulses $edges --sig dn $w" \
+    "vi: value $slow --sig vint --t0 $T0 --t1 $TSTOP" \
+    "vs: value $slow --sig vint --t0 [expr {$THOLD - 20e-9}] --t1 $THOLD" \
+    "vp: value $slow --sig vprop --t0 $T0 --t1 $TSTOP" \
+    "lp: lockplot $edges $slow --ref ref --fb fb --level $half --t0 0 --t1 $TPH --png [file join $dir lock.png] --title \"loop settling run, corner $corner, N = $NDIV, band $band, from vpreset\"" \
+]]
+set static_signed [dict get $settle ph phase_error_ps_signed]
+set vint_end [dict get $settle vi last]
+set vprop_end [dict get $settle vp last]
+set settle_us [expr {([dict get $settle lk settle_s] - $THOLD) * 1e6}]
+
+puts "freq_error_ppm = [dict get $settle f freq_error_ppm]"
+puts stderr "loop.tcl: settling run: released at vint [format %.4f [dict get $settle vs last]] V with fb at\
+    [format %.2f [expr {[dict get $settle sf freq_hz] * $NDIV / 1e6}]] MHz x N; within 100 ps of ref from\
+    [format %.2f $settle_us] us after the release; static error $static_signed ps (positive: fb lags),\
+    vint [format %.4f $vint_end] V, vint drift [format %.2f [expr {1000 * [dict get $settle vi drift]}]] mV\
+    and vprop ripple [format %.1f [expr {1000 * [dict get $settle vp pp]}]] mV over the last microsecond"
+puts "ref_spur_dbc = [dict get $settle sp ref_spur_dbc]"
+puts "search_band = $search_band"
+puts "search_error_pct = $search_error_pct"
+puts "settle_search_error_pct = [expr {([dict get $settle sf freq_hz] * $NDIV / $FC - 1) * 100}]"
+puts "fit_error_ppm = $fit_error_max"
+puts "search_vprop_offset_mv = $search_offset_mv"
+puts "fb_rise_ps = $fb_rise"
+puts "fb_fall_ps = $fb_fall"
+puts "settle_fb_rise_ps = [dict get $settle fe rise_ps]"
+puts "settle_fb_fall_ps = [dict get $settle fe fall_ps]"
+puts "settle_time_us = $settle_us"
+puts "settle_phase_error_signed_ps = $static_signed"
+puts "settle_phase_error_max_ps = [dict get $settle tr phase_error_max_ps]"
+puts "settle_up_pulses = [dict get $settle up pulses]"
+puts "settle_dn_pulses = [dict get $settle dn pulses]"
+puts "settle_pump_pulse_min_ps = [expr {min([dict get $settle up pulse_min_ps], [dict get $settle dn pulse_min_ps])}]"
+puts "settle_vint_v = $vint_end"
+puts "settle_vprop_ripple_mv = [expr {1000.0 * [dict get $settle vp pp]}]"
+puts "settle_ref_spur_2_dbc = [dict get $settle sp ref_spur_2_dbc]"
+
 # Pre-run: loop open, vint and vprop held, fb as the reference
 # The PFD and the pumps then run in the pattern of a locked loop, with both pulses at the
 # reset width each cycle; without a reference dn stayed high through the pre-run, and the
 # pumps' first pulses after it threw the closed run far from lock.
+# The pre-run starts from the settling run's bias and pump state, with the ring started by
+# one node pair and its supply node at the running value the fit measured. vint and vprop
+# are held by 1 S pulls until the closed run's release.
 set clock_part [clock milliseconds]
 set ic [list vint $vint_end vprop $vprop_end xpll.xvco.op0 0 xpll.xvco.on0 $vdd xpll.xvco.vring $vring]
-foreach n $ic_nodes v $ic_values {
-    lappend ic xpll.[string map {xvtoi. xvco.xvtoi. xdac. xvco.xdac.} $n] $v
-}
+foreach n $ic_nodes v $ic_values { lappend ic [core_name $n] $v }
 set pre [file join $dir loop_pre.txt]
 set control "wrdata $pre v(fb) v(xpll.ck)\nlet last = length(time) - 1\n"
 foreach n $core_nets { append control "print v($n)\[last\]\n" }
-::osc::run loop_pre [transistor_deck "FALIX transistor pre-run, loop open" $ic $vint_end 1 fb $TPRE "" $control]
+set sources "Vcpen cp_en 0 {vdd}\nVpreset preset 0 0\n"
+append sources "Bhint vint 0 I = 1*(v(vint)-($vint_end))\nBhprop vprop 0 I = 1*(v(vprop)-($vprop_end))\n"
+::osc::run loop_pre [transistor_deck "FALIX transistor pre-run, loop open" $sources {} 0 $ic {} $TPRE "" $control]
 set time_pre [elapsed $clock_part]
 set fh [open [file join $dir loop_pre.log]]; set log [read $fh]; close $fh
 set final [dict create]
@@ -431,21 +617,35 @@ lappend ic vint $vint_run
 set clock_part [clock milliseconds]
 set closed [file join $dir loop_closed.txt]
 set vectors "v(ref) v(fb) v(xpll.ck) v(xpll.xdiv.pout) v(xpll.up) v(xpll.dn) v(phase_ok) v(vint) v(vprop) i(vdd)"
-::osc::run loop_closed [transistor_deck "FALIX transistor run, N = $NDIV, closed loop" $ic $vint_run $release \
-    $ref_edges $tstop $vectors "wrdata $closed $vectors"]
+set sources "Vcpen cp_en 0 {vdd}\nVpreset preset 0 0\n"
+append sources "Bhint vint 0 I = 1*(v(vint)-($vint_run))*(time < $release)\n"
+append sources "Bhprop vprop 0 I = 1*(v(vprop)-($vprop_end))*(time < $release)\n"
+::osc::run loop_closed [transistor_deck "FALIX transistor run, N = $NDIV, closed loop" $sources $ref_edges 0 $ic {} \
+    $tstop $vectors "wrdata $closed $vectors"]
 set time_closed [elapsed $clock_part]
 puts stderr "loop.tcl: transistor run, [format %.0f [expr {$tstop * 1e9}]] ns, in $time_closed s"
 
+# Measure the transistor run
+# The run's own rest error comes first, since wrong_corrections is judged about it.
 set tpw [expr {$judge1 - 5 * $TREF}]
+set rest [meas_batch [file join $dir loop_closed_rest.txt] [list \
+    "rs: rest $closed --ref ref --fb fb --vint vint --level $half --t0 $judge0 --t1 $judge1" \
+]]
+set rest_ps [dict get $rest rs rest_error_ps]
 set run [meas_batch [file join $dir loop_closed_meas.txt] [list \
     "ce: counts $closed --ck xpll.ck --fb fb --level $half --n $NDIV --t0 [expr {max(0.0, $judge0 - $TREF)}] --t1 $judge1 --periods $NJUDGE" \
-    "wc: corrections $closed --ref ref --fb fb --vint vint --level $half --static-ps $static_signed --t0 $judge0 --t1 $judge1" \
+    "wc: corrections $closed --ref ref --fb fb --vint vint --level $half --rest-ps $rest_ps --t0 $judge0 --t1 $judge1" \
     "pw: power $closed --i i(vdd) --v-value $vdd --t0 $tpw --t1 $judge1" \
     "pr: divider $closed --ck xpll.ck --out xpll.xdiv.pout --level $half --pattern [join [concat [lrepeat $S 3] [lrepeat [expr {$P - $S}] 4]] ,] --periods [expr {$P * ($NJUDGE - 1)}] --t0 $judge0" \
     "tr: track $closed --ref ref --fb fb --level $half --t0 $judge0 --t1 $judge1 --write [file join $dir loop_closed_track.txt]" \
     "up: pulses $closed --sig xpll.up --level $half --t0 $judge0 --t1 $judge1" \
     "dn: pulses $closed --sig xpll.dn --level $half --t0 $judge0 --t1 $judge1" \
+    "fl: floor $closed --ref ref --fb fb --level $half --t0 [expr {$judge0 + 10.5 * $TREF}] --t1 $judge1" \
 ]]
+puts "static_phase_error_ps = [expr {max(abs($static_signed), abs($rest_ps))}]"
+puts "settle_static_error_ps = $static_signed"
+puts "run_rest_error_ps = $rest_ps"
+puts "run_rest_bracket_ps = [dict get $rest rs bracket_ps]"
 puts "count_errors = [dict get $run ce count_errors]"
 puts "wrong_corrections = [dict get $run wc wrong_corrections]"
 puts "power_mw = [dict get $run pw power_mw]"
@@ -455,8 +655,10 @@ puts "run_prescaler_miscounts = [dict get $run pr miscounts]"
 puts "run_phase_error_max_ps = [dict get $run tr phase_error_max_ps]"
 puts "run_up_pulses = [dict get $run up pulses]"
 puts "run_dn_pulses = [dict get $run dn pulses]"
+puts "run_floor_ps = [dict get $run fl floor_ps]"
 puts "band = $band"
-puts "vint_preset_v = $vint0"
-puts stderr "loop.tcl: wall time: tune $time_tune s, fit $time_fit s, settling run $time_settle s,\
+puts "vint_preset_v = $vpreset"
+puts "vint_lock_v = $vint0"
+puts stderr "loop.tcl: wall time: tune $time_tune s, fit $time_fit s, search deck $time_search s, settling run $time_settle s,\
     pre-run $time_pre s, transistor run $time_closed s, bench [elapsed $clock_bench] s"
 puts [format "cpu_min = %.2f" [cpu_minutes]]

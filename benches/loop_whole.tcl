@@ -25,8 +25,8 @@ set DSTEP  1e-9
 set TSTOP  5.0e-6
 set T0     [expr {$TSTOP - 1e-6}]
 set MAXSTEP 16p
-set CODE_I 4
-set CODE_P 4
+set CODE_I 7
+set CODE_P 7
 
 ::osc::setup
 set vdd $::osc::vdd

@@ -105,6 +105,10 @@ note [format "vprop - vref -0.35 -0.25 +0.25 +0.35 V: %.1f %.1f %.1f %.1f MHz" \
           [expr {$fm35 / 1e6}] [expr {$fm25 / 1e6}] [expr {$fp25 / 1e6}] [expr {$fp35 / 1e6}]]
 set at [lindex [::osc::batch [list [list $bt $vt 0]]] 0]
 
+# Take the noise of the ring's current at the 1.2 GHz point
+set noise [osc_ring_noise $bt $vt [dict get $at vring]]
+note [format "ring current %.1f uA at vring %.4f V" [expr {[dict get $noise iring] * 1e6}] [dict get $at vring]]
+
 # Rerun the 1.2 GHz point at both ends of the temperature range
 # The drift is peak to peak over -40, 27 and 125 C, in % of the 27 C run.
 set fh [open $::osc::header]; set header [read $fh]; close $fh
@@ -127,6 +131,10 @@ fig vmon_high_v $vh
 fig window_low_v $wl
 fig window_high_v $wh
 fig vpreset_v $vp
+set bop [osc_bias_op]
+fig bias_vr_error_pct [expr {100.0 * ([dict get $bop fb] - [dict get $bop vdiv]) / [dict get $bop vdiv]}]
+fig bias_vref_error_pct [expr {100.0 * ([dict get $bop vref] - [dict get $bop vdiv]) / [dict get $bop vdiv]}]
+fig bias_iref_cpi_ua [expr {[dict get $bop icpi] * 1e6}]
 fig fmin_mhz [expr {$flo(0) / 1e6}]
 fig fmax_mhz [expr {$fhi(7) / 1e6}]
 fig overlap_min_pct [tcl::mathfunc::min {*}$overlaps]
@@ -140,6 +148,13 @@ fig reach_margin_pct $margin
 fig kvco_int_mhz_per_v [expr {$kint / 1e6}]
 fig kvco_prop_mhz_per_v [expr {$kprop / 1e6}]
 fig fring_max_mhz [expr {$fring / 1e6}]
+fig ring_current_ua [expr {[dict get $noise iring] * 1e6}]
+fig ring_inoise_100k [dict get $noise in100k]
+fig ring_inoise_1m [dict get $noise in1m]
+fig vprop_vnoise_100k [dict get $noise vn100k]
+fig vprop_vnoise_1m [dict get $noise vn1m]
+fig kvco_int_per_v [expr {$kint / $ft}]
+fig kvco_prop_per_v [expr {$kprop / $ft}]
 fig osc_power_mw [expr {[dict get $at p_osc] * 1e3}]
 fig ck_duty_pct [expr {100.0 * [dict get $at duty]}]
 note [format "done in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]

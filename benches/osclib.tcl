@@ -16,6 +16,7 @@ namespace eval ::osc {
     variable vdd    ""
     variable trips  ""
     variable vpre   ""
+    variable biasop ""
     variable have_div 0
     variable fcache [dict create]
     variable nset   10
@@ -385,6 +386,7 @@ proc osc_vmon_trips {} {
     set half [expr {$vdd / 2.0}]
     set t [::osc::common "vmon thresholds and vpreset"]
     append t "Vint vint 0 0.9\n.control\nop\nprint v(vpre)\n"
+    append t "print v(xbias.vdiv) v(xbias.fb) v(vref) i(Vcpi)\n"
     append t "dc Vint 0 $vdd 0.01\n"
     append t "meas dc coarse_lt when v(vlow)=$half fall=1\nmeas dc coarse_ht when v(vhigh)=$half rise=1\n"
     append t "let a = coarse_lt - 0.015\nlet b = coarse_lt + 0.015\nlet c = coarse_ht - 0.015\nlet d = coarse_ht + 0.015\n"
@@ -395,8 +397,20 @@ proc osc_vmon_trips {} {
     set log [::osc::run "osc_vmon_[incr ::osc::seq]" $t]
     if {![regexp -line -nocase {^\s*v\(vpre\)\s*=\s*([-+0-9.eE]+)} $log -> vp]} { error "osc_vmon_trips: vpreset not printed" }
     set ::osc::vpre $vp
+    set ::osc::biasop [dict create]
+    foreach {key pattern} {vdiv {^v\(xbias\.vdiv\)} fb {^v\(xbias\.fb\)} vref {^v\(vref\)} icpi {^i\(vcpi\)}} {
+        if {![regexp -line -nocase "$pattern\\s*=\\s*(\[-+0-9.eE\]+)" $log -> v]} { error "osc_vmon_trips: $key not printed" }
+        dict set ::osc::biasop $key $v
+    }
     set ::osc::trips [list [::osc::value $log vlt] [::osc::value $log vht]]
     return $::osc::trips
+}
+
+# osc_bias_op: no arguments. The bias cell's operating point at this corner, read with vmon's
+# trip points: a dict of vdiv, fb (the V/R loop's resistor node), vref (V) and icpi (A).
+proc osc_bias_op {} {
+    osc_vmon_trips
+    return $::osc::biasop
 }
 
 # osc_vpreset: no arguments. The bias's vpreset output (V) at this corner's operating point.
@@ -481,4 +495,52 @@ proc osc_tune {f_target args} {
         }
     }
     error "osc_tune: no band holds $f_target Hz between vint $wl and $wh V"
+}
+
+# osc_ring_noise band vint vring: a .noise of bias, vtoi and band_dac at band (0..7) and vint
+# (V), with the ring replaced by a source that holds vring (V) and vprop returned to vref
+# through R_P and C_P of the loop filter's size. Returns a dict: iring (A, the current into
+# the ring), in100k and in1m (A/sqrt(Hz), the noise of that current at 100 kHz and 1 MHz),
+# vn100k and vn1m (V/sqrt(Hz), the noise of vprop - vref there).
+# The deck keeps the default sparse solver, since KLU breaks .noise.
+proc osc_ring_noise {band vint vring} {
+    ::osc::setup
+    set t [::osc::common "ring current noise: band $band, vint $vint, vring $vring"]
+    append t "* vint is the .noise input, so it carries an AC magnitude\nVint vint 0 $vint ac 1\n"
+    foreach i {2 1 0} {
+        append t "Vb$i band$i 0 [expr {($band >> $i) & 1 ? "{vdd}" : 0}]\n"
+    }
+    append t "xvtoi vint vprop vref ivtoi vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 idac vring vdd 0 band_dac\n"
+    append t "* R_P and C_P as drawn in loop_filter\n"
+    append t "XRP vprop vref 0 sky130_fd_pr__res_high_po W=1.0 L=45.0 mult=1 m=1\n"
+    append t "XCP vprop 0 sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1 m=1\n"
+    append t "* the ring's supply node held at its running voltage; Hsense reads its current as 1 V/A\n"
+    append t "Vring vring 0 $vring\nHsense isense 0 Vring 1\n"
+    append t ".control\nop\nlet iring = i(Vring)\nprint iring\n"
+    append t "noise v(isense) Vint dec 1 1e5 1e6\nsetplot noise1\n"
+    append t "let in100k = onoise_spectrum\[0\]\nlet in1m = onoise_spectrum\[1\]\nprint in100k in1m\n"
+    append t "noise v(vprop,vref) Vint dec 1 1e5 1e6\nsetplot noise3\n"
+    append t "let vn100k = onoise_spectrum\[0\]\nlet vn1m = onoise_spectrum\[1\]\nprint vn100k vn1m\n"
+    append t ".endc\n.end\n"
+    set log [::osc::run "osc_noise_[incr ::osc::seq]" $t]
+    set r [dict create]
+    foreach key {iring in100k in1m vn100k vn1m} {
+        if {![regexp -line -nocase "^\\s*$key\\s*=\\s*(\[-+0-9.eE\]+)" $log -> v]} { error "osc_ring_noise: $key not printed" }
+        dict set r $key $v
+    }
+    return $r
+}
+
+# osc_band_near f_target: the band (0..7) whose frequency at vpreset lies nearest f_target
+# (Hz), from one batch of all eight bands. Returns {band f}.
+proc osc_band_near {f_target} {
+    set vp [osc_vpreset]
+    set bands {0 1 2 3 4 5 6 7}
+    set best ""
+    foreach b $bands r [::osc::batch [lmap b $bands {list $b $vp 0}] -name osc_near] {
+        set f [dict get $r f]
+        if {$best eq "" || abs($f - $f_target) < abs([lindex $best 1] - $f_target)} { set best [list $b $f] }
+    }
+    return $best
 }

@@ -24,12 +24,16 @@ namespace eval ::div {
     variable trim_tol 0.004
     # Each lock deck's own frequency, over its judged cycles, must lie this close to 1.2 GHz
     variable lock_tol 0.01
-    # The bias cell's operating points, by band and vint
-    variable bias [dict create]
     # The TSPC stages' internal nodes float at DC for one clock level, and the operating
     # point then needs gmin and source stepping that took minutes or failed. A 1 TOhm shunt
     # on every node gives them a path: 1.8 pA at most and a 10 ms time constant on 10 fF.
     variable rshunt ".option rshunt=1e12"
+    # The quadrature tail, in VCO periods. Device bypass jitters the ring's period by about
+    # 0.3 % a cycle, which the phase spacing would read as error, so the S = 0 deck runs on
+    # with bypass off for a settle, the 60 periods that are judged, and an end margin.
+    variable tail_settle 16
+    variable tail_periods 60
+    variable tail_end 8
     variable vectors {v(ck) v(ckb) v(xdiv.pout) v(fb) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3) v(xdiv.xpre.xmux.s1b) v(xdiv.xpre.xmux.s0b)}
 }
 
@@ -133,49 +137,20 @@ proc ::div::count_clock {ck ckb rises} {
     return $best
 }
 
-# Find the bias cell's operating point with the oscillator as its load
-# Returns vref and the currents that bias sinks from vtoi and band_dac.
-proc ::div::bias_point {band vint} {
-    variable root
-    variable bias
-    if {[dict exists $bias "$band $vint"]} { return [dict get $bias "$band $vint"] }
-    set t "* bias operating point\n.include $::osc::header\n.include $::osc::netlist\n"
-    append t ".include [file join $root spice vco.sp]\nVdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
-    append t "xbias en icpi icpp ivtoi_b idac_b vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
-    append t "Vmv ivtoi ivtoi_b 0\nVmd idac idac_b 0\n"
-    append t [::osc::vco_lines $band $vint 0]
-    append t "$::div::rshunt\n.control\nop\nprint v(vref) i(Vmv) i(Vmd)\n.endc\n.end\n"
-    set log [::osc::run bias_op_[dict size $bias] $t]
-    set op [dict create]
-    foreach {key pattern} {vref {^v\(vref\)\s*=\s*(\S+)} ivtoi {^i\(vmv\)\s*=\s*(\S+)} idac {^i\(vmd\)\s*=\s*(\S+)}} {
-        if {![regexp -line -nocase $pattern $log -> v] || ![string is double -strict $v]} {
-            error "bias_op: no $key in its log"
-        }
-        dict set op $key $v
-    }
-    # Refuse the zero-current solution that a beta multiplier also has
-    if {[dict get $op ivtoi] < 1e-6 || [dict get $op idac] < 1e-6} { error "bias_op: the bias cell did not start: $op" }
-    note "bias at band $band, vint $vint: vref [dict get $op vref] V, vtoi [dict get $op ivtoi] A, band_dac [dict get $op idac] A"
-    dict set bias "$band $vint" $op
-    return $op
-}
-
 # Build a deck of the ring, its loads and the divider at fixed P and S
-# vtoi, band_dac, ring and ring_buf run as in the oscillator bench, from ideal sources at
-# the bias cell's operating point; ck drives the divider and outbuf into 200 fF, and fb
-# drives 5 fF for the PFD input. vmon is left out, as it is not on the divider's path.
-# bias is not simulated in the deck: its 45 devices would add an eighth to the deck's 374,
-# and it only sets the ring's currents, which the trim holds at the target frequency.
-proc ::div::deck {name band vint dvprop f p s tstop} {
+# bias (enabled), vtoi, band_dac, ring and ring_buf run as in the oscillator bench; ck
+# drives the divider and outbuf into 200 fF, and fb drives 5 fF for the PFD input. vmon is
+# left out, as it is not on the divider's path. The pumps' reference outputs each sink
+# from a 0 V source on vdd, as in the oscillator decks.
+proc ::div::deck {name band vint dvprop f p s tstop {tail ""}} {
     variable root
     variable dir
     variable rshunt
     variable vectors
-    set b [bias_point $band $vint]
     set t "* divider on the ring: $name\n.include $::osc::header\n.include $::osc::netlist\n"
     foreach cell {vco prescaler divider} { append t ".include [file join $root spice $cell.sp]\n" }
-    append t "Vdd vdd 0 {vdd}\n"
-    append t "Vref vref 0 [dict get $b vref]\nIvtoi ivtoi 0 [dict get $b ivtoi]\nIdac idac 0 [dict get $b idac]\n"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    append t "xbias en icpi icpp ivtoi idac vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
     append t [::osc::vco_lines $band $vint $dvprop]
     append t "xob ck out vdd 0 outbuf\nCout out 0 200f\n"
     foreach i {3 2 1 0} {
@@ -190,7 +165,16 @@ proc ::div::deck {name band vint dvprop f p s tstop} {
     set step [format %.4g [expr {1.0 / $f / 50.0}]]
     # Save only the measured vectors: every node over 200 000 time points took 3.5 GB.
     append t ".save $vectors\n.tran $step $tstop 0 $step\n"
-    append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+    append t ".control\n"
+
+    # Switch device bypass off for the tail
+    # The stop condition stays true once met, so it is deleted before the run resumes.
+    if {$tail ne ""} {
+        append t "stop when time > [format %.6g $tail]\nrun\noption bypass=0\ndelete all\nresume\n"
+    } else {
+        append t "run\n"
+    }
+    append t "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
     append t "wrdata [file join $dir $name.txt] $vectors\n.endc\n.end\n"
     return $t
 }
@@ -248,15 +232,16 @@ proc ::div::trim_deck {name band vint fosc} {
 
 # Tune the ring to f_target in the lock deck's own netlist
 # A mismatch sample draws each device's offsets in the order of the deck's instances, so the
-# oscillator decks of osc_tune, which also hold the bias cell and vmon, give the ring other
-# draws than the lock deck does: the lock decks ran up to 3 % off the frequency osc_tune had
-# found, while the four lock decks of one sample agreed within 0.05 %. A trim deck of the
-# lock deck's netlist (S = 0, P = 7) measures the ring at osc_tune's point. Where it is off
-# by more than trim_tol, osc_tune is asked once more, for the target divided by the ratio of
-# the two frequencies: over three samples at tt that ratio held within 0.2 % from band to
-# band (0.977 to 0.978 in one sample, 0.982 to 0.984 in another). Returns {band vint f
-# t_run}, f being the frequency the trim deck measured or, after the second tuning, the one
-# the ratio predicts; main checks every lock deck's own frequency against f_target.
+# oscillator decks of osc_tune, which also hold vmon and place their instances in another
+# order, give the ring other draws than the lock deck does: the lock decks ran up to 3 % off
+# the frequency osc_tune had found, while the four lock decks of one sample agreed within
+# 0.05 %. A trim deck of the lock deck's netlist (S = 0, P = 7) measures the ring at
+# osc_tune's point. Where it is off by more than trim_tol, osc_tune is asked once more, for
+# the target divided by the ratio of the two frequencies: over three samples at tt that
+# ratio held within 0.2 % from band to band (0.977 to 0.978 in one sample, 0.982 to 0.984
+# in another). Returns {band vint f t_run}, f being the frequency the trim deck measured
+# or, after the second tuning, the one the ratio predicts; main checks every lock deck's
+# own frequency against f_target.
 proc ::div::trim {f_target} {
     variable trim_tol
     lassign [osc_tune $f_target] band vint fosc
@@ -270,11 +255,40 @@ proc ::div::trim {f_target} {
     return [list $band $vint $f $t_run]
 }
 
+# Run a deck whose run stops at t_stop and resumes with other options
+# ngspice reports the stop as "run simulation interrupted", which the oscillator library
+# takes as an error. That one line is allowed here, and only after the stop condition has
+# been met; any other error line still fails the deck.
+proc ::div::run_tail_deck {name text t_stop} {
+    variable dir
+    set sp [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set fh [open $sp w]; puts $fh $text; close $fh
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $sp > $log 2>@1} msg]
+    cd $here
+    set fh [open $log]; set out [read $fh]; close $fh
+    if {$rc} { error "prescaler: ngspice failed on $sp (see $log): $msg" }
+    set stops [regexp -all -line {condition met: stop\s+when time > } $out]
+    set breaks [regexp -all -line {^run simulation interrupted\s*$} $out]
+    if {$stops < 1 || $breaks != 1} {
+        error "prescaler: $name did not stop once at [format %.4g $t_stop] s ($stops stop lines, $breaks interruptions; see $log)"
+    }
+    ::osc::check_log $log $out {^run simulation interrupted\s*$}
+}
+
 # Run the decks and return their data files
 proc ::div::run_decks {names texts} {
     variable dir
     foreach name $names { file delete -force [file join $dir $name.txt] }
-    ::osc::run_all $names $texts
+    foreach name $names text $texts {
+        if {[regexp {stop when time > (\S+)} $text -> t_stop]} {
+            run_tail_deck $name $text $t_stop
+        } else {
+            ::osc::run $name $text
+        }
+    }
     set files {}
     foreach name $names {
         set f [file join $dir $name.txt]
@@ -351,15 +365,36 @@ proc ::div::judge {label file p s ncyc} {
     return $result
 }
 
-# Take the largest phase spacing error over 60 VCO periods near a deck's end
-proc ::div::quad_spacing {file T tend} {
-    lassign [rises $file {v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3)}] r0 r1 r2 r3
-    set tq1 [expr {$tend - 8 * $T}]
-    set tq0 [expr {$tq1 - 60 * $T}]
+# Take the phase spacing error and the ring's period spread over the quadrature tail
+# The spacing error is the largest |rise of ph(k+1) - rise of ph(k) - T| over tail_periods
+# VCO periods, T being ck's mean period there. The standard deviation of ck's periods over
+# the same span bounds the error's numerical floor from above: it also holds the divider
+# load's own pattern, about 0.1 % of the period. Returns {error sigma} in seconds.
+proc ::div::quad_tail {file t_tail} {
+    variable tail_settle
+    variable tail_periods
+    lassign [rises $file {v(ck) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3)}] ck r0 r1 r2 r3
+    set ck [lmap x $ck {expr {$x > $t_tail ? $x : [continue]}}]
+    set first [expr {$tail_settle}]
+    set last [expr {$tail_settle + $tail_periods}]
+    if {[llength $ck] <= $last} { error "quadrature tail: [llength $ck] ck rises after [format %.1f [expr {$t_tail * 1e9}]] ns, [expr {$last + 1}] needed" }
+    set tq0 [lindex $ck $first]
+    set tq1 [lindex $ck $last]
+    set T [expr {($tq1 - $tq0) / double($tail_periods)}]
+
+    # Spread of ck's periods
+    set sum 0.0
+    for {set i $first} {$i < $last} {incr i} {
+        set d [expr {[lindex $ck [expr {$i + 1}]] - [lindex $ck $i] - $T}]
+        set sum [expr {$sum + $d * $d}]
+    }
+    set sigma [expr {sqrt($sum / $tail_periods)}]
+
+    # Spacing of each ph0 cycle that ends inside the span
     set worst 0.0
     set count 0
     foreach a $r0 {
-        if {$a < $tq0 || $a > $tq1} continue
+        if {$a < $tq0 || $a > $tq1 - 4.5 * $T} continue
         set prev $a
         foreach rr [list $r1 $r2 $r3 $r0] {
             set nxt ""
@@ -370,8 +405,9 @@ proc ::div::quad_spacing {file T tend} {
         }
         incr count
     }
-    if {$count < 5} { error "phase spacing: too few ph0 cycles ($count)" }
-    return $worst
+    if {$count < 10} { error "phase spacing: too few ph0 cycles in the tail ($count)" }
+    note "quadrature tail: $count ph0 cycles from [format %.1f [expr {$tq0 * 1e9}]] ns, T [format %.3f [expr {$T * 1e12}]] ps, bypass off"
+    return [list $worst $sigma]
 }
 
 proc ::div::main {} {
@@ -388,13 +424,17 @@ proc ::div::main {} {
     set cases {{0 7} {1 7} {2 8} {3 8}}
     set names {}
     set texts {}
-    set ends {}
     foreach c $cases {
         lassign $c s p
         set tstop [deck_time $t_run $T $p $s $ncyc]
+        set tail ""
+        if {$s == 0} {
+            set tail $tstop
+            set tstop [expr {$tail + ($::div::tail_settle + $::div::tail_periods + $::div::tail_end) * $T}]
+        }
         lappend names lock_s$s
-        lappend texts [deck lock_s$s $band $vint 0 $flock $p $s $tstop]
-        lappend ends $tstop
+        lappend texts [deck lock_s$s $band $vint 0 $flock $p $s $tstop $tail]
+        if {$s == 0} { set t_tail $tail }
     }
     set files [run_decks $names $texts]
 
@@ -404,14 +444,14 @@ proc ::div::main {} {
     set margins {}
     set unstepped {}
     set freqs {}
-    foreach c $cases file $files tend $ends {
+    foreach c $cases file $files {
         lassign $c s p
         set r [judge "lock S=$s" $file $p $s $ncyc]
         incr miscounts [expr {[dict get $r prescaler] + [dict get $r divider]}]
         incr fb_errors [dict get $r divider]
         if {[dict get $r f] ne ""} { lappend freqs [dict get $r f] }
         if {$s == 0} {
-            if {[dict get $r f] ne ""} { set qerr [quad_spacing $file [expr {1.0 / [dict get $r f]}] $tend] }
+            lassign [quad_tail $file $t_tail] qerr qsigma
         } elseif {[dict get $r margin] eq ""} {
             lappend unstepped $s
         } else {
@@ -441,7 +481,8 @@ proc ::div::main {} {
     }
     fig f_tune_mhz [expr {$flock / 1e6}]
     fig fb_period_errors $fb_errors
-    if {[info exists qerr]} { fig quad_spacing_err_ps [expr {$qerr * 1e12}] }
+    fig quad_spacing_err_ps [expr {$qerr * 1e12}]
+    fig quad_period_sigma_ps [expr {$qsigma * 1e12}]
     fig cpu_min [cpu_minutes]
 }
 

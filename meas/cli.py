@@ -15,6 +15,7 @@ from .wrdata import read_wrdata
 from .edges import edges, in_window, frequency_hz, freq_error_ppm, duty_pct, static_phase_error_ps, phase_errors_ps, pulse_widths
 from .figures import pm_tones_rad, power_mw, period_counts, divider_check, window_margins_ps, lost_edges
 from . import loopcli
+from . import startupcli
 
 
 def _names(text):
@@ -244,6 +245,7 @@ def parser():
     s.add_argument("--out", required=True)
     s.add_argument("--ratio", type=int, required=True)
     loopcli.add_commands(add)
+    startupcli.add_commands(add)
     return p
 
 

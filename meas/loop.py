@@ -1,11 +1,11 @@
-"""Lock-run figures: spur from a phase waveform, divider counts, correction signs, waveform values."""
+"""Lock-run figures: spur from a phase waveform, divider counts, rest error, correction signs, edges, values."""
 
 import math
 
 import numpy as np
 
 from .errors import MeasError
-from .edges import in_window, phase_errors_ps
+from .edges import edges, in_window, phase_errors_ps
 from .figures import period_counts
 
 
@@ -77,20 +77,16 @@ def count_errors(ck_edges, fb_edges, n, t0, t1, periods):
     return int(np.sum(counts != n)) + periods - len(counts), len(counts)
 
 
-def wrong_corrections(ref_edges, fb_edges, t_vint, vint, static_ps, t0, t1, threshold_ps=30.0):
-    """Cycles whose phase error lies more than threshold_ps from static_ps and in which
-    vint moved against that difference.
+def cycle_changes(ref_edges, fb_edges, t_vint, vint, t0, t1):
+    """Phase error in ps and vint's change of each cycle whose reference edge lies in [t0, t1].
 
-    The cycle of a reference edge r_j in [t0, t1] has the phase error fb - r_j of its
-    nearest fb edge (positive: fb lags) and vint's change from the midpoint before r_j
-    to the midpoint after it. fb lagging beyond the static error must raise vint. Both
-    neighbours of every judged reference edge must be in the data. Returns (wrong,
-    judged), judged being the cycles beyond the threshold.
+    The cycle of a reference edge r_j has the phase error fb - r_j of its nearest fb edge
+    (positive: fb lags) and vint's change from the midpoint before r_j to the midpoint
+    after it, where the pumps are idle. Both neighbours of every such reference edge
+    must be in the data.
     """
     t, v = _trace(t_vint, vint, "vint")
     ref = np.sort(np.asarray(ref_edges, dtype=float))
-    if not np.isfinite(static_ps):
-        raise MeasError("static error is not a number")
     k = np.nonzero((ref >= t0) & (ref <= t1))[0]
     if len(k) < 1:
         raise MeasError("no reference edge in the window")
@@ -109,15 +105,154 @@ def wrong_corrections(ref_edges, fb_edges, t_vint, vint, static_ps, t0, t1, thre
     err = (near - ref[k]) * 1e12
     if np.any(np.abs(err) > 0.5e12 * np.min(np.diff(ref))):
         raise MeasError("an fb edge is more than half a reference period from its reference edge")
-    diff = err - static_ps
-    dv = np.interp(after, t, v) - np.interp(before, t, v)
+    return err, np.interp(after, t, v) - np.interp(before, t, v)
+
+
+def rest_error_ps(err_ps, dv):
+    """Phase error at which vint's change per cycle crosses zero, and the bracket's width.
+
+    Sorted by phase error, the cycles that lowered vint should lie below those that
+    raised it. The two cycles of highest error that lowered vint and the two of lowest
+    error that raised it are fitted by least squares with a line that bends at its
+    root, dv = k_below (e - rest) below the root and k_above (e - rest) above it, since
+    the up and down pumps need not match; the root is searched in 0.01 ps steps between
+    the four cycles' errors. With a single cycle on one side, the crossing is
+    interpolated linearly between the two bracketing cycles. The width is the error of
+    the lowest cycle that raised vint less that of the highest that lowered it; it is
+    negative where the two sets overlap. A cycle with no change at all takes no part.
+    Raises MeasError when no cycle lowered or none raised vint, or when vint's change
+    does not rise with the phase error over the cycles (a least-squares slope of zero
+    or less).
+    """
+    e = np.asarray(err_ps, dtype=float)
+    d = np.asarray(dv, dtype=float)
+    if e.ndim != 1 or e.shape != d.shape or len(e) < 2:
+        raise MeasError("rest error: phase errors and vint changes differ in shape, or fewer than 2 cycles")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(d))):
+        raise MeasError("rest error: NaN in the phase errors or vint changes")
+    down, up = np.nonzero(d < 0)[0], np.nonzero(d > 0)[0]
+    if len(down) < 1 or len(up) < 1:
+        raise MeasError("rest error: vint's change never crosses zero over the cycles")
+    if np.polyfit(e, d, 1)[0] <= 0:
+        raise MeasError("rest error: vint's change does not rise with the phase error")
+    down = down[np.argsort(-e[down])][:2]
+    up = up[np.argsort(e[up])][:2]
+    width = float(e[up[0]] - e[down[0]])
+    if len(down) < 2 or len(up) < 2:
+        a, b = down[0], up[0]
+        return float(e[a] - d[a] * (e[b] - e[a]) / (d[b] - d[a])), width
+    pick = np.concatenate((down, up))
+    x, y = e[pick], d[pick]
+    grid = np.arange(np.min(x), np.max(x) + 0.005, 0.01)
+    cost = np.empty(len(grid))
+    for j, r in enumerate(grid):
+        u = x - r
+        total = 0.0
+        for side in (u < 0, u >= 0):
+            if np.any(side) and np.any(u[side] != 0):
+                k = np.sum(u[side] * y[side]) / np.sum(u[side] ** 2)
+                total += np.sum((y[side] - k * u[side]) ** 2)
+            else:
+                total += np.sum(y[side] ** 2)
+        cost[j] = total
+    return float(grid[np.argmin(cost)]), width
+
+
+def wrong_corrections(ref_edges, fb_edges, t_vint, vint, rest_ps, t0, t1, threshold_ps=30.0):
+    """Cycles whose phase error lies more than threshold_ps from rest_ps and in which
+    vint moved against that difference, as (wrong, judged).
+
+    The cycles are those of cycle_changes. fb lagging beyond the rest error must
+    raise vint. judged counts the cycles beyond the threshold.
+    """
+    if not np.isfinite(rest_ps):
+        raise MeasError("rest error is not a number")
+    err, dv = cycle_changes(ref_edges, fb_edges, t_vint, vint, t0, t1)
+    diff = err - rest_ps
     judged = np.abs(diff) > threshold_ps
     return int(np.sum(judged & (diff * dv < 0))), int(np.sum(judged))
 
 
+def transition_times_ps(t, v, low, high, t0, t1, rising=True):
+    """10-to-90 style transition times in ps of every whole edge in [t0, t1].
+
+    A rising edge runs from the last rising crossing of low to the first rising
+    crossing of high after it, with no other crossing of either level between;
+    falling edges mirror this. Raises MeasError when no whole edge lies in the window.
+    """
+    t, v = _trace(t, v, "signal")
+    if not low < high:
+        raise MeasError(f"low level {low} is not below high level {high}")
+    first, second = (low, high) if rising else (high, low)
+    c1 = edges(t, v, first, rising)
+    c2 = edges(t, v, second, rising)
+    out = []
+    for x in c2:
+        if not t0 <= x <= t1:
+            continue
+        k = np.searchsorted(c1, x, side="right") - 1
+        if k < 0 or c1[k] < t0:
+            continue
+        j = np.searchsorted(c2, x, side="left")
+        if j > 0 and c2[j - 1] > c1[k]:
+            continue
+        out.append((x - c1[k]) * 1e12)
+    if not out:
+        raise MeasError(f"no whole {'rising' if rising else 'falling'} edge between {low} and {high} V in the window")
+    return np.array(out)
+
+
+def settle_time(fb_times, err_ps, bound_ps):
+    """Time of the first fb edge from which every phase error to the end stays within
+    bound_ps. Raises MeasError when the last one is beyond it."""
+    f = np.asarray(fb_times, dtype=float)
+    e = np.asarray(err_ps, dtype=float)
+    if f.shape != e.shape or len(f) < 1:
+        raise MeasError("settle time: no fb edge, or times and errors differ in shape")
+    if not bound_ps > 0:
+        raise MeasError("settle time: the bound must be positive")
+    out = np.nonzero(np.abs(e) > bound_ps)[0]
+    if len(out) and out[-1] == len(e) - 1:
+        raise MeasError(f"the phase error is beyond {bound_ps} ps at the window's last fb edge")
+    return float(f[out[-1] + 1] if len(out) else f[0])
+
+
+def track_floor_ps(times, err_ps):
+    """rms residual in ps of a phase-error track about e = a + b exp(-(t - t_0) / tau), the
+    loop's settling after a step: the spread that its smooth transient does not explain.
+
+    a and b are least-squares values for each tau of a logarithmic grid from a tenth to a
+    hundred times the track's length, refined between the best point's neighbours, and
+    the smallest residual is kept; the rms divides by the points less 3. Needs at least
+    5 points.
+    """
+    t = np.asarray(times, dtype=float)
+    e = np.asarray(err_ps, dtype=float)
+    if t.ndim != 1 or t.shape != e.shape:
+        raise MeasError("floor: times and errors differ in shape")
+    if len(t) < 5:
+        raise MeasError(f"floor: {len(t)} fb edges, at least 5 needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))):
+        raise MeasError("floor: NaN in the track")
+    span = t[-1] - t[0]
+    if not span > 0 or np.any(np.diff(t) <= 0):
+        raise MeasError("floor: the fb edges do not advance in time")
+    def residual(tau):
+        m = np.column_stack((np.ones_like(t), np.exp(-(t - t[0]) / tau)))
+        coef, _, _, _ = np.linalg.lstsq(m, e, rcond=None)
+        return float(np.sum((e - m @ coef) ** 2))
+
+    grid = span * np.logspace(-1, 2, 301)
+    cost = [residual(tau) for tau in grid]
+    j = int(np.argmin(cost))
+    fine = np.linspace(grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)], 201)
+    best = min(min(cost), min(residual(tau) for tau in fine))
+    return float(np.sqrt(best / (len(e) - 3)))
+
+
 def waveform_values(t, v, t0, t1):
-    """first, last (interpolated at t0 and t1), mean (trapezoid), peak-to-peak of the
-    samples and ends in [t0, t1]."""
+    """first, last (interpolated at t0 and t1), mean (trapezoid), peak-to-peak and largest
+    absolute value of the samples and ends in [t0, t1]."""
     t, v = _trace(t, v, "signal")
     if not t0 < t1:
         raise MeasError(f"empty window: t0 = {t0} is not before t1 = {t1}")
@@ -127,7 +262,7 @@ def waveform_values(t, v, t0, t1):
     tw = np.concatenate(([t0], t[inside], [t1]))
     vw = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
     return {"first": float(vw[0]), "last": float(vw[-1]), "mean": float(np.trapezoid(vw, tw) / (t1 - t0)),
-            "pp": float(np.max(vw) - np.min(vw))}
+            "pp": float(np.max(vw) - np.min(vw)), "absmax": float(np.max(np.abs(vw)))}
 
 
 def phase_track(ref_edges, fb_edges, t0, t1):

@@ -180,10 +180,10 @@ C {devices/capa.sym} 1700 900 0 0 {name=Cw_on2 value=10f m=1}
 C {devices/lab_pin.sym} 1700 870 0 0 {name=l103 lab=on2}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l104 lab=vss}
 T {wire load: 10 terminals} 1760 890 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2200 900 0 0 {name=Cw_op0 value=10f m=1}
+C {devices/capa.sym} 2200 900 0 0 {name=Cw_op0 value=11f m=1}
 C {devices/lab_pin.sym} 2200 870 0 0 {name=l105 lab=op0}
 C {devices/lab_pin.sym} 2200 930 0 0 {name=l106 lab=vss}
-T {wire load: 10 terminals} 2260 890 0 0 0.15 0.15 {}
+T {wire load: 11 terminals} 2260 890 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2700 900 0 0 {name=Cw_op1 value=10f m=1}
 C {devices/lab_pin.sym} 2700 870 0 0 {name=l107 lab=op1}
 C {devices/lab_pin.sym} 2700 930 0 0 {name=l108 lab=vss}
@@ -232,3 +232,9 @@ C {devices/lab_pin.sym} 2720 1330 0 0 {name=l221 lab=on0}
 C {devices/lab_pin.sym} 2680 1300 0 0 {name=l222 lab=on2}
 C {devices/lab_pin.sym} 2720 1300 0 0 {name=l223 lab=vring}
 T {lvt pmos, 0.35 um (its least L): slows hot and offsets the regular-Vt pull-up} 2760 1290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=CS model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=l224 lab=op0}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=l225 lab=vss}
+T {start-up seed, a few fF on op0 alone: a ring whose nodes start equal otherwise runs
+in common mode (op_i = on_i, ck still) for 7 ns at tt until a differential mode grows;
+the imbalance makes that mode win within a period. It slows the ring by 0.7 % (tt).} 260 1490 0 0 0.15 0.15 {}

@@ -1,0 +1,264 @@
+"""Start-up and clock pin figures on clocks with known settling, gaps, duty, swing and edges."""
+
+import numpy as np
+import pytest
+
+from meas import MeasError
+from meas.cli import main
+from meas.startup import settle_time, longest_gap, longest_stop, clock_pin, final_frequency_hz, current_on_time
+from .signals import write_wrdata
+
+
+def trapezoid(t, period, high, rise, fall, low_v, high_v, t0=0.0):
+    """A clock crossing its mid level at t0 + k period (rising) and high later (falling),
+    with straight 0-100 % ramps of rise and fall seconds."""
+    points_t, points_v = [], []
+    for k in range(int(np.ceil((t[-1] - t0) / period)) + 2):
+        c = t0 + (k - 1) * period
+        points_t += [c - rise / 2, c + rise / 2, c + high - fall / 2, c + high + fall / 2]
+        points_v += [low_v, high_v, high_v, low_v]
+    return np.interp(t, points_t, points_v)
+
+
+def test_settle_after_a_step():
+    # 40 periods 3 % fast, then exactly 1.2 GHz: the last window outside 0.5 % ends
+    # at the step edge plus the periods that still carry the fast ones
+    T = 1 / 1.2e9
+    p = np.r_[np.full(40, T / 1.03), np.full(400, T)]
+    e = 5e-9 + np.r_[0.0, np.cumsum(p)]
+    settle, f = settle_time(e, 1e-9, tol=0.005, window=8, final=100)
+    assert f == pytest.approx(1.2e9, rel=1e-12)
+    # window k holds periods k-8 .. k-1; it is within 0.5 % once at most one fast period is in it
+    # (one fast period of 8 is 0.36 % fast, two are 0.73 %), so the last bad window ends at edge 46
+    assert settle == pytest.approx(e[46] - 1e-9, abs=1e-15)
+
+
+def test_settle_slow_start_both_signs():
+    T = 1 / 1.0e9
+    for scale in (0.97, 1.03):
+        p = np.r_[np.full(25, T * scale), np.full(300, T)]
+        e = np.r_[0.0, np.cumsum(p)] + 2e-9
+        settle, _ = settle_time(e, 0.0, window=4, final=100)
+        # one odd period of 4 is 0.74 % off: the last bad window ends at edge 25 + 3
+        assert settle == pytest.approx(e[28], abs=1e-15)
+
+
+def test_settle_already_settled():
+    e = 3e-9 + np.arange(300) * 1e-9
+    settle, f = settle_time(e, 1e-9, window=8, final=100)
+    assert settle == pytest.approx(e[8] - 1e-9, abs=1e-15)
+    assert f == pytest.approx(1e9, rel=1e-12)
+
+
+def test_settle_unsettled_fails():
+    T = 1e-9
+    p = T * (1 + 0.05 * np.exp(-np.arange(200) / 80.0))
+    e = np.r_[0.0, np.cumsum(p)]
+    with pytest.raises(MeasError):
+        settle_time(e, 0.0, final=100)
+
+
+def test_settle_needs_edges_and_order():
+    with pytest.raises(MeasError):
+        settle_time(np.arange(50) * 1e-9, 0.0, final=100)
+    e = np.arange(300) * 1e-9
+    e[150], e[151] = e[151], e[150]
+    with pytest.raises(MeasError):
+        settle_time(e, -1.0)
+    with pytest.raises(MeasError):
+        settle_time(np.r_[np.nan, np.arange(1, 300) * 1e-9], 0.0)
+
+
+def test_final_frequency():
+    e = np.arange(500) / 0.9e9
+    assert final_frequency_hz(e, 100) == pytest.approx(0.9e9, rel=1e-12)
+
+
+def test_current_on_time_ramp():
+    # a delivering source's current is negative: -1 mA reached by a ramp from 10 to 20 ns
+    t = np.linspace(0, 100e-9, 10001)
+    i = -1e-3 * np.clip((t - 10e-9) / 10e-9, 0, 1)
+    assert current_on_time(t, i, 50e-9) == pytest.approx(15e-9, abs=0.011e-9)
+    assert current_on_time(t, -i, 50e-9, fraction=0.2) == pytest.approx(12e-9, abs=0.011e-9)
+    # averaged over 4 ns, a ramp reads its value 2 ns earlier
+    assert current_on_time(t, i, 50e-9, span=4e-9) == pytest.approx(17e-9, abs=0.011e-9)
+    with pytest.raises(MeasError):
+        current_on_time(t, np.zeros_like(t), 50e-9)
+    with pytest.raises(MeasError):
+        current_on_time(t, i, 200e-9)
+
+
+def test_current_spikes_ignored_by_the_average():
+    # 2 mA spikes of 50 ps every 1.5 ns from 5 ns, the real 1 mA from 60 ns
+    t = np.arange(0, 120e-9, 5e-12)
+    i = np.where(t >= 60e-9, 1e-3, 0.0)
+    i[(t >= 5e-9) & (np.mod(t - 5e-9, 1.5e-9) < 50e-12) & (t < 60e-9)] = 2e-3
+    assert current_on_time(t, -i, 80e-9) < 6e-9
+    assert current_on_time(t, -i, 80e-9, span=6e-9) == pytest.approx(63e-9, abs=0.3e-9)
+
+
+def test_longest_gap_in_both_orders():
+    base = np.arange(100) * 1e-9
+    for first, second in ((24e-9, 3e-9), (3e-9, 24e-9)):
+        e = base.copy()
+        e[30:] += first
+        e[60:] += second
+        gap, end = longest_gap(e)
+        assert gap == pytest.approx(1e-9 + max(first, second), abs=1e-18)
+        assert end == pytest.approx(e[30] if first > second else e[60], abs=1e-18)
+
+
+def ramp_then_steady(stops):
+    """Gaps shrinking from 5 ns to 0.8 ns, then 0.8 ns, with a standstill added after
+    each (index, extra) in stops; the edge times."""
+    gaps = np.r_[5e-9 * 0.8 ** np.arange(9), np.full(200, 0.8e-9)]
+    for k, extra in stops:
+        gaps[k] += extra
+    return 1e-9 + np.r_[0.0, np.cumsum(gaps)]
+
+
+def test_longest_stop_ignores_the_ramp():
+    # from edge 1, so that the ramp's first gap has one before it
+    e = ramp_then_steady([])
+    stop, end = longest_stop(e, 1)
+    assert stop == pytest.approx(0.8e-9, rel=1e-9)
+    assert longest_stop(e)[0] == pytest.approx(5e-9, rel=1e-12)
+    assert longest_gap(e)[0] == pytest.approx(5e-9, rel=1e-12)
+
+
+def test_longest_stop_in_both_orders():
+    for first, second in ((3e-9, 1.5e-9), (1.5e-9, 3e-9)):
+        e = ramp_then_steady([(40, first), (120, second)])
+        stop, end = longest_stop(e, 1)
+        assert stop == pytest.approx(0.8e-9 + max(first, second), rel=1e-9)
+        assert end == pytest.approx(e[41] if first > second else e[121], abs=1e-18)
+
+
+def test_longest_stop_from_an_edge():
+    # a ring that runs two periods, then stands still 27 ns: counted from edge 0 and from
+    # edge 1; from edge 2 on only the steady periods are left
+    gaps = np.r_[1e-9, 1e-9, 27e-9, np.full(100, 1e-9)]
+    e = np.r_[0.0, np.cumsum(gaps)]
+    assert longest_stop(e)[0] == pytest.approx(27e-9, rel=1e-12)
+    assert longest_stop(e, 2)[0] == pytest.approx(27e-9, rel=1e-12)
+    assert longest_stop(e, 3)[0] == pytest.approx(1e-9, rel=1e-9)
+    # the first gap counts when nothing comes before it
+    assert longest_stop(np.r_[0.0, 6e-9 + np.arange(50) * 1e-9])[0] == pytest.approx(6e-9, rel=1e-12)
+    with pytest.raises(MeasError):
+        longest_stop(e, len(e) - 1)
+
+
+def test_longest_gap_regular_clock():
+    gap, _ = longest_gap(2e-9 + np.arange(50) * 0.8e-9)
+    assert gap == pytest.approx(0.8e-9, rel=1e-12)
+    with pytest.raises(MeasError):
+        longest_gap(np.array([1e-9]))
+
+
+def test_pin_known_duty_swing_edges():
+    period, high = 1 / 1.2e9, 0.47 / 1.2e9
+    t = np.arange(0, 40 * period, 0.5e-12)
+    v = trapezoid(t, period, high, 150e-12, 100e-12, 0.1, 1.7, t0=1e-9)
+    r = clock_pin(t, v, 1.8, 10 * period, 35 * period)
+    assert r["duty_pct"] == pytest.approx(47.0, abs=0.01)
+    assert r["swing_v"] == pytest.approx(1.6, abs=1e-9)
+    # 20-80 % of vdd (0.36 to 1.44 V) on a 1.6 V ramp is 1.08 / 1.6 of the ramp
+    assert r["rise_ps"] == pytest.approx(150 * 1.08 / 1.6, abs=0.01)
+    assert r["fall_ps"] == pytest.approx(100 * 1.08 / 1.6, abs=0.01)
+    assert r["periods"] == 24 or r["periods"] == 25
+
+
+def test_pin_worst_period_in_both_orders():
+    period = 1e-9
+    t = np.arange(0, 40 * period, 0.5e-12)
+    slow = trapezoid(t, period, 0.5e-9, 200e-12, 150e-12, 0.15, 1.65)
+    fast = trapezoid(t, period, 0.5e-9, 80e-12, 60e-12, 0.0, 1.8)
+    for a, b in ((slow, fast), (fast, slow)):
+        v = np.where(t < 20.25 * period, a, b)
+        r = clock_pin(t, v, 1.8, 5 * period, 35 * period)
+        assert r["rise_ps"] == pytest.approx(200 * 1.08 / 1.5, abs=0.01)
+        assert r["fall_ps"] == pytest.approx(150 * 1.08 / 1.5, abs=0.01)
+        assert r["swing_v"] == pytest.approx(1.5, abs=1e-9)
+        assert r["duty_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_pin_small_swing_fails():
+    period = 1e-9
+    t = np.arange(0, 20 * period, 1e-12)
+    v = trapezoid(t, period, 0.5e-9, 100e-12, 100e-12, 0.5, 1.3)
+    with pytest.raises(MeasError):
+        clock_pin(t, v, 1.8, 2 * period, 18 * period)
+    with pytest.raises(MeasError):
+        clock_pin(t, np.full_like(t, 0.9), 1.8, 0.0, 18 * period)
+
+
+def test_cli_startup(tmp_path, capsys):
+    # clock stands still 20 ns after 30 periods at 1.25 GHz, then runs; pin follows it
+    T = 0.8e-9
+    p = np.r_[np.full(30, T), 20e-9, np.full(400, T)]
+    rises = 10e-9 + np.r_[0.0, np.cumsum(p)]
+    dt = 4e-12
+    t = np.arange(0, rises[-1] + T, dt)
+    ck = np.zeros_like(t)
+    for r in rises:
+        ck[(t >= r) & (t < r + 0.5 * T)] = 1.8
+    out = np.interp(t, t + 0.3e-9, ck) * (1.7 / 1.8) + 0.05
+    path = tmp_path / "st.txt"
+    write_wrdata(path, t, {"v(ck)": ck, "v(out)": out})
+    assert main(["startup", str(path), "--ck", "v(ck)", "--out", "v(out)", "--level", "0.9",
+                 "--vdd", "1.8", "--t0", "5e-9"]) == 0
+    got = {}
+    for line in capsys.readouterr().out.splitlines():
+        k, v = line.split("=")
+        got[k.strip()] = float(v)
+    assert got["stall_ns"] == pytest.approx(20.0, abs=0.01)
+    assert got["stall_end_ns"] == pytest.approx(rises[31] * 1e9, abs=0.01)
+    assert got["first_edge_ns"] == pytest.approx(5.0, abs=0.01)
+    assert got["f_final_mhz"] == pytest.approx(1250.0, rel=1e-6)
+    # the last window holding the gap ends 8 periods after it
+    assert got["settle_ns"] == pytest.approx((rises[38] - 5e-9) * 1e9, abs=0.01)
+    assert got["out_swing_v"] == pytest.approx(1.7, abs=1e-6)
+    assert got["out_duty_pct"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_cli_startup_supply(tmp_path, capsys):
+    # three slow edges 30 ns apart on leakage, the current ramping from 88 to 98 ns, then a ring whose
+    # one 2.5 ns gap after the start is the stall
+    T = 0.8e-9
+    crawl = 10e-9 + np.arange(3) * 30e-9
+    p = np.r_[np.full(20, T), 2.5e-9, np.full(400, T)]
+    run = 101e-9 + np.r_[0.0, np.cumsum(p)]
+    rises = np.r_[crawl, run]
+    dt = 4e-12
+    t = np.arange(0, rises[-1] + T, dt)
+    ck = np.zeros_like(t)
+    for r in rises:
+        ck[(t >= r) & (t < r + 0.4e-9)] = 1.8
+    i = -1e-3 * np.clip((t - 88e-9) / 10e-9, 0, 1)
+    path = tmp_path / "st.txt"
+    write_wrdata(path, t, {"v(ck)": ck, "v(out)": ck, "i(vosc)": i})
+    args = ["startup", str(path), "--ck", "v(ck)", "--out", "v(out)", "--level", "0.9", "--vdd", "1.8", "--t0", "2e-9"]
+    assert main(args + ["--on-current", "i(vosc)"]) == 0
+    got = dict((k.strip(), float(v)) for k, v in (x.split("=") for x in capsys.readouterr().out.splitlines()))
+    # the ramp, averaged over 8 periods (6.4 ns), reaches half at 96.2 ns
+    assert got["on_ns"] == pytest.approx(94.2, abs=0.01)
+    assert got["edges_before_on"] == 3
+    assert got["first_edge_ns"] == pytest.approx(99.0, abs=0.01)
+    assert got["stall_ns"] == pytest.approx(2.5, abs=0.01)
+    assert main(args) == 0
+    got = dict((k.strip(), float(v)) for k, v in (x.split("=") for x in capsys.readouterr().out.splitlines()))
+    assert got["stall_ns"] == pytest.approx(31.0, abs=0.01)
+    assert got["edges_before_on"] == 0
+
+
+def test_cli_startup_garbled(tmp_path, capsys):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(ck) v(out)\n0 0 0\n1e-9 0.5 nan\n2e-9 1.8 1.8\n")
+    assert main(["startup", str(path), "--ck", "v(ck)", "--out", "v(out)", "--level", "0.9",
+                 "--vdd", "1.8", "--t0", "0"]) == 1
+    path.write_text("time v(ck)\n0 0\n1e-9 1.8\n2e-9 0\n")
+    assert main(["startup", str(path), "--ck", "v(ck)", "--out", "v(out)", "--level", "0.9",
+                 "--vdd", "1.8", "--t0", "0"]) == 1
+    assert main(["startup", str(path), "--ck", "v(ck)", "--out", "v(ck)", "--level", "0.9",
+                 "--vdd", "1.8"]) == 1
+    assert "meas: error" in capsys.readouterr().err

@@ -119,6 +119,7 @@ Other targets:
 | `make lockdet` | bench lockdet: the lock detector's window |
 | `make cpfilter` | bench cpfilter: pumps, filter and PFD |
 | `make model` | bench model: the blocks measured at the corner, then bandwidth, margin and crossover over N = 20 to 30 |
+| `make startup` | bench startup: the oscillator from bias_en, and the clock pin's duty and swing |
 | `make lockplot` | copies the lock transient of the last bench loop run at tt |
 
 Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.

@@ -48,12 +48,17 @@ rising unless stated.
 | `track` | `--ref COL --fb COL --level V --t0 --t1 [--write FILE]` | `phase_error_max_ps`: largest absolute fb − nearest ref edge over the fb edges in the window (a cycle slip reaches half a reference period); `fb_edges`; with `--write` the track itself (fb edge time in s, fb − ref in ps), for the phase-step response |
 | `pmspur` | `--phase COL --unit cycles\|rad --f-ref HZ --t0 --t1` | `ref_spur_dbc`, `ref_spur_2_dbc` from an oscillator's excess phase waveform (below) |
 | `counts` | `--ck COL --fb COL --level V --n N --periods K --t0 --t1` | `count_errors`: fb periods in the window that do not hold exactly N rising `--ck` edges, plus the periods missing from K; `periods` found |
-| `corrections` | `--ref COL --fb COL --vint COL --level V --static-ps PS [--threshold-ps 30] --t0 --t1` | `wrong_corrections`: cycles whose phase error lies more than the threshold from the settled error and in which vint moved against that difference (below); `judged` |
-| `value` | `--sig COL --t0 --t1` | `first`, `last` (interpolated at the window's ends), `mean`, `pp`, `drift` = last − first |
+| `rest` | `--ref COL --fb COL --vint COL --level V --t0 --t1` | `rest_error_ps`: the phase error at which vint's change per cycle crosses zero (below); `bracket_ps`; `cycles` |
+| `corrections` | `--ref COL --fb COL --vint COL --level V --rest-ps PS [--threshold-ps 30] --t0 --t1` | `wrong_corrections`: cycles whose phase error lies more than the threshold from the rest error and in which vint moved against that difference (below); `judged` |
+| `value` | `--sig COL --t0 --t1` | `first`, `last` (interpolated at the window's ends), `mean`, `pp`, `drift` = last − first, `absmax` (largest absolute value) |
+| `transition` | `--sig COL --low V --high V --t0 --t1` | `rise_ps`, `fall_ps`: mean time from one level to the other over the whole edges in the window (below); `rise_max_ps`, `fall_max_ps`, `rises`, `falls` |
+| `floor` | `--ref COL --fb COL --level V --t0 --t1` | `floor_ps`: rms residual of fb − nearest ref edge over the window about a + b exp(−(t − t_0)/τ), a, b and τ fitted, divided by the edges less 3; `fb_edges` |
+| `settle` | `--ref COL --fb COL --level V --bound-ps PS --t0 --t1` | `settle_s`: the first fb edge in the window from which fb − nearest ref edge stays within the bound to the window's end; `fb_edges` |
 | `edgetimes` | `--sig COL --level V --t0 --t1 [--last K]` | `edges` in the window, `last_0` (the latest) to `last_K-1` in s |
 | `pulses` | `--sig COL --level V --t0 --t1` | `pulses`: high pulses starting in the window and ending before the next; `pulse_min_ps`, `pulse_max_ps` |
 | `lockplot` | `--ref COL --fb COL --level V --t0 --t1 --png FILE [--title T]` | writes a PNG of fb − ref at each fb edge, vint and vprop (columns `vint`, `vprop`); `plotted_fb_edges` |
 | `lost` | `--in COL --out COL --ratio R --level V --t0 --t1` | `lost_edges`, `extra_edges`, `wrong_periods` of a divide-by-R stage |
+| `startup` | `--ck COL --out COL --level V --vdd V --t0 S [--on-current COL] [--tol 0.005] [--window 8] [--final 100] [--last 50]` | an oscillator's start from an enable at t0 and its clock pin (below) |
 | `batch` | `JOBFILE` | every job's figures, as `LABEL.NAME` (below) |
 
 ### batch
@@ -87,14 +92,35 @@ N f_ref. Over a whole number of reference periods from t0, the phase is resample
 256 points a period and fitted with a straight line (the frequency offset) plus sines
 at f_ref and 2 f_ref. A peak deviation A rad gives sidebands of 20 log10(A/2) dBc.
 
+### rest
+
+The cycles are those of `corrections` below, each with its phase error e and vint's
+change dv. Sorted by e, the cycles that lowered vint should lie below those that
+raised it. The two cycles of highest e that lowered vint and the two of lowest e that
+raised it are fitted by least squares with a line that bends at its root,
+dv = k_below (e − rest) below it and k_above (e − rest) above it, because the up and
+down pumps need not match; the root is searched in 0.01 ps steps over the four
+cycles' span. With one cycle on a side, the root is interpolated between the two
+cycles that bracket it. `bracket_ps` is the lowest raising cycle's e less the
+highest lowering cycle's e, negative where the two sets overlap. A cycle with no
+change takes no part. The measure fails when no cycle lowered or none raised vint,
+or when vint's change does not rise with e over all the cycles.
+
 ### corrections
 
 For each reference edge r_j in the window, the phase error is fb − r_j of the nearest
 fb edge (positive: fb lags) and vint's change is taken between the midpoints of the
 reference periods on either side of r_j, where the pumps are idle. A cycle is judged
-when its error lies more than the threshold from `--static-ps`, the settling run's
-signed static error, and counts as wrong when vint moved against that difference: a
+when its error lies more than the threshold from `--rest-ps`, the loop's own rest
+error (`rest`), and counts as wrong when vint moved against that difference: a
 lagging fb must raise vint. vprop returns within each cycle, so it is not read.
+
+### transition
+
+A rising edge runs from the last rising crossing of `--low` to the first rising
+crossing of `--high` after it, with no other crossing of `--high` between; a falling
+edge mirrors this. Only edges that start and end in the window count, and the
+measure fails without a whole edge of each direction.
 
 ### divider
 
@@ -114,6 +140,26 @@ through `--codes`, which gives the select code of each `--ph` phase in order.
 The margin of the change is T − guard − (t_sel − t_fall_k), t_fall_k the latest
 fall of phase k at or before t_sel (architecture, 'Prescaler timing'); guard
 defaults to 150 ps. T is `--period`, or the mean period of `--ck` in the window.
+
+### startup
+
+The clock's rising crossings of `--level` after t0 are its edges. `f_final_mhz` is
+the mean frequency over the last `--final` periods. The frequency at each edge is
+taken over the `--window` periods that end there; `settle_ns` runs from t0 to the
+end of the last window more than `--tol` off the final frequency, and the measure
+fails when that window lies inside the final stretch. `stall_ns` is the longest
+gap between two successive edges that is at least as long as the gap before it
+(`stall_end_ns` the edge that ends it; a first gap with none before it counts): the
+periods of a ring coming up only shrink, so a growing gap is the ring slowing down
+or standing still. `gap_max_ns` is the longest gap of all and `first_edge_ns` the
+first edge after t0. With `--on-current`, gaps and the first
+edge count only from the first edge after that current, averaged over `--window`
+final periods, reaches half its mean over the final stretch (`on_ns`); the edges
+before it are `edges_before_on`. The pin (`--out`) is judged over the whole
+periods of the last `--last` clock periods, each from one rising crossing of
+vdd/2 to the next: `out_duty_pct` is the mean high fraction, `out_swing_v` the
+smallest max − min of a period, `out_rise_ps` and `out_fall_ps` the slowest
+20–80 % edge of vdd; a period without one whole edge each way fails the measure.
 
 ### lost
 
@@ -140,8 +186,12 @@ R input edges (a stage that misses one input edge shows there).
 (signed: negative for extra edges), `read_wrdata(paths)`; in `meas.loop`:
 `phase_tones_rad(t, phase_rad, f_ref, t0, t1)`, `phase_spur_dbc(...)`,
 `count_errors(ck_edges, fb_edges, n, t0, t1, periods)`,
-`wrong_corrections(ref_edges, fb_edges, t_vint, vint, static_ps, t0, t1, threshold_ps=30)`,
-`waveform_values(t, v, t0, t1)`. Each raises
+`cycle_changes(ref_edges, fb_edges, t_vint, vint, t0, t1)`, `rest_error_ps(err_ps, dv)`,
+`wrong_corrections(ref_edges, fb_edges, t_vint, vint, rest_ps, t0, t1, threshold_ps=30)`,
+`transition_times_ps(t, v, low, high, t0, t1, rising=True)`, `settle_time(fb_times, err_ps, bound_ps)`,
+`track_floor_ps(times, err_ps)`,
+`waveform_values(t, v, t0, t1)`; in `meas.startup`: `settle_time(edges, t_start, tol, window, final)`,
+`longest_gap(edges)`, `longest_stop(edges, first)`, `current_on_time(t, i, t_final, fraction, span)`, `clock_pin(t, v, vdd, t0, t1)`, `final_frequency_hz(edges, final)`. Each raises
 `meas.MeasError` when it cannot measure. Signed values are returned signed; the
 command line prints the absolute value where a limit is a lone maximum.
 

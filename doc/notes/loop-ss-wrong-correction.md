@@ -41,3 +41,10 @@ session; `test.loop_fb_edge` in `signoff/pending` holds it.
 The CI run of f27eca4 (without the change, KLU solver) gave no wrong correction at any
 corner, ss included: the cycle near the transistor loop's own rest point fell on the right
 side of it in that run, so the row passes there with the offset still in place.
+
+Landed since: the fb driver above is in program_ctr (053cd72), and the settling run now
+takes the transistor divider's measured fb edge, while the transistor run judges its
+corrections about its own rest error (note on the start from vpreset). Bench loop
+(`signoff sim`, 13d892d at tt, b555847 at ss) measured fb's 10 to 90 % rise in the search
+deck at 59.2 ps at tt and 74.1 ps at ss, the transistor run's rest error at −10.0 ps and
+−18.1 ps, and no wrong correction at either corner.

@@ -46,7 +46,8 @@ nodes (xmux.s1b, xmux.s0b).
 | f_lock_mhz, f_lock_max_mhz | lowest and highest ck frequency of the four decks over their judged cycles |
 | f_tune_mhz | the frequency that osc_tune found |
 | fb_period_errors | wrong divider periods alone |
-| quad_spacing_err_ps | largest error of the phase spacing against T, S = 0 deck |
+| quad_spacing_err_ps | largest error of the phase spacing against T over 60 VCO periods of the S = 0 deck's tail, run with device bypass off at the same vint (note on the quadrature tail) |
+| quad_period_sigma_ps | the VCO period's standard deviation over the same tail, an upper bound of the spacing figure's floor |
 
 A run that miscounts may leave no select change to measure. Its miscounts are printed, and
 window_margin_ps and t_path_max_ps are then left out, so that their row fails as not
