@@ -129,85 +129,110 @@ meaning only.
      - Bench ``model`` prints f_c, the margin and the −3 dB bandwidth over N = 20 to 30
        and the control window at every corner; its known-answer tests hold a hand-solved
        type-2 loop and the plan's own loop (36 and 5 µA: f_c 1.32 MHz, 66.8°, 1.90 MHz).
-       ``signoff sim`` at the five corners (cf82ccf): bw_max 3.45 (ss) to 7.36 MHz (ff),
-       margin 53.8° at ff, with the first pump currents.
+       ``signoff sim`` at the five corners on 1fb3ad3: margin 58.7° (ff_hot) to 64.6°, met; bandwidth 1.23 MHz (ss) to 3.64 MHz
+       (ff), outside 1.3 to 3.0 at ss and ff (R33).
    * - R20
-     - The pumps still gave the first plan's currents: bandwidth and margin fail.
+     - The pumps still gave the first plan's currents (10 and 50 µA): bandwidth and
+       margin fail.
      - high
-     - About 5 and 36 µA at N = 30, codes from N.
-     - Bench ``model`` confirms the failure (R19's row). The repaired pumps (4.98 and 34.6 µA at tt) are in the history of 48b3aa3, not in this tree.
+     - cp_int about 5 µA and cp_prop about 35 µA at N = 30, codes from N
+       (8 + code = ceil(N/2)).
+     - Bench ``cpfilter`` prints both currents at the codes of N = 30 and N = 20, fed by
+       the bias cell. ``signoff sim`` at the five corners on 1fb3ad3: 4.98 and 34.6 µA at tt (4.08 and 28.4 at ss, 6.12 and 42.6 at
+       ff); mismatch at most 3.6 %; cp_int's offset up to 48 ps at ss_cold
+       (``budget.cp_int_offset``).
    * - R21
      - vtoi's unfiltered 1 mA mirrors put about 40 ps of jitter into the ring's current.
      - high
      - Filtered bias gates with a bypass, no difference of large currents.
-     - Filtered cells cut the noise 6-fold at tt (bench osc, 48b3aa3's history) but failed bench prescaler together with the other repairs; not in this tree.
+     - Bench ``osc`` prints the ring current's noise from a ``.noise`` of bias, vtoi and
+       band_dac: 2.5e-10 A/√Hz at 1 MHz at tt (``signoff sim`` at the five corners on 1fb3ad3). The filtered cells (4.1e-11 at tt)
+       are in 48b3aa3's history and failed bench prescaler there; open.
    * - R22
      - One enable for bias and pumps: cp_prop pumped through the band search.
      - high
      - ``falix_core`` brings out ``bias_en`` and ``cp_en`` apart.
-     - Port split in this tree; the core-level check is in 48b3aa3's history, not here.
+     - Bench ``loop``'s search deck runs the core with the pumps off and the PFD running.
+       ``signoff sim`` at the five corners on 1fb3ad3: vprop within 0.9 to 2.4 mV of vref.
    * - R23
-     - outbuf too weak for its 200 fF pin.
+     - outbuf too weak for its 200 fF pin (44.8 % duty, 1.54 V swing at ss).
      - medium
-     - A larger last stage, P:N about 3.
-     - Built with bench ``startup`` in 48b3aa3's history; not in this tree.
+     - Four stages in two pairs, last stage 15/5 µm.
+     - Bench ``startup``, project rows ``out_duty`` and ``out_swing``. ``signoff sim`` at the five corners on 1fb3ad3: duty 47.9 % (ss) to 52.8 % (ff_hot),
+       swing at least 1.67 V (ss); both met.
    * - R24
-     - The transistor run rested 42 ps from the settling run at ss.
+     - The transistor run rested 42 ps from the settling run at ss, from fb's slow edge.
      - medium
-     - fb driver, measured fb edge in the settling run, the run's own rest error.
-     - In 48b3aa3's history; not in this tree (``test.loop_fb_edge``).
+     - fb driver 6.72/3.36 µm; the settling run takes the divider's measured fb edge;
+       the transistor run's own rest error; the static error is the larger of the two.
+     - Rows ``static_phase_error`` and ``lock_correction``. ``signoff sim`` at the five corners on 1fb3ad3: fb rises in 49 to 75 ps;
+       static error 3.6 (ff) to 56.5 ps (ss_cold), no wrong correction.
    * - R25
-     - Device bypass puts false phase wander into judged runs.
+     - Device bypass puts tens of ps of false phase wander into the judged runs.
      - medium
      - Bypass off where a phase or period is judged.
-     - Open.
+     - Bench ``prescaler`` takes the quadrature spacing from a bypass-off tail; bench
+       ``loop``'s transistor run and ``make loop`` still run with bypass on (open).
    * - R26
      - Tones below the reference were never measured.
      - medium
-     - Tones from the transistor run, carried out with the model.
-     - Open.
+     - Tones from fb − ref of cycles of equal pointer phase, carried out with the model.
+     - Not built yet (``review.R26`` in ``signoff/pending``).
    * - R27
      - The reference spur came from a behavioural oscillator only.
      - medium
-     - The spur also from the transistor run.
-     - Open.
+     - The spur also from the transistor run, the worse of the two.
+     - Not built yet (``review.R27``).
    * - R28
      - No lock run started where the controller releases the loop.
      - high
-     - Start from vpreset on the searched band.
-     - In bench loop of 48b3aa3's history; not in this tree.
+     - The settling run starts from vpreset on the band the search ends on.
+     - Bench ``loop`` (rows ``lock``, ``lock_typical``). ``signoff sim`` at the five corners on 1fb3ad3: frequency error 0.4 (tt) to
+       27.6 ppm (ss_cold). ``make loop`` from vpreset at the five corners is not run yet.
    * - R29
      - The ring sometimes stood still for about 24 ns after its start.
      - medium
-     - Find the cause; a start-up check.
-     - Cause found: a false operating point after failed gmin stepping (note on the repairs not landed); open.
+     - False operating points after failed gmin stepping found as the cause in the
+       divider decks; a seed capacitor on op0 for the common-mode start.
+     - Bench ``startup``, project row ``osc_start``. ``signoff sim`` at the five corners on 1fb3ad3: longest growing gap 1.0 to
+       1.82 periods (ss_cold), limit 2; the sequencer's BIAS wait waits for the controller.
    * - R30
      - Cells that differed from the specification or were not hand-made.
      - medium
-     - 2-bit TSPC swallow counter, hand-edited program_ctr, bias cell in the divider decks, bias headroom.
-     - Open in this tree.
+     - program_ctr's schematic is its source; the bias cell in the divider decks; bias's
+       V/R loop given headroom at ss_cold; a 2-bit TSPC swallow counter.
+     - Benches ``prescaler`` and ``prescaler_top`` run with the bias cell (``signoff sim`` at the five corners on 1fb3ad3: no
+       miscount, window margin 121 ps at ss_cold). The swallow counter and bias's
+       headroom are open.
    * - R31
      - Filtered mirrors make the cold start miss its lock time.
      - high
-     - Bypass switches, a start-up bench.
-     - Open in this tree.
+     - Switches across the filter resistors, a start-up bench.
+     - Bench ``startup`` is built; the switches belong to R21's filtered cells, open.
    * - R32
      - Filtering vref only at vtoi turned vref's noise into proportional noise.
      - medium
-     - vref filtered into the integral common gate only.
-     - Open in this tree.
+     - vref filtered only into the integral common gate; the proportional pair keeps
+       the node R_P returns to.
+     - Bench ``osc`` prints the noise of vprop − vref (1.6e-8 V/√Hz at 1 MHz at tt,
+       ``signoff sim`` at the five corners on 1fb3ad3); the filter belongs to R21's cells, open.
    * - R33
      - With R20's currents the bandwidth spans its whole window.
      - high
-     - K_P/f spread at most 1.5:1 or a controller trim.
-     - Bench ``model`` (cf82ccf): K_P 314 to 645 MHz/V at N = 30; open.
+     - K_P/f spread at most 1.5:1, or pump codes trimmed by the controller.
+     - Bench ``model`` (``bw_min_mhz``, ``bw_max_mhz``). ``signoff sim`` at the five corners on 1fb3ad3: K_P 310 to 640 MHz/V at
+       1.2 GHz, bandwidth 1.23 to 3.64 MHz; open.
    * - R34
      - Sixteen quiet cycles and a period floor do not measure what they judge.
      - medium
-     - Rest error from vint's per-cycle change; floors in each figure's unit.
-     - Open in this tree.
+     - The rest error where vint's per-cycle change crosses zero; floors in each
+       figure's own unit.
+     - Bench ``loop`` prints ``run_rest_error_ps`` and ``run_floor_ps`` (14 to 25 ps,
+       ``signoff sim`` at the five corners on 1fb3ad3); known-answer tests of the rest error. Floors of the other figures are open.
    * - R35
      - The 80-minute budget did not hold with the plan's additions.
      - high
-     - CI budget 90 minutes, step limits under 115.
-     - ``.ci/run``'s step limits add up to 112 minutes; @CI@
+     - CI budget 90 minutes, step limits under 115, late_swallow aimed at
+       ``prescaler_top``.
+     - ``.ci/run`` prints each step's time and each run's CPU time; its step limits add
+       up to 112 minutes; the time of the last clean-clone run is in ``budget.ci_time``.
