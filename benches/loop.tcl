@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root benches osclib.tcl]
 source [file join [pwd] benches cputime.tcl]
 source [file join $root benches search.tcl]
+source [file join $root benches blocks.tcl]
 
 set NDIV    30
 set P       8
@@ -558,6 +559,34 @@ puts "settle_pump_pulse_min_ps = [expr {min([dict get $settle up pulse_min_ps], 
 puts "settle_vint_v = $vint_end"
 puts "settle_vprop_ripple_mv = [expr {1000.0 * [dict get $settle vp pp]}]"
 puts "settle_ref_spur_2_dbc = [dict get $settle sp ref_spur_2_dbc]"
+
+# Compare the settling run's reference step with the model
+# The model takes the pumps, the filter and vtoi's inputs from the same decks as bench
+# model, and K_I and K_P from this run's fit at the settled vint.
+set clock_part [clock milliseconds]
+if {$CODE_I != $CODE_P} { fail "the model takes one pump code, not $CODE_I and $CODE_P" }
+if {[catch {::blocks::pump_rows loop_pump [list $CODE_I] $vwin_low $vwin_high $vpreset} result]} { fail $result }
+lassign $result vref_pump pump_rows
+if {[catch {::blocks::filter loop_ac $CODE_I $vpreset $vring 1e6} result]} { fail $result }
+lassign $result r_prop c_prop c_int -
+set x_end [expr {$vint_end - $vint0}]
+set kint_end 0.0
+for {set i 1} {$i < [llength $coef]} {incr i} {
+    set kint_end [expr {$kint_end + $i * [lindex $coef $i] * pow($x_end, $i - 1)}]
+}
+set step_inputs [file join $dir loop_model_inputs.txt]
+set fh [open $step_inputs w]
+puts $fh "# bench loop, corner $corner: the settling run's lock point"
+puts $fh "f_ref_hz $FREF\nn $NDIV\ncode $CODE_I\nk_int $kint_end\nk_prop $kprop\nvint_v $vint_end\nvref_v $vref_pump"
+puts $fh [format "filter %.6e %.6e %.6e" $r_prop $c_prop $c_int]
+puts $fh "static_ps $static_signed\nstep_ps [expr {$DSTEP * 1e12}]"
+puts $fh [join $pump_rows "\n"]
+close $fh
+if {[catch {exec python3 -m model step $step_inputs [file join $dir loop_phase_step.txt] \
+        --write [file join $dir loop_model_step.txt] 2>@stderr} out]} { fail "python3 -m model step failed: $out" }
+if {![regexp {^model_error_pct = ([-+0-9.eE]+)$} [string trim $out] -> model_error]} { fail "unparsed model output: $out" }
+puts "model_error_pct = $model_error"
+puts stderr "loop.tcl: model comparison in [elapsed $clock_part] s"
 
 # Pre-run: loop open, vint and vprop held, fb as the reference
 # The PFD and the pumps then run in the pattern of a locked loop, with both pulses at the

@@ -16,25 +16,22 @@ SCALARS = {"f_ref_hz": 1, "window_v": 2, "vpreset_v": 1, "vref_v": 1, "dvprop_v"
 TABLES = {"osc": 4, "pump": 6}
 
 
-def read_inputs(path):
-    """Records of a bench input file: `name value...` a line, `#` comments.
-
-    Scalars: f_ref_hz, window_v (low high), vpreset_v, vref_v, dvprop_v, filter (R_P ohm,
-    C_P F, C_I F). Tables: osc (band, vint V, vprop - vref V, f Hz) and pump (code, vout V,
-    integral up, integral dn, proportional up, proportional dn, each A and positive).
-    """
+def read_records(path, scalars_schema, tables_schema):
+    """Records of a bench file: `name value...` a line, `#` comments. Each scalar record must
+    appear once and each table at least once, with the number of values its schema gives;
+    an unknown, repeated, short or non-numeric record raises."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error}") from error
-    scalars, tables = {}, {name: [] for name in TABLES}
+    scalars, tables = {}, {name: [] for name in tables_schema}
     for number, line in enumerate(lines, 1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
         name, text = words[0], words[1:]
-        width = SCALARS.get(name, TABLES.get(name))
+        width = scalars_schema.get(name, tables_schema.get(name))
         if width is None:
             raise ModelError(f"{path}:{number}: unknown record {name!r}")
         if len(text) != width:
@@ -45,16 +42,26 @@ def read_inputs(path):
             raise ModelError(f"{path}:{number}: {error}") from error
         if not all(math.isfinite(v) for v in values):
             raise ModelError(f"{path}:{number}: value not finite")
-        if name in TABLES:
+        if name in tables_schema:
             tables[name].append(values)
         elif name in scalars:
             raise ModelError(f"{path}:{number}: {name} given twice")
         else:
             scalars[name] = values if width > 1 else values[0]
-    missing = [name for name in SCALARS if name not in scalars] + [name for name in TABLES if not tables[name]]
+    missing = [name for name in scalars_schema if name not in scalars] + [name for name in tables_schema if not tables[name]]
     if missing:
         raise ModelError(f"{path}: missing records: {', '.join(missing)}")
     return scalars, {name: np.array(rows) for name, rows in tables.items()}
+
+
+def read_inputs(path):
+    """Records of bench model's input file.
+
+    Scalars: f_ref_hz, window_v (low high), vpreset_v, vref_v, dvprop_v, filter (R_P ohm,
+    C_P F, C_I F). Tables: osc (band, vint V, vprop - vref V, f Hz) and pump (code, vout V,
+    integral up, integral dn, proportional up, proportional dn, each A and positive).
+    """
+    return read_records(path, SCALARS, TABLES)
 
 
 @dataclass

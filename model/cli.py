@@ -7,6 +7,7 @@ from .blocks import read_inputs, sweep, worst, fit_bands, pump_currents
 from .codes import N_MIN, N_MAX, pump_code
 from .errors import ModelError
 from .loop import Loop
+from .step import read_step_inputs, read_track, step_error_pct
 
 
 def note(text):
@@ -82,6 +83,27 @@ def print_sweep(args):
         print(f"{name} = {fmt % value}")
 
 
+def print_step(args):
+    loop, static_ps, step_ps = read_step_inputs(args.inputs)
+    measured = read_track(args.track, loop.f_ref)
+    model = loop.phase_step(step_ps * 1e-12, len(measured)) * 1e12
+    figures = loop.figures()
+    note(f"loop at the settling run's lock point: K_I {loop.k_int / 1e6:.1f} K_P {loop.k_prop / 1e6:.1f} MHz/V, "
+         f"I_I {loop.i_int * 1e6:.2f} I_P {loop.i_prop * 1e6:.2f} uA, R_P {loop.r_prop / 1e3:.2f} kOhm, "
+         f"C_P {loop.c_prop * 1e12:.3f} pF, C_I {loop.c_int * 1e12:.3f} pF, N {loop.n:.0f}; estimates: "
+         f"f_c {figures['fc_hz'] / 1e6:.3f} MHz, PM {figures['pm_deg']:.1f} deg, -3 dB {figures['bw_hz'] / 1e6:.3f} MHz")
+    pct, worst = step_error_pct(measured, static_ps, model, step_ps)
+    note(f"reference step {step_ps:.0f} ps over {len(measured)} cycles: largest difference "
+         f"{pct * step_ps / 100:.1f} ps at cycle {worst} (track {measured[worst] - static_ps:.1f}, "
+         f"model {model[worst]:.1f} ps about the rest error {static_ps:.1f} ps)")
+    if args.write:
+        with open(args.write, "w") as handle:
+            handle.write("cycle track_ps model_ps\n")
+            for k, (m, e) in enumerate(zip(measured - static_ps, model)):
+                handle.write(f"{k} {m:.3f} {e:.3f}\n")
+    print(f"model_error_pct = {pct:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -90,6 +112,11 @@ def main(argv=None):
     run.add_argument("inputs")
     run.add_argument("--write", help="file for every case's figures")
     run.set_defaults(run=print_sweep)
+    step = commands.add_parser("step", help="the reference-step response against a settling run's track")
+    step.add_argument("inputs")
+    step.add_argument("track")
+    step.add_argument("--write", help="file for the track and the model, cycle by cycle")
+    step.set_defaults(run=print_step)
     args = parser.parse_args(argv)
     try:
         args.run(args)

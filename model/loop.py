@@ -157,6 +157,43 @@ class Loop:
                                method="bounded", options={"xatol": 1e-9})
         return 20 * math.log10(-best.fun)
 
+    def phase_step(self, step, cycles):
+        """fb - ref in seconds at the PFD's samples k = 0 .. cycles - 1 after the reference
+        steps late by step seconds, from lock.
+
+        The sampled loop: at each reference edge the pumps put charge I e_k on their nodes
+        (e_k = fb - ref, positive for an up pulse), C_I holds its share and C_P's decays
+        through R_P, and the VCO's excess cycles over the next period move fb by
+        theta / (N f_ref) seconds:
+
+            v_I += I_I e_k / C_I,  v_P += I_P e_k / C_P
+            theta_k = K_I v_I T + K_P v_P R_P C_P (1 - exp(-T / (R_P C_P))),  v_P *= exp(-T / (R_P C_P))
+            e_(k+1) = e_k - theta_k / (N f_ref),  e_0 = -step
+
+        With C_P = 0 the proportional charge gives K_P I_P R_P e_k at once. As T_ref / tau
+        falls, e tends to -step times the step response of 1 / (1 + G) without the delay.
+        """
+        step = _number("step", step)
+        if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+            raise ModelError(f"cycles must be a positive integer, not {cycles!r}")
+        period = 1 / self.f_ref
+        tau = self.r_prop * self.c_prop
+        decay = math.exp(-period / tau) if tau > 0 else 0.0
+        errors = np.empty(cycles)
+        error, v_int, v_prop = -step, 0.0, 0.0
+        for k in range(cycles):
+            errors[k] = error
+            v_int += self.i_int * error / self.c_int
+            theta = self.k_int * v_int * period
+            if tau > 0:
+                v_prop += self.i_prop * error / self.c_prop
+                theta += self.k_prop * v_prop * tau * (1 - decay)
+                v_prop *= decay
+            else:
+                theta += self.k_prop * self.i_prop * self.r_prop * error
+            error -= theta / (self.n * self.f_ref)
+        return errors
+
     def figures(self):
         """f_c, margin, -3 dB bandwidth, zero and peaking of this loop."""
         return {

@@ -60,9 +60,39 @@ vout = vint and the proportional pump's at vref.
 Every figure is an estimate of the model, and stderr says so. Stderr also
 gives each band's gains and, for each N, the loop at its lock point.
 
+## Reference step
+
+`python3 -m model step INPUTS TRACK [--write FILE]` compares the model with bench
+loop's settling run after its 1 ns reference step. The model is the sampled loop of
+the same blocks: at each reference edge the pumps put I·e_k on their nodes (e_k =
+fb − ref), C_I keeps its share and C_P's decays through R_P, and the VCO's excess
+cycles over the next period move fb by θ/(N·f_ref):
+
+    v_I += I_I·e_k/C_I,   v_P += I_P·e_k/C_P
+    θ_k = K_I·v_I·T + K_P·v_P·R_P·C_P·(1 − e^(−T/R_P·C_P)),   v_P ·= e^(−T/R_P·C_P)
+    e_(k+1) = e_k − θ_k/(N·f_ref),   e_0 = −step
+
+For a fast reference this tends to the step response of 1/(1 + G) without the delay.
+TRACK is the settling run's fb − ref at each fb edge from the step on (`time_s
+fb_minus_ref_ps`, one edge a reference period). INPUTS holds the run's lock point:
+
+| Record | Values |
+|---|---|
+| `f_ref_hz`, `n`, `code` | reference, division ratio, both pumps' code |
+| `k_int`, `k_prop` | the settling run's oscillator gains at its settled vint (Hz/V) |
+| `vint_v`, `vref_v` | where the integral and the proportional pump's currents are taken |
+| `filter` | R_P (Ω), C_P (F), C_I (F) with vtoi's inputs |
+| `static_ps`, `step_ps` | fb − ref at rest before the comparison, and the step |
+| `pump` | as in bench model's inputs, at `code` |
+
+`model_error_pct` is the largest difference between the track less `static_ps` and
+the model over every cycle of the track, in % of the step.
+
 ## Tests
 
     python3 -m pytest -q model/tests
 
 They hold a type-2 loop solved by hand, the plan's loops, the input reader, the
-oscillator fit, the band choice and the worst-case picks to known answers.
+oscillator fit, the band choice and the worst-case picks to known answers, and the
+reference step against a geometric proportional decay and the continuous type-2
+response, under- and overdamped.
