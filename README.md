@@ -7,8 +7,8 @@ prescaler with reverse switching and no retiming, a charge-pump loop with separa
 integral and proportional paths, and a three-stage pseudo-differential ring with a
 3-bit band DAC. This repository holds its transistor-level design (xschem leaf cells
 and the SPICE levels above them), its benches, its measurement code and the first part
-of its phase-domain model (bandwidth and phase margin from the blocks measured at each
-corner). The controller, the model's lock time and jitter, and the layout are not
+of its phase-domain model (bandwidth, phase margin and the reference step from the
+blocks measured at each corner). The controller, the model's lock time and jitter, and the layout are not
 built yet.
 
 ## Block diagram
@@ -33,7 +33,7 @@ eight bench runs at once, 2026-12-23), read from its benches' logs; the mismatch
 further down are from the sign-off run in `.ci/run` on a clean clone of f27eca4, whose
 divider cells are the same. The rows still failing are the two bandwidth rows (bench
 model's estimates, see below) and the rows that the controller or the rest of the model
-judges (lock time, jitter, model agreement, the logic rows), all on the open list,
+judges (lock time, jitter, the logic rows), all on the open list,
 `signoff/pending`, with every other open item. All cells are schematics with estimated
 wire loads; nothing is drawn yet.
 
@@ -60,12 +60,19 @@ wire loads; nothing is drawn yet.
 | Bandwidth, lowest (`bandwidth_low`), MHz (model) | ≥ 1.3 | 1.85 | 1.23 | 2.77 | 1.51 | 2.01 |
 | Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.72 | 1.84 | 3.64 | 2.02 | 2.89 |
 | Phase margin (`phase_margin`), ° (model) | ≥ 55 | 62.9 | 62.3 | 60.4 | 64.6 | 58.7 |
+| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 3.5 | 6.9 | 3.3 | 5.8 | 3.6 |
 
 The bandwidth rows are bench model's estimates over N = 20 to 30 and the control window,
 from the corner's block decks. With the pumps at the plan's currents (4.98 and 34.6 µA at
 N = 30 at tt, bench cpfilter) the margin is met everywhere, but K_P spreads from 310 MHz/V
 (ss) to 640 MHz/V (ff) at 1.2 GHz, so the bandwidth leaves its window at ss and at ff
 (review R33, open).
+
+`model_agreement` is the largest difference, over the 99 reference cycles after the
+settling run's 1 ns reference step, between the run's fb − ref (less its rest error)
+and the sampled loop model of the same pumps, filter and oscillator gains, in % of the
+step (`signoff sim` of bench loop at the five corners on 1f70bce; the other figures of
+those runs match the table's).
 
 The divider under mismatch (`divider_count_mismatch`, `swallow_window`, 8 samples each
 at tt and ss):
@@ -135,7 +142,7 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | prescaler | a trim deck, then 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3) with the bias cell, and a bypass-off quadrature tail | 12.4 to 15.6 | 5 |
 | prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max | 4.5 to 4.9 | 2 |
 | lockdet | the lock detector's window at both inputs | 0.5 to 0.6 | |
-| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and 20 reference cycles on transistors | 8.7 to 10.7 | 5 |
+| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, 20 reference cycles on transistors | 8.7 to 10.7 | 5 |
 | cpfilter | pumps' currents and match over the window at the codes of N = 30 and 20, PFD reset, the vprop pole | 4.1 to 7.7 | |
 | model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), then the loop over N and the window | 3.1 to 4.4 | 5 |
 | startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz | 2.3 to 3.0 | |
