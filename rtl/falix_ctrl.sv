@@ -1,0 +1,454 @@
+// FALIX controller
+
+module falix_ctrl
+  import falix_pkg::*;
+(
+  input  logic        clk_ref,
+  input  logic        rst_n,
+
+  input  logic        wr_en,
+  input  logic [1:0]  addr,
+  input  logic [7:0]  wdata,
+  output logic [15:0] rdata,
+  output logic        lock,
+
+  output logic        bias_en,
+  output logic        cp_en,
+  output logic        preset,
+  output logic [2:0]  band,
+  output logic [2:0]  icpi,
+  output logic [2:0]  icpp,
+  output logic [3:0]  p,
+  output logic [1:0]  s,
+  output logic        hold,
+  input  logic        fb,
+  input  logic        phase_ok,
+  input  logic        vlow,
+  input  logic        vhigh
+);
+
+  localparam int W = COUNT_WIDTH;
+
+  typedef enum logic [1:0] {
+    SP_HOLD   = 2'd0,
+    SP_SETTLE = 2'd1,
+    SP_COUNT  = 2'd2
+  } search_phase_t;
+
+  function automatic logic [W-1:0] to_gray(input logic [W-1:0] value);
+    return value ^ (value >> 1);
+  endfunction
+
+  function automatic logic [W-1:0] from_gray(input logic [W-1:0] gray);
+    logic [W-1:0] value;
+    value[W-1] = gray[W-1];
+    for (int i = W - 2; i >= 0; i--) value[i] = value[i+1] ^ gray[i];
+    return value;
+  endfunction
+
+  function automatic logic [W-1:0] distance(input logic [W-1:0] count);
+    return (count >= W'(COUNT_M)) ? count - W'(COUNT_M) : W'(COUNT_M) - count;
+  endfunction
+
+  function automatic logic [3:0] ones(input logic [7:0] bits);
+    logic [3:0] sum;
+    sum = '0;
+    for (int i = 0; i < 8; i++) sum = sum + 4'(bits[i]);
+    return sum;
+  endfunction
+
+  // Reset release, synchronised to the reference
+  logic [1:0] reset_sync;
+  logic       rst_ref_n;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_ref_n = reset_sync[1];
+
+  // fb domain: free-running Gray counter
+  logic [W-1:0] fb_gray;
+
+  always_ff @(posedge fb or negedge rst_ref_n)
+    if (!rst_ref_n) fb_gray <= '0;
+    else            fb_gray <= to_gray(from_gray(fb_gray) + 1'b1);
+
+  // fb domain: reference watchdog
+  // The reference side shows a toggle at f_ref / 4. The watchdog flags a dead reference
+  // after WATCHDOG_FB fb cycles without a change and holds the flag until the reference
+  // side acknowledges it, so a restarted reference always sees the event.
+  logic [1:0] ref_divider;
+  logic [2:0] ref_seen;
+  logic [1:0] ack_seen;
+  logic [4:0] watchdog;
+  logic       ref_dead;
+  logic       dead_ack;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) ref_divider <= '0;
+    else            ref_divider <= ref_divider + 1'b1;
+
+  always_ff @(posedge fb or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      ref_seen <= '0;
+      ack_seen <= '0;
+      watchdog <= '0;
+      ref_dead <= 1'b0;
+    end else begin
+      ref_seen <= {ref_seen[1:0], ref_divider[1]};
+      ack_seen <= {ack_seen[0], dead_ack};
+      if (ack_seen[1]) begin
+        ref_dead <= 1'b0;
+        watchdog <= '0;
+      end else if (ref_seen[2] != ref_seen[1]) begin
+        watchdog <= '0;
+      end else if (watchdog == 5'(WATCHDOG_FB - 1)) begin
+        ref_dead <= 1'b1;
+      end else begin
+        watchdog <= watchdog + 1'b1;
+      end
+    end
+
+  // Synchronise the core's flags and the fb count
+  logic [1:0]   low_sync, high_sync, dead_sync;
+  logic [W-1:0] gray_sync1, gray_sync2;
+  logic         phase_ok_fall, phase_ok_q;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      low_sync   <= '0;
+      high_sync  <= '0;
+      dead_sync  <= '0;
+      gray_sync1 <= '0;
+      gray_sync2 <= '0;
+      dead_ack   <= 1'b0;
+    end else begin
+      low_sync   <= {low_sync[0], vlow};
+      high_sync  <= {high_sync[0], vhigh};
+      dead_sync  <= {dead_sync[0], ref_dead};
+      gray_sync1 <= fb_gray;
+      gray_sync2 <= gray_sync1;
+      dead_ack   <= dead_sync[1];
+    end
+
+  // Sample phase_ok half a period after the edge it judges
+  always_ff @(negedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) phase_ok_fall <= 1'b0;
+    else            phase_ok_fall <= phase_ok;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) phase_ok_q <= 1'b0;
+    else            phase_ok_q <= phase_ok_fall;
+
+  logic [W-1:0] fb_now;
+  logic         dead_event;
+
+  assign fb_now     = from_gray(gray_sync2);
+  assign dead_event = dead_sync[1] && !dead_ack;
+
+  // Registers and state
+  state_t        state;
+  search_phase_t search_phase;
+  logic [4:0]    n_reg;
+  logic          band_override;
+  logic [2:0]    band_forced;
+  logic          pump_override;
+  logic [2:0]    icpi_forced, icpp_forced;
+  logic          loss_sticky, n_refused, out_of_range, no_fb;
+  logic [1:0]    retries;
+  logic          lock_q;
+
+  logic [5:0]    timer;
+  logic [2:0]    windows;
+  logic [4:0]    ok_run;
+  logic [7:0]    fail_history;
+  logic [W-1:0]  fb_mark;
+  logic [1:0]    step;
+  logic [2:0]    last_band;
+  logic [W-1:0]  counts [8];
+  logic [7:0]    counted;
+
+  // Derive P, S and the pump code from N
+  logic [3:0] p_of_n;
+  logic [1:0] s_of_n;
+  logic [2:0] code_of_n;
+  logic [5:0] n_up3;
+  logic [4:0] n_up1;
+
+  assign n_up3     = 6'(n_reg) + 6'd3;
+  assign p_of_n    = n_up3[5:2];
+  assign s_of_n    = 2'(6'(p_of_n) * 6'd4 - 6'(n_reg));
+  assign n_up1     = n_reg + 5'd1;
+  assign code_of_n = 3'(n_up1[4:1] - 4'(CODE_OFFSET));
+
+  // Decode the register write
+  logic write_n, write_band, write_pump, write_status, n_legal, restart;
+
+  assign write_n      = wr_en && addr == ADDR_N;
+  assign write_band   = wr_en && addr == ADDR_BAND;
+  assign write_pump   = wr_en && addr == ADDR_PUMP;
+  assign write_status = wr_en && addr == ADDR_STATUS;
+  assign n_legal      = wdata >= 8'(N_MIN) && wdata <= 8'(N_MAX);
+  assign restart      = (write_n && n_legal) || write_band || write_pump;
+
+  // Count window in progress
+  logic [W-1:0] window_count;
+  logic         window_end, count_locked, count_lost, phase_lost, ok_long;
+
+  assign window_count = fb_now - fb_mark;
+  assign window_end   = timer == 6'(COUNT_M);
+  assign count_locked = distance(window_count) <= W'(LOCK_COUNTS);
+  assign count_lost   = distance(window_count) >= W'(LOSS_COUNTS);
+  assign phase_lost   = ones({fail_history[6:0], !phase_ok_q}) >= 4'(LOSS_PHASE_FAILS);
+  assign ok_long      = ok_run >= 5'(LOCK_OK_CYCLES);
+
+  // Band search: the next probe from this count
+  logic       slow;
+  logic [3:0] neighbour;
+  logic [2:0] nearer;
+
+  assign slow      = window_count < W'(COUNT_M);
+  assign neighbour = slow ? {1'b0, band} + 4'd1 : {1'b0, band} - 4'd1;
+  assign nearer    = (distance(counts[neighbour[2:0]]) < distance(window_count)) ? neighbour[2:0] : band;
+
+  // Enter the search: park the counters in load before P and S move
+  task automatic start_search();
+    state        <= S_SEARCH;
+    search_phase <= SP_HOLD;
+    hold         <= 1'b1;
+    preset       <= 1'b1;
+    cp_en        <= 1'b0;
+    lock_q       <= 1'b0;
+    timer        <= '0;
+    step         <= '0;
+    counted      <= '0;
+    band         <= band_override ? band_forced : 3'(BAND_FIRST);
+  endtask
+
+  // Finish the search on a band and release the loop
+  task automatic start_acquire(input logic [2:0] chosen, input logic [W-1:0] chosen_count);
+    state        <= S_ACQUIRE;
+    band         <= chosen;
+    preset       <= 1'b0;
+    cp_en        <= 1'b1;
+    timer        <= 6'd1;
+    windows      <= '0;
+    ok_run       <= '0;
+    fb_mark      <= fb_now;
+    out_of_range <= (chosen == 3'd0 || chosen == 3'd7) && distance(chosen_count) > W'(RANGE_COUNTS);
+  endtask
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      state         <= S_RESET;
+      search_phase  <= SP_HOLD;
+      n_reg         <= 5'(N_RESET);
+      band_override <= 1'b0;
+      band_forced   <= '0;
+      pump_override <= 1'b0;
+      icpi_forced   <= '0;
+      icpp_forced   <= '0;
+      loss_sticky   <= 1'b0;
+      n_refused     <= 1'b0;
+      out_of_range  <= 1'b0;
+      no_fb         <= 1'b0;
+      retries       <= '0;
+      lock_q        <= 1'b0;
+      timer         <= '0;
+      windows       <= '0;
+      ok_run        <= '0;
+      fail_history  <= '0;
+      fb_mark       <= '0;
+      step          <= '0;
+      last_band     <= '0;
+      counted       <= '0;
+      for (int i = 0; i < 8; i++) counts[i] <= '0;
+      bias_en       <= 1'b0;
+      cp_en         <= 1'b0;
+      preset        <= 1'b1;
+      hold          <= 1'b1;
+      band          <= 3'(BAND_FIRST);
+      p             <= 4'd8;
+      s             <= 2'd2;
+      icpi          <= 3'd7;
+      icpp          <= 3'd7;
+    end else begin
+
+      // Store register writes
+      if (write_n) begin
+        if (n_legal) begin
+          n_reg     <= wdata[4:0];
+          n_refused <= 1'b0;
+        end else begin
+          n_refused <= 1'b1;
+        end
+      end
+      if (write_band) begin
+        band_override <= wdata[3];
+        band_forced   <= wdata[2:0];
+      end
+      if (write_pump) begin
+        pump_override <= wdata[7];
+        icpi_forced   <= wdata[5:3];
+        icpp_forced   <= wdata[2:0];
+      end
+      if (write_status) begin
+        if (wdata[0]) loss_sticky <= 1'b0;
+        if (wdata[1]) n_refused <= 1'b0;
+      end
+
+      // Judge every finished count window
+      if (window_end && ((state == S_SEARCH && search_phase == SP_COUNT) || state == S_ACQUIRE || state == S_LOCKED))
+        no_fb <= window_count == '0;
+
+      // Track the phase check
+      ok_run       <= phase_ok_q ? (ok_long ? ok_run : ok_run + 1'b1) : '0;
+      fail_history <= {fail_history[6:0], !phase_ok_q};
+
+      if (restart && state != S_RESET && state != S_BIAS) begin
+        retries <= '0;
+        start_search();
+      end else begin
+        case (state)
+          S_RESET: begin
+            state   <= S_BIAS;
+            bias_en <= 1'b1;
+            timer   <= '0;
+          end
+
+          S_BIAS: begin
+            if (timer == 6'(BIAS_CYCLES - 1)) start_search();
+            else timer <= timer + 1'b1;
+          end
+
+          S_SEARCH: begin
+            case (search_phase)
+              SP_HOLD: begin
+                if (timer == '0) begin
+                  p    <= p_of_n;
+                  s    <= s_of_n;
+                  icpi <= pump_override ? icpi_forced : code_of_n;
+                  icpp <= pump_override ? icpp_forced : code_of_n;
+                end
+                if (timer == 6'(HOLD_CYCLES)) begin
+                  hold         <= 1'b0;
+                  search_phase <= SP_SETTLE;
+                  timer        <= '0;
+                end else begin
+                  timer <= timer + 1'b1;
+                end
+              end
+
+              SP_SETTLE: begin
+                if (timer == 6'(SETTLE_CYCLES - 1)) begin
+                  search_phase <= SP_COUNT;
+                  fb_mark      <= fb_now;
+                  timer        <= 6'd1;
+                end else begin
+                  timer <= timer + 1'b1;
+                end
+              end
+
+              SP_COUNT: begin
+                if (window_end) begin
+                  counts[band]  <= window_count;
+                  counted[band] <= 1'b1;
+                  search_phase  <= SP_SETTLE;
+                  timer         <= '0;
+                  step          <= step + 1'b1;
+                  if (band_override) begin
+                    start_acquire(band, window_count);
+                  end else if (step == 2'd0) begin
+                    band <= slow ? band + 3'd2 : band - 3'd2;
+                  end else if (step == 2'd1) begin
+                    band <= slow ? band + 3'd1 : band - 3'd1;
+                  end else if (step == 2'd2) begin
+                    last_band <= band;
+                    if (neighbour[3])
+                      start_acquire(band, window_count);
+                    else if (counted[neighbour[2:0]])
+                      start_acquire(nearer, nearer == band ? window_count : counts[neighbour[2:0]]);
+                    else
+                      band <= neighbour[2:0];
+                  end else begin
+                    if (distance(counts[last_band]) <= distance(window_count))
+                      start_acquire(last_band, counts[last_band]);
+                    else
+                      start_acquire(band, window_count);
+                  end
+                end else begin
+                  timer <= timer + 1'b1;
+                end
+              end
+
+              default: state <= S_RESET;
+            endcase
+          end
+
+          // Only the timeout acts here: a settling loop's phase errors are normal
+          S_ACQUIRE: begin
+            if (window_end) begin
+              fb_mark <= fb_now;
+              timer   <= 6'd1;
+              if (ok_long && count_locked) begin
+                state        <= S_LOCKED;
+                lock_q       <= 1'b1;
+                retries      <= '0;
+                fail_history <= '0;
+              end else if (windows == 3'(ACQUIRE_WINDOWS - 1)) begin
+                if (retries == 2'(RETRY_MAX)) begin
+                  state  <= S_FAIL;
+                  hold   <= 1'b1;
+                  preset <= 1'b1;
+                  cp_en  <= 1'b0;
+                end else begin
+                  retries <= retries + 1'b1;
+                  start_search();
+                end
+              end else begin
+                windows <= windows + 1'b1;
+              end
+            end else begin
+              timer <= timer + 1'b1;
+            end
+          end
+
+          // Loss tests, armed on entry
+          S_LOCKED: begin
+            if (window_end) begin
+              fb_mark <= fb_now;
+              timer   <= 6'd1;
+            end else begin
+              timer <= timer + 1'b1;
+            end
+            if (low_sync[1] || high_sync[1] || dead_event || phase_lost || (window_end && count_lost)) begin
+              state       <= S_LOST;
+              lock_q      <= 1'b0;
+              loss_sticky <= 1'b1;
+            end
+          end
+
+          S_LOST: start_search();
+
+          S_FAIL: ;
+
+          default: state <= S_RESET;
+        endcase
+      end
+    end
+
+  assign lock = lock_q && !ref_dead;
+
+  // Read back
+  always_comb begin
+    case (addr)
+      ADDR_N:    rdata = {11'd0, n_reg};
+      ADDR_BAND: rdata = {12'd0, band_override, band_forced};
+      ADDR_PUMP: rdata = {8'd0, pump_override, 1'b0, icpi_forced, icpp_forced};
+      default:   rdata = {2'd0, n_refused, no_fb, out_of_range, state == S_FAIL, retries, loss_sticky, lock,
+                          band, state};
+    endcase
+  end
+
+endmodule

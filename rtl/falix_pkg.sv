@@ -1,0 +1,53 @@
+// FALIX controller parameters
+
+package falix_pkg;
+
+  // Times in reference cycles of 25 ns. The model reads the lines
+  // "localparam int NAME = VALUE;" below, one a line.
+
+  // Sequencer
+  localparam int BIAS_CYCLES = 20;
+  localparam int HOLD_CYCLES = 2;
+
+  // Band search
+  localparam int SETTLE_CYCLES = 8;
+  localparam int COUNT_M = 32;
+  localparam int COUNT_WIDTH = 8;
+  localparam int BAND_FIRST = 4;
+  localparam int RANGE_COUNTS = 3;
+
+  // Lock and loss of lock
+  localparam int LOCK_OK_CYCLES = 16;
+  localparam int LOCK_COUNTS = 1;
+  localparam int LOSS_COUNTS = 2;
+  localparam int LOSS_PHASE_FAILS = 2;
+  localparam int LOSS_PHASE_SPAN = 8;
+  localparam int ACQUIRE_WINDOWS = 5;
+  localparam int RETRY_MAX = 3;
+
+  // fb watchdog, in fb cycles with no change of the reference's slow toggle
+  localparam int WATCHDOG_FB = 16;
+
+  // Division ratio and pump code: 8 + code = ceil(N / 2)
+  localparam int N_MIN = 20;
+  localparam int N_MAX = 30;
+  localparam int N_RESET = 30;
+  localparam int CODE_OFFSET = 8;
+
+  // Register addresses
+  localparam logic [1:0] ADDR_N = 2'd0;
+  localparam logic [1:0] ADDR_BAND = 2'd1;
+  localparam logic [1:0] ADDR_PUMP = 2'd2;
+  localparam logic [1:0] ADDR_STATUS = 2'd3;
+
+  typedef enum logic [2:0] {
+    S_RESET   = 3'd0,
+    S_BIAS    = 3'd1,
+    S_SEARCH  = 3'd2,
+    S_ACQUIRE = 3'd3,
+    S_LOCKED  = 3'd4,
+    S_LOST    = 3'd5,
+    S_FAIL    = 3'd6
+  } state_t;
+
+endpackage
