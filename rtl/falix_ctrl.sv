@@ -223,7 +223,6 @@ module falix_ctrl
     timer        <= '0;
     step         <= '0;
     counted      <= '0;
-    band         <= band_override ? band_forced : 3'(BAND_FIRST);
   endtask
 
   // Finish the search on a band and release the loop
@@ -326,6 +325,7 @@ module falix_ctrl
             case (search_phase)
               SP_HOLD: begin
                 if (timer == '0) begin
+                  band <= band_override ? band_forced : 3'(BAND_FIRST);
                   p    <= p_of_n;
                   s    <= s_of_n;
                   icpi <= pump_override ? icpi_forced : code_of_n;
@@ -386,15 +386,18 @@ module falix_ctrl
             endcase
           end
 
-          // Only the timeout acts here: a settling loop's phase errors are normal
+          // Only the timeout acts here: a settling loop's phase errors are normal.
+          // Lock also needs vint inside vmon's trip points, so that a loop settled
+          // beyond a trip point times out here instead of cycling through LOST.
           S_ACQUIRE: begin
             if (window_end) begin
               fb_mark <= fb_now;
               timer   <= 6'd1;
-              if (ok_long && count_locked) begin
+              if (ok_long && count_locked && !low_sync[1] && !high_sync[1]) begin
                 state        <= S_LOCKED;
                 lock_q       <= 1'b1;
                 retries      <= '0;
+                out_of_range <= 1'b0;
                 fail_history <= '0;
               end else if (windows == 3'(ACQUIRE_WINDOWS - 1)) begin
                 if (retries == 2'(RETRY_MAX)) begin
