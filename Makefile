@@ -13,8 +13,8 @@ JOBS       ?= $(shell nproc)
 MEAS_LIMIT    ?= 600
 SIGNOFF_LIMIT ?= 5400
 
-.PHONY: all netlist loop osc prescaler lockdet cpfilter model startup lockplot test test-meas signoff clean
-# Later issues add: layout logic sweeps datasheet
+.PHONY: all netlist loop osc prescaler lockdet cpfilter model startup logic lockplot test test-meas signoff clean
+# Later issues add: layout sweeps datasheet
 
 all: netlist
 
@@ -50,6 +50,10 @@ model: netlist
 
 startup: netlist
 	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+# Controller's Icarus bench on the tt, ss and ff case files; make test runs it through signoff
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 # Copy the lock transient of the last bench loop run at tt
 lockplot:

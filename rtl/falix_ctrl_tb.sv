@@ -104,10 +104,12 @@ module falix_ctrl_tb;
     bad = 0;
     while (!$feof(fh)) begin
       line = "";
-      if ($fgets(line, fh) == 0) break;
-      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-      void'($sscanf(line, "%s", key));
-      if (key == "corner")
+      void'($fgets(line, fh));
+      key = "";
+      if (line.len() >= 2 && line.substr(0, 0) != "#") void'($sscanf(line, "%s", key));
+      if (key == "")
+        ;
+      else if (key == "corner")
         count += $sscanf(line, "%s %s", key, corner) == 2;
       else if (key == "vdd_v")
         count += $sscanf(line, "%s %f", key, vdd) == 2;
@@ -950,15 +952,16 @@ module falix_ctrl_tb;
     end_case();
   endtask
 
-  // ACQUIRE with an ideal fb: reference cycles to the flag
+  // ACQUIRE with an ideal fb: reference cycles to the flag. fb is ideal from the reset, so
+  // that no count window holds the switch from the divider's edge.
   task automatic case_lock_time();
     bit ok;
     real at, t0;
     integer cycles;
     begin_case("lock_time_ideal_fb");
     cold_start(30);
-    wait_state(S_ACQUIRE, SETTLE_LIMIT, ok);
     ideal_fb = 1;
+    wait_state(S_ACQUIRE, SETTLE_LIMIT, ok);
     t0 = $realtime;
     wait_lock(SETTLE_LIMIT, ok, at);
     cycles = $rtoi((at - t0) / T_REF + 0.5);
