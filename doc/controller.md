@@ -1,0 +1,178 @@
+# FALIX controller
+
+The controller (`rtl/falix_ctrl.sv`) starts the analog core, picks its oscillator band,
+releases the loop, reports lock and restarts the search when lock is lost. It is
+synchronous logic clocked by the 40 MHz reference (clk_ref), with one small domain clocked
+by fb. Every search and lock parameter lives in `rtl/falix_pkg.sv`; the times below are in
+reference cycles of 25 ns.
+
+## Pins
+
+The core pins match `falix_core`'s controller ports.
+
+| Pin | Direction | Use |
+|---|---|---|
+| clk_ref | in | reference clock, the same net as the core's ref |
+| rst_n | in | reset, asserted low at once, released on clk_ref |
+| wr_en, addr[1:0], wdata[7:0] | in | register write, taken on clk_ref's rising edge |
+| rdata[15:0] | out | register read, selected by addr |
+| lock | out | lock flag |
+| bias_en | out | bias cell enable |
+| cp_en | out | enable of both pumps |
+| preset | out | holds vint at vpreset |
+| band[2:0] | out | oscillator band |
+| icpi[2:0], icpp[2:0] | out | integral and proportional pump codes |
+| p[3:0], s[1:0] | out | division ratio N = 4P − S |
+| hold | out | keeps both divider counters in load |
+| fb | in | divider output |
+| phase_ok | in | lockdet's phase check |
+| vlow, vhigh | in | vmon's flags at the control window's edges |
+
+fb, phase_ok, vlow and vhigh are asynchronous to the controller. vlow and vhigh pass two
+flip-flops. phase_ok is sampled on clk_ref's falling edge, half a period after the edge it
+judges, and then on the rising edge. fb clocks a free-running Gray counter that clk_ref
+samples through two flip-flops, so a count window reads within one edge of the truth.
+
+## Registers
+
+| Address | Register | Bits | Reset | Write |
+|---|---|---|---|---|
+| 0 | N | 4:0 | 30 | 20 to 30 is taken and runs the search; any other value is refused, sets n_refused and keeps N |
+| 1 | band override | 3 enable, 2:0 band | 0 | runs the search; with the enable set the search counts the given band once and keeps it |
+| 2 | pump override | 7 enable, 5:3 icpi, 2:0 icpp | 0 | runs the search; with the enable set both codes are taken from here |
+| 3 | status | see below | | bit 0 clears loss, bit 1 clears n_refused |
+
+| Status bits | Field |
+|---|---|
+| 2:0 | state (RESET 0, BIAS 1, SEARCH 2, ACQUIRE 3, LOCKED 4, LOST 5, FAIL 6) |
+| 5:3 | band |
+| 6 | lock |
+| 7 | loss, sticky |
+| 9:8 | retries of the present acquisition |
+| 10 | fail: the last acquisition ran out of retries |
+| 11 | out_of_range: the search ended on band 0 or 7 more than 3 counts from M; cleared on lock |
+| 12 | no_fb: the last count window saw no fb edge |
+| 13 | n_refused, sticky |
+
+Without an override, P = ceil(N/4), S = 4P − N and both pump codes follow
+8 + code = ceil(N/2), so code 2 at N = 20 and code 7 at N = 30. A write in RESET or BIAS is
+stored and used by the first search. A write in any other state, LOCKED included, goes
+back to SEARCH at once, so N, the band and the codes never change under a locked loop.
+
+## States
+
+```
+RESET ──► BIAS ──(20 cycles)──► SEARCH ──(band chosen)──► ACQUIRE ──(lock test)──► LOCKED
+                                  ▲  ▲                      │                        │
+                                  │  └──(5 windows, retry)──┘                        │
+                                  │                         └──(3rd retry)──► FAIL   │
+                                  └──── LOST ◄──(count, phase, vmon or watchdog)─────┘
+  any state but RESET and BIAS ──(write of N or an override)──► SEARCH
+  state code 7 ──► RESET
+```
+
+- RESET: everything off, preset on, hold on. One cycle after reset, bias_en rises.
+- BIAS: waits for the bias cell and the ring to settle, pumps off, vint held at vpreset.
+- SEARCH: raises hold, loads P, S, the pump codes and the first band one cycle later,
+  and releases hold after two more cycles. Each probe then sets a band, waits 8 cycles
+  and counts fb over M = 32 cycles. The probes are band 4, then two bands up or down,
+  then one. A count below M means the band is slow. The search keeps every count and ends
+  on whichever of the last band and its neighbour on the side the last count pointed to
+  counted nearer M (a tie keeps the last band). Only when that neighbour is band 0 it has
+  not been counted yet, and a fourth probe counts it.
+- ACQUIRE: preset off, pumps on, count windows back to back. The loop locks at the end of
+  a window that reads M ± 1 when phase_ok has held for the last 16 cycles and vint lies
+  inside vmon's trip points. A settling loop's phase errors are normal here, so only the
+  timeout acts: five windows without lock go back to SEARCH, and the third retry ends in
+  FAIL.
+- LOCKED: lock is high. The loss tests are armed on entry: a window off by 2 or more
+  counts, phase_ok failing twice in 8 cycles, vlow or vhigh, or the fb watchdog. Any of
+  them goes to LOST, which sets the sticky loss bit and searches again.
+- FAIL: pumps off, vint at vpreset, counters held. It is left by a register write or a
+  reset.
+
+## Timeouts and windows
+
+| Parameter | Value | Reason |
+|---|---|---|
+| BIAS_CYCLES | 20 (0.5 µs) | the start-up bench settled the ring to 0.5 % at most 464 ns after bias_en (ss, bench startup on ec70bfe) |
+| HOLD_CYCLES | 2 | P and S change one cycle after hold rises and hold stays two more cycles, so no reload can take half a change |
+| SETTLE_CYCLES | 8 (0.2 µs) | the ring settles after a band step before a count starts |
+| COUNT_M | 32 (0.8 µs) | one count is 3.1 %, so the search error stays within step/2 + 1/M |
+| RANGE_COUNTS | 3 | an end band more than 3 counts (9.4 %) off is reported out of range |
+| LOCK_OK_CYCLES, LOCK_COUNTS | 16, ±1 | lock on 16 quiet cycles and the count window that ends after them |
+| LOSS_COUNTS, LOSS_PHASE_FAILS in LOSS_PHASE_SPAN | 2, 2 in 8 | a slip shows as a count off by 2 or repeated phase failures |
+| ACQUIRE_WINDOWS | 5 (4 µs) | well past a settling loop's first qualifying window, so a normal acquisition never times out |
+| RETRY_MAX | 3 | then FAIL, so a target out of reach ends flagged instead of searching forever |
+| WATCHDOG_FB | 16 fb cycles | the reference side shows a toggle at f_ref/4 (50 ns a level); 16 fb cycles exceed that level at the fastest fb |
+
+The watchdog runs on fb. When the reference stops, it clears lock within 16 fb cycles and
+holds its flag until the reference side has seen it, so a restarted reference always
+passes through LOST.
+
+## Testbench
+
+`rtl/falix_ctrl_tb.sv` closes the loop around a behavioural core: an ideal PFD with a
+200 ps reset, both pumps at their measured currents, R_P ∥ C_P and C_I, an oscillator
+whose frequency is interpolated in vint over the control window per band with its K_P,
+a divider with the hold behaviour of program_ctr and a 0.5 ns load aperture, lockdet with
+the corner's windows and vmon with trips 20 mV outside the window. The bench reads one case
+file per corner, `tests/cases/tt.txt`, `ss.txt` and `ff.txt`. `rtl/make_cases.py` writes them
+from a run of bench model (band table, gains, pump currents, filter, the model's band for
+each N) and a run of bench lockdet (t_err_up_ns, t_err_dn_ns) at that corner; each file
+names the commands that made it.
+
+You run it with `make logic`, which runs bench logic through `signoff sim`. The bench
+compiles the RTL with Icarus, runs the three case files, prints each case's result and ends
+with `failures = N`, the number of failed cases. A missing simulator, a compile error, a
+missing or garbled case file or any line it cannot parse fails the bench. Bench logic
+runs once, at tt, for the row `logic_bench`.
+
+| Case | What it checks |
+|---|---|
+| reset_known_outputs | no unknown output in or after reset, and the reset levels |
+| cold_start_n20 … n30 | lock within 20 µs and at most 8 µs, the band within 9.1 % at vpreset or the nearest one, P, S and codes from N, vint inside the window |
+| lock_time_ideal_fb | reference cycles from ACQUIRE to the flag with an ideal fb |
+| band_edge_r1 | targets 11 % above a band's preset and 1 % on either side of one end on the nearest band |
+| out_of_reach_high, out_of_reach_low | no band reaches N f_ref: out_of_range within 20 µs, FAIL, no lock; a later write leaves FAIL |
+| fb_absent | no fb: no_fb within 20 µs, FAIL, no lock |
+| write_n_every_state | N written in BIAS, each search phase, ACQUIRE, LOCKED and LOST, each relocking at the new N |
+| write_n_fb_phase_sweep | 28 → 29 → 28 while locked, with fb's phase moved through a reference period in 8 steps |
+| bad_n | 19, 31, 0 and 255 refused, N, P, S and lock kept, the flag cleared |
+| band_override | band 0 at N = 30 locks or ends in FAIL; the searched band given as override locks |
+| pump_override | codes 0 at N = 30 lock or end in FAIL within 20 µs; clearing it restores code 7 |
+| reference_stopped | lock falls within 2 µs of a 5 µs stop, loss is recorded and the loop relocks |
+| temperature_ramp_up, _down | a 165 °C ramp in 100 µs with a 40 % drift drives vint to a trip point; lock falls within 2 µs of the trip and of the first slip, and relocks |
+| runt_reference_pulse | a 1 ns runt: the loop is locked again within 20 µs |
+| release_fb_8ns_late, _early | fb 8 ns off at release locks on the first acquisition |
+| reset_in_every_state | reset in BIAS, SEARCH, ACQUIRE, LOCKED and LOST gives known reset levels and a relock |
+
+Every case also fails on any unknown output, on a divider period other than the old or new
+N, and on a change of P or S while hold is low. The 40 % drift of the ramp cases is the
+bench's own value, chosen above every reach so that vint must meet a trip point; it is not
+a measured drift.
+
+## Results
+
+Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt` on commit 41391ef):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Failed cases of 29 | 0 | 0 | 0 |
+| Cold-start lock time, worst over N = 20 to 30 (µs) | 6.14 (N 20) | 6.94 (N 20) | 6.14 (N 20) |
+| Cold-start lock time at N = 30 (µs) | 5.25 | 5.25 | 4.45 |
+| Reference cycles from ACQUIRE to the flag, ideal fb | 32 | 32 | 32 |
+| Lock after a release with fb 8 ns late, early (µs from ACQUIRE) | 1.6, 1.6 | 1.6, 2.4 | 0.8, 1.6 |
+| Lock low after the reference stopped (µs) | 0.60 | 0.54 | 1.31 |
+| Lock low after vint met a trip point, ramp up, down (µs) | 0.075, 0.075 | 0.075, 0.075 | 0.075, 0.075 |
+| Relock after the trip, ramp up, down (µs) | 4.8, 4.8 | 4.0, 4.8 | 4.8, 4.8 |
+
+The run took 3.21 CPU minutes on commit 41391ef. The worst lock time at ss, 6.94 µs at
+N = 20, is within the specification's 8 µs but above the plan's 6.8 µs budget: the search
+ends between bands 0 and 1 there and takes a fourth count of 1 µs. The lock times come
+from the behavioural loop with each corner's measured gains and currents and are estimates
+of the bench, not of the transistor loop.
+
+The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on the
+committed RTL gave 1042 cells and 202 flip-flops (10 404 µm² at the typical library). The
+OpenROAD flow and the Verilator co-simulation with the transistor core are not built yet.
