@@ -718,20 +718,21 @@ module falix_ctrl_tb;
     end_case();
   endtask
 
-  // Write N while locked, with fb's phase against the reference swept
+  // Write N in LOCKED, in the search's count phase and in ACQUIRE, with fb's phase against
+  // the reference moved through one period in 8 steps
   task automatic case_phase_sweep();
     bit ok;
-    real at, t0;
     begin_case("write_n_fb_phase_sweep");
     for (int k = 0; k < 8; k++) begin
       fb_offset = k * T_REF / 8;
+      $display("  fb offset %.2f ns", fb_offset);
       start_locked(28, ok);
-      for (int w = 0; w < 2 && ok; w++) begin
-        write_n(w == 0 ? 29 : 28);
-        t0 = $realtime;
-        wait_lock(SETTLE_LIMIT, ok, at);
-        check(ok && p == p_of(w == 0 ? 29 : 28), $sformatf("no lock at the new N, fb offset %.2f ns", fb_offset));
-        $display("  fb offset %5.2f ns: N %0d locked %.3f us after the write", fb_offset, w == 0 ? 29 : 28, (at - t0) / 1000);
+      if (ok) begin
+        write_in(S_LOCKED, -1, 29, "LOCKED");
+        write_n(28);
+        write_in(S_SEARCH, 2, 30, "SEARCH (count)");
+        write_n(29);
+        write_in(S_ACQUIRE, -1, 28, "ACQUIRE");
       end
     end
     fb_offset = 0.0;

@@ -2,8 +2,8 @@
 
 package falix_pkg;
 
-  // Times in reference cycles of 25 ns. The model reads the lines
-  // "localparam int NAME = VALUE;" below, one a line.
+  // Times are in reference cycles of 25 ns. Keep each parameter on one line of the form
+  // "localparam int NAME = VALUE;" so that scripts outside the RTL can read it.
 
   // Sequencer
   localparam int BIAS_CYCLES = 20;

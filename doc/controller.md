@@ -137,7 +137,7 @@ runs once, at tt, for the row `logic_bench`.
 | out_of_reach_high, out_of_reach_low | no band reaches N f_ref: out_of_range within 20 µs, FAIL, no lock; a later write leaves FAIL |
 | fb_absent | no fb: no_fb within 20 µs, FAIL, no lock |
 | write_n_every_state | N written in BIAS, each search phase, ACQUIRE, LOCKED and LOST, each relocking at the new N |
-| write_n_fb_phase_sweep | 28 → 29 → 28 while locked, with fb's phase moved through a reference period in 8 steps |
+| write_n_fb_phase_sweep | N written in LOCKED, in the search's count phase and in ACQUIRE, with fb's phase moved through a reference period in 8 steps |
 | bad_n | 19, 31, 0 and 255 refused, N, P, S and lock kept, the flag cleared |
 | band_override | band 0 at N = 30 locks or ends in FAIL; the searched band given as override locks |
 | pump_override | codes 0 at N = 30 lock or end in FAIL within 20 µs; clearing it restores code 7 |

@@ -54,3 +54,10 @@ operands (checked in a three-line scratch module).
 
 Fix: the bench tests its outputs with a reduction XOR compared against 1'bx, which is x for
 any x or z bit.
+
+## Check of the bench's divider checks
+
+The divider checks never fire on a correct controller, so they were tried once on a scratch
+copy of the RTL (not committed) that loads P and S one cycle after hold falls. Case
+write_n_fb_phase_sweep at tt then reported 48 changes of P or S with hold low and 10 divider
+periods other than the old or new N, and failed.
