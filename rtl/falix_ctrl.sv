@@ -268,10 +268,10 @@ module falix_ctrl
       preset        <= 1'b1;
       hold          <= 1'b1;
       band          <= 3'(BAND_FIRST);
-      p             <= 4'd8;
-      s             <= 2'd2;
-      icpi          <= 3'd7;
-      icpp          <= 3'd7;
+      p             <= 4'((N_RESET + 3) / 4);
+      s             <= 2'(4 * ((N_RESET + 3) / 4) - N_RESET);
+      icpi          <= 3'((N_RESET + 1) / 2 - CODE_OFFSET);
+      icpp          <= 3'((N_RESET + 1) / 2 - CODE_OFFSET);
     end else begin
 
       // Store register writes
