@@ -154,7 +154,7 @@ a measured drift.
 
 ## Results
 
-Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt` on commit 41391ef):
+Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt` on commit 15b8c5b):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -167,12 +167,12 @@ Bench logic on the committed case files (`signoff sim signoff/falix.toml logic -
 | Lock low after vint met a trip point, ramp up, down (µs) | 0.075, 0.075 | 0.075, 0.075 | 0.075, 0.075 |
 | Relock after the trip, ramp up, down (µs) | 4.8, 4.8 | 4.0, 4.8 | 4.8, 4.8 |
 
-The run took 3.21 CPU minutes on commit 41391ef. The worst lock time at ss, 6.94 µs at
+The run took 3.67 CPU minutes. The worst lock time at ss, 6.94 µs at
 N = 20, is within the specification's 8 µs but above the plan's 6.8 µs budget: the search
 ends between bands 0 and 1 there and takes a fourth count of 1 µs. The lock times come
 from the behavioural loop with each corner's measured gains and currents and are estimates
 of the bench, not of the transistor loop.
 
-The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on the
-committed RTL gave 1042 cells and 202 flip-flops (10 404 µm² at the typical library). The
+The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on commit
+15b8c5b gave 1042 cells and 202 flip-flops (10 404 µm² at the typical library). The
 OpenROAD flow and the Verilator co-simulation with the transistor core are not built yet.
