@@ -22,7 +22,8 @@ meaning only.
      - The band search kept the band below the target, which vint could not reach.
      - high
      - Keep the nearer of bands b and b+1; half-span at least 13 % at every corner.
-     - Next issue: the model's cold start and an RTL bench with a behavioural VCO.
+     - Bench ``logic``'s case band_edge_r1 passes with the tt, ss and ff case files
+       (bench ``logic`` on 15b8c5b (signoff sim)); the model's cold start is not built.
    * - R2
      - Band step and tuning span moved apart over corners.
      - medium
@@ -32,7 +33,9 @@ meaning only.
      - Controller dead ends (N rewritten while locked, no fb, partial loads).
      - high
      - Search on any write, ACQUIRE timeout, no-fb status, Gray fb counter.
-     - Next issue: Icarus and Verilator runs of the controller.
+     - Bench ``logic``: N written in every state, fb absent, band and pump overrides, reset
+       in every state pass at tt, ss and ff (bench ``logic`` on 15b8c5b (signoff sim)); the Verilator co-simulation is not
+       built.
    * - R4
      - The divider's top frequency and swallow window were understated.
      - high
@@ -45,7 +48,9 @@ meaning only.
      - Loss of lock went unseen (warming, stopped reference).
      - high
      - vmon flags, loss tests in LOCKED, fb watchdog, drift in the reach budget.
-     - Next issue: the model and the co-simulation with a temperature ramp.
+     - Bench ``logic``: temperature ramps up and down, the reference stopped and a runt
+       pulse pass; lock falls 0.075 µs after vint meets a trip (bench ``logic`` on 15b8c5b (signoff sim)). The ramp's 40 %
+       drift is the bench's choice, not a measured drift; the co-simulation is not built.
    * - R6
      - The C_P pole sat at 5.3 f_c, so the margin at ss held only by luck.
      - medium
@@ -56,7 +61,9 @@ meaning only.
      - The lock-time figure left out the lock detector.
      - medium
      - Lock time taken at the flag; zero at least 300 kHz; parameters in one package.
-     - Next issue: Icarus bench from ACQUIRE and the model's cold start.
+     - Bench ``logic``: 32 reference cycles from ACQUIRE to the flag with an ideal fb;
+       cold start to the flag 6.14 µs (tt, ff) and 6.94 µs (ss) at N = 20 on the
+       behavioural loop (bench ``logic`` on 15b8c5b (signoff sim)); the model's cold start is not built.
    * - R8
      - The corners missed where the ring is fastest and slowest.
      - high
@@ -90,8 +97,8 @@ meaning only.
      - Loss-of-lock tests in ACQUIRE aborted a normal acquisition.
      - high
      - In ACQUIRE only a timeout of five count windows; loss tests armed in LOCKED.
-     - Next issue: the controller's Icarus bench released 8 ns off, and the model's cold
-       start.
+     - Bench ``logic``: a release with fb 8 ns late or early locks on the first
+       acquisition at tt, ss and ff (bench ``logic`` on 15b8c5b (signoff sim)); the model's cold start is not built.
    * - R14
      - The vtoi gain could not give the reach budget at ss.
      - high
@@ -119,8 +126,9 @@ meaning only.
      - P and S could land in the counters' load aperture outside lock.
      - medium
      - Codes change only at SEARCH entry under program_ctr's hold.
-     - program_ctr has its hold port; the co-simulation that sweeps fb's phase is for the
-       next issue.
+     - Bench ``logic`` sweeps fb's phase in 8 steps for writes of N in LOCKED, SEARCH and
+       ACQUIRE: no period other than the old or new N and no change of P or S with hold
+       low (bench ``logic`` on 15b8c5b (signoff sim)); the co-simulation is not built.
    * - R19
      - The plan's pump currents put the −3 dB bandwidth at its limit.
      - medium

@@ -6,10 +6,10 @@ reference by N = 4P − S (N = 20 to 30) through a glitch-free phase-switching 4
 prescaler with reverse switching and no retiming, a charge-pump loop with separate
 integral and proportional paths, and a three-stage pseudo-differential ring with a
 3-bit band DAC. This repository holds its transistor-level design (xschem leaf cells
-and the SPICE levels above them), its benches, its measurement code and the first part
-of its phase-domain model (bandwidth, phase margin and the reference step from the
-blocks measured at each corner). The controller, the model's lock time and jitter, and the layout are not
-built yet.
+and the SPICE levels above them), its benches, its measurement code, its controller (SystemVerilog,
+with a self-checking Icarus bench) and the first part of its phase-domain model (bandwidth, phase margin and the reference step from the
+blocks measured at each corner). The controller's flow and co-simulation, the model's lock time and jitter,
+and the layout are not built yet.
 
 ## Block diagram
 
@@ -32,8 +32,8 @@ Every figure below is from `signoff sim` at the five corners on commit 1fb3ad3 (
 eight bench runs at once, 2026-12-23), read from its benches' logs; the mismatch figures
 further down are from the sign-off run in `.ci/run` on a clean clone of f27eca4, whose
 divider cells are the same. The rows still failing are the two bandwidth rows (bench
-model's estimates, see below) and the rows that the controller or the rest of the model
-judges (lock time, jitter, the logic rows), all on the open list,
+model's estimates, see below) and the rows that the controller's flow or the rest of the model
+judges (lock time, jitter, the flow's rows), all on the open list,
 `signoff/pending`, with every other open item. All cells are schematics with estimated
 wire loads; nothing is drawn yet.
 
@@ -61,6 +61,7 @@ wire loads; nothing is drawn yet.
 | Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.72 | 1.84 | 3.64 | 2.02 | 2.89 |
 | Phase margin (`phase_margin`), ° (model) | ≥ 55 | 62.9 | 62.3 | 60.4 | 64.6 | 58.7 |
 | Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 3.5 | 6.9 | 3.3 | 5.8 | 3.6 |
+| Controller bench (`logic_bench`), failed cases of 29 at each case file | 0 | 0 (tt, ss and ff case files in one run; bench logic on the merged tree) | | | | |
 
 The bandwidth rows are bench model's estimates over N = 20 to 30 and the control window,
 from the corner's block decks. With the pumps at the plan's currents (4.98 and 34.6 µA at
@@ -129,6 +130,7 @@ Other targets:
 | `make lockdet` | bench lockdet: the lock detector's window |
 | `make cpfilter` | bench cpfilter: pumps, filter and PFD |
 | `make model` | bench model: the blocks measured at the corner, then bandwidth, margin and crossover over N = 20 to 30 |
+| `make logic` | bench logic: the controller's Icarus bench around a behavioural loop at the tt, ss and ff case files |
 | `make startup` | bench startup: the oscillator from bias_en, and the clock pin's duty and swing |
 | `make lockplot` | copies the lock transient of the last bench loop run at tt |
 
@@ -145,6 +147,7 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, 20 reference cycles on transistors | 8.7 to 10.7 | 5 |
 | cpfilter | pumps' currents and match over the window at the codes of N = 30 and 20, PFD reset, the vprop pole | 4.1 to 7.7 | |
 | model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), then the loop over N and the window | 3.1 to 4.4 | 5 |
+| logic | the controller's Icarus bench, 29 cases at each of the tt, ss and ff case files | 3.1 to 3.7 (signoff sim, 15b8c5b) | |
 | startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz | 2.3 to 3.0 | |
 
 The CPU minutes are the range over the five corners of `signoff sim` on 1fb3ad3 with
@@ -160,6 +163,7 @@ on 8 cores with six at once, within the plan's 90 minutes.
 | `spice/` | the levels above (`vco`, `prescaler`, `divider`, `falix_core`) and, in `behav/`, the behavioural blocks of the settling run |
 | `benches/` | Tcl benches that `signoff` runs |
 | `meas/` | measurement code (Python) and its known-answer tests |
+| `rtl/` | the controller (`falix_pkg.sv`, `falix_ctrl.sv`), its Icarus bench and the generator of its case files (`tests/cases/`); see `doc/controller.md` |
 | `model/` | the phase-domain model (NumPy, SciPy) and its known-answer tests |
 | `signoff/` | the configuration `falix.toml`, the locked limits and `pending` |
 | `tests/faults/` | planted faults, each a patch that a check applies to a copy |
