@@ -196,7 +196,8 @@ meaning only.
      - high
      - The settling run starts from vpreset on the band the search ends on.
      - Bench ``loop`` (rows ``lock``, ``lock_typical``). ``signoff sim`` at the five corners on 1fb3ad3: frequency error 0.4 (tt) to
-       27.6 ppm (ss_cold). ``make loop`` from vpreset at the five corners is not run yet.
+       27.6 ppm (ss_cold). ``make loop`` at the five corners locked
+       (doc/runs, cells of 1fb3ad3), but it still starts from the tuned vint.
    * - R29
      - The ring sometimes stood still for about 24 ns after its start.
      - medium

@@ -87,7 +87,8 @@ under mismatch).
 
 The whole loop on transistors at tt (`make loop`, 2f99db0, with the first pump currents)
 locked from a preset band and vint: 7.4 ppm, a static phase error of 7.1 ps, and the 1 ns
-reference step taken without a cycle slip; it has not been run on this tree. The settling
+reference step taken without a cycle slip. On the cells of 1fb3ad3 it locked at all five
+corners, with a static phase error of 0.7 to 35.1 ps (doc/runs). The settling
 run of bench loop at tt (`signoff sim` on 1fb3ad3), from vpreset on band 4, the band its
 search deck picked, with the 1 ns reference step at 4 µs:
 
