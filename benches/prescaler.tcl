@@ -151,7 +151,14 @@ proc ::div::deck {name band vint dvprop f p s tstop {tail ""}} {
     foreach cell {vco prescaler divider} { append t ".include [file join $root spice $cell.sp]\n" }
     append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
     append t "xbias en icpi icpp ivtoi idac vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
-    append t [::osc::vco_lines $band $vint $dvprop]
+    # Bypass vtoi's and band_dac's bias filters
+    # With fast low, the operating point of this deck can settle on a false state after
+    # failed gmin stepping, and the 2.3 MOhm filters then move the ring's frequency through
+    # the whole run; a noiseless transient gains nothing from the filters.
+    set vco [::osc::vco_lines $band $vint $dvprop]
+    set fast [string map {"Vfast fast 0 0\n" "Vfast fast 0 {vdd}\n"} $vco]
+    if {$fast eq $vco} { error "divider deck: no fast source in the vco lines" }
+    append t $fast
     append t "xob ck out vdd 0 outbuf\nCout out 0 200f\n"
     foreach i {3 2 1 0} {
         append t "Vp$i p$i 0 [expr {($p >> $i) & 1 ? "{vdd}" : 0}]\n"
