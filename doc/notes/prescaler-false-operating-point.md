@@ -1,0 +1,98 @@
+# Divider decks: the ring started from a state that is no DC solution
+
+Seen: bench `prescaler` at tt (`signoff sim signoff/falix.toml prescaler --corner tt
+--samples 0` on 93481bc, the filtered vtoi and band_dac with `fast` held high through
+every divider deck). The trim deck set the ring to 1200.31 MHz, and the lock decks with
+S = 0 and S = 2 ran at 1199 to 1200.4 MHz. The decks with S = 1 and S = 3 started the ring
+at 3180 MHz, ran at 1448 MHz after 50 ns and 1268 MHz after 90 ns, and were still at
+1218.5 MHz after 390 ns, so the bench stopped with a lock deck at 1244.03 MHz. The logs of
+those two decks, and of no other, read "Dynamic gmin stepping failed" and "True gmin
+stepping completed".
+
+Cause: after failed dynamic gmin stepping, ngspice returned an operating point that does
+not solve the circuit. The same deck, stopped after its first time step, gave these node
+voltages:
+
+| Node | Lock deck S = 0 | Lock deck S = 1 |
+|---|---|---|
+| bias enb (inverter input en at 1.8 V) | 0.000 V | 0.763 V |
+| band_dac bb2 (inverter input band2 at 1.8 V) | 0.000 V | 0.763 V |
+| bias fb (V/R loop's resistor node) | 0.901 V | 0.171 V |
+| bias pg (beta multiplier's pmos gate) | 1.130 V | 0.468 V |
+| vref | 0.905 V | 0.865 V |
+| ivtoi (vtoi's diode) | 1.052 V | 0.870 V |
+| vtoi pbf (filtered mirror gate) | 1.052 V | 0.846 V |
+| vtoi nbf (filtered sink gate) | 0.667 V | 0.438 V |
+| vtoi vrf (filtered common gate) | 0.905 V | 0.845 V |
+| vring | 1.185 V | 1.570 V |
+
+Inverters with a rail at their input sit at 0.76 V, and so do the divider's nodes and ck.
+The bias cell starts from a disabled state, and vtoi's 109-unit mirror starts with 0.2 V
+more gate drive than at the true point, so the ring runs at more than twice its frequency
+until the bias and the mirror gates have settled. The four lock decks differ only in P, S
+and their length, so the trim deck measured a ring that the failing lock decks never had.
+A `.nodeset` of the bias and vco nodes at the S = 0 values did not change the S = 1
+deck's result, because the failure is global and the true gmin stepping leaves every node.
+
+Fix (bench prescaler, also used by bench prescaler_top): a bias point deck holds the
+lines of bias and the vco exactly as the divider decks do, without the divider and
+outbuf, with `fast` high and the ring's `.ic`. Its operating point (which must not need
+failed gmin stepping) gives every node of bias and the vco, 57 nodes, to each divider
+deck as `.ic`. ngspice then holds those nodes at the operating point even when the
+divider's part of the solve fails, and releases them when the transient starts. With
+the S = 0 values as `.ic`, the S = 1 deck above started at 1209 MHz and ran at 1201.2 MHz
+from 20 ns, after the same failed gmin stepping.
+
+`fast` is high for the first 40 ns of every divider deck and low after that. While the
+ring starts, vring falls from its operating point and kicks the filtered gates through
+the mirrors' gate-drain capacitance, and the bypass lets them recover. The switches open
+before the trim deck's measured periods and before the end of each lock deck's entry, so
+the judged cycles run with the filters as in the core. A lock deck whose log reads
+"Dynamic gmin stepping failed" is noted, and every lock deck's ring, over its first 56
+periods after the entry, must run within 0.5 % of the trim deck's frequency, or the
+bench stops.
+
+## Results
+
+Runs of `signoff sim signoff/falix.toml prescaler --corner C --samples 0` on 52e60e9:
+
+| Corner | miscounts | window_margin_ps | f_tune_mhz | f_lock_mhz (lowest, highest) | Started ring against the trim deck | Decks with failed gmin stepping | cpu_min |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 249.57 | 1203.42 | 1202.14, 1206.05 | -0.08 to +0.25 % | lock S = 1 | 16.87 |
+| ss | 0 | 129.22 | 1204.61 | 1201.0, 1206.4 | -0.24 to -0.08 % | lock S = 2 | 13.18 |
+| ss_cold | 0 | 116.12 | 1204.33 | 1202.5, 1207.8 | +0.14 to +0.42 % | trim, lock S = 0, 1, 3 | 16.62 |
+| ff | 0 | 350.35 | 1201.07 | 1198.5, 1201.5 | -0.20 to +0.07 % | trim, lock S = 0, 1, 2 | 15.25 |
+| ff_hot | 0 | 326.19 | 1196.25 | 1189.3, 1198.7 | -0.06 to +0.18 % | lock S = 3 | 12.46 |
+
+The trim deck now reads 0.2 to 0.3 % above the oscillator decks (1203.42 against
+1199.86 MHz at tt), because the oscillator decks start with `fast` low from their own
+operating point and the divider decks open the bypass after the ring has started. At ff
+the first trim deck read 0.30 % above the oscillator decks and 0.40 % above 1200 MHz, so
+the bench tuned once more by that ratio. The lock decks are judged against 1200 MHz
+within 1 % and against the trim deck within 0.5 %.
+
+Once `fast` is low, the filtered gates hold their charge, and the ring's frequency wanders
+by 0.2 to 0.4 % over a deck at tt. At ff_hot it drifts down: the S = 3 deck ran at 1197
+MHz after its entry and at 1184 to 1186 MHz over its last 150 ns, and its judged cycles
+averaged 1189.3 MHz, 0.9 % below 1200 MHz and inside the bench's 1 % by 0.1 %. The cause
+was not traced in the time available. A likely one is the leakage of the open bypass
+switches at 125 C, which moves each filtered gate with the filter's time constant of
+about 25 us, so the decks see only its start.
+
+Prescaler_top at tt on 52e60e9 (its search deck starts from the same bias point):
+`search_miscounts` 0, `front_lost_edges` 0, search window margin 130.9 ps, cpu_min 3.93.
+
+## Start-up from bias_en with the filtered cells
+
+Bench `startup` at tt on 52e60e9 missed its row `osc_start`: `stall_periods` 3.06 against
+at most 2, the same figure as on 73abdd0 (note on the oscillator's start). Its pin rows
+were met (`out_duty_pct` 49.60, `out_swing_v` 1.815). The first ck rises come at 95.3,
+97.5, 99.4, 102.0 and 104.5 ns, so the third period (2.54 ns) follows one of 1.93 ns.
+vtoi's diode node ivtoi falls from 1.74 V at 10 ns to 1.30 V at 80 ns, 1.13 V at 120 ns
+and 1.07 V at 200 ns (1.052 V settled), because the bias cell's 40 uA output slews the
+mirror gates and the filter capacitors through the closed bypass. vring is 0.60 V at
+80 ns and 1.08 V at 200 ns. The slow start is in the cells and not in the bench, so it is
+not changed by the divider decks' fix.
+
+The filtered vtoi and band_dac, their `fast` port and the fix above are therefore not in
+this tree. They stay in the history of 52e60e9.
