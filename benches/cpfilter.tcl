@@ -189,7 +189,7 @@ Iaca vss vpa DC 0 AC 1
 Xpb vss vdd vss vdd vdd vdd vdd vdd ibb vpb vdd vss cp_prop
 Xfb vint vpb vref vdd vss loop_filter
 Vring iring 0 1.0
-Xvb vint vpb vref ibv vss iring vdd vss vtoi
+Xvb vint vpb vref ibv iring vdd vss vtoi
 Iacb vss vpb DC 0 AC 1
 .control
 ac dec 100 1k 1G

@@ -325,7 +325,7 @@ proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves cont
     global NDIV band P S CODE_I CODE_P MAXSTEP root
     set t "* $title\n.include $::osc::header\n.include $::osc::netlist\n"
     foreach s {vco prescaler divider falix_core} { append t ".include [file join $root spice $s.sp]\n" }
-    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVfast fast 0 0\nVhold hold 0 0\n$sources"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVhold hold 0 0\n$sources"
     foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
     foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
     foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
@@ -343,7 +343,7 @@ proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves cont
         append t "Vref refs 0 PWL($pwl)\n"
     }
     append t "Rref refs ref 500\n"
-    append t "xpll ref out en cp_en fast preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+    append t "xpll ref out en cp_en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
     append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\nCfb fb 0 5f\n"
     foreach {n v} $ic { append t ".ic v($n)=$v\n" }
     foreach {n v} $nodeset { append t ".nodeset v($n)=$v\n" }
@@ -375,8 +375,8 @@ proc loop_cells {} {
     append t "xcpp up upb dn dnb cp_en icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
     append t "xlf vint vprop vref vdd 0 loop_filter\n"
     append t "xvmon vint vlow vhigh vdd 0 vmon\n"
-    append t "xvtoi vint vprop vref iref_vtoi fast vring vdd 0 vtoi\n"
-    append t "xdac band2 band1 band0 iref_dac fast vring vdd 0 band_dac\n"
+    append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
     return $t
 }
 
@@ -391,7 +391,7 @@ proc loop_cells {} {
 # a fraction of its swing and no fb edge.
 set clock_part [clock milliseconds]
 set t "* bias operating point, pumps off, preset on\n.include $::osc::header\n.include $::osc::netlist\n"
-append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVfast fast 0 0\nVcpen cp_en 0 0\nVpreset preset 0 {vdd}\nVref ref 0 0\nVfb fb 0 0\n"
+append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVcpen cp_en 0 0\nVpreset preset 0 {vdd}\nVref ref 0 0\nVfb fb 0 0\n"
 foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
 foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
 foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
@@ -479,9 +479,6 @@ proc settling_deck {maxstep} {
     # The controller's search holds preset for about 3 us, which charges C_I from 0 V to
     # vpreset; the pull stands in for that time, and from TOSC on preset alone holds vint.
     append t "Bpre vint 0 I = 10m*(v(vint)-v(vpreset))*(time < $TOSC - 100e-9)\n"
-
-    # filter bypass of vtoi and band_dac closed while the bias starts, open before the count
-    append t "Vfast fast 0 PWL(0 {vdd} [expr {$TOSC - 100e-9}] {vdd} [expr {$TOSC - 99.9e-9}] 0)\n"
 
     # behavioural oscillator and divider
     set phase "6.283185307179586*($FREF*time + v(th)/$NDIV + $psi0)"

@@ -73,8 +73,7 @@ foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" 
 foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
 foreach i {3 2 1 0} b [bits $P 4] { append t "Vp$i p$i 0 [level $b]\n" }
 foreach i {1 0} b [bits $S 2] { append t "Vs$i s$i 0 [level $b]\n" }
-append t "Vfast fast 0 PWL(0 {vdd} [expr {$THOLD - 100e-9}] {vdd} [expr {$THOLD - 99e-9}] 0)\n"
-append t "xpll ref out en en fast preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+append t "xpll ref out en en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
 append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 
 # Hold vint at the preset while the bias starts

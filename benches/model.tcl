@@ -138,14 +138,14 @@ foreach code $code_list {
 # through 1 GOhm from vpreset, far above C_I's 35 kOhm at 1 MHz.
 set code30 [dict get $codes 30]
 set t "* model: loop filter with vtoi's inputs\n.include $::osc::header\n.include $::osc::netlist\n"
-append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVfast fast 0 0\nVhold vhold 0 $vpre\n"
+append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVhold vhold 0 $vpre\n"
 foreach bit {2 1 0} { append t "Vb$bit b$bit 0 [level $code30 $bit]\n" }
 foreach c {a b} {
     append t "xb$c en icpi_$c icpp_$c ivtoi_$c idac_$c vref_$c vpre_$c vdd 0 bias\nVa$c vdd idac_$c 0\n"
     append t "Xi$c 0 vdd 0 vdd en 0 vpre_$c b2 b1 b0 icpi_$c vint_$c vdd 0 cp_int\n"
     append t "Xp$c 0 vdd 0 vdd en b2 b1 b0 icpp_$c vprop_$c vdd 0 cp_prop\n"
     append t "Xf$c vint_$c vprop_$c vref_$c vdd 0 loop_filter\n"
-    append t "Xv$c vint_$c vprop_$c vref_$c ivtoi_$c fast iring_$c vdd 0 vtoi\nVr$c iring_$c 0 $vring\n"
+    append t "Xv$c vint_$c vprop_$c vref_$c ivtoi_$c iring_$c vdd 0 vtoi\nVr$c iring_$c 0 $vring\n"
     append t "Xm$c vint_$c vlow_$c vhigh_$c vdd 0 vmon\nCl$c vlow_$c 0 5f\nCh$c vhigh_$c 0 5f\n"
     append t "Rh$c vint_$c vhold 1e9\n"
 }

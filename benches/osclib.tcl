@@ -144,8 +144,8 @@ proc ::osc::vco_lines {band vint dvprop} {
         if {($band >> $i) & 1} { set lv "{vdd}" } else { set lv 0 }
         append t "Vb$i band$i 0 $lv\n"
     }
-    append t "Vosc vddo 0 {vdd}\nVfast fast 0 0\n"
-    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac fast ck ckb vddo 0 vco\n"
+    append t "Vosc vddo 0 {vdd}\n"
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
     return $t
 }
 
@@ -288,8 +288,8 @@ proc ::osc::batch_run {name todo temp} {
         set t [string map [list ".include $header\n" ".include $header\n.temp $temp\n"] $t]
     }
     append t "Vint vint 0 0\nVdp vprop vref 0\nVb2 band2 0 0\nVb1 band1 0 0\nVb0 band0 0 0\n"
-    append t "Vosc vddo 0 {vdd}\nVfast fast 0 0\n"
-    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac fast ck ckb vddo 0 vco\n"
+    append t "Vosc vddo 0 {vdd}\n"
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
     append t [::osc::loads]
     append t "$::osc::ic\n.option method=trap $::osc::batch_options\n.control\n"
     set level [expr {$vdd / 2.0}]
@@ -510,9 +510,8 @@ proc osc_ring_noise {band vint vring} {
     foreach i {2 1 0} {
         append t "Vb$i band$i 0 [expr {($band >> $i) & 1 ? "{vdd}" : 0}]\n"
     }
-    append t "Vfast fast 0 0\n"
-    append t "xvtoi vint vprop vref ivtoi fast vring vdd 0 vtoi\n"
-    append t "xdac band2 band1 band0 idac fast vring vdd 0 band_dac\n"
+    append t "xvtoi vint vprop vref ivtoi vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 idac vring vdd 0 band_dac\n"
     append t "* R_P and C_P as drawn in loop_filter\n"
     append t "XRP vprop vref 0 sky130_fd_pr__res_high_po W=1.0 L=45.0 mult=1 m=1\n"
     append t "XCP vprop 0 sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1 m=1\n"

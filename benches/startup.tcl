@@ -10,11 +10,10 @@ namespace eval ::startup {
     # bias_en rises here, after a quiet stretch at the disabled operating point
     variable t_enable 2e-9
     variable edge 100e-12
-    # The bias cell is allowed 0.7 us to start with fast high, which bypasses the filters of
-    # vtoi's and band_dac's bias gates; the ring then runs this many cycles of the band's
-    # frequency at vpreset. A run whose clock has not settled by its last 100 periods is
-    # repeated once with the longer count.
-    variable t_start 0.7e-6
+    # The bias cell is allowed 0.5 us to start; the ring then runs this many cycles of the
+    # band's frequency at vpreset. A run whose clock has not settled by its last 100
+    # periods is repeated once with the longer count.
+    variable t_start 0.5e-6
     variable cycles {600 1500}
     # Cycles that give the final frequency and the pin's figures
     variable final 100
@@ -45,7 +44,7 @@ proc ::startup::meas {args} {
 # Return the vco instance line
 # Every port of the oscillator is named here and nowhere else in the bench.
 proc ::startup::vco {} {
-    return "xvco vint vprop vref band2 band1 band0 ivtoi idac fast ck ckb vddo 0 vco\n"
+    return "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
 }
 
 # Build the start-up deck at one band
@@ -85,8 +84,6 @@ proc ::startup::deck {name band tstop step} {
         append t "Vb$i band$i 0 [expr {($band >> $i) & 1 ? "{vdd}" : 0}]\n"
     }
     append t "Vosc vddo 0 {vdd}\n"
-    set t_fast [expr {$t_enable + $::startup::t_start}]
-    append t "Vfast fast 0 PWL(0 {vdd} $t_fast {vdd} [expr {$t_fast + $edge}] 0)\n"
     append t [vco]
     set loads [::osc::loads]
     set supplied [string map {"xob ck out vdd 0 outbuf" "xob ck out vddob 0 outbuf"} $loads]

@@ -76,8 +76,8 @@ by 0.2 to 0.4 % over a deck at tt. At ff_hot it drifts down: the S = 3 deck ran 
 MHz after its entry and at 1184 to 1186 MHz over its last 150 ns, and its judged cycles
 averaged 1189.3 MHz, 0.9 % below 1200 MHz and inside the bench's 1 % by 0.1 %. The cause
 was not traced in the time available. A likely one is the leakage of the open bypass
-switches at 125 C, which moves each filtered gate with the filter's time constant of
-about 25 us, so the decks see only its start.
+switches at 125 C, which would move each filtered gate with the filter's time constant,
+estimated at about 25 us (2.3 MOhm on about 11 pF), so that the decks see only its start.
 
 Prescaler_top at tt on 52e60e9 (its search deck starts from the same bias point):
 `search_miscounts` 0, `front_lost_edges` 0, search window margin 130.9 ps, cpu_min 3.93.
@@ -94,5 +94,7 @@ mirror gates and the filter capacitors through the closed bypass. vring is 0.60 
 80 ns and 1.08 V at 200 ns. The slow start is in the cells and not in the bench, so it is
 not changed by the divider decks' fix.
 
-The filtered vtoi and band_dac, their `fast` port and the fix above are therefore not in
-this tree. They stay in the history of 52e60e9.
+The filtered vtoi and band_dac, their `fast` port, bias's native V/R follower and the
+divider decks' fix above are therefore not in this tree. They stay in the history of
+53ffb7b, which also gives bench model's vtoi its `fast` input: without it, bench model's
+.ac deck failed at tt and ss, because it instantiated vtoi with the old ports.
