@@ -86,7 +86,8 @@ Prescaler_top at tt on 52e60e9 (its search deck starts from the same bias point)
 
 Bench `startup` at tt on 52e60e9 missed its row `osc_start`: `stall_periods` 3.06 against
 at most 2, the same figure as on 73abdd0 (note on the oscillator's start). Its pin rows
-were met (`out_duty_pct` 49.60, `out_swing_v` 1.815). The first ck rises come at 95.3,
+were met (`out_duty_pct` 49.60, `out_swing_v` 1.815). On the same commit,
+`stall_periods` was 3.99 at ss, 2.35 at ff, 3.05 at ss_cold and 1.00 at ff_hot. At tt the first ck rises come at 95.3,
 97.5, 99.4, 102.0 and 104.5 ns, so the third period (2.54 ns) follows one of 1.93 ns.
 vtoi's diode node ivtoi falls from 1.74 V at 10 ns to 1.30 V at 80 ns, 1.13 V at 120 ns
 and 1.07 V at 200 ns (1.052 V settled), because the bias cell's 40 uA output slews the
