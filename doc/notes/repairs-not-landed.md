@@ -9,15 +9,18 @@ sample 2 found no settled ring. A restore to 2c6a5a0, which held the filtered vt
 band_dac without the other repairs, failed the same way (the ring at 3.3 GHz in the tt
 lock netlist, with the divider decks still feeding vtoi from ideal sources).
 
-Cause: not settled. The ring's frequency moves during the divider decks once vtoi and
-band_dac carry their 2.3 MOhm bias filters. The decks' operating points show failed
-dynamic gmin stepping, which leaves a false state (note on the ring's start), and the
-filters then carry it through the whole run.
+Cause: after failed dynamic gmin stepping, ngspice returned an operating point that is
+no DC solution (bias's enable inverter at 0.76 V with en at vdd, vtoi's mirror gate
+0.2 V low), and the ring started at up to 3.2 GHz; the 2.3 MOhm filters then carried
+the error through the run (note on the divider decks' false operating point).
 
 Fix: the tree of 1fb3ad3 takes every repair of 48b3aa3 except the filtered vtoi and
-band_dac with their `fast` input (R21, R31, R32) and bias's headroom at ss_cold (R30),
-which stay in the history of 48b3aa3 (commits 3d1cd0b, 8b3d2e9 and b6c2aaf). With the
-first vtoi, every bench passed at the five corners (`signoff sim` on 1fb3ad3). The notes
-on the filter bypass, on the ring current's noise and on bias's headroom describe that
-design as it was run there. Landing it needs the divider decks' operating point set
-from a solved bias point before the decks are judged.
+band_dac with their `fast` input (R21, R31, R32) and bias's headroom at ss_cold (R30).
+With the first vtoi, every bench passed at the five corners (`signoff sim` on 1fb3ad3).
+A bias point deck that gives every node of bias and the vco to the divider decks as
+`.ic` cured the divider decks with the filtered cells (history of 53ffb7b: bench
+prescaler met at the five corners and at tt samples 1 and 2). The filtered cells still
+stay out of this tree, because bench startup's stall_periods reached 3.06 at tt and
+3.99 at ss with them, against at most 2: the bias cell's 40 uA slews the filtered mirror
+gates, so the ring's first periods stretch. The notes on the filter bypass, on the ring
+current's noise and on bias's headroom describe that design as it was run there.
