@@ -154,8 +154,10 @@ meaning only.
      - high
      - Filtered bias gates with a bypass, no difference of large currents.
      - Bench ``osc`` prints the ring current's noise from a ``.noise`` of bias, vtoi and
-       band_dac: 2.5e-10 A/√Hz at 1 MHz at tt (``signoff sim`` at the five corners on 1fb3ad3). The filtered cells (4.1e-11 at tt)
-       are in 48b3aa3's history and failed bench prescaler there; open.
+       band_dac: 2.5e-10 A/√Hz at 1 MHz at tt (``signoff sim`` at the five corners on 1fb3ad3).
+       The filtered cells (4.1e-11 at tt, history of 53ffb7b) pass bench prescaler once its
+       decks start from a solved bias point, but miss ``osc_start`` at four corners
+       (3.99 periods at ss); open.
    * - R22
      - One enable for bias and pumps: cp_prop pumped through the band search.
      - high
@@ -202,7 +204,9 @@ meaning only.
      - The ring sometimes stood still for about 24 ns after its start.
      - medium
      - False operating points after failed gmin stepping found as the cause in the
-       divider decks; a seed capacitor on op0 for the common-mode start.
+       divider decks; a seed capacitor on op0 for the common-mode start. A failed gmin
+       step returns a point that is no DC solution (note on the divider decks' false
+       operating point).
      - Bench ``startup``, project row ``osc_start``. ``signoff sim`` at the five corners on 1fb3ad3: longest growing gap 1.0 to
        1.82 periods (ss_cold), limit 2; the sequencer's BIAS wait waits for the controller.
    * - R30
