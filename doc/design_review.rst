@@ -248,4 +248,6 @@ meaning only.
      - CI budget 90 minutes, step limits under 115, late_swallow aimed at
        ``prescaler_top``.
      - ``.ci/run`` prints each step's time and each run's CPU time; its step limits add
-       up to 112 minutes; the time of the last clean-clone run is in ``budget.ci_time``.
+       up to 112 minutes. ``.ci/run`` on a clean clone of e67f830:
+       60 minutes on 8 cores, bench prescaler's runs up to 16.3 CPU minutes against
+       its 20-minute limit.

@@ -29,9 +29,9 @@ and the layout are not built yet.
 ## Results
 
 Every figure below is from `signoff sim` at the five corners on commit 1fb3ad3 (8 cores,
-eight bench runs at once, 2026-12-23), read from its benches' logs; the mismatch figures
-further down are from the sign-off run in `.ci/run` on a clean clone of f27eca4, whose
-divider cells are the same. The rows still failing are the two bandwidth rows (bench
+eight bench runs at once, 2026-12-23), read from its benches' logs; the `.ci/run` on a
+clean clone of e67f830 gave the same figures at the five corners, and the mismatch figures
+further down come from it. The rows still failing are the two bandwidth rows (bench
 model's estimates, see below) and the rows that the controller's flow or the rest of the model
 judges (lock time, jitter, the flow's rows), all on the open list,
 `signoff/pending`, with every other open item. All cells are schematics with estimated
@@ -76,14 +76,14 @@ step (`signoff sim` of bench loop at the five corners on 1f70bce; the other figu
 those runs match the table's).
 
 The divider under mismatch (`divider_count_mismatch`, `swallow_window`, 8 samples each
-at tt and ss):
+at tt and ss, from the `.ci/run` on a clean clone of e67f830):
 
-- tt: miscounts 0,0,0,0,0,0,0,0; window margin mean 252.5 ps, σ 2.2 ps, mean − 3σ 245.8 ps over 8 samples
-- ss: miscounts 0,0,0,0,0,0,0,0; window margin mean 131.4 ps, σ 2.8 ps, mean − 3σ 123.1 ps over 8 samples
+- tt: miscounts 0 in every sample; window margin mean 254.3 ps, σ 3.6 ps, mean − 3σ 243.6 ps over 8 samples
+- ss: miscounts 0 in every sample; window margin mean 134.9 ps, σ 2.7 ps, mean − 3σ 126.8 ps over 8 samples
 
-Each run tunes the ring in the lock deck's own netlist, so every lock deck of that run,
-samples included, ran at 1197.4 to 1205.7 MHz (note on the prescaler's lock frequency
-under mismatch).
+Each run tunes the ring in the lock deck's own netlist, so every lock deck of those
+samples ran at 1197.3 to 1208.4 MHz (note on the prescaler's lock frequency under
+mismatch).
 
 The whole loop on transistors at tt (`make loop`, 2f99db0, with the first pump currents)
 locked from a preset band and vint: 7.4 ppm, a static phase error of 7.1 ps, and the 1 ns
@@ -142,7 +142,7 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | Bench | What one run simulates | CPU min a run | Budget |
 |---|---|---|---|
 | osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise | 1.5 to 2.1 | 2 |
-| prescaler | a trim deck, then 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3) with the bias cell, and a bypass-off quadrature tail | 12.4 to 15.6 | 5 |
+| prescaler | a trim deck, then 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3) with the bias cell, and a bypass-off quadrature tail | 12.4 to 15.6 (11.9 to 16.3 with the samples, CI of e67f830) | 5 |
 | prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max | 4.5 to 4.9 | 2 |
 | lockdet | the lock detector's window at both inputs | 0.5 to 0.6 | |
 | loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, 20 reference cycles on transistors | 8.7 to 10.7 | 5 |
@@ -152,9 +152,9 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz | 2.3 to 3.0 | |
 
 The CPU minutes are the range over the five corners of `signoff sim` on 1fb3ad3 with
-eight runs at once.`.ci/run` runs eight bench runs at once; on a clean
-clone of 7216899 (the cells before the repairs of this tree) it took 78 minutes (4690 s)
-on 8 cores with six at once, within the plan's 90 minutes.
+eight runs at once. `.ci/run` runs eight bench runs at once. On a clean clone of e67f830
+it took 60 minutes (3588 s) on 8 cores, with a verdict of SIGNOFF OPEN and both planted faults caught;
+bench prescaler's runs there took 11.9 to 16.3 CPU minutes, inside its 20-minute limit.
 
 ## Repository
 
