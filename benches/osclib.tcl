@@ -87,9 +87,10 @@ proc ::osc::check_log {name out {allowed ""}} {
     }
 }
 
-# ::osc::run name text: writes NAME.sp into $SIGNOFF_DIR, runs ngspice there with the output
-# in NAME.log, and returns the log text. Errors when ngspice fails or reports an error.
-proc ::osc::run {name text} {
+# ::osc::run name text ?allowed?: writes NAME.sp into $SIGNOFF_DIR, runs ngspice there with
+# the output in NAME.log, and returns the log text. Errors when ngspice fails or reports an
+# error on a line that the pattern allowed does not match.
+proc ::osc::run {name text {allowed ""}} {
     variable dir
     set sp [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -100,8 +101,21 @@ proc ::osc::run {name text} {
     cd $here
     set fh [open $log]; set out [read $fh]; close $fh
     if {$rc} { error "osclib: ngspice failed on $sp (see $log): $msg" }
-    ::osc::check_log $log $out
+    ::osc::check_log $log $out $allowed
     return $out
+}
+
+# ::osc::meas args: runs python3 -m meas with args and returns its figures as a dict
+proc ::osc::meas {args} {
+    if {[catch {exec python3 -m meas {*}$args 2>@1} out]} { error "meas $args failed: $out" }
+    set d [dict create]
+    foreach line [split [string trim $out] \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> k v] || ![string is double -strict $v]} {
+            error "meas $args: unparsed line '$line'"
+        }
+        dict set d $k $v
+    }
+    return $d
 }
 
 # ::osc::run_all names texts: as ::osc::run for several decks, one after the other. signoff

@@ -40,18 +40,7 @@ namespace eval ::div {
 proc ::div::fig {name value} { puts [format "%s = %.6g" $name $value] }
 proc ::div::note {text} { puts stderr "prescaler: $text" }
 
-# Run python3 -m meas and return its figures
-proc ::div::meas {args} {
-    if {[catch {exec python3 -m meas {*}$args 2>@1} out]} { error "meas $args failed: $out" }
-    set d [dict create]
-    foreach line [split [string trim $out] \n] {
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> k v] || ![string is double -strict $v]} {
-            error "meas $args: unparsed line '$line'"
-        }
-        dict set d $k $v
-    }
-    return $d
-}
+interp alias {} ::div::meas {} ::osc::meas
 
 # Read the rising crossings of vdd/2 in wrdata columns
 proc ::div::rises {file cols} {
@@ -261,21 +250,13 @@ proc ::div::trim {f_target} {
 # been met; any other error line still fails the deck.
 proc ::div::run_tail_deck {name text t_stop} {
     variable dir
-    set sp [file join $dir $name.sp]
+    set out [::osc::run $name $text {^run simulation interrupted\s*$}]
     set log [file join $dir $name.log]
-    set fh [open $sp w]; puts $fh $text; close $fh
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b $sp > $log 2>@1} msg]
-    cd $here
-    set fh [open $log]; set out [read $fh]; close $fh
-    if {$rc} { error "prescaler: ngspice failed on $sp (see $log): $msg" }
     set stops [regexp -all -line {condition met: stop\s+when time > } $out]
     set breaks [regexp -all -line {^run simulation interrupted\s*$} $out]
     if {$stops < 1 || $breaks != 1} {
         error "prescaler: $name did not stop once at [format %.4g $t_stop] s ($stops stop lines, $breaks interruptions; see $log)"
     }
-    ::osc::check_log $log $out {^run simulation interrupted\s*$}
 }
 
 # Run the decks and return their data files

@@ -28,18 +28,7 @@ namespace eval ::startup {
 proc ::startup::fig {name value} { puts [format "%s = %.6g" $name $value] }
 proc ::startup::note {text} { puts stderr "startup: $text" }
 
-# Run python3 -m meas and return its figures
-proc ::startup::meas {args} {
-    if {[catch {exec python3 -m meas {*}$args 2>@1} out]} { error "meas $args failed: $out" }
-    set d [dict create]
-    foreach line [split [string trim $out] \n] {
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> k v] || ![string is double -strict $v]} {
-            error "meas $args: unparsed line '$line'"
-        }
-        dict set d $k $v
-    }
-    return $d
-}
+interp alias {} ::startup::meas {} ::osc::meas
 
 # Return the vco instance line
 # Every port of the oscillator is named here and nowhere else in the bench.
