@@ -1,18 +1,82 @@
-"""Pump code from the division ratio."""
+"""Pump codes: from the search's first count, or from the division ratio.
+
+Both pumps are binary DACs of 4 bits over a fixed part: I = I_unit (6 + code), code 0 to 15.
+
+The loop's crossover goes as K_P I_P R_P / N, and I_P R_P is flat over corners (one resistor
+type), so the bandwidth follows K_P / f, which is d ln f / d ln I of the ring times the gain of
+vtoi's pair over the ring's current. It spreads 3.3:1 over corners and N (bench model, five
+corners, 1fb3ad3): the ring needs more current for the same frequency when it is slow, and
+more again at a higher N. The search's first probe counts fb at band 4 with vint held at
+vpreset, a fixed current set by one resistor type, over M reference cycles:
+
+    C4 = M f4 / (N f_ref),  so  M / C4 = N f_ref / f4 = f_target / f4
+
+which is how far the target lies above the ring's frequency at that fixed current. Over the
+five corners and N = 20 to 30 the pump units that centre the bandwidth in its window follow
+
+    units_P = K_P_FIT (M / C4) ** GAMMA_P,   units_I = K_I_FIT (M / C4) ** GAMMA_I
+
+within +19 % and -17 % (the rest is temperature: the hot corners need more). The integral
+pump grows faster than the proportional one so that the zero keeps its place against the
+crossover when the currents fall, which holds the phase margin at the fast corners.
+"""
+
+import math
 
 from .errors import ModelError
 
 N_MIN, N_MAX = 20, 30
-CODE_OFFSET = 8
+COUNT_M = 32
+UNITS_FIXED = 6
+CODE_MAX = 15
+
+# Fit of the rule above to bench model's block decks at the five corners (1fb3ad3), as
+# printed by `python3 -m model codes`; chosen for the widest bandwidth margin with the phase
+# margin at least 57.5 degrees over corners, N, the control window and a count of +-1
+K_P_FIT, GAMMA_P = 15.0, 1.2
+K_I_FIT, GAMMA_I = 14.0, 2.1
 
 
-def pump_code(n):
-    """Both pumps' code for N: the current is I_unit (8 + code) with 8 + code = floor((N + 1) / 2).
+def _units_to_code(units):
+    return min(CODE_MAX, max(0, round(units) - UNITS_FIXED))
 
-    N = 20 gives code 2, N = 29 and 30 give code 7, so I / N stays within 5 % of its value at N = 30.
-    """
+
+def _check_n(n):
     if isinstance(n, bool) or not isinstance(n, int):
         raise ModelError(f"N must be an integer, not {n!r}")
     if not N_MIN <= n <= N_MAX:
         raise ModelError(f"N = {n} lies outside {N_MIN} to {N_MAX}")
-    return (n + 1) // 2 - CODE_OFFSET
+
+
+def trim_codes(count, m=COUNT_M):
+    """Integral and proportional codes from the first probe's count of fb at band 4.
+
+    A count of 0 (no fb) gives the largest codes; a count above the table's reach the smallest.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise ModelError(f"the count must be a whole number, not {count!r}")
+    if count == 0:
+        return CODE_MAX, CODE_MAX
+    ratio = m / count
+    return (_units_to_code(K_I_FIT * ratio ** GAMMA_I), _units_to_code(K_P_FIT * ratio ** GAMMA_P))
+
+
+def band4_count(f4, n, f_ref, m=COUNT_M):
+    """The search's count of fb over m reference cycles with the ring at f4: floor(m f4 / (N f_ref))."""
+    _check_n(n)
+    if f4 <= 0 or f_ref <= 0:
+        raise ModelError("frequencies must be positive")
+    return math.floor(m * f4 / (n * f_ref))
+
+
+def pump_code(n):
+    """Both pumps' code from N alone, for a search that does not count band 4 (band override):
+    6 + code = ceil(N / 2), so code 4 at N = 20 and 9 at N = 30."""
+    _check_n(n)
+    return (n + 1) // 2 - UNITS_FIXED
+
+
+def units(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= CODE_MAX:
+        raise ModelError(f"pump code {code!r} is not 0 to {CODE_MAX}")
+    return UNITS_FIXED + code
