@@ -17,7 +17,9 @@
 # cell list holds no bias, so the decks include the bias netlist from
 # build/netlist when SIGNOFF_NETLIST lacks it.
 #
-# Pump codes: 8 + code = ceil(N / 2), code 7 at N = 30 and code 2 at N = 20.
+# Pump codes: 6 + code units, code 0 to 15; the controller sets them from its first
+# search count. The bench judges the codes of 15 and 10 units (9 and 4), the N = 30 and
+# N = 20 currents of the N rule that the controller takes with the band override.
 #
 # Figures:
 #   vprop_pole_mhz   .ac: frequency where the impedance that cp_prop's current
@@ -30,12 +32,12 @@
 #                    difference of the two totals
 #   cpi_mismatch_pct, cpp_mismatch_pct
 #                    DC: largest |I_up - I_dn| / mean over vout = 0.40 .. vdd - 0.40 V
-#                    and over all eight pump codes, up or dn held on
-#   cpi_ua, cpp_ua   mean of I_up and I_dn at code 7 (N = 30), vout = vdd/2
+#                    and over all sixteen pump codes, up or dn held on
+#   cpi_ua, cpp_ua   mean of I_up and I_dn at code 9 (15 units), vout = vdd/2
 #   cpi_n20_ua, cpp_n20_ua
-#                    the same at code 2 (N = 20)
+#                    the same at code 4 (10 units)
 #   cpi_win_lo_v .. cpp_win_hi_v
-#                    the pumps' output window at code 7: the vout range around
+#                    the pumps' output window at code 9: the vout range around
 #                    vdd/2 over which the mismatch stays within 5 %
 #   pfd_reset_ps     transient: width of the both-high pulse of up and dn, ref
 #                    and fb edges coinciding (pumps and filter as the load)
@@ -50,17 +52,17 @@
 #                    value well below 100)
 #   cpi_offset_ps, cpp_offset_ps
 #                    net charge each pump puts into its held output in one
-#                    cycle with coinciding edges, over its code-7 current
+#                    cycle with coinciding edges, over its code-9 current
 #                    (positive: net up charge, as if ref led fb), vint = vdd/2
 #   cpi_offset_lo_ps, cpi_offset_hi_ps
 #                    the same with vint held at 0.40 V and at vdd - 0.40 V
 #   cpi_offset_n20_ps, cpi_offset_n20_lo_ps, cpi_offset_n20_hi_ps
-#                    cp_int's three at code 2, over its code-2 current
+#                    cp_int's three at code 4, over its code-4 current
 #   pfd_cp_power_uw  supply power of the PFD and both pumps (their bias branches
 #                    included, the bias cell on a supply of its own) over that cycle
 #   cpi_leak_na      DC: largest current out of or into the idle cp_int (enabled
-#                    at code 7, up and dn off, preset off) over vout = 0.40 .. vdd - 0.40 V
-#   cpi_leak_ps      the same as ps of a 25 ns reference cycle at its code-7 current
+#                    at code 9, up and dn off, preset off) over vout = 0.40 .. vdd - 0.40 V
+#   cpi_leak_ps      the same as ps of a 25 ns reference cycle at its code-9 current
 #   cpi_preset_ns    transient: time for preset to bring vint (C_I) from 0.40 V
 #                    and from vdd - 0.40 V to within 10 mV of vpreset, the slower
 source [file join [pwd] benches cputime.tcl]
@@ -179,14 +181,14 @@ vddb vddb 0 {vdd}
 vss vss 0 0
 Vref vref 0 {vdd/2}
 Vint vint 0 {vdd/2}
-* (a) cp_prop at code 7, enabled, both currents steered to its dummy node
-Xpa vss vdd vss vdd vdd vdd vdd vdd iba vpa vdd vss cp_prop
+* (a) cp_prop at code 9, enabled, both currents steered to its dummy node
+Xpa vss vdd vss vdd vdd vdd vss vss vdd iba vpa vdd vss cp_prop
 Xfa vint vpa vref vdd vss loop_filter
 Cvtoi vpa vss 50f
 * unit test current into vprop: v(vprop) is the impedance
 Iaca vss vpa DC 0 AC 1
 * (b) the same with vtoi's input
-Xpb vss vdd vss vdd vdd vdd vdd vdd ibb vpb vdd vss cp_prop
+Xpb vss vdd vss vdd vdd vdd vss vss vdd ibb vpb vdd vss cp_prop
 Xfb vint vpb vref vdd vss loop_filter
 Vring iring 0 1.0
 Xvb vint vpb vref ibv iring vdd vss vtoi
@@ -219,15 +221,15 @@ set cvtoi_ff [expr {50.0 + 1e3 * ($cv_pf - $cv50_pf)}]
 
 # ---------------------------------------------------------------- DC: mismatch
 # One instance of each pump with up held on and one with dn held on, plus an
-# idle cp_int (enabled at code 7, up and dn off, preset off: its output current
+# idle cp_int (enabled at code 9, up and dn off, preset off: its output current
 # is leakage). All outputs sit on one swept source vo through 0 V ammeters. The
 # code bits come from E-sources set by `alter` between sweeps, one sweep and one
 # data file per code (see the note on the pumps bench's run time: 33 instances
 # took minutes to set up, and under signoff's start-up, ngbehavior=hsa, about a
 # third of the sweep points need gmin stepping, some 0.25 s each).
-# Code 7 sweeps vo over 0.10 .. vdd - 0.10 V in 10 mV steps (the window search,
+# Code 9 sweeps vo over 0.10 .. vdd - 0.10 V in 10 mV steps (the window search,
 # the N = 30 currents and the leakage); the other codes sweep the control
-# window 0.40 .. vdd - 0.40 V in 25 mV steps (their mismatch; code 2 gives the
+# window 0.40 .. vdd - 0.40 V in 25 mV steps (their mismatch; code 4 gives the
 # N = 20 currents at vdd/2).
 set dc $common
 append dc [bias_inst bu ibiu ibpu]
@@ -241,30 +243,32 @@ Vpre vpre 0 {vdd/2}
 Va va 0 0.1
 Bo vo 0 V={v(va) + v(xs)*(vdd - 2*v(va))}
 Vx xs 0 0
+Vs3 s3 0 0
 Vs2 s2 0 0
 Vs1 s1 0 0
 Vs0 s0 0 0
+Eb3 b3 0 s3 0 {vdd}
 Eb2 b2 0 s2 0 {vdd}
 Eb1 b1 0 s1 0 {vdd}
 Eb0 b0 0 s0 0 {vdd}
-Xiu vdd vss vss vdd vdd vss vpre b2 b1 b0 ibiu oiu vdd vss cp_int
+Xiu vdd vss vss vdd vdd vss vpre b3 b2 b1 b0 ibiu oiu vdd vss cp_int
 Viu vo oiu 0
-Xid vss vdd vdd vss vdd vss vpre b2 b1 b0 ibid oid vdd vss cp_int
+Xid vss vdd vdd vss vdd vss vpre b3 b2 b1 b0 ibid oid vdd vss cp_int
 Vid vo oid 0
-Xpu vdd vss vss vdd vdd b2 b1 b0 ibpu opu vdd vss cp_prop
+Xpu vdd vss vss vdd vdd b3 b2 b1 b0 ibpu opu vdd vss cp_prop
 Vpu vo opu 0
-Xpd vss vdd vdd vss vdd b2 b1 b0 ibpd opd vdd vss cp_prop
+Xpd vss vdd vdd vss vdd b3 b2 b1 b0 ibpd opd vdd vss cp_prop
 Vpd vo opd 0
-XiL vss vdd vss vdd vdd vss vpre vdd vdd vdd ibL oL vdd vss cp_int
+XiL vss vdd vss vdd vdd vss vpre vdd vss vss vdd ibL oL vdd vss cp_int
 ViL vo oL 0
 .control
 set wr_singlescale
 }
-foreach c {7 0 1 2 3 4 5 6} {
-    foreach b {2 1 0} {
+foreach c {9 0 1 2 3 4 5 6 7 8 10 11 12 13 14 15} {
+    foreach b {3 2 1 0} {
         append dc "alter Vs$b dc=[expr {($c >> $b) & 1}]\n"
     }
-    if {$c == 7} {
+    if {$c == 9} {
         append dc "alter Va dc=0.1\ndc Vx 0 1 0.00625\n"
     } else {
         append dc "alter Va dc=0.4\ndc Vx 0 1 0.025\n"
@@ -275,7 +279,7 @@ append dc ".endc\n.end\n"
 set out [run_deck cpfilter_dc $dc]
 # Each table: column 0 the sweep, 1 v(vo), 2 cp_int up held, 3 cp_int dn held,
 # 4 cp_prop up held, 5 cp_prop dn held, 6 the idle cp_int.
-for {set c 0} {$c < 8} {incr c} {
+for {set c 0} {$c < 16} {incr c} {
     set tab($c) [read_columns [file join $dir cpfilter_dc_$c.txt]]
     foreach row $tab($c) {
         if {[llength $row] != 7} {
@@ -283,15 +287,15 @@ for {set c 0} {$c < 8} {incr c} {
         }
     }
 }
-set n7 [llength $tab(7)]
+set n7 [llength $tab(9)]
 if {$n7 != 161} {
-    fail "code 7: $n7 sweep points, 161 expected"
+    fail "code 9: $n7 sweep points, 161 expected"
 }
-set vdd [expr {2 * [lindex [lindex $tab(7) 80] 1]}]
-for {set c 0} {$c < 8} {incr c} {
+set vdd [expr {2 * [lindex [lindex $tab(9) 80] 1]}]
+for {set c 0} {$c < 16} {incr c} {
     set first [lindex [lindex $tab($c) 0] 1]
     set last [lindex [lindex $tab($c) end] 1]
-    set want [expr {$c == 7 ? 0.10 : 0.40}]
+    set want [expr {$c == 9 ? 0.10 : 0.40}]
     if {abs($first - $want) > 1e-6 || abs($last - ($vdd - $want)) > 1e-6} {
         fail "code $c: vo swept $first .. $last V, $want .. [expr {$vdd - $want}] V expected"
     }
@@ -307,7 +311,7 @@ proc pump_mm {row col} {
 }
 foreach tag {i p} col {2 4} {
     set worst 0.0
-    for {set c 0} {$c < 8} {incr c} {
+    for {set c 0} {$c < 16} {incr c} {
         foreach row $tab($c) {
             set vo [lindex $row 1]
             if {$vo < 0.40 - 1e-6 || $vo > $vdd - 0.40 + 1e-6} continue
@@ -319,35 +323,35 @@ foreach tag {i p} col {2 4} {
         }
     }
     set mis($tag) $worst
-    # code 7: current at mid and the window where the mismatch stays within 5 %
+    # code 9: current at mid and the window where the mismatch stays within 5 %
     set imid 80
-    set row [lindex $tab(7) $imid]
+    set row [lindex $tab(9) $imid]
     set iavg($tag) [expr {(-[lindex $row $col] + [lindex $row [expr {$col + 1}]]) / 2.0}]
     set lo $imid
     while {$lo > 0} {
-        set mm [pump_mm [lindex $tab(7) [expr {$lo - 1}]] $col]
+        set mm [pump_mm [lindex $tab(9) [expr {$lo - 1}]] $col]
         if {$mm < 0 || $mm > 5.0} break
         incr lo -1
     }
     set hi $imid
     while {$hi < $n7 - 1} {
-        set mm [pump_mm [lindex $tab(7) [expr {$hi + 1}]] $col]
+        set mm [pump_mm [lindex $tab(9) [expr {$hi + 1}]] $col]
         if {$mm < 0 || $mm > 5.0} break
         incr hi
     }
-    set win_lo($tag) [lindex [lindex $tab(7) $lo] 1]
-    set win_hi($tag) [lindex [lindex $tab(7) $hi] 1]
-    # code 2 at vdd/2
-    set row [lindex $tab(2) 20]
+    set win_lo($tag) [lindex [lindex $tab(9) $lo] 1]
+    set win_hi($tag) [lindex [lindex $tab(9) $hi] 1]
+    # code 4 at vdd/2
+    set row [lindex $tab(4) 20]
     if {abs([lindex $row 1] - $vdd / 2) > 1e-6} {
-        fail "code 2: point 20 at vout = [lindex $row 1] V, vdd/2 expected"
+        fail "code 4: point 20 at vout = [lindex $row 1] V, vdd/2 expected"
     }
     set iavg20($tag) [expr {(-[lindex $row $col] + [lindex $row [expr {$col + 1}]]) / 2.0}]
 }
 
 # leakage of the idle integral pump over the window, as ps of a reference cycle
 set leak 0.0
-foreach row $tab(7) {
+foreach row $tab(9) {
     set vo [lindex $row 1]
     if {$vo < 0.40 - 1e-6 || $vo > $vdd - 0.40 + 1e-6} continue
     set il [expr {abs([lindex $row 6])}]
@@ -369,8 +373,8 @@ vss vss 0 0
 Vpre vpre 0 {vdd/2}
 Vref vref 0 {vdd/2}
 Vpr preset 0 PWL(0 0 1n 0 1.05n {vdd})
-Xa vss vdd vss vdd vdd preset vpre vdd vdd vdd ia vinta vdd vss cp_int
-Xb vss vdd vss vdd vdd preset vpre vdd vdd vdd ib vintb vdd vss cp_int
+Xa vss vdd vss vdd vdd preset vpre vdd vss vss vdd ia vinta vdd vss cp_int
+Xb vss vdd vss vdd vdd preset vpre vdd vss vss vdd ib vintb vdd vss cp_int
 Xfa vinta vpa vref vdd vss loop_filter
 Xfb vintb vpb vref vdd vss loop_filter
 .ic v(vinta)=0.40 v(vintb)={vdd-0.40}
@@ -387,10 +391,10 @@ set preset_ns [expr {(max($tpa, $tpb) - 1e-9) * 1e9}]
 # ---------------------------------------------------------------- transient: PFD
 # 40 MHz. Cycle 0 settles, cycle 1 has coinciding edges, cycle 2 ref leads by
 # 100 ps, cycle 3 fb leads by 100 ps, cycles 4 and 5 the same by 20 ps. The PFD
-# drives both pumps at code 7; vint and vprop are held by sources so that each
+# drives both pumps at code 9; vint and vprop are held by sources so that each
 # pump's net charge per cycle can be read. Shorter decks (cycles 0 and 1) hold
-# vint at the ends of the control window at code 7, and at both ends and vdd/2
-# at code 2. Max step 3 ps, finer than T/200 of the 1.2 GHz output: with
+# vint at the ends of the control window at code 9, and at both ends and vdd/2
+# at code 4. Max step 3 ps, finer than T/200 of the 1.2 GHz output: with
 # 4 ps, ngspice stopped on a time step of 5e-24 s at a ref falling edge
 # (a time point landing on the source's breakpoint).
 set T 25e-9
@@ -407,7 +411,7 @@ proc pwl {edges} {
 }
 # One transient deck: the edge offsets of its cycles, the held vint, whether it
 # measures the PFD's edges, and the pumps' code.
-proc tran_deck {offs vint edges {code 7}} {
+proc tran_deck {offs vint edges {code 9}} {
     global common T t0
     set refe {}
     set fbe {}
@@ -419,7 +423,7 @@ proc tran_deck {offs vint edges {code 7}} {
     set ncyc [llength $offs]
     set tstop [expr {$t0 + $ncyc * $T}]
     set bits {}
-    foreach b {2 1 0} {
+    foreach b {3 2 1 0} {
         lappend bits [expr {($code >> $b) & 1 ? "vdd" : "vss"}]
     }
     set d $common
@@ -471,7 +475,7 @@ foreach {tag v} {lo 0.40 hi vdd-0.40} {
     set qend($tag) [measure $o qi]
 }
 foreach {tag v} {lo 0.40 mid vdd/2 hi vdd-0.40} {
-    set o [run_deck cpfilter_tran_n20_$tag [tran_deck {0 0} $v 0 2]]
+    set o [run_deck cpfilter_tran_n20_$tag [tran_deck {0 0} $v 0 4]]
     set q20($tag) [measure $o qi]
 }
 set tr_deck [tran_deck $offs vdd/2 1]

@@ -9,8 +9,6 @@ source [file join $root benches blocks.tcl]
 set NDIV    30
 set P       8
 set S       2
-set CODE_I  7
-set CODE_P  7
 set FREF    40e6
 set TREF    [expr {1.0 / $FREF}]
 set FC      [expr {$NDIV * $FREF}]
@@ -127,6 +125,12 @@ if {$search_band != $band} {
     fail "the search ends on band $search_band ([format %.2f [expr {$fsearch / 1e6}]] MHz at vpreset $vpreset V), which cannot reach N f_ref in the control window; tuning found band $band"
 }
 puts stderr "loop.tcl: the search ends on band $search_band, [format %.2f [expr {$fsearch / 1e6}]] MHz at vpreset $vpreset V"
+
+# Set both pump codes from the search's first count, band 4 at vpreset
+set band4 [osc_freq 4 $vpreset 0]
+if {[catch {exec python3 -m model trim $band4 --nominal 2>@stderr} out]} { fail "python3 -m model trim failed: $out" }
+if {![regexp -line "^$NDIV (\\d+) (\\d+) (\\d+)$" $out -> count4 CODE_I CODE_P]} { fail "unparsed pump codes: $out" }
+puts stderr "loop.tcl: band 4 at [format %.2f [expr {$band4 / 1e6}]] MHz, count $count4, pump codes $CODE_I (integral) and $CODE_P (proportional)"
 
 # Fit f(vint, vprop - vref) from vpreset to the lock point
 # Every point is a transistor deck of osclib at this corner. The frequency is taken as a
@@ -328,8 +332,8 @@ proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves cont
     foreach s {vco prescaler divider falix_core} { append t ".include [file join $root spice $s.sp]\n" }
     append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVhold hold 0 0\n$sources"
     foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
-    foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
-    foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
+    foreach i {3 2 1 0} b [bits $CODE_I 4] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
+    foreach i {3 2 1 0} b [bits $CODE_P 4] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
     foreach i {3 2 1 0} b [bits $P 4] { append t "Vp$i p$i 0 [level $b]\n" }
     foreach i {1 0} b [bits $S 2] { append t "Vs$i s$i 0 [level $b]\n" }
     set pwl "0 0"
@@ -344,7 +348,7 @@ proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves cont
         append t "Vref refs 0 PWL($pwl)\n"
     }
     append t "Rref refs ref 500\n"
-    append t "xpll ref out en cp_en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+    append t "xpll ref out en cp_en preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
     append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\nCfb fb 0 5f\n"
     foreach {n v} $ic { append t ".ic v($n)=$v\n" }
     foreach {n v} $nodeset { append t ".nodeset v($n)=$v\n" }
@@ -372,8 +376,8 @@ proc loop_cells {} {
     set t "xbias en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
     append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
     append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
-    append t "xcpi up upb dn dnb cp_en preset vpreset icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
-    append t "xcpp up upb dn dnb cp_en icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
+    append t "xcpi up upb dn dnb cp_en preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
+    append t "xcpp up upb dn dnb cp_en icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
     append t "xlf vint vprop vref vdd 0 loop_filter\n"
     append t "xvmon vint vlow vhigh vdd 0 vmon\n"
     append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
@@ -394,8 +398,8 @@ set clock_part [clock milliseconds]
 set t "* bias operating point, pumps off, preset on\n.include $::osc::header\n.include $::osc::netlist\n"
 append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVcpen cp_en 0 0\nVpreset preset 0 {vdd}\nVref ref 0 0\nVfb fb 0 0\n"
 foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
-foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
-foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
+foreach i {3 2 1 0} b [bits $CODE_I 4] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
+foreach i {3 2 1 0} b [bits $CODE_P 4] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
 append t [loop_cells]
 append t "Vring vring 0 $vring_preset\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 append t ".option $::osc::options\n.control\nop\n"
@@ -459,8 +463,8 @@ proc settling_deck {maxstep} {
     append t "Vpreset preset 0 PWL(0 {vdd} $THOLD {vdd} [expr {$THOLD + 100e-12}] 0)\n"
     append t "Vcpen cp_en 0 PWL(0 0 $THOLD 0 [expr {$THOLD + 100e-12}] {vdd})\n"
     foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
-    foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
-    foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
+    foreach i {3 2 1 0} b [bits $CODE_I 4] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
+    foreach i {3 2 1 0} b [bits $CODE_P 4] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
 
     # reference: 50 ps edges through 500 Ohm, DSTEP later from TSTEP on
     set pwl "0 0"
@@ -564,10 +568,9 @@ puts "settle_ref_spur_2_dbc = [dict get $settle sp ref_spur_2_dbc]"
 # The model takes the pumps, the filter and vtoi's inputs from the same decks as bench
 # model, and K_I and K_P from this run's fit at the settled vint.
 set clock_part [clock milliseconds]
-if {$CODE_I != $CODE_P} { fail "the model takes one pump code, not $CODE_I and $CODE_P" }
-if {[catch {::blocks::pump_rows loop_pump [list $CODE_I] $vwin_low $vwin_high $vpreset} result]} { fail $result }
+if {[catch {::blocks::pump_rows loop_pump [lsort -integer -unique [list $CODE_I $CODE_P]] $vwin_low $vwin_high $vpreset} result]} { fail $result }
 lassign $result vref_pump pump_rows
-if {[catch {::blocks::filter loop_ac $CODE_I $vpreset $vring 1e6} result]} { fail $result }
+if {[catch {::blocks::filter loop_ac $CODE_P $vpreset $vring 1e6} result]} { fail $result }
 lassign $result r_prop c_prop c_int -
 set x_end [expr {$vint_end - $vint0}]
 set kint_end 0.0
@@ -577,7 +580,7 @@ for {set i 1} {$i < [llength $coef]} {incr i} {
 set step_inputs [file join $dir loop_model_inputs.txt]
 set fh [open $step_inputs w]
 puts $fh "# bench loop, corner $corner: the settling run's lock point"
-puts $fh "f_ref_hz $FREF\nn $NDIV\ncode $CODE_I\nk_int $kint_end\nk_prop $kprop\nvint_v $vint_end\nvref_v $vref_pump"
+puts $fh "f_ref_hz $FREF\nn $NDIV\ncode_i $CODE_I\ncode_p $CODE_P\nk_int $kint_end\nk_prop $kprop\nvint_v $vint_end\nvref_v $vref_pump"
 puts $fh [format "filter %.6e %.6e %.6e" $r_prop $c_prop $c_int]
 puts $fh "static_ps $static_signed\nstep_ps [expr {$DSTEP * 1e12}]"
 puts $fh [join $pump_rows "\n"]

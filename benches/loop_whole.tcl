@@ -25,8 +25,6 @@ set DSTEP  1e-9
 set TSTOP  5.0e-6
 set T0     [expr {$TSTOP - 1e-6}]
 set MAXSTEP 16p
-set CODE_I 7
-set CODE_P 7
 
 ::osc::setup
 set vdd $::osc::vdd
@@ -45,6 +43,12 @@ set ftarget [expr {$NDIV * $FREF}]
 set clock0 [clock seconds]
 lassign [osc_tune $ftarget] band vint0 fosc
 puts stderr "loop_whole: band $band, vint preset $vint0 V ([format %.4f [expr {$fosc / 1e9}]] GHz), tuned in [expr {[clock seconds] - $clock0}] s"
+
+# Set both pump codes from the search's first count, band 4 at vpreset
+set band4 [osc_freq 4 [osc_vpreset] 0]
+if {[catch {exec python3 -m model trim $band4 --nominal 2>@stderr} out]} { puts stderr "loop_whole: python3 -m model trim failed: $out"; exit 1 }
+if {![regexp -line "^$NDIV (\\d+) (\\d+) (\\d+)$" $out -> count4 CODE_I CODE_P]} { puts stderr "loop_whole: unparsed pump codes: $out"; exit 1 }
+puts stderr "loop_whole: band 4 at [format %.2f [expr {$band4 / 1e6}]] MHz, count $count4, pump codes $CODE_I (integral) and $CODE_P (proportional)"
 
 # Write the deck
 set t "* FALIX whole-transistor settling run, N = $NDIV, band $band, vint preset $vint0\n"
@@ -69,11 +73,11 @@ for {set k 0} {1} {incr k} {
 append t "Vref refs 0 PWL($pwl)\nRref refs ref 500\n"
 append t "Ven en 0 {vdd}\nVpreset preset 0 0\nVhold hold 0 0\n"
 foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
-foreach i {2 1 0} b [bits $CODE_I 3] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
-foreach i {2 1 0} b [bits $CODE_P 3] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
+foreach i {3 2 1 0} b [bits $CODE_I 4] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
+foreach i {3 2 1 0} b [bits $CODE_P 4] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
 foreach i {3 2 1 0} b [bits $P 4] { append t "Vp$i p$i 0 [level $b]\n" }
 foreach i {1 0} b [bits $S 2] { append t "Vs$i s$i 0 [level $b]\n" }
-append t "xpll ref out en en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+append t "xpll ref out en en preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
 append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 
 # Hold vint at the preset while the bias starts

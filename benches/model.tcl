@@ -28,17 +28,13 @@ set dir $::osc::dir
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]
 set clock_bench [clock milliseconds]
 
-# Find the control window and the pump code of each N
+# Find the control window
 lassign [::osc::window] wl wh
 set vpre [osc_vpreset]
-set codes [dict create]
-foreach line [python_lines codes] {
-    if {![regexp {^(\d+) (\d+)$} $line -> n code]} { fail "unparsed pump code line: $line" }
-    dict set codes $n $code
-}
-set code_list [lsort -integer -unique [dict values $codes]]
-set f_hi [expr {[tcl::mathfunc::max {*}[dict keys $codes]] * $FREF}]
-puts stderr "model.tcl: corner $corner, window $wl to $wh V, vpreset $vpre V, pump codes $code_list"
+set n_list {}
+for {set n 20} {$n <= 30} {incr n} { lappend n_list $n }
+set f_hi [expr {[tcl::mathfunc::max {*}$n_list] * $FREF}]
+puts stderr "model.tcl: corner $corner, window $wl to $wh V, vpreset $vpre V"
 
 # Measure the bands on the window's grid with vprop at vref +- DVPROP
 # The grid holds both window edges and vpreset, where the search compares the bands. Only
@@ -47,7 +43,19 @@ set grid [list $wl [expr {($wl + $vpre) / 2}] $vpre [expr {($vpre + $wh) / 2}] $
 set steps [list -$DVPROP $DVPROP]
 
 # Seed osclib's run lengths, which it estimates from points at vprop = vref only
-::osc::batch [lmap b {0 1 2 3 4 5 6 7} {list $b $vpre 0}] -name model_seed
+set seeds [::osc::batch [lmap b {0 1 2 3 4 5 6 7} {list $b $vpre 0}] -name model_seed]
+
+# Find the pump codes the controller takes from its first count, band 4 at vpreset
+set band4 [dict get [lindex $seeds 4] f]
+set code_list {}
+foreach line [python_lines trim $band4] {
+    if {![regexp {^(\d+) (\d+) (\d+) (\d+)$} $line -> n count code_i code_p]} { fail "unparsed pump code line: $line" }
+    lappend code_list $code_i $code_p
+}
+set code_list [lsort -integer -unique $code_list]
+lassign [lindex [python_lines trim $band4 --nominal] end] n30 count30 code30_i code30
+if {$n30 != 30} { fail "no nominal count at N = 30" }
+puts stderr [format "model.tcl: band 4 at vpreset %.2f MHz, count %d at N = 30, pump codes %s" [expr {$band4 / 1e6}] $count30 $code_list]
 
 # Find the bands that hold some N f_ref
 set points {}
@@ -58,7 +66,7 @@ foreach b {0 1 2 3 4 5 6 7} {
     lassign [lmap r [lrange $results [expr {4 * $b}] [expr {4 * $b + 3}]] {dict get $r f}] low_minus low_plus high_minus high_plus
     set f_low [expr {($low_minus + $low_plus) / 2}]
     set f_high [expr {($high_minus + $high_plus) / 2}]
-    set holds [llength [lmap n [dict keys $codes] {expr {$f_low <= $n * $FREF && $n * $FREF <= $f_high ? $n : [continue]}}]]
+    set holds [llength [lmap n $n_list {expr {$f_low <= $n * $FREF && $n * $FREF <= $f_high ? $n : [continue]}}]]
     puts stderr [format "model.tcl: band %d, %.1f to %.1f MHz over the window, holds %d of the N f_ref" $b [expr {$f_low / 1e6}] [expr {$f_high / 1e6}] $holds]
     if {$holds} { lappend kept $b }
 }
@@ -84,7 +92,6 @@ puts stderr "model.tcl: bands $kept; oscillator points: 8 seeds, 32 at the windo
 # Pump currents and the loop filter with vtoi's inputs
 if {[catch {::blocks::pump_rows model_pump $code_list $wl $wh $vpre} result]} { fail $result }
 lassign $result vref pump_rows
-set code30 [dict get $codes 30]
 if {[catch {::blocks::filter model_ac $code30 $vpre $vring $FZ_CI} result]} { fail $result }
 lassign $result r_prop c_prop c_int c_int10
 puts stderr [format "model.tcl: R_P %.3f kOhm, C_P %.4f pF, C_I %.4f pF at %.0f kHz, %.4f pF at %.0f kHz" \
@@ -95,7 +102,7 @@ puts stderr [format "model.tcl: R_P %.3f kOhm, C_P %.4f pF, C_I %.4f pF at %.0f 
 set inputs [file join $dir model_inputs.txt]
 set fh [open $inputs w]
 puts $fh "# bench model, corner $corner: block decks of this run"
-puts $fh "f_ref_hz $FREF\nwindow_v $wl $wh\nvpreset_v $vpre\nvref_v $vref\ndvprop_v $DVPROP"
+puts $fh "f_ref_hz $FREF\nwindow_v $wl $wh\nvpreset_v $vpre\nvref_v $vref\ndvprop_v $DVPROP\nband4_hz $band4"
 puts $fh [format "filter %.6e %.6e %.6e" $r_prop $c_prop $c_int]
 puts $fh [join $osc_rows "\n"]
 puts $fh [join $pump_rows "\n"]

@@ -7,12 +7,12 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from .codes import N_MIN, N_MAX, pump_code
+from .codes import N_MIN, N_MAX, search_counts, trim_codes
 from .errors import ModelError
 from .loop import Loop
 
 # record: number of values after the record's name
-SCALARS = {"f_ref_hz": 1, "window_v": 2, "vpreset_v": 1, "vref_v": 1, "dvprop_v": 1, "filter": 3}
+SCALARS = {"f_ref_hz": 1, "window_v": 2, "vpreset_v": 1, "vref_v": 1, "dvprop_v": 1, "filter": 3, "band4_hz": 1}
 TABLES = {"osc": 4, "pump": 6}
 
 
@@ -58,7 +58,7 @@ def read_inputs(path):
     """Records of bench model's input file.
 
     Scalars: f_ref_hz, window_v (low high), vpreset_v, vref_v, dvprop_v, filter (R_P ohm,
-    C_P F, C_I F). Tables: osc (band, vint V, vprop - vref V, f Hz) and pump (code, vout V,
+    C_P F, C_I F), band4_hz (band 4 at vpreset and vprop = vref, the search's first probe). Tables: osc (band, vint V, vprop - vref V, f Hz) and pump (code, vout V,
     integral up, integral dn, proportional up, proportional dn, each A and positive).
     """
     return read_records(path, SCALARS, TABLES)
@@ -159,9 +159,11 @@ def pump_currents(pump, code, vout):
 
 
 def sweep(scalars, tables):
-    """Every case of the loop: for each N, the locked band at every vint of the control window's
-    grid, with K_I and K_P there, the integral pump's current at vout = vint and the proportional
-    pump's at vref. Returns a list of dicts: n, band, vint, code and the loop's figures."""
+    """Every case of the loop: for each N, each count the search's first probe can read and
+    the codes the controller takes from it, the locked band at every vint of the control
+    window's grid, with K_I and K_P there, the integral pump's current at vout = vint and the
+    proportional pump's at vref. Returns a list of dicts: n, count, code_i, code_p, band, vint
+    and the loop's figures."""
     window = scalars["window_v"]
     if not window[0] < scalars["vpreset_v"] < window[1]:
         raise ModelError(f"vpreset {scalars['vpreset_v']} V outside the window {window}")
@@ -170,17 +172,19 @@ def sweep(scalars, tables):
     f_ref = scalars["f_ref_hz"]
     cases = []
     for n in range(N_MIN, N_MAX + 1):
-        code = pump_code(n)
         band = locked_band(bands, n * f_ref, scalars["vpreset_v"])
-        for vint, k_int, k_prop in zip(band.vint, band.k_int, band.k_prop):
-            i_int, _, _, _ = pump_currents(tables["pump"], code, vint)
-            _, i_prop, _, _ = pump_currents(tables["pump"], code, scalars["vref_v"])
-            loop = Loop(k_int=k_int, k_prop=k_prop, i_int=i_int, i_prop=i_prop, c_int=c_int,
-                        r_prop=r_prop, c_prop=c_prop, n=n, f_ref=f_ref)
-            case = dict(n=n, band=band.code, vint=float(vint), code=code, k_int=float(k_int),
-                        k_prop=float(k_prop), i_int=i_int, i_prop=i_prop)
-            case.update(loop.figures())
-            cases.append(case)
+        for count in search_counts(scalars["band4_hz"], n, f_ref):
+            code_i, code_p = trim_codes(count)
+            _, i_prop, _, _ = pump_currents(tables["pump"], code_p, scalars["vref_v"])
+            for vint, k_int, k_prop in zip(band.vint, band.k_int, band.k_prop):
+                i_int, _, _, _ = pump_currents(tables["pump"], code_i, vint)
+                loop = Loop(k_int=k_int, k_prop=k_prop, i_int=i_int, i_prop=i_prop, c_int=c_int,
+                            r_prop=r_prop, c_prop=c_prop, n=n, f_ref=f_ref)
+                case = dict(n=n, count=count, code_i=code_i, code_p=code_p, band=band.code,
+                            vint=float(vint), k_int=float(k_int), k_prop=float(k_prop),
+                            i_int=i_int, i_prop=i_prop)
+                case.update(loop.figures())
+                cases.append(case)
     return cases
 
 

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from .blocks import read_inputs, sweep, worst, fit_bands, pump_currents
-from .codes import N_MIN, N_MAX, pump_code
+from .codes import N_MIN, N_MAX, band4_count, pump_code, search_counts, trim_codes
 from .errors import ModelError
 from .loop import Loop
 from .step import read_step_inputs, read_track, step_error_pct
@@ -17,6 +17,14 @@ def note(text):
 def print_codes(args):
     for n in range(N_MIN, N_MAX + 1):
         print(n, pump_code(n))
+
+
+def print_trim(args):
+    """Each N's counts of the search's first probe with the ring at f4, and the codes they give."""
+    for n in range(N_MIN, N_MAX + 1):
+        counts = [band4_count(args.f4, n, args.f_ref)] if args.nominal else search_counts(args.f4, n, args.f_ref)
+        for count in counts:
+            print(n, count, *trim_codes(count))
 
 
 def print_sweep(args):
@@ -36,16 +44,18 @@ def print_sweep(args):
     for n in range(N_MIN, N_MAX + 1):
         mine = [c for c in cases if c["n"] == n]
         band = bands[mine[0]["band"]]
+        count = band4_count(scalars["band4_hz"], n, f_ref)
+        code_i, code_p = trim_codes(count)
         vint, k_int, k_prop = band.lock_point(n * f_ref)
-        i_int, _, mm_int, _ = pump_currents(tables["pump"], pump_code(n), vint)
-        _, i_prop, _, mm_prop = pump_currents(tables["pump"], pump_code(n), scalars["vref_v"])
+        i_int, _, mm_int, _ = pump_currents(tables["pump"], code_i, vint)
+        _, i_prop, _, mm_prop = pump_currents(tables["pump"], code_p, scalars["vref_v"])
         at_lock = Loop(k_int=k_int, k_prop=k_prop, i_int=i_int, i_prop=i_prop, c_int=c_int,
                        r_prop=r_prop, c_prop=c_prop, n=n, f_ref=f_ref).figures()
-        note(f"N {n} code {pump_code(n)} band {band.code} lock vint {vint:.3f} V: "
+        note(f"N {n} count {count} codes {code_i} {code_p} band {band.code} lock vint {vint:.3f} V: "
              f"K_I {k_int / 1e6:.0f} K_P {k_prop / 1e6:.0f} MHz/V, I_I {i_int * 1e6:.2f} "
              f"I_P {i_prop * 1e6:.2f} uA (up/dn {100 * mm_int:.1f} {100 * mm_prop:.1f} %), "
              f"f_c {at_lock['fc_hz'] / 1e6:.3f} MHz, PM {at_lock['pm_deg']:.1f} deg, "
-             f"-3 dB {at_lock['bw_hz'] / 1e6:.3f} MHz; over the window -3 dB "
+             f"-3 dB {at_lock['bw_hz'] / 1e6:.3f} MHz; over the window and counts -3 dB "
              f"{min(c['bw_hz'] for c in mine) / 1e6:.3f} to {max(c['bw_hz'] for c in mine) / 1e6:.3f} MHz, "
              f"PM from {min(c['pm_deg'] for c in mine):.1f} deg")
     if args.write:
@@ -60,10 +70,10 @@ def print_sweep(args):
     bw_max = worst(cases, "bw_hz", max)
     pm_min = worst(cases, "pm_deg", min)
     note("every figure below is an estimate of the phase-domain model from this corner's block decks, "
-         f"over N = {N_MIN} to {N_MAX} and the locked band's vint grid over the control window "
+         f"over N = {N_MIN} to {N_MAX}, the search's counts +-1 and the locked band's vint grid over the control window "
          f"({len(cases)} cases)")
     for label, case in (("lowest -3 dB", bw_min), ("highest -3 dB", bw_max), ("lowest margin", pm_min)):
-        note(f"{label}: N {case['n']} band {case['band']} vint {case['vint']:.3f} V")
+        note(f"{label}: N {case['n']} count {case['count']} codes {case['code_i']} {case['code_p']} band {case['band']} vint {case['vint']:.3f} V")
     figures = [
         ("bw_min_mhz", bw_min["bw_hz"] / 1e6, "%.4f"),
         ("bw_max_mhz", bw_max["bw_hz"] / 1e6, "%.4f"),
@@ -108,6 +118,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("codes", help="pump code for each N").set_defaults(run=print_codes)
+    trim = commands.add_parser("trim", help="each N's search counts with the ring at f4 (band 4 at vpreset) and their pump codes")
+    trim.add_argument("f4", type=float, help="band 4 at vpreset, Hz")
+    trim.add_argument("--f-ref", type=float, default=40e6)
+    trim.add_argument("--nominal", action="store_true", help="only floor(M f4 / (N f_ref))")
+    trim.set_defaults(run=print_trim)
     run = commands.add_parser("sweep", help="the loop over N and the control window from a bench's inputs")
     run.add_argument("inputs")
     run.add_argument("--write", help="file for every case's figures")

@@ -69,6 +69,13 @@ def band4_count(f4, n, f_ref, m=COUNT_M):
     return math.floor(m * f4 / (n * f_ref))
 
 
+def search_counts(f4, n, f_ref, m=COUNT_M):
+    """The counts a search can read for N: the count window holds floor(m f4 / (N f_ref)) or one
+    more fb edge by its phase, and the Gray counter's sampling moves it by one at most."""
+    count = band4_count(f4, n, f_ref, m)
+    return [c for c in (count - 1, count, count + 1) if c > 0]
+
+
 def pump_code(n):
     """Both pumps' code from N alone, for a search that does not count band 4 (band override):
     6 + code = ceil(N / 2), so code 4 at N = 20 and 9 at N = 30."""

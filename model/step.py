@@ -8,22 +8,22 @@ from .blocks import pump_currents, read_records
 from .errors import ModelError
 from .loop import Loop
 
-STEP_SCALARS = {"f_ref_hz": 1, "n": 1, "code": 1, "k_int": 1, "k_prop": 1, "vint_v": 1, "vref_v": 1,
+STEP_SCALARS = {"f_ref_hz": 1, "n": 1, "code_i": 1, "code_p": 1, "k_int": 1, "k_prop": 1, "vint_v": 1, "vref_v": 1,
                 "filter": 3, "static_ps": 1, "step_ps": 1}
 STEP_TABLES = {"pump": 6}
 
 
 def read_step_inputs(path):
-    """The settling run's operating point: f_ref_hz, n, code (both pumps), k_int and k_prop
+    """The settling run's operating point: f_ref_hz, n, code_i and code_p, k_int and k_prop
     (Hz/V at the lock point), vint_v and vref_v (where each pump's current is taken), filter
     (R_P, C_P, C_I), static_ps (fb - ref at rest) and step_ps (the reference's late step),
     with bench model's pump table. Returns (loop, static_ps, step_ps)."""
     scalars, tables = read_records(path, STEP_SCALARS, STEP_TABLES)
-    n, code = scalars["n"], scalars["code"]
-    if n != round(n) or code != round(code):
-        raise ModelError(f"{path}: n and code must be integers, not {n} and {code}")
-    i_int, _, _, _ = pump_currents(tables["pump"], code, scalars["vint_v"])
-    _, i_prop, _, _ = pump_currents(tables["pump"], code, scalars["vref_v"])
+    n, code_i, code_p = scalars["n"], scalars["code_i"], scalars["code_p"]
+    if any(x != round(x) for x in (n, code_i, code_p)):
+        raise ModelError(f"{path}: n and the codes must be integers, not {n}, {code_i} and {code_p}")
+    i_int, _, _, _ = pump_currents(tables["pump"], int(code_i), scalars["vint_v"])
+    _, i_prop, _, _ = pump_currents(tables["pump"], int(code_p), scalars["vref_v"])
     r_prop, c_prop, c_int = scalars["filter"]
     loop = Loop(k_int=scalars["k_int"], k_prop=scalars["k_prop"], i_int=i_int, i_prop=i_prop,
                 c_int=c_int, r_prop=r_prop, c_prop=c_prop, n=int(round(n)), f_ref=scalars["f_ref_hz"])

@@ -1,5 +1,5 @@
 * FALIX core below the controller
-.subckt falix_core ref out bias_en cp_en preset band2 band1 band0 icpi2 icpi1 icpi0 icpp2 icpp1 icpp0
+.subckt falix_core ref out bias_en cp_en preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0
 + p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd vss
 
 * reference currents, vref and vpreset
@@ -12,8 +12,8 @@ xlock ref up dn phase_ok vdd vss lockdet
 * pumps and loop filter
 * cp_en low stops both pumps, so vprop rests at vref during the band search; preset
 * holds vint at vpreset.
-xcpi up upb dn dnb cp_en preset vpreset icpi2 icpi1 icpi0 iref_cpi vint vdd vss cp_int
-xcpp up upb dn dnb cp_en icpp2 icpp1 icpp0 iref_cpp vprop vdd vss cp_prop
+xcpi up upb dn dnb cp_en preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd vss cp_int
+xcpp up upb dn dnb cp_en icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd vss cp_prop
 xlf vint vprop vref vdd vss loop_filter
 
 * oscillator and window flags

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 import pytest
 
-from model import Loop, ModelError, pump_code
+from model import Loop, ModelError
+from model.codes import search_counts, trim_codes
 from model.blocks import read_inputs, fit_bands, locked_band, pump_currents, sweep, worst
 
 F_REF = 40e6
@@ -31,18 +32,18 @@ def k_prop(band, vint):
 
 def unit_current(code, vout):
     """Integral pump current at a code; the proportional pump has five times as much."""
-    return 0.6e-6 * (8 + code) * (1 + 0.05 * (vout - VREF))
+    return 0.6e-6 * (6 + code) * (1 + 0.05 * (vout - VREF))
 
 
 def input_lines(bands=range(8), drop=None, extra=()):
     lines = [f"f_ref_hz {F_REF}", f"window_v {WINDOW[0]} {WINDOW[1]}", f"vpreset_v {VPRESET}",
-             f"vref_v {VREF}", f"dvprop_v {DVPROP}", f"filter {R_P} {C_P} {C_I}"]
+             f"vref_v {VREF}", f"dvprop_v {DVPROP}", f"filter {R_P} {C_P} {C_I}", f"band4_hz {band_f0(4)}"]
     for band in bands:
         for vint in GRID:
             for dv in (-DVPROP, DVPROP):
                 f = band_f0(band) + K_INT * (vint - VPRESET) + k_prop(band, vint) * dv
                 lines.append(f"osc {band} {vint} {dv} {f:.9e}")
-    for code in range(2, 8):
+    for code in range(16):
         for vout in np.arange(0.38, 1.43, 0.04):
             i = unit_current(code, vout)
             lines.append(f"pump {code} {vout:.3f} {i * 1.02:.6e} {i * 0.98:.6e} {5 * i * 1.01:.6e} {5 * i * 0.99:.6e}")
@@ -136,7 +137,7 @@ def test_pump_currents(tmp_path):
     assert mm_int == pytest.approx(0.04, rel=1e-6)
     assert mm_prop == pytest.approx(0.02, rel=1e-6)
     with pytest.raises(ModelError):
-        pump_currents(tables["pump"], 1, 0.9)
+        pump_currents(tables["pump"], 16, 0.9)
     with pytest.raises(ModelError):
         pump_currents(tables["pump"], 7, 1.6)
     negative = tables["pump"].copy()
@@ -153,13 +154,17 @@ def test_sweep_worst_cases(tmp_path):
     expected = []
     for n in range(20, 31):
         band = locked_band(bands, n * F_REF, VPRESET)
-        code = pump_code(n)
-        for vint in GRID:
-            loop = Loop(k_int=K_INT, k_prop=k_prop(band.code, vint), i_int=unit_current(code, vint),
-                        i_prop=5 * unit_current(code, VREF), c_int=C_I, r_prop=R_P, c_prop=C_P,
-                        n=n, f_ref=F_REF)
-            expected.append((loop.bandwidth(), loop.phase_margin(), n, band.code, vint))
-    assert len(cases) == len(expected) == 11 * len(GRID)
+        # the count floor(32 f4 / (N f_ref)) and one either side
+        count = int(32 * band_f0(4) / (n * F_REF))
+        assert search_counts(band_f0(4), n, F_REF) == [count - 1, count, count + 1]
+        for c in (count - 1, count, count + 1):
+            code_i, code_p = trim_codes(c)
+            for vint in GRID:
+                loop = Loop(k_int=K_INT, k_prop=k_prop(band.code, vint), i_int=unit_current(code_i, vint),
+                            i_prop=5 * unit_current(code_p, VREF), c_int=C_I, r_prop=R_P, c_prop=C_P,
+                            n=n, f_ref=F_REF)
+                expected.append((loop.bandwidth(), loop.phase_margin(), n, band.code, vint))
+    assert len(cases) == len(expected) == 3 * 11 * len(GRID)
     low = min(expected)
     high = max(expected)
     assert worst(cases, "bw_hz", min)["bw_hz"] == pytest.approx(low[0], rel=1e-4)

@@ -131,7 +131,7 @@ def test_missing_parameter_raises():
         Loop.from_dict(dict(values, c_int=4.5e-12, c_ii=1.0))
 
 
-@pytest.mark.parametrize("n,code", [(20, 2), (21, 3), (22, 3), (23, 4), (26, 5), (28, 6), (29, 7), (30, 7)])
+@pytest.mark.parametrize("n,code", [(20, 4), (21, 5), (22, 5), (23, 6), (26, 7), (28, 8), (29, 9), (30, 9)])
 def test_pump_code(n, code):
     assert pump_code(n) == code
 

@@ -115,7 +115,8 @@ def test_track_reads_and_checks_its_edges(tmp_path):
 
 STEP_INPUTS = """f_ref_hz 40e6
 n 30
-code 7
+code_i 7
+code_p 7
 k_int 500e6
 k_prop 400e6
 vint_v 0.9
@@ -134,7 +135,7 @@ def test_step_inputs(tmp_path):
     assert (static, step) == (-6.0, 1000.0)
     assert one.i_int == pytest.approx((5e-6 + 5.2e-6 + 4.8e-6 + 5.0e-6) / 4)
     assert one.i_prop == pytest.approx((35e-6 + 36e-6 + 34e-6 + 35e-6) / 4)
-    for line in ("code 7\n", "static_ps -6\n"):
+    for line in ("code_i 7\n", "static_ps -6\n"):
         with pytest.raises(ModelError):
             read_step_inputs(write(tmp_path / "bad.txt", STEP_INPUTS.replace(line, "")))
     with pytest.raises(ModelError):
