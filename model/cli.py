@@ -4,19 +4,79 @@ import argparse
 import sys
 
 from .blocks import read_inputs, sweep, worst, fit_bands, pump_currents
-from .codes import N_MIN, N_MAX, pump_code
+from .codes import (CODE_MAX, COUNT_M, GAMMA_I, GAMMA_P, K_I_FIT, K_P_FIT, N_MIN, N_MAX,
+                    UNITS_FIXED, pump_code, trim_codes)
 from .errors import ModelError
 from .loop import Loop
 from .step import read_step_inputs, read_track, step_error_pct
+
+COUNT_TOP = 255
+SV_COMMAND = "python3 -m model codes --sv rtl/falix_pump_table.svh"
 
 
 def note(text):
     print(f"model: {text}", file=sys.stderr)
 
 
+def code_runs():
+    """Runs of equal codes over the 8-bit count, as (first count, last count, code_I, code_P)."""
+    runs = []
+    for count in range(COUNT_TOP + 1):
+        codes = trim_codes(count)
+        if runs and tuple(runs[-1][2:]) == codes:
+            runs[-1][1] = count
+        else:
+            runs.append([count, count, *codes])
+    return [tuple(run) for run in runs]
+
+
+def pump_table_sv():
+    lines = [
+        "// FALIX pump code table",
+        f"// Generated from model/codes.py by `{SV_COMMAND}`. Do not edit.",
+        f"// Units {UNITS_FIXED} + code: integral {K_I_FIT} (M / C4)^{GAMMA_I}, proportional {K_P_FIT} (M / C4)^{GAMMA_P},",
+        f"// M = {COUNT_M}, C4 the first probe's count of fb with vint at vpreset, codes 0 to {CODE_MAX}",
+        "",
+        "// Return {icpi, icpp} for the first probe's count",
+        "function automatic logic [7:0] pump_trim(input logic [7:0] count);",
+    ]
+    runs = code_runs()
+    for first, last, code_int, code_prop in runs[:-1]:
+        lines.append(f"  if (count <= 8'd{last}) return {{4'd{code_int}, 4'd{code_prop}}};")
+    lines.append(f"  return {{4'd{runs[-1][2]}, 4'd{runs[-1][3]}}};")
+    lines.append("endfunction")
+    return "\n".join(lines) + "\n"
+
+
 def print_codes(args):
+    if CODE_MAX > 15:
+        raise ModelError(f"codes up to {CODE_MAX} do not fit the table's 4 bits")
+    if args.sv:
+        try:
+            with open(args.sv, "w") as handle:
+                handle.write(pump_table_sv())
+        except OSError as error:
+            raise ModelError(f"cannot write {args.sv}: {error.strerror}")
+        note(f"wrote {args.sv}")
+        return
+
+    # Print the count's runs, then the fallback for each N
+    print(f"first probe: count of fb over M = {COUNT_M} reference cycles with vint at vpreset, "
+          f"units = {UNITS_FIXED} + code")
+    print(f"{'count':>9} {'M/count':>15} {'icpi':>5} {'icpp':>5}")
+    for first, last, code_int, code_prop in code_runs():
+        span = f"{first}" if first == last else f"{first}-{last}"
+        if first == 0:
+            ratios = f">= {COUNT_M / last:.3f}" if last else "-"
+        elif first == last:
+            ratios = f"{COUNT_M / first:.3f}"
+        else:
+            ratios = f"{COUNT_M / last:.3f}-{COUNT_M / first:.3f}"
+        print(f"{span:>9} {ratios:>15} {code_int:>5} {code_prop:>5}")
+    print(f"band override: both codes from N, {UNITS_FIXED} + code = ceil(N / 2)")
+    print(f"{'N':>9} {'code':>5}")
     for n in range(N_MIN, N_MAX + 1):
-        print(n, pump_code(n))
+        print(f"{n:>9} {pump_code(n):>5}")
 
 
 def print_sweep(args):
@@ -107,7 +167,9 @@ def print_step(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("codes", help="pump code for each N").set_defaults(run=print_codes)
+    codes = commands.add_parser("codes", help="pump codes for each count of the first probe, and for each N")
+    codes.add_argument("--sv", metavar="FILE", help="write the controller's table as a SystemVerilog function")
+    codes.set_defaults(run=print_codes)
     run = commands.add_parser("sweep", help="the loop over N and the control window from a bench's inputs")
     run.add_argument("inputs")
     run.add_argument("--write", help="file for every case's figures")
