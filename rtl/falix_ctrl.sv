@@ -16,8 +16,8 @@ module falix_ctrl
   output logic        cp_en,
   output logic        preset,
   output logic [2:0]  band,
-  output logic [2:0]  icpi,
-  output logic [2:0]  icpp,
+  output logic [3:0]  icpi,
+  output logic [3:0]  icpp,
   output logic [3:0]  p,
   output logic [1:0]  s,
   output logic        hold,
@@ -32,7 +32,8 @@ module falix_ctrl
   typedef enum logic [1:0] {
     SP_HOLD   = 2'd0,
     SP_SETTLE = 2'd1,
-    SP_COUNT  = 2'd2
+    SP_COUNT  = 2'd2,
+    SP_LOAD   = 2'd3
   } search_phase_t;
 
   function automatic logic [W-1:0] to_gray(input logic [W-1:0] value);
@@ -153,8 +154,8 @@ module falix_ctrl
   logic [4:0]    n_reg;
   logic          band_override;
   logic [2:0]    band_forced;
-  logic          pump_override;
-  logic [2:0]    icpi_forced, icpp_forced;
+  logic          int_override, prop_override;
+  logic [3:0]    icpi_forced, icpp_forced;
   logic          loss_sticky, n_refused, out_of_range, no_fb;
   logic [1:0]    retries;
   logic          lock_q;
@@ -168,11 +169,12 @@ module falix_ctrl
   logic [2:0]    last_band;
   logic [W-1:0]  counts [8];
   logic [7:0]    counted;
+  logic [W-1:0]  first_count;
 
   // Derive P, S and the pump code from N
   logic [3:0] p_of_n;
   logic [1:0] s_of_n;
-  logic [2:0] code_of_n;
+  logic [3:0] code_of_n;
   logic [5:0] n_up3;
   logic [4:0] n_up1;
 
@@ -180,7 +182,12 @@ module falix_ctrl
   assign p_of_n    = n_up3[5:2];
   assign s_of_n    = 2'(6'(p_of_n) * 6'd4 - 6'(n_reg));
   assign n_up1     = n_reg + 5'd1;
-  assign code_of_n = 3'(n_up1[4:1] - 4'(CODE_OFFSET));
+  assign code_of_n = n_up1[4:1] - 4'(CODE_OFFSET);
+
+  // Look up both pump codes from the first probe's count
+  logic [7:0] trimmed;
+
+  assign trimmed = pump_trim(first_count);
 
   // Decode the register write
   logic write_n, write_band, write_pump, write_status, n_legal, restart;
@@ -223,19 +230,28 @@ module falix_ctrl
     timer        <= '0;
     step         <= '0;
     counted      <= '0;
+    first_count  <= '0;
   endtask
 
-  // Finish the search on a band and release the loop
-  task automatic start_acquire(input logic [2:0] chosen, input logic [W-1:0] chosen_count);
-    state        <= S_ACQUIRE;
+  // Finish the search on a band and load the pump codes one cycle before the pumps start.
+  // The band override leaves no count of the first band, so the codes then follow N.
+  task automatic finish_search(input logic [2:0] chosen, input logic [W-1:0] chosen_count);
+    search_phase <= SP_LOAD;
     band         <= chosen;
+    icpi         <= int_override ? icpi_forced : (band_override ? code_of_n : trimmed[7:4]);
+    icpp         <= prop_override ? icpp_forced : (band_override ? code_of_n : trimmed[3:0]);
+    out_of_range <= (chosen == 3'd0 || chosen == 3'd7) && distance(chosen_count) > W'(RANGE_COUNTS);
+  endtask
+
+  // Release the loop
+  task automatic start_acquire();
+    state        <= S_ACQUIRE;
     preset       <= 1'b0;
     cp_en        <= 1'b1;
     timer        <= 6'd1;
     windows      <= '0;
     ok_run       <= '0;
     fb_mark      <= fb_now;
-    out_of_range <= (chosen == 3'd0 || chosen == 3'd7) && distance(chosen_count) > W'(RANGE_COUNTS);
   endtask
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
@@ -245,7 +261,8 @@ module falix_ctrl
       n_reg         <= 5'(N_RESET);
       band_override <= 1'b0;
       band_forced   <= '0;
-      pump_override <= 1'b0;
+      int_override  <= 1'b0;
+      prop_override <= 1'b0;
       icpi_forced   <= '0;
       icpp_forced   <= '0;
       loss_sticky   <= 1'b0;
@@ -262,6 +279,7 @@ module falix_ctrl
       step          <= '0;
       last_band     <= '0;
       counted       <= '0;
+      first_count   <= '0;
       for (int i = 0; i < 8; i++) counts[i] <= '0;
       bias_en       <= 1'b0;
       cp_en         <= 1'b0;
@@ -270,8 +288,8 @@ module falix_ctrl
       band          <= 3'(BAND_FIRST);
       p             <= 4'((N_RESET + 3) / 4);
       s             <= 2'(4 * ((N_RESET + 3) / 4) - N_RESET);
-      icpi          <= 3'((N_RESET + 1) / 2 - CODE_OFFSET);
-      icpp          <= 3'((N_RESET + 1) / 2 - CODE_OFFSET);
+      icpi          <= 4'((N_RESET + 1) / 2 - CODE_OFFSET);
+      icpp          <= 4'((N_RESET + 1) / 2 - CODE_OFFSET);
     end else begin
 
       // Store register writes
@@ -287,10 +305,13 @@ module falix_ctrl
         band_override <= wdata[3];
         band_forced   <= wdata[2:0];
       end
-      if (write_pump) begin
-        pump_override <= wdata[7];
-        icpi_forced   <= wdata[5:3];
-        icpp_forced   <= wdata[2:0];
+      if (write_pump && wdata[6]) begin
+        int_override <= wdata[7];
+        icpi_forced  <= wdata[3:0];
+      end
+      if (write_pump && !wdata[6]) begin
+        prop_override <= wdata[7];
+        icpp_forced   <= wdata[3:0];
       end
       if (write_status) begin
         if (wdata[0]) loss_sticky <= 1'b0;
@@ -328,8 +349,6 @@ module falix_ctrl
                   band <= band_override ? band_forced : 3'(BAND_FIRST);
                   p    <= p_of_n;
                   s    <= s_of_n;
-                  icpi <= pump_override ? icpi_forced : code_of_n;
-                  icpp <= pump_override ? icpp_forced : code_of_n;
                 end
                 if (timer == 6'(HOLD_CYCLES)) begin
                   hold         <= 1'b0;
@@ -358,29 +377,32 @@ module falix_ctrl
                   timer         <= '0;
                   step          <= step + 1'b1;
                   if (band_override) begin
-                    start_acquire(band, window_count);
+                    finish_search(band, window_count);
                   end else if (step == 2'd0) begin
-                    band <= slow ? band + 3'd2 : band - 3'd2;
+                    first_count <= window_count;
+                    band        <= slow ? band + 3'd2 : band - 3'd2;
                   end else if (step == 2'd1) begin
                     band <= slow ? band + 3'd1 : band - 3'd1;
                   end else if (step == 2'd2) begin
                     last_band <= band;
                     if (neighbour[3])
-                      start_acquire(band, window_count);
+                      finish_search(band, window_count);
                     else if (counted[neighbour[2:0]])
-                      start_acquire(nearer, nearer == band ? window_count : counts[neighbour[2:0]]);
+                      finish_search(nearer, nearer == band ? window_count : counts[neighbour[2:0]]);
                     else
                       band <= neighbour[2:0];
                   end else begin
                     if (distance(counts[last_band]) <= distance(window_count))
-                      start_acquire(last_band, counts[last_band]);
+                      finish_search(last_band, counts[last_band]);
                     else
-                      start_acquire(band, window_count);
+                      finish_search(band, window_count);
                   end
                 end else begin
                   timer <= timer + 1'b1;
                 end
               end
+
+              SP_LOAD: start_acquire();
 
               default: state <= S_RESET;
             endcase
@@ -448,7 +470,7 @@ module falix_ctrl
     case (addr)
       ADDR_N:    rdata = {11'd0, n_reg};
       ADDR_BAND: rdata = {12'd0, band_override, band_forced};
-      ADDR_PUMP: rdata = {8'd0, pump_override, 1'b0, icpi_forced, icpp_forced};
+      ADDR_PUMP: rdata = {first_count, icpi, icpp};
       default:   rdata = {2'd0, n_refused, no_fb, out_of_range, state == S_FAIL, retries, loss_sticky, lock,
                           band, state};
     endcase

@@ -28,7 +28,7 @@ module falix_ctrl_tb;
   real   grid [0:4];
   real   band_f [0:39];
   real   band_kp [0:39];
-  real   pump_iu [0:7], pump_id [0:7], pump_pu [0:7], pump_pd [0:7];
+  real   pump_iu [0:15], pump_id [0:15], pump_pu [0:15], pump_pd [0:15];
   integer model_band [20:30];
 
   // Controller
@@ -37,7 +37,8 @@ module falix_ctrl_tb;
   logic [7:0]  wdata;
   wire  [15:0] rdata;
   wire         lock, bias_en, cp_en, preset, hold;
-  wire  [2:0]  band, icpi, icpp;
+  wire  [2:0]  band;
+  wire  [3:0]  icpi, icpp;
   wire  [3:0]  p;
   wire  [1:0]  s;
   logic        fb, phase_ok, vlow, vhigh;
@@ -73,11 +74,11 @@ module falix_ctrl_tb;
   real  last_ref_rise = 0.0;
 
   // Monitors
-  integer x_errors = 0, period_errors = 0, unheld_changes = 0;
+  integer x_errors = 0, period_errors = 0, unheld_changes = 0, pumped_code_changes = 0, late_codes = 0;
   integer ref_rises = 0, fb_rises = 0;
   real    phase_error = 0.0, slip_base = 0.0;
   real    first_slip = INF;
-  real    ps_change = -INF, last_load = -INF;
+  real    ps_change = -INF, last_load = -INF, code_change = -INF;
   logic [3:0] p_last = 4'd8;
   logic [1:0] s_last = 2'd2;
   bit     x_armed = 0;
@@ -143,7 +144,7 @@ module falix_ctrl_tb;
         end
       end
       else if (key == "pump") begin
-        if ($sscanf(line, "%s %d %f %f %f %f", key, code, v[0], v[1], v[2], v[3]) == 6 && code >= 0 && code < 8) begin
+        if ($sscanf(line, "%s %d %f %f %f %f", key, code, v[0], v[1], v[2], v[3]) == 6 && code >= 0 && code < 16) begin
           pump_iu[code] = v[0];
           pump_id[code] = v[1];
           pump_pu[code] = v[2];
@@ -169,9 +170,9 @@ module falix_ctrl_tb;
       end
     end
     $fclose(fh);
-    // Ten scalar records, 8 bands, 8 codes and 11 N
-    if (bad || count != 10 + 8 + 8 + 11) begin
-      $display("bench error: %s holds %0d of the 37 records expected", path, count);
+    // Ten scalar records, 8 bands, 16 codes and 11 N
+    if (bad || count != 10 + 8 + 16 + 11) begin
+      $display("bench error: %s holds %0d of the 45 records expected", path, count);
       $display("failures = 1");
       $finish;
     end
@@ -311,6 +312,23 @@ module falix_ctrl_tb;
     p_last = p;
     s_last = s;
   end
+
+  // The codes must settle a reference cycle before the pumps start and hold while they run
+  always @(icpi or icpp) begin
+    if (rst_n === 1'b1 && x_armed) begin
+      if (cp_en === 1'b1) begin
+        pumped_code_changes++;
+        $display("  pump code changed with cp_en high at %.3f us", $realtime / 1000);
+      end
+      code_change = $realtime;
+    end
+  end
+
+  always @(posedge cp_en)
+    if (x_armed && $realtime - code_change < T_REF - 1.0) begin
+      late_codes++;
+      $display("  pumps on %.1f ns after a code change at %.3f us", $realtime - code_change, $realtime / 1000);
+    end
 
   always @(hold) begin
     if (hold === 1'b1) begin
@@ -483,6 +501,15 @@ module falix_ctrl_tb;
     write_reg(ADDR_N, 8'(n));
   endtask
 
+  // Read a register between two reference edges
+  task automatic read_reg(input logic [1:0] a, output logic [15:0] value);
+    @(negedge clk_ref);
+    addr = a;
+    #(1.0);
+    value = rdata;
+    addr = ADDR_STATUS;
+  endtask
+
   function automatic integer status_bits(input integer low, input integer width);
     return (dut.rdata >> low) & ((1 << width) - 1);
   endfunction
@@ -499,6 +526,8 @@ module falix_ctrl_tb;
     x_errors = 0;
     period_errors = 0;
     unheld_changes = 0;
+    pumped_code_changes = 0;
+    late_codes = 0;
     first_slip = INF;
     cases++;
     $display("case %s: start at %.3f us", name, $realtime / 1000);
@@ -515,6 +544,8 @@ module falix_ctrl_tb;
     check(x_errors == 0, $sformatf("%0d unknown outputs", x_errors));
     check(period_errors == 0, $sformatf("%0d divider periods other than the old or new N", period_errors));
     check(unheld_changes == 0, $sformatf("%0d changes of P or S with hold low", unheld_changes));
+    check(pumped_code_changes == 0, $sformatf("%0d changes of a pump code with cp_en high", pumped_code_changes));
+    check(late_codes == 0, $sformatf("%0d starts of the pumps within a cycle of a code change", late_codes));
     if (case_fails) failures++;
     $display("case %s: %s (%0d failed checks, %.3f us)", case_name, case_fails ? "FAIL" : "pass", case_fails,
              ($realtime - case_start) / 1000);
@@ -588,6 +619,27 @@ module falix_ctrl_tb;
     return best;
   endfunction
 
+  // Pump codes in use: the table at the first count read back, which must lie within one count
+  // of band 4 at vpreset, or the codes of N when the band override leaves band 4 uncounted
+  task automatic check_codes(input integer n, input bit by_n, output integer first_count);
+    logic [15:0] value;
+    logic [7:0]  codes;
+    integer      expected;
+    read_reg(ADDR_PUMP, value);
+    first_count = value[15:8];
+    check(value[7:4] === icpi && value[3:0] === icpp, "codes read back differ from icpi and icpp");
+    if (by_n) begin
+      check(icpi == (n + 1) / 2 - CODE_OFFSET && icpp == icpi, "pump codes not 6 + code = ceil(N / 2)");
+    end else begin
+      expected = $floor(COUNT_M * preset_freq(BAND_FIRST) / (n * f_ref));
+      codes = pump_trim(value[15:8]);
+      check(first_count >= expected - 1 && first_count <= expected + 1,
+            $sformatf("first count %0d, band %0d at vpreset gives %0d", first_count, BAND_FIRST, expected));
+      check(icpi == codes[7:4] && icpp == codes[3:0],
+            $sformatf("pump codes %0d and %0d, the table gives %0d and %0d", icpi, icpp, codes[7:4], codes[3:0]));
+    end
+  endtask
+
   // Cases
 
   task automatic case_reset();
@@ -605,6 +657,7 @@ module falix_ctrl_tb;
   task automatic case_cold_start(input integer n);
     bit ok;
     real at, t0, lock_us, error;
+    integer first_count;
     begin_case($sformatf("cold_start_n%0d", n));
     cold_start(n);
     t0 = $realtime;
@@ -619,7 +672,8 @@ module falix_ctrl_tb;
             "band neither within 9.1 % of N f_ref at vpreset nor the nearest band");
       check(vint > win_low && vint < win_high, "vint outside the control window at lock");
       check(p == p_of(n) && s == 4 * p_of(n) - n, "P and S do not give N");
-      check(icpi == (n + 1) / 2 - CODE_OFFSET && icpp == icpi, "pump codes not 8 + code = ceil(N / 2)");
+      check_codes(n, 0, first_count);
+      $display("  N %0d: first count %0d, codes icpi %0d icpp %0d", n, first_count, icpi, icpp);
       check(lock_us <= LOCK_LIMIT_US, $sformatf("lock time %.3f us above %.1f us", lock_us, LOCK_LIMIT_US));
       if (lock_us > worst_lock_us) begin
         worst_lock_us = lock_us;
@@ -635,7 +689,7 @@ module falix_ctrl_tb;
   task automatic case_band_edge();
     bit ok;
     real factors [0:2];
-    integer b, expected;
+    integer b, expected, first_count;
     begin_case("band_edge_r1");
     b = model_band[30] > 0 ? model_band[30] - 1 : 0;
     factors[0] = 1.11;
@@ -650,7 +704,11 @@ module falix_ctrl_tb;
                expected < 7 ? expected + 1 : expected - 1,
                100 * band_error(expected < 7 ? expected + 1 : expected - 1, 30));
       start_locked(30, ok);
-      if (ok) $display("  lock on band %0d, nearest band %0d", band, expected);
+      if (ok) begin
+        check_codes(30, 0, first_count);
+        $display("  lock on band %0d, nearest band %0d, first count %0d, codes icpi %0d icpp %0d", band, expected,
+                 first_count, icpi, icpp);
+      end
       check(ok && band == expected, $sformatf("no lock on the nearest band at %.2f of a preset", factors[i]));
     end
     freq_scale = 1.0;
@@ -806,7 +864,7 @@ module falix_ctrl_tb;
   task automatic case_band_override();
     bit ok, off_band;
     real at, t0;
-    integer searched;
+    integer searched, first_count;
     begin_case("band_override");
     start_locked(30, ok);
     searched = band;
@@ -825,17 +883,24 @@ module falix_ctrl_tb;
     write_reg(ADDR_BAND, 8'h08 | 8'(searched));
     wait_lock(SETTLE_LIMIT, ok, at);
     check(ok && band == searched, "no lock on the searched band given as override");
+    check_codes(30, 1, first_count);
+    check(first_count == 0, "a first count kept under the band override");
+    $display("  override band %0d: codes icpi %0d icpp %0d", searched, icpi, icpp);
     write_reg(ADDR_BAND, 8'h00);
     wait_lock(SETTLE_LIMIT, ok, at);
     check(ok && band == searched, "no lock on the searched band after the override was cleared");
+    check_codes(30, 0, first_count);
     end_case();
   endtask
 
+  // Register 2: bit 7 enable, bit 6 the pump (1 integral), bits 3:0 the code
   task automatic case_pump_override();
     bit ok;
     real at, t0;
+    integer first_count;
     begin_case("pump_override");
     start_locked(30, ok);
+    write_reg(ADDR_PUMP, 8'hc0);
     write_reg(ADDR_PUMP, 8'h80);
     t0 = $realtime;
     wait_state(S_SEARCH, 1000.0, ok);
@@ -844,9 +909,42 @@ module falix_ctrl_tb;
              ($realtime - t0) / 1000);
     check(icpi == 0 && icpp == 0, "pump override not applied");
     check(lock === 1'b1 || dut.state === S_FAIL, "neither lock nor a failure status within 20 us");
+    write_reg(ADDR_PUMP, 8'h40);
     write_reg(ADDR_PUMP, 8'h00);
     wait_lock(SETTLE_LIMIT, ok, at);
-    check(ok && icpi == 7 && icpp == 7, "no lock at the codes of N = 30 after the override was cleared");
+    check(ok, "no lock after the override was cleared");
+    check_codes(30, 0, first_count);
+    end_case();
+  endtask
+
+  // Override one pump while the other keeps the table's code, then the other, then neither
+  task automatic case_pump_override_each();
+    bit ok;
+    real at;
+    integer first_count;
+    logic [7:0] codes;
+    begin_case("pump_override_each");
+    start_locked(30, ok);
+    write_reg(ADDR_PUMP, 8'h8f);
+    wait_state(S_SEARCH, 1000.0, ok);
+    wait_lock(SETTLE_LIMIT, ok, at);
+    codes = pump_trim(8'(dut.first_count));
+    $display("  proportional code 15 at N 30: lock %0d, codes icpi %0d icpp %0d", ok, icpi, icpp);
+    check(ok, "no lock with the proportional pump at code 15");
+    check(icpp == 15 && icpi == codes[7:4], "proportional override not applied alone");
+    write_reg(ADDR_PUMP, 8'h00);
+    write_reg(ADDR_PUMP, 8'hcf);
+    wait_state(S_SEARCH, 1000.0, ok);
+    wait_lock(SETTLE_LIMIT, ok, at);
+    codes = pump_trim(8'(dut.first_count));
+    $display("  integral code 15 at N 30: lock %0d, codes icpi %0d icpp %0d", ok, icpi, icpp);
+    check(ok, "no lock with the integral pump at code 15");
+    check(icpi == 15 && icpp == codes[3:0], "integral override not applied alone");
+    write_reg(ADDR_PUMP, 8'h40);
+    wait_state(S_SEARCH, 1000.0, ok);
+    wait_lock(SETTLE_LIMIT, ok, at);
+    check(ok, "no lock after both overrides were cleared");
+    check_codes(30, 0, first_count);
     end_case();
   endtask
 
@@ -1044,6 +1142,7 @@ module falix_ctrl_tb;
     if (selected("bad_n")) case_bad_n();
     if (selected("band_override")) case_band_override();
     if (selected("pump_override")) case_pump_override();
+    if (selected("pump_override_each")) case_pump_override_each();
     if (selected("reference_stopped")) case_ref_stop();
     if (selected("temperature_ramp_up")) case_temperature(1);
     if (selected("temperature_ramp_down")) case_temperature(0);

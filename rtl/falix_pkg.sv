@@ -28,17 +28,22 @@ package falix_pkg;
   // fb watchdog, in fb cycles with no change of the reference's slow toggle
   localparam int WATCHDOG_FB = 16;
 
-  // Division ratio and pump code: 8 + code = ceil(N / 2)
+  // Division ratio, and the pump codes' fixed part: 6 + code units, and 6 + code = ceil(N / 2)
+  // when the band override leaves the codes to N
   localparam int N_MIN = 20;
   localparam int N_MAX = 30;
   localparam int N_RESET = 30;
-  localparam int CODE_OFFSET = 8;
+  localparam int CODE_OFFSET = 6;
 
   // Register addresses
   localparam logic [1:0] ADDR_N = 2'd0;
   localparam logic [1:0] ADDR_BAND = 2'd1;
   localparam logic [1:0] ADDR_PUMP = 2'd2;
   localparam logic [1:0] ADDR_STATUS = 2'd3;
+
+  // Pump codes from the first probe's count, generated from the model's rule.
+  // Include by the path from the project's root, where the bench and the synthesis check run.
+  `include "rtl/falix_pump_table.svh"
 
   typedef enum logic [2:0] {
     S_RESET   = 3'd0,

@@ -6,9 +6,9 @@
 yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-# Read the cells' ports, the package and the controller
+# Read the cells' ports, the package and the controller; the package includes the pump table by its path from the root
 read_liberty -lib $liberty
-read_slang rtl/falix_pkg.sv rtl/falix_ctrl.sv --top falix_ctrl
+read_slang -I . rtl/falix_pkg.sv rtl/falix_ctrl.sv --top falix_ctrl
 hierarchy -check -top falix_ctrl
 
 # Refuse latches before and after generic synthesis

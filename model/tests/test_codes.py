@@ -11,6 +11,7 @@ from model.codes import COUNT_M, UNITS_FIXED, pump_code, trim_codes
 
 ROOT = Path(__file__).parents[2]
 TABLE = ROOT / "rtl" / "falix_pump_table.svh"
+PACKAGE = ROOT / "rtl" / "falix_pkg.sv"
 
 
 # Worked by hand from units = 14 (32 / C)^2.1 and 15 (32 / C)^1.2, code = round(units) - 6 in 0 to 15:
@@ -80,6 +81,14 @@ def test_generated_table_matches_the_rule(tmp_path):
 def test_table_reader_sees_a_changed_code():
     text = TABLE.read_text().replace("return {4'd8, 4'd9};", "return {4'd9, 4'd8};")
     assert table_codes(text)[32] == (9, 8)
+
+
+def test_package_matches_the_rule():
+    text = PACKAGE.read_text()
+    values = dict(re.findall(r"localparam int (\w+) = (\d+);", text))
+    assert int(values["COUNT_M"]) == COUNT_M
+    assert int(values["COUNT_WIDTH"]) == 8
+    assert int(values["CODE_OFFSET"]) == UNITS_FIXED
 
 
 def test_codes_prints_both_tables(capsys):
