@@ -7,10 +7,13 @@ import shlex
 import sys
 from pathlib import Path
 
+# Take the pump DAC's fixed part and code range from the model's rule
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.codes import CODE_MAX, UNITS_FIXED  # noqa: E402
+
 GRID_POINTS = 5
 BANDS = 8
-CODES = 8
-CODE_OFFSET = 8
+CODES = CODE_MAX + 1
 
 
 class CaseError(Exception):
@@ -102,22 +105,26 @@ def band_table(osc, dvprop):
 
 
 def pump_table(pumps, vpreset):
-    """Each code's four currents at the vout nearest vpreset; codes not measured scale by 8 + code."""
+    """Each code's four currents at the vout nearest vpreset; codes not measured scale by 6 + code."""
     by_code = {}
     for code, vout, *currents in pumps:
+        if not 0 <= code <= CODE_MAX or code != int(code):
+            raise CaseError(f"pump code {code:g} is not 0 to {CODE_MAX}")
+        if len(currents) != 4:
+            raise CaseError(f"pump code {code:g} has {len(currents)} currents, 4 expected")
         best = by_code.get(int(code))
         if best is None or abs(vout - vpreset) < abs(best[0] - vpreset):
             by_code[int(code)] = (vout, currents)
     if not by_code:
         raise CaseError("no pump rows")
-    units = [sum(c[i] / (CODE_OFFSET + code) for code, (_, c) in by_code.items()) / len(by_code)
+    units = [sum(c[i] / (UNITS_FIXED + code) for code, (_, c) in by_code.items()) / len(by_code)
              for i in range(4)]
     table = {}
     for code in range(CODES):
         if code in by_code:
             table[code] = (by_code[code][1], "measured")
         else:
-            table[code] = ([unit * (CODE_OFFSET + code) for unit in units], "scaled")
+            table[code] = ([unit * (UNITS_FIXED + code) for unit in units], "scaled")
     return table
 
 
@@ -196,7 +203,7 @@ def write_cases(corner, model_dir, lockdet_log, out, command, runs):
         note = " # window ends from the log, inner points from the nearest measured band" if band in derived else ""
         lines.append(f"band {band} " + " ".join(f"{f:.6e}" for f in freqs) + " "
                      + " ".join(f"{k:.6e}" for k in gains) + note)
-    lines.append("# code, integral up and dn, proportional up and dn (A) at vpreset; 'scaled' codes by 8 + code")
+    lines.append(f"# code, integral up and dn, proportional up and dn (A) at vpreset; 'scaled' codes by {UNITS_FIXED} + code")
     for code in range(CODES):
         currents, source = codes[code]
         lines.append(f"pump {code} " + " ".join(f"{i:.6e}" for i in currents) + f" # {source}")
