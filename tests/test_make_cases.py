@@ -30,10 +30,10 @@ def write_model(folder, measured=6, pump_low=None, osc_text=None):
             lines.append(f"osc {band} {vint} {-DVPROP} {f - K_PROP * DVPROP:.6e}")
     if osc_text:
         lines.append(osc_text)
-    for code in range(2, 8):
+    for code in range(4, 10):
         unit = 1e-6 if pump_low is None else pump_low
         for vout, scale in ((0.86, 3.0), (0.90, 1.0), (0.94, 2.0)):
-            i = unit * (8 + code) * scale
+            i = unit * (6 + code) * scale
             lines.append(f"pump {code} {vout} {i:.6e} {1.1 * i:.6e} {7 * i:.6e} {7.2 * i:.6e}")
     (folder / "model_inputs.txt").write_text("\n".join(lines) + "\n")
     cases = ["n band vint code"] + [f"{n} {min((n - 20) // 2, 5)} 0.9 0" for n in range(20, 31)]
@@ -80,9 +80,17 @@ def test_bands_from_the_log(tmp_path):
 def test_pumps_at_vpreset_and_scaled(tmp_path):
     write_model(tmp_path)
     pumps = {int(r[0]): [float(x) for x in r[1:5]] for r in generate(tmp_path)["pump"]}
-    assert pumps[7] == pytest.approx([15e-6, 16.5e-6, 105e-6, 108e-6], rel=1e-6)
-    assert pumps[0] == pytest.approx([8e-6, 8.8e-6, 56e-6, 57.6e-6], rel=1e-6)
-    assert pumps[2][0] < pumps[3][0] < pumps[7][0]
+    assert sorted(pumps) == list(range(16))
+    assert pumps[9] == pytest.approx([15e-6, 16.5e-6, 105e-6, 108e-6], rel=1e-6)
+    assert pumps[0] == pytest.approx([6e-6, 6.6e-6, 42e-6, 43.2e-6], rel=1e-6)
+    assert pumps[15] == pytest.approx([21e-6, 23.1e-6, 147e-6, 151.2e-6], rel=1e-6)
+    assert pumps[4][0] < pumps[5][0] < pumps[9][0]
+
+
+def test_pump_code_out_of_range_fails(tmp_path):
+    write_model(tmp_path, osc_text="pump 16 0.9 1e-6 1e-6 7e-6 7e-6")
+    with pytest.raises(make_cases.CaseError):
+        generate(tmp_path)
 
 
 def test_scalars_and_model_bands(tmp_path):
