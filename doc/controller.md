@@ -21,7 +21,7 @@ The core pins match `falix_core`'s controller ports.
 | cp_en | out | enable of both pumps |
 | preset | out | holds vint at vpreset |
 | band[2:0] | out | oscillator band |
-| icpi[2:0], icpp[2:0] | out | integral and proportional pump codes |
+| icpi[3:0], icpp[3:0] | out | integral and proportional pump codes, 6 + code units of current each |
 | p[3:0], s[1:0] | out | division ratio N = 4P − S |
 | hold | out | keeps both divider counters in load |
 | fb | in | divider output |
@@ -39,7 +39,7 @@ samples through two flip-flops, so a count window reads within one edge of the t
 |---|---|---|---|---|
 | 0 | N | 4:0 | 30 | 20 to 30 is taken and runs the search; any other value is refused, sets n_refused and keeps N |
 | 1 | band override | 3 enable, 2:0 band | 0 | runs the search; with the enable set the search counts the given band once and keeps it |
-| 2 | pump override | 7 enable, 5:3 icpi, 2:0 icpp | 0 | runs the search; with the enable set both codes are taken from here |
+| 2 | pump override | 7 enable, 6 pump (1 integral, 0 proportional), 3:0 code | 0 | runs the search; sets or clears the override of the selected pump only |
 | 3 | status | see below | | bit 0 clears loss, bit 1 clears n_refused |
 
 | Status bits | Field |
@@ -54,10 +54,39 @@ samples through two flip-flops, so a count window reads within one edge of the t
 | 12 | no_fb: the last count window saw no fb edge |
 | 13 | n_refused, sticky |
 
-Without an override, P = ceil(N/4), S = 4P − N and both pump codes follow
-8 + code = ceil(N/2), so code 2 at N = 20 and code 7 at N = 30. A write in RESET or BIAS is
-stored and used by the first search. A write in any other state, LOCKED included, goes
-back to SEARCH at once, so N, the band and the codes never change under a locked loop.
+Address 2 reads back the first count C4 in bits 15:8, icpi in bits 7:4 and icpp in bits
+3:0. Each pump keeps its own override enable and code, both reset to 0, so one pump can be
+forced while the other follows the rule below. P = ceil(N/4) and S = 4P − N. A write in
+RESET or BIAS is stored and used by the first search. A write in any other state, LOCKED
+included, goes back to SEARCH at once, so N, the band and the codes never change under a
+locked loop.
+
+## Pump codes
+
+Both pumps are 4-bit DACs over a fixed part, I = I_unit (6 + code). The loop's bandwidth
+follows K_P/f of the ring, which spreads over corners and N, so the codes are trimmed from a
+measurement of the ring. The search's first probe counts fb on band 4 with vint held at
+vpreset for M reference cycles. That count C4 gives M/C4 = f_target/f4, how far the target
+lies above the ring's frequency at a fixed current, and each pump takes
+units = K (M/C4)^γ, rounded and clamped to codes 0 to 15. The table of C4 against the two
+codes is generated from the model's rule into `rtl/falix_pump_table.svh` by
+`python3 -m model codes --sv rtl/falix_pump_table.svh`, and `python3 -m model codes`
+prints it. With the band override set the search does not count band 4, so both codes
+follow N alone, 6 + code = ceil(N/2) (code 4 at N = 20, code 9 at N = 30). A pump's own
+override takes precedence over both.
+
+| Parameter | Value |
+|---|---|
+| Fixed part, code range | 6 units, 0 to 15 |
+| Integral pump | K = 14.0, γ = 2.1 |
+| Proportional pump | K = 15.0, γ = 1.2 |
+| C4 from 0 (no fb) to 24 | both codes 15 |
+| C4 of 32 | icpi 8, icpp 9 |
+| C4 of 65 or more | both codes 0 |
+
+The codes are loaded in the cycle the search ends, together with the chosen band, while
+cp_en is still low. ACQUIRE turns the pumps on one reference cycle later, and the codes then
+hold through ACQUIRE and LOCKED.
 
 ## States
 
@@ -73,13 +102,14 @@ RESET ──► BIAS ──(20 cycles)──► SEARCH ──(band chosen)──
 
 - RESET: everything off, preset on, hold on. One cycle after reset, bias_en rises.
 - BIAS: waits for the bias cell and the ring to settle, pumps off, vint held at vpreset.
-- SEARCH: raises hold, loads P, S, the pump codes and the first band one cycle later,
-  and releases hold after two more cycles. Each probe then sets a band, waits 8 cycles
+- SEARCH: raises hold, loads P, S and the first band one cycle later, and releases hold
+  after two more cycles. Each probe then sets a band, waits 8 cycles
   and counts fb over M = 32 cycles. The probes are band 4, then two bands up or down,
   then one. A count below M means the band is slow. The search keeps every count and ends
   on whichever of the last band and its neighbour on the side the last count pointed to
   counted nearer M (a tie keeps the last band). Only when that neighbour is band 0 it has
-  not been counted yet, and a fourth probe counts it.
+  not been counted yet, and a fourth probe counts it. The first probe's count is kept as
+  C4. In the cycle after the last count the band and the pump codes are loaded.
 - ACQUIRE: preset off, pumps on, count windows back to back. The loop locks at the end of
   a window that reads M ± 1 when phase_ok has held for the last 16 cycles and vint lies
   inside vmon's trip points. A settling loop's phase errors are normal here, so only the
@@ -113,14 +143,18 @@ passes through LOST.
 ## Testbench
 
 `rtl/falix_ctrl_tb.sv` closes the loop around a behavioural core: an ideal PFD with a
-200 ps reset, both pumps at their measured currents, R_P ∥ C_P and C_I, an oscillator
+200 ps reset, both pumps at the case file's currents for each of their 16 codes, R_P ∥ C_P and C_I, an oscillator
 whose frequency is interpolated in vint over the control window per band with its K_P,
 a divider with the hold behaviour of program_ctr and a 0.5 ns load aperture, lockdet with
 the corner's windows and vmon with trips 20 mV outside the window. The bench reads one case
 file per corner, `tests/cases/tt.txt`, `ss.txt` and `ff.txt`. `rtl/make_cases.py` writes them
 from a run of bench model (band table, gains, pump currents, filter, the model's band for
 each N) and a run of bench lockdet (t_err_up_ns, t_err_dn_ns) at that corner; each file
-names the commands that made it.
+names the commands that made it. Codes that bench model did not measure are scaled by
+6 + code from the measured ones. The committed case files were converted from the earlier
+files of 3-bit pumps instead, because bench model has not yet measured the 4-bit pumps. Old
+code c had 8 + c units, so new code c + 2 takes its row as it was, and the other codes are
+scaled by 6 + code. Each file's header gives that rule and the file it was converted from.
 
 You run it with `make logic`, which runs bench logic through `signoff sim`. The bench
 compiles the RTL with Icarus, runs the three case files, prints each case's result and ends
@@ -131,16 +165,17 @@ runs once, at tt, for the row `logic_bench`.
 | Case | What it checks |
 |---|---|
 | reset_known_outputs | no unknown output in or after reset, and the reset levels |
-| cold_start_n20 … n30 | lock within 20 µs and at most 8 µs, the band within 9.1 % at vpreset or the nearest one, P, S and codes from N, vint inside the window |
+| cold_start_n20 … n30 | lock within 20 µs and at most 8 µs, the band within 9.1 % at vpreset or the nearest one, P and S from N, C4 read back within one count of M f4/(N f_ref) with f4 band 4 at vpreset, the table's codes at C4, vint inside the window |
 | lock_time_ideal_fb | reference cycles from ACQUIRE to the flag with an ideal fb |
-| band_edge_r1 | targets 11 % above a band's preset and 1 % on either side of one end on the nearest band |
+| band_edge_r1 | targets 11 % above a band's preset and 1 % on either side of one end on the nearest band, with C4 and the codes checked as in a cold start |
 | out_of_reach_high, out_of_reach_low | no band reaches N f_ref: out_of_range within 20 µs, FAIL, no lock; a later write leaves FAIL |
 | fb_absent | no fb: no_fb within 20 µs, FAIL, no lock |
 | write_n_every_state | N written in BIAS, each search phase, ACQUIRE, LOCKED and LOST, each relocking at the new N |
 | write_n_fb_phase_sweep | N written in LOCKED, in the search's count phase and in ACQUIRE, with fb's phase moved through a reference period in 8 steps |
 | bad_n | 19, 31, 0 and 255 refused, N, P, S and lock kept, the flag cleared |
-| band_override | band 0 at N = 30 locks or ends in FAIL; the searched band given as override locks |
-| pump_override | codes 0 at N = 30 lock or end in FAIL within 20 µs; clearing it restores code 7 |
+| band_override | band 0 at N = 30 locks or ends in FAIL; the searched band given as override locks with both codes from N and C4 read as 0, and the table's codes return when the override is cleared |
+| pump_override | both pumps forced to code 0 at N = 30 lock or end in FAIL within 20 µs; clearing both overrides restores the table's codes |
+| pump_override_each | the proportional pump forced to code 15 while the integral pump keeps the table's code, then the reverse, each locking; clearing both restores the table's codes |
 | reference_stopped | lock falls within 2 µs of a 5 µs stop, loss is recorded and the loop relocks |
 | temperature_ramp_up, _down | a 165 °C ramp in 100 µs with a 40 % drift drives vint to a trip point; lock falls within 2 µs of the trip and of the first slip, and relocks |
 | runt_reference_pulse | a 1 ns runt: the loop is locked again within 20 µs |
@@ -148,31 +183,51 @@ runs once, at tt, for the row `logic_bench`.
 | reset_in_every_state | reset in BIAS, SEARCH, ACQUIRE, LOCKED and LOST gives known reset levels and a relock |
 
 Every case also fails on any unknown output, on a divider period other than the old or new
-N, and on a change of P or S while hold is low. The 40 % drift of the ramp cases is the
+N, on a change of P or S while hold is low, on a change of a pump code while cp_en is high,
+and on cp_en rising less than a reference cycle after a code change. The 40 % drift of the ramp cases is the
 bench's own value, chosen above every reach so that vint must meet a trip point; it is not
 a measured drift.
 
 ## Results
 
-Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt` on commit 15b8c5b):
+Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt -j 1 --samples 0` on commit 07abe35):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Failed cases of 29 | 0 | 0 | 0 |
-| Cold-start lock time, worst over N = 20 to 30 (µs) | 6.14 (N 20) | 6.94 (N 20) | 6.14 (N 20) |
-| Cold-start lock time at N = 30 (µs) | 5.25 | 5.25 | 4.45 |
+| Failed cases of 30 | 0 | 0 | 0 |
+| Cold-start lock time, worst over N = 20 to 30 (µs) | 6.97 (N 20) | 6.97 (N 20, 21) | 6.17 (N 20 to 28) |
+| Cold-start lock time at N = 30 (µs) | 5.27 | 5.27 | 5.27 |
 | Reference cycles from ACQUIRE to the flag, ideal fb | 32 | 32 | 32 |
-| Lock after a release with fb 8 ns late, early (µs from ACQUIRE) | 1.6, 1.6 | 1.6, 2.4 | 0.8, 1.6 |
-| Lock low after the reference stopped (µs) | 0.60 | 0.54 | 1.31 |
+| Lock after a release with fb 8 ns late, early (µs from ACQUIRE) | 1.6, 1.6 | 1.6, 1.6 | 0.8, 1.6 |
+| Lock low after the reference stopped (µs) | 0.59 | 0.53 | 0.67 |
 | Lock low after vint met a trip point, ramp up, down (µs) | 0.075, 0.075 | 0.075, 0.075 | 0.075, 0.075 |
-| Relock after the trip, ramp up, down (µs) | 4.8, 4.8 | 4.0, 4.8 | 4.8, 4.8 |
+| Relock after the trip, ramp up, down (µs) | 4.0, 4.8 | 4.0, 5.6 | 4.8, 4.8 |
 
-The run took 3.67 CPU minutes. The worst lock time at ss, 6.94 µs at
-N = 20, is within the specification's 8 µs but above the plan's 6.8 µs budget: the search
-ends between bands 0 and 1 there and takes a fourth count of 1 µs. The lock times come
-from the behavioural loop with each corner's measured gains and currents and are estimates
-of the bench, not of the transistor loop.
+The run took 3.71 CPU minutes. The cold starts gave these first counts and codes (C4: icpi,
+icpp):
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 20 | 48: 0, 3 | 40: 3, 5 | 58: 0, 1 |
+| 21 | 45: 1, 4 | 38: 4, 6 | 55: 0, 2 |
+| 22 | 43: 2, 5 | 37: 4, 7 | 53: 0, 2 |
+| 23 | 42: 2, 5 | 35: 6, 7 | 50: 0, 3 |
+| 24 | 39: 3, 6 | 33: 7, 8 | 49: 0, 3 |
+| 25 | 38: 4, 6 | 33: 7, 8 | 46: 1, 4 |
+| 26 | 37: 4, 7 | 31: 9, 10 | 44: 1, 4 |
+| 27 | 35: 6, 7 | 30: 10, 10 | 43: 2, 5 |
+| 28 | 34: 6, 8 | 29: 11, 11 | 41: 2, 5 |
+| 29 | 32: 8, 9 | 28: 13, 12 | 40: 3, 5 |
+| 30 | 32: 8, 9 | 27: 14, 12 | 38: 4, 6 |
+
+Every lock time is within the specification's 8 µs. The worst ones at tt and ss, 6.97 µs,
+are above the plan's 6.8 µs budget. At ss the search ends between bands 0 and 1 for N = 20
+and 21 and takes a fourth count of 1 µs. At tt and N = 20 the codes are 0 and 3 (6 and 9
+units, against 10 for both before the trim), and the smaller currents settle the loop one
+acquisition window later. The cycle in which the codes load adds 25 ns to every lock time. The
+lock times come from the behavioural loop with each corner's measured gains and the
+converted pump currents, and are estimates of the bench, not of the transistor loop.
 
 The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on commit
-15b8c5b gave 1042 cells and 202 flip-flops (10 404 µm² at the typical library). The
+07abe35 gave 1212 cells and 216 flip-flops (11 495 µm² at the typical library). The
 OpenROAD flow and the Verilator co-simulation with the transistor core are not built yet.
