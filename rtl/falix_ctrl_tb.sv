@@ -831,6 +831,8 @@ module falix_ctrl_tb;
     write_n(30);
     write_in(S_SEARCH, 2, 20, "SEARCH (count)");
     write_n(28);
+    write_in(S_SEARCH, 3, 30, "SEARCH (load)");
+    write_n(28);
     write_in(S_ACQUIRE, -1, 29, "ACQUIRE");
     write_in(S_LOCKED, -1, 28, "LOCKED");
     force_high = 1;

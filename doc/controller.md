@@ -170,7 +170,7 @@ runs once, at tt, for the row `logic_bench`.
 | band_edge_r1 | targets 11 % above a band's preset and 1 % on either side of one end on the nearest band, with C4 and the codes checked as in a cold start |
 | out_of_reach_high, out_of_reach_low | no band reaches N f_ref: out_of_range within 20 µs, FAIL, no lock; a later write leaves FAIL |
 | fb_absent | no fb: no_fb within 20 µs, FAIL, no lock |
-| write_n_every_state | N written in BIAS, each search phase, ACQUIRE, LOCKED and LOST, each relocking at the new N |
+| write_n_every_state | N written in BIAS, each search phase (hold, settle, count and the load of the codes), ACQUIRE, LOCKED and LOST, each relocking at the new N |
 | write_n_fb_phase_sweep | N written in LOCKED, in the search's count phase and in ACQUIRE, with fb's phase moved through a reference period in 8 steps |
 | bad_n | 19, 31, 0 and 255 refused, N, P, S and lock kept, the flag cleared |
 | band_override | band 0 at N = 30 locks or ends in FAIL; the searched band given as override locks with both codes from N and C4 read as 0, and the table's codes return when the override is cleared |
