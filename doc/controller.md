@@ -190,7 +190,7 @@ a measured drift.
 
 ## Results
 
-Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt -j 1 --samples 0` on commit 07abe35):
+Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt -j 1 --samples 0` on commit af82d02):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -203,7 +203,7 @@ Bench logic on the committed case files (`signoff sim signoff/falix.toml logic -
 | Lock low after vint met a trip point, ramp up, down (µs) | 0.075, 0.075 | 0.075, 0.075 | 0.075, 0.075 |
 | Relock after the trip, ramp up, down (µs) | 4.0, 4.8 | 4.0, 5.6 | 4.8, 4.8 |
 
-The run took 3.71 CPU minutes. The cold starts gave these first counts and codes (C4: icpi,
+The run took 3.43 CPU minutes. The cold starts gave these first counts and codes (C4: icpi,
 icpp):
 
 | N | tt | ss | ff |
@@ -229,5 +229,5 @@ lock times come from the behavioural loop with each corner's measured gains and 
 converted pump currents, and are estimates of the bench, not of the transistor loop.
 
 The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on commit
-07abe35 gave 1212 cells and 216 flip-flops (11 495 µm² at the typical library). The
+af82d02 gave 1212 cells and 216 flip-flops (11 495 µm² at the typical library). The
 OpenROAD flow and the Verilator co-simulation with the transistor core are not built yet.

@@ -18,8 +18,8 @@ no latch (1212 cells, 216 flip-flops, commit 07abe35).
 
 ## The trimmed codes cost an acquisition window at tt and N = 20
 
-Seen: bench logic on commit 07abe35 (`signoff sim signoff/falix.toml logic --corner tt -j 1
---samples 0`). The cold start at tt and N = 20 raised lock at 6.97 µs, against 6.14 µs
+Seen: bench logic on commits 07abe35 and af82d02 (`signoff sim signoff/falix.toml logic --corner tt
+-j 1 --samples 0`). The cold start at tt and N = 20 raised lock at 6.97 µs, against 6.14 µs
 with the codes of N before the trim (commit 15b8c5b). The first count was 48, so the codes
 were 0 and 3 (6 and 9 units).
 
