@@ -129,17 +129,19 @@ def pump_table(pumps, vpreset):
 
 
 def model_bands(path):
-    """The model's locked band for each N, from its cases."""
+    """The model's locked band for each N, from its cases (a header line naming n and band)."""
     lines = Path(path).read_text().splitlines()
-    if not lines or lines[0].split()[:2] != ["n", "band"]:
-        raise CaseError(f"{path}: no header 'n band ...'")
+    names = lines[0].split() if lines else []
+    if "n" not in names or "band" not in names:
+        raise CaseError(f"{path}: no header naming n and band")
+    col_n, col_band = names.index("n"), names.index("band")
     bands = {}
     for raw in lines[1:]:
         words = raw.split()
         if not words:
             continue
         try:
-            n, band = int(words[0]), int(words[1])
+            n, band = int(words[col_n]), int(words[col_band])
         except (ValueError, IndexError):
             raise CaseError(f"{path}: unparsed line: {raw}")
         if bands.setdefault(n, band) != band:

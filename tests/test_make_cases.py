@@ -128,3 +128,22 @@ def test_band_missing_from_the_log_fails(tmp_path):
     (tmp_path / "command.log").write_text(text + "\n")
     with pytest.raises(make_cases.CaseError):
         generate(tmp_path)
+
+
+@pytest.mark.parametrize("header", ["n band vint code", "n count code_i code_p band vint"])
+def test_model_bands_by_column_name(tmp_path, header):
+    names = header.split()
+    rows = []
+    for n in range(20, 31):
+        values = {"n": n, "band": (n - 20) // 3, "count": 60 - n, "code_i": 1, "code_p": 2, "vint": 0.9, "code": 0}
+        rows.append(" ".join(str(values[name]) for name in names))
+    path = tmp_path / "model_cases.txt"
+    path.write_text("\n".join([header] + rows) + "\n")
+    assert make_cases.model_bands(path) == {n: (n - 20) // 3 for n in range(20, 31)}
+
+
+def test_model_bands_without_header_fails(tmp_path):
+    path = tmp_path / "model_cases.txt"
+    path.write_text("20 0 0.9 0\n")
+    with pytest.raises(make_cases.CaseError):
+        make_cases.model_bands(path)
