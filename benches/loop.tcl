@@ -659,9 +659,12 @@ puts stderr "loop.tcl: transistor run, [format %.0f [expr {$tstop * 1e9}]] ns, i
 
 # Measure the transistor run
 # The run's own rest error comes first, since wrong_corrections is judged about it.
+# The rest is fitted from the third cycle after the release: the first two carry the charge
+# that the release's large first pulse leaves in the integral pump (ss_cold: vint rose in
+# the second cycle with fb 28 ps early, and the rest fell 40 ps off the later cycles').
 set tpw [expr {$judge1 - 5 * $TREF}]
 set rest [meas_batch [file join $dir loop_closed_rest.txt] [list \
-    "rs: rest $closed --ref ref --fb fb --vint vint --level $half --t0 $judge0 --t1 $judge1" \
+    "rs: rest $closed --ref ref --fb fb --vint vint --level $half --t0 [expr {$judge0 + 2 * $TREF}] --t1 $judge1" \
 ]]
 set rest_ps [dict get $rest rs rest_error_ps]
 set run [meas_batch [file join $dir loop_closed_meas.txt] [list \
