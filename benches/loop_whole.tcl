@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root benches osclib.tcl]
+source [file join $root benches search.tcl]
 
 # Stand-ins from spice/behav for the named blocks, ahead of the transistors (ngspice keeps
 # a subcircuit's first definition), as when the loop was first closed
@@ -20,9 +21,9 @@ set FREF   40e6
 set TREF   [expr {1.0 / $FREF}]
 set THOLD  300e-9
 set TFIRST 305e-9
-set TSTEP  2.5e-6
+set TSTEP  4.0e-6
 set DSTEP  1e-9
-set TSTOP  5.0e-6
+set TSTOP  6.5e-6
 set T0     [expr {$TSTOP - 1e-6}]
 set MAXSTEP 16p
 
@@ -38,11 +39,13 @@ proc bits {value n} {
 }
 proc level {bit} { return [expr {$bit ? "{vdd}" : "0"}] }
 
-# Tune the band and vint for N f_ref
+# Find the band the search keeps for N f_ref, and its frequency at vpreset
 set ftarget [expr {$NDIV * $FREF}]
 set clock0 [clock seconds]
-lassign [osc_tune $ftarget] band vint0 fosc
-puts stderr "loop_whole: band $band, vint preset $vint0 V ([format %.4f [expr {$fosc / 1e9}]] GHz), tuned in [expr {[clock seconds] - $clock0}] s"
+lassign [osc_tune $ftarget] tuned - -
+set vint0 [osc_vpreset]
+lassign [search_band $ftarget $tuned] band fosc
+puts stderr "loop_whole: the search keeps band $band, [format %.4f [expr {$fosc / 1e9}]] GHz at vpreset $vint0 V, [format %+.2f [expr {($fosc / $ftarget - 1) * 100}]] % from N f_ref, found in [expr {[clock seconds] - $clock0}] s"
 
 # Set both pump codes from the search's first count, band 4 at vpreset
 set band4 [osc_freq 4 [osc_vpreset] 0]
@@ -80,13 +83,14 @@ foreach i {1 0} b [bits $S 2] { append t "Vs$i s$i 0 [level $b]\n" }
 append t "xpll ref out en en preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
 append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 
-# Hold vint at the preset while the bias starts
-# The pull stands in for the controller's preset at the tuned vint; an .ic at vint crashed
+# Hold vint at vpreset while the bias starts
+# The pull stands in for the controller's preset; an .ic at vint crashed
 # ngspice in earlier loop decks, and the operating point of the whole loop fails at ff.
 append t "Bhold vint 0 I = 10m*(v(vint)-($vint0))*(time < $THOLD)\n"
 if {"vco" ni $behavioural} { append t ".ic v(xpll.xvco.op0)=0 v(xpll.xvco.on0)={vdd}\n" }
 append t ".save v(ref) v(fb) v(out) v(vint) v(vprop) i(Vdd)\n"
-append t ".option method=trap $::osc::options\n"
+# Device bypass off: it jitters the ring's period, and this run judges phase
+append t ".option method=trap bypass=0 klu\n"
 append t ".tran $MAXSTEP $TSTOP 0 $MAXSTEP uic\n.end\n"
 
 set sp [file join $dir loop_whole.sp]
@@ -166,6 +170,7 @@ set fh [open $jobs w]
 puts $fh "f: freq $edges --sig fb --level $half --t0 $T0 --t1 $TSTOP --f-target $FREF"
 puts $fh "ph: phase $edges --ref ref --fb fb --level $half --t0 $T0 --t1 $TPH"
 puts $fh "tr: track $edges --ref ref --fb fb --level $half --t0 $TSTEP --t1 $TPH"
+puts $fh "lk: settle $edges --ref ref --fb fb --level $half --t0 $THOLD --t1 $TSTEP --bound-ps 100"
 close $fh
 set m [dict create]
 foreach line [split [exec python3 -m meas batch $jobs 2>@stderr] "\n"] {
@@ -176,9 +181,13 @@ foreach line [split [exec python3 -m meas batch $jobs 2>@stderr] "\n"] {
     dict set m $job $k $v
 }
 puts "freq_error_ppm = [dict get $m f freq_error_ppm]"
+puts "settle_us = [format %.3f [expr {([dict get $m lk settle_s] - $THOLD) * 1e6}]]"
 puts "static_phase_error_ps = [dict get $m ph static_phase_error_ps]"
 puts "phase_error_signed_ps = [dict get $m ph phase_error_ps_signed]"
 puts "phase_error_max_ps = [dict get $m tr phase_error_max_ps]"
 puts "band = $band"
 puts "vint_preset_v = $vint0"
+puts "f_preset_mhz = [format %.2f [expr {$fosc / 1e6}]]"
+puts "pump_code_i = $CODE_I"
+puts "pump_code_p = $CODE_P"
 puts "cpu_minutes = [format %.1f [expr {($user + $sys) / 60.0}]]"

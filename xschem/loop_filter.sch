@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {loop_filter: C_I from vint to vss; R_P from vprop to vref with C_P from vprop to vss.
-C_I: cap_mim_m3_1 47.3 um square, 4.5 pF (2 fF/um2 typical): the zero K_I I_I / (C_I K_P I_P R_P) near 300 kHz (architecture, Frequency plan and loop budget).
-R_P: res_high_po 1 um x 45 um, 15.0 kOhm typical, 17.9 kOhm at ss: w_c = K_P I_P R_P / N near 2 MHz with I_P = 50 uA at N = 30.
+C_I: cap_mim_m3_1 47.3 um square, 4.5 pF (2 fF/um2 typical): the zero K_I I_I / (C_I K_P I_P R_P) at 233 kHz or more over corners, N and the control window (bench model on 529e93e).
+R_P: res_high_po 1 um x 45 um, 15.0 kOhm typical, 17.9 kOhm at ss: f_c = K_P I_P R_P / (2 pi N) of 1.2 to 1.7 MHz at tt (bench model on 529e93e) with I_P of 14 to 49 uA, the codes the controller trims.
 C_P: cap_mim_m3_1 14.8 um square, 0.45 pF. With vtoi's vprop input (about 9 fF, cpfilter bench, tt) and cp_prop's output
 the node holds about 0.47 pF: the pole 1/(2 pi R_P C) sits near 23 MHz (tt) and 17 MHz (ss), above 8 f_c (design review R6).
 Wire loads: only the 1 fF per terminal rule on vint and vprop.} 0 -450 0 0 0.3 0.3 {}
