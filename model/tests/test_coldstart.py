@@ -1,0 +1,294 @@
+"""Known answers for the cold start: package, search, lock rule, settling and a target out of reach."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import Loop, ModelError
+from model.coldstart import (ColdStart, Search, read_coldstart_inputs, read_package, search_cycles,
+                             sweep_cold_starts, window_source)
+
+ROOT = Path(__file__).resolve().parents[2]
+PACKAGE = read_package(ROOT / "rtl" / "falix_pkg.sv")
+
+F_REF = 40e6
+WINDOW = (0.42, 1.38)
+VPRESET = 0.90
+VREF = 0.90
+DVPROP = 0.05
+GRID = [0.42, 0.66, 0.90, 1.14, 1.38]
+K_INT = 400e6
+K_PROP = 450e6
+R_P, C_P, C_I = 15e3, 0.45e-12, 4.5e-12
+T_ERR = (0.8e-9, 0.75e-9)
+
+
+def comb(f_preset, bands=range(8)):
+    """Linear bands: f(vint) = f_preset(band) + K_I (vint - vpreset), K_P flat."""
+    rows = []
+    for band in bands:
+        for vint in GRID:
+            for dv in (-DVPROP, DVPROP):
+                rows.append([band, vint, dv, f_preset(band) + K_INT * (vint - VPRESET) + K_PROP * dv])
+    return np.array(rows)
+
+
+def pumps(unit_int=0.5e-6, unit_prop=3.5e-6, codes=range(16)):
+    """Equal up and dn, flat over vout: I = unit (6 + code)."""
+    rows = []
+    for code in codes:
+        for vout in (0.3, 1.5):
+            i_int, i_prop = unit_int * (6 + code), unit_prop * (6 + code)
+            rows.append([code, vout, i_int, i_int, i_prop, i_prop])
+    return np.array(rows)
+
+
+def inputs(f_preset=lambda band: 800e6 * 1.07 ** band, c_prop=C_P):
+    scalars = {"f_ref_hz": F_REF, "window_v": list(WINDOW), "vpreset_v": VPRESET, "vref_v": VREF,
+               "dvprop_v": DVPROP, "filter": [R_P, c_prop, C_I]}
+    return scalars, {"osc": comb(f_preset), "pump": pumps()}
+
+
+def convert_old_pumps(rows):
+    """Bench model's rows of the 3-bit pumps as rows of the 4-bit codes (6 + code units).
+
+    The 3-bit cell takes the code's low three bits and gives 8 + (code mod 8) units.
+    """
+    units = {}
+    for code, vout, *currents in rows:
+        units.setdefault(round(vout, 6), []).append([i / (8 + int(code) % 8) for i in currents])
+    out = []
+    for vout, values in sorted(units.items()):
+        mean = np.mean(values, axis=0)
+        out.extend([code, vout, *(mean * (6 + code))] for code in range(16))
+    return np.array(out)
+
+
+# Package
+
+def test_package_read_from_the_rtl():
+    print("read the controller's package")
+    assert PACKAGE["BIAS_CYCLES"] == 20 and PACKAGE["COUNT_M"] == 32 and PACKAGE["LOCK_OK_CYCLES"] == 16
+    assert PACKAGE["SETTLE_CYCLES"] == 8 and PACKAGE["BAND_FIRST"] == 4 and PACKAGE["ACQUIRE_WINDOWS"] == 5
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda text: text.replace("  localparam int LOCK_OK_CYCLES = 16;\n", ""), "LOCK_OK_CYCLES"),
+    (lambda text: text.replace("COUNT_M = 32;", "COUNT_M = 3 2;"), "not a decimal integer"),
+    (lambda text: text.replace("COUNT_M = 32;", "COUNT_M = 8'd32;"), "not a decimal integer"),
+    (lambda text: text + "  localparam int RETRY_MAX = 2;\n", "given twice"),
+])
+def test_package_faults_raise(tmp_path, change, message):
+    print(f"package fault: {message}")
+    path = tmp_path / "pkg.sv"
+    path.write_text(change((ROOT / "rtl" / "falix_pkg.sv").read_text()))
+    with pytest.raises(ModelError, match=message):
+        read_package(path)
+
+
+def test_package_missing_file_raises(tmp_path):
+    print("package file missing")
+    with pytest.raises(ModelError, match="cannot read"):
+        read_package(tmp_path / "none.sv")
+
+
+# Search: the RTL's edges by hand. Enable before edge 0; edges 1 and 2 synchronise the reset;
+# edge 3 leaves RESET; BIAS's 20 cycles end at edge 23; hold loads at 24 and is released at
+# 26; each probe settles 8 cycles and counts 32, so the counts end at 66, 106, 146 and 186.
+@pytest.mark.parametrize("counts,band,edge", [
+    ([48, 41, 39, 36], 0, 186),     # fast, fast, fast: band 0 probed, nearer than band 1
+    ([48, 41, 38, 26], 1, 186),     # band 0 as far as band 1: a tie keeps band 1
+    ([32, 28, 30], 4, 146),         # 32 reads fast; band 3 slow, band 4 nearer
+    ([20, 26, 29], 7, 146),         # slow to band 7, which has no band above
+    ([20, 40, 31], 5, 146),         # band 6 fast, band 5 slow and nearer than 6
+    ([40, 33, 31], 1, 146),         # bands 2 and 1 both one count off: a tie keeps band 1
+    ([40, 33, 34, 31], 0, 186),     # band 1 fast, so band 0 is counted and nearer
+])
+def test_search_edges_by_hand(counts, band, edge):
+    print(f"search on counts {counts}")
+    assert search_cycles(PACKAGE, counts) == (edge, band)
+
+
+def test_search_order_by_hand():
+    print("probe order 4, 2, 1, 0")
+    search = Search(PACKAGE)
+    assert search.band == 4
+    assert search.result(48) == ("probe", 2)
+    assert search.result(41) == ("probe", 1)
+    assert search.result(39) == ("probe", 0)
+    assert search.result(36) == ("acquire", 0, 36)
+
+
+def test_search_wants_more_counts_raises():
+    with pytest.raises(ModelError, match="more than"):
+        search_cycles(PACKAGE, [48, 41])
+
+
+def test_cold_start_search_matches_the_rtl_sequence():
+    print("the simulated search ends where the hand sequence does, and its counts quantise the ring")
+    scalars, tables = inputs()
+    for n in (20, 25, 30):
+        case = ColdStart(scalars, tables, PACKAGE, n, t_err=T_ERR).run()
+        attempt = case.attempts[0]
+        counts = [count for _, count in attempt["probes"]]
+        assert search_cycles(PACKAGE, counts) == (attempt["acquire_edge"], attempt["band"])
+        for band, count in attempt["probes"]:
+            exact = PACKAGE["COUNT_M"] * 800e6 * 1.07 ** band / (n * F_REF)
+            assert math.floor(exact) <= count <= math.floor(exact) + 1
+
+
+# Lock rule: a loop at rest from ACQUIRE locks at the first window end at least
+# LOCK_OK_CYCLES + 1 edges on (ok_run counts the judgement of two edges before, and
+# ok_long needs it at 16 on the edge before), so after M = 32 edges, 17 with M = 17, 24 with
+# M = 8 and 32 with M = 16.
+def lock_point(n, band, f_preset):
+    return VPRESET + (n * F_REF - f_preset(band)) / K_INT
+
+
+@pytest.mark.parametrize("m,edges", [(32, 32), (17, 17), (8, 24), (16, 32)])
+def test_loop_at_rest_locks_after_the_window_rule(m, edges):
+    print(f"loop at rest, M = {m}")
+    f_preset = lambda band: 800e6 * 1.07 ** band
+    scalars, tables = inputs(f_preset)
+    package = dict(PACKAGE, COUNT_M=m)
+    start = ColdStart(scalars, tables, package, 30, t_err=T_ERR, cap_s=5e-6)
+    case = start.run(acquire_at={"edge": 5, "band": 4, "vint": lock_point(30, 4, f_preset), "codes": (8, 8),
+                                 "error_s": 0.0})
+    assert case.locked
+    assert case.lock_edge - 5 == edges
+
+
+def test_loop_at_rest_outside_the_window_never_locks():
+    print("loop at rest with vint outside the window: vmon blocks lock")
+    f_preset = lambda band: 800e6 * 1.07 ** band
+    scalars, tables = inputs(f_preset)
+    vint = lock_point(30, 3, f_preset)
+    assert WINDOW[1] < vint < WINDOW[1] + 0.1
+    start = ColdStart(scalars, tables, dict(PACKAGE, RETRY_MAX=0), 30, t_err=T_ERR, cap_s=6e-6)
+    case = start.run(acquire_at={"edge": 5, "band": 3, "vint": vint, "codes": (8, 8), "error_s": 0.0})
+    assert not case.locked and case.reason == "FAIL after 0 retries"
+
+
+# Settling against the sampled loop of model/step.py, started fb early by the step
+@pytest.mark.parametrize("step_ps,c_prop", [(20.0, C_P), (-30.0, C_P), (20.0, 0.0)])
+def test_phase_error_settles_as_the_sampled_loop(step_ps, c_prop):
+    print(f"start {step_ps} ps off, C_P {c_prop}")
+    f_preset = lambda band: 800e6 * 1.07 ** band
+    scalars, tables = inputs(f_preset, c_prop=c_prop)
+    code = 8
+    start = ColdStart(scalars, tables, PACKAGE, 30, t_err=T_ERR, cap_s=3e-6)
+    start.run(acquire_at={"edge": 10 ** 6, "band": 4, "vint": lock_point(30, 4, f_preset), "codes": (code, code),
+                          "error_s": -step_ps * 1e-12})
+    period = 1 / F_REF
+    errors = np.array([t - period * round(t / period) for t in start.fb_times[:100]])
+    loop = Loop(k_int=K_INT, k_prop=K_PROP, i_int=0.5e-6 * (6 + code), i_prop=3.5e-6 * (6 + code), c_int=C_I,
+                r_prop=R_P, c_prop=c_prop, n=30, f_ref=F_REF)
+    model = loop.phase_step(step_ps * 1e-12, 100)
+    assert errors[0] == pytest.approx(-step_ps * 1e-12, rel=2e-3)
+    assert np.max(np.abs(errors - model)) < 0.02 * abs(step_ps) * 1e-12
+    assert abs(errors[60]) < 0.1 * abs(step_ps) * 1e-12
+
+
+# A comb that no band lifts to N f_ref
+def test_target_out_of_reach_never_locks():
+    print("every band below the target")
+    scalars, tables = inputs(lambda band: 300e6 + 10e6 * band)
+    case = ColdStart(scalars, tables, PACKAGE, 30, t_err=T_ERR).run()
+    assert not case.locked and case.reason == "no lock within 20.0 us"
+    # Each attempt: 3 probes end 123 edges after the search starts, then 5 windows of 32
+    assert [a["start_edge"] for a in case.attempts] == [23, 306, 589]
+    assert [a["acquire_edge"] for a in case.attempts] == [146, 429, 712]
+    assert all(a["band"] == 7 for a in case.attempts)
+
+
+def write_inputs(path, scalars, tables, extra=()):
+    lines = [f"f_ref_hz {scalars['f_ref_hz']}", "window_v {} {}".format(*scalars["window_v"]),
+             f"vpreset_v {scalars['vpreset_v']}", f"vref_v {scalars['vref_v']}", f"dvprop_v {scalars['dvprop_v']}",
+             "filter {} {} {}".format(*scalars["filter"])]
+    lines += ["osc " + " ".join(f"{v:.9g}" for v in row) for row in tables["osc"]]
+    lines += ["pump " + " ".join(f"{v:.9g}" for v in row) for row in tables["pump"]]
+    path.write_text("# test inputs\n" + "\n".join(list(lines) + list(extra)) + "\n")
+    return path
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "model", "coldstart", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_cli_out_of_reach_prints_the_cap_and_fails(tmp_path):
+    print("command line: out of reach")
+    scalars, tables = inputs(lambda band: 300e6 + 10e6 * band)
+    path = write_inputs(tmp_path / "in.txt", scalars, tables)
+    done = run_cli(path, "--tw-ns", 0.8, 0.75)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "lock_time_us = 20.000"
+    assert "FAILS the lock time" in done.stderr and "from the command line" in done.stderr
+
+
+def test_cli_worst_case_is_the_slowest_written_case(tmp_path):
+    print("command line: the printed lock time is the slowest case")
+    scalars, tables = inputs()
+    path = write_inputs(tmp_path / "in.txt", scalars, tables, extra=["t_err_ns 0.8 0.75"])
+    done = run_cli(path, "--write", tmp_path / "cases.txt")
+    assert done.returncode == 0, done.stderr
+    rows = [line.split() for line in (tmp_path / "cases.txt").read_text().splitlines()[1:]]
+    assert len(rows) == 88 and all(row[2] == "1" for row in rows)
+    assert done.stdout.strip() == f"lock_time_us = {max(float(row[3]) for row in rows):.3f}"
+    assert "from the inputs' t_err_ns record" in done.stderr
+
+
+@pytest.mark.parametrize("extra,args,message", [
+    ([], [], "neither in the inputs"),
+    (["t_err_ns 0.8"], [], "t_err_ns needs 2 values"),
+    (["t_err_ns 0.8 abc"], [], "could not convert"),
+    ([], ["--tw-ns", 0.8, 13.0], "not within 0 to 12.5 ns"),
+    (["pfd_reset_s -1e-10"], ["--tw-ns", 0.8, 0.75], "must not be negative"),
+])
+def test_cli_bad_window_fails(tmp_path, extra, args, message):
+    print(f"command line fault: {message}")
+    scalars, tables = inputs()
+    path = write_inputs(tmp_path / "in.txt", scalars, tables, extra=extra)
+    done = run_cli(path, *args)
+    assert done.returncode == 1
+    assert message in done.stderr and done.stdout == ""
+
+
+def test_window_source_prefers_the_inputs():
+    scalars, _ = inputs()
+    scalars["t_err_ns"] = [0.9, 0.7]
+    (up, dn), source = window_source(scalars, (0.5, 0.5))
+    assert (up, dn) == pytest.approx((0.9e-9, 0.7e-9)) and "t_err_ns" in source
+
+
+# The committed controller case at tt, its 3-bit pump rows converted
+def test_controller_case_tt_locks_on_the_model_band(tmp_path):
+    print("tests/cases/tt.txt: N 30 at d = 0")
+    records, bands, pump_rows = {}, {}, []
+    for raw in (ROOT / "tests" / "cases" / "tt.txt").read_text().splitlines():
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        if words[0] == "band":
+            bands[int(words[1])] = [float(w) for w in words[2:]]
+        elif words[0] == "pump":
+            pump_rows.append([float(words[1]), float(records["vpreset_v"][0])] + [float(w) for w in words[2:]])
+        else:
+            records[words[0]] = words[1:]
+    grid = [float(v) for v in records["grid_v"]]
+    osc = [[b, v, dv, values[i] + values[5 + i] * dv] for b, values in bands.items()
+           for i, v in enumerate(grid) for dv in (-DVPROP, DVPROP)]
+    scalars = {"f_ref_hz": float(records["f_ref_hz"][0]), "window_v": [grid[0], grid[-1]],
+               "vpreset_v": float(records["vpreset_v"][0]), "vref_v": float(records["vref_v"][0]),
+               "dvprop_v": DVPROP, "filter": [float(v) for v in records["filter"]]}
+    tables = {"osc": np.array(osc), "pump": convert_old_pumps(pump_rows)}
+    t_err = tuple(float(v) * 1e-9 for v in records["t_err_ns"])
+    case = ColdStart(scalars, tables, PACKAGE, 30, t_err=t_err).run()
+    model_band = int(next(line.split()[2] for line in (ROOT / "tests" / "cases" / "tt.txt").read_text().splitlines()
+                          if line.startswith("model_band 30 ")))
+    assert case.locked and case.attempts[-1]["band"] == model_band
+    assert case.lock_edge / F_REF <= 8e-6
