@@ -1,9 +1,11 @@
 """Command line of the model: pump codes, and the loop over N and the control window."""
 
 import argparse
+import math
 import sys
 
 from .blocks import read_inputs, sweep, worst, fit_bands, pump_currents
+from .coldstart import CAP_S, PACKAGE_PATH, read_coldstart_inputs, read_package, sweep_cold_starts, window_source
 from .codes import N_MIN, N_MAX, pump_code
 from .errors import ModelError
 from .loop import Loop
@@ -104,6 +106,79 @@ def print_step(args):
     print(f"model_error_pct = {pct:.3f}")
 
 
+def print_coldstart(args):
+    scalars, tables = read_coldstart_inputs(args.inputs)
+    package = read_package(args.package)
+    t_err, source = window_source(scalars, args.tw_ns)
+    reset_s = scalars.get("pfd_reset_s", 0.0)
+    period = 1 / scalars["f_ref_hz"]
+
+    # Run every N against the shifted band comb
+    step, cases = sweep_cold_starts(scalars, tables, package, t_err, reset_s)
+    note("every figure below is an estimate of the phase-domain model's cold start from this corner's "
+         f"block decks with the controller's parameters from {args.package}")
+    note(f"estimate: lockdet window {t_err[0] * 1e9:.3f} ns (fb late) and {t_err[1] * 1e9:.3f} ns "
+         f"(fb early), from {source}")
+    if "pfd_reset_s" in scalars:
+        note(f"estimate: PFD reset width {reset_s * 1e12:.0f} ps, from the inputs' pfd_reset_s record")
+    else:
+        note("estimate: no pfd_reset_s record, so the PFD's pulses are the phase error alone and the "
+             "pumps act as their table gives")
+    note(f"estimate: band step {100 * step:.2f} % at vpreset; the band table is scaled by 1 + d, "
+         f"d = {100 * step * -0.5:.2f} to {100 * step * 0.375:.2f} % in 8 steps, over N = {N_MIN} to {N_MAX} "
+         f"({len(cases)} cases)")
+
+    def describe(case):
+        last = case.attempts[-1] if case.attempts else None
+        search = " ".join(f"{b}:{c}" for b, c in last["probes"]) if last else "none"
+        codes = "{} {}".format(*last["codes"]) if last and last["codes"] else "none"
+        text = (f"N {case.n} d {100 * (case.scale - 1):+.2f} %: probes (band:count) {search}, "
+                f"codes (integral proportional) {codes}, band {last['band'] if last else 'none'}, "
+                f"{len(case.attempts)} search(es)")
+        if case.locked:
+            acquire = last["acquire_edge"] * period * 1e6
+            text += (f", ACQUIRE at {acquire:.3f} us, clean from {case.settled_edge * period * 1e6:.3f} us, "
+                     f"lock flag at {case.lock_edge * period * 1e6:.3f} us")
+        else:
+            text += f", FAILS: {case.reason}"
+        return text
+
+    for n in range(N_MIN, N_MAX + 1):
+        mine = [c for c in cases if c.n == n]
+        worst_case = max(mine, key=lambda c: c.lock_edge if c.locked else math.inf)
+        note("estimate: " + describe(worst_case) + " (the slowest of this N)")
+    failing = [c for c in cases if not c.locked]
+    for case in failing:
+        note("estimate: no lock: " + describe(case))
+    locked = [c for c in cases if c.locked]
+    if failing:
+        lock_us = CAP_S * 1e6
+        note(f"estimate: {len(failing)} of {len(cases)} cases never lock within {lock_us:.0f} us, "
+             f"so lock_time_us is the {lock_us:.0f} us cap: this corner FAILS the lock time")
+    else:
+        slowest = max(locked, key=lambda c: (c.lock_edge, c.n))
+        lock_us = slowest.lock_edge * period * 1e6
+        note("estimate: worst case " + describe(slowest))
+    reference = [c for c in cases if c.n == N_MAX and c.scale == 1.0]
+    if reference and reference[0].locked:
+        note(f"estimate: N {N_MAX} at d = 0 locks at {reference[0].lock_edge * period * 1e6:.3f} us")
+    elif reference:
+        note(f"estimate: N {N_MAX} at d = 0 never locks: {reference[0].reason}")
+    if args.write:
+        with open(args.write, "w") as handle:
+            handle.write("n d_pct locked lock_us settled_us searches band code_int code_prop probes\n")
+            for case in cases:
+                last = case.attempts[-1] if case.attempts else None
+                codes = last["codes"] if last and last["codes"] else ("-", "-")
+                probes = ",".join(f"{b}:{c}" for b, c in last["probes"]) if last and last["probes"] else "-"
+                lock = f"{case.lock_edge * period * 1e6:.3f}" if case.locked else "-"
+                settled = f"{case.settled_edge * period * 1e6:.3f}" if case.locked else "-"
+                band = last["band"] if last and last["band"] is not None else "-"
+                handle.write(f"{case.n} {100 * (case.scale - 1):.3f} {int(case.locked)} {lock} {settled} "
+                             f"{len(case.attempts)} {band} {codes[0]} {codes[1]} {probes}\n")
+    print(f"lock_time_us = {lock_us:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -117,6 +192,13 @@ def main(argv=None):
     step.add_argument("track")
     step.add_argument("--write", help="file for the track and the model, cycle by cycle")
     step.set_defaults(run=print_step)
+    cold = commands.add_parser("coldstart", help="the cold start to the lock flag over N and the band comb's position")
+    cold.add_argument("inputs")
+    cold.add_argument("--tw-ns", nargs=2, type=float, metavar=("UP", "DN"),
+                      help="lockdet's window as phase errors, fb late and fb early (ns), where the inputs carry none")
+    cold.add_argument("--package", default=PACKAGE_PATH, help="the controller's parameter package")
+    cold.add_argument("--write", help="file for every case")
+    cold.set_defaults(run=print_coldstart)
     args = parser.parse_args(argv)
     try:
         args.run(args)

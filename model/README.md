@@ -88,6 +88,67 @@ fb_minus_ref_ps`, one edge a reference period). INPUTS holds the run's lock poin
 `model_error_pct` is the largest difference between the track less `static_ps` and
 the model over every cycle of the track, in % of the step.
 
+## Cold start
+
+`python3 -m model coldstart INPUTS [--tw-ns UP DN] [--write CASES]` runs the loop and
+the controller in time from the enable to the lock flag and prints `lock_time_us`.
+The controller's parameters are read from `rtl/falix_pkg.sv` (`--package` names
+another file); a parameter that is missing or not a decimal integer ends the run.
+INPUTS is bench model's file, which may also hold these records:
+
+| Record | Values |
+|---|---|
+| `t_err_ns` | lockdet's window as phase errors between the pfd's pins, fb late and fb early (ns) |
+| `pfd_reset_s` | the PFD's reset width (s) |
+
+Without `t_err_ns` you give the window with `--tw-ns`, from bench lockdet's
+`t_err_up_ns` and `t_err_dn_ns`; without either the run ends with an error. Without
+`pfd_reset_s` the PFD's pulses are the phase error alone.
+
+The reference edges fall at t = k·T_ref, and the enable comes just after edge 0. The
+controller acts on each edge as the RTL does: two edges of reset synchroniser, one in
+RESET, BIAS_CYCLES in BIAS, then the search. It holds the divider, loads the first band
+and releases hold after HOLD_CYCLES, and each probe waits SETTLE_CYCLES and counts fb over
+COUNT_M cycles. The probe order and the end rule are those of the controller's band search.
+During the search vint is held at vpreset and the pumps are off, so the ring runs at the
+probed band's f(vpreset). The divider keeps its phase from one probe to the next, and after
+hold falls it counts two ring cycles before its first period of N, as the controller's
+testbench models program_ctr. The count window reads the fb edges before the edge two
+cycles back, as the Gray counter and its two flip-flops do, so the counts quantise as the
+RTL's do.
+
+Both pump codes come from the first probe's count at band BAND_FIRST through
+`model.codes.trim_codes`. A code absent from the pump table takes the nearest measured
+code's currents scaled by (6 + code)/(6 + measured code).
+
+In ACQUIRE the plant runs event by event between the edges. A ref edge raises up, an fb
+edge raises dn, and both high clear them after the reset width. The integral pump charges
+C_I, and the proportional pump drives R_P ∥ C_P, whose voltage x = vprop − vref decays
+through R_P. Each current is taken at its pump's output voltage. The ring's phase advances by
+
+    f = f_band(vint) + K_P(vint)·x
+
+with vint linear, x exponential and f_band to second order in vint over each step, and
+the divider gives an fb edge every N ring cycles. lockdet flags a cycle when up or dn
+stays high longer than its window plus the reset width, counted from the later of the
+pulse's start and the end of lockdet's clear (2 ns after ref falls). The controller reads
+that judgement two edges later. The flag rises at the end of a count window that reads
+M ± LOCK_COUNTS when the last LOCK_OK_CYCLES cycles passed and vint lay inside the control
+window two edges before. Otherwise ACQUIRE_WINDOWS windows without lock start the search
+again, and the RETRY_MAX-th retry ends in FAIL.
+
+vint is held within 0.3 V of the control window, where the band curves are extended
+linearly, because the inputs carry no pump compliance. vprop has no clamp.
+
+The run covers N = 20…30 and eight positions of the targets within a band step. The
+whole band table (f, K_I and K_P) is scaled by 1 + d, with d = s·(j − 4)/8 for
+j = 0…7, where s is the geometric mean of the band step at vpreset. A case that has
+no lock flag 20 µs after the enable is reported with its reason on stderr and sets
+`lock_time_us` to 20. Stderr also gives, for each N, the slowest case's probes, codes,
+band, searches, the start of ACQUIRE, the start of the final run of clean cycles and the
+lock flag, then the worst case and the lock time at N = 30 with d = 0. Every figure is an
+estimate of the model. `--write` gives every case a line.
+
 ## Tests
 
     python3 -m pytest -q model/tests
@@ -95,4 +156,6 @@ the model over every cycle of the track, in % of the step.
 They hold a type-2 loop solved by hand, the plan's loops, the input reader, the
 oscillator fit, the band choice and the worst-case picks to known answers, and the
 reference step against a geometric proportional decay and the continuous type-2
-response, under- and overdamped.
+response, under- and overdamped. The cold start's tests hold the search to the RTL's
+edges counted by hand, a loop at rest to the lock rule's edge count, a small phase error
+to the reference-step model, and a comb out of reach to a case that never locks.
