@@ -107,5 +107,35 @@ foreach line $figures {
     }
     puts $line
 }
+
+# ---- Cold start to the lock flag ----
+
+# Run bench lockdet's decks for the window t_w, in a folder of their own
+set lockdet_dir [file join $dir lockdet]
+file mkdir $lockdet_dir
+set bench_dir $::env(SIGNOFF_DIR)
+set ::env(SIGNOFF_DIR) $lockdet_dir
+set rc [catch {exec tclsh [file join $root benches lockdet.tcl] 2>@stderr} lockdet_out]
+set ::env(SIGNOFF_DIR) $bench_dir
+if {$rc} { fail "bench lockdet's decks failed: $lockdet_out" }
+set tw {}
+foreach name {t_err_up_ns t_err_dn_ns} {
+    if {![regexp -line "^$name = (\\S+)\$" $lockdet_out -> value] || ![string is double -strict $value]} {
+        fail "bench lockdet's decks printed no $name"
+    }
+    lappend tw $value
+}
+puts stderr "model.tcl: lockdet window [lindex $tw 0] ns (fb late), [lindex $tw 1] ns (fb early) from bench lockdet's decks in $lockdet_dir"
+
+# Run the cold start over N and the band comb's position
+foreach line [python_lines coldstart $inputs --tw-ns {*}$tw --write [file join $dir coldstart_cases.txt]] {
+    if {![regexp {^lock_time_us = ([-+0-9.eE]+)$} $line -> value] || ![string is double -strict $value]} {
+        fail "unparsed line from the cold start: $line"
+    }
+    puts $line
+}
+
+# ---- End of the cold start ----
+
 puts stderr "model.tcl: [format %.0f [expr {([clock milliseconds] - $clock_bench) / 1000.0}]] s"
 puts [format "cpu_min = %.2f" [cpu_minutes]]
