@@ -124,6 +124,7 @@ def test_search_order_by_hand():
 
 
 def test_search_wants_more_counts_raises():
+    print("search given too few counts")
     with pytest.raises(ModelError, match="more than"):
         search_cycles(PACKAGE, [48, 41])
 
@@ -259,13 +260,14 @@ def test_cli_bad_window_fails(tmp_path, extra, args, message):
 
 
 def test_window_source_prefers_the_inputs():
+    print("lockdet window from the inputs before the command line")
     scalars, _ = inputs()
     scalars["t_err_ns"] = [0.9, 0.7]
     (up, dn), source = window_source(scalars, (0.5, 0.5))
     assert (up, dn) == pytest.approx((0.9e-9, 0.7e-9)) and "t_err_ns" in source
 
 
-# The committed controller case at tt, its 3-bit pump rows converted
+# The controller's case file at tt, its 3-bit pump rows converted
 def test_controller_case_tt_locks_on_the_model_band(tmp_path):
     print("tests/cases/tt.txt: N 30 at d = 0")
     records, bands, pump_rows = {}, {}, []
