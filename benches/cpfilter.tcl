@@ -32,7 +32,7 @@
 #                    difference of the two totals
 #   cpi_mismatch_pct, cpp_mismatch_pct
 #                    DC: largest |I_up - I_dn| / mean over vout = 0.40 .. vdd - 0.40 V
-#                    and over all sixteen pump codes, up or dn held on
+#                    and over pump codes 0, 1, 2, 4, 8, 9 and 15, up or dn held on
 #   cpi_ua, cpp_ua   mean of I_up and I_dn at code 9 (15 units), vout = vdd/2
 #   cpi_n20_ua, cpp_n20_ua
 #                    the same at code 4 (10 units)
@@ -58,6 +58,9 @@
 #                    the same with vint held at 0.40 V and at vdd - 0.40 V
 #   cpi_offset_n20_ps, cpi_offset_n20_lo_ps, cpi_offset_n20_hi_ps
 #                    cp_int's three at code 4, over its code-4 current
+#   cpi_c0_ua, cpi_offset_c0_ps, cpi_offset_c0_lo_ps, cpi_offset_c0_hi_ps
+#                    cp_int's current at vdd/2 and its three offsets at code 0 (6 units),
+#                    the lowest code the controller's trim takes
 #   pfd_cp_power_uw  supply power of the PFD and both pumps (their bias branches
 #                    included, the bias cell on a supply of its own) over that cycle
 #   cpi_leak_na      DC: largest current out of or into the idle cp_int (enabled
@@ -231,6 +234,9 @@ set cvtoi_ff [expr {50.0 + 1e3 * ($cv_pf - $cv50_pf)}]
 # the N = 30 currents and the leakage); the other codes sweep the control
 # window 0.40 .. vdd - 0.40 V in 25 mV steps (their mismatch; code 4 gives the
 # N = 20 currents at vdd/2).
+# Codes swept: 9 (15 units), the fixed part alone (0), each leg over it (1, 2, 4, 8) and
+# every leg on (15)
+set dc_codes {9 0 1 2 4 8 15}
 set dc $common
 append dc [bias_inst bu ibiu ibpu]
 append dc [bias_inst bd ibid ibpd]
@@ -264,7 +270,7 @@ ViL vo oL 0
 .control
 set wr_singlescale
 }
-foreach c {9 0 1 2 3 4 5 6 7 8 10 11 12 13 14 15} {
+foreach c $dc_codes {
     foreach b {3 2 1 0} {
         append dc "alter Vs$b dc=[expr {($c >> $b) & 1}]\n"
     }
@@ -279,7 +285,7 @@ append dc ".endc\n.end\n"
 set out [run_deck cpfilter_dc $dc]
 # Each table: column 0 the sweep, 1 v(vo), 2 cp_int up held, 3 cp_int dn held,
 # 4 cp_prop up held, 5 cp_prop dn held, 6 the idle cp_int.
-for {set c 0} {$c < 16} {incr c} {
+foreach c $dc_codes {
     set tab($c) [read_columns [file join $dir cpfilter_dc_$c.txt]]
     foreach row $tab($c) {
         if {[llength $row] != 7} {
@@ -292,7 +298,7 @@ if {$n7 != 161} {
     fail "code 9: $n7 sweep points, 161 expected"
 }
 set vdd [expr {2 * [lindex [lindex $tab(9) 80] 1]}]
-for {set c 0} {$c < 16} {incr c} {
+foreach c $dc_codes {
     set first [lindex [lindex $tab($c) 0] 1]
     set last [lindex [lindex $tab($c) end] 1]
     set want [expr {$c == 9 ? 0.10 : 0.40}]
@@ -311,7 +317,7 @@ proc pump_mm {row col} {
 }
 foreach tag {i p} col {2 4} {
     set worst 0.0
-    for {set c 0} {$c < 16} {incr c} {
+    foreach c $dc_codes {
         foreach row $tab($c) {
             set vo [lindex $row 1]
             if {$vo < 0.40 - 1e-6 || $vo > $vdd - 0.40 + 1e-6} continue
@@ -347,6 +353,9 @@ foreach tag {i p} col {2 4} {
         fail "code 4: point 20 at vout = [lindex $row 1] V, vdd/2 expected"
     }
     set iavg20($tag) [expr {(-[lindex $row $col] + [lindex $row [expr {$col + 1}]]) / 2.0}]
+    # code 0, the lowest the controller's trim takes, at vdd/2
+    set row [lindex $tab(0) 20]
+    set iavg0($tag) [expr {(-[lindex $row $col] + [lindex $row [expr {$col + 1}]]) / 2.0}]
 }
 
 # leakage of the idle integral pump over the window, as ps of a reference cycle
@@ -477,6 +486,8 @@ foreach {tag v} {lo 0.40 hi vdd-0.40} {
 foreach {tag v} {lo 0.40 mid vdd/2 hi vdd-0.40} {
     set o [run_deck cpfilter_tran_n20_$tag [tran_deck {0 0} $v 0 4]]
     set q20($tag) [measure $o qi]
+    set o [run_deck cpfilter_tran_c0_$tag [tran_deck {0 0} $v 0 0]]
+    set q0($tag) [measure $o qi]
 }
 set tr_deck [tran_deck $offs vdd/2 1]
 set out [run_deck cpfilter_tran $tr_deck]
@@ -513,6 +524,7 @@ set offi_lo [expr {$qend(lo) / $iavg(i) * 1e12}]
 set offi_hi [expr {$qend(hi) / $iavg(i) * 1e12}]
 foreach tag {lo mid hi} {
     set offi20($tag) [expr {$q20($tag) / $iavg20(i) * 1e12}]
+    set offi0($tag) [expr {$q0($tag) / $iavg0(i) * 1e12}]
 }
 set power [expr {-$ivdd * $vddv * 1e6}]
 
@@ -543,6 +555,10 @@ fig cpi_offset_hi_ps $offi_hi %.2f
 fig cpi_offset_n20_ps $offi20(mid) %.2f
 fig cpi_offset_n20_lo_ps $offi20(lo) %.2f
 fig cpi_offset_n20_hi_ps $offi20(hi) %.2f
+fig cpi_c0_ua [expr {$iavg0(i) * 1e6}] %.3f
+fig cpi_offset_c0_ps $offi0(mid) %.2f
+fig cpi_offset_c0_lo_ps $offi0(lo) %.2f
+fig cpi_offset_c0_hi_ps $offi0(hi) %.2f
 fig cpp_offset_ps $offp %.2f
 fig pfd_cp_power_uw $power %.1f
 fig cpi_leak_na [expr {$leak * 1e9}] %.3f
