@@ -23,7 +23,9 @@ meaning only.
      - high
      - Keep the nearer of bands b and b+1; half-span at least 13 % at every corner.
      - Bench ``logic``'s case band_edge_r1 passes with the tt, ss and ff case files
-       (bench ``logic`` on 15b8c5b (signoff sim)); the model's cold start is not built.
+       (``signoff sim`` on 87869c6). Bench ``model``'s cold start, with the band comb
+       shifted in eight steps within a band step at every N, locks every case at the five
+       corners (``signoff sim`` on a300775: at most 7.05 µs).
    * - R2
      - Band step and tuning span moved apart over corners.
      - medium
@@ -62,8 +64,11 @@ meaning only.
      - medium
      - Lock time taken at the flag; zero at least 300 kHz; parameters in one package.
      - Bench ``logic``: 32 reference cycles from ACQUIRE to the flag with an ideal fb;
-       cold start to the flag 6.14 µs (tt, ff) and 6.94 µs (ss) at N = 20 on the
-       behavioural loop (bench ``logic`` on 15b8c5b (signoff sim)); the model's cold start is not built.
+       cold start to the flag 6.97 µs (tt, ss) and 6.17 µs (ff) on the behavioural loop
+       (``signoff sim`` on 87869c6). Bench ``model``'s cold start (``lock_time_us``) at the
+       five corners on a300775: at most 7.05 µs, within 8 µs and above the plan's 6.8 µs
+       (``budget.lock_time``); the zero falls to 233 kHz at ss under the trimmed codes
+       (``budget.zero``).
    * - R8
      - The corners missed where the ring is fastest and slowest.
      - high
@@ -98,7 +103,9 @@ meaning only.
      - high
      - In ACQUIRE only a timeout of five count windows; loss tests armed in LOCKED.
      - Bench ``logic``: a release with fb 8 ns late or early locks on the first
-       acquisition at tt, ss and ff (bench ``logic`` on 15b8c5b (signoff sim)); the model's cold start is not built.
+       acquisition at tt, ss and ff (``signoff sim`` on 87869c6). Bench ``model``'s cold
+       start at its worst N and comb position locks on the first acquisition at the five
+       corners (``signoff sim`` on a300775).
    * - R14
      - The vtoi gain could not give the reach budget at ss.
      - high
@@ -137,8 +144,9 @@ meaning only.
      - Bench ``model`` prints f_c, the margin and the −3 dB bandwidth over N = 20 to 30
        and the control window at every corner; its known-answer tests hold a hand-solved
        type-2 loop and the plan's own loop (36 and 5 µA: f_c 1.32 MHz, 66.8°, 1.90 MHz).
-       ``signoff sim`` at the five corners on 1fb3ad3: margin 58.7° (ff_hot) to 64.6°, met; bandwidth 1.23 MHz (ss) to 3.64 MHz
-       (ff), outside 1.3 to 3.0 at ss and ff (R33).
+       ``signoff sim`` at the five corners on 529e93e, with the codes of R33 over every count the
+       search can read: bandwidth 1.43 MHz (ss) to 2.75 MHz (ff), margin at least 59.6°
+       (ff_hot); met.
    * - R20
      - The pumps still gave the first plan's currents (10 and 50 µA): bandwidth and
        margin fail.
@@ -233,8 +241,12 @@ meaning only.
      - With R20's currents the bandwidth spans its whole window.
      - high
      - K_P/f spread at most 1.5:1, or pump codes trimmed by the controller.
-     - Bench ``model`` (``bw_min_mhz``, ``bw_max_mhz``). ``signoff sim`` at the five corners on 1fb3ad3: K_P 310 to 640 MHz/V at
-       1.2 GHz, bandwidth 1.23 to 3.64 MHz; open.
+     - Bench ``model`` (``bw_min_mhz``, ``bw_max_mhz``). K_P/f spreads 3.3:1 over corners
+       and N, and K_I/f, set by a resistor, 1.9:1: the spread is the ring's, so the
+       controller trims both pumps (4-bit, 6 + code units) from its first count of band 4
+       at vpreset (note on the bandwidth's spread). ``signoff sim`` at the five corners on
+       529e93e: 1.43 to 2.75 MHz, margin at least 59.6°; bench ``logic`` checks the codes
+       against the table at the count read back (``signoff sim`` on 87869c6); met.
    * - R34
      - Sixteen quiet cycles and a period floor do not measure what they judge.
      - medium

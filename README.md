@@ -5,11 +5,14 @@ FALIX is a 0.8 to 1.2 GHz integer-N core clock PLL on SKY130 at 1.8 V ± 5% and 
 reference by N = 4P − S (N = 20 to 30) through a glitch-free phase-switching 4/3
 prescaler with reverse switching and no retiming, a charge-pump loop with separate
 integral and proportional paths, and a three-stage pseudo-differential ring with a
-3-bit band DAC. This repository holds its transistor-level design (xschem leaf cells
+3-bit band DAC. The controller finds the band by frequency count and trims both pump
+currents from its first count, which holds the loop's bandwidth in its window over
+corners and N. This repository holds its transistor-level design (xschem leaf cells
 and the SPICE levels above them), its benches, its measurement code, its controller (SystemVerilog,
-with a self-checking Icarus bench) and the first part of its phase-domain model (bandwidth, phase margin and the reference step from the
-blocks measured at each corner). The controller's flow and co-simulation, the model's lock time and jitter,
-and the layout are not built yet.
+with a self-checking Icarus bench) and its phase-domain model (bandwidth, phase margin,
+the reference step and the cold start to the lock flag, from the blocks measured at each
+corner). The controller's flow and co-simulation, the model's jitter and the layout are
+not built yet.
 
 ## Block diagram
 
@@ -28,14 +31,15 @@ and the layout are not built yet.
 
 ## Results
 
-Every figure below is from `signoff sim` at the five corners on commit 1fb3ad3 (8 cores,
-eight bench runs at once, 2026-12-23), read from its benches' logs; the `.ci/run` on a
-clean clone of e67f830 gave the same figures at the five corners, and the mismatch figures
-further down come from it. The rows still failing are the two bandwidth rows (bench
-model's estimates, see below) and the rows that the controller's flow or the rest of the model
-judges (lock time, jitter, the flow's rows), all on the open list,
-`signoff/pending`, with every other open item. All cells are schematics with estimated
-wire loads; nothing is drawn yet.
+The rows of bench loop and bench model below are from `signoff sim` at the five corners
+on commit 529e93e, the pumps of 4 bits with their codes trimmed from the search's first
+count (ss_cold's loop rows from 97d1388, whose bench loop fits the transistor run's rest from its third cycle), and the lock time from bench model on
+a300775. The rows of the oscillator, the divider, lockdet and outbuf are from `signoff sim`
+at the five corners on 1fb3ad3, whose cells those benches simulate unchanged; the `.ci/run`
+on a clean clone of e67f830 gave the same figures, and the mismatch figures further down
+come from it. The rows still open are jitter (the model's noise is not built) and the
+flow's rows, on the open list, `signoff/pending`, with every other open item. All cells
+are schematics with estimated wire loads; nothing is drawn yet.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -45,29 +49,34 @@ wire loads; nothing is drawn yet.
 | Divider, 1000 cycles at 1.2 GHz (`divider_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divider at the top search probe (`divider_search_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divide-by-2 stages at 1.15 f_ring_max (`divider_headroom`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 0.4 | 10.9 | 2.5 | 27.6 | 1.1 |
+| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 4.7 | 1.2 | 8.3 | 21.4 | 1.1 |
 | Count errors, transistor run (`lock_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong corrections, transistor run (`lock_correction`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Static phase error (`static_phase_error`), ps | ≤ 120 | 6.0 | 22.8 | 3.6 | 56.5 | 12.0 |
-| Reference spur (`reference_spur`), dBc | ≤ −33 | −53.3 | −57.2 | −45.8 | −56.5 | −54.3 |
-| Power at 1.2 GHz (`power`), mW | ≤ 14 (tt) | 6.22 | 5.41 | 7.21 | 5.27 | 7.54 |
+| Static phase error (`static_phase_error`), ps | ≤ 120 | 6.9 | 29.8 | 9.4 | 24.4 | 11.1 |
+| Reference spur (`reference_spur`), dBc | ≤ −33 | −52.0 | −55.9 | −45.3 | −59.2 | −56.0 |
+| Power at 1.2 GHz (`power`), mW | ≤ 14 (tt) | 6.22 | 5.43 | 7.18 | 5.29 | 7.53 |
 | Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.4 | 2.9 | 18.3 | 8.6 | 10.2 |
 | Lock detector window (`lockdet_window`, project row), ns | 0.7 to 1.4 | 0.99 | 1.09 | 0.90 | 1.25 | 0.84 |
 | vprop pole (`vprop_pole`, project row), MHz | ≥ 10.4 (tt, ss) | 22.5 | 16.8 |  |  |  |
 | Clock pin's duty (`out_duty`, project row), % | 45 to 55 | 49.6 | 47.9 | 49.5 | 48.9 | 52.8 |
 | Clock pin's swing (`out_swing`, project row), V | ≥ 1.54 | 1.82 | 1.67 | 1.92 | 1.71 | 1.89 |
 | Oscillator start (`osc_start`, project row), periods | ≤ 2 | 1.59 | 1.00 | 1.20 | 1.82 | 1.00 |
-| Bandwidth, lowest (`bandwidth_low`), MHz (model) | ≥ 1.3 | 1.85 | 1.23 | 2.77 | 1.51 | 2.01 |
-| Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.72 | 1.84 | 3.64 | 2.02 | 2.89 |
-| Phase margin (`phase_margin`), ° (model) | ≥ 55 | 62.9 | 62.3 | 60.4 | 64.6 | 58.7 |
-| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 3.5 | 6.9 | 3.3 | 5.8 | 3.6 |
-| Controller bench (`logic_bench`), failed cases of 29 at each case file | 0 | 0 (tt, ss and ff case files in one run; bench logic on the merged tree) | | | | |
+| Bandwidth, lowest (`bandwidth_low`), MHz (model) | ≥ 1.3 | 1.68 | 1.43 | 1.87 | 1.77 | 1.48 |
+| Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.48 | 2.12 | 2.75 | 2.51 | 2.26 |
+| Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.3 | 61.2 | 64.0 | 59.6 |
+| Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.05 | 7.05 | 7.05 | 6.25 | 7.05 |
+| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.2 | 6.2 | 5.0 | 8.4 | 4.3 |
+| Controller bench (`logic_bench`), failed cases of 30 at each case file | 0 | 0 (tt, ss and ff case files in one run, `signoff sim` on 87869c6) | | | | |
 
-The bandwidth rows are bench model's estimates over N = 20 to 30 and the control window,
-from the corner's block decks. With the pumps at the plan's currents (4.98 and 34.6 µA at
-N = 30 at tt, bench cpfilter) the margin is met everywhere, but K_P spreads from 310 MHz/V
-(ss) to 640 MHz/V (ff) at 1.2 GHz, so the bandwidth leaves its window at ss and at ff
-(review R33, open).
+The bandwidth rows are bench model's estimates over N = 20 to 30, the control window and
+every count the search's first probe can read (the count ±1), from the corner's block
+decks. K_P/f of the ring spreads 3.3:1 over corners and N, more than the window's 2.3:1,
+so the controller sets both pump codes from its first count of band 4 at vpreset
+(`model/codes.py`, the table in `rtl/falix_pump_table.svh`): 14 to 49 µA for the
+proportional pump and 2.0 to 7.0 µA for the integral pump, 4.98 and 34.6 µA at N = 30 at tt
+(note on the bandwidth's spread). The lock-time row is the model's cold start from the
+enable to the lock flag with the controller's own parameters (`rtl/falix_pkg.sv`), worst
+over N = 20 to 30 and eight positions of the band comb within a band step.
 
 `model_agreement` is the largest difference, over the 99 reference cycles after the
 settling run's 1 ns reference step, between the run's fb − ref (less its rest error)
@@ -130,7 +139,7 @@ Other targets:
 | `make prescaler` | benches prescaler (1000 cycles at 1.2 GHz) and prescaler_top |
 | `make lockdet` | bench lockdet: the lock detector's window |
 | `make cpfilter` | bench cpfilter: pumps, filter and PFD |
-| `make model` | bench model: the blocks measured at the corner, then bandwidth, margin and crossover over N = 20 to 30 |
+| `make model` | bench model: the blocks measured at the corner, then bandwidth, margin and crossover over N = 20 to 30, and the cold start's lock time |
 | `make logic` | bench logic: the controller's Icarus bench around a behavioural loop at the tt, ss and ff case files |
 | `make startup` | bench startup: the oscillator from bias_en, and the clock pin's duty and swing |
 | `make lockplot` | copies the lock transient of the last bench loop run at tt |

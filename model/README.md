@@ -19,9 +19,17 @@ and the output phase over the reference phase is H = N·G/(1 + G).
 | zero | ω_z = K_I·I_I / (K_P·I_P·R_P·C_I + K_I·I_I·R_P·C_P), the exact zero of G |
 | peaking | the largest \|H\|/N in dB |
 
-Both pumps take the code of `model/codes.py`: I = I_unit·(8 + code) with
-8 + code = floor((N + 1)/2), so code 2 at N = 20 and code 7 at N = 29 and 30.
-`python3 -m model codes` prints it for the benches.
+Both pumps are 4-bit DACs, I = I_unit·(6 + code). The controller takes their codes from the
+search's first count C4 of fb at band 4 with vint at vpreset over M = 32 reference cycles
+(`model/codes.py`, `trim_codes`):
+
+    units_P = 15·(M/C4)^1.2,   units_I = 14·(M/C4)^2.1,   code = units − 6, clamped to 0…15
+
+M/C4 = N·f_ref/f4 is how far the target lies above the ring's frequency at a fixed current,
+which tracks K/f of the ring over corners and N. With the band override the search counts
+no band 4, and both codes follow N: 6 + code = ceil(N/2). `python3 -m model codes` prints
+both tables and writes the controller's (`--sv`); `python3 -m model trim F4` prints each
+N's counts (±1) and codes for a ring at F4, for the benches.
 
 ## Bench inputs
 
@@ -37,6 +45,7 @@ record ends it with `model: error:` on stderr and exit 1.
 | `vpreset_v`, `vref_v` | the bias cell's vpreset and vref (V) |
 | `dvprop_v` | the step of vprop − vref in the osc rows (V) |
 | `filter` | R_P (Ω), C_P (F), C_I (F) with vtoi's inputs |
+| `band4_hz` | band 4 at vpreset and vprop = vref (Hz), the ring that the first probe counts |
 | `osc` | band, vint (V), vprop − vref (±dvprop, V), frequency (Hz) |
 | `pump` | code, vout (V), integral up, integral dn, proportional up, proportional dn (A) |
 
@@ -45,8 +54,9 @@ edge. f(vint) is the mean of the two vprop steps, K_P their difference over
 2·dvprop, and K_I the slope of a cubic spline through f(vint). For each N the
 locked band is the one the search keeps: of the bands whose range over the
 window holds N·f_ref, the one nearest N·f_ref at vpreset. The sweep evaluates
-that band at every vint of the grid, with the integral pump's mean current at
-vout = vint and the proportional pump's at vref.
+that band at every vint of the grid and at each count the first probe can read
+(floor(M·f4/(N·f_ref)) and one either side), with the codes of that count, the integral
+pump's mean current at vout = vint and the proportional pump's at vref.
 
 | Printed figure | Meaning |
 |---|---|

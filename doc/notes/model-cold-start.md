@@ -2,24 +2,18 @@
 
 ## Pump rows of wrapped codes in bench model
 
-Seen: bench model (`signoff sim signoff/falix.toml model --corner C --samples 0 -j 1`,
-tt, ss and ff on e3eb65a, ss_cold and ff_hot on 639ca4d, whose pump deck is the same)
-writes pump rows for codes 4 to 9, the codes that
-`python3 -m model codes` now prints by the rule 6 + code = ceil(N/2). The pump cells are
-still of 3 bits, so codes 8 and 9 are measured as 0 and 1. At tt and vout = vpreset the
-integral pump gives 3.95 µA at code 4 and 2.64 µA at "code 8" (8 + 0 units of 0.329 µA).
-The sweep takes those rows as codes 8 and 9 for N = 27 to 30, and bw_min lies at N = 28
-at every corner of those runs (1.157 MHz at tt).
+Seen: bench model on e3eb65a and 639ca4d wrote pump rows for codes 4 to 9 while the pump
+cells were still of 3 bits, so codes 8 and 9 were measured as 0 and 1 (at tt and
+vout = vpreset the integral pump gave 3.95 µA at code 4 and 2.64 µA at "code 8"), and
+bw_min fell at N = 28 at every corner of those runs (1.157 MHz at tt).
 
-Cause: the model's code rule moved to the 4-bit pumps before the cells and bench model's
-pump deck did.
+Cause: the model's code rule moved to the 4-bit pumps before the cells did.
 
-Fix: the 4-bit pump cells and bench model's pump rows for them. Until then the cold-start
-figures below come from these runs' inputs with every pump row converted to the 4-bit
-codes: I_unit = I / (8 + (code mod 8)) averaged over the measured codes at each vout, and
-code k gives (6 + k) I_unit. `convert_old_pumps` in model/tests/test_coldstart.py does it.
-Bench model itself prints lock_time_us from the rows as written, which is the right figure
-only once the rows are of the 4-bit cells.
+Fix: the 4-bit pump cells (529e93e), whose rows bench model now measures. The table below
+was made before them, on those runs' inputs with every pump row converted to the 4-bit
+codes (I_unit = I / (8 + (code mod 8)) averaged over the measured codes at each vout, and
+code k giving (6 + k) I_unit). On the 4-bit cells, bench model (`signoff sim` on a300775)
+prints lock_time_us 7.05 at tt and ss, the same as the converted inputs gave.
 
 ## Lock time above the plan's budget
 
