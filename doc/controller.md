@@ -151,10 +151,8 @@ file per corner, `tests/cases/tt.txt`, `ss.txt` and `ff.txt`. `rtl/make_cases.py
 from a run of bench model (band table, gains, pump currents, filter, the model's band for
 each N) and a run of bench lockdet (t_err_up_ns, t_err_dn_ns) at that corner; each file
 names the commands that made it. Codes that bench model did not measure are scaled by
-6 + code from the measured ones. The committed case files were converted from the earlier
-files of 3-bit pumps instead, because bench model has not yet measured the 4-bit pumps. Old
-code c had 8 + c units, so new code c + 2 takes its row as it was, and the other codes are
-scaled by 6 + code. Each file's header gives that rule and the file it was converted from.
+6 + code from the measured ones. The committed files come from bench model and bench
+lockdet on the 4-bit pumps (cells of 529e93e).
 
 You run it with `make logic`, which runs bench logic through `signoff sim`. The bench
 compiles the RTL with Icarus, runs the three case files, prints each case's result and ends
@@ -190,7 +188,7 @@ a measured drift.
 
 ## Results
 
-Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt -j 1 --samples 0` on commit af82d02):
+Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt -j 1 --samples 0` on commit 87869c6):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -203,7 +201,7 @@ Bench logic on the committed case files (`signoff sim signoff/falix.toml logic -
 | Lock low after vint met a trip point, ramp up, down (µs) | 0.075, 0.075 | 0.075, 0.075 | 0.075, 0.075 |
 | Relock after the trip, ramp up, down (µs) | 4.0, 4.8 | 4.0, 5.6 | 4.8, 4.8 |
 
-The run took 3.43 CPU minutes. The cold starts gave these first counts and codes (C4: icpi,
+The run took 3.83 CPU minutes. The cold starts gave these first counts and codes (C4: icpi,
 icpp):
 
 | N | tt | ss | ff |
@@ -225,8 +223,9 @@ are above the plan's 6.8 µs budget. At ss the search ends between bands 0 and 1
 and 21 and takes a fourth count of 1 µs. At tt and N = 20 the codes are 0 and 3 (6 and 9
 units, against 10 for both before the trim), and the smaller currents settle the loop one
 acquisition window later. The cycle in which the codes load adds 25 ns to every lock time. The
-lock times come from the behavioural loop with each corner's measured gains and the
-converted pump currents, and are estimates of the bench, not of the transistor loop.
+lock times come from the behavioural loop with each corner's measured gains and pump
+currents, and are estimates of the bench, not of the transistor loop. Bench model's cold
+start, the specification's lock-time figure, gives 7.05 µs at its worst (model README).
 
 The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on commit
 af82d02 gave 1212 cells and 216 flip-flops (11 495 µm² at the typical library). The
