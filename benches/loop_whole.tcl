@@ -170,7 +170,9 @@ set fh [open $jobs w]
 puts $fh "f: freq $edges --sig fb --level $half --t0 $T0 --t1 $TSTOP --f-target $FREF"
 puts $fh "ph: phase $edges --ref ref --fb fb --level $half --t0 $T0 --t1 $TPH"
 puts $fh "tr: track $edges --ref ref --fb fb --level $half --t0 $TSTEP --t1 $TPH"
-puts $fh "lk: settle $edges --ref ref --fb fb --level $half --t0 $THOLD --t1 $TSTEP --bound-ps 100"
+# the settle window starts half a period after the first reference edge, since fb runs
+# from the start and an fb edge before the first reference edge has no partner
+puts $fh "lk: settle $edges --ref ref --fb fb --level $half --t0 [expr {$TFIRST + $TREF / 2}] --t1 $TSTEP --bound-ps 100"
 close $fh
 set m [dict create]
 foreach line [split [exec python3 -m meas batch $jobs 2>@stderr] "\n"] {
