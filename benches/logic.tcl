@@ -1,4 +1,4 @@
-# logic.tcl: bench logic, the controller's Icarus testbench
+# logic.tcl: bench logic, the controller's Icarus testbench and its co-simulation with the core
 
 set root [pwd]
 source [file join $root benches cputime.tcl]
@@ -70,5 +70,28 @@ foreach corner $corners {
     incr total $failed
 }
 
-puts "failures = $total"
+# Co-simulate the controller with the transistor core and read every line it prints
+note "running the co-simulation"
+if {[catch {exec tclsh [file join $root benches cosim.tcl] 2>@stderr} out]} { fail "co-simulation failed: $out" }
+set cosim_failed ""
+set figures {}
+foreach line [split [string trim $out] "\n"] {
+    if {[regexp {^failures = (\d+)$} $line -> value]} {
+        if {$cosim_failed ne ""} { fail "co-simulation: two failure counts" }
+        set cosim_failed $value
+    } elseif {[regexp {^cpu_min = \S+$} $line]} {
+        continue
+    } elseif {[regexp {^cosim_\w+ = \S+$} $line]} {
+        lappend figures $line
+    } else {
+        fail "co-simulation: unparsed line: $line"
+    }
+}
+if {$cosim_failed eq ""} { fail "co-simulation: no failure count" }
+note "co-simulation: $cosim_failed failed"
+
+foreach line $figures { puts $line }
+puts "failures_icarus = $total"
+puts "failures_cosim = $cosim_failed"
+puts "failures = [expr {$total + $cosim_failed}]"
 puts [format "cpu_min = %.2f" [cpu_minutes]]
