@@ -3,17 +3,25 @@
 set root [pwd]
 source [file join $root benches cputime.tcl]
 
+# Reference, reset release and run length
 set FREF     40e6
 set TREF     [expr {1.0 / $FREF}]
 set TREF0    10e-9
 set TRST     60e-9
 set LIMIT_CYCLES 800
-set AFTER_LOCK_CYCLES 160
+set AFTER_LOCK_CYCLES 128
 set LOCK_MAX 8e-6
-set MAXSTEP  100p
+
+# A 200 ps step gave the lock time, band and codes of a 100 ps step, with the static
+# error 0.2 ps apart, in 4.5 instead of 6.3 CPU minutes.
+set MAXSTEP  200p
+
+# Oscillator as bench logic models it, and fb's edges as the settling runs measured them (49 to 75 ps)
 set VPROP_CLAMP 0.25
 set VINT_EXTEND 0.3
 set FB_EDGE  60e-12
+
+# Bridges: the controller's clock-to-output, its output edges and the input sense delay
 set CTRL_DELAY 200e-12
 set BRIDGE_EDGE 100e-12
 set SENSE_DELAY 10e-12
