@@ -51,7 +51,7 @@ model: netlist
 startup: netlist
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
-# Controller's Icarus bench on the tt, ss and ff case files; make test runs it through signoff
+# Controller: Icarus bench on the tt, ss and ff case files, then its co-simulation with the core at tt; make test runs it through signoff
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 

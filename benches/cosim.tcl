@@ -158,7 +158,8 @@ set xhold [expr {0.25 - fmod($FREF * ($TREF0 + $CTRL_DELAY + $BRIDGE_EDGE / 2), 
 set gain [expr {log(9.0) / (2 * acos(-1) * $FB_EDGE * $FREF)}]
 
 # Write the deck
-set tlimit [expr {$TRST + $LIMIT_CYCLES * $TREF}]
+# The run goes on AFTER_LOCK_CYCLES past the limit, so that a lock at the limit is still judged
+set tlimit [expr {$TRST + ($LIMIT_CYCLES + $AFTER_LOCK_CYCLES) * $TREF}]
 set t "* FALIX co-simulation: controller in Verilator, transistor bias, PFD, pumps, filter, lockdet and vmon\n"
 append t ".include $header\n"
 if {[llength $includes] < [llength $cells]} { append t ".include $::env(SIGNOFF_NETLIST)\n" }
@@ -273,6 +274,7 @@ foreach k {samples unknown_samples locked band_end icpi_end icpp_end p_end s_end
     if {![dict exists $pin $k]} { fail "meas.cosim printed no $k" }
 }
 set locked [dict get $pin locked]
+if {$locked && [dict get $pin lock_time_us] * 1e-6 > $LIMIT_CYCLES * $TREF} { set locked 0 }
 set failures 0
 set failed {}
 if {!$locked} {
@@ -288,7 +290,7 @@ puts "cosim_unknown_samples = [dict get $pin unknown_samples]"
 puts "cosim_pin_samples = [dict get $pin samples]"
 
 # Judge the lock: pulses both ways every cycle, no slip, vint settled
-if {$locked} {
+if {[dict get $pin locked]} {
     foreach k {lock_time_us lock_late lock_losses locked_us band_at_lock icpi_at_lock icpp_at_lock p_at_lock s_at_lock state_at_lock} {
         if {![dict exists $pin $k]} { fail "meas.cosim printed no $k" }
     }

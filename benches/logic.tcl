@@ -79,8 +79,8 @@ foreach line [split [string trim $out] "\n"] {
     if {[regexp {^failures = (\d+)$} $line -> value]} {
         if {$cosim_failed ne ""} { fail "co-simulation: two failure counts" }
         set cosim_failed $value
-    } elseif {[regexp {^cpu_min = \S+$} $line]} {
-        continue
+    } elseif {[regexp {^cpu_min = (\S+)$} $line -> value]} {
+        lappend figures "cosim_cpu_min = $value"
     } elseif {[regexp {^cosim_\w+ = \S+$} $line]} {
         lappend figures $line
     } else {
