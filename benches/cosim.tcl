@@ -8,7 +8,8 @@ set FREF     40e6
 set TREF     [expr {1.0 / $FREF}]
 set TREF0    10e-9
 set TRST     60e-9
-set LIMIT_CYCLES 800
+# A lock after 8 us fails anyway, so the run gives up 10 us after the release
+set LIMIT_CYCLES 400
 set AFTER_LOCK_CYCLES 128
 set LOCK_MAX 8e-6
 
@@ -158,8 +159,9 @@ set xhold [expr {0.25 - fmod($FREF * ($TREF0 + $CTRL_DELAY + $BRIDGE_EDGE / 2), 
 set gain [expr {log(9.0) / (2 * acos(-1) * $FB_EDGE * $FREF)}]
 
 # Write the deck
-# The run goes on AFTER_LOCK_CYCLES past the limit, so that a lock at the limit is still judged
-set tlimit [expr {$TRST + ($LIMIT_CYCLES + $AFTER_LOCK_CYCLES) * $TREF}]
+# Stop at the limit without lock, else AFTER_LOCK_CYCLES after the flag
+set tcut [expr {$TRST + $LIMIT_CYCLES * $TREF}]
+set tlimit [expr {$tcut + $AFTER_LOCK_CYCLES * $TREF}]
 set t "* FALIX co-simulation: controller in Verilator, transistor bias, PFD, pumps, filter, lockdet and vmon\n"
 append t ".include $header\n"
 if {[llength $includes] < [llength $cells]} { append t ".include $::env(SIGNOFF_NETLIST)\n" }
@@ -210,10 +212,9 @@ append t "\n.save [join [concat $edges_vectors $slow_vectors $pin_vectors]]\n"
 append t ".option method=trap klu bypass=0\n"
 append t ".tran $MAXSTEP $tlimit 0 $MAXSTEP uic\n"
 append t ".control\nset num_threads=1\n"
-append t "stop when v(lock) > $half\nrun\n"
-append t "let tlock = time\[length(time) - 1\]\ndelete all\n"
-append t "let tend = tlock + [expr {$AFTER_LOCK_CYCLES * $TREF}]\n"
-append t "if tend < $tlimit\n  stop when time > \$&tend\n  resume\nend\n"
+append t "stop when v(lock) > $half\nstop when time > $tcut\nrun\n"
+append t "let last = length(time) - 1\nlet tend = time\[last\] + [expr {$AFTER_LOCK_CYCLES * $TREF}]\ndelete all\n"
+append t "if v(lock)\[last\] > $half\n  stop when time > \$&tend\n  resume\nend\n"
 append t "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
 append t "wrdata cosim_edges.txt [join $edges_vectors]\n"
 append t "wrdata cosim_slow.txt [join $slow_vectors]\n"
