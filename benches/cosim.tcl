@@ -211,7 +211,9 @@ set pin_vectors [concat {v(rst_n)} [lmap p $pins_out {string cat v( $p )}]]
 append t "\n.save [join [concat $edges_vectors $slow_vectors $pin_vectors]]\n"
 append t ".option method=trap klu bypass=0\n"
 append t ".tran $MAXSTEP $tlimit 0 $MAXSTEP uic\n"
-append t ".control\nset num_threads=1\n"
+# ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device;
+# xtrtol keeps the default time-step control of the decks without bridges
+append t ".control\nset num_threads=1\nset xtrtol=7\n"
 append t "stop when v(lock) > $half\nstop when time > $tcut\nrun\n"
 append t "let last = length(time) - 1\nlet tend = time\[last\] + [expr {$AFTER_LOCK_CYCLES * $TREF}]\ndelete all\n"
 append t "if v(lock)\[last\] > $half\n  stop when time > \$&tend\n  resume\nend\n"
