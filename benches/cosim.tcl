@@ -14,7 +14,7 @@ set AFTER_LOCK_CYCLES 128
 set LOCK_MAX 8e-6
 
 # A 200 ps step gave the lock time, band and codes of a 100 ps step, with the static
-# error 0.2 ps apart, in 4.5 instead of 6.3 CPU minutes.
+# error 0.13 ps apart, in 3.4 instead of 5.1 CPU minutes.
 set MAXSTEP  200p
 
 # Oscillator as bench logic models it, and fb's edges as the settling runs measured them (49 to 75 ps)

@@ -157,10 +157,12 @@ code c had 8 + c units, so new code c + 2 takes its row as it was, and the other
 scaled by 6 + code. Each file's header gives that rule and the file it was converted from.
 
 You run it with `make logic`, which runs bench logic through `signoff sim`. The bench
-compiles the RTL with Icarus, runs the three case files, prints each case's result and ends
-with `failures = N`, the number of failed cases. A missing simulator, a compile error, a
-missing or garbled case file or any line it cannot parse fails the bench. Bench logic
-runs once, at tt, for the row `logic_bench`.
+compiles the RTL with Icarus, runs the three case files and prints each case's result. It
+then runs the co-simulation below and ends with `failures = N`, the number of failed cases
+plus the co-simulation's failures, each part also printed on its own (`failures_icarus`,
+`failures_cosim`). A missing simulator, a compile error, a missing or garbled case file,
+a co-simulation that cannot run or any line the bench cannot parse fails the bench. Bench
+logic runs once, at tt, for the row `logic_bench`.
 
 | Case | What it checks |
 |---|---|
@@ -230,4 +232,93 @@ converted pump currents, and are estimates of the bench, not of the transistor l
 
 The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on commit
 af82d02 gave 1212 cells and 216 flip-flops (11 495 µm² at the typical library). The
-OpenROAD flow and the Verilator co-simulation with the transistor core are not built yet.
+OpenROAD flow is not built yet.
+
+## Co-simulation with the core
+
+The co-simulation runs the RTL, compiled by Verilator, inside an ngspice transient with the
+loop's transistor cells, from reset to lock at N = 30. `benches/cosim.tcl` builds the
+shared object with `ngspice vlnggen` in the bench's run folder, writes the deck and judges
+the run, and bench logic runs it after the Icarus cases. `rtl/falix_ctrl_cosim.sv` wraps
+falix_ctrl in one input vector and one output vector, because vlnggen orders the ports of
+the compiled model by its own rule. The wrapper ties the register write off and reads the
+status register, so the state and the loss bit come out beside the core pins.
+
+| Part | Model in the deck |
+|---|---|
+| bias, pfd, cp_int, cp_prop, loop_filter, lockdet, vmon | transistors, from the bench's netlist, else from build/netlist |
+| controller | d_cosim, outputs 200 ps after the input change |
+| clk_ref, rst_n, fb, phase_ok, vlow, vhigh into the controller | adc_bridge at vdd/2, 10 ps |
+| controller outputs | dac_bridge, 100 ps edges, vdd/2 for an unknown state |
+| reference | 40 MHz, 50 ps edges through 500 Ω, the same net as the PFD's and lockdet's ref |
+| oscillator | f and K_P per band from the corner's case file, as bench logic models them |
+| divider | N = 4P − S from the controller's pins; fb high while hold is high, 60 ps edges through 50 Ω |
+
+The oscillator's excess phase over N f_ref is integrated on a node, so that it stays small
+next to the whole phase, and fb rises where the divided phase crosses an integer. While
+hold is high the phase is pulled to a fixed value, so fb leaves the hold high and falls
+half a period later. vtoi and band_dac are left out with the oscillator, and the bias's
+iref_vtoi and iref_dac outputs drive only their wire capacitance.
+
+The transient starts from 0 V on every node, as at power-up, and rst_n rises 60 ns in. The
+run stops 128 reference cycles after the lock flag rises, or 400 reference cycles (10 µs)
+after the release without lock. A lock after 8 µs fails anyway, so a longer run would
+only cost time. The co-simulation fails on any of these:
+
+- no lock within 400 reference cycles of the release
+- a lock time, from the release to the flag, above 8 µs
+- a controller pin within neither 10 % of a rail at a reference fall, where every pin is sampled
+- a fall of the lock flag after it rose
+
+Verilator simulates two states, so an unknown value in the RTL reads there as 0 or 1 and
+the pin check sees only the bridges. The four-state check is the Icarus case
+reset_known_outputs. After the flag the bench also prints how the lock looked: fb edges and
+pump pulses over the cycles after the flag, the largest fb − ref, the static error and
+vint's and vprop's movement over the last 40 cycles, and phase_ok's falls.
+
+### Results
+
+Bench logic at tt (`signoff sim signoff/falix.toml logic --corner tt -j 1 --samples 0` on
+commit 051e468), co-simulation:
+
+| Figure | Value |
+|---|---|
+| Failures | 0 |
+| Lock time, reset release to the flag | 6.05 µs |
+| Search: bands counted, band chosen | 4, 6, 5; band 5 |
+| Pump codes loaded (icpi, icpp) | 9, 10 |
+| Start of ACQUIRE, lock flag (from the start of the run) | 3.71 µs, 6.11 µs |
+| vint: lowest in ACQUIRE, at lock | 0.580 V at 4.56 µs, 0.8041 V |
+| Cycles judged after the flag, fb edges, up and dn pulses | 126, 126, 126 and 126 |
+| Pump pulses, shortest and longest | 210 ps, 414 ps |
+| fb − ref, largest (at the flag), static over the last 40 cycles | 130 ps early, 7.4 ps late |
+| vint's and vprop's peak-to-peak over the last 40 cycles | 0.34 mV, 4.5 mV |
+| phase_ok falls after the flag | 0 |
+| Pin samples, at an unknown level | 370, 0 |
+| CPU minutes, co-simulation and whole bench | 3.73, 7.70 |
+
+The search counted band 4 below M and ended on band 5, 4.8 % above N f_ref at vpreset,
+over band 4, 1.0 % below. Band 4's count C4 was 31, read from the codes it loaded, where
+the Icarus bench's cold start at N = 30 read 32. The expected count is 31.7, and which side
+it falls on depends on fb's phase against the window. The search kept band 5, so band 5
+counted 33, as far from M as band 4's 31, and a tie keeps the last band (34 would have
+chosen band 4). C4 = 31 gives codes 9 and 10 against the Icarus run's 8 and 9. Lock came
+in the third acquisition window, one later than in the Icarus bench's 5.27 µs. vint fell
+from vpreset 0.899 V to 0.580 V before it rose to its lock point of 0.804 V, and the flag
+rose with fb still 130 ps early, inside lockdet's window. fb − ref was within 10 ps of its
+rest from 0.83 µs after the flag on, with one fb edge and one up and one dn pulse in every
+reference cycle and no slip.
+
+The deck's time-step settings move the acquisition's details but not its outcome. Seven
+runs at tt, with ngspice's trtol at 1 or 7 and a maximum step of 100 or 200 ps, on their own
+or in bench logic, on the benches of commits 8715acd to 051e468 (one with the step changed
+by hand), gave the same lock time to 20 ps, band and codes. Across them fb − ref at the
+flag was 129 to 273 ps early, the static error 6.5 to 7.9 ps and vint at lock 0.8038 to
+0.8041 V. ngspice lowers trtol to 1 when a deck holds XSPICE devices. The bench sets it
+back to 7 (`xtrtol`), as in the decks without bridges, and uses the 200 ps step. In bench
+logic the co-simulation then took 3.73 CPU minutes, against 6.81 at trtol 1 (commit
+b369cb8).
+
+With the planted fault `tests/faults/loss_in_acquire.patch` applied to a copy of commit
+b369cb8, the co-simulation on its own (trtol 1, 200 ps) did not lock within the 400
+cycles, ended in LOST and printed one failure, in 6.8 CPU minutes.

@@ -18,8 +18,8 @@ the search deck of bench loop, whose operating point does not converge with the 
 Fix: the transient starts from 0 V on every node (`uic`), as at power-up. The controller
 holds the core in reset and then in BIAS for 20 reference cycles, and preset brings vint
 from 0 V to vpreset before the search counts, so nothing in the run depends on a solved
-operating point. In the run of commit e6cee56, vint was within 2 mV of vpreset 0.5 µs after
-the reset release.
+operating point. In bench logic on commit 051e468, vint was 3.3 mV below vpreset 0.5 µs
+after the reset release and 0.03 mV below it when the first count began.
 
 ## ngspice ran on two threads
 
