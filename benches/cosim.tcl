@@ -240,7 +240,7 @@ set fh [open $log]; set out [read $fh]; close $fh
 if {$rc} { fail "ngspice failed on $deck: $msg (see $log)" }
 foreach line [split $out "\n"] {
     if {[regexp {condition met|pause requested|simulation interrupted} $line]} continue
-    if {[regexp -nocase {^error|fatal|could not find|no simulations run|cannot open|WARNING: output scheduled|event queue overflow} $line]} {
+    if {[regexp -nocase {^error|fatal|could not find|no simulations run|timestep too small|cannot open|WARNING: output scheduled|event queue overflow} $line]} {
         fail "ngspice: $line (see $log)"
     }
 }
