@@ -52,7 +52,7 @@ startup: netlist
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
 # Controller: Icarus bench on the tt, ss and ff case files, then its co-simulation with the core at tt; make test runs it through signoff
-logic:
+logic: netlist
 	signoff sim $(CONFIG) logic --corner tt
 
 # Copy the lock transient of the last bench loop run at tt
