@@ -279,7 +279,7 @@ vint's and vprop's movement over the last 40 cycles, and phase_ok's falls.
 ### Results
 
 Bench logic at tt (`signoff sim signoff/falix.toml logic --corner tt -j 1 --samples 0` on
-commit 051e468), co-simulation:
+commit 051e468, and again on 30ae4d3 with the same figures), co-simulation:
 
 | Figure | Value |
 |---|---|
@@ -289,13 +289,14 @@ commit 051e468), co-simulation:
 | Pump codes loaded (icpi, icpp) | 9, 10 |
 | Start of ACQUIRE, lock flag (from the start of the run) | 3.71 µs, 6.11 µs |
 | vint: lowest in ACQUIRE, at lock | 0.580 V at 4.56 µs, 0.8041 V |
+| vprop − vref through the search, lowest and highest | −1.7 mV, 2.2 mV |
 | Cycles judged after the flag, fb edges, up and dn pulses | 126, 126, 126 and 126 |
 | Pump pulses, shortest and longest | 210 ps, 414 ps |
 | fb − ref, largest (at the flag), static over the last 40 cycles | 130 ps early, 7.4 ps late |
 | vint's and vprop's peak-to-peak over the last 40 cycles | 0.34 mV, 4.5 mV |
 | phase_ok falls after the flag | 0 |
 | Pin samples, at an unknown level | 370, 0 |
-| CPU minutes, co-simulation and whole bench | 3.73, 7.70 |
+| CPU minutes, co-simulation and whole bench | 3.73, 7.70 (3.81, 7.81 on 30ae4d3) |
 
 The search counted band 4 below M and ended on band 5, 4.8 % above N f_ref at vpreset,
 over band 4, 1.0 % below. Band 4's count C4 was 31, read from the codes it loaded, where
