@@ -66,7 +66,7 @@ are schematics with estimated wire loads; nothing is drawn yet.
 | Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.3 | 61.2 | 64.0 | 59.6 |
 | Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.05 | 7.05 | 7.05 | 6.25 | 7.05 |
 | Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.2 | 6.2 | 5.0 | 8.4 | 4.3 |
-| Controller bench (`logic_bench`), failed cases of 30 at each case file | 0 | 0 (tt, ss and ff case files in one run, `signoff sim` on 87869c6) | | | | |
+| Controller bench (`logic_bench`), failed cases of 30 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt; `signoff sim` on 30ae4d3) | | | | |
 
 The bandwidth rows are bench model's estimates over N = 20 to 30, the control window and
 every count the search's first probe can read (the count ±1), from the corner's block
@@ -94,12 +94,17 @@ Each run tunes the ring in the lock deck's own netlist, so every lock deck of th
 samples ran at 1197.3 to 1208.4 MHz (note on the prescaler's lock frequency under
 mismatch).
 
-The whole loop on transistors at tt (`make loop`, 2f99db0, with the first pump currents)
-locked from a preset band and vint: 7.4 ppm, a static phase error of 7.1 ps, and the 1 ns
-reference step taken without a cycle slip. On the cells of 1fb3ad3 it locked at all five
-corners, with a static phase error of 0.7 to 35.1 ps (doc/runs). The settling
-run of bench loop at tt (`signoff sim` on 1fb3ad3), from vpreset on band 4, the band its
-search deck picked, with the 1 ns reference step at 4 µs:
+The whole loop on transistors (`make loop`, bench `loop_whole` on 97d1388, device bypass
+off) locked at all five corners from vpreset on the band the search keeps, with the codes
+the controller trims: within 100 ps of the reference 1.6 to 2.8 µs after the release, 0.3
+to 4.6 ppm and a static phase error of 1.3 to 24.1 ps over the last microsecond. The model's
+response to its 1 ns reference step lies within 3.7 to 5.5 % of the step of the run's
+(doc/runs). The controller's co-simulation (Verilator in ngspice, bench logic on 30ae4d3)
+with the transistor bias, PFD, pumps, filter, lockdet and vmon and a behavioural
+oscillator locked N = 30 at tt 6.05 µs after the reset's release, with one up and one dn
+pulse each cycle and no slip over the 126 cycles after the flag and a static error of
+7.4 ps. The settling run of bench loop at tt (`signoff sim` on 1fb3ad3), from vpreset on
+band 4, the band its search deck picked, with the 1 ns reference step at 4 µs:
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
