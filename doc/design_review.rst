@@ -36,8 +36,10 @@ meaning only.
      - high
      - Search on any write, ACQUIRE timeout, no-fb status, Gray fb counter.
      - Bench ``logic``: N written in every state, fb absent, band and pump overrides, reset
-       in every state pass at tt, ss and ff (bench ``logic`` on 15b8c5b (signoff sim)); the Verilator co-simulation is not
-       built.
+       in every state pass at tt, ss and ff (``signoff sim`` on 87869c6). Its Verilator
+       co-simulation with the transistor bias, PFD, pumps, filter, lockdet and vmon locks
+       N = 30 at tt in 6.05 µs (``signoff sim`` on 30ae4d3); the dead ends run in the
+       Icarus cases only.
    * - R4
      - The divider's top frequency and swallow window were understated.
      - high
@@ -51,8 +53,8 @@ meaning only.
      - high
      - vmon flags, loss tests in LOCKED, fb watchdog, drift in the reach budget.
      - Bench ``logic``: temperature ramps up and down, the reference stopped and a runt
-       pulse pass; lock falls 0.075 µs after vint meets a trip (bench ``logic`` on 15b8c5b (signoff sim)). The ramp's 40 %
-       drift is the bench's choice, not a measured drift; the co-simulation is not built.
+       pulse pass; lock falls 0.075 µs after vint meets a trip (``signoff sim`` on 87869c6). The ramp's 40 %
+       drift is the bench's choice, not a measured drift; no ramp runs in the co-simulation.
    * - R6
      - The C_P pole sat at 5.3 f_c, so the margin at ss held only by luck.
      - medium
@@ -135,7 +137,8 @@ meaning only.
      - Codes change only at SEARCH entry under program_ctr's hold.
      - Bench ``logic`` sweeps fb's phase in 8 steps for writes of N in LOCKED, SEARCH and
        ACQUIRE: no period other than the old or new N and no change of P or S with hold
-       low (bench ``logic`` on 15b8c5b (signoff sim)); the co-simulation is not built.
+       low (``signoff sim`` on 87869c6). The pump codes now load at the search's end with
+       cp_en low, never under a running pump. The co-simulation runs no write of N.
    * - R19
      - The plan's pump currents put the −3 dB bandwidth at its limit.
      - medium
@@ -172,6 +175,8 @@ meaning only.
      - ``falix_core`` brings out ``bias_en`` and ``cp_en`` apart.
      - Bench ``loop``'s search deck runs the core with the pumps off and the PFD running.
        ``signoff sim`` at the five corners on 1fb3ad3: vprop within 0.9 to 2.4 mV of vref.
+       The co-simulation (``signoff sim`` of bench logic on 30ae4d3) holds vprop − vref
+       within −1.7 to +2.2 mV through the controller's own search at tt.
    * - R23
      - outbuf too weak for its 200 fF pin (44.8 % duty, 1.54 V swing at ss).
      - medium
@@ -190,7 +195,10 @@ meaning only.
      - medium
      - Bypass off where a phase or period is judged.
      - Bench ``prescaler`` takes the quadrature spacing from a bypass-off tail; bench
-       ``loop``'s transistor run and ``make loop`` still run with bypass on (open).
+       ``loop``'s transistor decks (be407a5) and ``make loop`` (97d1388) run with bypass
+       off: ``make loop`` at the five corners 0.3 to 4.6 ppm against 17.6 to 139.8 ppm with
+       bypass on (doc/runs). Floors in each judged figure's unit: the transistor run's
+       rest error only (open, R34).
    * - R26
      - Tones below the reference were never measured.
      - medium
@@ -206,8 +214,9 @@ meaning only.
      - high
      - The settling run starts from vpreset on the band the search ends on.
      - Bench ``loop`` (rows ``lock``, ``lock_typical``). ``signoff sim`` at the five corners on 1fb3ad3: frequency error 0.4 (tt) to
-       27.6 ppm (ss_cold). ``make loop`` at the five corners locked
-       (doc/runs, cells of 1fb3ad3), but it still starts from the tuned vint.
+       27.6 ppm (ss_cold). ``make loop`` from vpreset on the searched band at the five
+       corners (97d1388) locked within 1.6 to 2.8 µs, and the model's step response lies
+       within 3.7 to 5.5 % of the step of each run's (doc/runs).
    * - R29
      - The ring sometimes stood still for about 24 ns after its start.
      - medium
