@@ -114,5 +114,24 @@ foreach line $figures {
     }
     puts $line
 }
+# ------------------------------------------------------------ random jitter
+# Noise decks at N = 30's lock point, then the noise model. Every figure of this block is an
+# estimate from .noise at bias points and the ring's phase kicks.
+source [file join $root benches noise.tcl]
+set lock [lindex [python_lines noise $inputs --n 30] end]
+if {![regexp {^lock 30 (\d+) ([-+0-9.eE]+) (\d+) (\d+)$} $lock -> band_lock vint_lock code_i_lock code_p_lock]} {
+    fail "unparsed lock point: $lock"
+}
+set band_other [expr {$band_lock == 7 ? 6 : $band_lock + 1}]
+if {[catch {::noise::run model_noise $band_lock $band_other $vint_lock $vref $code_i_lock $code_p_lock 30} result]} { fail $result }
+lassign $result noise_records noise_wave
+foreach line [python_lines noise $inputs --n 30 --noise $noise_records --wave $noise_wave] {
+    if {![regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value] || ![string is double -strict $value]} {
+        fail "unparsed line from the noise model: $line"
+    }
+    puts $line
+}
+# ------------------------------------------------------------ end of random jitter
+
 puts stderr "model.tcl: [format %.0f [expr {([clock milliseconds] - $clock_bench) / 1000.0}]] s"
 puts [format "cpu_min = %.2f" [cpu_minutes]]

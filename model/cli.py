@@ -3,11 +3,15 @@
 import argparse
 import sys
 
+import numpy as np
+
 from .blocks import read_inputs, sweep, worst, fit_bands, pump_currents
 from .codes import (CODE_MAX, COUNT_M, GAMMA_I, GAMMA_P, K_I_FIT, K_P_FIT, N_MIN, N_MAX,
                     UNITS_FIXED, band4_count, pump_code, search_counts, trim_codes)
 from .errors import ModelError
 from .loop import Loop
+from .noise import (BAND_LOW, BAND_HIGH, SOURCES, VCO_SOURCES, integrate_jitter, lock_loop, offset_grid, phase_noise,
+                    plot, read_noise, ring_isf, rms_periodic)
 from .step import read_step_inputs, read_track, step_error_pct
 
 COUNT_TOP = 255
@@ -174,6 +178,62 @@ def print_step(args):
     print(f"model_error_pct = {pct:.3f}")
 
 
+def print_noise(args):
+    scalars, tables = read_inputs(args.inputs)
+    loop, band, vint, code_i, code_p = lock_loop(scalars, tables, args.n)
+    if args.noise is None:
+        print(f"lock {args.n} {band} {vint:.6f} {code_i} {code_p}")
+        return
+    if args.wave is None:
+        raise ModelError("--noise needs --wave, the kicked ring's wave file")
+    noise_scalars, noise_tables = read_noise(args.noise)
+    n_lock, band_lock, vint_lock = noise_scalars["lock"]
+    if (n_lock, band_lock) != (args.n, band) or abs(vint_lock - vint) > 1e-4:
+        raise ModelError(f"the noise decks ran at N {n_lock:.0f} band {band_lock:.0f} vint {vint_lock:.4f} V, "
+                         f"not at the lock point N {args.n} band {band} vint {vint:.4f} V")
+
+    # Measure the ring's sensitivity from the kicks
+    isf = ring_isf(noise_scalars, noise_tables, args.wave)
+    f0 = noise_scalars["f0_hz"]
+    note(f"ring at {f0 / 1e6:.2f} MHz, period {isf['period'] * 1e12:.2f} ps from the edges before the kicks; "
+         f"{len(isf['theta'])} kicks of {isf['kick_charge'] * 1e15:.2f} fC, Gamma/q_max rms "
+         f"{rms_periodic(isf['theta'], isf['sensitivity']) * 1e-15:.4f} rad/fC, from "
+         f"{isf['sensitivity'].min() * 1e-15:.4f} to {isf['sensitivity'].max() * 1e-15:.4f} rad/fC; "
+         f"twice the charge at one phase gives {isf['linearity']:.3f} of the step per charge; "
+         f"edge floor {isf['floor']:.2e} rad against a median step of {np.median(np.abs(isf['sensitivity'])) * isf['kick_charge']:.2e} rad")
+
+    # Add up the sources through the loop
+    f = offset_grid()
+    closed, free, k_ring, duty = phase_noise(loop, noise_scalars, noise_tables, isf, f)
+    figures = loop.figures()
+    note(f"loop at N {args.n} band {band} vint {vint:.3f} V codes {code_i} {code_p}: K_I {loop.k_int / 1e6:.0f} "
+         f"K_P {loop.k_prop / 1e6:.0f} MHz/V, I_I {loop.i_int * 1e6:.2f} I_P {loop.i_prop * 1e6:.2f} uA, "
+         f"f_c {figures['fc_hz'] / 1e6:.3f} MHz; ring K = df/dI {k_ring * 1e-6 * 1e-6:.3f} MHz/uA "
+         f"(band step over band_dac's unit current); pumps on {duty * 100:.2f} % of T_ref")
+    jitter = {name: integrate_jitter(f, closed[name], f0) for name in SOURCES}
+    total = integrate_jitter(f, sum(closed.values()), f0)
+    free_total = integrate_jitter(f, sum(free.values()), f0)
+    note(f"every figure below is an estimate from .noise at the lock point's bias and the ring's kicks, "
+         f"integrated {BAND_LOW / 1e3:.0f} kHz to {BAND_HIGH / 1e6:.0f} MHz, sigma = sqrt(2 int L df) / (2 pi f0)")
+    for name in SOURCES:
+        note(f"  {name}: {jitter[name] * 1e12:.3f} ps rms (estimate)")
+    note(f"  free-running VCO, no loop: {free_total * 1e12:.3f} ps rms (estimate)")
+    for offset in (1e5, 1e6, 1e7):
+        k = int(np.argmin(np.abs(f - offset)))
+        note(f"  L({offset / 1e6:g} MHz) = {10 * np.log10(sum(c[k] for c in closed.values()) / 2):.1f} dBc/Hz in loop, "
+             f"{10 * np.log10(sum(c[k] for c in free.values()) / 2):.1f} free-running (estimate)")
+    if args.plot:
+        plot(args.plot, f, closed, free, f"phase noise by source at N {args.n}, {f0 / 1e9:.3f} GHz (estimate)")
+        note(f"wrote {args.plot}")
+    vco = integrate_jitter(f, sum(closed[name] for name in VCO_SOURCES), f0)
+    pumps = integrate_jitter(f, sum(closed[name] for name in SOURCES if name not in VCO_SOURCES), f0)
+    print(f"jitter_ps = {total * 1e12:.4f}")
+    print(f"jitter_vco_ps = {vco * 1e12:.4f}")
+    print(f"jitter_pumps_rp_ps = {pumps * 1e12:.4f}")
+    print(f"jitter_ring_devices_ps = {jitter['ring devices'] * 1e12:.4f}")
+    print(f"isf_linearity = {isf['linearity']:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -194,6 +254,13 @@ def main(argv=None):
     step.add_argument("track")
     step.add_argument("--write", help="file for the track and the model, cycle by cycle")
     step.set_defaults(run=print_step)
+    noise = commands.add_parser("noise", help="random jitter at N's lock point from the noise decks, an estimate")
+    noise.add_argument("inputs", help="bench model's inputs")
+    noise.add_argument("--n", type=int, default=30, help="division ratio of the lock point")
+    noise.add_argument("--noise", help="the noise decks' records; without it, print the lock point")
+    noise.add_argument("--wave", help="the kicked ring's wave file")
+    noise.add_argument("--plot", help="PNG of the phase noise by source")
+    noise.set_defaults(run=print_noise)
     args = parser.parse_args(argv)
     try:
         args.run(args)

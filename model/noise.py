@@ -1,0 +1,290 @@
+"""Random jitter of the locked loop from device noise, an estimate."""
+
+import math
+
+import numpy as np
+
+from .blocks import fit_bands, locked_band, pump_currents, read_records
+from .codes import band4_count, trim_codes
+from .errors import ModelError
+from .loop import Loop
+
+TWO_PI = 2 * math.pi
+BOLTZMANN = 1.380649e-23
+GAMMA_THERMAL = 1.0
+BAND_LOW, BAND_HIGH = 10e3, 20e6
+
+# record: number of values after the record's name
+NOISE_SCALARS = {"lock": 3, "f0_hz": 1, "temp_c": 1, "reset_s": 1, "ring_nodes": 1, "linearity_kicks": 2}
+NOISE_TABLES = {"bias_in": 2, "vtoi_in": 2, "dac_in": 2, "rp_in": 2, "pump_int_in": 2, "pump_prop_in": 2,
+                "ring_point": 3, "kick": 2}
+
+# sources of the ring's current, by block
+CURRENT_SOURCES = {"bias": "bias_in", "vtoi": "vtoi_in", "band_dac": "dac_in", "R_P": "rp_in"}
+SOURCES = ("bias", "vtoi", "band_dac", "ring devices", "R_P", "integral pump", "proportional pump")
+VCO_SOURCES = ("bias", "vtoi", "band_dac", "ring devices")
+
+
+def read_noise(path):
+    """Records of bench model's noise file.
+
+    Scalars: lock (N, band, vint V), f0_hz (the ring at the lock point), temp_c,
+    reset_s (the PFD's both-on width), ring_nodes (nodes of the ring alike in their
+    noise), linearity_kicks (indices of the two kicks at one phase). Tables: bias_in, vtoi_in,
+    dac_in and rp_in (f, A^2/Hz: the current noise into the ring from bias, vtoi,
+    band_dac and R_P of loop_filter), pump_int_in and pump_prop_in (f, A^2/Hz while on),
+    ring_point
+    (band, f Hz, current A, at one vint), kick (time s, charge C).
+    """
+    scalars, tables = read_records(path, NOISE_SCALARS, NOISE_TABLES)
+    for name in ("bias_in", "vtoi_in", "dac_in", "rp_in", "pump_int_in", "pump_prop_in"):
+        spectrum = tables[name]
+        if len(spectrum) < 2 or np.any(np.diff(spectrum[:, 0]) <= 0) or spectrum[0, 0] <= 0:
+            raise ModelError(f"{path}: {name} is not a spectrum on rising frequencies")
+        if np.any(spectrum[:, 1] < 0):
+            raise ModelError(f"{path}: {name} has a negative density")
+        if spectrum[0, 0] > BAND_LOW or spectrum[-1, 0] < BAND_HIGH:
+            raise ModelError(f"{path}: {name} does not span {BAND_LOW:g} to {BAND_HIGH:g} Hz")
+    for name in ("f0_hz", "reset_s", "ring_nodes"):
+        if scalars[name] <= 0:
+            raise ModelError(f"{path}: {name} must be positive, not {scalars[name]}")
+    return scalars, tables
+
+
+def density(spectrum, f):
+    """A spectrum's density at f, interpolated on log-log axes; zero stays zero."""
+    f = np.asarray(f, dtype=float)
+    values = np.maximum(spectrum[:, 1], 1e-300)
+    return np.exp(np.interp(np.log(f), np.log(spectrum[:, 0]), np.log(values)))
+
+
+def ring_gain(points):
+    """K = df/dI of the ring from two bands at one vint: the band step over the change of
+    the current into the ring (band_dac's unit current), Hz/A."""
+    if len(points) != 2:
+        raise ModelError(f"ring_point needs two bands, has {len(points)}")
+    (_, f_a, i_a), (_, f_b, i_b) = points
+    if i_a == i_b or (f_b - f_a) / (i_b - i_a) <= 0:
+        raise ModelError("ring_point: the frequency does not rise with the current")
+    return (f_b - f_a) / (i_b - i_a)
+
+
+def crossings(time, wave, level):
+    """Rising crossings of wave through level, linearly interpolated, s."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    below = wave[:-1] < level
+    above = wave[1:] >= level
+    k = np.nonzero(below & above)[0]
+    return time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
+
+
+def kick_response(edges, kicks, settle=2):
+    """Phase of each kick within the cycle and the phase step it caused.
+
+    edges are the rising crossings of the kicked node, kicks the kick times (at least two
+    cycles apart). The period comes from the edges before the first kick. Each edge's
+    residual against that period is taken from the last `settle` edges before a kick and
+    the last `settle` edges before the next one; the step is -2 pi times their difference
+    over the period (an earlier edge is a phase advance). Returns (theta in [0, 1), dphi
+    rad, period s, floor rad), the floor being the quiet edges' rms about their line.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if len(kicks) < 3 or np.any(np.diff(kicks) <= 0):
+        raise ModelError("kicks must be at least three rising times")
+    quiet = np.nonzero(edges < kicks[0])[0]
+    if len(quiet) < 6:
+        raise ModelError(f"{len(quiet)} edges before the first kick, at least 6 needed")
+    # Fit the period to the later two thirds only: the first edges still carry the start
+    quiet = quiet[len(quiet) // 3:]
+    period, start = np.polyfit(quiet, edges[quiet], 1)
+    residual = edges - (start + period * np.arange(len(edges)))
+    floor = float(np.std(residual[quiet]))
+    if np.any(np.abs(np.diff(edges) - period) > 0.5 * period):
+        raise ModelError("an edge is missing or doubled: a period moved by half or more")
+
+    bounds = np.append(kicks, np.inf)
+    before = []
+    for t in bounds:
+        mine = residual[edges < t]
+        if len(mine) < settle:
+            raise ModelError("too few edges before a kick")
+        before.append(mine[-settle:].mean())
+    theta, dphi = [], []
+    for j, t in enumerate(kicks):
+        between = edges[(edges > t) & (edges < bounds[j + 1])]
+        if len(between) < settle + 1:
+            raise ModelError(f"kick {j}: {len(between)} edges before the next one, {settle + 1} needed")
+        previous = edges[edges <= t][-1]
+        theta.append(((t - previous) / period) % 1.0)
+        dphi.append(-TWO_PI * (before[j + 1] - before[j]) / period)
+    return np.array(theta), np.array(dphi), period, TWO_PI * floor / period
+
+
+def periodic(theta, values, grid):
+    """values sampled at phases theta in [0, 1), interpolated periodically at grid."""
+    order = np.argsort(theta)
+    theta, values = np.asarray(theta)[order], np.asarray(values)[order]
+    return np.interp(np.asarray(grid) % 1.0, theta, values, period=1.0)
+
+
+def rms_periodic(theta, values):
+    """rms over one cycle of values sampled at phases theta in [0, 1): each square is
+    weighted by half the gaps to its neighbours on the circle, which is exact for a sinusoid
+    sampled evenly."""
+    order = np.argsort(theta)
+    theta, values = np.asarray(theta, dtype=float)[order], np.asarray(values, dtype=float)[order]
+    gaps = np.diff(np.append(theta, theta[0] + 1.0))
+    weights = (gaps + np.roll(gaps, 1)) / 2
+    return float(np.sqrt(np.sum(weights * values ** 2)))
+
+
+def device_noise(gm, gds, temp_c):
+    """Drain-current noise density 4 k T gamma (g_m + g_ds), A^2/Hz."""
+    return 4 * BOLTZMANN * (temp_c + 273.15) * GAMMA_THERMAL * (np.abs(gm) + np.abs(gds))
+
+
+def ring_devices_l_coefficient(theta, sensitivity, cycle_theta, cycle_noise, nodes):
+    """L(f) (2 pi f)^2 of the ring's own devices, in 1/Hz: the sum over `nodes` alike nodes
+    of the cycle's mean of (Gamma / q_max)^2 S_d over 2. sensitivity is Gamma / q_max in
+    rad/C at theta, cycle_noise the node's S_d (A^2/Hz) at cycle_theta over one cycle."""
+    weight = periodic(theta, sensitivity, cycle_theta) ** 2
+    return nodes * float(np.mean(weight * np.asarray(cycle_noise))) / 2
+
+
+def integrate_jitter(f, s_phi, f0):
+    """rms jitter in s from a single-sided phase spectrum S_phi (rad^2/Hz) on the grid f,
+    by the trapezoid rule on log f."""
+    f, s_phi = np.asarray(f, dtype=float), np.asarray(s_phi, dtype=float)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ModelError("the jitter grid must rise from a positive frequency")
+    log_f = np.log(f)
+    integrand = s_phi * f
+    power = float(np.sum(np.diff(log_f) * (integrand[1:] + integrand[:-1]) / 2))
+    return math.sqrt(power) / (TWO_PI * f0)
+
+
+def offset_grid(points=2000):
+    return np.geomspace(BAND_LOW, BAND_HIGH, points)
+
+
+def vco_transfer(loop, f):
+    """|1 / (1 + G)|^2: the loop's high-pass on the VCO's own phase noise."""
+    return 1 / np.abs(1 + loop.open_loop(f)) ** 2
+
+
+def pump_int_transfer(loop, f):
+    """|phi_out / i|^2 in rad^2/A^2 for a current into C_I."""
+    s = 1j * TWO_PI * np.asarray(f, dtype=float)
+    forward = TWO_PI * loop.k_int / (s * s * loop.c_int)
+    return np.abs(forward / (1 + loop.open_loop(f))) ** 2
+
+
+def pump_prop_transfer(loop, f):
+    """|phi_out / i|^2 in rad^2/A^2 for a current into R_P || C_P."""
+    s = 1j * TWO_PI * np.asarray(f, dtype=float)
+    forward = TWO_PI * loop.k_prop * loop.z_prop(s) / s
+    return np.abs(forward / (1 + loop.open_loop(f))) ** 2
+
+
+def lock_loop(scalars, tables, n):
+    """The loop at N's lock point, as `model sweep` takes it: the band the search keeps, the
+    codes of the first probe's nominal count, vint where the band runs at N f_ref.
+    Returns (loop, band, vint, code_i, code_p)."""
+    r_prop, c_prop, c_int = scalars["filter"]
+    f_ref = scalars["f_ref_hz"]
+    bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"])
+    band = locked_band(bands, n * f_ref, scalars["vpreset_v"])
+    code_i, code_p = trim_codes(band4_count(scalars["band4_hz"], n, f_ref))
+    vint, k_int, k_prop = band.lock_point(n * f_ref)
+    i_int, _, _, _ = pump_currents(tables["pump"], code_i, vint)
+    _, i_prop, _, _ = pump_currents(tables["pump"], code_p, scalars["vref_v"])
+    loop = Loop(k_int=k_int, k_prop=k_prop, i_int=i_int, i_prop=i_prop, c_int=c_int,
+                r_prop=r_prop, c_prop=c_prop, n=n, f_ref=f_ref)
+    return loop, band.code, vint, code_i, code_p
+
+
+def read_cycle(path):
+    """The kicked ring's wave file: columns time, v(node), then g_m and g_ds of each device
+    whose drain is on the node. Returns (time, wave, gm, gds) with gm and gds summed."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 100 or data.shape[1] < 4 or data.shape[1] % 2:
+        raise ModelError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                         "expected time, v and pairs of g_m and g_ds")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise ModelError(f"{path}: a value not finite or time not rising")
+    return data[:, 0], data[:, 1], data[:, 2::2].sum(axis=1), data[:, 3::2].sum(axis=1)
+
+
+def ring_isf(noise_scalars, tables, wave_path):
+    """The ring's sensitivity Gamma / q_max (rad/C) at each kick's phase, the cycle's device
+    noise, the linearity ratio and the numerical floor of the phase step (rad)."""
+    time, wave, gm, gds = read_cycle(wave_path)
+    kicks = tables["kick"]
+    # Take the crossing level from the second half of the run before the first kick
+    quiet = (time > kicks[0, 0] / 2) & (time < kicks[0, 0])
+    if not np.any(quiet):
+        raise ModelError(f"{wave_path}: no samples before the first kick")
+    level = (wave[quiet].max() + wave[quiet].min()) / 2
+    edges = crossings(time, wave, level)
+    theta, dphi, period, floor = kick_response(edges, kicks[:, 0])
+
+    first, second = (int(k) for k in noise_scalars["linearity_kicks"])
+    if not (0 <= first < len(kicks) and 0 <= second < len(kicks)) or first == second:
+        raise ModelError(f"linearity_kicks {first} {second} do not name two kicks")
+    sensitivity = dphi / kicks[:, 1]
+    linearity = sensitivity[second] / sensitivity[first]
+    keep = np.ones(len(kicks), dtype=bool)
+    keep[second] = False
+
+    # Take one clean cycle of the node's device noise, the last before the first kick
+    start, stop = edges[edges < kicks[0, 0]][-2:]
+    cycle = (time >= start) & (time < stop)
+    cycle_theta = (time[cycle] - start) / (stop - start)
+    s_d = device_noise(gm[cycle], gds[cycle], noise_scalars["temp_c"])
+    # Resample onto a uniform phase grid: the time step is not uniform
+    grid = (np.arange(1024) + 0.5) / 1024
+    cycle_noise = np.interp(grid, cycle_theta, s_d)
+    return dict(theta=theta[keep], sensitivity=sensitivity[keep], period=period, floor=floor,
+                linearity=linearity, grid=grid, cycle_noise=cycle_noise,
+                kick_charge=float(np.median(np.abs(kicks[keep, 1]))))
+
+
+def phase_noise(loop, noise_scalars, tables, isf, f):
+    """Closed-loop S_phi (rad^2/Hz) of each source on the offsets f, and the free-running
+    VCO's S_phi."""
+    k_ring = ring_gain(tables["ring_point"])
+    duty = noise_scalars["reset_s"] * loop.f_ref
+    l_coefficient = ring_devices_l_coefficient(isf["theta"], isf["sensitivity"], isf["grid"],
+                                               isf["cycle_noise"], noise_scalars["ring_nodes"])
+    free = {name: k_ring ** 2 * density(tables[record], f) / f ** 2 for name, record in CURRENT_SOURCES.items()}
+    free["ring devices"] = 2 * l_coefficient / (TWO_PI * f) ** 2
+    closed = {name: spectrum * vco_transfer(loop, f) for name, spectrum in free.items()}
+    closed["integral pump"] = duty * density(tables["pump_int_in"], f) * pump_int_transfer(loop, f)
+    closed["proportional pump"] = duty * density(tables["pump_prop_in"], f) * pump_prop_transfer(loop, f)
+    return closed, free, k_ring, duty
+
+
+def plot(path, f, closed, free, title):
+    """Phase noise L(f) = S_phi / 2 of each source in dBc/Hz, written as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for name in SOURCES:
+        axes.semilogx(f, 10 * np.log10(closed[name] / 2), label=name)
+    axes.semilogx(f, 10 * np.log10(sum(closed.values()) / 2), "k", linewidth=2, label="total")
+    axes.semilogx(f, 10 * np.log10(sum(free[name] for name in free) / 2), "k:", label="free-running VCO")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz), estimate")
+    axes.set_title(title, fontsize=10)
+    axes.set_ylim(-170, -50)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
