@@ -225,6 +225,7 @@ proc ::noise::spectrum_rows {record pairs} {
 # the ring's df/dI. Returns {noise_file wave_file}.
 proc ::noise::run {name band other vint vref code_i code_p n} {
     set dir $::osc::dir
+    set started [clock milliseconds]
 
     # Run the oscillator at the lock point and at the neighbouring band
     lassign [::osc::batch [list [list $band $vint 0] [list $other $vint 0]] -name ${name}_lock] here there
@@ -264,12 +265,14 @@ proc ::noise::run {name band other vint vref code_i code_p n} {
 
     set fh [open $::osc::header]; set header [read $fh]; close $fh
     if {![regexp -line {^\.temp\s+([-+0-9.eE]+)} $header -> temp]} { error "$name: no .temp in $::osc::header" }
+    puts stderr [format "noise: decks took %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
     set path [file join $dir ${name}_records.txt]
     set fh [open $path w]
     puts $fh "# noise decks of bench model at N = $n's lock point"
     puts $fh [format "lock %d %d %.6f\nf0_hz %.6e\ntemp_c %s\nreset_s %.6e" $n $band $vint $f0 $temp $reset]
     puts $fh "# the ring's six nodes carry alike transistors; op0's start-up capacitor is 1 um x 1 um"
     puts $fh "ring_nodes 6\nlinearity_kicks 0 1"
+    puts $fh [format "kick_span_s %.6e" [expr {$::noise::kick_width + 2 * $::noise::kick_edge}]]
     puts $fh [format "ring_point %d %.6e %.6e\nring_point %d %.6e %.6e" $band $f0 $iring $other [dict get $there f] $iother]
     puts $fh [join $rows "\n"]
     close $fh

@@ -11,7 +11,7 @@ from .codes import (CODE_MAX, COUNT_M, GAMMA_I, GAMMA_P, K_I_FIT, K_P_FIT, N_MIN
 from .errors import ModelError
 from .loop import Loop
 from .noise import (BAND_LOW, BAND_HIGH, SOURCES, VCO_SOURCES, integrate_jitter, lock_loop, offset_grid, phase_noise,
-                    plot, read_noise, ring_isf, rms_periodic)
+                    mean_periodic, plot, read_noise, ring_isf, rms_periodic)
 from .step import read_step_inputs, read_track, step_error_pct
 
 COUNT_TOP = 255
@@ -194,11 +194,16 @@ def print_noise(args):
 
     # Measure the ring's sensitivity from the kicks
     isf = ring_isf(noise_scalars, noise_tables, args.wave)
+    gamma_rms = rms_periodic(isf["theta"], isf["sensitivity"]) * isf["q_max"]
+    gamma_dc = mean_periodic(isf["theta"], isf["sensitivity"]) * isf["q_max"]
     f0 = noise_scalars["f0_hz"]
     note(f"ring at {f0 / 1e6:.2f} MHz, period {isf['period'] * 1e12:.2f} ps from the edges before the kicks; "
          f"{len(isf['theta'])} kicks of {isf['kick_charge'] * 1e15:.2f} fC, Gamma/q_max rms "
          f"{rms_periodic(isf['theta'], isf['sensitivity']) * 1e-15:.4f} rad/fC, from "
          f"{isf['sensitivity'].min() * 1e-15:.4f} to {isf['sensitivity'].max() * 1e-15:.4f} rad/fC; "
+         f"node capacitance {np.median(isf['capacitance']) * 1e15:.1f} fF (median of the kicks, "
+         f"{isf['capacitance'].min() * 1e15:.1f} to {isf['capacitance'].max() * 1e15:.1f}), swing {isf['swing']:.3f} V, "
+         f"q_max {isf['q_max'] * 1e15:.1f} fC, so Gamma rms {gamma_rms:.3f} and Gamma_dc {gamma_dc:.3f}; "
          f"twice the charge at one phase gives {isf['linearity']:.3f} of the step per charge; "
          f"edge floor {isf['floor']:.2e} rad against a median step of {np.median(np.abs(isf['sensitivity'])) * isf['kick_charge']:.2e} rad")
 
@@ -231,6 +236,7 @@ def print_noise(args):
     print(f"jitter_vco_ps = {vco * 1e12:.4f}")
     print(f"jitter_pumps_rp_ps = {pumps * 1e12:.4f}")
     print(f"jitter_ring_devices_ps = {jitter['ring devices'] * 1e12:.4f}")
+    print(f"isf_gamma_rms = {gamma_rms:.4f}")
     print(f"isf_linearity = {isf['linearity']:.4f}")
 
 

@@ -15,7 +15,8 @@ GAMMA_THERMAL = 1.0
 BAND_LOW, BAND_HIGH = 10e3, 20e6
 
 # record: number of values after the record's name
-NOISE_SCALARS = {"lock": 3, "f0_hz": 1, "temp_c": 1, "reset_s": 1, "ring_nodes": 1, "linearity_kicks": 2}
+NOISE_SCALARS = {"lock": 3, "f0_hz": 1, "temp_c": 1, "reset_s": 1, "ring_nodes": 1, "linearity_kicks": 2,
+                 "kick_span_s": 1}
 NOISE_TABLES = {"bias_in": 2, "vtoi_in": 2, "dac_in": 2, "rp_in": 2, "pump_int_in": 2, "pump_prop_in": 2,
                 "ring_point": 3, "kick": 2}
 
@@ -30,7 +31,8 @@ def read_noise(path):
 
     Scalars: lock (N, band, vint V), f0_hz (the ring at the lock point), temp_c,
     reset_s (the PFD's both-on width), ring_nodes (nodes of the ring alike in their
-    noise), linearity_kicks (indices of the two kicks at one phase). Tables: bias_in, vtoi_in,
+    noise), linearity_kicks (indices of the two kicks at one phase), kick_span_s (a
+    kick's whole length, ramps included). Tables: bias_in, vtoi_in,
     dac_in and rp_in (f, A^2/Hz: the current noise into the ring from bias, vtoi,
     band_dac and R_P of loop_filter), pump_int_in and pump_prop_in (f, A^2/Hz while on),
     ring_point
@@ -45,7 +47,7 @@ def read_noise(path):
             raise ModelError(f"{path}: {name} has a negative density")
         if spectrum[0, 0] > BAND_LOW or spectrum[-1, 0] < BAND_HIGH:
             raise ModelError(f"{path}: {name} does not span {BAND_LOW:g} to {BAND_HIGH:g} Hz")
-    for name in ("f0_hz", "reset_s", "ring_nodes"):
+    for name in ("f0_hz", "reset_s", "ring_nodes", "kick_span_s"):
         if scalars[name] <= 0:
             raise ModelError(f"{path}: {name} must be positive, not {scalars[name]}")
     return scalars, tables
@@ -121,6 +123,22 @@ def kick_response(edges, kicks, settle=2):
     return np.array(theta), np.array(dphi), period, TWO_PI * floor / period
 
 
+def kick_capacitance(time, wave, kicks, charges, period, half_width):
+    """The kicked node's capacitance at each kick, C = q / dV, where dV is the node's change
+    across the pulse (from half_width before its centre to half_width after) less the same
+    change one period earlier, which the kick did not see."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+
+    def change(at):
+        return np.interp(at + half_width, time, wave) - np.interp(at - half_width, time, wave)
+
+    step = change(kicks) - change(kicks - period)
+    if np.any(step * np.asarray(charges) <= 0):
+        raise ModelError("a kick did not move its node with the charge's sign")
+    return np.asarray(charges) / step
+
+
 def periodic(theta, values, grid):
     """values sampled at phases theta in [0, 1), interpolated periodically at grid."""
     order = np.argsort(theta)
@@ -128,15 +146,24 @@ def periodic(theta, values, grid):
     return np.interp(np.asarray(grid) % 1.0, theta, values, period=1.0)
 
 
-def rms_periodic(theta, values):
-    """rms over one cycle of values sampled at phases theta in [0, 1): each square is
-    weighted by half the gaps to its neighbours on the circle, which is exact for a sinusoid
-    sampled evenly."""
+def _circle_weights(theta):
+    """Weights of phases theta in [0, 1) on the circle: half the gaps to each neighbour."""
     order = np.argsort(theta)
-    theta, values = np.asarray(theta, dtype=float)[order], np.asarray(values, dtype=float)[order]
-    gaps = np.diff(np.append(theta, theta[0] + 1.0))
-    weights = (gaps + np.roll(gaps, 1)) / 2
-    return float(np.sqrt(np.sum(weights * values ** 2)))
+    gaps = np.diff(np.append(np.asarray(theta, dtype=float)[order], theta[order[0]] + 1.0))
+    weights = np.empty(len(order))
+    weights[order] = (gaps + np.roll(gaps, 1)) / 2
+    return weights
+
+
+def rms_periodic(theta, values):
+    """rms over one cycle of values sampled at phases theta in [0, 1), each square weighted
+    by half the gaps to its neighbours, which is exact for a sinusoid sampled evenly."""
+    return float(np.sqrt(np.sum(_circle_weights(theta) * np.asarray(values, dtype=float) ** 2)))
+
+
+def mean_periodic(theta, values):
+    """Mean over one cycle of values sampled at phases theta in [0, 1), weighted likewise."""
+    return float(np.sum(_circle_weights(theta) * np.asarray(values, dtype=float)))
 
 
 def device_noise(gm, gds, temp_c):
@@ -236,6 +263,12 @@ def ring_isf(noise_scalars, tables, wave_path):
     if not (0 <= first < len(kicks) and 0 <= second < len(kicks)) or first == second:
         raise ModelError(f"linearity_kicks {first} {second} do not name two kicks")
     sensitivity = dphi / kicks[:, 1]
+
+    # Estimate q_max as the node's capacitance times its swing
+    half_width = noise_scalars["kick_span_s"] / 2
+    capacitance = kick_capacitance(time, wave, kicks[:, 0], kicks[:, 1], period, half_width)
+    swing = wave[quiet].max() - wave[quiet].min()
+    q_max = float(np.median(capacitance)) * swing
     linearity = sensitivity[second] / sensitivity[first]
     keep = np.ones(len(kicks), dtype=bool)
     keep[second] = False
@@ -249,7 +282,8 @@ def ring_isf(noise_scalars, tables, wave_path):
     grid = (np.arange(1024) + 0.5) / 1024
     cycle_noise = np.interp(grid, cycle_theta, s_d)
     return dict(theta=theta[keep], sensitivity=sensitivity[keep], period=period, floor=floor,
-                linearity=linearity, grid=grid, cycle_noise=cycle_noise,
+                linearity=linearity, grid=grid, cycle_noise=cycle_noise, q_max=q_max, swing=swing,
+                capacitance=capacitance,
                 kick_charge=float(np.median(np.abs(kicks[keep, 1]))))
 
 

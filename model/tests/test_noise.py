@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from model import Loop, ModelError
-from model.noise import (BOLTZMANN, crossings, device_noise, integrate_jitter, kick_response,
+from model.noise import (BOLTZMANN, crossings, device_noise, integrate_jitter, kick_capacitance, kick_response,
+                         mean_periodic,
                          offset_grid, pump_int_transfer, read_cycle, read_noise, ring_devices_l_coefficient,
                          ring_gain, rms_periodic, vco_transfer)
 
@@ -69,6 +70,31 @@ def test_sinusoidal_isf_from_kicks():
     assert theta == pytest.approx(thetas, abs=1e-9)
     assert dphi * q_max / charge == pytest.approx(np.cos(2 * math.pi * thetas), abs=1e-9)
     assert rms_periodic(theta, dphi * q_max / charge) == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+
+
+def test_isf_mean_and_rms_on_uneven_phases():
+    theta = np.array([0.9, 0.1, 0.5, 0.3, 0.7])
+    values = 0.2 + np.cos(2 * math.pi * theta)
+    assert mean_periodic(theta, values) == pytest.approx(0.2, abs=1e-9)
+    assert rms_periodic(theta, values) == pytest.approx(math.sqrt(0.04 + 0.5), rel=1e-9)
+    # weights 0.25, 0.275 and 0.475: half the gaps on each side, around the circle
+    theta = np.array([0.05, 0.1, 0.6])
+    assert mean_periodic(theta, np.array([1.0, 1.0, 3.0])) == pytest.approx(1.95, rel=1e-9)
+    assert mean_periodic(theta, np.array([3.0, 1.0, 1.0])) == pytest.approx(1.5, rel=1e-9)
+
+
+# A node of 80 fF on a 1.2 GHz sine takes 4 fC as a 50 mV step; 8 fC as 100 mV
+def test_kick_capacitance_from_the_step():
+    time = np.arange(0, 40e-9, 1e-12)
+    wave = 0.5 + 0.5 * np.sin(2 * math.pi * time / PERIOD)
+    kicks = np.array([10.3e-9, 20.6e-9])
+    charges = np.array([4e-15, 8e-15])
+    for t, q in zip(kicks, charges):
+        wave = wave + np.clip((time - t + 5e-12) / 10e-12, 0, 1) * q / 80e-15
+    capacitance = kick_capacitance(time, wave, kicks, charges, PERIOD, 7e-12)
+    assert capacitance == pytest.approx([80e-15, 80e-15], rel=1e-3)
+    with pytest.raises(ModelError):
+        kick_capacitance(time, wave, kicks, -charges, PERIOD, 7e-12)
 
 
 def test_isf_sign_follows_the_edge_shift():
@@ -167,6 +193,7 @@ temp_c 125
 reset_s 2e-10
 ring_nodes 6
 linearity_kicks 0 2
+kick_span_s 14e-12
 bias_in 1e3 1e-20
 bias_in 1e8 1e-21
 vtoi_in 1e3 1e-20

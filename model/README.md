@@ -88,6 +88,85 @@ fb_minus_ref_ps`, one edge a reference period). INPUTS holds the run's lock poin
 `model_error_pct` is the largest difference between the track less `static_ps` and
 the model over every cycle of the track, in % of the step.
 
+## Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so
+the jitter is an estimate from small-signal noise at bias points and from the ring's
+simulated phase sensitivity. Bench model runs its noise decks (`benches/noise.tcl`)
+at the lock point of N = 30, on the band the search keeps and at the vint where that
+band runs at 30·f_ref, and then
+
+    python3 -m model noise INPUTS --n 30 --noise RECORDS --wave WAVE [--plot PNG]
+
+Without `--noise` it prints the lock point (`lock N band vint code_I code_P`), which
+the bench reads before it runs the decks.
+
+| Deck | What it gives |
+|---|---|
+| ring current | `.noise` of bias, vtoi, band_dac and loop_filter with the ring replaced by a source that holds vring at its running voltage (vint held, vprop returned to vref through R_P): the current noise into the ring from 1 kHz to 100 MHz, summed by block from ngspice's device contributions. The ring's current at a neighbouring band, vring held, gives band_dac's unit current. |
+| pumps | `.noise` of cp_int and cp_prop at their codes with up and dn both asserted, outputs held at vint and vref; a transient of the PFD on aligned edges gives the reset width in which both are on. |
+| kicks | one transient of the oscillator at the lock point (200 points a cycle, bypass off) with 24 trapezoidal charge kicks of 5 fC into the ring node op1, five cycles apart and spread evenly over the period, and a second kick of 10 fC at the first one's phase. The file holds v(op1) and g_m and g_ds of every transistor that drains op1. |
+
+The model reads these records:
+
+| Record | Values |
+|---|---|
+| `lock` | N, band, vint (V); it must match the lock point of INPUTS |
+| `f0_hz`, `temp_c` | the ring at the lock point, the corner's temperature |
+| `reset_s` | the PFD's reset width |
+| `ring_nodes` | nodes of the ring alike in their noise (six; op0's start-up capacitor of 1 µm × 1 µm is ignored) |
+| `linearity_kicks`, `kick_span_s` | the two kicks at one phase, a kick's length with its ramps |
+| `bias_in`, `vtoi_in`, `dac_in`, `rp_in` | f (Hz), current noise into the ring (A²/Hz) from bias, vtoi, band_dac and R_P |
+| `pump_int_in`, `pump_prop_in` | f (Hz), each pump's output current noise while on (A²/Hz) |
+| `ring_point` | band, frequency (Hz), current into the ring (A), at the lock point's vint, twice |
+| `kick` | centre (s), charge (C) |
+
+### Equations
+
+Phase noise is the single-sided spectrum S_φ(f) = 2·L(f) in rad²/Hz. With s = j2πf
+and G the open-loop gain of the loop at the lock point:
+
+| Source | S_φ at the output |
+|---|---|
+| ring current, by block | K²·S_i / f² · \|1/(1 + G)\|², K = df/dI = band step / band_dac's unit current |
+| ring devices | 2·L_d · \|1/(1 + G)\|², L_d = n_nodes·⟨(Γ/q_max)²·S_d⟩ / (2·(2πf)²) |
+| integral pump | \|2π·K_I / (s²·C_I)\|² · d·S_i · \|1/(1 + G)\|² |
+| proportional pump | \|2π·K_P·Z_P(s) / s\|² · d·S_i · \|1/(1 + G)\|² |
+
+d = reset width / T_ref is the fraction of the reference period in which both pumps
+are on. R_P's noise reaches the ring through vtoi's proportional pair, so it is taken
+from the ring current's deck, where vprop returns to vref through R_P and C_P. The
+ring's devices are taken with the thermal expression S_d = 4kT·γ·(g_m + g_ds), γ = 1,
+at each point of one cycle before the first kick, which is the cyclostationary form
+of the Hajimiri–Lee estimate: g_m carries the noise in saturation and g_ds, near
+g_d0, in triode. Their flicker noise is not in the estimate.
+
+Each kick's phase step is the shift of the rising crossings of op1 at mid-swing, the
+mean of the last two crossings before the next kick against the last two before this
+one, each against the period fitted to the quiet edges before the first kick; an
+earlier edge is a positive step. Γ(θ)/q_max is that step over the kick's charge. For
+Γ itself, q_max is the node's capacitance (the charge over the node's change across
+the kick, less the same change a period earlier) times the node's swing. The rms and
+mean over the cycle weight each kick by half the phase gaps to its neighbours.
+
+The jitter integrates S_φ from 10 kHz to 20 MHz on 2000 logarithmic points:
+
+    σ_t = √(∫ S_φ df) / (2π·f0) = √(2·∫ L df) / (2π·f0)
+
+| Printed figure | Meaning |
+|---|---|
+| `jitter_ps` | every source together |
+| `jitter_vco_ps` | bias, vtoi, band_dac and the ring's devices |
+| `jitter_pumps_rp_ps` | both pumps and R_P |
+| `jitter_ring_devices_ps` | the ring's own devices |
+| `isf_gamma_rms` | Γ_rms of the kicked node |
+| `isf_linearity` | the step per charge of the 10 fC kick over that of the 5 fC kick at one phase |
+
+Stderr gives the jitter of each source, the phase noise at 100 kHz, 1 MHz and 10 MHz,
+the kicks' numerical floor (the quiet edges' rms about their line) and each figure
+labelled an estimate. `--plot` writes L(f) by source (`doc/plots/phase_noise_ss.png`
+comes from bench model's files at ss).
+
 ## Tests
 
     python3 -m pytest -q model/tests
@@ -95,4 +174,8 @@ the model over every cycle of the track, in % of the step.
 They hold a type-2 loop solved by hand, the plan's loops, the input reader, the
 oscillator fit, the band choice and the worst-case picks to known answers, and the
 reference step against a geometric proportional decay and the continuous type-2
-response, under- and overdamped.
+response, under- and overdamped. `test_noise.py` holds white frequency and phase noise to
+their integrated jitter, a sinusoidal ISF built from synthetic kicked edges (Γ_rms =
+1/√2), the sign and the charge scaling of a step, the node capacitance from a known step,
+the loop's noise transfers far below and far above f_c, 4kTγg, and missing or garbled
+records, edges and wave files.
