@@ -320,5 +320,6 @@ def plot(path, f, closed, free, title):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Software": "python3 -m model noise --plot (model/noise.py)",
+                                   "Description": "an estimate from bench model's noise decks"})
     plt.close(figure)
