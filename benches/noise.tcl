@@ -10,7 +10,7 @@ namespace eval ::noise {
     variable points_per_decade 10
     variable kicks 24
     variable kick_spacing 5
-    variable settle_cycles 15
+    variable settle_cycles 20
     variable kick_charge 5e-15
     variable kick_width 10e-12
     variable kick_edge 2e-12
@@ -164,9 +164,10 @@ proc ::noise::node_devices {node} {
 # ::noise::kicks name band vint f0: the free-running oscillator at band and vint with charge
 # kicks into one ring node
 # The kicks fall at phases spread evenly over the period, one every kick_spacing cycles. The
-# second kick repeats the first one's phase with twice the charge for the linearity check:
-# the kicks' own phase steps and the period's error walk the phase by several percent of a
-# cycle over the run, so only a neighbour meets the same phase.
+# second and the fourth repeat the first and the third with twice the charge for the
+# linearity check, a quarter period apart so that one pair is clear of the zero crossings
+# of the ISF. The kicks' own steps and the period's error walk the phase by several percent
+# of a cycle over the run, so only a neighbour meets the same phase.
 # The wave file holds time, v(node), then g_m and g_ds of each transistor that drains the
 # node. Returns {wave_file kick_rows nodes} with kick_rows "kick time charge" lines.
 proc ::noise::kicks {name band vint f0} {
@@ -181,13 +182,17 @@ proc ::noise::kicks {name band vint f0} {
     append t "xring vring op0 op1 op2 on0 on1 on2 vdd 0 ring\nxbuf op2 on2 ck ckb vdd 0 ring_buf\n"
     append t [::osc::loads]
 
-    # Kick pulses, a trapezoid of kick_charge each
+    # Build the kick pulses, each a trapezoid
+    set quarter [expr {$kicks / 4}]
+    set order [list 0 0 $quarter $quarter]
+    for {set k 1} {$k < $kicks} {incr k} { if {$k != $quarter} { lappend order $k } }
     set rows {}
     set pwl "0 0"
     set first [expr {$settle_cycles * $period}]
-    for {set j 0} {$j <= $kicks} {incr j} {
-        set phase [expr {(max($j - 1, 0) + 0.5) / $kicks}]
-        set charge [expr {$j == 1 ? 2 * $kick_charge : $kick_charge}]
+    set j 0
+    foreach k $order {
+        set phase [expr {($k + 0.5) / $kicks}]
+        set charge [expr {$j == 1 || $j == 3 ? 2 * $kick_charge : $kick_charge}]
         set centre [expr {$first + ($j * $kick_spacing + $phase) * $period}]
         set level [expr {$charge / ($kick_width + $kick_edge)}]
         set a [expr {$centre - $kick_width / 2 - $kick_edge}]
@@ -196,6 +201,7 @@ proc ::noise::kicks {name band vint f0} {
         set d [expr {$centre + $kick_width / 2 + $kick_edge}]
         append pwl [format " %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" $a $b $level $c $level $d]
         lappend rows [format "kick %.9e %.6e" $centre $charge]
+        incr j
     }
     append t "Ikick 0 $node PWL($pwl)\n"
     append t ".ic v(op0)=0 v(op1)=1 v(op2)=0 v(on0)=1 v(on1)=0 v(on2)=1\n"
@@ -207,7 +213,7 @@ proc ::noise::kicks {name band vint f0} {
         foreach g {gm gds} { lappend probes "@m.xring.$instance.m$model\[$g\]" }
     }
     append t ".save [join $probes]\n"
-    set stop [expr {$first + (($kicks + 1) * $kick_spacing + 1) * $period}]
+    set stop [expr {$first + ([llength $order] * $kick_spacing + 1) * $period}]
     set step [expr {$period / $points_per_cycle}]
     append t ".option method=trap $::osc::batch_options\n.control\nset wr_singlescale\n"
     append t [format "tran %.4e %.6e 0 %.4e\n" $step $stop $step]
@@ -271,7 +277,7 @@ proc ::noise::run {name band other vint vref code_i code_p n} {
     puts $fh "# noise decks of bench model at N = $n's lock point"
     puts $fh [format "lock %d %d %.6f\nf0_hz %.6e\ntemp_c %s\nreset_s %.6e" $n $band $vint $f0 $temp $reset]
     puts $fh "# the ring's six nodes carry alike transistors; op0's start-up capacitor is 1 um x 1 um"
-    puts $fh "ring_nodes 6\nlinearity_kicks 0 1"
+    puts $fh "ring_nodes 6\nlinearity_kicks 0 1 2 3"
     puts $fh [format "kick_span_s %.6e" [expr {$::noise::kick_width + 2 * $::noise::kick_edge}]]
     puts $fh [format "ring_point %d %.6e %.6e\nring_point %d %.6e %.6e" $band $f0 $iring $other [dict get $there f] $iother]
     puts $fh [join $rows "\n"]

@@ -15,7 +15,7 @@ GAMMA_THERMAL = 1.0
 BAND_LOW, BAND_HIGH = 10e3, 20e6
 
 # record: number of values after the record's name
-NOISE_SCALARS = {"lock": 3, "f0_hz": 1, "temp_c": 1, "reset_s": 1, "ring_nodes": 1, "linearity_kicks": 2,
+NOISE_SCALARS = {"lock": 3, "f0_hz": 1, "temp_c": 1, "reset_s": 1, "ring_nodes": 1, "linearity_kicks": 4,
                  "kick_span_s": 1}
 NOISE_TABLES = {"bias_in": 2, "vtoi_in": 2, "dac_in": 2, "rp_in": 2, "pump_int_in": 2, "pump_prop_in": 2,
                 "ring_point": 3, "kick": 2}
@@ -31,7 +31,8 @@ def read_noise(path):
 
     Scalars: lock (N, band, vint V), f0_hz (the ring at the lock point), temp_c,
     reset_s (the PFD's both-on width), ring_nodes (nodes of the ring alike in their
-    noise), linearity_kicks (indices of the two kicks at one phase), kick_span_s (a
+    noise), linearity_kicks (two pairs of kicks, each pair a kick and one of twice its
+    charge at the same phase), kick_span_s (a
     kick's whole length, ramps included). Tables: bias_in, vtoi_in,
     dac_in and rp_in (f, A^2/Hz: the current noise into the ring from bias, vtoi,
     band_dac and R_P of loop_filter), pump_int_in and pump_prop_in (f, A^2/Hz while on),
@@ -80,47 +81,57 @@ def crossings(time, wave, level):
     return time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
 
 
-def kick_response(edges, kicks, settle=2):
+def _tangent(edges, index):
+    """Slope and intercept of the line through the edges at index, against index."""
+    slope, intercept = np.polyfit(index, edges[index], 1)
+    return slope, intercept
+
+
+def kick_response(edges, kicks, settle=3):
     """Phase of each kick within the cycle and the phase step it caused.
 
-    edges are the rising crossings of the kicked node, kicks the kick times (at least two
-    cycles apart). The period comes from the edges before the first kick. Each edge's
-    residual against that period is taken from the last `settle` edges before a kick and
-    the last `settle` edges before the next one; the step is -2 pi times their difference
-    over the period (an earlier edge is a phase advance). Returns (theta in [0, 1), dphi
-    rad, period s, floor rad), the floor being the quiet edges' rms about their line.
+    edges are the rising crossings of the kicked node, kicks the kick times (at least
+    settle + 1 cycles apart). A line is fitted to the last `settle` edges before each kick
+    and to the last `settle` edges before the next one; the step is the second line less
+    the first at the index halfway between the two groups, which cancels a period that
+    drifts linearly with time. It is -2 pi times that time over the period, so an earlier
+    edge is a phase advance. The floor is the step the same rule finds between two groups
+    of edges before the first kick. Returns (theta in [0, 1), dphi rad, period s, floor
+    rad).
     """
     edges = np.asarray(edges, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
     if len(kicks) < 3 or np.any(np.diff(kicks) <= 0):
         raise ModelError("kicks must be at least three rising times")
     quiet = np.nonzero(edges < kicks[0])[0]
-    if len(quiet) < 6:
-        raise ModelError(f"{len(quiet)} edges before the first kick, at least 6 needed")
-    # Fit the period to the later two thirds only: the first edges still carry the start
-    quiet = quiet[len(quiet) // 3:]
-    period, start = np.polyfit(quiet, edges[quiet], 1)
-    residual = edges - (start + period * np.arange(len(edges)))
-    floor = float(np.std(residual[quiet]))
-    if np.any(np.abs(np.diff(edges) - period) > 0.5 * period):
+    if len(quiet) < 3 * settle:
+        raise ModelError(f"{len(quiet)} edges before the first kick, at least {3 * settle} needed")
+    periods = np.diff(edges)
+    typical = float(np.median(periods))
+    if np.any(np.abs(periods - typical) > 0.5 * typical):
         raise ModelError("an edge is missing or doubled: a period moved by half or more")
 
-    bounds = np.append(kicks, np.inf)
-    before = []
-    for t in bounds:
-        mine = residual[edges < t]
-        if len(mine) < settle:
-            raise ModelError("too few edges before a kick")
-        before.append(mine[-settle:].mean())
+    def step(first, second):
+        middle = (first[-1] + second[0]) / 2
+        slope_a, intercept_a = _tangent(edges, first)
+        slope_b, intercept_b = _tangent(edges, second)
+        return (slope_b * middle + intercept_b) - (slope_a * middle + intercept_a), (slope_a + slope_b) / 2
+
+    groups = []
+    for t in np.append(kicks, np.inf):
+        index = np.nonzero(edges < t)[0][-settle:]
+        if groups and index[0] <= groups[-1][-1]:
+            raise ModelError("kicks closer than the edges that settle between them")
+        groups.append(index)
     theta, dphi = [], []
     for j, t in enumerate(kicks):
-        between = edges[(edges > t) & (edges < bounds[j + 1])]
-        if len(between) < settle + 1:
-            raise ModelError(f"kick {j}: {len(between)} edges before the next one, {settle + 1} needed")
-        previous = edges[edges <= t][-1]
+        shift, period = step(groups[j], groups[j + 1])
+        previous = edges[groups[j][-1]]
         theta.append(((t - previous) / period) % 1.0)
-        dphi.append(-TWO_PI * (before[j + 1] - before[j]) / period)
-    return np.array(theta), np.array(dphi), period, TWO_PI * floor / period
+        dphi.append(-TWO_PI * shift / period)
+    period = _tangent(edges, groups[0])[0]
+    noise_shift, _ = step(quiet[-2 * settle - 1:-settle - 1], quiet[-settle:])
+    return np.array(theta), np.array(dphi), period, TWO_PI * abs(noise_shift) / period
 
 
 def kick_capacitance(time, wave, kicks, charges, period, half_width):
@@ -259,19 +270,22 @@ def ring_isf(noise_scalars, tables, wave_path):
     edges = crossings(time, wave, level)
     theta, dphi, period, floor = kick_response(edges, kicks[:, 0])
 
-    first, second = (int(k) for k in noise_scalars["linearity_kicks"])
-    if not (0 <= first < len(kicks) and 0 <= second < len(kicks)) or first == second:
-        raise ModelError(f"linearity_kicks {first} {second} do not name two kicks")
+    # Check linearity on the pair whose single kick moved the phase more: the other may sit
+    # where Gamma crosses zero, and its ratio then says nothing
+    pairs = np.array(noise_scalars["linearity_kicks"], dtype=int).reshape(2, 2)
+    if np.any(pairs < 0) or np.any(pairs >= len(kicks)) or len(np.unique(pairs)) != 4:
+        raise ModelError(f"linearity_kicks {pairs.ravel().tolist()} do not name four kicks")
     sensitivity = dphi / kicks[:, 1]
+    single, double = max(pairs, key=lambda pair: abs(dphi[pair[0]]))
+    linearity = sensitivity[double] / sensitivity[single]
+    keep = np.ones(len(kicks), dtype=bool)
+    keep[pairs[:, 1]] = False
 
     # Estimate q_max as the node's capacitance times its swing
     half_width = noise_scalars["kick_span_s"] / 2
     capacitance = kick_capacitance(time, wave, kicks[:, 0], kicks[:, 1], period, half_width)
     swing = wave[quiet].max() - wave[quiet].min()
     q_max = float(np.median(capacitance)) * swing
-    linearity = sensitivity[second] / sensitivity[first]
-    keep = np.ones(len(kicks), dtype=bool)
-    keep[second] = False
 
     # Take one clean cycle of the node's device noise, the last before the first kick
     start, stop = edges[edges < kicks[0, 0]][-2:]

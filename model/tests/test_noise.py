@@ -8,7 +8,7 @@ import pytest
 
 from model import Loop, ModelError
 from model.noise import (BOLTZMANN, crossings, device_noise, integrate_jitter, kick_capacitance, kick_response,
-                         mean_periodic,
+                         mean_periodic, ring_isf,
                          offset_grid, pump_int_transfer, read_cycle, read_noise, ring_devices_l_coefficient,
                          ring_gain, rms_periodic, vco_transfer)
 
@@ -116,6 +116,17 @@ def test_isf_step_scales_with_charge():
     assert dphi[-1] / dphi[0] == pytest.approx(2.0, rel=1e-9)
 
 
+def test_isf_step_survives_a_drifting_period():
+    # the period grows by 0.02 ps a cycle, as a ring still settling does; the steps keep
+    # their size in time while the period grows by up to 0.2 %, hence the tolerance
+    edges, kicks, thetas = kicked_edges(lambda t: math.sin(2 * math.pi * t), [2e-15] * 12, 50e-15)
+    index = np.arange(len(edges))
+    drift = 0.5 * 0.02e-12 * index ** 2
+    theta, dphi, _, floor = kick_response(edges + drift, kicks + np.interp(kicks, edges, drift))
+    assert dphi * 50e-15 / 2e-15 == pytest.approx(np.sin(2 * math.pi * thetas), abs=3e-3)
+    assert floor < 1e-6
+
+
 def test_missing_edge_fails():
     edges, kicks, _ = kicked_edges(lambda t: 0.3, [2e-15] * 10, 50e-15)
     with pytest.raises(ModelError):
@@ -192,7 +203,7 @@ f0_hz 1.2e9
 temp_c 125
 reset_s 2e-10
 ring_nodes 6
-linearity_kicks 0 2
+linearity_kicks 0 1 2 3
 kick_span_s 14e-12
 bias_in 1e3 1e-20
 bias_in 1e8 1e-21
@@ -211,6 +222,8 @@ ring_point 5 1.2e9 7.8e-4
 kick 1e-8 2e-15
 kick 2e-8 2e-15
 kick 3e-8 4e-15
+kick 4e-8 2e-15
+kick 5e-8 4e-15
 """
 
 
@@ -223,7 +236,7 @@ def write(tmp_path, text, name="noise.txt"):
 def test_noise_file_reads(tmp_path):
     scalars, tables = read_noise(write(tmp_path, NOISE_TEXT))
     assert scalars["reset_s"] == 2e-10
-    assert tables["kick"].shape == (3, 2)
+    assert tables["kick"].shape == (5, 2)
 
 
 @pytest.mark.parametrize("change", [
@@ -258,3 +271,61 @@ def test_garbled_wave_file_fails(tmp_path):
         read_cycle(write(tmp_path, rows + "\n1e-9 0.5 1e-3", "short.txt"))
     with pytest.raises(ModelError):
         read_cycle(str(tmp_path / "absent.txt"))
+
+
+# A synthetic kicked node: a 1.1 V sine whose phase steps by Gamma(theta) q / q_max at each
+# kick, with Gamma = 0.3 + cos(2 pi theta), q_max = C x swing = 100 fF x 1.1 V, and a
+# ramp of q / C across each 14 ps kick that decays with 30 ps
+def synthetic_wave(path, count=24, spacing=5, settle=20, charge=5e-15, gamma=lambda t: 0.3 + math.cos(2 * math.pi * t)):
+    capacitance, amplitude = 100e-15, 0.55
+    q_max = capacitance * 2 * amplitude
+    quarter = count // 4
+    order = [0, 0, quarter, quarter] + [k for k in range(1, count) if k != quarter]
+    kicks, shifts = [], []
+    offset = 0.0
+    for j, k in enumerate(order):
+        theta = (k + 0.5) / count
+        q = 2 * charge if j in (1, 3) else charge
+        edge = (settle + j * spacing) * PERIOD - offset
+        kicks.append((edge + theta * PERIOD, q))
+        step = gamma(theta) * q / q_max
+        shifts.append(step)
+        offset += step * PERIOD / (2 * math.pi)
+    stop = (settle + len(order) * spacing + 1) * PERIOD
+    time = np.arange(0, stop, 2e-12)
+    phase = time / PERIOD
+    wave = np.zeros_like(time)
+    for (t, q), step in zip(kicks, shifts):
+        phase = phase + (time > t) * step / (2 * math.pi)
+        ramp = np.clip((time - t + 7e-12) / 14e-12, 0, 1)
+        decay = np.exp(-np.clip(time - t - 7e-12, 0, None) / 30e-12)
+        wave = wave + ramp * decay * q / capacitance
+    wave = wave + amplitude + amplitude * np.sin(2 * math.pi * phase)
+    data = np.column_stack([time, wave, np.full_like(time, 2e-3), np.full_like(time, 1e-3)])
+    np.savetxt(path, data)
+    return np.array(kicks)
+
+
+def test_ring_isf_of_a_synthetic_node(tmp_path):
+    path = tmp_path / "wave.txt"
+    kicks = synthetic_wave(path)
+    print(f"synthetic node: {len(kicks)} kicks")
+    scalars = {"linearity_kicks": [0, 1, 2, 3], "kick_span_s": 14e-12, "temp_c": 27.0}
+    isf = ring_isf(scalars, {"kick": kicks}, str(path))
+    assert isf["period"] == pytest.approx(PERIOD, rel=1e-5)
+    assert isf["swing"] == pytest.approx(1.1, rel=1e-3)
+    assert isf["q_max"] == pytest.approx(110e-15, rel=2e-2)
+    assert isf["linearity"] == pytest.approx(1.0, abs=0.02)
+    gamma = isf["sensitivity"] * 110e-15
+    assert rms_periodic(isf["theta"], gamma) == pytest.approx(math.sqrt(0.09 + 0.5), rel=2e-2)
+    assert mean_periodic(isf["theta"], gamma) == pytest.approx(0.3, abs=0.02)
+    assert isf["cycle_noise"] == pytest.approx(np.full(1024, 4 * BOLTZMANN * 300.15 * 3e-3), rel=1e-9)
+
+
+def test_linearity_pair_clear_of_a_zero(tmp_path):
+    # the first pair sits where Gamma crosses zero, so the second pair is judged
+    path = tmp_path / "wave.txt"
+    kicks = synthetic_wave(path, gamma=lambda t: math.sin(2 * math.pi * (t - 0.5 / 24)))
+    scalars = {"linearity_kicks": [0, 1, 2, 3], "kick_span_s": 14e-12, "temp_c": 27.0}
+    isf = ring_isf(scalars, {"kick": kicks}, str(path))
+    assert isf["linearity"] == pytest.approx(1.0, abs=0.02)

@@ -105,7 +105,7 @@ the bench reads before it runs the decks.
 |---|---|
 | ring current | `.noise` of bias, vtoi, band_dac and loop_filter with the ring replaced by a source that holds vring at its running voltage (vint held, vprop returned to vref through R_P): the current noise into the ring from 1 kHz to 100 MHz, summed by block from ngspice's device contributions. The ring's current at a neighbouring band, vring held, gives band_dac's unit current. |
 | pumps | `.noise` of cp_int and cp_prop at their codes with up and dn both asserted, outputs held at vint and vref; a transient of the PFD on aligned edges gives the reset width in which both are on. |
-| kicks | one transient of the oscillator at the lock point (200 points a cycle, bypass off) with 24 trapezoidal charge kicks of 5 fC into the ring node op1, five cycles apart and spread evenly over the period, and a second kick of 10 fC at the first one's phase. The file holds v(op1) and g_m and g_ds of every transistor that drains op1. |
+| kicks | one transient of the oscillator at the lock point (200 points a cycle, bypass off): 20 quiet cycles, then 24 trapezoidal charge kicks of 5 fC (14 ps) into the ring node op1, five cycles apart and spread evenly over the period, and two of 10 fC that repeat the phases of the first kick and of the kick a quarter period later. The file holds v(op1) and g_m and g_ds of every transistor that drains op1. |
 
 The model reads these records:
 
@@ -115,7 +115,7 @@ The model reads these records:
 | `f0_hz`, `temp_c` | the ring at the lock point, the corner's temperature |
 | `reset_s` | the PFD's reset width |
 | `ring_nodes` | nodes of the ring alike in their noise (six; op0's start-up capacitor of 1 µm × 1 µm is ignored) |
-| `linearity_kicks`, `kick_span_s` | the two kicks at one phase, a kick's length with its ramps |
+| `linearity_kicks`, `kick_span_s` | two pairs of kicks, each a 5 fC kick and the 10 fC kick at its phase; a kick's length with its ramps |
 | `bias_in`, `vtoi_in`, `dac_in`, `rp_in` | f (Hz), current noise into the ring (A²/Hz) from bias, vtoi, band_dac and R_P |
 | `pump_int_in`, `pump_prop_in` | f (Hz), each pump's output current noise while on (A²/Hz) |
 | `ring_point` | band, frequency (Hz), current into the ring (A), at the lock point's vint, twice |
@@ -141,10 +141,12 @@ at each point of one cycle before the first kick, which is the cyclostationary f
 of the Hajimiri–Lee estimate: g_m carries the noise in saturation and g_ds, near
 g_d0, in triode. Their flicker noise is not in the estimate.
 
-Each kick's phase step is the shift of the rising crossings of op1 at mid-swing, the
-mean of the last two crossings before the next kick against the last two before this
-one, each against the period fitted to the quiet edges before the first kick; an
-earlier edge is a positive step. Γ(θ)/q_max is that step over the kick's charge. For
+Each kick's phase step comes from the rising crossings of op1 at mid-swing. A line is
+fitted to the last three crossings before the kick and another to the last three before
+the next kick, and the step is the second less the first at the crossing index halfway
+between them, so a period that still drifts linearly (the ring settles by about 0.02 ps
+a cycle after 15 cycles at ff) cancels. An earlier edge is a positive step. The floor is
+the step that the same rule finds between two groups of crossings before the first kick. Γ(θ)/q_max is that step over the kick's charge. For
 Γ itself, q_max is the node's capacitance (the charge over the node's change across
 the kick, less the same change a period earlier) times the node's swing. The rms and
 mean over the cycle weight each kick by half the phase gaps to its neighbours.
@@ -160,12 +162,12 @@ The jitter integrates S_φ from 10 kHz to 20 MHz on 2000 logarithmic points:
 | `jitter_pumps_rp_ps` | both pumps and R_P |
 | `jitter_ring_devices_ps` | the ring's own devices |
 | `isf_gamma_rms` | Γ_rms of the kicked node |
-| `isf_linearity` | the step per charge of the 10 fC kick over that of the 5 fC kick at one phase |
+| `isf_linearity` | the step per charge of the 10 fC kick over that of the 5 fC kick at its phase, for the pair whose 5 fC kick moved the phase more (the other may sit where Γ crosses zero) |
 
 Stderr gives the jitter of each source, the phase noise at 100 kHz, 1 MHz and 10 MHz,
 the kicks' numerical floor (the quiet edges' rms about their line) and each figure
 labelled an estimate. `--plot` writes L(f) by source (`doc/plots/phase_noise_ss.png`
-comes from bench model's files at ss).
+comes from bench model's files at ss, the run named in the note on the jitter estimate).
 
 ## Tests
 
