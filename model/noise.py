@@ -95,9 +95,9 @@ def kick_response(edges, kicks, settle=3):
     and to the last `settle` edges before the next one; the step is the second line less
     the first at the index halfway between the two groups, which cancels a period that
     drifts linearly with time. It is -2 pi times that time over the period, so an earlier
-    edge is a phase advance. The floor is the step the same rule finds between two groups
-    of edges before the first kick. Returns (theta in [0, 1), dphi rad, period s, floor
-    rad).
+    edge is a phase advance. The floor is the largest step that the same rule finds between
+    groups of edges before the first kick. Returns (theta in [0, 1), dphi rad, period s,
+    floor rad).
     """
     edges = np.asarray(edges, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
@@ -130,8 +130,16 @@ def kick_response(edges, kicks, settle=3):
         theta.append(((t - previous) / period) % 1.0)
         dphi.append(-TWO_PI * shift / period)
     period = _tangent(edges, groups[0])[0]
-    noise_shift, _ = step(quiet[-2 * settle - 1:-settle - 1], quiet[-settle:])
-    return np.array(theta), np.array(dphi), period, TWO_PI * abs(noise_shift) / period
+
+    # Take the floor as the largest step found between two quiet groups, a kick's spacing
+    # apart, over the later two thirds of the edges before the first kick
+    spacing = int(np.median(np.diff([group[-1] for group in groups[:-1]])))
+    later = quiet[len(quiet) // 3:]
+    shifts = [step(later[k:k + settle], later[k + spacing:k + spacing + settle])[0]
+              for k in range(len(later) - spacing - settle + 1)]
+    if not shifts:
+        raise ModelError(f"{len(quiet)} edges before the first kick leave no quiet pair for the floor")
+    return np.array(theta), np.array(dphi), period, TWO_PI * max(abs(x) for x in shifts) / period
 
 
 def kick_capacitance(time, wave, kicks, charges, period, half_width):

@@ -146,7 +146,8 @@ fitted to the last three crossings before the kick and another to the last three
 the next kick, and the step is the second less the first at the crossing index halfway
 between them, so a period that still drifts linearly (the ring settles by about 0.02 ps
 a cycle after 15 cycles at ff) cancels. An earlier edge is a positive step. The floor is
-the step that the same rule finds between two groups of crossings before the first kick. Γ(θ)/q_max is that step over the kick's charge. For
+the largest step that the same rule finds between two groups of crossings a kick's
+spacing apart, over the later two thirds of the crossings before the first kick. Γ(θ)/q_max is that step over the kick's charge. For
 Γ itself, q_max is the node's capacitance (the charge over the node's change across
 the kick, less the same change a period earlier) times the node's swing. The rms and
 mean over the cycle weight each kick by half the phase gaps to its neighbours.
