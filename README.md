@@ -9,10 +9,11 @@ integral and proportional paths, and a three-stage pseudo-differential ring with
 currents from its first count, which holds the loop's bandwidth in its window over
 corners and N. This repository holds its transistor-level design (xschem leaf cells
 and the SPICE levels above them), its benches, its measurement code, its controller (SystemVerilog,
-with a self-checking Icarus bench) and its phase-domain model (bandwidth, phase margin,
-the reference step and the cold start to the lock flag, from the blocks measured at each
-corner). The controller's flow and co-simulation, the model's jitter and the layout are
-not built yet.
+with a self-checking Icarus bench and a Verilator co-simulation with the transistor
+cells) and its phase-domain model (bandwidth, phase margin, the reference step, the cold
+start to the lock flag and the random jitter by source, from the blocks measured at each
+corner). The controller's flow and the layout are not built yet, and the jitter misses its
+limit: the ring's current carries the bias's noise through unfiltered mirrors.
 
 ## Block diagram
 
@@ -37,8 +38,8 @@ count (ss_cold's loop rows from 97d1388, whose bench loop fits the transistor ru
 a300775. The rows of the oscillator, the divider, lockdet and outbuf are from `signoff sim`
 at the five corners on 1fb3ad3, whose cells those benches simulate unchanged; the `.ci/run`
 on a clean clone of e67f830 gave the same figures, and the mismatch figures further down
-come from it. The rows still open are jitter (the model's noise is not built) and the
-flow's rows, on the open list, `signoff/pending`, with every other open item. All cells
+come from it. The rows still open are jitter (see below) and the flow's rows, on the
+open list, `signoff/pending`, with every other open item. All cells
 are schematics with estimated wire loads; nothing is drawn yet.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot |
@@ -65,6 +66,7 @@ are schematics with estimated wire loads; nothing is drawn yet.
 | Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.48 | 2.12 | 2.75 | 2.51 | 2.26 |
 | Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.3 | 61.2 | 64.0 | 59.6 |
 | Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.05 | 7.05 | 7.05 | 6.25 | 7.05 |
+| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`), ps rms (model, estimate) | ≤ 15 (ss) | 46.2 | **53.8** | 47.4 | 51.5 | 48.5 |
 | Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.2 | 6.2 | 5.0 | 8.4 | 4.3 |
 | Controller bench (`logic_bench`), failed cases of 30 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt; `signoff sim` on 30ae4d3) | | | | |
 
@@ -77,6 +79,18 @@ proportional pump and 2.0 to 7.0 µA for the integral pump, 4.98 and 34.6 µA at
 (note on the bandwidth's spread). The lock-time row is the model's cold start from the
 enable to the lock flag with the controller's own parameters (`rtl/falix_pkg.sv`), worst
 over N = 20 to 30 and eight positions of the band comb within a band step.
+
+The jitter row is bench model's estimate at N = 30's lock point (`signoff sim` on
+08188c3): `.noise` of bias, vtoi, band_dac and R_P into the ring's current, of both pumps
+while on (weighted by the reset width), and the ring's own devices through its impulse
+sensitivity function from 24 charge kicks in one transient, closed through the loop and
+integrated from 10 kHz to 20 MHz. At ss the ring's current carries 2.6e-10 A/√Hz at 1 MHz,
+so bias (44.2 ps) and vtoi (30.0 ps) set it; the ring's devices give 3.1 ps, the pumps 2.8
+and 2.4 ps and R_P 1.1 ps. The filtered mirrors of review R21 cut that current noise about
+sevenfold in bench osc but are not in this tree (they missed `osc_start`); the row stays
+open (note on the model's jitter).
+
+![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 `model_agreement` is the largest difference, over the 99 reference cycles after the
 settling run's 1 ns reference step, between the run's fb − ref (less its rest error)
