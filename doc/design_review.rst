@@ -168,7 +168,9 @@ meaning only.
        band_dac: 2.5e-10 A/√Hz at 1 MHz at tt (``signoff sim`` at the five corners on 1fb3ad3).
        The filtered cells (4.1e-11 at tt, history of 53ffb7b) pass bench prescaler once its
        decks start from a solved bias point, but miss ``osc_start`` at four corners
-       (3.99 periods at ss); open.
+       (3.99 periods at ss). Bench ``model`` now estimates the jitter by source: 53.8 ps at
+       ss, of which bias 44.2 and vtoi 30.0 ps through the ring's current, 46.2 to 51.5 ps
+       at the other corners (``signoff sim`` on 08188c3); open.
    * - R22
      - One enable for bias and pumps: cp_prop pumped through the band search.
      - high
@@ -246,6 +248,8 @@ meaning only.
        the node R_P returns to.
      - Bench ``osc`` prints the noise of vprop − vref (1.6e-8 V/√Hz at 1 MHz at tt,
        ``signoff sim`` at the five corners on 1fb3ad3); the filter belongs to R21's cells, open.
+       R_P's share of the jitter through vtoi's proportional pair is 0.9 to 1.3 ps at the
+       five corners (bench ``model``, 08188c3).
    * - R33
      - With R20's currents the bandwidth spans its whole window.
      - high

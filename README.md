@@ -66,7 +66,7 @@ are schematics with estimated wire loads; nothing is drawn yet.
 | Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.48 | 2.12 | 2.75 | 2.51 | 2.26 |
 | Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.3 | 61.2 | 64.0 | 59.6 |
 | Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.05 | 7.05 | 7.05 | 6.25 | 7.05 |
-| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`), ps rms (model, estimate) | ≤ 15 (ss) | 46.2 | **53.8** | 47.4 | 51.5 | 48.5 |
+| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`), ps rms (model, estimate) | ≤ 15 (ss) | 46.2 | 53.8 | 47.4 | 51.5 | 48.5 |
 | Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.2 | 6.2 | 5.0 | 8.4 | 4.3 |
 | Controller bench (`logic_bench`), failed cases of 30 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt; `signoff sim` on 30ae4d3) | | | | |
 
