@@ -353,8 +353,7 @@ proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves cont
     foreach {n v} $ic { append t ".ic v($n)=$v\n" }
     foreach {n v} $nodeset { append t ".nodeset v($n)=$v\n" }
     if {$saves ne ""} { append t ".save $saves\n" }
-    # Device bypass off: it jitters the ring's period, and these runs judge phase
-    append t ".option method=trap bypass=0 klu\n"
+    append t ".option method=trap $::osc::options\n"
     append t ".tran $MAXSTEP $tstop 0 $MAXSTEP\n"
     append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n$control\n.endc\n.end\n"
     return $t

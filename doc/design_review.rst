@@ -196,11 +196,12 @@ meaning only.
      - Device bypass puts tens of ps of false phase wander into the judged runs.
      - medium
      - Bypass off where a phase or period is judged.
-     - Bench ``prescaler`` takes the quadrature spacing from a bypass-off tail; bench
-       ``loop``'s transistor decks (be407a5) and ``make loop`` (97d1388) run with bypass
-       off: ``make loop`` at the five corners 0.3 to 4.6 ppm against 17.6 to 139.8 ppm with
-       bypass on (doc/runs). Floors in each judged figure's unit: the transistor run's
-       rest error only (open, R34).
+     - Bench ``prescaler`` takes the quadrature spacing from a bypass-off tail, and
+       ``make loop`` (97d1388) runs with bypass off: 0.3 to 4.6 ppm at the five corners
+       against 17.6 to 139.8 ppm with bypass on (doc/runs). Bench ``loop``'s transistor
+       run keeps bypass on: with it off (be407a5) four corners passed the bench's
+       20-minute limit beside other runs. Floors in each judged figure's unit: the
+       transistor run's rest error only (open, R34).
    * - R26
      - Tones below the reference were never measured.
      - medium
