@@ -117,7 +117,7 @@ response to its 1 ns reference step lies within 3.7 to 5.5 % of the step of the 
 with the transistor bias, PFD, pumps, filter, lockdet and vmon and a behavioural
 oscillator locked N = 30 at tt 6.05 µs after the reset's release, with one up and one dn
 pulse each cycle and no slip over the 126 cycles after the flag and a static error of
-7.4 ps. The settling run of bench loop at tt (`signoff sim` on 1fb3ad3), from vpreset on
+7.4 ps. The settling run of bench loop at tt (`signoff sim` on 529e93e), from vpreset on
 band 4, the band its search deck picked, with the 1 ns reference step at 4 µs:
 
 ![lock transient at tt](doc/plots/lock_tt.png)
