@@ -173,14 +173,15 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | prescaler | a trim deck, then 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3) with the bias cell, and a bypass-off quadrature tail | 12.4 to 15.6 (11.9 to 16.3 with the samples, CI of e67f830) | 5 |
 | prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max | 4.5 to 4.9 | 2 |
 | lockdet | the lock detector's window at both inputs | 0.5 to 0.6 | |
-| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, 20 reference cycles on transistors | 8.7 to 10.7 | 5 |
-| cpfilter | pumps' currents and match over the window at the codes of N = 30 and 20, PFD reset, the vprop pole | 4.1 to 7.7 | |
-| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), then the loop over N and the window | 3.1 to 4.4 | 5 |
-| logic | the controller's Icarus bench, 29 cases at each of the tt, ss and ff case files | 3.1 to 3.7 (signoff sim, 15b8c5b) | |
+| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, 20 reference cycles on transistors | 9.6 to 11.0 (signoff sim, 529e93e and 97d1388) | 5 |
+| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole | 6.7 at tt (529e93e), 9.7 at ss_cold (fe67eba) | |
+| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 6.5 to 6.6 at tt and ss (signoff sim, 5b1d80c) | 5 |
+| logic | the controller's Icarus bench, 30 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 7.8 (signoff sim, 30ae4d3) | |
 | startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz | 2.3 to 3.0 | |
 
-The CPU minutes are the range over the five corners of `signoff sim` on 1fb3ad3 with
-eight runs at once. `.ci/run` runs eight bench runs at once. On a clean clone of e67f830
+The CPU minutes are the range over the five corners of `signoff sim` with eight runs
+at once, on 1fb3ad3 unless the table names another commit; this session's runs shared
+the machine with up to twelve others, which inflates them. `.ci/run` runs eight bench runs at once. On a clean clone of e67f830
 it took 60 minutes (3588 s) on 8 cores, with a verdict of SIGNOFF OPEN and both planted faults caught;
 bench prescaler's runs there took 11.9 to 16.3 CPU minutes, inside its 20-minute limit.
 
