@@ -181,9 +181,11 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 
 The CPU minutes are the range over the five corners of `signoff sim` with eight runs
 at once, on 1fb3ad3 unless the table names another commit; this session's runs shared
-the machine with up to twelve others, which inflates them. `.ci/run` runs eight bench runs at once. On a clean clone of e67f830
-it took 60 minutes (3588 s) on 8 cores, with a verdict of SIGNOFF OPEN and both planted faults caught;
-bench prescaler's runs there took 11.9 to 16.3 CPU minutes, inside its 20-minute limit.
+the machine with up to twelve others, which inflates them. `.ci/run` runs eight bench runs at once. On a clean clone of 50ff10c
+it took 76 minutes (4552 s) on 8 cores, with a verdict of SIGNOFF OPEN (jitter and the
+flow's three rows open) and the three planted faults caught; there bench prescaler's runs
+took 13.3 to 16.6 CPU minutes, inside its 20-minute limit, loop's 9.0 to 10.5, model's
+4.5 to 6.5 and logic's 6.9.
 
 ## Repository
 
