@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root benches cputime.tcl]
+source [file join $root benches measbatch.tcl]
 
 # Reference, reset release and run length
 set FREF     40e6
@@ -245,21 +246,6 @@ foreach line [split $out "\n"] {
     }
 }
 note "co-simulation in [elapsed $clock_part] s"
-
-# meas_batch: runs the jobs, returns a dict job -> name -> value
-proc meas_batch {path lines} {
-    set fh [open $path w]; puts $fh [join $lines "\n"]; close $fh
-    if {[catch {exec python3 -m meas batch $path 2>@stderr} out]} { fail "meas batch $path failed: $out" }
-    set m [dict create]
-    foreach line [split $out "\n"] {
-        if {![regexp {^(\w+)\.(\w+) = (\S+)$} $line -> job k v]} { fail "unparsed line from meas: $line" }
-        dict set m $job $k $v
-    }
-    foreach line $lines {
-        if {[regexp {^(\w+):} $line -> job] && ![dict exists $m $job]} { fail "meas printed no figure of job $job" }
-    }
-    return $m
-}
 
 # Read the controller's pins
 set edges_file [file join $dir cosim_edges.txt]

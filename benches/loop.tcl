@@ -5,6 +5,7 @@ source [file join $root benches osclib.tcl]
 source [file join [pwd] benches cputime.tcl]
 source [file join $root benches search.tcl]
 source [file join $root benches blocks.tcl]
+source [file join $root benches measbatch.tcl]
 
 set NDIV    30
 set P       8
@@ -55,21 +56,6 @@ proc fail {message} {
 }
 
 proc elapsed {start} { return [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]] }
-
-# meas_batch: runs the jobs, returns a dict job -> name -> value
-proc meas_batch {path lines} {
-    set fh [open $path w]; puts $fh [join $lines "\n"]; close $fh
-    if {[catch {exec python3 -m meas batch $path 2>@stderr} out]} { fail "meas batch $path failed: $out" }
-    set m [dict create]
-    foreach line [split $out "\n"] {
-        if {![regexp {^(\w+)\.(\w+) = (\S+)$} $line -> job k v]} { fail "unparsed line from meas: $line" }
-        dict set m $job $k $v
-    }
-    foreach line $lines {
-        if {[regexp {^(\w+):} $line -> job] && ![dict exists $m $job]} { fail "meas printed no figure of job $job" }
-    }
-    return $m
-}
 
 # internal_nodes: the nets of a cell that are not its ports or supplies
 proc internal_nodes {cell} {
