@@ -13,12 +13,13 @@ vpreset, a fixed current set by one resistor type, over M reference cycles:
 
 which is how far the target lies above the ring's frequency at that fixed current. Over the
 five corners and N = 20 to 30 the pump units that centre the bandwidth in its window follow
+one power of M / C4 (15.0 (M / C4) ** 1.41) within +19 % and -16 %; the rest is
+temperature, the hot corners needing more. Both pumps take a power law of their own,
 
     units_P = K_P_FIT (M / C4) ** GAMMA_P,   units_I = K_I_FIT (M / C4) ** GAMMA_I
 
-within +19 % and -17 % (the rest is temperature: the hot corners need more). The integral
-pump grows faster than the proportional one so that the zero keeps its place against the
-crossover when the currents fall, which holds the phase margin at the fast corners.
+The integral pump falls faster than the proportional one at the fast corners, which lowers
+the zero against the crossover there and holds the phase margin.
 """
 
 import math
@@ -30,9 +31,10 @@ COUNT_M = 32
 UNITS_FIXED = 6
 CODE_MAX = 15
 
-# Fit of the rule above to bench model's block decks at the five corners (1fb3ad3), as
-# printed by `python3 -m model codes`; chosen for the widest bandwidth margin with the phase
-# margin at least 57.5 degrees over corners, N, the control window and a count of +-1
+# Picked from a scan of the four constants on bench model's block decks at the five corners
+# (1fb3ad3), over N, the control window and a count of +-1: bandwidth about 10 % inside both
+# limits with the phase margin near 60 degrees (1.43 to 2.75 MHz and 59.6 degrees on the
+# 4-bit pumps, bench model on 529e93e)
 K_P_FIT, GAMMA_P = 15.0, 1.2
 K_I_FIT, GAMMA_I = 14.0, 2.1
 

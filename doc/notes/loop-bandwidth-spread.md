@@ -17,10 +17,11 @@ corner and N.
 Fix: the controller sets both pump codes from its first search count. That probe counts fb
 at band 4 with vint at vpreset, a current set by the same resistor type, so
 M / C4 = f_target / f4 tells how far the ring must be pushed above its speed at a fixed
-current. Over the five corners and N, the units that centre the bandwidth follow
-15 (M / C4)^1.2 for the proportional pump and 14 (M / C4)^2.1 for the integral pump
-(the integral pump falls faster at the fast corners, so the zero keeps its place against
-the crossover and the margin holds). Both pumps became 4-bit DACs, 6 + code units, so
+current. Over the five corners and N, the units that centre the bandwidth follow one power
+of M / C4 within +19 % and -16 %. The pumps take 15 (M / C4)^1.2 (proportional) and
+14 (M / C4)^2.1 (integral), picked from a scan of the four constants (the integral pump falls faster at the fast corners, which lowers the zero against the
+crossover there and holds the margin; the zero then falls to 233 kHz at ss, under the plan's
+300 kHz). Both pumps became 4-bit DACs, 6 + code units, so
 that the codes span 14 to 49 µA and 2.0 to 7.0 µA. The residual spread is temperature:
 at the same M / C4 the hot corners need about a quarter more current than the cold ones.
 
