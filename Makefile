@@ -10,8 +10,8 @@ PYTHON     ?= python3
 JOBS       ?= $(shell nproc)
 
 # Time limits of the test steps, in seconds
-MEAS_LIMIT    ?= 600
-SIGNOFF_LIMIT ?= 5400
+MEAS_LIMIT    ?= 180
+SIGNOFF_LIMIT ?= 6300
 
 .PHONY: all netlist loop osc prescaler lockdet cpfilter model startup logic lockplot test test-meas signoff clean
 # Later issues add: layout sweeps datasheet

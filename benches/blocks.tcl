@@ -30,7 +30,7 @@ proc ::blocks::pump_rows {name codes wl wh vpre} {
     set t "* $name: pump currents at codes $codes\n.include $::osc::header\n.include $::osc::netlist\n"
     append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
     foreach side {u d} {
-        append t "xb$side en icpi_$side icpp_$side ivtoi_$side idac_$side vref_$side vpre_$side vdd 0 bias\n"
+        append t "xb$side en 0 icpi_$side icpp_$side ivtoi_$side idac_$side vref_$side vpre_$side vdd 0 bias\n"
         append t "Vv$side vdd ivtoi_$side 0\nVa$side vdd idac_$side 0\n"
     }
     append t "Vb3 b3 0 0\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
@@ -69,14 +69,14 @@ proc ::blocks::pump_rows {name codes wl wh vpre} {
 # C_I taken at fz / 10.
 proc ::blocks::filter {name code vpre vring fz} {
     set t "* $name: loop filter with vtoi's inputs\n.include $::osc::header\n.include $::osc::netlist\n"
-    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVhold vhold 0 $vpre\n"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVfast fast 0 0\nVboost boost 0 0\nVhold vhold 0 $vpre\n"
     foreach bit {3 2 1 0} { append t "Vb$bit b$bit 0 [level $code $bit]\n" }
     foreach c {a b} {
-        append t "xb$c en icpi_$c icpp_$c ivtoi_$c idac_$c vref_$c vpre_$c vdd 0 bias\nVa$c vdd idac_$c 0\n"
+        append t "xb$c en boost icpi_$c icpp_$c ivtoi_$c idac_$c vref_$c vpre_$c vdd 0 bias\nVa$c vdd idac_$c 0\n"
         append t "Xi$c 0 vdd 0 vdd en 0 vpre_$c b3 b2 b1 b0 icpi_$c vint_$c vdd 0 cp_int\n"
         append t "Xp$c 0 vdd 0 vdd en b3 b2 b1 b0 icpp_$c vprop_$c vdd 0 cp_prop\n"
         append t "Xf$c vint_$c vprop_$c vref_$c vdd 0 loop_filter\n"
-        append t "Xv$c vint_$c vprop_$c vref_$c ivtoi_$c iring_$c vdd 0 vtoi\nVr$c iring_$c 0 $vring\n"
+        append t "Xv$c vint_$c vprop_$c vref_$c ivtoi_$c fast boost iring_$c vdd 0 vtoi\nVr$c iring_$c 0 $vring\n"
         append t "Xm$c vint_$c vlow_$c vhigh_$c vdd 0 vmon\nCl$c vlow_$c 0 5f\nCh$c vhigh_$c 0 5f\n"
         append t "Rh$c vint_$c vhold 1e9\n"
     }

@@ -32,7 +32,7 @@ set sources {rtl/falix_pkg.sv rtl/falix_ctrl.sv rtl/falix_ctrl_cosim.sv}
 
 # Controller pins in the order of the wrapper's vectors, most significant bit first
 set pins_in  {clk_ref rst_n fb phase_ok vlow vhigh}
-set pins_out {lock bias_en cp_en preset hold band2 band1 band0 icpi3 icpi2 icpi1 icpi0
+set pins_out {lock bias_en fast boost cp_en preset hold band2 band1 band0 icpi3 icpi2 icpi1 icpi0
               icpp3 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 loss state2 state1 state0}
 
 proc note {text} {
@@ -185,7 +185,7 @@ append t "actrl \[[join $din]\] \[[join $dout]\] controller\n"
 append t "adrive \[[join $dout]\] \[[join $pins_out]\] drive\n"
 
 append t "\n* transistor cells; vtoi and band_dac are left out with the oscillator\n"
-append t "xbias bias_en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
+append t "xbias bias_en 0 iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
 append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
 append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
 append t "xcpi up upb dn dnb cp_en preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"

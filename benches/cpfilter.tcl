@@ -166,7 +166,7 @@ set common "* cpfilter\n.include $header\n.include $cells\n"
 # One bias cell, enabled, on the supply vddb: its pump sinks into the nodes given,
 # its vtoi sink into the third node (vddb when unused), band_dac's sink to vddb.
 proc bias_inst {name cpi cpp {vtoi vddb}} {
-    return "X$name vddb $cpi $cpp $vtoi vddb vref_$name vpre_$name vddb 0 bias\n"
+    return "X$name vddb 0 $cpi $cpp $vtoi vddb vref_$name vpre_$name vddb 0 bias\n"
 }
 
 # ---------------------------------------------------------------- .ac: vprop pole
@@ -194,7 +194,7 @@ Iaca vss vpa DC 0 AC 1
 Xpb vss vdd vss vdd vdd vdd vss vss vdd ibb vpb vdd vss cp_prop
 Xfb vint vpb vref vdd vss loop_filter
 Vring iring 0 1.0
-Xvb vint vpb vref ibv iring vdd vss vtoi
+Xvb vint vpb vref ibv vss vss iring vdd vss vtoi
 Iacb vss vpb DC 0 AC 1
 .control
 ac dec 100 1k 1G

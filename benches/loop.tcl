@@ -316,7 +316,7 @@ proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves cont
     global NDIV band P S CODE_I CODE_P MAXSTEP root
     set t "* $title\n.include $::osc::header\n.include $::osc::netlist\n"
     foreach s {vco prescaler divider falix_core} { append t ".include [file join $root spice $s.sp]\n" }
-    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVhold hold 0 0\n$sources"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVfast fast 0 0\nVboost boost 0 0\nVhold hold 0 0\n$sources"
     foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
     foreach i {3 2 1 0} b [bits $CODE_I 4] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
     foreach i {3 2 1 0} b [bits $CODE_P 4] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
@@ -334,7 +334,7 @@ proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves cont
         append t "Vref refs 0 PWL($pwl)\n"
     }
     append t "Rref refs ref 500\n"
-    append t "xpll ref out en cp_en preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+    append t "xpll ref out en cp_en fast boost preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
     append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\nCfb fb 0 5f\n"
     foreach {n v} $ic { append t ".ic v($n)=$v\n" }
     foreach {n v} $nodeset { append t ".nodeset v($n)=$v\n" }
@@ -359,15 +359,15 @@ proc core_name {n} { return xpll.[string map {xvtoi. xvco.xvtoi. xdac. xvco.xdac
 # loop_cells: the cells that the settling run keeps on transistors, vtoi and band_dac
 # with their output on vring
 proc loop_cells {} {
-    set t "xbias en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
+    set t "xbias en boost iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
     append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
     append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
     append t "xcpi up upb dn dnb cp_en preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
     append t "xcpp up upb dn dnb cp_en icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
     append t "xlf vint vprop vref vdd 0 loop_filter\n"
     append t "xvmon vint vlow vhigh vdd 0 vmon\n"
-    append t "xvtoi vint vprop vref iref_vtoi vring vdd 0 vtoi\n"
-    append t "xdac band2 band1 band0 iref_dac vring vdd 0 band_dac\n"
+    append t "xvtoi vint vprop vref iref_vtoi fast boost vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 iref_dac fast boost vring vdd 0 band_dac\n"
     return $t
 }
 
@@ -382,7 +382,7 @@ proc loop_cells {} {
 # a fraction of its swing and no fb edge.
 set clock_part [clock milliseconds]
 set t "* bias operating point, pumps off, preset on\n.include $::osc::header\n.include $::osc::netlist\n"
-append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVcpen cp_en 0 0\nVpreset preset 0 {vdd}\nVref ref 0 0\nVfb fb 0 0\n"
+append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVfast fast 0 0\nVboost boost 0 0\nVcpen cp_en 0 0\nVpreset preset 0 {vdd}\nVref ref 0 0\nVfb fb 0 0\n"
 foreach i {2 1 0} b [bits $band 3] { append t "Vband$i band$i 0 [level $b]\n" }
 foreach i {3 2 1 0} b [bits $CODE_I 4] { append t "Vicpi$i icpi$i 0 [level $b]\n" }
 foreach i {3 2 1 0} b [bits $CODE_P 4] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
@@ -392,11 +392,29 @@ append t ".option $::osc::options\n.control\nop\n"
 foreach n $ic_nodes { append t "print v($n)\n" }
 append t ".endc\n.end\n"
 set log [::osc::run loop_search_op $t]
-set nodeset [list vint $vpreset]
+set op_values [dict create]
 foreach n $ic_nodes {
     if {![regexp -line -nocase "^v\\([string map {. \\.} $n]\\) = (\[-+0-9.eE\]+)$" $log -> v]} { fail "search operating point: no voltage of $n" }
-    lappend nodeset [core_name $n] $v
+    dict set op_values $n $v
 }
+
+# Each filtered gate takes its diode's voltage
+# No DC current flows in a filter's resistor, so at DC each filtered gate sits at the node
+# it filters. Where dynamic gmin stepping fails, true gmin stepping can return gates that
+# are no DC solution: at ff (clean-clone CI run of 80e6173) vtoi's vrf came out at 0.442 V
+# against vref's 0.947 V and pbf 0.19 V above its diode; with the bypass closed in this
+# deck, the operating point at tt failed the same way in the bias cell itself (signoff sim
+# on c1732b7 with that change). The bias nets of the failed case agreed with the settling
+# run's settled end within 0.2 mV.
+foreach {gate diode} {xvtoi.pbf iref_vtoi xvtoi.vrf vref xvtoi.nbf xvtoi.nb xdac.pbf iref_dac} {
+    set off [expr {[dict get $op_values $gate] - [dict get $op_values $diode]}]
+    if {abs($off) > 1e-3} {
+        puts stderr "loop.tcl: search operating point: $gate [format %+.1f [expr {1000 * $off}]] mV from $diode; it starts at $diode's voltage"
+        dict set op_values $gate [dict get $op_values $diode]
+    }
+}
+set nodeset [list vint $vpreset]
+dict for {n v} $op_values { lappend nodeset [core_name $n] $v }
 
 set sources "Vcpen cp_en 0 PWL(0 {vdd} 0.1n {vdd} 0.2n 0)\nVpreset preset 0 PWL(0 0 0.1n 0 0.2n {vdd})\n"
 append sources "Bhint vint 0 I = 1*(v(vint)-($vpreset))*(time < 1n)\n"
@@ -466,10 +484,31 @@ proc settling_deck {maxstep} {
     append t [loop_cells]
     append t "Vring vring 0 $vring\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 
+    # cells from the search's operating point
+    # The run starts with uic. Started from zero, vtoi's and band_dac's filtered gates took
+    # vdd's first step through their pmos capacitors and nbf 50 mV through the tails, and
+    # their filters hold such a kick for tens of us, so the transistor run inherited a ring
+    # 20 % fast. vdd gets its own .ic for that step.
+    append t ".ic v(vdd)=$::osc::vdd\n"
+    foreach n $ic_nodes { append t ".ic v($n)=[dict get $::op_values $n]\n" }
+
     # vint pulled to vpreset while the bias starts
     # The controller's search holds preset for about 3 us, which charges C_I from 0 V to
     # vpreset; the pull stands in for that time, and from TOSC on preset alone holds vint.
     append t "Bpre vint 0 I = 10m*(v(vint)-v(vpreset))*(time < $TOSC - 100e-9)\n"
+
+    # filters of vtoi and band_dac: bypass closed throughout
+    # Each filtered gate then sits at its diode's voltage, which is its DC value, and the
+    # pre-run and the transistor run take it from this run's end. The oscillator here is
+    # behavioural, so no figure of this run depends on the filters. With the bypass open
+    # (ecc4463 to c1732b7) the gates kept their start's error for the filters' 20 to 30 us:
+    # vrf started at ff at the operating point's 0.442 V against vref's 0.947 V (true gmin
+    # stepping after failed dynamic gmin stepping) and was still at 0.536 V at the run's
+    # end, and the pre-run's ring ran 6 % slow at tt, 25 % at ss_cold and 50 % at ff
+    # (clean-clone CI run of 80e6173). Started from zero with the bypass closed (before
+    # ecc4463), the diode nodes dragged the gates 0.37 V off; this run starts from the
+    # operating point.
+    append t "Vboost boost 0 0\nVfast fast 0 {vdd}\n"
 
     # behavioural oscillator and divider
     set phase "6.283185307179586*($FREF*time + v(th)/$NDIV + $psi0)"
@@ -586,37 +625,75 @@ puts stderr "loop.tcl: model comparison in [elapsed $clock_part] s"
 # are held by 1 S pulls until the closed run's release.
 set clock_part [clock milliseconds]
 set ic [list vint $vint_end vprop $vprop_end xpll.xvco.op0 0 xpll.xvco.on0 $vdd xpll.xvco.vring $vring]
-foreach n $ic_nodes v $ic_values { lappend ic [core_name $n] $v }
-set pre [file join $dir loop_pre.txt]
-set control "wrdata $pre v(fb) v(xpll.ck)\nlet last = length(time) - 1\n"
-foreach n $core_nets { append control "print v($n)\[last\]\n" }
-set sources "Vcpen cp_en 0 {vdd}\nVpreset preset 0 0\n"
-append sources "Bhint vint 0 I = 1*(v(vint)-($vint_end))\nBhprop vprop 0 I = 1*(v(vprop)-($vprop_end))\n"
-::osc::run loop_pre [transistor_deck "FALIX transistor pre-run, loop open" $sources {} 0 $ic {} $TPRE "" $control]
-set time_pre [elapsed $clock_part]
-set fh [open [file join $dir loop_pre.log]]; set log [read $fh]; close $fh
-set final [dict create]
-foreach {- n v} [regexp -all -inline -line {^v\(([^)]+)\)\[last\] = ([-+0-9.eE]+)$} $log] { dict set final $n $v }
-foreach n $core_nets {
-    if {![dict exists $final $n]} { fail "pre-run: no final voltage of $n in loop_pre.log" }
+# The bypass is open from here on, so its switches' gate nodes start at the search operating
+# point's (fast low). Taken from the settling run's end, fastb started low, the bypass
+# closed for the inverter's first edge, and vtoi's pbf moved by 1.0 mV over the pre-run,
+# which the filter then holds (signoff sim at tt on c1732b7 with the bypass closed in the
+# settling run).
+foreach n $ic_nodes v $ic_values {
+    if {[string match *.fastb $n]} { set v [dict get $op_values $n] }
+    lappend ic [core_name $n] $v
 }
-set pm [meas_batch [file join $dir loop_pre_meas.txt] [list \
-    "fb: edgetimes $pre --sig fb --level $half --t0 0 --t1 $TPRE --last 2" \
-    "ck: freq $pre --sig xpll.ck --level $half --t0 [expr {$TPRE - 30e-9}] --t1 $TPRE" \
-]]
-set fb_last [dict get $pm fb last_0]
-set fb_period [expr {$fb_last - [dict get $pm fb last_1]}]
-set fmeas [dict get $pm ck freq_hz]
-if {abs($fb_period * $fmeas / $NDIV - 1) > 0.01} { fail "pre-run: fb period $fb_period s is not N VCO periods: the divider has not settled" }
+# Two pre-runs, the second from the first's end with vint moved to the first's correction
+# The fit's decks and the core differ by up to 2 % with the filtered cells, and the ring
+# still moves by a few tenths of a % over the first pre-run's 100 ns; one correction by the
+# fitted K_I left the transistor run 0.2 to 0.4 % off (signoff sim on c1732b7 with the
+# settling run's bypass closed and fastb as above: at ff the run started at 1202.8 MHz
+# against 1200, fb led by 270 ps
+# within seven cycles and vint's change never crossed zero). A loop of 2 MHz takes more
+# than the run's 20 cycles to pull in 0.3 %, so the second pre-run measures the ring again
+# at the corrected vint and corrects once more.
+set sources0 "Vcpen cp_en 0 {vdd}\nVpreset preset 0 0\n"
+set vint_run $vint_end
+set time_pre 0
+foreach k {0 1} {
+    set clock_part [clock milliseconds]
+    set name [expr {$k ? "loop_pre$k" : "loop_pre"}]
+    set pre [file join $dir $name.txt]
+    set control "wrdata $pre v(fb) v(xpll.ck)\nlet last = length(time) - 1\n"
+    foreach n $core_nets { append control "print v($n)\[last\]\n" }
+    if {$k} {
+        set ic {}
+        dict for {n v} $final { if {$n ni {vint ref refs}} { lappend ic $n $v } }
+        lappend ic vint $vint_run
+    }
+    set sources "${sources0}Bhint vint 0 I = 1*(v(vint)-($vint_run))\nBhprop vprop 0 I = 1*(v(vprop)-($vprop_end))\n"
+    ::osc::run $name [transistor_deck "FALIX transistor pre-run $k, loop open" $sources {} 0 $ic {} $TPRE "" $control]
+    set fh [open [file join $dir $name.log]]; set log [read $fh]; close $fh
+    set final [dict create]
+    foreach {- n v} [regexp -all -inline -line {^v\(([^)]+)\)\[last\] = ([-+0-9.eE]+)$} $log] { dict set final $n $v }
+    foreach n $core_nets {
+        if {![dict exists $final $n]} { fail "pre-run $k: no final voltage of $n in $name.log" }
+    }
+    set pm [meas_batch [file join $dir ${name}_meas.txt] [list \
+        "fb: edgetimes $pre --sig fb --level $half --t0 0 --t1 $TPRE --last 2" \
+        "ck: freq $pre --sig xpll.ck --level $half --t0 [expr {$TPRE - 30e-9}] --t1 $TPRE" \
+    ]]
+    set fb_last [dict get $pm fb last_0]
+    set fb_period [expr {$fb_last - [dict get $pm fb last_1]}]
+    set fmeas [dict get $pm ck freq_hz]
+    if {abs($fb_period * $fmeas / $NDIV - 1) > 0.01} { fail "pre-run $k: fb period $fb_period s is not N VCO periods: the divider has not settled" }
 
-# Correct vint to the transistor oscillator's frequency
-# The fit's decks and the core differ by some hundred ppm, which would walk the phase by
-# tens of ps a cycle; vint is moved by the fitted K_I at the closed run's start.
-set vint_run [expr {$vint_end + ($FC - $fmeas) / $kint}]
+    # Correct vint to the transistor oscillator's frequency by the fitted K_I
+    set vint_was $vint_run
+    set vint_run [expr {$vint_run + ($FC - $fmeas) / $kint}]
+    set t_part [elapsed $clock_part]
+    set time_pre [expr {$time_pre + $t_part}]
+    puts stderr "loop.tcl: pre-run $k in $t_part s: f [format %.4f [expr {$fmeas / 1e9}]] GHz\
+        ([format %.0f [expr {($fmeas / $FC - 1) * 1e6}]] ppm), vint [format %.5f $vint_was] -> [format %.5f $vint_run] V"
+}
 set fb_next [expr {($NDIV - ($TPRE - $fb_last) * $fmeas) / $FC}]
-if {$fb_next - $LEAD < 1e-9} { set fb_next [expr {$fb_next + $TREF}] }
-puts stderr "loop.tcl: pre-run in $time_pre s: f [format %.4f [expr {$fmeas / 1e9}]] GHz\
-    ([format %.0f [expr {($fmeas / $FC - 1) * 1e6}]] ppm), vint [format %.5f $vint_end] -> [format %.5f $vint_run] V"
+# fb's first edge may come within a ns of the run's start. The reference then follows fb
+# past that edge, as in the pre-runs, and the first reference edge leads the next one.
+# Skipped without a reference (up to c1732b7), that edge set dn for a whole reference
+# period: at ss_cold fb rose at 0.75 ns, dn stayed high to 26 ns, and the pumps' first
+# pulses after the release kicked vprop by 78 mV (signoff sim on c1732b7 with the two
+# pre-runs), so fb led by 350 ps and vint's change never crossed zero.
+set follow 0
+if {$fb_next - $LEAD < 1e-9} {
+    set follow [expr {$fb_next + 0.5 * $TREF}]
+    set fb_next [expr {$fb_next + $TREF}]
+}
 
 # Closed run: reference LEAD ahead of fb, RSTEP later after ten judged cycles
 set ref_edges {}
@@ -638,7 +715,7 @@ set vectors "v(ref) v(fb) v(xpll.ck) v(xpll.xdiv.pout) v(xpll.up) v(xpll.dn) v(p
 set sources "Vcpen cp_en 0 {vdd}\nVpreset preset 0 0\n"
 append sources "Bhint vint 0 I = 1*(v(vint)-($vint_run))*(time < $release)\n"
 append sources "Bhprop vprop 0 I = 1*(v(vprop)-($vprop_end))*(time < $release)\n"
-::osc::run loop_closed [transistor_deck "FALIX transistor run, N = $NDIV, closed loop" $sources $ref_edges 0 $ic {} \
+::osc::run loop_closed [transistor_deck "FALIX transistor run, N = $NDIV, closed loop" $sources $ref_edges $follow $ic {} \
     $tstop $vectors "wrdata $closed $vectors"]
 set time_closed [elapsed $clock_part]
 puts stderr "loop.tcl: transistor run, [format %.0f [expr {$tstop * 1e9}]] ns, in $time_closed s"

@@ -3,6 +3,7 @@
 set root [pwd]
 source [file join $root benches osclib.tcl]
 source [file join $root benches search.tcl]
+source [file join $root benches package.tcl]
 
 # Stand-ins from spice/behav for the named blocks, ahead of the transistors (ngspice keeps
 # a subcircuit's first definition), as when the loop was first closed
@@ -19,8 +20,12 @@ set P      8
 set S      2
 set FREF   40e6
 set TREF   [expr {1.0 / $FREF}]
-set THOLD  300e-9
-set TFIRST 305e-9
+# The loop is released where the controller's first count would start, after boost and fast
+set params [package_params {BIAS_CYCLES SETTLE_CYCLES BOOST_CYCLES FAST_CYCLES}]
+set THOLD  [expr {([dict get $params BIAS_CYCLES] + [dict get $params SETTLE_CYCLES]) * $TREF}]
+set TBOOST [expr {[dict get $params BOOST_CYCLES] * $TREF}]
+set TFAST  [expr {[dict get $params FAST_CYCLES] * $TREF}]
+set TFIRST [expr {$THOLD + 5e-9}]
 set TSTEP  4.0e-6
 set DSTEP  1e-9
 set TSTOP  6.5e-6
@@ -80,7 +85,9 @@ foreach i {3 2 1 0} b [bits $CODE_I 4] { append t "Vicpi$i icpi$i 0 [level $b]\n
 foreach i {3 2 1 0} b [bits $CODE_P 4] { append t "Vicpp$i icpp$i 0 [level $b]\n" }
 foreach i {3 2 1 0} b [bits $P 4] { append t "Vp$i p$i 0 [level $b]\n" }
 foreach i {1 0} b [bits $S 2] { append t "Vs$i s$i 0 [level $b]\n" }
-append t "xpll ref out en en preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+append t "Vboost boost 0 PWL(0 {vdd} $TBOOST {vdd} [expr {$TBOOST + 100e-12}] 0)\n"
+append t "Vfast fast 0 PWL(0 {vdd} $TFAST {vdd} [expr {$TFAST + 100e-12}] 0)\n"
+append t "xpll ref out en en fast boost preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0 p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
 append t "Cpin out 0 200f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
 
 # Hold vint at vpreset while the bias starts

@@ -76,8 +76,8 @@ proc ::noise::ring_current {name band other vint vring} {
     set t [::osc::common "$name: current noise into the ring, band $band, vint $vint, vring $vring"]
     append t "* vint is the .noise input, so it carries an AC magnitude\nVint vint 0 $vint ac 1\n"
     append t [::noise::bits $band]
-    append t "xvtoi vint vprop vref ivtoi vring vdd 0 vtoi\n"
-    append t "xdac band2 band1 band0 idac vring vdd 0 band_dac\n"
+    append t "xvtoi vint vprop vref ivtoi fast boost vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 idac fast boost vring vdd 0 band_dac\n"
     append t "xf vint vprop vref vdd 0 loop_filter\n"
     append t "* the ring's supply node held at its running voltage; Hsense reads its current as 1 V/A\n"
     append t "Vring vring 0 $vring\nHsense isense 0 Vring 1\n"
@@ -111,7 +111,7 @@ proc ::noise::pumps {name code_i code_p vint vref} {
     set t "* $name: pump noise while on, codes $code_i and $code_p, and the PFD's reset width\n"
     append t ".include $::osc::header\n.include $::osc::netlist\nVdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
     foreach c {s t} {
-        append t "xb$c en icpi_$c icpp_$c ivtoi_$c idac_$c vref_$c vpre_$c vdd 0 bias\n"
+        append t "xb$c en 0 icpi_$c icpp_$c ivtoi_$c idac_$c vref_$c vpre_$c vdd 0 bias\n"
         append t "Vv$c vdd ivtoi_$c 0\nVa$c vdd idac_$c 0\n"
     }
     append t "* both on, outputs held\n"
@@ -178,7 +178,7 @@ proc ::noise::kicks {name band vint f0} {
     set t [::osc::common "$name: ring phase kicks into $node, band $band, vint $vint"]
     append t "Vint vint 0 $vint\nVdp vprop vref 0\n"
     append t [::noise::bits $band]
-    append t "xvtoi vint vprop vref ivtoi vring vdd 0 vtoi\nxdac band2 band1 band0 idac vring vdd 0 band_dac\n"
+    append t "xvtoi vint vprop vref ivtoi fast boost vring vdd 0 vtoi\nxdac band2 band1 band0 idac fast boost vring vdd 0 band_dac\n"
     append t "xring vring op0 op1 op2 on0 on1 on2 vdd 0 ring\nxbuf op2 on2 ck ckb vdd 0 ring_buf\n"
     append t [::osc::loads]
 

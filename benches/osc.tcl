@@ -36,7 +36,30 @@ proc known_answer {period high} {
 }
 known_answer 1e-9 0.4e-9
 known_answer 1.6e-9 0.96e-9
-note "cycle measure passed its known answers"
+
+# Check the pushing measure on a clock whose frequency steps with vdd
+proc known_pushing {f df} {
+    set vdd $::osc::vdd
+    set nset 12; set ncnt 32; set nskip 6; set step 0.01
+    set tstep [expr {($nset + $ncnt + 1.5) / $f}]
+    set tend [expr {$tstep + 1e-9}]
+    set t "* known answer: a clock of $f Hz that steps by $df Hz with vdd\n.include $::osc::header\n"
+    append t "Vsupply vsupply 0 {vdd}\nVstep vdd vsupply PWL(0 0 $tstep 0 $tend $step)\n"
+    append t "Bck ck 0 V=[expr {$vdd / 2.0}]+[expr {0.45 * $vdd}]*sin(6.283185307179586*($f*time+$df*(time-$tend)*u(time-$tend)))\n"
+    append t ".tran 5p [expr {$tend + ($nskip + $ncnt + 2.0) / $f}] 0 5p\n.control\nrun\n"
+    append t [::osc::pushing_lines ka $nset $ncnt $nskip $tend [expr {$vdd / 2.0}]]
+    append t ".endc\n.end\n"
+    set log [::osc::run "osc_known_[incr ::osc::seq]" $t]
+    set r [::osc::pushing_result $log ka $ncnt $tend]
+    dict for {k v} [dict create f_before $f f_after [expr {$f + $df}] dvdd $step] {
+        if {abs([dict get $r $k] - $v) > 1e-6 * abs($v)} {
+            error "osc: known answer $k: [dict get $r $k], expected $v"
+        }
+    }
+}
+known_pushing 1.2e9 3e6
+known_pushing 1.2e9 -0.6e6
+note "cycle and pushing measures passed their known answers"
 
 # Measure vmon's trip points and the window
 lassign [osc_vmon_trips] vl vh
@@ -105,6 +128,11 @@ note [format "vprop - vref -0.35 -0.25 +0.25 +0.35 V: %.1f %.1f %.1f %.1f MHz" \
           [expr {$fm35 / 1e6}] [expr {$fm25 / 1e6}] [expr {$fp25 / 1e6}] [expr {$fp35 / 1e6}]]
 set at [lindex [::osc::batch [list [list $bt $vt 0]]] 0]
 
+# Step the whole supply at the 1.2 GHz point
+set push [osc_pushing $bt $vt $ft]
+note [format "vdd step of 10 mV: %.3f to %.3f MHz, vring %.4f V" [expr {[dict get $push f_before] / 1e6}] \
+          [expr {[dict get $push f_after] / 1e6}] [dict get $push vring]]
+
 # Take the noise of the ring's current at the 1.2 GHz point
 set noise [osc_ring_noise $bt $vt [dict get $at vring]]
 note [format "ring current %.1f uA at vring %.4f V" [expr {[dict get $noise iring] * 1e6}] [dict get $at vring]]
@@ -157,5 +185,8 @@ fig kvco_int_per_v [expr {$kint / $ft}]
 fig kvco_prop_per_v [expr {$kprop / $ft}]
 fig osc_power_mw [expr {[dict get $at p_osc] * 1e3}]
 fig ck_duty_pct [expr {100.0 * [dict get $at duty]}]
+fig supply_pushing_mhz_per_v [expr {abs([dict get $push pushing]) / 1e6}]
+fig supply_pushing_signed_mhz_per_v [expr {[dict get $push pushing] / 1e6}]
+fig supply_pushing_floor_mhz_per_v [expr {abs([dict get $push floor]) / 1e6}]
 note [format "done in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 puts [format "cpu_min = %.2f" [cpu_minutes]]

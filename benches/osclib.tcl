@@ -143,8 +143,8 @@ proc ::osc::value {log name} {
 proc ::osc::common {title} {
     variable header; variable netlist; variable root
     set t "* $title\n.include $header\n\n.include $netlist\n.include [file join $root spice vco.sp]\n"
-    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
-    append t "xbias en icpi icpp ivtoi idac vref vpre vdd 0 bias\n"
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVfast fast 0 0\nVboost boost 0 0\n"
+    append t "xbias en boost icpi icpp ivtoi idac vref vpre vdd 0 bias\n"
     append t "* the pumps' reference sinks, each from its own 0 V source on vdd\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
     append t "xmon vint vlow vhigh vdd 0 vmon\nClow vlow 0 5f\nChigh vhigh 0 5f\n"
     return $t
@@ -159,7 +159,7 @@ proc ::osc::vco_lines {band vint dvprop} {
         append t "Vb$i band$i 0 $lv\n"
     }
     append t "Vosc vddo 0 {vdd}\n"
-    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac fast boost ck ckb vddo 0 vco\n"
     return $t
 }
 
@@ -303,7 +303,7 @@ proc ::osc::batch_run {name todo temp} {
     }
     append t "Vint vint 0 0\nVdp vprop vref 0\nVb2 band2 0 0\nVb1 band1 0 0\nVb0 band0 0 0\n"
     append t "Vosc vddo 0 {vdd}\n"
-    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac fast boost ck ckb vddo 0 vco\n"
     append t [::osc::loads]
     append t "$::osc::ic\n.option method=trap $::osc::batch_options\n.control\n"
     set level [expr {$vdd / 2.0}]
@@ -524,8 +524,8 @@ proc osc_ring_noise {band vint vring} {
     foreach i {2 1 0} {
         append t "Vb$i band$i 0 [expr {($band >> $i) & 1 ? "{vdd}" : 0}]\n"
     }
-    append t "xvtoi vint vprop vref ivtoi vring vdd 0 vtoi\n"
-    append t "xdac band2 band1 band0 idac vring vdd 0 band_dac\n"
+    append t "xvtoi vint vprop vref ivtoi fast boost vring vdd 0 vtoi\n"
+    append t "xdac band2 band1 band0 idac fast boost vring vdd 0 band_dac\n"
     append t "* R_P and C_P as drawn in loop_filter\n"
     append t "XRP vprop vref 0 sky130_fd_pr__res_high_po W=1.0 L=45.0 mult=1 m=1\n"
     append t "XCP vprop 0 sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1 m=1\n"
@@ -557,4 +557,91 @@ proc osc_band_near {f_target} {
         if {$best eq "" || abs($f - $f_target) < abs([lindex $best 1] - $f_target)} { set best [list $b $f] }
     }
     return $best
+}
+
+# ::osc::pushing_lines prefix nset ncnt nskip tstep level: control lines that measure ck's mean
+# period over ncnt rising edges from edge nset+1, and over ncnt edges from the nskip-th edge
+# after tstep (s), with vdd's mean over each span, into vectors named PREFIX_a1, _a2, _b1, _b2,
+# _va and _vb.
+proc ::osc::pushing_lines {prefix nset ncnt nskip tstep level} {
+    set t ""
+    append t "meas tran ${prefix}_a1 when v(ck)=$level rise=[expr {$nset + 1}]\n"
+    append t "meas tran ${prefix}_a2 when v(ck)=$level rise=[expr {$nset + 1 + $ncnt}]\n"
+    append t "meas tran ${prefix}_b1 when v(ck)=$level rise=$nskip td=$tstep\n"
+    append t "meas tran ${prefix}_b2 when v(ck)=$level rise=[expr {$nskip + $ncnt}] td=$tstep\n"
+    append t "meas tran ${prefix}_va avg v(vdd) from=${prefix}_a1 to=${prefix}_a2\n"
+    append t "meas tran ${prefix}_vb avg v(vdd) from=${prefix}_b1 to=${prefix}_b2\n"
+    return $t
+}
+
+# ::osc::pushing_result log prefix ncnt tstep: the dict {f_before f_after dvdd} of one run
+# measured by ::osc::pushing_lines. Errors when a measure failed or the first span reaches
+# the step.
+proc ::osc::pushing_result {log prefix ncnt tstep} {
+    foreach k {a1 a2 b1 b2 va vb} { set $k [::osc::value $log ${prefix}_$k] }
+    if {$a2 >= $tstep} { error "osclib: the span before the step at $prefix ends at $a2 s, past the step at $tstep s" }
+    if {$a2 <= $a1 || $b2 <= $b1} { error "osclib: no cycles counted at $prefix" }
+    return [dict create f_before [expr {$ncnt / ($a2 - $a1)}] f_after [expr {$ncnt / ($b2 - $b1)}] \
+                dvdd [expr {$vb - $va}]]
+}
+
+# osc_pushing band vint f ?-nset N? ?-ncnt N? ?-nskip N? ?-step V?
+#   band, vint  the operating point (0..7, V), vint held by a source as C_I holds it
+#   f           its frequency (Hz), which places the step and the stop time
+#   -nset       periods run before the first span (default 12)
+#   -ncnt       periods in each span, even since ck's periods alternate with the divider's
+#               phase (default 32)
+#   -nskip      periods skipped after the step's edge (default 6)
+#   -step       the step of vdd (V, default 0.01), with a 1 ns edge
+# The vco, bias and loads all on one vdd, vprop at vref (where R_P returns). One ngspice
+# process runs the transient with the step, then the same transient with the step's source
+# altered to none, whose change between the spans is the numerical floor. Returns a dict:
+# pushing and floor (Hz/V, signed), f_before and f_after (Hz, the stepped run), vring (V, the
+# ring's supply node over the span before the step).
+proc osc_pushing {band vint f args} {
+    ::osc::setup
+    set o [dict create -nset 12 -ncnt 32 -nskip 6 -step 0.01]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { error "osc_pushing: unknown option $k" }
+        dict set o $k $v
+    }
+    if {![string is integer -strict $band] || $band < 0 || $band > 7} { error "osc_pushing: band $band not in 0..7" }
+    foreach k {nset ncnt nskip step} { set $k [dict get $o -$k] }
+    if {$ncnt % 2} { error "osc_pushing: -ncnt $ncnt is odd" }
+    set vdd $::osc::vdd
+    set edge 1e-9
+    set tstep [format %.4g [expr {($nset + $ncnt + 1.5) / $f}]]
+    set tend [expr {$tstep + $edge}]
+    set tstop [format %.4g [expr {$tend + ($nskip + $ncnt + 2.0) / (0.95 * $f)}]]
+    set s [format %.3g [expr {min(40e-12, max(5e-12, 1.0 / (60 * $f)))}]]
+
+    # the whole supply stepped: bias, vco and loads
+    set t [::osc::common "supply pushing: band $band, vint $vint, vdd step $step V"]
+    set t [string map [list "Vdd vdd 0 {vdd}\n" "Vdd vsupply 0 {vdd}\nVstep vdd vsupply PWL(0 0 $tstep 0 $tend $step)\n"] $t]
+    append t "Vint vint 0 $vint\nVdp vprop vref 0\n"
+    foreach i {2 1 0} {
+        append t "Vb$i band$i 0 [expr {($band >> $i) & 1 ? "{vdd}" : 0}]\n"
+    }
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac fast boost ck ckb vdd 0 vco\n"
+    append t [::osc::loads]
+    append t "$::osc::ic\n.option method=trap $::osc::batch_options\n.control\n"
+    set level [expr {$vdd / 2.0}]
+    append t "tran $s $tstop 0 $s\n"
+    append t [::osc::pushing_lines s $nset $ncnt $nskip $tend $level]
+    append t "meas tran s_vring avg v(xvco.vring) from=s_a1 to=s_a2\n"
+    append t "destroy all\nalter @vstep\[pwl\] = \[ 0 0 $tstep 0 $tend 0 \]\n"
+    append t "tran $s $tstop 0 $s\n"
+    append t [::osc::pushing_lines n $nset $ncnt $nskip $tend $level]
+    append t ".endc\n.end\n"
+    set log [::osc::run "osc_push_[incr ::osc::seq]" $t]
+
+    set stepped [::osc::pushing_result $log s $ncnt $tend]
+    set still [::osc::pushing_result $log n $ncnt $tend]
+    if {abs([dict get $stepped dvdd] - $step) > 1e-3 * abs($step) || abs([dict get $still dvdd]) > 1e-6 * abs($step)} {
+        error "osc_pushing: vdd moved [dict get $stepped dvdd] V with the step and [dict get $still dvdd] V without, for a $step V step"
+    }
+    set fa [dict get $stepped f_before]; set fb [dict get $stepped f_after]
+    return [dict create pushing [expr {($fb - $fa) / $step}] \
+                floor [expr {([dict get $still f_after] - [dict get $still f_before]) / $step}] \
+                f_before $fa f_after $fb vring [::osc::value $log s_vring]]
 }

@@ -34,6 +34,15 @@ namespace eval ::div {
     variable tail_settle 16
     variable tail_periods 60
     variable tail_end 8
+    # The filters' bypass stays closed through every divider deck. Released at 40 ns, the
+    # switches' charge moved each deck's ring by a different step, and a mismatch sample's
+    # lock deck ran 0.51 % from its trim deck (clean-clone CI run of 80e6173, tt sample 1); the divider's
+    # figures do not depend on the filters, whose DC point is the same either way.
+    # Operating points of bias and the vco, by {band vint dvprop}
+    variable points [dict create]
+    # Each lock deck's ring, over its first 56 periods after the entry, must run this close
+    # to the trim deck's frequency
+    variable start_tol 0.005
     variable vectors {v(ck) v(ckb) v(xdiv.pout) v(fb) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3) v(xdiv.xpre.xmux.s1b) v(xdiv.xpre.xmux.s0b)}
 }
 
@@ -126,21 +135,81 @@ proc ::div::count_clock {ck ckb rises} {
     return $best
 }
 
+# Return the deck lines of bias and the vco at band, vint and dvprop
+# The bias point deck and the divider decks start with exactly these lines.
+proc ::div::head {title band vint dvprop fast} {
+    variable root
+    set t "* $title\n.include $::osc::header\n.include $::osc::netlist\n"
+    foreach cell {vco prescaler divider} { append t ".include [file join $root spice $cell.sp]\n" }
+    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+    append t "xbias en boost icpi icpp ivtoi idac vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
+    append t "Vfast fast 0 $fast\nVboost boost 0 0\n"
+    append t [::osc::vco_lines $band $vint $dvprop]
+    return $t
+}
+
+# Solve the operating point of bias and the vco at band, vint and dvprop
+# The divider decks' own operating point can end in failed dynamic gmin stepping, after
+# which true gmin stepping returns a state that is no DC solution: at tt (lock deck S = 1)
+# bias's enable inverter sat at 0.76 V with its input at vdd, vtoi's mirror gate at 0.85 V
+# against 1.05 V, and the ring started at 3.2 GHz and was still 1.5 % fast at 390 ns. This
+# deck holds no divider, solves the same cells with fast high and the ring's start state,
+# and returns {node volts ...} of every node of bias and the vco for the divider decks' .ic.
+proc ::div::bias_point {band vint dvprop} {
+    variable dir
+    variable points
+    set key [list $band $vint $dvprop]
+    if {[dict exists $points $key]} { return [dict get $points $key] }
+    set name "bias_point_[dict size $points]"
+    set raw [file join $dir $name.raw]
+    set t [head "bias and vco operating point: band $band vint $vint" $band $vint $dvprop "{vdd}"]
+    append t ".ic v(xvco.op0)=0 v(xvco.on0)={vdd}\n.option method=trap $::osc::options\n"
+    append t ".tran 1e-13 2e-13 0 1e-13\n.control\nrun\nset filetype=ascii\nwrite $raw\n.endc\n.end\n"
+    file delete -force $raw
+    set log [::osc::run $name $t]
+    if {[regexp -line {(?i)gmin stepping failed} $log]} { error "$name: its operating point needed failed gmin stepping (see $name.log)" }
+
+    # Read the first point of the ascii raw file
+    set fh [open $raw]; set lines [split [read $fh] \n]; close $fh
+    set names {}
+    set values {}
+    set i [lsearch -glob $lines "Variables:*"]
+    set j [lsearch -glob $lines "Values:*"]
+    if {$i < 0 || $j < $i} { error "$name: no variables in $raw" }
+    foreach line [lrange $lines [expr {$i + 1}] [expr {$j - 1}]] { lappend names [string tolower [lindex $line 1]] }
+    set rest [concat {*}[lrange $lines [expr {$j + 1}] end]]
+    if {[lindex $rest 0] ne "0" || [llength $rest] < [llength $names] + 1} { error "$name: short first point in $raw" }
+    set values [lrange $rest 1 [llength $names]]
+
+    # Keep the nodes of bias and the vco, not the devices' own
+    set ic {}
+    foreach n $names v $values {
+        if {![regexp {^v\(([^)]+)\)$} $n -> node]} continue
+        if {[regexp {^(xbias|xvco)\.[a-z0-9_]+(\.[a-z0-9_]+)?$} $node] && ![regexp {\.x[rc][a-z0-9_]*\.} $node]
+            || $node in {ivtoi idac vref vpre ck ckb}} {
+            lappend ic $node $v
+        }
+    }
+    foreach node {ivtoi xvco.vring xvco.xvtoi.pbf xvco.xvtoi.nbf xvco.xvtoi.vrf xvco.xdac.pbf} {
+        if {![dict exists $ic $node]} { error "$name: node $node not in $raw" }
+    }
+    note "$name: ivtoi [format %.4f [dict get $ic ivtoi]] V, pbf [format %.4f [dict get $ic xvco.xvtoi.pbf]] V, nbf [format %.4f [dict get $ic xvco.xvtoi.nbf]] V, vring [format %.4f [dict get $ic xvco.vring]] V, [expr {[llength $ic] / 2}] nodes"
+    dict set points $key $ic
+    return $ic
+}
+
 # Build a deck of the ring, its loads and the divider at fixed P and S
 # bias (enabled), vtoi, band_dac, ring and ring_buf run as in the oscillator bench; ck
 # drives the divider and outbuf into 200 fF, and fb drives 5 fF for the PFD input. vmon is
 # left out, as it is not on the divider's path. The pumps' reference outputs each sink
-# from a 0 V source on vdd, as in the oscillator decks.
+# from a 0 V source on vdd, as in the oscillator decks. Every node of bias and the vco
+# starts from the bias point.
 proc ::div::deck {name band vint dvprop f p s tstop {tail ""}} {
-    variable root
     variable dir
     variable rshunt
     variable vectors
-    set t "* divider on the ring: $name\n.include $::osc::header\n.include $::osc::netlist\n"
-    foreach cell {vco prescaler divider} { append t ".include [file join $root spice $cell.sp]\n" }
-    append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
-    append t "xbias en icpi icpp ivtoi idac vref vpre vdd 0 bias\nVcpi vdd icpi 0\nVcpp vdd icpp 0\n"
-    append t [::osc::vco_lines $band $vint $dvprop]
+    set ic [bias_point $band $vint $dvprop]
+    set t [head "divider on the ring: $name" $band $vint $dvprop "{vdd}"]
     append t "xob ck out vdd 0 outbuf\nCout out 0 200f\n"
     foreach i {3 2 1 0} {
         append t "Vp$i p$i 0 [expr {($p >> $i) & 1 ? "{vdd}" : 0}]\n"
@@ -150,8 +219,13 @@ proc ::div::deck {name band vint dvprop f p s tstop {tail ""}} {
     }
     append t "Vhold hold 0 0\n"
     append t "xdiv ck p3 p2 p1 p0 s1 s0 hold fb vdd 0 divider\nCfb fb 0 5f\n"
-    append t ".ic v(xvco.op0)=0 v(xvco.on0)={vdd}\n.option method=trap $::osc::options\n$rshunt\n"
-    set step [format %.4g [expr {1.0 / $f / 50.0}]]
+    foreach {node v} $ic { append t ".ic v($node)=$v\n" }
+    append t ".option method=trap $::osc::options\n$rshunt\n"
+    # Steps of at most T/25. One lock deck of tt sample 1 took 170, 133 and 128 s alone at
+    # T/50, T/25 and T/12, with its ring 1175.5, 1167.1 and 1155.8 MHz (the integration's
+    # own error, which the trim deck takes in as it runs the same step) and its window
+    # margin 270.5, 271.2 and 266.7 ps (runs on c1732b7's cells).
+    set step [format %.4g [expr {1.0 / $f / 25.0}]]
     # Save only the measured vectors: every node over 200 000 time points took 3.5 GB.
     append t ".save $vectors\n.tran $step $tstop 0 $step\n"
     append t ".control\n"
@@ -212,6 +286,7 @@ proc ::div::trim_deck {name band vint fosc} {
     foreach len {160 400} {
         set tstop [expr {$trim_start + $len / $fosc}]
         set file [lindex [run_decks [list ${name}_$len] [list [deck ${name}_$len $band $vint 0 $fosc 7 0 $tstop]]] 0]
+        if {[gmin_failed ${name}_$len]} { note "${name}_$len: dynamic gmin stepping failed; bias and the vco start from the bias point's .ic" }
         lassign [ring_freq [lindex [rises $file {v(ck)}] 0]] t_run f settle
         if {$settle <= 3e-3} { return [list $t_run $f] }
         note "$name: the ring's period still moves by [format %.2f [expr {$settle * 100}]] % after $len periods (start at [format %.1f [expr {$t_run * 1e9}]] ns)"
@@ -225,23 +300,23 @@ proc ::div::trim_deck {name band vint fosc} {
 # order, give the ring other draws than the lock deck does: the lock decks ran up to 3 % off
 # the frequency osc_tune had found, while the four lock decks of one sample agreed within
 # 0.05 %. A trim deck of the lock deck's netlist (S = 0, P = 7) measures the ring at
-# osc_tune's point. Where it is off by more than trim_tol, osc_tune is asked once more, for
-# the target divided by the ratio of the two frequencies: over three samples at tt that
-# ratio held within 0.2 % from band to band (0.977 to 0.978 in one sample, 0.982 to 0.984
-# in another). Returns {band vint f t_run}, f being the frequency the trim deck measured
-# or, after the second tuning, the one the ratio predicts; main checks every lock deck's
-# own frequency against f_target.
+# osc_tune's point. Where it is off by more than trim_tol, osc_tune is asked again for the
+# target divided by the ratio of the two frequencies, and a trim deck measures the new
+# point. The ratio is not taken as the answer: in tt sample 1 (clean-clone CI run of
+# 80e6173) it moved by 0.46 % from band 4 to band 3, and the lock decks, checked against the
+# frequency it predicted, ran 0.41 to 0.51 % from it. Returns {band vint f t_run}, f being
+# the frequency the last trim deck measured; main checks every lock deck's own frequency
+# against f_target and its start against f.
 proc ::div::trim {f_target} {
     variable trim_tol
-    lassign [osc_tune $f_target] band vint fosc
-    lassign [trim_deck trim $band $vint $fosc] t_run f
-    note "trim: band $band vint $vint: [format %.2f [expr {$f / 1e6}]] MHz in the lock netlist, [format %.2f [expr {$fosc / 1e6}]] MHz in the oscillator decks, ring runs from [format %.1f [expr {$t_run * 1e9}]] ns"
-    if {abs($f - $f_target) <= $trim_tol * $f_target} { return [list $band $vint $f $t_run] }
-    set ratio [expr {$f / $fosc}]
-    lassign [osc_tune [expr {$f_target / $ratio}]] band vint fosc
-    set f [expr {$fosc * $ratio}]
-    note "trim: band $band vint $vint: [format %.2f [expr {$fosc / 1e6}]] MHz in the oscillator decks, [format %.2f [expr {$f / 1e6}]] MHz in the lock netlist by the ratio [format %.5f $ratio]"
-    return [list $band $vint $f $t_run]
+    set target $f_target
+    for {set k 0} {1} {incr k} {
+        lassign [osc_tune $target] band vint fosc
+        lassign [trim_deck trim$k $band $vint $fosc] t_run f
+        note "trim $k: band $band vint $vint: [format %.2f [expr {$f / 1e6}]] MHz in the lock netlist, [format %.2f [expr {$fosc / 1e6}]] MHz in the oscillator decks, ring runs from [format %.1f [expr {$t_run * 1e9}]] ns"
+        if {abs($f - $f_target) <= $trim_tol * $f_target || $k == 2} { return [list $band $vint $f $t_run] }
+        set target [expr {$f_target * $fosc / $f}]
+    }
 }
 
 # Run a deck whose run stops at t_stop and resumes with other options
@@ -279,6 +354,13 @@ proc ::div::run_decks {names texts} {
     return $files
 }
 
+# Tell whether a deck's operating point ended in failed dynamic gmin stepping
+proc ::div::gmin_failed {name} {
+    variable dir
+    set fh [open [file join $dir $name.log]]; set out [read $fh]; close $fh
+    return [regexp -line {(?i)dynamic gmin stepping failed} $out]
+}
+
 proc ::div::pattern {p s} {
     set out {}
     for {set i 0} {$i < $p} {incr i} { lappend out [expr {$i < $s ? 3 : 4}] }
@@ -314,7 +396,7 @@ proc ::div::judge {label file p s ncyc} {
     set rf [meas divider $file --ck $colfb --out v(fb) --level $level --pattern $n \
                 --periods $nfb --skip $skip_fb --t0 $t_run]
     set wrong [expr {[dict get $r miscounts] + [dict get $rf miscounts]}]
-    set result [dict create prescaler [dict get $r miscounts] divider [dict get $rf miscounts] margin "" swallows 0 f ""]
+    set result [dict create prescaler [dict get $r miscounts] divider [dict get $rf miscounts] margin "" swallows 0 f "" f_start ""]
     note "$label N=$n: prescaler periods wrong [dict get $r miscounts] of $ncyc, divider periods wrong [dict get $rf miscounts] of $nfb"
 
     # Take ck's frequency over the judged pout cycles
@@ -327,6 +409,8 @@ proc ::div::judge {label file p s ncyc} {
     }
     set ckin [lmap x $ck {expr {$x >= $first && $x <= $last ? $x : [continue]}}]
     dict set result f [expr {([llength $ckin] - 1) / ([lindex $ckin end] - [lindex $ckin 0])}]
+    if {[llength $ckin] < 57} { error "$label: fewer than 57 ck rises over the judged cycles" }
+    dict set result f_start [expr {56.0 / ([lindex $ckin 56] - [lindex $ckin 0])}]
     if {$s == 0} { return $result }
 
     # Take the window margin over the judged pout cycles
@@ -425,9 +509,20 @@ proc ::div::main {} {
     set margins {}
     set unstepped {}
     set freqs {}
-    foreach c $cases file $files {
+    foreach c $cases file $files name $names {
         lassign $c s p
         set r [judge "lock S=$s" $file $p $s $ncyc]
+
+        # Check the started ring against the trim deck
+        # A deck whose operating point failed gmin stepping is judged only through this check.
+        if {[gmin_failed $name]} { note "$name: dynamic gmin stepping failed; its ring is checked against the trim deck" }
+        if {[dict get $r f_start] ne ""} {
+            set dev [expr {[dict get $r f_start] / $flock - 1.0}]
+            note "lock S=$s: ring at [format %.2f [expr {[dict get $r f_start] / 1e6}]] MHz over the first 56 periods after the entry, [format %+.3f [expr {100 * $dev}]] % from the trim deck"
+            if {abs($dev) > $::div::start_tol} {
+                error "lock S=$s: the ring started [format %+.2f [expr {100 * $dev}]] % from the trim deck's [format %.2f [expr {$flock / 1e6}]] MHz, more than [expr {100 * $::div::start_tol}] %"
+            }
+        }
         incr miscounts [expr {[dict get $r prescaler] + [dict get $r divider]}]
         incr fb_errors [dict get $r divider]
         if {[dict get $r f] ne ""} { lappend freqs [dict get $r f] }

@@ -2,6 +2,7 @@
 
 source [file join [pwd] benches osclib.tcl]
 source [file join [pwd] benches cputime.tcl]
+source [file join [pwd] benches package.tcl]
 
 namespace eval ::startup {
     variable root [pwd]
@@ -10,17 +11,20 @@ namespace eval ::startup {
     # bias_en rises here, after a quiet stretch at the disabled operating point
     variable t_enable 2e-9
     variable edge 100e-12
-    # The bias cell is allowed 0.5 us to start; the ring then runs this many cycles of the
-    # band's frequency at vpreset. A run whose clock has not settled by its last 100
-    # periods is repeated once with the longer count.
-    variable t_start 0.5e-6
+    variable t_ref 25e-9
+    # The sequencer's times in reference cycles: fast falls FAST_CYCLES after bias_en, and
+    # the first count window opens after BIAS_CYCLES + SETTLE_CYCLES. From the later of
+    # the two the ring runs this many cycles of the band's frequency at vpreset, so that
+    # the final frequency is the one the counts see. A run whose clock has not settled
+    # by its last 100 periods is repeated once with the longer count.
+    variable params [package_params {BIAS_CYCLES SETTLE_CYCLES BOOST_CYCLES FAST_CYCLES}]
     variable cycles {600 1500}
     # Cycles that give the final frequency and the pin's figures
     variable final 100
     variable last 50
     variable window 8
     variable tol 0.005
-    variable vectors {v(en) v(ck) v(out) v(vint) v(vprop) v(vref) v(vpre) v(xvco.vring)
+    variable vectors {v(en) v(fast) v(ck) v(out) v(vint) v(vprop) v(vref) v(vpre) v(xvco.vring)
         v(xvco.op0) v(xvco.op1) v(xvco.op2) v(xvco.on0) v(xvco.on1) v(xvco.on2)
         v(xvco.xvtoi.nb) v(xvco.xvtoi.s1) v(xvco.xvtoi.s2) v(ivtoi) v(idac) i(vosc) i(vmv) i(vob)}
 }
@@ -28,18 +32,31 @@ namespace eval ::startup {
 proc ::startup::fig {name value} { puts [format "%s = %.6g" $name $value] }
 proc ::startup::note {text} { puts stderr "startup: $text" }
 
+# Return the sequencer's release of fast and its first count, in seconds after bias_en
+proc ::startup::t_release {} {
+    variable params
+    variable t_ref
+    return [expr {[dict get $params FAST_CYCLES] * $t_ref}]
+}
+proc ::startup::t_count {} {
+    variable params
+    variable t_ref
+    return [expr {([dict get $params BIAS_CYCLES] + [dict get $params SETTLE_CYCLES]) * $t_ref}]
+}
+
 interp alias {} ::startup::meas {} ::osc::meas
 
 # Return the vco instance line
 # Every port of the oscillator is named here and nowhere else in the bench.
 proc ::startup::vco {} {
-    return "xvco vint vprop vref band2 band1 band0 ivtoi idac ck ckb vddo 0 vco\n"
+    return "xvco vint vprop vref band2 band1 band0 ivtoi idac fast boost ck ckb vddo 0 vco\n"
 }
 
 # Build the start-up deck at one band
-# bias_en comes from a PWL source through two kit inverters, as a controller's output
-# would. cp_int holds vint at the bias cell's vpreset through its preset switches, with
-# both pumps off as in SEARCH, and the loop filter ties vprop to vref through R_P.
+# bias_en and fast come from PWL sources through two kit inverters each, as the
+# controller's outputs would. cp_int holds vint at the bias cell's vpreset through its
+# preset switches, with both pumps off as in SEARCH, and the loop filter ties vprop to
+# vref through R_P.
 # outbuf has its own supply source so that its power can be read.
 proc ::startup::deck {name band tstop step} {
     variable root
@@ -58,8 +75,16 @@ proc ::startup::deck {name band tstop step} {
     append t "Venin enin 0 PWL(0 0 $t_enable 0 [expr {$t_enable + $edge}] {vdd})\n"
     append t "xdrv1 enin enb vdd 0 startup_inv\nxdrv2 enb en vdd 0 startup_inv\n"
 
+    # fast with bias_en, through a driver of its own
+    set t_fast [expr {$t_enable + [t_release]}]
+    append t "Vfastin fastin 0 PWL(0 0 $t_enable 0 [expr {$t_enable + $edge}] {vdd} $t_fast {vdd} [expr {$t_fast + $edge}] 0)\n"
+    append t "xdrv3 fastin fastb vdd 0 startup_inv\nxdrv4 fastb fast vdd 0 startup_inv\n"
+    set t_boost [expr {$t_enable + [dict get $::startup::params BOOST_CYCLES] * $::startup::t_ref}]
+    append t "Vboostin boostin 0 PWL(0 0 $t_enable 0 [expr {$t_enable + $edge}] {vdd} $t_boost {vdd} [expr {$t_boost + $edge}] 0)\n"
+    append t "xdrv5 boostin boostb vdd 0 startup_inv\nxdrv6 boostb boost vdd 0 startup_inv\n"
+
     # bias, cp_int in preset, loop filter, vmon
-    append t "xbias en icpi icpp ivtoi_b idac vref vpre vdd 0 bias\nVcpp vdd icpp 0\n"
+    append t "xbias en boost icpi icpp ivtoi_b idac vref vpre vdd 0 bias\nVcpp vdd icpp 0\n"
     append t "* vtoi's reference current, which marks the oscillator on\nVmv ivtoi ivtoi_b 0\n"
     append t "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
     append t "Vcpen cpen 0 0\nVpreset preset 0 {vdd}\n"
@@ -91,17 +116,16 @@ proc ::startup::deck {name band tstop step} {
 # Run one start-up deck and measure it
 proc ::startup::run {name band f_band ncyc} {
     variable dir
-    variable t_start
     variable t_enable
-    set tstop [expr {$t_enable + $t_start + $ncyc / $f_band}]
+    set tstop [expr {$t_enable + max([t_count], [t_release]) + $ncyc / $f_band}]
     set step [format %.4g [expr {1.0 / $f_band / 50.0}]]
     file delete -force [file join $dir $name.txt]
     set log [::osc::run $name [deck $name $band $tstop $step]]
     set file [file join $dir $name.txt]
     if {![file exists $file]} { error "startup: $name: ngspice wrote no data" }
     set t_en [::osc::value $log t_en]
-    set r [meas startup $file --ck v(ck) --out v(out) --on-current i(vmv) --level [expr {$::startup::vdd / 2.0}] \
-               --vdd $::startup::vdd --t0 $t_en --tol $::startup::tol --window $::startup::window \
+    set r [meas startup $file --ck v(ck) --out v(out) --on-current i(vmv) --vring v(xvco.vring) --fast v(fast) \
+               --level [expr {$::startup::vdd / 2.0}] --vdd $::startup::vdd --t0 $t_en --count [t_count] --tol $::startup::tol --window $::startup::window \
                --final $::startup::final --last $::startup::last]
 
     # outbuf's power over the pin's periods
@@ -136,8 +160,17 @@ proc ::startup::main {} {
     }
     note [format "vtoi's reference current at half its final value %.1f ns after bias_en, %d clock edges before it" \
               [dict get $r on_ns] [expr {int([dict get $r edges_before_on])}]]
-    note [format "first clock edge after it %.1f ns after bias_en, longest gap %.2f ns, longest growing gap %.2f ns ending at %.1f ns" \
-              [dict get $r first_edge_ns] [dict get $r gap_max_ns] [dict get $r stall_ns] [dict get $r stall_end_ns]]
+    note [format "first clock edge after it %.1f ns after bias_en; largest gap against the periods before it %.2f ns over %.2f ns, ending %.1f ns after bias_en; longest gap %.2f ns" \
+              [dict get $r first_edge_ns] [dict get $r stall_gap_ns] [dict get $r stall_reference_ns] \
+              [dict get $r stall_end_ns] [dict get $r gap_max_ns]]
+    note [format "fast released %.1f ns after bias_en, frequency step %+.3f %%; first count at %.1f ns" \
+              [dict get $r fast_release_ns] [dict get $r release_step_pct] [expr {[t_count] * 1e9}]]
+    # The band's frequency comes from bench osc's decks, whose filtered gates start settled.
+    # The end of this run lies against it by what the filters had not settled when fast
+    # fell, which they make up over their own time constant, far beyond the run.
+    note [format "final frequency %+.2f %% against the band's settled %.1f MHz, drifting %+.3f %%/us from the first count" \
+              [expr {100.0 * ([dict get $r f_final_mhz] * 1e6 / $f_band - 1.0)}] [expr {$f_band / 1e6}] \
+              [dict get $r drift_pct_per_us]]
     note [format "vint %.4f V while disabled, %.4f V at the end (vpreset %.4f V)" \
               [dict get $r vint_disabled_v] [dict get $r vint_end_v] $vp]
 
@@ -146,10 +179,17 @@ proc ::startup::main {} {
     fig vpreset_v $vp
     fig f_band_mhz [expr {$f_band / 1e6}]
     fig f_final_mhz [dict get $r f_final_mhz]
-    fig settle_ns [dict get $r settle_ns]
-    fig stall_ns [dict get $r stall_ns]
+    fig stall_ratio [dict get $r stall_ratio]
+    fig gap_max_periods [dict get $r gap_max_periods]
     fig gap_max_ns [dict get $r gap_max_ns]
-    fig stall_periods [expr {[dict get $r stall_ns] * [dict get $r f_final_mhz] / 1e3}]
+    fig settle_ns [dict get $r settle_ns]
+    fig settle_margin_ns [expr {[t_count] * 1e9 - [dict get $r settle_ns]}]
+    fig fast_release_ns [dict get $r fast_release_ns]
+    fig release_step_pct [dict get $r release_step_pct]
+    fig release_offset_pct [expr {100.0 * ([dict get $r f_final_mhz] * 1e6 / $f_band - 1.0)}]
+    fig drift_pct_per_us [dict get $r drift_pct_per_us]
+    fig vring_low_pct [dict get $r vring_low_pct]
+    fig vring_low_ns [dict get $r vring_low_ns]
     fig on_ns [dict get $r on_ns]
     fig edges_before_on [dict get $r edges_before_on]
     fig first_edge_ns [dict get $r first_edge_ns]

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, again after the first loop's CI ran
-out of time, and a third time after the first loop landed (R20 to R35). Each finding below is a failing case worked through the plan, its
+out of time, a third time after the first loop landed (R20 to R35), and a fourth time
+after the calibrated loop (R36 to R48). Each finding below is a failing case worked through the plan, its
 severity, the fix the plan now carries, and the test or run in this project that covers
 it with its latest result. A finding marked *next issue* has no test yet and stands in
 ``signoff/pending`` under ``review.R<n>``. Severity: *high* stops the PLL from locking
@@ -164,13 +165,10 @@ meaning only.
      - vtoi's unfiltered 1 mA mirrors put about 40 ps of jitter into the ring's current.
      - high
      - Filtered bias gates with a bypass, no difference of large currents.
-     - Bench ``osc`` prints the ring current's noise from a ``.noise`` of bias, vtoi and
-       band_dac: 2.5e-10 A/√Hz at 1 MHz at tt (``signoff sim`` at the five corners on 1fb3ad3).
-       The filtered cells (4.1e-11 at tt, history of 53ffb7b) pass bench prescaler once its
-       decks start from a solved bias point, but miss ``osc_start`` at four corners
-       (3.99 periods at ss). Bench ``model`` now estimates the jitter by source: 53.8 ps at
-       ss, of which bias 44.2 and vtoi 30.0 ps through the ring's current, 46.2 to 51.5 ps
-       at the other corners (``signoff sim`` on 08188c3); open.
+     - Bench ``model``'s jitter by source at N = 30's lock point, with the filtered cells,
+       vtoi's mirrors at 2 µm and the two-phase fast start: 7.64 ps at ss (bias 2.0, vtoi
+       5.3, band_dac 1.4, ring devices 3.1, R_P 0.9, pumps 2.8 and 2.4 ps), 6.69 to 8.38 ps
+       at the five corners (``signoff sim`` on 618fed3); met.
    * - R22
      - One enable for bias and pumps: cp_prop pumped through the band search.
      - high
@@ -227,30 +225,38 @@ meaning only.
        divider decks; a seed capacitor on op0 for the common-mode start. A failed gmin
        step returns a point that is no DC solution (note on the divider decks' false
        operating point).
-     - Bench ``startup``, project row ``osc_start``. ``signoff sim`` at the five corners on 1fb3ad3: longest growing gap 1.0 to
-       1.82 periods (ss_cold), limit 2; the sequencer's BIAS wait waits for the controller.
+     - Bench ``startup``, project rows ``osc_start`` (largest gap over the median of the
+       periods before it, at most 1.5), ``osc_settle`` and ``vring_hold``; R29's recorded
+       failures are known-answer cases that must fail. ``signoff sim`` at the five corners
+       on 618fed3: ratio 1.05 to 1.28, settle margin to the first count 98.5 to 224.5 ns,
+       vring's lowest 66 to 90 % of its final value; met.
    * - R30
      - Cells that differed from the specification or were not hand-made.
      - medium
      - program_ctr's schematic is its source; the bias cell in the divider decks; bias's
        V/R loop given headroom at ss_cold; a 2-bit TSPC swallow counter.
      - Benches ``prescaler`` and ``prescaler_top`` run with the bias cell (``signoff sim`` at the five corners on 1fb3ad3: no
-       miscount, window margin 121 ps at ss_cold). The swallow counter and bias's
-       headroom are open.
+       miscount, window margin 121 ps at ss_cold). Bias's native V/R follower for headroom at
+       ss_cold is in the cell. The swallow counter is *next issue* (the evidence and the
+       divider).
    * - R31
      - Filtered mirrors make the cold start miss its lock time.
      - high
      - Switches across the filter resistors, a start-up bench.
-     - Bench ``startup`` is built; the switches belong to R21's filtered cells, open.
+     - Bypass switches with the sequencer's ``fast`` and ``boost`` outputs (BOOST_CYCLES 14,
+       FAST_CYCLES 24), extra diode banks while boost is high (note on the fast start).
+       Bench ``startup`` on 618fed3: ring within 0.5 % of its final frequency 98.5 ns or
+       more before the first count at the five corners; the release leaves it −0.09 to
+       +1.04 % from its settled frequency, listed (``release_offset``). Bench ``model``'s
+       cold start: at most 6.675 to 7.075 µs; met.
    * - R32
      - Filtering vref only at vtoi turned vref's noise into proportional noise.
      - medium
      - vref filtered only into the integral common gate; the proportional pair keeps
        the node R_P returns to.
-     - Bench ``osc`` prints the noise of vprop − vref (1.6e-8 V/√Hz at 1 MHz at tt,
-       ``signoff sim`` at the five corners on 1fb3ad3); the filter belongs to R21's cells, open.
-       R_P's share of the jitter through vtoi's proportional pair is 0.9 to 1.3 ps at the
-       five corners (bench ``model``, 08188c3).
+     - vref filtered into vtoi's common gate only (vrf), the proportional pair on vref.
+       R_P's share of the jitter through vtoi's proportional pair is 0.93 ps at ss (bench
+       ``model`` on 618fed3); met.
    * - R33
      - With R20's currents the bandwidth spans its whole window.
      - high
@@ -277,3 +283,87 @@ meaning only.
        up to 112 minutes. ``.ci/run`` on a clean clone of e67f830:
        60 minutes on 8 cores, bench prescaler's runs up to 16.3 CPU minutes against
        its 20-minute limit.
+   * - R36
+     - The ring's current noise set 54 ps of jitter.
+     - high
+     - The filtered cells, vtoi's mirrors at 2 µm, diode banks while the bypass is closed.
+     - Bench ``model``: 7.64 ps at ss, 6.69 to 8.38 ps at the five corners (``signoff sim``
+       on 618fed3); met. vtoi still forms the ring's current as a difference of a source
+       and a sink, guarded by ``vring_hold``; listed.
+   * - R37
+     - The start row read a ramping ring as a stalled one.
+     - medium
+     - A stall is a gap over 1.5 times the median of the periods before it; the settle to
+       0.5 % judged against the first count.
+     - Bench ``startup`` and the known-answer cases of ``meas/tests`` (the false operating
+       point and the common-mode stand-still fail, a ramping start passes); met at the
+       five corners (see R29).
+   * - R38
+     - The model's cold start was optimistic; the flag had one window of margin.
+     - medium
+     - The count window restarts where the quiet run starts; the model gains the vprop
+       clamp and the pumps' compliance and is compared with the co-simulation.
+     - Bench ``logic``'s case quiet_mid_window passes (flag 34 cycles after the quiet start);
+       the co-simulation flags at 6.30 µs at tt, N = 30 (``signoff sim`` on 618fed3). The
+       clamp, the compliance and the comparison runs are not built; listed.
+   * - R39
+     - A tied count kept the farther band.
+     - medium
+     - Replaced by R46.
+     - See R46.
+   * - R40
+     - The passive crossings can be run and move a row by 29 %.
+     - medium
+     - ``signoff/crossings.toml`` with the two passive corners.
+     - *next issue* (the evidence and the divider).
+   * - R41
+     - Missed budgets, a figure under its floor, a fault missing from the list.
+     - low
+     - List them; floors in each figure's unit.
+     - *next issue* (the evidence and the divider); the layout fault is listed.
+   * - R42
+     - The divider's headroom row is judged on an ideal clock.
+     - medium
+     - The front driven through ring_buf's output stage.
+     - *next issue* (the evidence and the divider).
+   * - R43
+     - The planted swallow fault is a 250-fold capacitor.
+     - low
+     - A slip of wiring or sizing aimed at ``prescaler_top``.
+     - *next issue* (the evidence and the divider).
+   * - R44
+     - The ring followed the supply at 230 MHz/V.
+     - high
+     - Cascoded current sources or a regulated rail; references that do not follow vdd.
+     - Bench ``osc`` prints ``supply_pushing_mhz_per_v`` and its floor, project row
+       ``supply_pushing`` (at most 60 MHz/V): 202.2 MHz/V at tt (``signoff sim`` on c44795e),
+       199.5 at ss and 237.2 at ff (618fed3); a cascode study found no headroom at ss_cold
+       (record supply_pushing-1); open.
+   * - R45
+     - A supply-independent reference leaves most of the pushing.
+     - high
+     - As R44.
+     - See R44.
+   * - R46
+     - A second count to break a tie took the lock past 8 µs.
+     - medium
+     - A tie keeps the last band probed; the model takes the same band.
+     - Bench ``logic``'s case tie_keeps_last_band (15 to 20 ties a band pair at each case
+       file); bench ``model``'s bandwidth sweep and cold start over every band the search
+       can keep: lock time at most 6.675 to 7.075 µs at the five corners (``signoff sim``
+       on 618fed3); met.
+   * - R47
+     - A restarted count window stopped ACQUIRE's timeout.
+     - high
+     - ACQUIRE's timeout on a 160-cycle counter of its own.
+     - Bench ``logic``'s case slipping_loop_times_out: four acquisitions of 160 cycles, then
+       the failure status at 1160 cycles; met.
+   * - R48
+     - The drawn block and the flow do not fit in what CI has left.
+     - high
+     - The prescaler's runs cut first.
+     - Bench ``prescaler``'s divider decks step at most T/25 instead of T/50: one lock
+       deck of tt sample 1 took 133 s against 170 s alone, its window margin within
+       0.8 ps; runs of 9.9 to 10.6 CPU minutes at tt with two samples (``signoff sim`` on
+       6ec723d) against 16.2 to 18.8 in the clean-clone CI of 80e6173. The lock decks
+       from one started ring: *next issue* (the evidence and the divider); listed.

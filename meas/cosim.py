@@ -88,7 +88,7 @@ def figures(traces, ref, release, vdd, lock_max):
     falls = falls[(falls > release) & (falls <= t_end)]
     if len(falls) < 2:
         raise MeasError(f"{len(falls)} reference falls after the release, at least 2 needed")
-    pins = ["lock", "bias_en", "cp_en", "preset", "hold", "loss"] + [n for bus in BUSES.values() for n in bus]
+    pins = ["lock", "bias_en", "fast", "boost", "cp_en", "preset", "hold", "loss"] + [n for bus in BUSES.values() for n in bus]
     out = [("samples", len(falls)), ("unknown_samples", unknown_samples(traces, pins, falls, vdd))]
 
     # Lock flag and the pins where it rose

@@ -73,24 +73,25 @@ def current_on_time(t, i, t_final, fraction=0.5, span=0.0):
     return t[above[0]]
 
 
-def longest_stop(edge_times, first=0):
-    """The longest gap between successive edges, from edge `first` on, that is at least as
-    long as the gap before it, and the edge that ends it.
+def stall_ratio(edge_times, t_end, least=3):
+    """The largest ratio of a gap between edges to the median of the periods before it,
+    with that gap, its reference median and the time that ends it.
 
-    The periods of a ring coming up only shrink, so a gap that grows is the ring slowing
-    down or standing still. The gap before edge `first` may lie before it; a first gap
-    without one before it counts. A clock whose gaps all shrink gives its last gap.
+    Each of the first `least` gaps is held against the median of those `least` gaps, so
+    that one long gap among them cannot set its own reference. The open gap from the
+    last edge to t_end counts as a gap.
     """
-    e = _times(edge_times, "clock", 2)
-    if not 0 <= first < len(e) - 1:
-        raise MeasError(f"stop: no gap after edge {first} of {len(e)}")
-    gaps = np.diff(e)
-    grows = np.r_[True, gaps[1:] >= gaps[:-1]]
-    k = np.nonzero(grows[first:])[0] + first
-    if len(k) == 0:
-        return gaps[-1], e[-1]
-    j = k[np.argmax(gaps[k])]
-    return gaps[j], e[j + 1]
+    if least < 1:
+        raise MeasError("stall: need at least one period for the reference")
+    e = _times(edge_times, "clock", least + 1)
+    if not t_end >= e[-1]:
+        raise MeasError("stall: the run ends before the last edge")
+    gaps = np.r_[np.diff(e), t_end - e[-1]]
+    ends = np.r_[e[1:], t_end]
+    reference = np.array([np.median(gaps[:max(k, least)]) for k in range(len(gaps))])
+    ratio = gaps / reference
+    k = int(np.argmax(ratio))
+    return ratio[k], gaps[k], reference[k], ends[k]
 
 
 def longest_gap(edge_times):
@@ -99,6 +100,55 @@ def longest_gap(edge_times):
     gaps = np.diff(e)
     k = int(np.argmax(gaps))
     return gaps[k], e[k + 1]
+
+
+def frequency_step(edge_times, t_step, window=8):
+    """The relative change of the clock's frequency across t_step.
+
+    After is the mean over `window` periods that start `window` periods after the first
+    edge past t_step, so that the switch's own transient is left out; before is the mean
+    over the `window` periods that end at the last edge before t_step.
+    """
+    e = _times(edge_times, "clock", 2)
+    k = int(np.searchsorted(e, t_step))
+    if k - 1 - window < 0 or k + 2 * window >= len(e):
+        raise MeasError(f"step: fewer than {window} periods before t_step or {2 * window} after it")
+    before = window / (e[k - 1] - e[k - 1 - window])
+    after = window / (e[k + 2 * window] - e[k + window])
+    return after / before - 1.0
+
+
+def frequency_drift(edge_times, t_from, periods):
+    """The clock's drift in fractions per second: the mean frequency over the last
+    `periods` periods against the mean over the first `periods` periods from t_from, over
+    the time between their middles."""
+    e = _times(edge_times, "clock", 2)
+    k = int(np.searchsorted(e, t_from))
+    if k + periods > len(e) - 1 - periods:
+        raise MeasError(f"drift: fewer than {2 * periods} periods after t_from")
+    first = periods / (e[k + periods] - e[k])
+    last = periods / (e[-1] - e[-1 - periods])
+    span = 0.5 * (e[-1] + e[-1 - periods]) - 0.5 * (e[k + periods] + e[k])
+    return (last / first - 1.0) / span
+
+
+def lowest_fraction(t, v, t0, t_final):
+    """The lowest value of v from t0 on over its mean from t_final on, and its time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise MeasError("low: time and signal must be finite arrays of one length")
+    k = t >= t_final
+    if np.count_nonzero(k) < 2:
+        raise MeasError("low: no samples in the final stretch")
+    final = np.mean(v[k])
+    if not final > 0:
+        raise MeasError(f"low: the final value {final:.6g} is not positive")
+    j = np.nonzero(t >= t0)[0]
+    if len(j) == 0:
+        raise MeasError("low: no samples after t0")
+    m = j[np.argmin(v[j])]
+    return v[m] / final, t[m]
 
 
 def _crossing_after(t, v, level, t0, rising):

@@ -8,6 +8,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from .codes import N_MIN, N_MAX, search_counts, trim_codes
+from .search import search_outcomes
 from .errors import ModelError
 from .loop import Loop
 
@@ -134,12 +135,25 @@ def fit_bands(osc, dvprop, window):
 
 
 def locked_band(bands, f, vpreset):
-    """The band that the search keeps for f: of the bands that hold f over the control window,
-    the one whose frequency at vpreset lies nearest f."""
+    """Of the bands that hold f over the control window, the one whose frequency at vpreset
+    lies nearest f: the band the search keeps when its counts do not tie."""
     holding = [b for b in bands.values() if b.holds(f)]
     if not holding:
         raise ModelError(f"no measured band holds {f / 1e6:.1f} MHz over the control window")
     return min(holding, key=lambda b: (abs(b.frequency(vpreset) - f), b.code))
+
+
+def kept_bands(bands, band4_hz, n, f_ref, vpreset, package):
+    """Every (first count, band) that the controller's search can end on at N. A probe reads
+    one of the counts of search_counts at its band's frequency at vpreset, band 4's from
+    band4_hz, and the search keeps the band by the controller's rule, ties included."""
+    def readings(code):
+        if code not in bands:
+            raise ModelError(f"N {n}: the search probes band {code}, which is not measured")
+        f = band4_hz if code == package["BAND_FIRST"] else bands[code].frequency(vpreset)
+        return search_counts(f, n, f_ref, package["COUNT_M"])
+
+    return search_outcomes(package, readings)
 
 
 def pump_currents(pump, code, vout):
@@ -158,10 +172,10 @@ def pump_currents(pump, code, vout):
             abs(up_int - dn_int) / (up_int + dn_int) * 2, abs(up_prop - dn_prop) / (up_prop + dn_prop) * 2)
 
 
-def sweep(scalars, tables):
-    """Every case of the loop: for each N, each count the search's first probe can read and
-    the codes the controller takes from it, the locked band at every vint of the control
-    window's grid, with K_I and K_P there, the integral pump's current at vout = vint and the
+def sweep(scalars, tables, package):
+    """Every case of the loop: for each N, each first count and band that the search can end
+    on (kept_bands) with the codes the controller takes from that count, at every vint of the
+    control window's grid, with K_I and K_P there, the integral pump's current at vout = vint and the
     proportional pump's at vref. Returns a list of dicts: n, count, code_i, code_p, band, vint
     and the loop's figures."""
     window = scalars["window_v"]
@@ -172,9 +186,12 @@ def sweep(scalars, tables):
     f_ref = scalars["f_ref_hz"]
     cases = []
     for n in range(N_MIN, N_MAX + 1):
-        band = locked_band(bands, n * f_ref, scalars["vpreset_v"])
-        for count in search_counts(scalars["band4_hz"], n, f_ref):
-            code_i, code_p = trim_codes(count)
+        for count, code in kept_bands(bands, scalars["band4_hz"], n, f_ref, scalars["vpreset_v"], package):
+            band = bands[code]
+            if not band.holds(n * f_ref):
+                raise ModelError(f"N {n}: the search can keep band {code}, which does not reach "
+                                 f"{n * f_ref / 1e6:.1f} MHz over the control window")
+            code_i, code_p = trim_codes(count, package["COUNT_M"])
             _, i_prop, _, _ = pump_currents(tables["pump"], code_p, scalars["vref_v"])
             for vint, k_int, k_prop in zip(band.vint, band.k_int, band.k_prop):
                 i_int, _, _, _ = pump_currents(tables["pump"], code_i, vint)

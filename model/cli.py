@@ -95,7 +95,7 @@ def print_trim(args):
 
 def print_sweep(args):
     scalars, tables = read_inputs(args.inputs)
-    cases = sweep(scalars, tables)
+    cases = sweep(scalars, tables, read_package(args.package))
 
     # Report each N at its lock point and over the window
     bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"])
@@ -108,22 +108,23 @@ def print_sweep(args):
              f"K_I {band.k_int.min() / 1e6:.0f} to {band.k_int.max() / 1e6:.0f}, "
              f"K_P {band.k_prop.min() / 1e6:.0f} to {band.k_prop.max() / 1e6:.0f} MHz/V")
     for n in range(N_MIN, N_MAX + 1):
-        mine = [c for c in cases if c["n"] == n]
-        band = bands[mine[0]["band"]]
-        count = band4_count(scalars["band4_hz"], n, f_ref)
-        code_i, code_p = trim_codes(count)
-        vint, k_int, k_prop = band.lock_point(n * f_ref)
-        i_int, _, mm_int, _ = pump_currents(tables["pump"], code_i, vint)
-        _, i_prop, _, mm_prop = pump_currents(tables["pump"], code_p, scalars["vref_v"])
-        at_lock = Loop(k_int=k_int, k_prop=k_prop, i_int=i_int, i_prop=i_prop, c_int=c_int,
-                       r_prop=r_prop, c_prop=c_prop, n=n, f_ref=f_ref).figures()
-        note(f"N {n} count {count} codes {code_i} {code_p} band {band.code} lock vint {vint:.3f} V: "
-             f"K_I {k_int / 1e6:.0f} K_P {k_prop / 1e6:.0f} MHz/V, I_I {i_int * 1e6:.2f} "
-             f"I_P {i_prop * 1e6:.2f} uA (up/dn {100 * mm_int:.1f} {100 * mm_prop:.1f} %), "
-             f"f_c {at_lock['fc_hz'] / 1e6:.3f} MHz, PM {at_lock['pm_deg']:.1f} deg, "
-             f"-3 dB {at_lock['bw_hz'] / 1e6:.3f} MHz; over the window and counts -3 dB "
-             f"{min(c['bw_hz'] for c in mine) / 1e6:.3f} to {max(c['bw_hz'] for c in mine) / 1e6:.3f} MHz, "
-             f"PM from {min(c['pm_deg'] for c in mine):.1f} deg")
+        for code in sorted({c["band"] for c in cases if c["n"] == n}):
+            mine = [c for c in cases if c["n"] == n and c["band"] == code]
+            band = bands[code]
+            count = band4_count(scalars["band4_hz"], n, f_ref)
+            code_i, code_p = trim_codes(count)
+            vint, k_int, k_prop = band.lock_point(n * f_ref)
+            i_int, _, mm_int, _ = pump_currents(tables["pump"], code_i, vint)
+            _, i_prop, _, mm_prop = pump_currents(tables["pump"], code_p, scalars["vref_v"])
+            at_lock = Loop(k_int=k_int, k_prop=k_prop, i_int=i_int, i_prop=i_prop, c_int=c_int,
+                           r_prop=r_prop, c_prop=c_prop, n=n, f_ref=f_ref).figures()
+            note(f"N {n} count {count} codes {code_i} {code_p} band {band.code} lock vint {vint:.3f} V: "
+                 f"K_I {k_int / 1e6:.0f} K_P {k_prop / 1e6:.0f} MHz/V, I_I {i_int * 1e6:.2f} "
+                 f"I_P {i_prop * 1e6:.2f} uA (up/dn {100 * mm_int:.1f} {100 * mm_prop:.1f} %), "
+                 f"f_c {at_lock['fc_hz'] / 1e6:.3f} MHz, PM {at_lock['pm_deg']:.1f} deg, "
+                 f"-3 dB {at_lock['bw_hz'] / 1e6:.3f} MHz; over the window and counts -3 dB "
+                 f"{min(c['bw_hz'] for c in mine) / 1e6:.3f} to {max(c['bw_hz'] for c in mine) / 1e6:.3f} MHz, "
+                 f"PM from {min(c['pm_deg'] for c in mine):.1f} deg")
     if args.write:
         with open(args.write, "w") as handle:
             keys = list(cases[0])
@@ -326,6 +327,7 @@ def main(argv=None):
     trim.set_defaults(run=print_trim)
     run = commands.add_parser("sweep", help="the loop over N and the control window from a bench's inputs")
     run.add_argument("inputs")
+    run.add_argument("--package", default=PACKAGE_PATH, help="the controller's parameter package")
     run.add_argument("--write", help="file for every case's figures")
     run.set_defaults(run=print_sweep)
     step = commands.add_parser("step", help="the reference-step response against a settling run's track")

@@ -12,10 +12,11 @@ from scipy.interpolate import CubicSpline
 from .blocks import SCALARS, TABLES, fit_bands, read_records
 from .codes import N_MAX, N_MIN, UNITS_FIXED, trim_codes
 from .errors import ModelError
+from .search import Acquire, Search, quiet_run
 
 PACKAGE_PATH = str(Path(__file__).resolve().parent.parent / "rtl" / "falix_pkg.sv")
 PACKAGE_NAMES = ("BIAS_CYCLES", "HOLD_CYCLES", "SETTLE_CYCLES", "COUNT_M", "COUNT_WIDTH", "BAND_FIRST",
-                 "LOCK_OK_CYCLES", "LOCK_COUNTS", "ACQUIRE_WINDOWS", "RETRY_MAX")
+                 "LOCK_OK_CYCLES", "LOCK_COUNTS", "ACQUIRE_CYCLES", "RETRY_MAX")
 
 # Optional records of the inputs: lockdet's window as phase errors (fb late, fb early) and the
 # PFD's reset width
@@ -146,65 +147,10 @@ class Pump:
                 self.dn[i] + (self.dn[i + 1] - self.dn[i]) * share)
 
 
-def distance(count, m, width):
-    """The RTL's distance(count): |count - M| on the counter's width."""
-    count %= 1 << width
-    return count - m if count >= m else m - count
-
-
-class Search:
-    """The controller's band search, probe by probe, as rtl/falix_ctrl.sv runs it.
-
-    `first` is the first probe's band; `result(count)` takes each probe's count and returns
-    ("probe", band) for the next probe or ("acquire", band, count) at the end.
-    """
-
-    def __init__(self, package):
-        self.m = package["COUNT_M"]
-        self.width = package["COUNT_WIDTH"]
-        self.band = package["BAND_FIRST"]
-        self.first = self.band
-        self.step = 0
-        self.counts = {}
-        self.last_band = None
-        self.probes = []
-
-    def distance(self, count):
-        return distance(count, self.m, self.width)
-
-    def result(self, count):
-        count %= 1 << self.width
-        band = self.band
-        self.counts[band] = count
-        self.probes.append((band, count))
-        slow = count < self.m
-        neighbour = band + 1 if slow else band - 1
-        step = self.step
-        self.step = (self.step + 1) % 4
-        if step == 0:
-            self.band = (band + 2 if slow else band - 2) % 8
-            return ("probe", self.band)
-        if step == 1:
-            self.band = (band + 1 if slow else band - 1) % 8
-            return ("probe", self.band)
-        if step == 2:
-            self.last_band = band
-            if not 0 <= neighbour <= 7:
-                return ("acquire", band, count)
-            if neighbour in self.counts:
-                if self.distance(self.counts[neighbour]) < self.distance(count):
-                    return ("acquire", neighbour, self.counts[neighbour])
-                return ("acquire", band, count)
-            self.band = neighbour
-            return ("probe", self.band)
-        if self.distance(self.counts[self.last_band]) <= self.distance(count):
-            return ("acquire", self.last_band, self.counts[self.last_band])
-        return ("acquire", band, count)
-
-
 def search_cycles(package, counts):
     """Reference cycles from enable to the search's end for a list of probe counts, and the
-    band it ends on: the edge at which ACQUIRE begins, counted as the RTL does."""
+    band it ends on: the edge at which ACQUIRE begins, counted as the RTL does, one after the
+    last count's end, in which the band and the codes load."""
     search = Search(package)
     edge = SYNC_EDGES + 1 + package["BIAS_CYCLES"]
     edge += 1 + package["HOLD_CYCLES"]
@@ -212,7 +158,7 @@ def search_cycles(package, counts):
         edge += package["SETTLE_CYCLES"] + package["COUNT_M"]
         outcome = search.result(count)
         if outcome[0] == "acquire":
-            return edge, outcome[1]
+            return edge + 1, outcome[1]
     raise ModelError(f"the search wants more than {len(counts)} counts")
 
 
@@ -459,8 +405,8 @@ class ColdStart:
         self.start_plant(acquire_at)
         fb_before, vint_at = [], []
         state = "idle" if acquire_at else "reset"
-        phase, timer, search, attempt = None, 0, None, None
-        windows = retries = ok_run = fb_mark = 0
+        phase, timer, search, attempt, acquire = None, 0, None, None, None
+        retries = ok_run = fb_mark = 0
         hold = acquire_at is None
         for k in range(self.cap_edges + 1):
             fb_before.append(self.fb_edges)
@@ -471,8 +417,7 @@ class ColdStart:
             judged_old = self.judged[k - 2] if k >= 2 else False
             vint_seen = vint_at[k - 2] if k >= 2 else self.vint
             in_window = self.window[0] <= vint_seen <= self.window[1]
-            ok_long = ok_run >= p["LOCK_OK_CYCLES"]
-            ok_next = (ok_run if ok_long else ok_run + 1) if judged_old else 0
+            ok_next = quiet_run(ok_run, judged_old, p["LOCK_OK_CYCLES"])
             hold_next = hold
 
             # Step the controller as the RTL does on this edge
@@ -481,7 +426,7 @@ class ColdStart:
                     attempt = {"start_edge": k, "probes": [], "codes": self.codes, "band": self.band,
                                "acquire_edge": k}
                     self.case.attempts.append(attempt)
-                    state, timer, windows, ok_next, fb_mark = "acquire", 1, 0, 0, fb_now
+                    state, ok_next, acquire = "acquire", 0, Acquire(p, fb_now)
             elif k <= SYNC_EDGES:
                 ok_next = 0
             elif state == "reset":
@@ -500,6 +445,10 @@ class ColdStart:
                         hold_next, phase, timer = False, "settle", 0
                     else:
                         timer += 1
+                elif phase == "load":
+                    attempt["acquire_edge"] = k
+                    state, ok_next, acquire = "acquire", 0, Acquire(p, fb_now)
+                    self.preset, self.cp_en = False, True
                 elif phase == "settle":
                     if timer == p["SETTLE_CYCLES"] - 1:
                         phase, fb_mark, timer = "count", fb_now, 1
@@ -514,28 +463,20 @@ class ColdStart:
                     phase, timer = "settle", 0
                     self.band = outcome[1]
                     if outcome[0] == "acquire":
-                        attempt["band"], attempt["acquire_edge"] = outcome[1], k
-                        state, timer, windows, ok_next, fb_mark = "acquire", 1, 0, 0, fb_now
-                        self.preset, self.cp_en = False, True
+                        attempt["band"], phase = outcome[1], "load"
                 else:
                     timer += 1
             elif state == "acquire":
-                if timer == m:
-                    count = (fb_now - fb_mark) % (1 << width)
-                    fb_mark, timer = fb_now, 1
-                    if ok_long and distance(count, m, width) <= p["LOCK_COUNTS"] and in_window:
-                        return self.locked(k)
-                    if windows == p["ACQUIRE_WINDOWS"] - 1:
-                        if retries == p["RETRY_MAX"]:
-                            self.case.reason = f"FAIL after {retries} retries"
-                            return self.case
-                        retries += 1
-                        state, phase, timer, hold_next = "search", "hold", 0, True
-                        search, attempt = self.start_search(k)
-                    else:
-                        windows += 1
-                else:
-                    timer += 1
+                outcome = acquire.edge(fb_now, judged_old, ok_run, in_window)
+                if outcome == "lock":
+                    return self.locked(k)
+                if outcome == "timeout":
+                    if retries == p["RETRY_MAX"]:
+                        self.case.reason = f"FAIL after {retries} retries"
+                        return self.case
+                    retries += 1
+                    state, phase, timer, hold_next = "search", "hold", 0, True
+                    search, attempt = self.start_search(k)
             ok_run = ok_next
 
             # Hold the divider in load; after hold falls it counts RELEASE_CYCLES, then N a period

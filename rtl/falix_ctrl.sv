@@ -13,6 +13,8 @@ module falix_ctrl
   output logic        lock,
 
   output logic        bias_en,
+  output logic        fast,
+  output logic        boost,
   output logic        cp_en,
   output logic        preset,
   output logic [2:0]  band,
@@ -28,6 +30,16 @@ module falix_ctrl
 );
 
   localparam int W = COUNT_WIDTH;
+  localparam int FAST_WIDTH = $clog2(FAST_CYCLES + 1);
+  localparam int ACQUIRE_WIDTH = $clog2(ACQUIRE_CYCLES + 1);
+
+  // Refuse a fast start that would overlap the first count window
+  if (FAST_CYCLES < 1 || FAST_CYCLES > BIAS_CYCLES + SETTLE_CYCLES) begin : fast_too_long
+    $error("FAST_CYCLES must lie within 1 to BIAS_CYCLES + SETTLE_CYCLES");
+  end
+  if (BOOST_CYCLES < 1 || BOOST_CYCLES >= FAST_CYCLES) begin : boost_too_long
+    $error("BOOST_CYCLES must lie within 1 to FAST_CYCLES - 1");
+  end
 
   typedef enum logic [1:0] {
     SP_HOLD   = 2'd0,
@@ -161,7 +173,7 @@ module falix_ctrl
   logic          lock_q;
 
   logic [5:0]    timer;
-  logic [2:0]    windows;
+  logic [ACQUIRE_WIDTH-1:0] acquire_time;
   logic [4:0]    ok_run;
   logic [7:0]    fail_history;
   logic [W-1:0]  fb_mark;
@@ -201,7 +213,7 @@ module falix_ctrl
 
   // Count window in progress
   logic [W-1:0] window_count;
-  logic         window_end, count_locked, count_lost, phase_lost, ok_long;
+  logic         window_end, count_locked, count_lost, phase_lost, ok_long, quiet_start;
 
   assign window_count = fb_now - fb_mark;
   assign window_end   = timer == 6'(COUNT_M);
@@ -209,6 +221,7 @@ module falix_ctrl
   assign count_lost   = distance(window_count) >= W'(LOSS_COUNTS);
   assign phase_lost   = ones({fail_history[6:0], !phase_ok_q}) >= 4'(LOSS_PHASE_FAILS);
   assign ok_long      = ok_run >= 5'(LOCK_OK_CYCLES);
+  assign quiet_start  = phase_ok_q && ok_run == '0;
 
   // Band search: the next probe from this count
   logic       slow;
@@ -249,7 +262,7 @@ module falix_ctrl
     preset       <= 1'b0;
     cp_en        <= 1'b1;
     timer        <= 6'd1;
-    windows      <= '0;
+    acquire_time <= ACQUIRE_WIDTH'(1);
     ok_run       <= '0;
     fb_mark      <= fb_now;
   endtask
@@ -272,7 +285,7 @@ module falix_ctrl
       retries       <= '0;
       lock_q        <= 1'b0;
       timer         <= '0;
-      windows       <= '0;
+      acquire_time  <= '0;
       ok_run        <= '0;
       fail_history  <= '0;
       fb_mark       <= '0;
@@ -392,7 +405,7 @@ module falix_ctrl
                     else
                       band <= neighbour[2:0];
                   end else begin
-                    if (distance(counts[last_band]) <= distance(window_count))
+                    if (distance(counts[last_band]) < distance(window_count))
                       finish_search(last_band, counts[last_band]);
                     else
                       finish_search(band, window_count);
@@ -411,29 +424,32 @@ module falix_ctrl
           // Only the timeout acts here: a settling loop's phase errors are normal.
           // Lock also needs vint inside vmon's trip points, so that a loop settled
           // beyond a trip point times out here instead of cycling through LOST.
+          // The count window restarts where a run of quiet cycles starts, and the timeout
+          // runs on its own counter, so that a loop which slips before every window's end
+          // still reaches a retry.
           S_ACQUIRE: begin
-            if (window_end) begin
+            acquire_time <= acquire_time + 1'b1;
+            if (window_end && ok_long && count_locked && !low_sync[1] && !high_sync[1]) begin
+              state        <= S_LOCKED;
+              lock_q       <= 1'b1;
+              retries      <= '0;
+              out_of_range <= 1'b0;
+              fail_history <= '0;
+              fb_mark      <= fb_now;
+              timer        <= 6'd1;
+            end else if (acquire_time == ACQUIRE_WIDTH'(ACQUIRE_CYCLES)) begin
+              if (retries == 2'(RETRY_MAX)) begin
+                state  <= S_FAIL;
+                hold   <= 1'b1;
+                preset <= 1'b1;
+                cp_en  <= 1'b0;
+              end else begin
+                retries <= retries + 1'b1;
+                start_search();
+              end
+            end else if (window_end || quiet_start) begin
               fb_mark <= fb_now;
               timer   <= 6'd1;
-              if (ok_long && count_locked && !low_sync[1] && !high_sync[1]) begin
-                state        <= S_LOCKED;
-                lock_q       <= 1'b1;
-                retries      <= '0;
-                out_of_range <= 1'b0;
-                fail_history <= '0;
-              end else if (windows == 3'(ACQUIRE_WINDOWS - 1)) begin
-                if (retries == 2'(RETRY_MAX)) begin
-                  state  <= S_FAIL;
-                  hold   <= 1'b1;
-                  preset <= 1'b1;
-                  cp_en  <= 1'b0;
-                end else begin
-                  retries <= retries + 1'b1;
-                  start_search();
-                end
-              end else begin
-                windows <= windows + 1'b1;
-              end
             end else begin
               timer <= timer + 1'b1;
             end
@@ -461,6 +477,24 @@ module falix_ctrl
           default: state <= S_RESET;
         endcase
       end
+    end
+
+  // Raise fast and boost with bias_en, drop boost BOOST_CYCLES and fast FAST_CYCLES later
+  logic [FAST_WIDTH-1:0] fast_time;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      fast      <= 1'b0;
+      boost     <= 1'b0;
+      fast_time <= '0;
+    end else if (state == S_RESET && !bias_en) begin
+      fast      <= 1'b1;
+      boost     <= 1'b1;
+      fast_time <= FAST_WIDTH'(1);
+    end else if (fast) begin
+      if (fast_time == FAST_WIDTH'(BOOST_CYCLES)) boost <= 1'b0;
+      if (fast_time == FAST_WIDTH'(FAST_CYCLES)) fast <= 1'b0;
+      else fast_time <= fast_time + 1'b1;
     end
 
   assign lock = lock_q && !ref_dead;

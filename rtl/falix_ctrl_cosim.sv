@@ -6,12 +6,12 @@
 // read, so the state and the loss bit come out beside the core pins.
 module falix_ctrl_cosim (
   input  logic [5:0]  pins_in,
-  output logic [25:0] pins_out
+  output logic [27:0] pins_out
 );
 
   logic        clk_ref, rst_n, fb, phase_ok, vlow, vhigh;
   logic [15:0] rdata;
-  logic        lock, bias_en, cp_en, preset, hold;
+  logic        lock, bias_en, fast, boost, cp_en, preset, hold;
   logic [2:0]  band;
   logic [3:0]  icpi, icpp, p;
   logic [1:0]  s;
@@ -27,6 +27,8 @@ module falix_ctrl_cosim (
     .rdata    (rdata),
     .lock     (lock),
     .bias_en  (bias_en),
+    .fast     (fast),
+    .boost    (boost),
     .cp_en    (cp_en),
     .preset   (preset),
     .band     (band),
@@ -42,6 +44,6 @@ module falix_ctrl_cosim (
   );
 
   // Status: state in bits 2:0, loss in bit 7
-  assign pins_out = {lock, bias_en, cp_en, preset, hold, band, icpi, icpp, p, s, rdata[7], rdata[2:0]};
+  assign pins_out = {lock, bias_en, fast, boost, cp_en, preset, hold, band, icpi, icpp, p, s, rdata[7], rdata[2:0]};
 
 endmodule

@@ -36,7 +36,7 @@ module falix_ctrl_tb;
   logic [1:0]  addr;
   logic [7:0]  wdata;
   wire  [15:0] rdata;
-  wire         lock, bias_en, cp_en, preset, hold;
+  wire         lock, bias_en, fast, boost, cp_en, preset, hold;
   wire  [2:0]  band;
   wire  [3:0]  icpi, icpp;
   wire  [3:0]  p;
@@ -45,7 +45,7 @@ module falix_ctrl_tb;
 
   falix_ctrl dut (
     .clk_ref(clk_ref), .rst_n(rst_n), .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
-    .lock(lock), .bias_en(bias_en), .cp_en(cp_en), .preset(preset), .band(band), .icpi(icpi),
+    .lock(lock), .bias_en(bias_en), .fast(fast), .boost(boost), .cp_en(cp_en), .preset(preset), .band(band), .icpi(icpi),
     .icpp(icpp), .p(p), .s(s), .hold(hold), .fb(fb), .phase_ok(phase_ok), .vlow(vlow), .vhigh(vhigh)
   );
 
@@ -58,6 +58,9 @@ module falix_ctrl_tb;
   bit  ideal_fb = 0;
   bit  ref_run = 1;
   bit  force_high = 0;
+  bit  phase_forced_low = 0;
+  integer slip_every = 0;
+  real f_limit = INF;
   integer legal_a = 30, legal_b = 30;
 
   // Plant state
@@ -195,6 +198,7 @@ module falix_ctrl_tb;
     d = vp - vref;
     d = d > VPROP_CLAMP ? VPROP_CLAMP : (d < -VPROP_CLAMP ? -VPROP_CLAMP : d);
     f = (table_at(b, v, 0) + table_at(b, v, 1) * d) * freq_scale * (1.0 + drift_per_c * (temp_c - temp_nominal));
+    f = f > f_limit ? f_limit : f;
     return f < 1.0e6 ? 1.0e6 : f;
   endfunction
 
@@ -279,7 +283,13 @@ module falix_ctrl_tb;
     lockdet_flag = 0;
   end
 
-  always @(clk_ref or lockdet_flag) if (clk_ref) phase_ok = !lockdet_flag;
+  // Replace lockdet's judgement by a slip pattern, or hold it failing, where a case asks
+  integer slip_count = 0;
+
+  always @(posedge clk_ref) if (slip_every > 0) slip_count = (slip_count + 1) % slip_every;
+
+  always @(clk_ref or lockdet_flag or phase_forced_low or slip_count)
+    if (clk_ref) phase_ok = slip_every > 0 ? slip_count != 0 : !lockdet_flag && !phase_forced_low;
 
   // Divider: reload, hold and the load aperture
   task automatic load_divider();
@@ -463,13 +473,33 @@ module falix_ctrl_tb;
   // Unknown outputs and cycle slips
   // Use a reduction: Icarus 13's $isunknown flags a concatenation of known values.
   function automatic bit outputs_unknown();
-    return (^{bias_en, cp_en, preset, band, icpi, icpp, p, s, hold, lock, rdata}) === 1'bx;
+    return (^{bias_en, fast, cp_en, preset, band, icpi, icpp, p, s, hold, lock, rdata}) === 1'bx;
   endfunction
 
-  always @(clk_ref or bias_en or cp_en or preset or band or icpi or icpp or p or s or hold or lock or rdata)
+  always @(clk_ref or bias_en or fast or cp_en or preset or band or icpi or icpp or p or s or hold or lock or rdata)
     if (x_armed && outputs_unknown()) begin
       x_errors++;
-      if (x_errors < 5) $display("  unknown output at %.3f us: %b", $realtime / 1000, {bias_en, cp_en, preset, band, icpi, icpp, p, s, hold, lock, rdata});
+      if (x_errors < 5) $display("  unknown output at %.3f us: %b", $realtime / 1000, {bias_en, fast, cp_en, preset, band, icpi, icpp, p, s, hold, lock, rdata});
+    end
+
+  // fast's edges, and the search's count windows as they end
+  real    fast_rise = -INF, fast_fall = -INF, boost_rise = -INF, boost_fall = -INF;
+  integer fast_rises = 0, search_windows = 0;
+  integer probed [0:7];
+
+  always @(posedge fast) begin
+    fast_rise = $realtime;
+    fast_rises++;
+  end
+
+  always @(negedge fast) if (rst_n === 1'b1) fast_fall = $realtime;
+  always @(posedge boost) boost_rise = $realtime;
+  always @(negedge boost) if (rst_n === 1'b1) boost_fall = $realtime;
+
+  always @(negedge clk_ref)
+    if (dut.state === S_SEARCH && dut.search_phase === 2'd2 && dut.window_end === 1'b1) begin
+      if (search_windows < 8) probed[search_windows] = band;
+      search_windows++;
     end
 
   // A slip moves fb's unwrapped phase error half a period from where lock rose
@@ -1074,6 +1104,193 @@ module falix_ctrl_tb;
     end_case();
   endtask
 
+  // The loop goes quiet part way into a count window: the flag must follow one window after
+  // the quiet start, not at the next fixed window's end
+  task automatic case_quiet_mid_window();
+    bit ok;
+    real at, t_quiet;
+    integer offsets [0:5];
+    integer cycles;
+    begin_case("quiet_mid_window");
+    offsets[0] = 4;
+    offsets[1] = 12;
+    offsets[2] = 16;
+    offsets[3] = 17;
+    offsets[4] = 24;
+    offsets[5] = 31;
+    for (int i = 0; i < 6; i++) begin
+      phase_forced_low = 1;
+      cold_start(30);
+      ideal_fb = 1;
+      wait_state(S_ACQUIRE, SETTLE_LIMIT, ok);
+      check(ok, "ACQUIRE not reached");
+      repeat (COUNT_M + offsets[i]) @(posedge clk_ref);
+      #(1.0);
+      phase_forced_low = 0;
+      t_quiet = $realtime;
+      wait_lock(SETTLE_LIMIT, ok, at);
+      cycles = $rtoi((at - t_quiet) / T_REF + 0.5);
+      $display("  quiet from cycle %0d of ACQUIRE's second window: lock flag %0d reference cycles later, retries %0d",
+               offsets[i], cycles, status_bits(8, 2));
+      check(ok && status_bits(8, 2) == 0, $sformatf("no lock on the first acquisition, quiet at offset %0d", offsets[i]));
+      check(cycles >= COUNT_M && cycles <= COUNT_M + 4,
+            $sformatf("lock flag %0d cycles after the quiet start, not within one window and 4 cycles", cycles));
+      check(cycles <= COUNT_M + LOCK_OK_CYCLES + 4, "lock flag later than one window and the quiet cycles");
+    end
+    ideal_fb = 0;
+    end_case();
+  endtask
+
+  // Targets halfway between two bands at vpreset, with fb's phase swept: each search ends on
+  // the nearer of the last band probed and its neighbour on the side its count points to, a
+  // tie keeps the last band probed, and no count follows the last probe. Between bands 0 and
+  // 1 the last probe is mostly band 0, the fourth; between bands 4 and 5 it is band 5, the third.
+  task automatic case_tie();
+    bit ok;
+    integer low_band, last, other, count_last, count_other, kept, ties, runs, d_last, d_other;
+    real scale;
+    begin_case("tie_keeps_last_band");
+    for (int placement = 0; placement < 2; placement++) begin
+      low_band = placement == 0 ? 0 : 4;
+      ties = 0;
+      runs = 0;
+      for (int j = -1; j <= 1; j++) begin
+        freq_scale = 1.0;
+        scale = 2.0 * 30 * f_ref / (preset_freq(low_band) + preset_freq(low_band + 1)) * (1.0 + 0.003 * j);
+        for (int k = 0; k < 8; k++) begin
+          freq_scale = scale;
+          fb_offset = k * T_REF / 8;
+          cold_start(30);
+          search_windows = 0;
+          wait_state(S_ACQUIRE, SETTLE_LIMIT, ok);
+          check(ok && search_windows >= 3 && search_windows <= 4, $sformatf("ACQUIRE not reached after 3 or 4 counts (%0d)",
+                                                                            search_windows));
+          if (!ok || search_windows < 3 || search_windows > 4) continue;
+          runs++;
+          last = probed[search_windows - 1];
+          count_last = dut.counts[last];
+          other = count_last < COUNT_M ? last + 1 : last - 1;
+          check(search_windows == 3 || last == 0, $sformatf("a fourth count, of band %0d", last));
+          if (other < 0 || other > 7) begin
+            check(band == last, "an end band not kept with no neighbour beyond it");
+            continue;
+          end
+          count_other = dut.counts[other];
+          d_last = count_last > COUNT_M ? count_last - COUNT_M : COUNT_M - count_last;
+          d_other = count_other > COUNT_M ? count_other - COUNT_M : COUNT_M - count_other;
+          kept = d_other < d_last ? other : last;
+          if (d_other == d_last) ties++;
+          $display("  scale %.4f, fb offset %5.2f ns: %0d counts, last band %0d counts %0d, band %0d %0d, band %0d kept%s",
+                   scale, fb_offset, search_windows, last, count_last, other, count_other, band,
+                   d_other == d_last ? " on a tie" : "");
+          check(dut.counted[other] && band == kept, $sformatf("band %0d kept, counts %0d (band %0d, last) and %0d (band %0d) give %0d",
+                                                              band, count_last, last, count_other, other, kept));
+        end
+      end
+      $display("  target between bands %0d and %0d: %0d ties in %0d searches", low_band, low_band + 1, ties, runs);
+      check(ties > 0, $sformatf("no tie between bands %0d and %0d in %0d searches", low_band, low_band + 1, runs));
+    end
+    freq_scale = 1.0;
+    fb_offset = 0.0;
+    end_case();
+  endtask
+
+  // A loop that cannot reach its target and slips every 29 cycles: fb 3.5 % slow with vint
+  // beyond vmon's trip, phase_ok failing once in each 29 cycles, so no count window in
+  // ACQUIRE ever runs to its end. Each acquisition must still time out, then retry, and the
+  // last end in the failure status.
+  task automatic case_slipping_loop();
+    bit locked, failed;
+    real t0, t_fail;
+    integer cycles, acquisitions, longest, shortest, run, acquire_ends, retry_seen, bound;
+    state_t was;
+    begin_case("slipping_loop_times_out");
+    f_limit = 0.965 * 30 * f_ref;
+    slip_every = 29;
+    cold_start(30);
+    t0 = $realtime;
+    bound = BIAS_CYCLES + 4 + (RETRY_MAX + 1) * (HOLD_CYCLES + 2 + 4 * (SETTLE_CYCLES + COUNT_M) + ACQUIRE_CYCLES + 2);
+    cycles = 0;
+    acquisitions = 0;
+    acquire_ends = 0;
+    longest = 0;
+    shortest = 1 << 30;
+    run = 0;
+    retry_seen = 0;
+    locked = 0;
+    was = S_RESET;
+    while (cycles < 2 * bound && dut.state !== S_FAIL) begin
+      @(negedge clk_ref);
+      cycles++;
+      if (lock === 1'b1) locked = 1;
+      if (dut.state === S_ACQUIRE) begin
+        if (was !== S_ACQUIRE) acquisitions++;
+        run++;
+        if (dut.window_end === 1'b1) acquire_ends++;
+      end else if (was === S_ACQUIRE) begin
+        longest = run > longest ? run : longest;
+        shortest = run < shortest ? run : shortest;
+        run = 0;
+      end
+      if (status_bits(8, 2) > retry_seen) retry_seen = status_bits(8, 2);
+      was = dut.state;
+    end
+    failed = dut.state === S_FAIL && status_bits(10, 1) == 1;
+    t_fail = $realtime;
+    $display("  %0d acquisitions of %0d to %0d cycles, %0d count windows ended in ACQUIRE, retries up to %0d, state %0d after %0d cycles (bound %0d)",
+             acquisitions, shortest, longest, acquire_ends, retry_seen, dut.state, cycles, bound);
+    check(!locked, "lock raised on a slipping loop");
+    check(failed && retry_seen == RETRY_MAX, "no failure status after the retries");
+    check(acquisitions == RETRY_MAX + 1, $sformatf("%0d acquisitions, %0d expected", acquisitions, RETRY_MAX + 1));
+    check(shortest == ACQUIRE_CYCLES && longest == ACQUIRE_CYCLES,
+          $sformatf("acquisitions of %0d to %0d cycles, not %0d", shortest, longest, ACQUIRE_CYCLES));
+    check(cycles <= bound, $sformatf("failure status after %0d cycles, beyond %0d", cycles, bound));
+    f_limit = INF;
+    slip_every = 0;
+    end_case();
+  endtask
+
+  // fast and boost rise with bias_en, boost falls after BOOST_CYCLES and fast after
+  // FAST_CYCLES, before the first count window; a reset in LOCKED raises both again
+  task automatic case_fast();
+    bit ok;
+    real at, t_bias, t_count, high_cycles, boost_cycles;
+    begin_case("fast_after_bias");
+    for (int i = 0; i < 2; i++) begin
+      if (i == 0) begin
+        cold_start(30);
+      end else begin
+        wait_lock(SETTLE_LIMIT, ok, at);
+        check(ok && fast === 1'b0, "fast high in LOCKED, or no lock");
+        rst_n = 0;
+        #(1.0);
+        check(fast === 1'b0, "fast high in reset");
+        #(2 * T_REF);
+        rst_n = 1;
+      end
+      fast_rises = 0;
+      wait (bias_en === 1'b1);
+      t_bias = $realtime;
+      wait (dut.state === S_SEARCH && dut.search_phase === 2'd2);
+      t_count = $realtime;
+      high_cycles = (fast_fall - fast_rise) / T_REF;
+      boost_cycles = (boost_fall - boost_rise) / T_REF;
+      $display("  bias_en at %.3f us: fast from %.3f to %.3f us (%.2f reference cycles), first count window from %.3f us",
+               t_bias / 1000, fast_rise / 1000, fast_fall / 1000, high_cycles, t_count / 1000);
+      check(fast_rises == 1 && fast_rise - t_bias < 0.01 && fast_rise - t_bias > -0.01, "fast did not rise with bias_en");
+      check(high_cycles > FAST_CYCLES - 0.01 && high_cycles < FAST_CYCLES + 0.01,
+            $sformatf("fast high for %.2f reference cycles, not %0d", high_cycles, FAST_CYCLES));
+      check(fast === 1'b0 && fast_fall < t_count, "fast still high when the first count window started");
+      check(boost_rise - fast_rise < 0.01 && boost_rise - fast_rise > -0.01
+            && boost_cycles > BOOST_CYCLES - 0.01 && boost_cycles < BOOST_CYCLES + 0.01,
+            $sformatf("boost high for %.2f reference cycles from %.3f us, not %0d from fast's rise",
+                      boost_cycles, boost_rise / 1000, BOOST_CYCLES));
+    end
+    wait_lock(SETTLE_LIMIT, ok, at);
+    check(ok && fast === 1'b0 && fast_rises == 1, "fast rose again without a reset, or no lock");
+    end_case();
+  endtask
+
   task automatic case_reset_every_state();
     bit ok;
     real at;
@@ -1152,6 +1369,10 @@ module falix_ctrl_tb;
     if (selected("release_fb_8ns_late")) case_release(8.0);
     if (selected("release_fb_8ns_early")) case_release(-8.0);
     if (selected("reset_in_every_state")) case_reset_every_state();
+    if (selected("quiet_mid_window")) case_quiet_mid_window();
+    if (selected("tie_keeps_last_band")) case_tie();
+    if (selected("slipping_loop_times_out")) case_slipping_loop();
+    if (selected("fast_after_bias")) case_fast();
 
     if (cases == 0) begin
       $display("bench error: no case named %s", only);

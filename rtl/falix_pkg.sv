@@ -9,6 +9,13 @@ package falix_pkg;
   localparam int BIAS_CYCLES = 20;
   localparam int HOLD_CYCLES = 2;
 
+  // Fast start of vtoi's and band_dac's filtered gates from bias_en's rise, set from bench
+  // startup's worst settle. boost (four times the reference currents into larger diode banks)
+  // ends first, so the gates settle back at the normal currents through the closed bypass,
+  // and fast opens the bypass before the search's first count window.
+  localparam int BOOST_CYCLES = 14;
+  localparam int FAST_CYCLES = 24;
+
   // Band search
   localparam int SETTLE_CYCLES = 8;
   localparam int COUNT_M = 32;
@@ -22,7 +29,7 @@ package falix_pkg;
   localparam int LOSS_COUNTS = 2;
   localparam int LOSS_PHASE_FAILS = 2;
   localparam int LOSS_PHASE_SPAN = 8;
-  localparam int ACQUIRE_WINDOWS = 5;
+  localparam int ACQUIRE_CYCLES = 160;
   localparam int RETRY_MAX = 3;
 
   // fb watchdog, in fb cycles with no change of the reference's slow toggle

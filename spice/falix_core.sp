@@ -1,9 +1,9 @@
 * FALIX core below the controller
-.subckt falix_core ref out bias_en cp_en preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0
+.subckt falix_core ref out bias_en cp_en fast boost preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0
 + p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd vss
 
 * reference currents, vref and vpreset
-xbias bias_en iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd vss bias
+xbias bias_en boost iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd vss bias
 
 * phase detector and lock window
 xpfd ref fb up upb dn dnb vdd vss pfd
@@ -17,7 +17,7 @@ xcpp up upb dn dnb cp_en icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd vss cp_prop
 xlf vint vprop vref vdd vss loop_filter
 
 * oscillator and window flags
-xvco vint vprop vref band2 band1 band0 iref_vtoi iref_dac ck ckb vdd vss vco
+xvco vint vprop vref band2 band1 band0 iref_vtoi iref_dac fast boost ck ckb vdd vss vco
 xvmon vint vlow vhigh vdd vss vmon
 
 * divider and clock pin

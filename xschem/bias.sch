@@ -10,8 +10,9 @@ band_dac), so band step, vtoi gain and pump current follow the same resistor typ
 vref: an OTA loop around a follower pair (native nmos sources, lvt pmos sinks, biased by a diode stack)
 and a 2 pF MIM: R_P's 50 uA / 200 ps pulses move vref about 5 mV, a DC load of +-25 uA under 11 mV.
 vpreset: a unity OTA buffer. Start-up: MS1 pulls the beta mirror's pmos gate down while ng is low.
-en=0: mirror gates pulled off, the divider opened at the top, the followers' gates turned off.} 0 -690 0 0 0.3 0.3 {}
+en=0: mirror gates pulled off, the divider opened at the top, RREF opened at its foot, the followers' gates turned off.} 0 -690 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -310 0 0 {name=p1 lab=en}
+C {devices/ipin.sym} 0 -295 0 0 {name=p10 lab=boost}
 C {devices/opin.sym} 0 -280 0 0 {name=p2 lab=iref_cpi}
 C {devices/opin.sym} 0 -250 0 0 {name=p3 lab=iref_cpp}
 C {devices/opin.sym} 0 -220 0 0 {name=p4 lab=iref_vtoi}
@@ -143,15 +144,15 @@ C {devices/lab_pin.sym} 1220 730 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l80 lab=ng}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l81 lab=vss}
 T {V/R loop OTA: tail, 1 x the beta-multiplier unit} 1260 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 700 0 0 {name=MR L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1700 700 0 0 {name=MR L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 670 0 0 {name=l82 lab=pr}
 C {devices/lab_pin.sym} 1720 730 0 0 {name=l83 lab=fb}
 C {devices/lab_pin.sym} 1680 700 0 0 {name=l84 lab=oa}
 C {devices/lab_pin.sym} 1720 700 0 0 {name=l85 lab=vss}
-T {V/R follower, lvt: fb = vdiv with oa well below vdd, so I_ref = vdiv / RREF} 1760 690 0 0 0.15 0.15 {}
+T {V/R follower, native, smallest: oa sits within 0.2 V of fb, inside the OTA range at ss_cold, where an lvt follower railed oa and left I_ref 2 % low} 1760 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 700 0 0 {name=RREF W=0.35 L=99 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 670 0 0 {name=l86 lab=fb}
-C {devices/lab_pin.sym} 2200 730 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 2200 730 0 0 {name=l87 lab=rb}
 C {devices/lab_pin.sym} 2180 700 0 0 {name=l88 lab=vss}
 T {RREF: about 90 kOhm, I_ref = 10 uA at tt} 2260 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 700 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -338,10 +339,10 @@ C {devices/capa.sym} 700 1900 0 0 {name=Cw_dv value=4f m=1}
 C {devices/lab_pin.sym} 700 1870 0 0 {name=l205 lab=dv}
 C {devices/lab_pin.sym} 700 1930 0 0 {name=l206 lab=vss}
 T {wire load: 4 terminals} 760 1890 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 1900 0 0 {name=Cw_en value=4f m=1}
+C {devices/capa.sym} 1200 1900 0 0 {name=Cw_en value=5f m=1}
 C {devices/lab_pin.sym} 1200 1870 0 0 {name=l207 lab=en}
 C {devices/lab_pin.sym} 1200 1930 0 0 {name=l208 lab=vss}
-T {wire load: 4 terminals} 1260 1890 0 0 0.15 0.15 {}
+T {wire load: 5 terminals} 1260 1890 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1700 1900 0 0 {name=Cw_enb value=8f m=1}
 C {devices/lab_pin.sym} 1700 1870 0 0 {name=l209 lab=enb}
 C {devices/lab_pin.sym} 1700 1930 0 0 {name=l210 lab=vss}
@@ -434,3 +435,49 @@ C {devices/capa.sym} 700 2700 0 0 {name=Cw_vref value=4f m=1}
 C {devices/lab_pin.sym} 700 2670 0 0 {name=l253 lab=vref}
 C {devices/lab_pin.sym} 700 2730 0 0 {name=l254 lab=vss}
 T {wire load: 4 terminals} 760 2690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2900 0 0 {name=MXRF L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2870 0 0 {name=l255 lab=rb}
+C {devices/lab_pin.sym} 220 2930 0 0 {name=l256 lab=vss}
+C {devices/lab_pin.sym} 180 2900 0 0 {name=l257 lab=en}
+C {devices/lab_pin.sym} 220 2900 0 0 {name=l258 lab=vss}
+T {disable: opens RREF, since the native follower conducts at oa = 0; wide, so its drop is under 0.1 % of vdiv} 260 2890 0 0 0.15 0.15 {}
+C {devices/capa.sym} 700 2900 0 0 {name=Cw_rb value=2f m=1}
+C {devices/lab_pin.sym} 700 2870 0 0 {name=l259 lab=rb}
+C {devices/lab_pin.sym} 700 2930 0 0 {name=l260 lab=vss}
+T {wire load: 2 terminals} 760 2890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3100 0 0 {name=MO3F L=1 W=2 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3070 0 0 {name=l261 lab=x3f}
+C {devices/lab_pin.sym} 220 3130 0 0 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 180 3100 0 0 {name=l263 lab=nr}
+C {devices/lab_pin.sym} 220 3100 0 0 {name=l264 lab=vss}
+T {fast boost of iref_vtoi, 12 units: 160 uA in all while fast is high, matched by vtoi's diode bank} 260 3090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 3100 0 0 {name=SO3F L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 3070 0 0 {name=l265 lab=iref_vtoi}
+C {devices/lab_pin.sym} 720 3130 0 0 {name=l266 lab=x3f}
+C {devices/lab_pin.sym} 680 3100 0 0 {name=l267 lab=boost}
+C {devices/lab_pin.sym} 720 3100 0 0 {name=l268 lab=vss}
+T {boost switch in the drain} 760 3090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3100 0 0 {name=MO4F L=1 W=2 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3070 0 0 {name=l269 lab=x4f}
+C {devices/lab_pin.sym} 1220 3130 0 0 {name=l270 lab=vss}
+C {devices/lab_pin.sym} 1180 3100 0 0 {name=l271 lab=nr}
+C {devices/lab_pin.sym} 1220 3100 0 0 {name=l272 lab=vss}
+T {fast boost of iref_dac, 12 units, matched by band_dac's diode bank} 1260 3090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 3100 0 0 {name=SO4F L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 3070 0 0 {name=l273 lab=iref_dac}
+C {devices/lab_pin.sym} 1720 3130 0 0 {name=l274 lab=x4f}
+C {devices/lab_pin.sym} 1680 3100 0 0 {name=l275 lab=boost}
+C {devices/lab_pin.sym} 1720 3100 0 0 {name=l276 lab=vss}
+T {boost switch in the drain} 1760 3090 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2200 3100 0 0 {name=Cw_x3f value=2f m=1}
+C {devices/lab_pin.sym} 2200 3070 0 0 {name=l277 lab=x3f}
+C {devices/lab_pin.sym} 2200 3130 0 0 {name=l278 lab=vss}
+T {wire load: 2 terminals} 2260 3090 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2700 3100 0 0 {name=Cw_x4f value=2f m=1}
+C {devices/lab_pin.sym} 2700 3070 0 0 {name=l279 lab=x4f}
+C {devices/lab_pin.sym} 2700 3130 0 0 {name=l280 lab=vss}
+T {wire load: 2 terminals} 2760 3090 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 3300 0 0 {name=Cw_boost value=3f m=1}
+C {devices/lab_pin.sym} 200 3270 0 0 {name=l281 lab=boost}
+C {devices/lab_pin.sym} 200 3330 0 0 {name=l282 lab=vss}
+T {wire load: 3 terminals} 260 3290 0 0 0.15 0.15 {}

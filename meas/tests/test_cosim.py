@@ -25,7 +25,7 @@ def pins(t, lock_rises, lock_falls, values, changes=None):
     """Every pin of the wrapper: buses held at values, from changes[bus] = (time, new value) on."""
     cols = {"ref": pwl_wave(t, 10e-9 + np.arange(80) * T_REF, 22.5e-9 + np.arange(80) * T_REF),
             "lock": pwl_wave(t, lock_rises, lock_falls)}
-    for n in ["bias_en", "cp_en", "preset", "hold", "loss"]:
+    for n in ["bias_en", "fast", "boost", "cp_en", "preset", "hold", "loss"]:
         cols[n] = const(t, 0)
     for bus, names in BUSES.items():
         cols.update(bus_columns(t, names, values[bus]))

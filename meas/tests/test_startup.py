@@ -5,8 +5,9 @@ import pytest
 
 from meas import MeasError
 from meas.cli import main
-from meas.startup import settle_time, longest_gap, longest_stop, clock_pin, final_frequency_hz, current_on_time
-from .signals import write_wrdata
+from meas.startup import (settle_time, longest_gap, stall_ratio, frequency_step, frequency_drift, lowest_fraction, clock_pin,
+                          final_frequency_hz, current_on_time)
+from .signals import write_wrdata, pwl_wave
 
 
 def trapezoid(t, period, high, rise, fall, low_v, high_v, t0=0.0):
@@ -108,44 +109,134 @@ def test_longest_gap_in_both_orders():
         assert end == pytest.approx(e[30] if first > second else e[60], abs=1e-18)
 
 
-def ramp_then_steady(stops):
-    """Gaps shrinking from 5 ns to 0.8 ns, then 0.8 ns, with a standstill added after
-    each (index, extra) in stops; the edge times."""
-    gaps = np.r_[5e-9 * 0.8 ** np.arange(9), np.full(200, 0.8e-9)]
-    for k, extra in stops:
-        gaps[k] += extra
-    return 1e-9 + np.r_[0.0, np.cumsum(gaps)]
+T_TT = 1 / 1189e6
+T_SS = 1 / 1.17e9
 
 
-def test_longest_stop_ignores_the_ramp():
-    # from edge 1, so that the ramp's first gap has one before it
-    e = ramp_then_steady([])
-    stop, end = longest_stop(e, 1)
-    assert stop == pytest.approx(0.8e-9, rel=1e-9)
-    assert longest_stop(e)[0] == pytest.approx(5e-9, rel=1e-12)
-    assert longest_gap(e)[0] == pytest.approx(5e-9, rel=1e-12)
+def from_periods(t_first, periods):
+    return t_first + np.r_[0.0, np.cumsum(periods)]
 
 
-def test_longest_stop_in_both_orders():
-    for first, second in ((3e-9, 1.5e-9), (1.5e-9, 3e-9)):
-        e = ramp_then_steady([(40, first), (120, second)])
-        stop, end = longest_stop(e, 1)
-        assert stop == pytest.approx(0.8e-9 + max(first, second), rel=1e-9)
-        assert end == pytest.approx(e[41] if first > second else e[121], abs=1e-18)
+def settling(period, count, fast=0.04, length=30.0):
+    """Periods that start `fast` short of `period` and settle to it."""
+    return period * (1 - fast * np.exp(-np.arange(count) / length))
 
 
-def test_longest_stop_from_an_edge():
-    # a ring that runs two periods, then stands still 27 ns: counted from edge 0 and from
-    # edge 1; from edge 2 on only the steady periods are left
-    gaps = np.r_[1e-9, 1e-9, 27e-9, np.full(100, 1e-9)]
-    e = np.r_[0.0, np.cumsum(gaps)]
-    assert longest_stop(e)[0] == pytest.approx(27e-9, rel=1e-12)
-    assert longest_stop(e, 2)[0] == pytest.approx(27e-9, rel=1e-12)
-    assert longest_stop(e, 3)[0] == pytest.approx(1e-9, rel=1e-9)
-    # the first gap counts when nothing comes before it
-    assert longest_stop(np.r_[0.0, 6e-9 + np.arange(50) * 1e-9])[0] == pytest.approx(6e-9, rel=1e-12)
+def test_stall_false_operating_point_fails():
+    # ss deck of the false operating point: ck at 0.0 and 1.0 ns, vring collapsed, then
+    # 28.7 ns and a ring that runs up to 4 % fast while vring recovers
+    e = np.r_[0.0, 1.0e-9, 28.7e-9 + np.r_[0.0, np.cumsum(settling(T_SS, 600))]]
+    ratio, gap, reference, end = stall_ratio(e, e[-1] + 0.5 * T_SS)
+    # the first three gaps (1.0, 27.7 and 0.82 ns) have the median 1.0 ns
+    assert gap == pytest.approx(27.7e-9, rel=1e-12)
+    assert reference == pytest.approx(1.0e-9, rel=1e-12)
+    assert ratio == pytest.approx(27.7, rel=1e-9)
+    assert end == pytest.approx(28.7e-9, rel=1e-12)
+    assert ratio > 1.5
+    assert gap / T_SS == pytest.approx(32.4, abs=0.05)
+
+
+def test_stall_common_mode_stand_still_fails():
+    # tt before the seed: ordinary periods, then 6.58 ns with the ring in common mode
+    e = from_periods(100e-9, np.r_[np.full(4, T_TT), 6.58e-9, np.full(600, T_TT)])
+    ratio, gap, reference, end = stall_ratio(e, e[-1])
+    assert gap == pytest.approx(6.58e-9, rel=1e-12)
+    assert ratio == pytest.approx(6.58e-9 / T_TT, rel=1e-9)
+    assert ratio == pytest.approx(7.82, abs=0.01)
+    assert end == pytest.approx(e[5], abs=1e-18)
+    # the same stand-still while the first periods still shrink
+    e = from_periods(100e-9, np.r_[1.30e-9, 1.10e-9, 0.98e-9, 0.92e-9, 6.58e-9, np.full(600, T_TT)])
+    ratio, _, reference, _ = stall_ratio(e, e[-1])
+    assert reference == pytest.approx(1.04e-9, rel=1e-9)
+    assert ratio == pytest.approx(6.58 / 1.04, rel=1e-9)
+
+
+def test_stall_ramping_start_passes():
+    # tt with the filtered cells: the ring comes up over about 100 periods, and its third
+    # period (2.54 ns) is longer than the two before it
+    first = np.array([2.20, 1.93, 2.54, 2.48, 2.26, 2.07]) * 1e-9
+    ramp = T_TT + (first[-1] - T_TT) * np.exp(-np.arange(1, 100) / 15.0)
+    e = from_periods(95.3e-9, np.r_[first, ramp, np.full(600, T_TT)])
+    assert ramp[-1] == pytest.approx(T_TT, rel=0.003)
+    ratio, gap, reference, end = stall_ratio(e, e[-1] + 0.9 * T_TT)
+    # 2.54 ns, the third period, against the first three periods' median of 2.20 ns
+    assert gap == pytest.approx(2.54e-9, rel=1e-12)
+    assert reference == pytest.approx(2.20e-9, rel=1e-12)
+    assert ratio == pytest.approx(2.54 / 2.20, rel=1e-9)
+    assert ratio < 1.5
+    # the same start fails once the ring stops for two final periods after it has settled
+    e = from_periods(95.3e-9, np.r_[first, ramp, np.full(300, T_TT), 3 * T_TT, np.full(300, T_TT)])
+    ratio, gap, _, _ = stall_ratio(e, e[-1])
+    assert gap == pytest.approx(3 * T_TT, rel=1e-9)
+    assert ratio == pytest.approx(3.0, rel=1e-6)
+
+
+def test_stall_clean_start():
+    e = from_periods(60e-9, np.full(700, T_TT))
+    ratio, gap, reference, _ = stall_ratio(e, e[-1] + 0.5 * T_TT)
+    assert ratio == pytest.approx(1.0, rel=1e-9)
+    assert reference == pytest.approx(T_TT, rel=1e-9)
+
+
+def test_stall_first_period_and_the_run_end():
+    # a long first period is held against the first three periods' median
+    e = from_periods(0.0, np.r_[4e-9, 1e-9, 1e-9, np.full(50, 1e-9)])
+    ratio, gap, reference, end = stall_ratio(e, e[-1])
+    assert ratio == pytest.approx(4.0, rel=1e-12)
+    assert end == pytest.approx(4e-9, abs=1e-18)
+    # a ring that stops before the run ends: the open gap counts
+    e = from_periods(0.0, np.full(300, 1e-9))
+    ratio, gap, _, end = stall_ratio(e, e[-1] + 20e-9)
+    assert ratio == pytest.approx(20.0, rel=1e-9)
+    assert end == pytest.approx(e[-1] + 20e-9, abs=1e-18)
+
+
+def test_stall_no_edges_fails():
+    for e in (np.array([]), np.array([5e-9]), np.array([1e-9, 2e-9, 3e-9])):
+        with pytest.raises(MeasError):
+            stall_ratio(e, 1e-6)
     with pytest.raises(MeasError):
-        longest_stop(e, len(e) - 1)
+        stall_ratio(np.arange(10) * 1e-9, 5e-9)
+
+
+def test_frequency_step():
+    # 3 % slow periods until 50.5 ns, then 1 ns
+    e = from_periods(0.0, np.r_[np.full(50, 1.03e-9), np.full(50, 1e-9)])
+    assert frequency_step(e, e[50] - 0.1e-9) == pytest.approx(0.03, rel=1e-9)
+    assert frequency_step(e, e[30]) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasError):
+        frequency_step(e, e[5])
+    with pytest.raises(MeasError):
+        frequency_step(e, e[-10])
+
+
+def test_frequency_drift():
+    # 1 GHz rising 0.1 % a microsecond from 500 ns
+    t = np.linspace(0, 3e-6, 300001)
+    phase = 1e9 * t + np.where(t > 0.5e-6, 0.5 * 1e9 * 1e-3 * 1e6 * (t - 0.5e-6) ** 2, 0.0)
+    e = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    assert frequency_drift(e, 1e-6, 100) == pytest.approx(1e-3 * 1e6, rel=2e-3)
+    with pytest.raises(MeasError):
+        frequency_drift(e, e[-150], 100)
+
+
+def test_lowest_fraction():
+    # vring of the false operating point: 1.49 V, 22 mV within 2 ns, 1.16 V at the end
+    t = np.linspace(0, 200e-9, 20001)
+    v = np.interp(t, [0, 2e-9, 28e-9, 120e-9, 200e-9], [1.49, 0.022, 0.04, 1.16, 1.16])
+    low, t_low = lowest_fraction(t, v, 0.0, 150e-9)
+    assert low == pytest.approx(0.022 / 1.16, rel=1e-9)
+    assert t_low == pytest.approx(2e-9, abs=1e-18)
+    assert 100 * low < 50
+    # a level below the final one before t0 is left out
+    v = np.interp(t, [0, 9e-9, 10e-9, 55e-9, 60e-9, 65e-9, 200e-9], [0.3, 0.3, 1.0, 1.0, 0.55, 1.0, 1.0])
+    low, t_low = lowest_fraction(t, v, 10e-9, 150e-9)
+    assert low == pytest.approx(0.55, rel=1e-9)
+    assert t_low == pytest.approx(60e-9, abs=1e-18)
+    with pytest.raises(MeasError):
+        lowest_fraction(t, -v, 10e-9, 150e-9)
+    with pytest.raises(MeasError):
+        lowest_fraction(t, v, 10e-9, 300e-9)
 
 
 def test_longest_gap_regular_clock():
@@ -211,8 +302,10 @@ def test_cli_startup(tmp_path, capsys):
     for line in capsys.readouterr().out.splitlines():
         k, v = line.split("=")
         got[k.strip()] = float(v)
-    assert got["stall_ns"] == pytest.approx(20.0, abs=0.01)
-    assert got["stall_end_ns"] == pytest.approx(rises[31] * 1e9, abs=0.01)
+    assert got["stall_gap_ns"] == pytest.approx(20.0, abs=0.01)
+    assert got["stall_ratio"] == pytest.approx(25.0, abs=0.01)
+    assert got["stall_end_ns"] == pytest.approx((rises[31] - 5e-9) * 1e9, abs=0.01)
+    assert got["gap_max_periods"] == pytest.approx(25.0, abs=0.01)
     assert got["first_edge_ns"] == pytest.approx(5.0, abs=0.01)
     assert got["f_final_mhz"] == pytest.approx(1250.0, rel=1e-6)
     # the last window holding the gap ends 8 periods after it
@@ -244,11 +337,52 @@ def test_cli_startup_supply(tmp_path, capsys):
     assert got["on_ns"] == pytest.approx(94.2, abs=0.01)
     assert got["edges_before_on"] == 3
     assert got["first_edge_ns"] == pytest.approx(99.0, abs=0.01)
-    assert got["stall_ns"] == pytest.approx(2.5, abs=0.01)
+    assert got["stall_gap_ns"] == pytest.approx(2.5, abs=0.01)
+    assert got["stall_ratio"] == pytest.approx(2.5 / 0.8, abs=0.01)
+    assert got["gap_max_ns"] == pytest.approx(2.5, abs=0.01)
+    # counted from the first crawling edge, the 31 ns before the ring reads against 30 ns ones
     assert main(args) == 0
     got = dict((k.strip(), float(v)) for k, v in (x.split("=") for x in capsys.readouterr().out.splitlines()))
-    assert got["stall_ns"] == pytest.approx(31.0, abs=0.01)
+    assert got["gap_max_ns"] == pytest.approx(31.0, abs=0.01)
+    assert got["stall_ratio"] == pytest.approx(2.5 / 0.8, abs=0.01)
     assert got["edges_before_on"] == 0
+
+
+def test_cli_startup_release_and_vring(tmp_path, capsys):
+    # 3 % slow at 1189 MHz until fast falls, then on frequency; vring at 0.3 V until the
+    # first edge, then 1.0 V with one dip to 0.55 V at 60 ns
+    T = T_TT
+    slow = 200
+    rises = from_periods(10e-9, np.r_[np.full(slow, 1.03 * T), np.full(500, T)])
+    t_release = rises[slow] - 0.3 * T
+    dt = 5e-12
+    t = np.arange(0, rises[-1] + 0.6 * T, dt)
+    ck = pwl_wave(t, rises, rises + 0.5 * T)
+    fast = np.interp(t, [0, t_release - 50e-12, t_release + 50e-12, t[-1]], [1.8, 1.8, 0.0, 0.0])
+    vring = np.interp(t, [0, 9e-9, 10e-9, 55e-9, 60e-9, 65e-9, t[-1]], [0.3, 0.3, 1.0, 1.0, 0.55, 1.0, 1.0])
+    path = tmp_path / "st.txt"
+    write_wrdata(path, t, {"v(ck)": ck, "v(out)": ck, "v(fast)": fast, "v(vring)": vring})
+    assert main(["startup", str(path), "--ck", "v(ck)", "--out", "v(out)", "--level", "0.9", "--vdd", "1.8",
+                 "--t0", "5e-9", "--vring", "v(vring)", "--fast", "v(fast)", "--count", "300e-9"]) == 0
+    got = dict((k.strip(), float(v)) for k, v in (x.split("=") for x in capsys.readouterr().out.splitlines()))
+    assert got["f_final_mhz"] == pytest.approx(1189.0, rel=1e-4)
+    assert got["fast_release_ns"] == pytest.approx((t_release - 5e-9) * 1e9, abs=0.01)
+    assert got["release_step_pct"] == pytest.approx(3.0, abs=0.01)
+    # the last 8-period window with two slow periods (0.74 % slow) ends 6 edges after the step
+    assert got["settle_ns"] == pytest.approx((rises[slow + 6] - 5e-9) * 1e9, abs=0.01)
+    assert got["vring_low_pct"] == pytest.approx(55.0, abs=0.01)
+    assert got["vring_low_ns"] == pytest.approx(55.0, abs=0.01)
+    assert got["stall_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert got["drift_pct_per_us"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_cli_startup_no_edge_fails(tmp_path, capsys):
+    t = np.arange(0, 2e-6, 1e-10)
+    path = tmp_path / "flat.txt"
+    write_wrdata(path, t, {"v(ck)": np.full_like(t, 0.1), "v(out)": np.zeros_like(t)})
+    assert main(["startup", str(path), "--ck", "v(ck)", "--out", "v(out)", "--level", "0.9", "--vdd", "1.8",
+                 "--t0", "5e-9"]) == 1
+    assert "did not run" in capsys.readouterr().err
 
 
 def test_cli_startup_garbled(tmp_path, capsys):

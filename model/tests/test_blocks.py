@@ -8,7 +8,10 @@ import pytest
 
 from model import Loop, ModelError
 from model.codes import search_counts, trim_codes
-from model.blocks import read_inputs, fit_bands, locked_band, pump_currents, sweep, worst
+from model.blocks import read_inputs, fit_bands, kept_bands, locked_band, pump_currents, sweep, worst
+from model.coldstart import PACKAGE_PATH, read_package
+
+PACKAGE = read_package(PACKAGE_PATH)
 
 F_REF = 40e6
 WINDOW = (0.42, 1.38)
@@ -128,6 +131,31 @@ def test_locked_band_is_nearest_at_vpreset(tmp_path, order):
         locked_band(bands, 3e9, VPRESET)
 
 
+# Counts at vpreset of this comb over M = 32: at N = 30 band 4 29.37, band 5 32.90, band 6
+# 36.84; at N = 28 band 4 31.47, band 5 35.25, band 6 39.48. Each probe reads its floor or one
+# either side.
+@pytest.mark.parametrize("n,pairs", [
+    # band 4 slow, band 6 fast, band 5 within one count of M and nearer than band 4
+    (30, [(28, 5), (29, 5), (30, 5)]),
+    # band 4 reads 30 or 31 (slow, to 6, then 5) or 32 (fast, to 2, then 3, then 4 counted);
+    # band 5 reads 34 to 36: 30 against 34 is a tie and keeps band 5, the last probed
+    (28, [(30, 4), (30, 5), (31, 4), (32, 4)]),
+])
+def test_kept_bands_by_hand(tmp_path, n, pairs):
+    print(f"bands the search keeps at N = {n}, ties included")
+    scalars, tables = read_inputs(write(tmp_path, input_lines()))
+    bands = fit_bands(tables["osc"], DVPROP, WINDOW)
+    assert kept_bands(bands, band_f0(4), n, F_REF, VPRESET, PACKAGE) == pairs
+
+
+def test_kept_bands_unmeasured_band_raises(tmp_path):
+    print("the search probes a band that is not measured")
+    scalars, tables = read_inputs(write(tmp_path, input_lines(bands=[3, 4, 5])))
+    bands = fit_bands(tables["osc"], DVPROP, WINDOW)
+    with pytest.raises(ModelError, match="not measured"):
+        kept_bands(bands, band_f0(4), 30, F_REF, VPRESET, PACKAGE)
+
+
 def test_pump_currents(tmp_path):
     print("pump means and mismatch")
     scalars, tables = read_inputs(write(tmp_path, input_lines()))
@@ -149,22 +177,25 @@ def test_pump_currents(tmp_path):
 def test_sweep_worst_cases(tmp_path):
     print("sweep over N and the window against loops built here")
     scalars, tables = read_inputs(write(tmp_path, input_lines()))
-    cases = sweep(scalars, tables)
+    cases = sweep(scalars, tables, PACKAGE)
     bands = fit_bands(tables["osc"], DVPROP, WINDOW)
     expected = []
     for n in range(20, 31):
-        band = locked_band(bands, n * F_REF, VPRESET)
         # the count floor(32 f4 / (N f_ref)) and one either side
         count = int(32 * band_f0(4) / (n * F_REF))
         assert search_counts(band_f0(4), n, F_REF) == [count - 1, count, count + 1]
-        for c in (count - 1, count, count + 1):
+        kept = kept_bands(bands, band_f0(4), n, F_REF, VPRESET, PACKAGE)
+        assert {c for c, _ in kept} == {count - 1, count, count + 1}
+        for c, code in kept:
+            band = bands[code]
             code_i, code_p = trim_codes(c)
             for vint in GRID:
                 loop = Loop(k_int=K_INT, k_prop=k_prop(band.code, vint), i_int=unit_current(code_i, vint),
                             i_prop=5 * unit_current(code_p, VREF), c_int=C_I, r_prop=R_P, c_prop=C_P,
                             n=n, f_ref=F_REF)
-                expected.append((loop.bandwidth(), loop.phase_margin(), n, band.code, vint))
-    assert len(cases) == len(expected) == 3 * 11 * len(GRID)
+                expected.append((loop.bandwidth(), loop.phase_margin(), n, band.code, vint, c))
+    assert len(cases) == len(expected) >= 3 * 11 * len(GRID)
+    assert {(c["n"], c["count"], c["band"]) for c in cases} == {(e[2], e[5], e[3]) for e in expected}
     low = min(expected)
     high = max(expected)
     assert worst(cases, "bw_hz", min)["bw_hz"] == pytest.approx(low[0], rel=1e-4)

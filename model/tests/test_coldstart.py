@@ -58,7 +58,7 @@ def inputs(f_preset=lambda band: 800e6 * 1.07 ** band, c_prop=C_P):
 def test_package_read_from_the_rtl():
     print("read the controller's package")
     assert PACKAGE["BIAS_CYCLES"] == 20 and PACKAGE["COUNT_M"] == 32 and PACKAGE["LOCK_OK_CYCLES"] == 16
-    assert PACKAGE["SETTLE_CYCLES"] == 8 and PACKAGE["BAND_FIRST"] == 4 and PACKAGE["ACQUIRE_WINDOWS"] == 5
+    assert PACKAGE["SETTLE_CYCLES"] == 8 and PACKAGE["BAND_FIRST"] == 4 and PACKAGE["ACQUIRE_CYCLES"] == 160
 
 
 @pytest.mark.parametrize("change,message", [
@@ -83,15 +83,21 @@ def test_package_missing_file_raises(tmp_path):
 
 # Search: the RTL's edges by hand. Enable before edge 0; edges 1 and 2 synchronise the reset;
 # edge 3 leaves RESET; BIAS's 20 cycles end at edge 23; hold loads at 24 and is released at
-# 26; each probe settles 8 cycles and counts 32, so the counts end at 66, 106, 146 and 186.
+# 26; each probe settles 8 cycles and counts 32, so the counts end at 66, 106, 146 and 186,
+# and ACQUIRE begins one edge later, after the band and the codes load.
 @pytest.mark.parametrize("counts,band,edge", [
-    ([48, 41, 39, 36], 0, 186),     # fast, fast, fast: band 0 probed, nearer than band 1
-    ([48, 41, 38, 26], 1, 186),     # band 0 as far as band 1: a tie keeps band 1
-    ([32, 28, 30], 4, 146),         # 32 reads fast; band 3 slow, band 4 nearer
-    ([20, 26, 29], 7, 146),         # slow to band 7, which has no band above
-    ([20, 40, 31], 5, 146),         # band 6 fast, band 5 slow and nearer than 6
-    ([40, 33, 31], 1, 146),         # bands 2 and 1 both one count off: a tie keeps band 1
-    ([40, 33, 34, 31], 0, 186),     # band 1 fast, so band 0 is counted and nearer
+    ([48, 41, 39, 36], 0, 187),     # fast, fast, fast: band 0 probed, nearer than band 1
+    ([48, 41, 38, 26], 0, 187),     # band 0 as far as band 1: a tie keeps band 0, the last probed
+    ([48, 41, 33, 31], 0, 187),     # bands 1 and 0 one count off either way: band 0, the last probed
+    ([48, 41, 34, 31], 0, 187),     # band 0 nearer
+    ([48, 41, 33, 30], 1, 187),     # band 1 nearer
+    ([32, 28, 30], 4, 147),         # 32 reads fast; band 3 slow, band 4 nearer
+    ([20, 26, 29], 7, 147),         # slow to band 7, which has no band above
+    ([20, 40, 31], 5, 147),         # band 6 fast, band 5 slow and nearer than 6
+    ([40, 33, 31], 1, 147),         # bands 2 and 1 both one count off: a tie keeps band 1, the last probed
+    ([31, 36, 33], 5, 147),         # bands 4 and 5 one count off either way: band 5, the last probed
+    ([31, 36, 34], 4, 147),         # band 4 nearer than the last probed
+    ([40, 33, 34, 31], 0, 187),     # band 1 fast, so band 0 is counted and nearer
 ])
 def test_search_edges_by_hand(counts, band, edge):
     print(f"search on counts {counts}")
@@ -127,15 +133,16 @@ def test_cold_start_search_matches_the_rtl_sequence():
             assert math.floor(exact) <= count <= math.floor(exact) + 1
 
 
-# Lock rule: a loop at rest from ACQUIRE locks at the first window end at least
-# LOCK_OK_CYCLES + 1 edges on (ok_run counts the judgement of two edges before, and
-# ok_long needs it at 16 on the edge before), so after M = 32 edges, 17 with M = 17, 24 with
-# M = 8 and 32 with M = 16.
+# Lock rule: a loop at rest from ACQUIRE starts its quiet run on the first edge after the
+# entry, which restarts the count window there, and locks at the first window end at least
+# LOCK_OK_CYCLES + 1 edges on (ok_run counts the judgement of two edges before, and ok_long
+# needs it at 16 on the edge before): 1 + M edges with M = 32, 17 or 16, and 1 + 2 M = 17 with
+# M = 8.
 def lock_point(n, band, f_preset):
     return VPRESET + (n * F_REF - f_preset(band)) / K_INT
 
 
-@pytest.mark.parametrize("m,edges", [(32, 32), (17, 17), (8, 24), (16, 32)])
+@pytest.mark.parametrize("m,edges", [(32, 33), (17, 18), (8, 17), (16, 17)])
 def test_loop_at_rest_locks_after_the_window_rule(m, edges):
     print(f"loop at rest, M = {m}")
     f_preset = lambda band: 800e6 * 1.07 ** band
@@ -185,9 +192,10 @@ def test_target_out_of_reach_never_locks():
     scalars, tables = inputs(lambda band: 300e6 + 10e6 * band)
     case = ColdStart(scalars, tables, PACKAGE, 30, t_err=T_ERR).run()
     assert not case.locked and case.reason == "no lock within 20.0 us"
-    # Each attempt: 3 probes end 123 edges after the search starts, then 5 windows of 32
-    assert [a["start_edge"] for a in case.attempts] == [23, 306, 589]
-    assert [a["acquire_edge"] for a in case.attempts] == [146, 429, 712]
+    # Each attempt: 3 probes end 123 edges after the search starts, ACQUIRE begins an edge
+    # later and times out 160 edges after that
+    assert [a["start_edge"] for a in case.attempts] == [23, 307, 591]
+    assert [a["acquire_edge"] for a in case.attempts] == [147, 431, 715]
     assert all(a["band"] == 7 for a in case.attempts)
 
 

@@ -12,8 +12,10 @@ and the SPICE levels above them), its benches, its measurement code, its control
 with a self-checking Icarus bench and a Verilator co-simulation with the transistor
 cells) and its phase-domain model (bandwidth, phase margin, the reference step, the cold
 start to the lock flag and the random jitter by source, from the blocks measured at each
-corner). The controller's flow and the layout are not built yet, and the jitter misses its
-limit: the ring's current carries the bias's noise through unfiltered mirrors.
+corner). The ring's current comes through filtered mirrors, which the controller's `boost`
+and `fast` outputs charge at the start, so the jitter meets its limit with margin. The
+controller's flow and the layout are not built yet, and the ring still follows its supply
+at about 200 MHz/V against the plan's 60 MHz/V.
 
 ## Block diagram
 
@@ -28,47 +30,53 @@ limit: the ring's current carries the bias's noise through unfiltered mirrors.
             │ swallow_ctr (S)│──────────►│ → phase_mux (Gray tree)          │
             └────────────────┘           └──────────────────────────────────┘
  bias (beta multiplier with start-up): reference currents, vref, vpreset
+ controller: bias_en, boost and fast (filter bypass), preset, band, pump codes, P and S
 ```
 
 ## Results
 
-The rows of bench loop and bench model below are from `signoff sim` at the five corners
-on commit 529e93e, the pumps of 4 bits with their codes trimmed from the search's first
-count (ss_cold's loop rows from 97d1388, whose bench loop fits the transistor run's rest from its third cycle), and the lock time from bench model on
-a300775. The rows of the oscillator, the divider, lockdet and outbuf are from `signoff sim`
-at the five corners on 1fb3ad3, whose cells those benches simulate unchanged; the `.ci/run`
-on a clean clone of e67f830 gave the same figures, and the mismatch figures further down
-come from it. The rows still open are jitter (see below) and the flow's rows, on the
-open list, `signoff/pending`, with every other open item. All cells
-are schematics with estimated wire loads; nothing is drawn yet.
+The cells changed in this revision (filtered vtoi and band_dac with vtoi's mirrors at 2 µm,
+the fast start's diode banks, bias's boost), so each row names the run it comes from. The
+rows of bench osc, bench startup and bench model are from `signoff sim` at the five
+corners on 618fed3 (bench osc at tt on c44795e, the same cells but for the width of the
+bypass switches, which bench osc holds open). The divider rows are from bench prescaler at
+tt on 6ec723d (its divider decks stepping at most T/25), prescaler_top at ff on 618fed3 and,
+at the other corners, from 1fb3ad3's unfiltered cells; the loop rows are from bench loop at
+the five corners on c59a844 (the pre-run from a settled filter). CI runs every row again at every
+corner. The rows still open are the supply pushing and the flow's rows, on the open list,
+`signoff/pending`, with every other open item. All cells are schematics with estimated
+wire loads; nothing is drawn yet.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output range, low (`range_low`) | ≤ 800 MHz | 544 | 510 | 597 | 446 | 687 |
-| Output range, high (`range_high`) | ≥ 1200 MHz | 1648 | 1359 | 2063 | 1388 | 1873 |
-| Band overlap (`band_overlap`) | ≥ 1 % | 35.9 | 30.8 | 40.4 | 41.0 | 29.8 |
+| Output range, low (`range_low`) | ≤ 800 MHz | 560 | 527 | 617 | 467 | 686 |
+| Output range, high (`range_high`) | ≥ 1200 MHz | 1685 | 1390 | 2113 | 1434 | 1885 |
+| Band overlap (`band_overlap`) | ≥ 1 % | 36.0 | 30.7 | 40.4 | 40.9 | 30.6 |
 | Divider, 1000 cycles at 1.2 GHz (`divider_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divider at the top search probe (`divider_search_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divide-by-2 stages at 1.15 f_ring_max (`divider_headroom`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 4.7 | 1.2 | 8.3 | 21.4 | 1.1 |
+| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 1.5 | 0.25 | 1.9 | 2.8 | 1.7 |
 | Count errors, transistor run (`lock_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong corrections, transistor run (`lock_correction`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Static phase error (`static_phase_error`), ps | ≤ 120 | 6.9 | 29.8 | 9.4 | 24.4 | 11.1 |
-| Reference spur (`reference_spur`), dBc | ≤ −33 | −52.0 | −55.9 | −45.3 | −59.2 | −56.0 |
-| Power at 1.2 GHz (`power`), mW | ≤ 14 (tt) | 6.22 | 5.43 | 7.18 | 5.29 | 7.53 |
-| Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.4 | 2.9 | 18.3 | 8.6 | 10.2 |
+| Static phase error (`static_phase_error`), ps | ≤ 120 | 2.3 | 14.7 | 11.4 | 14.6 | 4.3 |
+| Reference spur (`reference_spur`), dBc | ≤ −33 | −49.9 | −54.5 | −43.6 | −49.7 | −57.9 |
+| Power at 1.2 GHz (`power`), mW (plan 7 at tt) | ≤ 14 (tt) | 6.59 | 5.47 | 7.98 | 5.37 | 8.23 |
+| Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.4 | 3.3 | 16.4 | 9.0 | 7.5 |
+| Supply pushing at 1.2 GHz (`supply_pushing`, project row), MHz/V, open | ≤ 60 | 202.2 | 199.5 | 237.2 | 251.3 | 179.3 |
 | Lock detector window (`lockdet_window`, project row), ns | 0.7 to 1.4 | 0.99 | 1.09 | 0.90 | 1.25 | 0.84 |
 | vprop pole (`vprop_pole`, project row), MHz | ≥ 10.4 (tt, ss) | 22.5 | 16.8 |  |  |  |
-| Clock pin's duty (`out_duty`, project row), % | 45 to 55 | 49.6 | 47.9 | 49.5 | 48.9 | 52.8 |
-| Clock pin's swing (`out_swing`, project row), V | ≥ 1.54 | 1.82 | 1.67 | 1.92 | 1.71 | 1.89 |
-| Oscillator start (`osc_start`, project row), periods | ≤ 2 | 1.59 | 1.00 | 1.20 | 1.82 | 1.00 |
-| Bandwidth, lowest (`bandwidth_low`), MHz (model) | ≥ 1.3 | 1.68 | 1.43 | 1.87 | 1.77 | 1.48 |
-| Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.48 | 2.12 | 2.75 | 2.51 | 2.26 |
-| Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.3 | 61.2 | 64.0 | 59.6 |
-| Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.05 | 7.05 | 7.05 | 6.25 | 7.05 |
-| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`), ps rms (model, estimate) | ≤ 15 (ss) | 46.2 | 53.8 | 47.4 | 51.5 | 48.5 |
-| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.2 | 6.2 | 5.0 | 8.4 | 4.3 |
-| Controller bench (`logic_bench`), failed cases of 30 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt; `signoff sim` on 30ae4d3) | | | | |
+| Clock pin's duty (`out_duty`, project row), % | 45 to 55 | 49.6 | 47.7 | 49.5 | 48.8 | 52.7 |
+| Clock pin's swing (`out_swing`, project row), V | ≥ 1.54 | 1.81 | 1.65 | 1.92 | 1.69 | 1.90 |
+| Oscillator start, largest gap over the median of the periods before it (`osc_start`, project row) | ≤ 1.5 | 1.24 | 1.05 | 1.28 | 1.10 | 1.07 |
+| Settle margin to the first count (`osc_settle`, project row), ns | ≥ 0 | 224.5 | 193.3 | 98.5 | 98.8 | 199.3 |
+| vring's lowest from the first edge (`vring_hold`, project row), % | ≥ 50 | 84.7 | 78.0 | 89.9 | 88.7 | 66.3 |
+| Bandwidth, lowest (`bandwidth_low`), MHz (model) | ≥ 1.3 | 1.63 | 1.42 | 1.88 | 1.81 | 1.48 |
+| Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.52 | 2.05 | 2.71 | 2.61 | 2.21 |
+| Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.1 | 60.9 | 63.9 | 58.6 |
+| Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.08 | 6.95 | 6.68 | 6.78 | 6.85 |
+| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.38 | 7.64 | 7.88 | 6.69 | 8.38 |
+| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.5 | 6.0 | 6.5 | 4.6 | 4.2 |
+| Controller bench (`logic_bench`), failed cases of 34 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt; `signoff sim` on c44795e) | | | | |
 
 The bandwidth rows are bench model's estimates over N = 20 to 30, the control window and
 every count the search's first probe can read (the count ±1), from the corner's block
@@ -81,43 +89,56 @@ enable to the lock flag with the controller's own parameters (`rtl/falix_pkg.sv`
 over N = 20 to 30 and eight positions of the band comb within a band step.
 
 The jitter row is bench model's estimate at N = 30's lock point (`signoff sim` on
-08188c3): `.noise` of bias, vtoi, band_dac and R_P into the ring's current, of both pumps
+618fed3): `.noise` of bias, vtoi, band_dac and R_P into the ring's current, of both pumps
 while on (weighted by the reset width), and the ring's own devices through its impulse
 sensitivity function from 24 charge kicks in one transient, closed through the loop and
-integrated from 10 kHz to 20 MHz. At ss the ring's current carries 2.6e-10 A/√Hz at 1 MHz,
-so bias (44.2 ps) and vtoi (30.0 ps) set it; the ring's devices give 3.1 ps, the pumps 2.8
-and 2.4 ps and R_P 1.1 ps. The filtered mirrors of review R21 cut that current noise about
-sevenfold in bench osc but are not in this tree (they missed `osc_start`); the row stays
-open (note on the model's jitter).
+integrated from 10 kHz to 20 MHz. vtoi's and band_dac's mirror gates sit behind filters
+with a corner near 5 kHz, and vtoi's mirrors are 2 µm long, so at ss the ring's current
+carries 2.8e-11 A/√Hz at 1 MHz (bench osc). Of the 7.64 ps at ss, vtoi gives 5.35 ps, the
+ring's devices 3.08, the integral and proportional pumps 2.78 and 2.38, bias 2.00,
+band_dac 1.42 and R_P 0.93 ps (53.8 ps with unfiltered mirrors on 08188c3). vtoi's own
+devices still set the largest share, above the plan's 4 ps for vtoi, band_dac and bias
+together.
+
+The filters hold their gates for about 20 µs, so they must be charged before the search
+counts. The controller raises `boost` and `fast` with bias_en. While `boost` is high, bias
+sinks four times vtoi's and band_dac's reference currents into diode banks four times
+larger; it falls after 14 reference cycles, and `fast` opens the filters' bypass after 24,
+four cycles before the first count window (`rtl/falix_pkg.sv`, note on the fast start).
+Bench startup runs this sequence from bias_en at every corner: the ring is within 0.5 %
+of its final frequency 98.5 to 224.5 ns before the first count, and the release leaves it
+−0.09 to +1.04 % from the frequency its filters settle to.
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 `model_agreement` is the largest difference, over the 99 reference cycles after the
 settling run's 1 ns reference step, between the run's fb − ref (less its rest error)
 and the sampled loop model of the same pumps, filter and oscillator gains, in % of the
-step (`signoff sim` of bench loop at the five corners on 1f70bce; the other figures of
-those runs match the table's).
+step (`signoff sim` of bench loop at the five corners on c59a844, the runs of the table).
 
-The divider under mismatch (`divider_count_mismatch`, `swallow_window`, 8 samples each
-at tt and ss, from the `.ci/run` on a clean clone of e67f830):
+The divider under mismatch (`divider_count_mismatch`, `swallow_window`):
 
-- tt: miscounts 0 in every sample; window margin mean 254.3 ps, σ 3.6 ps, mean − 3σ 243.6 ps over 8 samples
-- ss: miscounts 0 in every sample; window margin mean 134.9 ps, σ 2.7 ps, mean − 3σ 126.8 ps over 8 samples
+- tt: miscounts 0 in both samples; window margin mean − 3σ 242.1 ps over 2 samples
+  (`signoff sim` with 2 samples on 6ec723d, the filtered cells)
+- ss: miscounts 0 in every sample; window margin mean 134.9 ps, σ 2.7 ps, mean − 3σ 126.8 ps
+  over 8 samples (the `.ci/run` on a clean clone of e67f830, the unfiltered cells)
 
 Each run tunes the ring in the lock deck's own netlist, so every lock deck of those
 samples ran at 1197.3 to 1208.4 MHz (note on the prescaler's lock frequency under
 mismatch).
 
-The whole loop on transistors (`make loop`, bench `loop_whole` on 97d1388, device bypass
+The whole loop on transistors (`make loop`, bench `loop_whole` on 97d1388's unfiltered cells, device bypass
 off) locked at all five corners from vpreset on the band the search keeps, with the codes
 the controller trims: within 100 ps of the reference 1.6 to 2.8 µs after the release, 0.3
 to 4.6 ppm and a static phase error of 1.3 to 24.1 ps over the last microsecond. The model's
 response to its 1 ns reference step lies within 3.7 to 5.5 % of the step of the run's
-(doc/runs). The controller's co-simulation (Verilator in ngspice, bench logic on 30ae4d3)
+(doc/runs). `make loop` now starts with the controller's `boost` and `fast` sequence and
+releases the loop where the first count would start; it has not been run on the filtered
+cells. The controller's co-simulation (Verilator in ngspice, bench logic on c44795e)
 with the transistor bias, PFD, pumps, filter, lockdet and vmon and a behavioural
-oscillator locked N = 30 at tt 6.05 µs after the reset's release, with one up and one dn
+oscillator locked N = 30 at tt 6.30 µs after the reset's release, with one up and one dn
 pulse each cycle and no slip over the 126 cycles after the flag and a static error of
-7.4 ps. The settling run of bench loop at tt (`signoff sim` on 529e93e), from vpreset on
+5.9 ps. The settling run of bench loop at tt (`signoff sim` on 529e93e), from vpreset on
 band 4, the band its search deck picked, with the 1 ns reference step at 4 µs:
 
 ![lock transient at tt](doc/plots/lock_tt.png)
@@ -141,7 +162,7 @@ Two commands set everything up and run on a fresh machine:
     make test        # measurement and model tests, then signoff run signoff/falix.toml
 
 `make loop` runs bench `loop_whole`: every leaf cell on transistors, from a preset band
-and vint with a 1 ns reference step, for 5 µs. It takes about 45 minutes of one core and
+and vint with a 1 ns reference step, to 6.5 µs. It takes about 45 minutes of one core and
 prints ngspice's progress, then the frequency error, the static phase error and its CPU
 time. The record of its runs is in `doc/runs/`.
 
@@ -169,19 +190,23 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 
 | Bench | What one run simulates | CPU min a run | Budget |
 |---|---|---|---|
-| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise | 1.5 to 2.1 | 2 |
-| prescaler | a trim deck, then 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3) with the bias cell, and a bypass-off quadrature tail | 12.4 to 15.6 (11.9 to 16.3 with the samples, CI of e67f830) | 5 |
-| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max | 4.5 to 4.9 | 2 |
+| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 2.2 to 2.6 (signoff sim, 618fed3) | 2 |
+| prescaler | a trim deck, then 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3) with the bias cell, and a bypass-off quadrature tail | 9.9 to 10.6 at tt with 2 samples (signoff sim, 6ec723d, beside up to seven other runs); 16.2 to 18.8 before the T/25 step (CI of 80e6173) | 5 |
+| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max | 4.5 to 4.9; 5.8 at ff (signoff sim, 618fed3) | 2 |
 | lockdet | the lock detector's window at both inputs | 0.5 to 0.6 | |
-| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, 20 reference cycles on transistors | 9.6 to 11.0 (signoff sim, 529e93e and 97d1388) | 5 |
+| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 14.5 to 16.0 (signoff sim, c59a844, six runs at once) | 5 |
 | cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole | 6.7 at tt (529e93e), 9.7 at ss_cold (fe67eba) | |
-| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 6.5 to 6.6 at tt and ss (signoff sim, 5b1d80c) | 5 |
-| logic | the controller's Icarus bench, 30 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 7.8 (signoff sim, 30ae4d3) | |
-| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz | 2.3 to 3.0 | |
+| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 7.9 to 9.5 (signoff sim, 618fed3) | 5 |
+| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 11.6 (signoff sim, c44795e) | |
+| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.9 to 5.7 (signoff sim, 618fed3) | |
 
-The CPU minutes are the range over the five corners of `signoff sim` with eight runs
-at once, on 1fb3ad3 unless the table names another commit; this session's runs shared
-the machine with up to twelve others, which inflates them. `.ci/run` runs eight bench runs at once. On a clean clone of 50ff10c
+The CPU minutes are the range over the five corners of `signoff sim`, on 1fb3ad3 unless
+the table names another commit; the runs on 618fed3 shared the machine with up to nine
+others, which inflates them. Bench prescaler's time limit is 25 minutes until a whole CI
+run shows the T/25 step's time, over the plan's 20 (open list). `.ci/run` runs eight bench
+runs at once. On a clean clone of 80e6173 its test step took 94 minutes (5649 s) and failed:
+tt sample 1 of bench prescaler and bench loop at ff and ss_cold, which 6ec723d, c1732b7 and
+c59a844 fix, and its time, over the plan's 90. On a clean clone of 50ff10c
 it took 76 minutes (4552 s) on 8 cores, with a verdict of SIGNOFF OPEN (jitter and the
 flow's three rows open) and the three planted faults caught; there bench prescaler's runs
 took 13.3 to 16.6 CPU minutes, inside its 20-minute limit, loop's 9.0 to 10.5, model's

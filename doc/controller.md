@@ -18,6 +18,8 @@ The core pins match `falix_core`'s controller ports.
 | rdata[15:0] | out | register read, selected by addr |
 | lock | out | lock flag |
 | bias_en | out | bias cell enable |
+| fast | out | bypass of vtoi's and band_dac's gate filters, high for FAST_CYCLES from bias_en's rise |
+| boost | out | four times the reference currents into larger diode banks, high for BOOST_CYCLES from bias_en's rise |
 | cp_en | out | enable of both pumps |
 | preset | out | holds vint at vpreset |
 | band[2:0] | out | oscillator band |
@@ -93,28 +95,37 @@ hold through ACQUIRE and LOCKED.
 ```
 RESET ──► BIAS ──(20 cycles)──► SEARCH ──(band chosen)──► ACQUIRE ──(lock test)──► LOCKED
                                   ▲  ▲                      │                        │
-                                  │  └──(5 windows, retry)──┘                        │
+                                  │  └─(160 cycles, retry)──┘                        │
                                   │                         └──(3rd retry)──► FAIL   │
                                   └──── LOST ◄──(count, phase, vmon or watchdog)─────┘
   any state but RESET and BIAS ──(write of N or an override)──► SEARCH
   state code 7 ──► RESET
 ```
 
-- RESET: everything off, preset on, hold on. One cycle after reset, bias_en rises.
+- RESET: everything off, preset on, hold on. One cycle after reset, bias_en rises, and
+  fast and boost with it.
 - BIAS: waits for the bias cell and the ring to settle, pumps off, vint held at vpreset.
+  boost falls BOOST_CYCLES after bias_en's rise, so the filtered gates settle back at the
+  normal currents through the closed bypass, and fast falls FAST_CYCLES after it, before the
+  search's first count window. Both rise again only with bias_en after a reset.
 - SEARCH: raises hold, loads P, S and the first band one cycle later, and releases hold
-  after two more cycles. Each probe then sets a band, waits 8 cycles
-  and counts fb over M = 32 cycles. The probes are band 4, then two bands up or down,
-  then one. A count below M means the band is slow. The search keeps every count and ends
-  on whichever of the last band and its neighbour on the side the last count pointed to
-  counted nearer M (a tie keeps the last band). Only when that neighbour is band 0 it has
-  not been counted yet, and a fourth probe counts it. The first probe's count is kept as
-  C4. In the cycle after the last count the band and the pump codes are loaded.
-- ACQUIRE: preset off, pumps on, count windows back to back. The loop locks at the end of
-  a window that reads M ± 1 when phase_ok has held for the last 16 cycles and vint lies
-  inside vmon's trip points. A settling loop's phase errors are normal here, so only the
-  timeout acts: five windows without lock go back to SEARCH, and the third retry ends in
-  FAIL.
+  after two more cycles. Each probe then sets a band, waits 8 cycles and counts fb over
+  M = 32 cycles. The probes are band 4, then two bands up or down, then one. A count below
+  M means the band is slow. The search keeps every count and ends on whichever of the last
+  band and its neighbour on the side the last count pointed to counted nearer M. A tie
+  keeps the last band probed, with no further count. Only when that neighbour is band 0 it
+  has not been counted yet, and a fourth probe counts it, so a tie there keeps band 0. The
+  first probe's count is kept as C4. In the cycle after the last count the band and the
+  pump codes are loaded.
+- ACQUIRE: preset off, pumps on. A count window of M cycles starts on entry, follows the
+  last one back to back, and starts afresh on the cycle where a run of cycles with phase_ok
+  held begins, once a run. The loop locks at the end of a window that reads M ± 1 when
+  phase_ok has held for the last 16 cycles and vint lies inside vmon's trip points, so the
+  flag comes one window after the loop goes quiet. A settling loop's phase errors are
+  normal here, so only the timeout acts. It runs on a counter of its own from the entry,
+  which no restart of the window holds off, and after 160 cycles without lock sends the
+  controller back to SEARCH with a retry. The third retry ends in FAIL. A window that
+  locks on the timeout's own cycle gives lock.
 - LOCKED: lock is high. The loss tests are armed on entry: a window off by 2 or more
   counts, phase_ok failing twice in 8 cycles, vlow or vhigh, or the fb watchdog. Any of
   them goes to LOST, which sets the sticky loss bit and searches again.
@@ -125,14 +136,16 @@ RESET ──► BIAS ──(20 cycles)──► SEARCH ──(band chosen)──
 
 | Parameter | Value | Reason |
 |---|---|---|
-| BIAS_CYCLES | 20 (0.5 µs) | the start-up bench settled the ring to 0.5 % at most 464 ns after bias_en (ss, bench startup on ec70bfe) |
+| BIAS_CYCLES | 20 (0.5 µs) | with BOOST_CYCLES and FAST_CYCLES below, bench startup settles the ring to 0.5 % 98.5 ns or more before the first count window at the five corners (618fed3) |
 | HOLD_CYCLES | 2 | P and S change one cycle after hold rises and hold stays two more cycles, so no reload can take half a change |
 | SETTLE_CYCLES | 8 (0.2 µs) | the ring settles after a band step before a count starts |
 | COUNT_M | 32 (0.8 µs) | one count is 3.1 %, so the search error stays within step/2 + 1/M |
 | RANGE_COUNTS | 3 | an end band more than 3 counts (9.4 %) off is reported out of range |
 | LOCK_OK_CYCLES, LOCK_COUNTS | 16, ±1 | lock on 16 quiet cycles and the count window that ends after them |
 | LOSS_COUNTS, LOSS_PHASE_FAILS in LOSS_PHASE_SPAN | 2, 2 in 8 | a slip shows as a count off by 2 or repeated phase failures |
-| ACQUIRE_WINDOWS | 5 (4 µs) | well past a settling loop's first qualifying window, so a normal acquisition never times out |
+| ACQUIRE_CYCLES | 160 (4 µs) | well past a settling loop's first qualifying window, so a normal acquisition never times out. Its own counter lets a loop that slips before every window's end still retry |
+| BOOST_CYCLES | 14 (0.35 µs) | long enough for the boosted currents to slew the filtered gates, which carry 20 to 30 pF; it must end before fast, and elaboration stops otherwise |
+| FAST_CYCLES | 24 (0.6 µs) | 10 cycles after boost, so the gates follow their diodes at the normal currents before they are held (note on the fast start); it may not exceed BIAS_CYCLES + SETTLE_CYCLES, so that fast is low before the first count window, and elaboration stops otherwise |
 | RETRY_MAX | 3 | then FAIL, so a target out of reach ends flagged instead of searching forever |
 | WATCHDOG_FB | 16 fb cycles | the reference side shows a toggle at f_ref/4 (50 ns a level); 16 fb cycles exceed that level at the fastest fb |
 
@@ -181,6 +194,10 @@ logic runs once, at tt, for the row `logic_bench`.
 | runt_reference_pulse | a 1 ns runt: the loop is locked again within 20 µs |
 | release_fb_8ns_late, _early | fb 8 ns off at release locks on the first acquisition |
 | reset_in_every_state | reset in BIAS, SEARCH, ACQUIRE, LOCKED and LOST gives known reset levels and a relock |
+| quiet_mid_window | ideal fb with phase_ok held failing into ACQUIRE's second window and released at its cycle 4, 12, 16, 17, 24 or 31: the flag comes 32 to 36 cycles after the release, on the first acquisition |
+| tie_keeps_last_band | N = 30 with the targets halfway between bands 0 and 1, and between bands 4 and 5, at vpreset, at three positions 0.3 % apart and with fb's phase in 8 steps (48 searches): each search keeps the nearer of the last band probed and its neighbour, the last band on a tie, counts no more after its last probe, and each pair gives at least one tie |
+| slipping_loop_times_out | fb held 3.5 % below N f_ref, so that vint passes vmon's trip point, and phase_ok failing once in every 29 cycles: no lock, each of the four acquisitions lasts 160 cycles, the retries reach 3 and FAIL follows within 1328 cycles of the reset's release |
+| fast_after_bias | fast and boost rise on bias_en's edge, boost falls BOOST_CYCLES and fast FAST_CYCLES later, before the first count window; fast stays low through lock and rises again with bias_en after a reset in LOCKED |
 
 Every case also fails on any unknown output, on a divider period other than the old or new
 N, on a change of P or S while hold is low, on a change of a pump code while cp_en is high,
@@ -190,21 +207,28 @@ a measured drift.
 
 ## Results
 
-Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt -j 1 --samples 0` on commit 87869c6):
+Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt` on
+commit ad6a4dc; the fast and boost row from the same bench on c44795e, whose other figures
+match):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Failed cases of 30 | 0 | 0 | 0 |
-| Cold-start lock time, worst over N = 20 to 30 (µs) | 6.97 (N 20) | 6.97 (N 20, 21) | 6.17 (N 20 to 28) |
-| Cold-start lock time at N = 30 (µs) | 5.27 | 5.27 | 5.27 |
-| Reference cycles from ACQUIRE to the flag, ideal fb | 32 | 32 | 32 |
-| Lock after a release with fb 8 ns late, early (µs from ACQUIRE) | 1.6, 1.6 | 1.6, 1.6 | 0.8, 1.6 |
-| Lock low after the reference stopped (µs) | 0.59 | 0.53 | 0.67 |
+| Failed cases of 34 | 0 | 0 | 0 |
+| Cold-start lock time, worst over N = 20 to 30 (µs) | 6.59 (N 20) | 6.74 (N 21) | 6.49 (N 21) |
+| Cold-start lock time at N = 30 (µs) | 5.24 | 5.27 | 4.92 |
+| Reference cycles from ACQUIRE to the flag, ideal fb | 33 | 33 | 33 |
+| Reference cycles from the quiet start to the flag, quiet_mid_window | 34 | 34 | 34 |
+| Ties in tie_keeps_last_band, bands 0 and 1, bands 4 and 5 (of 24 searches each) | 17, 19 | 16, 18 | 15, 20 |
+| Slipping loop: acquisitions, cycles each, cycles to FAIL | 4, 160, 1160 | 4, 160, 1160 | 4, 160, 1160 |
+| fast and boost high from bias_en's rise (reference cycles) | 24, 14 | 24, 14 | 24, 14 |
+| Lock after a release with fb 8 ns late, early (µs from ACQUIRE) | 1.53, 1.83 | 1.30, 1.98 | 1.10, 1.63 |
+| Lock low after the reference stopped (µs) | 0.64 | 0.53 | 0.75 |
 | Lock low after vint met a trip point, ramp up, down (µs) | 0.075, 0.075 | 0.075, 0.075 | 0.075, 0.075 |
-| Relock after the trip, ramp up, down (µs) | 4.0, 4.8 | 4.0, 5.6 | 4.8, 4.8 |
+| Relock after the trip, ramp up, down (µs) | 4.33, 4.60 | 4.35, 5.30 | 4.68, 4.78 |
 
-The run took 3.83 CPU minutes. The cold starts gave these first counts and codes (C4: icpi,
-icpp):
+The whole bench took 9.2 CPU minutes, 3.9 of them in the co-simulation. The cold starts
+gave these first counts and codes (C4: icpi, icpp), the same as before the rules of this
+section changed:
 
 | N | tt | ss | ff |
 |---|---|---|---|
@@ -220,18 +244,27 @@ icpp):
 | 29 | 32: 8, 9 | 28: 13, 12 | 40: 3, 5 |
 | 30 | 32: 8, 9 | 27: 14, 12 | 38: 4, 6 |
 
-Every lock time is within the specification's 8 µs. The worst ones at tt and ss, 6.97 µs,
-are above the plan's 6.8 µs budget. At ss the search ends between bands 0 and 1 for N = 20
-and 21 and takes a fourth count of 1 µs. At tt and N = 20 the codes are 0 and 3 (6 and 9
-units, against 10 for both before the trim), and the smaller currents settle the loop one
-acquisition window later. The cycle in which the codes load adds 25 ns to every lock time. The
-lock times come from the behavioural loop with each corner's measured gains and pump
-currents, and are estimates of the bench, not of the transistor loop. Bench model's cold
-start, the specification's lock-time figure, gives 7.05 µs at its worst (model README).
+Every lock time is within the specification's 8 µs and the plan's 6.8 µs budget. The flag
+now comes one window after the loop's last phase error rather than at the end of a fixed
+window. On commit 87869c6, with fixed windows, the worst cold starts were 6.97 µs at tt and
+ss and 6.17 µs at ff. The restart shortens a lock whose quiet run starts within 16 cycles of
+a fixed window's end and lengthens one whose quiet run starts 17 to 31 cycles before it,
+which is why ff's worst case rose by 0.32 µs while tt's and ss's fell. The cycle in which
+the codes load adds 25 ns to every lock time. The lock times come from the behavioural loop
+with each corner's measured gains and pump currents, and are estimates of the bench, not of
+the transistor loop. Bench model's cold start, the specification's lock-time figure, gives
+7.05 µs at tt at its worst with these rules (`signoff sim signoff/falix.toml model --corner
+tt` on ad6a4dc), at N = 20 after four probes, and 6.675 to 7.075 µs at the five corners on
+the filtered cells (618fed3).
+
+The slipping loop's acquisitions each end on the timeout, with no count window finished in
+ACQUIRE, and FAIL follows the third retry 1160 cycles after the reset's release. The tie
+case at every corner ended each search on the band the rule gives, the last band probed on
+every tie (band 0 after four counts, band 5 after three).
 
 The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on commit
-af82d02 gave 1212 cells and 216 flip-flops (11 495 µm² at the typical library). The
-OpenROAD flow is not built yet.
+ad6a4dc gave 1187 cells and 227 flip-flops (11 774 µm² at the typical library). The check
+is run by hand and is not part of CI. The OpenROAD flow is not built yet.
 
 ## Co-simulation with the core
 
@@ -277,37 +310,42 @@ vint's and vprop's movement over the last 40 cycles, and phase_ok's falls.
 
 ### Results
 
-Bench logic at tt (`signoff sim signoff/falix.toml logic --corner tt -j 1 --samples 0` on
-commit 051e468, and again on 30ae4d3 with the same figures), co-simulation:
+Bench logic at tt (`signoff sim signoff/falix.toml logic --corner tt` on commit ad6a4dc; the
+fast row from c44795e, which locked at the same 6.30 µs), co-simulation:
 
 | Figure | Value |
 |---|---|
 | Failures | 0 |
-| Lock time, reset release to the flag | 6.05 µs |
+| Lock time, reset release to the flag | 6.30 µs |
 | Search: bands counted, band chosen | 4, 6, 5; band 5 |
 | Pump codes loaded (icpi, icpp) | 9, 10 |
-| Start of ACQUIRE, lock flag (from the start of the run) | 3.71 µs, 6.11 µs |
+| fast, from the start of the run | 0.110 to 0.710 µs, with bias_en from 0.110 µs (boost to 0.460 µs) |
+| Start of ACQUIRE, last phase_ok fall, lock flag (from the start of the run) | 3.71 µs, 5.49 µs, 6.36 µs |
 | vint: lowest in ACQUIRE, at lock | 0.580 V at 4.56 µs, 0.8041 V |
-| vprop − vref through the search, lowest and highest | −1.7 mV, 2.2 mV |
+| vprop − vref through the search, lowest and highest | −1.7 mV, 2.3 mV |
 | Cycles judged after the flag, fb edges, up and dn pulses | 126, 126, 126 and 126 |
-| Pump pulses, shortest and longest | 210 ps, 414 ps |
-| fb − ref, largest (at the flag), static over the last 40 cycles | 130 ps early, 7.4 ps late |
-| vint's and vprop's peak-to-peak over the last 40 cycles | 0.34 mV, 4.5 mV |
+| Pump pulses, shortest and longest | 213 ps, 250 ps |
+| fb − ref, largest after the flag, static over the last 40 cycles | 27.7 ps early, 5.9 ps late |
+| vint's and vprop's peak-to-peak over the last 40 cycles | 0.23 mV, 4.6 mV |
 | phase_ok falls after the flag | 0 |
-| Pin samples, at an unknown level | 370, 0 |
-| CPU minutes, co-simulation and whole bench | 3.73, 7.70 (3.81, 7.81 on 30ae4d3) |
+| Pin samples, at an unknown level | 380, 0 |
+| CPU minutes, co-simulation and whole bench | 3.91, 9.2 |
 
 The search counted band 4 below M and ended on band 5, 4.8 % above N f_ref at vpreset,
 over band 4, 1.0 % below. Band 4's count C4 was 31, read from the codes it loaded, where
 the Icarus bench's cold start at N = 30 read 32. The expected count is 31.7, and which side
-it falls on depends on fb's phase against the window. The search kept band 5, so band 5
-counted 33, as far from M as band 4's 31, and a tie keeps the last band (34 would have
-chosen band 4). C4 = 31 gives codes 9 and 10 against the Icarus run's 8 and 9. Lock came
-in the third acquisition window, one later than in the Icarus bench's 5.27 µs. vint fell
-from vpreset 0.899 V to 0.580 V before it rose to its lock point of 0.804 V, and the flag
-rose with fb still 130 ps early, inside lockdet's window. fb − ref was within 10 ps of its
-rest from 0.83 µs after the flag on, with one fb edge and one up and one dn pulse in every
-reference cycle and no slip.
+it falls on depends on fb's phase against the window. Band 5 counted 33, as far from M as
+band 4's 31, and the tie kept band 5, the last probed. C4 = 31 gives codes 9 and 10 against
+the Icarus run's 8 and 9. vint fell from vpreset 0.899 V to 0.580 V before it rose to its
+lock point of 0.804 V, with phase_ok failing in every cycle from 4.56 to 5.49 µs. The
+count window restarted where the quiet run began and the flag rose one window later, at
+6.36 µs, with fb 26 ps early.
+
+The restart made this lock 0.25 µs later than with fixed windows. On commit 051e468 the
+same acquisition, with the same band, codes and vint, flagged at 6.11 µs from the start of
+the run (6.05 µs from the reset's release), because a fixed window then ended 25 cycles
+after the quiet run began. The restart bounds the wait after the loop goes quiet to one
+window but takes the whole window every time.
 
 The deck's time-step settings move the acquisition's details but not its outcome. Seven
 runs at tt, with ngspice's trtol at 1 or 7 and a maximum step of 100 or 200 ps, on their own
@@ -320,5 +358,8 @@ logic the co-simulation then took 3.73 CPU minutes, against 6.81 at trtol 1 (com
 b369cb8).
 
 With the planted fault `tests/faults/loss_in_acquire.patch` applied to a copy of commit
-b369cb8, the co-simulation on its own (trtol 1, 200 ps) did not lock within the 400
-cycles, ended in LOST and printed one failure, in 6.8 CPU minutes.
+ad6a4dc, bench logic (`signoff sim signoff/falix.toml logic --corner tt`) printed
+`failures = 94`: 31 of the 34 Icarus cases failed at each case file, and the co-simulation
+did not lock within the 400 cycles and ended in LOST. Only reset_known_outputs,
+lock_time_ideal_fb and tie_keeps_last_band passed, which never see a phase error in
+ACQUIRE or end before it. The bench took 16.9 CPU minutes.

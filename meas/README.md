@@ -147,19 +147,33 @@ The clock's rising crossings of `--level` after t0 are its edges. `f_final_mhz` 
 the mean frequency over the last `--final` periods. The frequency at each edge is
 taken over the `--window` periods that end there; `settle_ns` runs from t0 to the
 end of the last window more than `--tol` off the final frequency, and the measure
-fails when that window lies inside the final stretch. `stall_ns` is the longest
-gap between two successive edges that is at least as long as the gap before it
-(`stall_end_ns` the edge that ends it; a first gap with none before it counts): the
-periods of a ring coming up only shrink, so a growing gap is the ring slowing down
-or standing still. `gap_max_ns` is the longest gap of all and `first_edge_ns` the
-first edge after t0. With `--on-current`, gaps and the first
-edge count only from the first edge after that current, averaged over `--window`
-final periods, reaches half its mean over the final stretch (`on_ns`); the edges
-before it are `edges_before_on`. The pin (`--out`) is judged over the whole
-periods of the last `--last` clock periods, each from one rising crossing of
-vdd/2 to the next: `out_duty_pct` is the mean high fraction, `out_swing_v` the
-smallest max − min of a period, `out_rise_ps` and `out_fall_ps` the slowest
-20–80 % edge of vdd; a period without one whole edge each way fails the measure.
+fails when that window lies inside the final stretch.
+
+Gaps count from the first edge at or after t0, or with `--on-current` from the first
+edge after that current, averaged over `--window` final periods, reaches half its
+mean over the final stretch (`on_ns`); the edges before it are `edges_before_on` and
+the first one counted is `first_edge_ns`. `stall_ratio` is the largest ratio of a gap
+to the median of the gaps before it. Each of the first three gaps is held against the
+median of those three, and the open gap from the last edge to the end of the data
+counts as a gap. `stall_gap_ns`, `stall_reference_ns` and `stall_end_ns` give that
+gap, its median and the time that ends it. Fewer than four counted edges fail the
+measure. `gap_max_ns` is the longest gap, and `gap_max_periods` the same in periods
+of the final frequency.
+
+With `--vring`, `vring_low_pct` is that column's lowest value from the first counted
+edge on, over its mean over the final stretch, at `vring_low_ns`. With `--fast`, the
+column must fall through `--level` once after t0 (`fast_release_ns`), and
+`release_step_pct` is the mean frequency over the `--window` periods that start
+`--window` periods after the fall against the `--window` periods that end before it.
+With `--count`, `drift_pct_per_us` is the change of the mean frequency over the first
+`--final` periods from t0 + count to the last `--final` periods, over the time between
+their middles.
+
+The pin (`--out`) is judged over the whole periods of the last `--last` clock periods,
+each from one rising crossing of vdd/2 to the next: `out_duty_pct` is the mean high
+fraction, `out_swing_v` the smallest max − min of a period, `out_rise_ps` and
+`out_fall_ps` the slowest 20–80 % edge of vdd; a period without one whole edge each
+way fails the measure.
 
 ### lost
 
@@ -191,7 +205,9 @@ R input edges (a stage that misses one input edge shows there).
 `transition_times_ps(t, v, low, high, t0, t1, rising=True)`, `settle_time(fb_times, err_ps, bound_ps)`,
 `track_floor_ps(times, err_ps)`,
 `waveform_values(t, v, t0, t1)`; in `meas.startup`: `settle_time(edges, t_start, tol, window, final)`,
-`longest_gap(edges)`, `longest_stop(edges, first)`, `current_on_time(t, i, t_final, fraction, span)`, `clock_pin(t, v, vdd, t0, t1)`, `final_frequency_hz(edges, final)`. Each raises
+`longest_gap(edges)`, `stall_ratio(edges, t_end, least)`, `frequency_step(edges, t_step, window)`,
+`frequency_drift(edges, t_from, periods)`, `lowest_fraction(t, v, t0, t_final)`,
+`current_on_time(t, i, t_final, fraction, span)`, `clock_pin(t, v, vdd, t0, t1)`, `final_frequency_hz(edges, final)`. Each raises
 `meas.MeasError` when it cannot measure. Signed values are returned signed; the
 command line prints the absolute value where a limit is a lone maximum.
 

@@ -51,12 +51,15 @@ record ends it with `model: error:` on stderr and exit 1.
 
 Every band is measured on one vint grid from the window's low edge to its high
 edge. f(vint) is the mean of the two vprop steps, K_P their difference over
-2·dvprop, and K_I the slope of a cubic spline through f(vint). For each N the
-locked band is the one the search keeps: of the bands whose range over the
-window holds N·f_ref, the one nearest N·f_ref at vpreset. The sweep evaluates
-that band at every vint of the grid and at each count the first probe can read
-(floor(M·f4/(N·f_ref)) and one either side), with the codes of that count, the integral
-pump's mean current at vout = vint and the proportional pump's at vref.
+2·dvprop, and K_I the slope of a cubic spline through f(vint). Each probe of the
+search can read floor(M·f/(N·f_ref)) or one either side, with f its band at vpreset
+(band 4's from `band4_hz`). For each N the sweep follows the controller's search
+(`model/search.py`) through every such reading and takes every pair of first count and
+band that it can end on, ties included, so a tie that keeps the farther band is in the
+sweep. A kept band whose range over the window does not hold N·f_ref stops the sweep
+with an error. The sweep evaluates each pair's band at every vint of the grid, with the
+codes of its first count, the integral pump's mean current at vout = vint and the
+proportional pump's at vref.
 
 | Printed figure | Meaning |
 |---|---|
@@ -119,7 +122,9 @@ The reference edges fall at t = k·T_ref, and the enable comes just after edge 0
 controller acts on each edge as the RTL does: two edges of reset synchroniser, one in
 RESET, BIAS_CYCLES in BIAS, then the search. It holds the divider, loads the first band
 and releases hold after HOLD_CYCLES, and each probe waits SETTLE_CYCLES and counts fb over
-COUNT_M cycles. The probe order and the end rule are those of the controller's band search.
+COUNT_M cycles. The probe order and the end rule are those of the controller's band search,
+whose tie keeps the last band probed. The band and the codes load in the edge after the
+last count, and ACQUIRE begins one edge later.
 During the search vint is held at vpreset and the pumps are off, so the ring runs at the
 probed band's f(vpreset). The divider keeps its phase from one probe to the next, and after
 hold falls it counts two ring cycles before its first period of N, as the controller's
@@ -142,10 +147,11 @@ with vint linear, x exponential and f_band to second order in vint over each ste
 the divider gives an fb edge every N ring cycles. lockdet flags a cycle when up or dn
 stays high longer than its window plus the reset width, counted from the later of the
 pulse's start and the end of lockdet's clear (2 ns after ref falls). The controller reads
-that judgement two edges later. The flag rises at the end of a count window that reads
+that judgement two edges later. The count window restarts on the edge where a run of
+clean cycles starts, once a run. The flag rises at the end of a count window that reads
 M ± LOCK_COUNTS when the last LOCK_OK_CYCLES cycles passed and vint lay inside the control
-window two edges before. Otherwise ACQUIRE_WINDOWS windows without lock start the search
-again, and the RETRY_MAX-th retry ends in FAIL.
+window two edges before. ACQUIRE_CYCLES edges after ACQUIRE began without lock, counted
+apart from the window, the search starts again, and the RETRY_MAX-th retry ends in FAIL.
 
 vint is held within 0.3 V of the control window, where the band curves are extended
 linearly, because the inputs carry no pump compliance. vprop has no clamp.
@@ -164,7 +170,8 @@ estimate of the model. `--write` gives every case a line.
 ngspice has no periodic noise analysis and its devices are silent in transient, so
 the jitter is an estimate from small-signal noise at bias points and from the ring's
 simulated phase sensitivity. Bench model runs its noise decks (`benches/noise.tcl`)
-at the lock point of N = 30, on the band the search keeps and at the vint where that
+at the lock point of N = 30, on the band nearest 30·f_ref at vpreset of those that hold
+it (the band the search keeps when its counts do not tie) and at the vint where that
 band runs at 30·f_ref, and then
 
     python3 -m model noise INPUTS --n 30 --noise RECORDS --wave WAVE [--plot PNG]

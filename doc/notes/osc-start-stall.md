@@ -125,10 +125,67 @@ climbs from 0.6 to 1.07 V between 80 and 200 ns, and the 2.54 ns period after th
 over about 100 ns as vtoi's filter capacitors charge through the bypass switches, and
 its first periods do not shrink steadily.
 
-Cause: not settled. The measure takes any gap longer than the one before it as a stall,
-which a ring whose current rises over a hundred periods can meet without stopping.
+Cause: the measure takes any gap longer than the one before it as a stall, which a ring
+whose current rises over a hundred periods can meet without stopping.
 
-Fix: not made. The row `osc_start` stays in `signoff/pending` with these figures until
-either the ring's current comes up within a few periods with `fast` high, or the
-measure is changed to tell a stopped ring from a slow one, with known-answer tests of
-both.
+Fix: the measure. A stall is now a gap between ck edges longer than 1.5 times the median
+of the periods before it, counted from the first edge after vtoi's reference current is
+up. Each of the first three periods is held against the median of those three, because
+one stalled period among three cannot set that median, while a longer stretch would hold
+the ring's first slow periods against the faster ones that follow. The open gap from the
+last edge to the end of the run counts as a gap, and fewer than four edges fail the
+measure. Row `osc_start` takes the largest such ratio (`stall_ratio`, at most 1.5).
+The known-answer cases keep the false operating point at ss (ck at 0.0 and 1.0 ns and
+then 28.7 ns, ratio 27.7) and the common-mode stand-still at tt (6.58 ns among
+0.841 ns periods, ratio 7.8) as cases that fail, and the tt start above (ratio 1.15)
+as one that passes.
+
+The bench now drives `fast` as the sequencer does, high from bias_en and low
+FAST_CYCLES reference cycles later, and judges two more figures. Row `osc_settle` takes
+the first count's opening, (BIAS_CYCLES + SETTLE_CYCLES) cycles after bias_en, less the
+time to 0.5 % of the run's final frequency. Row `vring_hold` takes vring's lowest value
+from the ring's first counted edge, against its final value, at least 50 %. It starts at
+the first edge rather than at the reference current's rise, because with the filtered
+cells vring can rest at its disabled level (0.57 to 0.63 V) until the first edge, up to
+60 ns after that rise.
+
+## The start with the sequencer's release of fast
+
+Runs of `signoff sim signoff/falix.toml startup --corner C` on 7d17baa (FAST_CYCLES 16,
+BIAS_CYCLES 20, SETTLE_CYCLES 8: `fast` falls at 400 ns and the first count opens at
+700 ns). `release_offset_pct` is the run's final frequency against the band's frequency
+from bench osc's decks, whose filtered gates start settled.
+
+| Corner | Band | Final (MHz) | stall_ratio | Longest gap (periods) | settle_ns | settle_margin_ns | vring_low_pct | Step at the release | release_offset_pct | Drift (%/µs) | cpu_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 1193.5 | 1.155 | 3.03 | 348.0 | 352.0 | 79.6 | +0.20 % | -0.93 | +0.073 | 3.91 |
+| ss | 7 | 1152.7 | 1.054 | 3.90 | 432.6 | 267.4 | 73.4 | +0.04 % | -2.98 | +0.143 | 3.29 |
+| ff | 1 | 1181.1 | 1.343 | 2.35 | 238.5 | 461.5 | 84.8 | +0.32 % | +0.18 | -0.002 | 4.10 |
+| ss_cold | 7 | 1145.1 | 1.065 | 3.01 | 394.3 | 305.7 | 82.6 | +0.32 % | -1.06 | +0.081 | 3.52 |
+| ff_hot | 1 | 1160.3 | 1.137 | 4.82 | 302.8 | 397.2 | 69.6 | +0.11 % | -0.39 | +0.047 | 3.89 |
+
+Every row is met. The longest gaps are the ring's first periods, 2 to 5 final periods
+long while its current comes up. vring's lowest point is its first cycles' sag.
+
+When `fast` falls, the filtered gates keep what they hold, so the frequency stops where it
+was and then moves with the filters' own time constant, some 20 µs. settle_ns therefore
+ends near the release or at vint's arrival at vpreset, whichever is later, and it does
+not see the part of the start that the filters had not finished. At ss band_dac's diode
+node idac was 1.0567 V just before the release and 1.0447 V just after, its settled value,
+and the ring ran 3.0 % below the band's settled frequency. Runs at ss with only
+FAST_CYCLES changed in the package (same commit):
+
+| FAST_CYCLES | Release (ns) | settle_ns | settle_margin_ns | Step at the release | release_offset_pct | Drift (%/µs) |
+|---|---|---|---|---|---|---|
+| 8 | 200 | 889.7 | -189.7 | +2.99 % | -4.33 | +1.84 |
+| 16 | 400 | 432.6 | 267.4 | +0.04 % | -2.98 | +0.143 |
+| 24 | 600 | 522.5 | 177.5 | +0.10 % | -0.88 | -0.035 |
+| 28 | 700 | 587.2 | 112.8 | +0.10 % | -0.46 | -0.054 |
+
+With FAST_CYCLES 8 the release comes during the ring's overshoot and the row fails. From
+16 on the row is met, and its margin shrinks as the release moves later, while the part
+the release leaves falls from 3.0 % to 0.9 % (24) and 0.5 % (28, at the first count's
+opening, which the sequencer must not reach). The search therefore counts a ring up to
+3 % below the one the loop later holds unless `fast` stays high to about 700 ns, which
+needs BIAS_CYCLES of at least 24 for a release before the count. The cells' filters
+settle more slowly with the bypass closed than their note expects, band_dac's most.

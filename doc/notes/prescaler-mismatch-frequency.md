@@ -61,3 +61,21 @@ gives 124 wrong periods at tt and 126 at ss. The decks
 held 24 spare cycles then (since the trim, 4 after a start allowance of 30 ns). Judged again with the new choice, the data of the 21 prescaler runs (five corners and 16 samples)
 of that CI run gave no wrong period; the two short decks still ended short, since their
 length was set when they ran.
+
+## The retuned point taken from the ratio
+
+Seen: in the clean-clone CI run of 80e6173, bench prescaler at tt sample 1 stopped on its
+check that each lock deck's ring starts within 0.5 % of the trim deck: the four lock
+decks ran +0.41 to +0.51 % from 1201.57 MHz. The trim deck had measured 1235.01 MHz at
+band 4 against the oscillator decks' 1200.56 MHz (ratio 1.02870), osc_tune was asked again
+and gave band 3, and 1201.57 MHz was the ratio's prediction for band 3, never measured.
+The four lock decks agreed with each other within 0.1 %; so the ratio had moved by 0.46 %
+from band 4 to band 3, against the 0.2 % the samples above had shown. Holding the
+filters' bypass closed through the divider decks (c1732b7) did not change it (+0.53 %).
+
+Fix: after each new tuning a trim deck measures the new point, up to three tunings, and
+the lock decks are checked against the last measured frequency. With `signoff sim
+signoff/falix.toml prescaler --corner tt --samples 2` on the bench that this note came with, sample 1 took three
+trim decks (1223.0, 1207.7 and 1202.7 MHz), and every lock deck of the run started within
+0.09 % of its trim deck; divider_count_mismatch and swallow_window were met (no wrong
+period, window margin 242.1 ps as mean less 3 sigma of the two samples).
