@@ -66,3 +66,17 @@ same decks about a fifth slower.
 
 Fix: the record `budget.prescaler_cpu-3` in `doc/attempts/` gives the changes (the KLU
 solver, a trim deck in the lock deck's own netlist, shorter spares) and their figures.
+
+## The planted fault's logic run passes its limit
+
+Seen: a clean-clone CI run (of a head whose commits were later lost with its machine) ended
+SIGNOFF FAIL with every row as before, because planted fault loss_in_acquire's run of bench
+logic passed the bench's 17 minutes: Icarus took 13 minutes, then the co-simulation ran.
+
+Cause: with the fault no case reaches LOCKED, so each of the Icarus bench's cases waits out
+its settle limit and the co-simulation runs to its cycle limit. The same run had passed in
+the CI run before, so the margin was thin.
+
+Fix: bench logic's limit is 27 minutes, over the plan's 20 for a bench that a row uses, and
+`budget.logic_minutes` in the open list says so. Ending a case at a loss that rules out its
+lock would bring the faulted run back under 20; it is not built.
