@@ -20,12 +20,14 @@ proc ::blocks::read_columns {path width} {
 
 proc ::blocks::level {value bit} { return [expr {($value >> $bit) & 1 ? $::osc::vdd : 0}] }
 
-# pump_rows name codes wl wh vpre: DC deck of both pumps, each fed by its bias cell
+# pump_rows name codes wl wh vpre ?reach?: DC deck of both pumps, each fed by its bias cell
 # One bias cell feeds the up copies, another the dn copies. The outputs sit on one swept
-# source through 0 V ammeters; each code is one sweep over the window wl..wh in 40 mV
-# steps. Returns {vref rows}, each row "pump code vout up_int dn_int up_prop dn_prop" with
-# every current in A and positive.
-proc ::blocks::pump_rows {name codes wl wh vpre} {
+# source through 0 V ammeters; each code is one sweep in 40 mV steps from reach below the
+# window wl..wh to reach above it, on the same grid whatever the reach. Returns {vref rows},
+# each row "pump code vout up_int dn_int up_prop dn_prop" with every current in A and positive.
+proc ::blocks::pump_rows {name codes wl wh vpre {reach 0.04}} {
+    set steps [expr {round($reach / 0.04)}]
+    if {$steps < 1 || abs($steps * 0.04 - $reach) > 1e-9} { error "reach $reach V is not a whole number of 40 mV steps" }
     set dir $::osc::dir
     set t "* $name: pump currents at codes $codes\n.include $::osc::header\n.include $::osc::netlist\n"
     append t "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
@@ -42,7 +44,7 @@ proc ::blocks::pump_rows {name codes wl wh vpre} {
     append t ".control\nset wr_singlescale\nop\nprint v(vref_u) v(vref_d)\n"
     foreach code $codes {
         foreach bit {3 2 1 0} { append t "alter Vb$bit dc=[level $code $bit]\n" }
-        append t "dc Vo [expr {$wl - 0.04}] [expr {$wh + 0.04}] 0.04\n"
+        append t "dc Vo [expr {$wl - 0.04 * $steps}] [expr {$wh + 0.04 * $steps}] 0.04\n"
         append t "wrdata [file join $dir ${name}_$code.txt] v(vo) i(Viu) i(Vid) i(Vpu) i(Vpd)\n"
     }
     append t ".endc\n.end\n"

@@ -83,14 +83,30 @@ foreach p $points r [::osc::batch $points -name model_grid] {
     # vring nearest 30 f_ref at vpreset, for vtoi's iout in the .ac deck
     if {$v == $vpre} {
         set cost [expr {abs([dict get $r f] - $f_hi)}]
-        if {$vring_pick eq "" || $cost < [lindex $vring_pick 0]} { set vring_pick [list $cost [dict get $r vring]] }
+        if {$vring_pick eq "" || $cost < [lindex $vring_pick 0]} { set vring_pick [list $cost [dict get $r vring] $b] }
     }
 }
 set vring [lindex $vring_pick 1]
+set clamp_band [lindex $vring_pick 2]
 puts stderr "model.tcl: bands $kept; oscillator points: 8 seeds, 32 at the window's edges, [expr {6 * [llength $kept]}] inside; vring [format %.3f $vring] V for the .ac deck"
 
-# Pump currents and the loop filter with vtoi's inputs
-if {[catch {::blocks::pump_rows model_pump $code_list $wl $wh $vpre} result]} { fail $result }
+# vtoi's proportional pair across its whole swing, for the cold start: the band nearest
+# 30 f_ref at vpreset, vprop - vref from -CLAMP_X to +CLAMP_X in eight steps (the pumps can
+# drive x about 0.5 V through R_P, and the pair runs out of current well before that)
+set CLAMP_X 0.35
+set points [lmap k {0 1 2 3 4 5 6 7 8} { list $clamp_band $vpre [format %.4f [expr {$CLAMP_X * ($k - 4) / 4.0}]] }]
+set clamp_rows {}
+set clamp_f {}
+foreach p $points r [::osc::batch $points -name model_clamp] {
+    lassign $p b v d
+    lappend clamp_rows [format "clamp %d %.6f %.4f %.6e" $b $v $d [dict get $r f]]
+    lappend clamp_f [format %.1f [expr {[dict get $r f] / 1e6}]]
+}
+puts stderr "model.tcl: clamp of band $clamp_band at vpreset, x = -$CLAMP_X to +$CLAMP_X V: $clamp_f MHz"
+
+# Pump currents, 0.32 V past the window for the cold start's compliance, and the loop filter
+# with vtoi's inputs
+if {[catch {::blocks::pump_rows model_pump $code_list $wl $wh $vpre 0.32} result]} { fail $result }
 lassign $result vref pump_rows
 if {[catch {::blocks::filter model_ac $code30 $vpre $vring $FZ_CI} result]} { fail $result }
 lassign $result r_prop c_prop c_int c_int10
@@ -106,6 +122,7 @@ puts $fh "f_ref_hz $FREF\nwindow_v $wl $wh\nvpreset_v $vpre\nvref_v $vref\ndvpro
 puts $fh [format "filter %.6e %.6e %.6e" $r_prop $c_prop $c_int]
 puts $fh [join $osc_rows "\n"]
 puts $fh [join $pump_rows "\n"]
+puts $fh [join $clamp_rows "\n"]
 close $fh
 set figures [python_lines sweep $inputs --write [file join $dir model_cases.txt]]
 foreach line $figures {
@@ -136,7 +153,7 @@ puts stderr "model.tcl: lockdet window [lindex $tw 0] ns (fb late), [lindex $tw 
 
 # Run the cold start over N and the band comb's position
 foreach line [python_lines coldstart $inputs --tw-ns {*}$tw --write [file join $dir coldstart_cases.txt]] {
-    if {![regexp {^lock_time_us = ([-+0-9.eE]+)$} $line -> value] || ![string is double -strict $value]} {
+    if {![regexp {^lock_(time|quiet)_us = ([-+0-9.eE]+)$} $line -> - value] || ![string is double -strict $value]} {
         fail "unparsed line from the cold start: $line"
     }
     puts $line

@@ -17,10 +17,11 @@ SCALARS = {"f_ref_hz": 1, "window_v": 2, "vpreset_v": 1, "vref_v": 1, "dvprop_v"
 TABLES = {"osc": 4, "pump": 6}
 
 
-def read_records(path, scalars_schema, tables_schema):
+def read_records(path, scalars_schema, tables_schema, ignored=()):
     """Records of a bench file: `name value...` a line, `#` comments. Each scalar record must
     appear once and each table at least once, with the number of values its schema gives;
-    an unknown, repeated, short or non-numeric record raises."""
+    an unknown, repeated, short or non-numeric record raises. Records named in `ignored` are
+    another reader's and are passed over."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -32,6 +33,8 @@ def read_records(path, scalars_schema, tables_schema):
         if not words:
             continue
         name, text = words[0], words[1:]
+        if name in ignored:
+            continue
         width = scalars_schema.get(name, tables_schema.get(name))
         if width is None:
             raise ModelError(f"{path}:{number}: unknown record {name!r}")
@@ -60,9 +63,10 @@ def read_inputs(path):
 
     Scalars: f_ref_hz, window_v (low high), vpreset_v, vref_v, dvprop_v, filter (R_P ohm,
     C_P F, C_I F), band4_hz (band 4 at vpreset and vprop = vref, the search's first probe). Tables: osc (band, vint V, vprop - vref V, f Hz) and pump (code, vout V,
-    integral up, integral dn, proportional up, proportional dn, each A and positive).
+    integral up, integral dn, proportional up, proportional dn, each A and positive). The
+    cold start's clamp records are passed over.
     """
-    return read_records(path, SCALARS, TABLES)
+    return read_records(path, SCALARS, TABLES, ignored=("clamp",))
 
 
 @dataclass

@@ -9,7 +9,8 @@ import numpy as np
 from .blocks import read_inputs, sweep, worst, fit_bands, pump_currents
 from .codes import (CODE_MAX, COUNT_M, GAMMA_I, GAMMA_P, K_I_FIT, K_P_FIT, N_MIN, N_MAX,
                     UNITS_FIXED, band4_count, pump_code, search_counts, trim_codes)
-from .coldstart import CAP_S, PACKAGE_PATH, read_coldstart_inputs, read_package, sweep_cold_starts, window_source
+from .coldstart import (CAP_S, PACKAGE_PATH, TARGET_STEPS, Clamp, ColdStart, band_step, read_coldstart_inputs,
+                        read_package, sweep_cold_starts, window_source)
 from .errors import ModelError
 from .loop import Loop
 from .noise import (BAND_LOW, BAND_HIGH, SOURCES, VCO_SOURCES, integrate_jitter, lock_loop, offset_grid, phase_noise,
@@ -194,6 +195,10 @@ def print_coldstart(args):
          f"block decks with the controller's parameters from {args.package}")
     note(f"estimate: lockdet window {t_err[0] * 1e9:.3f} ns (fb late) and {t_err[1] * 1e9:.3f} ns "
          f"(fb early), from {source}")
+    clamp = Clamp(tables["clamp"])
+    note(f"estimate: vtoi's proportional path from the inputs' clamp rows (band {int(tables['clamp'][0, 0])} at "
+         f"vint {tables['clamp'][0, 1]:.3f} V): g(x) = {clamp.value(clamp.x[0]):+.3f} V at x = {clamp.x[0]:+.3f} V "
+         f"and {clamp.value(clamp.x[-1]):+.3f} V at x = {clamp.x[-1]:+.3f} V, linear is g(x) = x")
     if "pfd_reset_s" in scalars:
         note(f"estimate: PFD reset width {reset_s * 1e12:.0f} ps, from the inputs' pfd_reset_s record")
     else:
@@ -230,9 +235,11 @@ def print_coldstart(args):
         lock_us = CAP_S * 1e6
         note(f"estimate: {len(failing)} of {len(cases)} cases never lock within {lock_us:.0f} us, "
              f"so lock_time_us is the {lock_us:.0f} us cap: this corner FAILS the lock time")
+        quiet_us = lock_us
     else:
         slowest = max(locked, key=lambda c: (c.lock_edge, c.n))
         lock_us = slowest.lock_edge * period * 1e6
+        quiet_us = slowest.settled_edge * period * 1e6
         note("estimate: worst case " + describe(slowest))
     reference = [c for c in cases if c.n == N_MAX and c.scale == 1.0]
     if reference and reference[0].locked:
@@ -252,6 +259,33 @@ def print_coldstart(args):
                 handle.write(f"{case.n} {100 * (case.scale - 1):.3f} {int(case.locked)} {lock} {settled} "
                              f"{len(case.attempts)} {band} {codes[0]} {codes[1]} {probes}\n")
     print(f"lock_time_us = {lock_us:.3f}")
+    print(f"lock_quiet_us = {quiet_us:.3f}")
+def print_forced(args):
+    """The cold start at one N with the search's counts given, over the band comb's positions:
+    the model run at another run's own counts, band and codes."""
+    scalars, tables = read_coldstart_inputs(args.inputs)
+    package = read_package(args.package)
+    t_err, source = window_source(scalars, args.tw_ns)
+    reset_s = scalars.get("pfd_reset_s", 0.0)
+    period = 1 / scalars["f_ref_hz"]
+    bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"])
+    step = band_step(bands, scalars["vpreset_v"])
+    note(f"estimate: N {args.n}, the search's counts forced to {' '.join(map(str, args.counts))}; lockdet window "
+         f"from {source}; band table scaled by 1 + d over {TARGET_STEPS} steps of the band step {100 * step:.2f} %")
+    print("d_pct band code_int code_prop acquire_us quiet_us lock_us")
+    for j in range(TARGET_STEPS):
+        d = step * (j - TARGET_STEPS // 2) / TARGET_STEPS
+        case = ColdStart(scalars, tables, package, args.n, scale=1 + d, t_err=t_err, reset_s=reset_s).run(
+            counts=args.counts)
+        last = case.attempts[-1]
+        if not case.locked or len(case.attempts) != 1:
+            print(f"{100 * d:.3f} {last['band']} - - - - FAILS: {case.reason or 'a retry'}")
+            continue
+        print(f"{100 * d:.3f} {last['band']} {last['codes'][0]} {last['codes'][1]} "
+              f"{last['acquire_edge'] * period * 1e6:.3f} {case.settled_edge * period * 1e6:.3f} "
+              f"{case.lock_edge * period * 1e6:.3f}")
+
+
 def print_noise(args):
     scalars, tables = read_inputs(args.inputs)
     loop, band, vint, code_i, code_p = lock_loop(scalars, tables, args.n)
@@ -342,6 +376,15 @@ def main(argv=None):
     cold.add_argument("--package", default=PACKAGE_PATH, help="the controller's parameter package")
     cold.add_argument("--write", help="file for every case")
     cold.set_defaults(run=print_coldstart)
+    forced = commands.add_parser("forced", help="the cold start at one N with the search's counts given, "
+                                 "over the band comb's positions")
+    forced.add_argument("inputs")
+    forced.add_argument("--n", type=int, required=True)
+    forced.add_argument("--counts", type=int, nargs="+", required=True, help="each probe's count, in turn")
+    forced.add_argument("--tw-ns", nargs=2, type=float, metavar=("UP", "DN"),
+                        help="lockdet's window as phase errors, fb late and fb early (ns), where the inputs carry none")
+    forced.add_argument("--package", default=PACKAGE_PATH, help="the controller's parameter package")
+    forced.set_defaults(run=print_forced)
     noise = commands.add_parser("noise", help="random jitter at N's lock point from the noise decks, an estimate")
     noise.add_argument("inputs", help="bench model's inputs")
     noise.add_argument("--n", type=int, default=30, help="division ratio of the lock point")

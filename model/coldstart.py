@@ -22,6 +22,10 @@ PACKAGE_NAMES = ("BIAS_CYCLES", "HOLD_CYCLES", "SETTLE_CYCLES", "COUNT_M", "COUN
 # PFD's reset width
 OPTIONAL_SCALARS = {"t_err_ns": 2, "pfd_reset_s": 1}
 
+# The cold start's tables: bench model's, and the ring against vprop - vref on one band at one
+# vint across vtoi's proportional pair's whole swing (band, vint V, vprop - vref V, f Hz)
+COLDSTART_TABLES = dict(TABLES, clamp=4)
+
 # Time from enable to the lock flag after which a case counts as never locked
 CAP_S = 20e-6
 
@@ -35,8 +39,9 @@ RELEASE_CYCLES = 2
 # lockdet's clear ends this long after ref falls (1.5 to 2.5 ns in the cell)
 CLEAR_S = 2e-9
 
-# vint outside the window by more than this is held there: the inputs carry no pump
-# compliance, and vmon already blocks lock outside the window
+# vint outside the window by more than this is held there: bench model's pump rows reach
+# 0.32 V past the window, so the pumps' compliance acts up to it, and vmon already blocks
+# lock outside the window
 VINT_MARGIN = 0.3
 
 TARGET_STEPS = 8
@@ -79,7 +84,7 @@ def read_coldstart_inputs(path):
         raise ModelError(f"cannot read {path}: {error}") from error
     scalars = dict(SCALARS)
     scalars.update({name: width for name, width in OPTIONAL_SCALARS.items() if name in present})
-    return read_records(path, scalars, TABLES)
+    return read_records(path, scalars, COLDSTART_TABLES)
 
 
 class Curve:
@@ -111,6 +116,73 @@ class Curve:
         share = dx / (x[i + 1] - x[i])
         k_prop = self.k_prop[i] + (self.k_prop[i + 1] - self.k_prop[i]) * share
         return f, slope, 6 * c3 * dx + 2 * c2, k_prop
+
+
+class Clamp:
+    """The ring's proportional path against x = vprop - vref, as a shape g(x):
+
+        f = f_band(vint) + K_P(vint) g(x),   g(x) = (f_c(x) - f_c(0)) / K_c
+
+    f_c(x) is the clamp rows' frequency, one band at one vint, linear between rows and
+    extended past the end rows on their end segments; K_c is the slope between the rows
+    nearest x = 0 on either side, so g(x) = x while vtoi's proportional pair is linear and
+    g flattens where one side of the pair runs out of current. Without rows, g(x) = x.
+    """
+
+    def __init__(self, rows=None):
+        if rows is None:
+            self.x, self.g = [-1.0, 1.0], [-1.0, 1.0]
+            self.lines = [(0.0, 1.0)]
+            return
+        rows = np.asarray(rows, dtype=float)
+        if rows.ndim != 2 or rows.shape[1] != 4 or len(rows) < 3:
+            raise ModelError("the clamp needs at least 3 rows of band, vint, x, f")
+        if len(np.unique(rows[:, 0])) != 1 or len(np.unique(rows[:, 1])) != 1:
+            raise ModelError("the clamp rows must be of one band at one vint")
+        rows = rows[np.argsort(rows[:, 2])]
+        x, f = rows[:, 2], rows[:, 3]
+        if np.any(np.diff(x) <= 0):
+            raise ModelError("the clamp holds an x twice")
+        if not x[0] < 0 < x[-1]:
+            raise ModelError(f"the clamp rows span x = {x[0]} to {x[-1]} V, not both sides of 0")
+        if np.any(f <= 0) or np.any(np.diff(f) < 0):
+            raise ModelError("the ring's frequency falls with vprop - vref in the clamp rows")
+        below, above = x[x < 0].max(), x[x > 0].min()
+        k = (np.interp(above, x, f) - np.interp(below, x, f)) / (above - below)
+        if k <= 0:
+            raise ModelError("the clamp rows have no slope at x = 0")
+        self.x = x.tolist()
+        self.g = ((f - np.interp(0.0, x, f)) / k).tolist()
+        self.lines = []
+        for i in range(len(x) - 1):
+            slope = (self.g[i + 1] - self.g[i]) / (self.x[i + 1] - self.x[i])
+            self.lines.append((self.g[i] - slope * self.x[i], slope))
+
+    def segment(self, x):
+        """Index of the line that holds x; the end lines run on past the end rows."""
+        return min(max(bisect_right(self.x, x) - 1, 0), len(self.lines) - 1)
+
+    def value(self, x):
+        a, s = self.lines[self.segment(x)]
+        return a + s * x
+
+    def integral(self, x0, x_final, tau, h):
+        """The integral of g(x(t)) over 0 <= t <= h, x(t) = x_final + (x0 - x_final) exp(-t / tau),
+        taken exactly line by line between the times x crosses a row."""
+        if tau <= 0 or x0 == x_final:
+            return self.value(x_final) * h
+        span = x0 - x_final
+        x_end = x_final + span * math.exp(-h / tau)
+        low, high = min(x0, x_end), max(x0, x_end)
+        times = sorted(tau * math.log(span / (b - x_final)) for b in self.x[1:-1] if low < b < high)
+        total, start = 0.0, 0.0
+        for stop in times + [h]:
+            middle = x_final + span * math.exp(-0.5 * (start + stop) / tau)
+            a, s = self.lines[self.segment(middle)]
+            width = stop - start
+            total += a * width + s * (x_final * width + span * tau * (math.exp(-start / tau) - math.exp(-stop / tau)))
+            start = stop
+        return total
 
 
 class Pump:
@@ -188,9 +260,12 @@ class ColdStart:
     set the PFD's up and dn, both high reset them after the reset width, the pumps charge C_I
     (vint) and R_P || C_P (vprop - vref = x), and the ring's phase advances by
 
-        f = f_band(vint) + K_P(vint) x
+        f = f_band(vint) + K_P(vint) g(x)
 
-    with vint linear, x exponential and f_band to second order in vint over each step.
+    with vint linear, x exponential and f_band to second order in vint over each step; g is
+    vtoi's proportional pair's clamp (Clamp), and each pump's current is its table's at the
+    step's start, at vout = vint or vref + x, so the pumps' compliance acts as far as the
+    table reaches.
     """
 
     def __init__(self, scalars, tables, package, n, scale=1.0, t_err=None, reset_s=0.0, cap_s=CAP_S):
@@ -216,6 +291,7 @@ class ColdStart:
         bands = fit_bands(tables["osc"], scalars["dvprop_v"], self.window)
         self.curves = {code: Curve(band, scale) for code, band in bands.items()}
         self.pump_table = tables["pump"]
+        self.clamp = Clamp(tables["clamp"]) if tables.get("clamp") is not None else Clamp()
         self.case = Case(n=n, scale=scale)
 
     # Plant
@@ -241,14 +317,9 @@ class ColdStart:
     def phase_gain(self, h, slope, f0, k_int, curvature, k_prop, x_final):
         """Ring cycles over a step of h seconds, and the frequency at its end."""
         cycles = f0 * h + 0.5 * k_int * slope * h * h + curvature * slope * slope * h ** 3 / 6
-        if self.tau > 0:
-            decay = math.exp(-h / self.tau)
-            cycles += k_prop * (x_final * h + (self.x - x_final) * self.tau * (1 - decay))
-            x_end = x_final + (self.x - x_final) * decay
-        else:
-            cycles += k_prop * x_final * h
-            x_end = x_final
-        frequency = f0 + k_int * slope * h + 0.5 * curvature * (slope * h) ** 2 + k_prop * x_end
+        cycles += k_prop * self.clamp.integral(self.x, x_final, self.tau, h)
+        x_end = x_final + (self.x - x_final) * math.exp(-h / self.tau) if self.tau > 0 else x_final
+        frequency = f0 + k_int * slope * h + 0.5 * curvature * (slope * h) ** 2 + k_prop * self.clamp.value(x_end)
         return cycles, frequency
 
     def advance(self, until):
@@ -397,9 +468,12 @@ class ColdStart:
         self.case.attempts.append(attempt)
         return search, attempt
 
-    def run(self, acquire_at=None):
+    def run(self, acquire_at=None, counts=None):
         """The cold start from the enable; or, with acquire_at (edge, band, vint, codes,
-        error_s), a loop at rest from t = 0 that the controller puts into ACQUIRE at that edge."""
+        error_s), a loop at rest from t = 0 that the controller puts into ACQUIRE at that edge.
+        With counts, the search's probes read these counts in turn, as another run's did,
+        whatever the ring gives, and the ring runs on from there."""
+        forced = list(counts) if counts is not None else None
         p = self.package
         m, width = p["COUNT_M"], p["COUNT_WIDTH"]
         self.start_plant(acquire_at)
@@ -456,6 +530,10 @@ class ColdStart:
                         timer += 1
                 elif timer == m:
                     count = (fb_now - fb_mark) % (1 << width)
+                    if forced is not None:
+                        if not forced:
+                            raise ModelError("the search wants more counts than were given")
+                        count = forced.pop(0)
                     if not search.probes:
                         self.set_codes(trim_codes(count, m))
                         attempt["codes"] = self.codes

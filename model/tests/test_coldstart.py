@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import Loop, ModelError
-from model.coldstart import (ColdStart, Search, read_coldstart_inputs, read_package, search_cycles,
+from model.coldstart import (Clamp, ColdStart, Search, read_coldstart_inputs, read_package, search_cycles,
                              sweep_cold_starts, window_source)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -199,12 +199,18 @@ def test_target_out_of_reach_never_locks():
     assert all(a["band"] == 7 for a in case.attempts)
 
 
+def linear_clamp():
+    """Clamp rows on which the ring is linear in x, as the linear combs are."""
+    return np.array([[4, VPRESET, x, 1e9 + K_PROP * x] for x in np.linspace(-0.35, 0.35, 9)])
+
+
 def write_inputs(path, scalars, tables, extra=()):
     lines = [f"f_ref_hz {scalars['f_ref_hz']}", "window_v {} {}".format(*scalars["window_v"]),
              f"vpreset_v {scalars['vpreset_v']}", f"vref_v {scalars['vref_v']}", f"dvprop_v {scalars['dvprop_v']}",
              "filter {} {} {}".format(*scalars["filter"]), f"band4_hz {scalars['band4_hz']}"]
     lines += ["osc " + " ".join(f"{v:.9g}" for v in row) for row in tables["osc"]]
     lines += ["pump " + " ".join(f"{v:.9g}" for v in row) for row in tables["pump"]]
+    lines += ["clamp " + " ".join(f"{v:.9g}" for v in row) for row in tables.get("clamp", linear_clamp())]
     path.write_text("# test inputs\n" + "\n".join(list(lines) + list(extra)) + "\n")
     return path
 
@@ -220,7 +226,7 @@ def test_cli_out_of_reach_prints_the_cap_and_fails(tmp_path):
     path = write_inputs(tmp_path / "in.txt", scalars, tables)
     done = run_cli(path, "--tw-ns", 0.8, 0.75)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.strip() == "lock_time_us = 20.000"
+    assert done.stdout.split("\n")[:2] == ["lock_time_us = 20.000", "lock_quiet_us = 20.000"]
     assert "FAILS the lock time" in done.stderr and "from the command line" in done.stderr
 
 
@@ -232,7 +238,9 @@ def test_cli_worst_case_is_the_slowest_written_case(tmp_path):
     assert done.returncode == 0, done.stderr
     rows = [line.split() for line in (tmp_path / "cases.txt").read_text().splitlines()[1:]]
     assert len(rows) == 88 and all(row[2] == "1" for row in rows)
-    assert done.stdout.strip() == f"lock_time_us = {max(float(row[3]) for row in rows):.3f}"
+    slowest = max(rows, key=lambda row: (float(row[3]), int(row[0])))
+    assert done.stdout.split("\n")[:2] == [f"lock_time_us = {float(slowest[3]):.3f}", f"lock_quiet_us = {float(slowest[4]):.3f}"]
+    assert float(slowest[4]) < float(slowest[3])
     assert "from the inputs' t_err_ns record" in done.stderr
 
 
@@ -287,3 +295,125 @@ def test_controller_case_tt_locks_on_the_model_band(tmp_path):
                           if line.startswith("model_band 30 ")))
     assert case.locked and case.attempts[-1]["band"] == model_band
     assert case.lock_edge / F_REF <= 8e-6
+
+
+# The proportional pair's clamp: exact integrals, faults and its effect on a start
+
+
+def saturating_rows(x_knee=0.1, k=K_PROP, band=5, vint=0.8, f0=1e9):
+    """Rows of a ring whose proportional path runs out of current past |x| = x_knee."""
+    xs = np.linspace(-0.35, 0.35, 9)
+    return np.array([[band, vint, x, f0 + k * x_knee * math.tanh(x / x_knee)] for x in xs])
+
+
+@pytest.mark.parametrize("x0,x_final,tau,h", [
+    (0.0, 0.3, 6e-9, 4e-9), (0.2, -0.25, 6e-9, 20e-9), (-0.05, -0.5, 2e-9, 1e-9), (0.1, 0.1, 6e-9, 3e-9),
+    (0.3, 0.0, 0.0, 5e-9),
+])
+def test_clamp_linear_rows_give_the_closed_form(x0, x_final, tau, h):
+    print(f"linear clamp from x {x0} toward {x_final}")
+    clamp = Clamp(linear_clamp())
+    if tau > 0:
+        expected = x_final * h + (x0 - x_final) * tau * (1 - math.exp(-h / tau))
+    else:
+        expected = x_final * h
+    assert clamp.integral(x0, x_final, tau, h) == pytest.approx(expected, rel=1e-12, abs=1e-24)
+    assert Clamp().integral(x0, x_final, tau, h) == pytest.approx(expected, rel=1e-12, abs=1e-24)
+    assert clamp.value(0.123) == pytest.approx(0.123, rel=1e-12)
+
+
+@pytest.mark.parametrize("x0,x_final,h", [(0.0, 0.6, 30e-9), (0.4, -0.4, 12e-9), (-0.3, 0.02, 5e-9), (0.5, 0.45, 9e-9)])
+def test_clamp_integral_against_quadrature(x0, x_final, h):
+    print(f"saturating clamp from x {x0} toward {x_final} over {h * 1e9:.0f} ns")
+    clamp, tau = Clamp(saturating_rows()), 6.75e-9
+    t = np.linspace(0, h, 400001)
+    g = np.array([clamp.value(x) for x in x_final + (x0 - x_final) * np.exp(-t / tau)])
+    expected = float(np.sum((g[1:] + g[:-1]) / 2 * np.diff(t)))
+    assert clamp.integral(x0, x_final, tau, h) == pytest.approx(expected, rel=1e-8, abs=1e-20)
+
+
+def test_clamp_shape_by_hand():
+    print("clamp: slope 1 at x = 0, flat past the knee, end segments run on")
+    clamp = Clamp(saturating_rows(x_knee=0.1))
+    xs = np.linspace(-0.35, 0.35, 9)
+    g = 0.1 * np.tanh(xs / 0.1)
+    k = (g[5] - g[3]) / (xs[5] - xs[3])
+    assert clamp.value(0.0) == pytest.approx(0.0, abs=1e-15)
+    assert clamp.value(xs[7]) == pytest.approx(g[7] / k, rel=1e-12)
+    slope = (g[8] - g[7]) / (xs[8] - xs[7]) / k
+    assert clamp.value(0.5) == pytest.approx(g[8] / k + slope * (0.5 - xs[8]), rel=1e-12)
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda rows: rows[:2], "at least 3 rows"),
+    (lambda rows: np.vstack([rows[:-1], [[6, 0.8, 0.5, 2e9]]]), "one band at one vint"),
+    (lambda rows: rows[rows[:, 2] >= 0], "both sides of 0"),
+    (lambda rows: np.vstack([rows, rows[:1]]), "an x twice"),
+    (lambda rows: rows * np.array([1, 1, 1, -1]) + np.array([0, 0, 0, 3e9]), "falls with vprop"),
+])
+def test_clamp_faults_raise(change, message):
+    print(f"clamp fault: {message}")
+    with pytest.raises(ModelError, match=message):
+        Clamp(change(saturating_rows()))
+
+
+def test_clamp_records_required_by_the_cold_start(tmp_path):
+    print("the cold start's inputs need clamp records; the sweep's pass them over")
+    from model.blocks import read_inputs
+    scalars, tables = inputs()
+    path = write_inputs(tmp_path / "in.txt", scalars, tables)
+    assert len(read_coldstart_inputs(path)[1]["clamp"]) == 9
+    assert "clamp" not in read_inputs(path)[1]
+    text = "\n".join(line for line in path.read_text().splitlines() if not line.startswith("clamp"))
+    (tmp_path / "bare.txt").write_text(text + "\n")
+    with pytest.raises(ModelError, match="missing records: clamp"):
+        read_coldstart_inputs(tmp_path / "bare.txt")
+
+
+def test_linear_clamp_leaves_the_start_unchanged():
+    print("a linear clamp gives the same start as none")
+    scalars, tables = inputs()
+    bare = ColdStart(scalars, tables, PACKAGE, 27, t_err=T_ERR).run()
+    clamped = ColdStart(scalars, dict(tables, clamp=linear_clamp()), PACKAGE, 27, t_err=T_ERR).run()
+    assert bare.locked and clamped.lock_edge == bare.lock_edge and clamped.settled_edge == bare.settled_edge
+
+
+def test_saturating_clamp_slows_a_large_step():
+    print("a loop released 3 ns off settles more slowly when its proportional path saturates")
+    f_preset = lambda band: 800e6 * 1.07 ** band
+    scalars, tables = inputs(f_preset)
+    start = {"edge": 10 ** 6, "band": 4, "vint": lock_point(30, 4, f_preset), "codes": (8, 8), "error_s": -3e-9}
+    period = 1 / F_REF
+    errors = {}
+    for name, rows in (("linear", linear_clamp()), ("saturating", saturating_rows(x_knee=0.02))):
+        plant = ColdStart(scalars, dict(tables, clamp=rows), PACKAGE, 30, t_err=T_ERR, cap_s=3e-6)
+        plant.run(acquire_at=start)
+        errors[name] = np.array([abs(t - period * round(t / period)) for t in plant.fb_times[:80]])
+    assert errors["linear"][10] < errors["saturating"][10]
+    assert errors["saturating"][79] < 0.2e-9
+
+
+def test_forced_counts_steer_the_search():
+    print("counts given to the search: its own counts change nothing, others set its band")
+    scalars, tables = inputs()
+    own = ColdStart(scalars, tables, PACKAGE, 30, t_err=T_ERR).run()
+    counts = [count for _, count in own.attempts[0]["probes"]]
+    again = ColdStart(scalars, tables, PACKAGE, 30, t_err=T_ERR).run(counts=counts)
+    assert again.lock_edge == own.lock_edge and again.attempts[0]["probes"] == own.attempts[0]["probes"]
+    # 4 reads 31 (slow), 6 reads 35 (fast), 5 reads 33: band 5 with the codes of count 31
+    other = ColdStart(scalars, tables, PACKAGE, 30, t_err=T_ERR).run(counts=[31, 35, 33])
+    assert [b for b, _ in other.attempts[0]["probes"]] == [4, 6, 5] and other.attempts[0]["band"] == 5
+    with pytest.raises(ModelError, match="more counts"):
+        ColdStart(scalars, tables, PACKAGE, 30, t_err=T_ERR).run(counts=[31, 35])
+
+
+def test_cli_forced_prints_every_position(tmp_path):
+    print("command line: forced counts over the band comb")
+    scalars, tables = inputs()
+    path = write_inputs(tmp_path / "in.txt", scalars, tables, extra=["t_err_ns 0.8 0.75"])
+    done = subprocess.run([sys.executable, "-m", "model", "forced", str(path), "--n", "30", "--counts", "31", "35", "33"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.strip().splitlines()
+    assert lines[0] == "d_pct band code_int code_prop acquire_us quiet_us lock_us" and len(lines) == 9
+    assert all(line.split()[1] == "5" and line.split()[4] == "3.675" for line in lines[1:])

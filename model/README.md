@@ -111,8 +111,13 @@ INPUTS is bench model's file, which may also hold these records:
 
 | Record | Values |
 |---|---|
+| `clamp` | band, vint (V), vprop − vref (V), frequency (Hz): the ring across vtoi's proportional pair's swing; required |
 | `t_err_ns` | lockdet's window as phase errors between the pfd's pins, fb late and fb early (ns) |
 | `pfd_reset_s` | the PFD's reset width (s) |
+
+The sweep passes the `clamp` records over. Bench model measures them on the band nearest
+30·f_ref at vpreset, at vint = vpreset, for x = −0.35 to +0.35 V in nine points, and its
+pump rows reach 0.32 V past the window on the window's own 40 mV grid.
 
 Without `t_err_ns` you give the window with `--tw-ns`, from bench lockdet's
 `t_err_up_ns` and `t_err_dn_ns`; without either the run ends with an error. Without
@@ -139,11 +144,18 @@ code's currents scaled by (6 + code)/(6 + measured code).
 In ACQUIRE the plant runs event by event between the edges. A ref edge raises up, an fb
 edge raises dn, and both high clear them after the reset width. The integral pump charges
 C_I, and the proportional pump drives R_P ∥ C_P, whose voltage x = vprop − vref decays
-through R_P. Each current is taken at its pump's output voltage. The ring's phase advances by
+through R_P. Each current is taken at its pump's output voltage at the step's start, from
+the pump rows, which reach past the window, so the pumps' compliance acts. The ring's
+phase advances by
 
-    f = f_band(vint) + K_P(vint)·x
+    f = f_band(vint) + K_P(vint)·g(x),   g(x) = (f_c(x) − f_c(0)) / K_c
 
-with vint linear, x exponential and f_band to second order in vint over each step, and
+where f_c is the clamp rows' frequency, linear between rows and run on past the end rows
+on the end segments, and K_c its slope between the rows nearest x = 0, so g(x) = x while
+vtoi's proportional pair is linear and flattens where one side runs out of current. The
+phase integral of g(x(t)) is taken exactly, row segment by row segment, between the times
+x crosses a row. vint is linear, x exponential and f_band second order in vint over each
+step, and
 the divider gives an fb edge every N ring cycles. lockdet flags a cycle when up or dn
 stays high longer than its window plus the reset width, counted from the later of the
 pulse's start and the end of lockdet's clear (2 ns after ref falls). The controller reads
@@ -154,7 +166,7 @@ window two edges before. ACQUIRE_CYCLES edges after ACQUIRE began without lock, 
 apart from the window, the search starts again, and the RETRY_MAX-th retry ends in FAIL.
 
 vint is held within 0.3 V of the control window, where the band curves are extended
-linearly, because the inputs carry no pump compliance. vprop has no clamp.
+linearly and the pump rows end.
 
 The run covers N = 20…30 and eight positions of the targets within a band step. The
 whole band table (f, K_I and K_P) is scaled by 1 + d, with d = s·(j − 4)/8 for
@@ -163,7 +175,15 @@ no lock flag 20 µs after the enable is reported with its reason on stderr and s
 `lock_time_us` to 20. Stderr also gives, for each N, the slowest case's probes, codes,
 band, searches, the start of ACQUIRE, the start of the final run of clean cycles and the
 lock flag, then the worst case and the lock time at N = 30 with d = 0. Every figure is an
-estimate of the model. `--write` gives every case a line.
+estimate of the model. `--write` gives every case a line. Beside `lock_time_us` it prints
+`lock_quiet_us`, the start of the worst case's final run of clean cycles: the flag rises
+one count window after it, so the two give the window in which the flag rises.
+
+`python3 -m model forced INPUTS --n N --counts C1 C2 … [--tw-ns UP DN]` runs the cold
+start at one N with the search's probes reading the given counts in turn, over the eight
+positions of the band comb, and prints each case's band, codes, start of ACQUIRE, start of
+the final clean run and lock flag. It puts the model at another run's own counts, band and
+codes, such as the co-simulation's.
 
 ## Random jitter
 
@@ -257,7 +277,10 @@ oscillator fit, the band choice and the worst-case picks to known answers, and t
 reference step against a geometric proportional decay and the continuous type-2
 response, under- and overdamped. The cold start's tests hold the search to the RTL's
 edges counted by hand, a loop at rest to the lock rule's edge count, a small phase error
-to the reference-step model, and a comb out of reach to a case that never locks.
+to the reference-step model, and a comb out of reach to a case that never locks. The
+clamp's exact integral is held to the closed form on linear rows and to a 400 000-point
+trapezoid on saturating ones, its faults raise, a linear clamp leaves a start unchanged,
+and a saturating one slows the settling of a large step.
 `test_noise.py` holds white frequency and phase noise to
 their integrated jitter, a sinusoidal ISF built from synthetic kicked edges (Γ_rms =
 1/√2), the sign and the charge scaling of a step, the node capacitance from a known step,
