@@ -68,6 +68,13 @@
 #   cpi_leak_ps      the same as ps of a 25 ns reference cycle at its code-9 current
 #   cpi_preset_ns    transient: time for preset to bring vint (C_I) from 0.40 V
 #                    and from vdd - 0.40 V to within 10 mV of vpreset, the slower
+#   cpi_on_ns, cpp_on_ns
+#                    transient: time from en's rise until each pump, up held on at
+#                    code 9 into vout held at vdd/2, gives 90 % of its settled
+#                    current; the pumps' mirrors are gated by en, so this is the
+#                    delay between ACQUIRE's start and the pumps' full current
+#   cpp_on_min_ua    the least current cp_prop gives over that turn-on (negative:
+#                    it sinks while its mirrors start)
 source [file join [pwd] benches cputime.tcl]
 
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -528,6 +535,52 @@ foreach tag {lo mid hi} {
 }
 set power [expr {-$ivdd * $vddv * 1e6}]
 
+
+# ---------------------------------------------------------------- transient: turn-on
+# Both pumps at code 9 with up held on and dn off, their bias cells enabled from the
+# start; en rises at 20 ns, as cp_en does at ACQUIRE. Each output is held at vdd/2 through
+# an ammeter; a pump is on when its current first reaches 90 % of its mean over the last
+# 200 ns of 1.5 us.
+set on $common
+append on [bias_inst bi icpo vddb]
+append on [bias_inst bp vddb icpo2]
+append on {
+.option method=trap
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vss vss 0 0
+Vpre vpre 0 {vdd/2}
+Ven en 0 PWL(0 0 20n 0 20.1n {vdd})
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vo vo 0 {vdd/2}
+Xi up upb dn dnb en vss vpre vdd vss vss vdd icpo oi vdd vss cp_int
+Xp up upb dn dnb en vdd vss vss vdd icpo2 op vdd vss cp_prop
+Vmi vo oi 0
+Vmp vo op 0
+.control
+tran 0.2n 1.5u
+let ii = 0 - i(vmi)
+let ip = 0 - i(vmp)
+meas tran ii_end avg ii from=1.3u to=1.5u
+meas tran ip_end avg ip from=1.3u to=1.5u
+let thi = 0.9 * ii_end
+let thp = 0.9 * ip_end
+meas tran ti90 when ii=thi rise=1
+meas tran tp90 when ip=thp rise=1
+meas tran ip_min min ip from=20n to=1.5u
+.endc
+.end
+}
+set out [run_deck cpfilter_on $on]
+foreach k {ii_end ip_end ti90 tp90 ip_min} { set $k [measure $out $k] }
+if {$ii_end <= 0 || $ip_end <= 0} { fail "turn-on: settled currents $ii_end and $ip_end A, not both positive" }
+set on_ns(i) [expr {($ti90 - 20e-9) * 1e9}]
+set on_ns(p) [expr {($tp90 - 20e-9) * 1e9}]
+set on_min $ip_min
+
 fig vprop_pole_mhz $pole_mhz %.3f
 fig vprop_pole_50f_mhz $pole50_mhz %.3f
 fig rp_kohm $rp_kohm %.3f
@@ -564,4 +617,7 @@ fig pfd_cp_power_uw $power %.1f
 fig cpi_leak_na [expr {$leak * 1e9}] %.3f
 fig cpi_leak_ps $leak_ps %.3f
 fig cpi_preset_ns $preset_ns %.1f
+fig cpi_on_ns $on_ns(i) %.1f
+fig cpp_on_ns $on_ns(p) %.1f
+fig cpp_on_min_ua [expr {$on_min * 1e6}] %.3f
 puts [format "cpu_min = %.2f" [cpu_minutes]]
