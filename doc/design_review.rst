@@ -303,9 +303,13 @@ meaning only.
      - medium
      - The count window restarts where the quiet run starts; the model gains the vprop
        clamp and the pumps' compliance and is compared with the co-simulation.
-     - Bench ``logic``'s case quiet_mid_window passes (flag 34 cycles after the quiet start);
-       the co-simulation flags at 6.30 µs at tt, N = 30 (``signoff sim`` on 618fed3). The
-       clamp, the compliance and the comparison runs are not built; listed.
+     - Bench ``logic``'s case quiet_mid_window passes (flag 34 cycles after the quiet start).
+       The model's cold start takes vtoi's proportional clamp and the pumps' compliance from
+       bench model's decks, and bench cpfilter prints the pumps' turn-on (73 and 287 ns at
+       tt). Against the co-simulation at tt (N = 30 in the CI run of 792a43c, N = 20 and 23
+       outside CI) the model flags 14 to 64 edges early, the pumps' turn-on being one cause
+       (record coldstart-cosim, note on the model against the co-simulation); the
+       co-simulation at ss did not run; listed.
    * - R39
      - A tied count kept the farther band.
      - medium
@@ -336,9 +340,12 @@ meaning only.
      - high
      - Cascoded current sources or a regulated rail; references that do not follow vdd.
      - Bench ``osc`` prints ``supply_pushing_mhz_per_v`` and its floor, project row
-       ``supply_pushing`` (at most 60 MHz/V): 202.2 MHz/V at tt (``signoff sim`` on c44795e),
-       199.5 at ss and 237.2 at ff (618fed3); a cascode study found no headroom at ss_cold
-       (record supply_pushing-1); open.
+       ``supply_pushing`` (at most 60 MHz/V). A cascode study found no headroom at ss_cold
+       (record supply_pushing-1); vtoi's supply canceller, a resistor-fed sink from the
+       ring's node, gives -1.9 (tt), +44.9 (ss), -52.0 (ff), +53.8 (ss_cold) and -31.9 MHz/V
+       (ff_hot) (``signoff sim`` of the drawn cell, records supply_pushing-2 to -4); met.
+       vref and the V/R currents still follow vdd, behind the filters; the passive
+       crossings of the canceller's resistor are not run.
    * - R45
      - A supply-independent reference leaves most of the pushing.
      - high

@@ -40,3 +40,16 @@ ss_cold at the highest vring (1.208 V, band 7 at the window's top with vprop 0.3
 above vref) it is 0.50 V. No cascode bias tried kept both devices out of triode at
 ss_cold, and no try came under 100 MHz/V at 10 MHz at ss. The ring is to be fed from a
 regulated rail, or vring and the mirrors resized, before the row can pass.
+
+## Fix
+
+Attempts 2 to 4 (records supply_pushing-2 to -4). A cascode finds no headroom at ss_cold
+(attempt 1), and coupling vdd into the tails' filtered gate cancels by a transconductance
+that spreads 2.6:1 over corners (attempt 3). What holds is a supply canceller in vtoi: a
+resistor from vdd into an nmos diode, mirrored 1:1 into a sink from the ring's node, so
+the sink rises with vdd at about 1/(R + 1/gm) and takes from the ring what the sources'
+output conductance adds. MPC carries the sink's current besides. Bench osc at the five
+corners on the drawn cell: -1.9 (tt), +44.9 (ss), -52.0 (ff), +53.8 (ss_cold) and -31.9
+MHz/V (ff_hot) against at most 60 (`signoff sim` before the commit that draws it). The
+margins at ss_cold and ff are 6 to 8 MHz/V; the resistor's own spread is in the passive
+crossings, not run here.
