@@ -340,12 +340,11 @@ meaning only.
      - high
      - Cascoded current sources or a regulated rail; references that do not follow vdd.
      - Bench ``osc`` prints ``supply_pushing_mhz_per_v`` and its floor, project row
-       ``supply_pushing`` (at most 60 MHz/V). A cascode study found no headroom at ss_cold
-       (record supply_pushing-1); vtoi's supply canceller, a resistor-fed sink from the
-       ring's node, gives -1.9 (tt), +44.9 (ss), -52.0 (ff), +53.8 (ss_cold) and -31.9 MHz/V
-       (ff_hot) (``signoff sim`` of the drawn cell, records supply_pushing-2 to -4); met.
-       vref and the V/R currents still follow vdd, behind the filters; the passive
-       crossings of the canceller's resistor are not run.
+       ``supply_pushing`` (at most 60 MHz/V): 179.3 to 251.3 MHz/V at the five corners
+       (clean-clone CI run of 792a43c). A cascode study found no headroom at ss_cold (record
+       supply_pushing-1); vtoi's supply canceller met the row at the five corners, -1.9 to
+       +53.8 MHz/V, but failed bench loop at ff in the CI run of f046c1f and was taken back
+       (records supply_pushing-2 to -4); open.
    * - R45
      - A supply-independent reference leaves most of the pushing.
      - high

@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 220 130 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l3 lab=ibias}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=vdd}
 T {bias diode, 4 units of 8/2 lvt (10 uA a unit at 40 uA ibias); L = 2 for the mirrors' flicker, which the filter cannot remove} 260 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 100 0 0 {name=MPC L=2 W=8 nf=1 mult=123 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 100 0 0 {name=MPC L=2 W=8 nf=1 mult=109 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l6 lab=iout}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l7 lab=pbf}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l8 lab=vdd}
-T {IC, 123 units into iout: the ring's base current (9 units, band 0 below 800 MHz at ff_hot) plus what the sinks take, the supply canceller's 14 units included} 760 90 0 0 0.15 0.15 {}
+T {IC, 109 units into iout: the ring's base current (9 units, band 0 below 800 MHz at ff_hot) plus what the sinks take} 760 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=MPN L=2 W=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l10 lab=nb}
@@ -303,42 +303,3 @@ C {devices/capa.sym} 2700 1900 0 0 {name=Cw_boostb value=3f m=1}
 C {devices/lab_pin.sym} 2700 1870 0 0 {name=l182 lab=boostb}
 C {devices/lab_pin.sym} 2700 1930 0 0 {name=l183 lab=vss}
 T {wire load: 3 terminals} 2760 1890 0 0 0.15 0.15 {}
-T {Supply canceller: MPC's and band_dac's output conductance raise the ring's current with vdd (about
-200 uA/V); RC turns vdd into a current through the nmos diode MCD, and MCS takes the same current
-out of iout, so the ring's current no longer follows the supply (bench osc, supply_pushing).
-MCE, on ibias, switches the branch off with the bias cell.} 3180 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 100 0 0 {name=MCE L=0.35 W=8 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3220 70 0 0 {name=lc1 lab=vdd}
-C {devices/lab_pin.sym} 3180 100 0 0 {name=lc2 lab=ibias}
-C {devices/lab_pin.sym} 3220 100 0 0 {name=lc3 lab=vdd}
-T {MCE: off with ibias; lvt 128/0.35 (the lvt pmos' shortest length), several times the branch's 150 uA at ibias's Vsg, so a few tens of mV drop} 3260 90 0 0 0.15 0.15 {}
-N 3220 130 3220 150 {lab=ct}
-N 3220 150 3220 170 {lab=ct}
-C {devices/lab_pin.sym} 3220 150 2 0 {name=lc15 lab=ct}
-C {sky130_fd_pr/res_high_po.sym} 3220 200 0 0 {name=RC W=1.41 L=16.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3200 200 0 0 {name=lc4 lab=vss}
-T {RC: 4.8 kOhm, with MCD's 1/gm sets the canceller's 180 uA/V; its length set by bench osc's supply step at the five corners} 3260 190 0 0 0.15 0.15 {}
-N 3220 230 3220 250 {lab=cn}
-N 3220 250 3220 270 {lab=cn}
-C {devices/lab_pin.sym} 3300 250 3 1 {name=lc14 lab=cn}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MCD L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 3180 300 3180 250 {lab=cn}
-N 3180 250 3220 250 {lab=cn}
-N 3220 250 3300 250 {lab=cn}
-N 3300 250 3380 250 {lab=cn}
-N 3380 250 3380 300 {lab=cn}
-C {devices/lab_pin.sym} 3220 330 0 0 {name=lc5 lab=vss}
-C {devices/lab_pin.sym} 3220 300 0 0 {name=lc6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 300 0 0 {name=MCS L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3420 270 0 0 {name=lc7 lab=iout}
-C {devices/lab_pin.sym} 3420 330 0 0 {name=lc8 lab=vss}
-C {devices/lab_pin.sym} 3420 300 0 0 {name=lc9 lab=vss}
-T {MCD, MCS: 1:1 mirror, 16/2 as the tails (long for flicker: the canceller's noise is not filtered)} 3460 290 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3200 500 0 0 {name=Cw_ct value=2f m=1}
-C {devices/lab_pin.sym} 3200 470 0 0 {name=lc10 lab=ct}
-C {devices/lab_pin.sym} 3200 530 0 0 {name=lc11 lab=vss}
-T {wire load: 2 terminals} 3260 490 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3700 500 0 0 {name=Cw_cn value=3f m=1}
-C {devices/lab_pin.sym} 3700 470 0 0 {name=lc12 lab=cn}
-C {devices/lab_pin.sym} 3700 530 0 0 {name=lc13 lab=vss}
-T {wire load: 4 terminals} 3760 490 0 0 0.15 0.15 {}

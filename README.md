@@ -15,7 +15,7 @@ start to the lock flag and the random jitter by source, from the blocks measured
 corner). The ring's current comes through filtered mirrors, which the controller's `boost`
 and `fast` outputs charge at the start, so the jitter meets its limit with margin. The
 controller's flow and the layout are not built yet, and the ring still follows its supply
-at about 200 MHz/V against the plan's 60 MHz/V.
+at 179 to 251 MHz/V against the project's 60 MHz/V.
 
 ## Block diagram
 
@@ -86,7 +86,21 @@ so the controller sets both pump codes from its first count of band 4 at vpreset
 proportional pump and 2.0 to 7.0 µA for the integral pump, 4.98 and 34.6 µA at N = 30 at tt
 (note on the bandwidth's spread). The lock-time row is the model's cold start from the
 enable to the lock flag with the controller's own parameters (`rtl/falix_pkg.sv`), worst
-over N = 20 to 30 and eight positions of the band comb within a band step.
+over N = 20 to 30 and eight positions of the band comb within a band step. It takes vtoi's
+proportional clamp and the pumps' compliance from the corner's block decks. Against the
+controller's co-simulation at tt, with the same search, band and codes, it flags 15 to 31
+edges early at N = 20 and one to two count windows early at N = 23 and 30 (record
+coldstart-cosim); the pumps' turn-on from en, 73 and 287 ns at tt (bench cpfilter), is one
+cause (note on the model against the co-simulation). The latest co-simulated flag, 7.43 µs
+at N = 20, is inside the limit.
+
+The supply-pushing row steps the whole supply by 10 mV at the 1.2 GHz point with the loop
+open. vtoi's MPC and band_dac's legs raise the ring's current with vdd, which moves the ring
+by 179 to 251 MHz/V (the clean-clone CI run of 792a43c). A supply canceller in vtoi, a
+resistor from vdd into an nmos diode mirrored into a sink from the ring's node, met the row
+at the five corners (−1.9 to +53.8 MHz/V) but stopped bench loop's transistor run at ff in
+a clean-clone CI run, so it is not in this tree (records supply_pushing-1 to -4, note on
+the supply pushing); the row stays open.
 
 The jitter row is bench model's estimate at N = 30's lock point (`signoff sim` on
 618fed3): `.noise` of bias, vtoi, band_dac and R_P into the ring's current, of both pumps
@@ -134,11 +148,12 @@ to 4.6 ppm and a static phase error of 1.3 to 24.1 ps over the last microsecond.
 response to its 1 ns reference step lies within 3.7 to 5.5 % of the step of the run's
 (doc/runs). `make loop` now starts with the controller's `boost` and `fast` sequence and
 releases the loop where the first count would start; it has not been run on the filtered
-cells. The controller's co-simulation (Verilator in ngspice, bench logic on c44795e)
-with the transistor bias, PFD, pumps, filter, lockdet and vmon and a behavioural
-oscillator locked N = 30 at tt 6.30 µs after the reset's release, with one up and one dn
-pulse each cycle and no slip over the 126 cycles after the flag and a static error of
-5.9 ps. The settling run of bench loop at tt (`signoff sim` on 529e93e), from vpreset on
+cells. The controller's co-simulation (Verilator in ngspice, bench logic in the clean-clone
+CI run of 792a43c) with the transistor bias, PFD, pumps, filter, lockdet and vmon and a
+behavioural oscillator locked N = 30 at tt 6.30 µs after the reset's release, with one up
+and one dn pulse each cycle, no slip over the 126 cycles after the flag, fb − ref at most
+26 ps and vint moving 0.23 mV over the last 40 cycles; outside CI it locked N = 20 in
+7.43 µs and N = 23 in 7.38 µs (record coldstart-cosim). The settling run of bench loop at tt (`signoff sim` on 529e93e), from vpreset on
 band 4, the band its search deck picked, with the 1 ns reference step at 4 µs:
 
 ![lock transient at tt](doc/plots/lock_tt.png)

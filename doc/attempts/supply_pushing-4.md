@@ -1,6 +1,6 @@
-# supply_pushing, attempt 4: the supply canceller, sized, in vtoi
+# supply_pushing, attempt 4: the supply canceller, sized, in vtoi (not landed)
 
-Changed (committed with this record): attempt 2's sink drawn into vtoi (`xschem/vtoi.sch`):
+Changed (commit f046c1f, taken back in the commit after it): attempt 2's sink drawn into vtoi (`xschem/vtoi.sch`):
 RC, a res_high_po of W = 1.41, L = 16.4 (4.8 kOhm), from vdd through MCE into the nmos
 diode MCD (16/2), mirrored 1:1 by MCS (16/2), which sinks from iout. MCE, an lvt pmos
 128/0.35 on ibias, turns the branch off with the bias cell. MPC grew from 109 to 123 units
@@ -41,3 +41,15 @@ sim` at the five corners) gives bandwidth_high 2.95 MHz at ff against 3.0 (2.72 
 2.20 at ss), phase margin 57.6° at ff_hot and jitter 7.78 ps at ss; bench loop at tt meets
 every row with 7.19 mW for the whole PLL. The pump-code table was not refitted to these
 gains.
+
+In the clean-clone `.ci/run` of f046c1f (stopped after its spec step) every row of the
+osc, startup, prescaler, prescaler_top and model benches was met at every corner and
+sample, with the figures above, bandwidth_high 2.95 MHz at ff and phase margin 57.6° at
+ff_hot. Bench loop failed at ff: its first transistor pre-run started the ring 24 374 ppm
+slow of the settled target (the oscillator fit's largest error was 2356 ppm), the second
+left it 497 ppm slow, and over the transistor run's 550 ns vint's per-cycle change never
+crossed zero, so the run's rest error and the rows lock_count, lock_correction,
+static_phase_error and power gave no value. At tt, ss, ss_cold and ff_hot the loop rows
+were met (power 7.19 mW at tt). The cause at ff is not found. The cell is taken back, and
+the row stays open with its figures of the CI run of 792a43c (179.3 to 251.3 MHz/V). Next:
+bench loop at ff on the canceller, from the pre-run's start, before the cell comes back.

@@ -41,15 +41,14 @@ above vref) it is 0.50 V. No cascode bias tried kept both devices out of triode 
 ss_cold, and no try came under 100 MHz/V at 10 MHz at ss. The ring is to be fed from a
 regulated rail, or vring and the mirrors resized, before the row can pass.
 
-## Fix
+## Fix tried
 
 Attempts 2 to 4 (records supply_pushing-2 to -4). A cascode finds no headroom at ss_cold
 (attempt 1), and coupling vdd into the tails' filtered gate cancels by a transconductance
-that spreads 2.6:1 over corners (attempt 3). What holds is a supply canceller in vtoi: a
-resistor from vdd into an nmos diode, mirrored 1:1 into a sink from the ring's node, so
-the sink rises with vdd at about 1/(R + 1/gm) and takes from the ring what the sources'
-output conductance adds. MPC carries the sink's current besides. Bench osc at the five
-corners on the drawn cell: -1.9 (tt), +44.9 (ss), -52.0 (ff), +53.8 (ss_cold) and -31.9
-MHz/V (ff_hot) against at most 60 (`signoff sim` before the commit that draws it). The
-margins at ss_cold and ff are 6 to 8 MHz/V; the resistor's own spread is in the passive
-crossings, not run here.
+that spreads 2.6:1 over corners (attempt 3). A supply canceller in vtoi, a resistor from
+vdd into an nmos diode mirrored 1:1 into a sink from the ring's node, with MPC carrying the
+sink's current besides, gave -1.9 (tt), +44.9 (ss), -52.0 (ff), +53.8 (ss_cold) and -31.9
+MHz/V (ff_hot) against at most 60 in the clean-clone CI run of f046c1f, with 6 to 8 MHz/V
+of margin at ss_cold and ff. The same run's bench loop at ff failed (its transistor
+pre-run started 2.4 % slow and the run's rest error found no crossing), so the cell was
+taken back; the cause at ff is not found.
