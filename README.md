@@ -35,17 +35,11 @@ at 179 to 251 MHz/V against the project's 60 MHz/V.
 
 ## Results
 
-The cells changed in this revision (filtered vtoi and band_dac with vtoi's mirrors at 2 µm,
-the fast start's diode banks, bias's boost), so each row names the run it comes from. The
-rows of bench osc, bench startup and bench model are from `signoff sim` at the five
-corners on 618fed3 (bench osc at tt on c44795e, the same cells but for the width of the
-bypass switches, which bench osc holds open). The divider rows are from bench prescaler at
-tt on 6ec723d (its divider decks stepping at most T/25), prescaler_top at ff on 618fed3 and,
-at the other corners, from 1fb3ad3's unfiltered cells; the loop rows are from bench loop at
-the five corners on c59a844 (the pre-run from a settled filter). CI runs every row again at every
-corner. The rows still open are the supply pushing and the flow's rows, on the open list,
-`signoff/pending`, with every other open item. All cells are schematics with estimated
-wire loads; nothing is drawn yet.
+Every row below is from the clean-clone `.ci/run` of 4c749b9 (8 cores, 74.6 minutes,
+SIGNOFF OPEN), each at every corner; bench prescaler's mismatch rows ran there at 8 samples
+at tt and ss. The rows still open are the supply pushing and the flow's three, on the open
+list, `signoff/pending`, with every other open item. All cells are schematics with
+estimated wire loads; nothing is drawn yet.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -55,25 +49,25 @@ wire loads; nothing is drawn yet.
 | Divider, 1000 cycles at 1.2 GHz (`divider_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divider at the top search probe (`divider_search_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divide-by-2 stages at 1.15 f_ring_max (`divider_headroom`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 1.5 | 0.25 | 1.9 | 2.8 | 1.7 |
+| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 1.51 | 0.25 | 1.94 | 2.77 | 1.75 |
 | Count errors, transistor run (`lock_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong corrections, transistor run (`lock_correction`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Static phase error (`static_phase_error`), ps | ≤ 120 | 2.3 | 14.7 | 11.4 | 14.6 | 4.3 |
 | Reference spur (`reference_spur`), dBc | ≤ −33 | −49.9 | −54.5 | −43.6 | −49.7 | −57.9 |
 | Power at 1.2 GHz (`power`), mW (plan 7 at tt) | ≤ 14 (tt) | 6.59 | 5.47 | 7.98 | 5.37 | 8.23 |
-| Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.4 | 3.3 | 16.4 | 9.0 | 7.5 |
-| Supply pushing at 1.2 GHz (`supply_pushing`, project row), MHz/V, open | ≤ 60 | 202.2 | 199.5 | 237.2 | 251.3 | 179.3 |
+| Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.7 | 3.3 | 16.4 | 9.0 | 7.5 |
+| Supply pushing at 1.2 GHz (`supply_pushing`, project row), MHz/V, open | ≤ 60 | 204.6 | 199.5 | 237.2 | 251.3 | 179.3 |
 | Lock detector window (`lockdet_window`, project row), ns | 0.7 to 1.4 | 0.99 | 1.09 | 0.90 | 1.25 | 0.84 |
 | vprop pole (`vprop_pole`, project row), MHz | ≥ 10.4 (tt, ss) | 22.5 | 16.8 |  |  |  |
 | Clock pin's duty (`out_duty`, project row), % | 45 to 55 | 49.6 | 47.7 | 49.5 | 48.8 | 52.7 |
 | Clock pin's swing (`out_swing`, project row), V | ≥ 1.54 | 1.81 | 1.65 | 1.92 | 1.69 | 1.90 |
 | Oscillator start, largest gap over the median of the periods before it (`osc_start`, project row) | ≤ 1.5 | 1.24 | 1.05 | 1.28 | 1.10 | 1.07 |
-| Settle margin to the first count (`osc_settle`, project row), ns | ≥ 0 | 224.5 | 193.3 | 98.5 | 98.8 | 199.3 |
+| Settle margin to the first count (`osc_settle`, project row), ns | ≥ 0 | 224.5 | 193.3 | 98.5 | 98.8 | 199.2 |
 | vring's lowest from the first edge (`vring_hold`, project row), % | ≥ 50 | 84.7 | 78.0 | 89.9 | 88.7 | 66.3 |
 | Bandwidth, lowest (`bandwidth_low`), MHz (model) | ≥ 1.3 | 1.63 | 1.42 | 1.88 | 1.81 | 1.48 |
 | Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.52 | 2.05 | 2.71 | 2.61 | 2.21 |
 | Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.1 | 60.9 | 63.9 | 58.6 |
-| Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.08 | 6.95 | 6.68 | 6.78 | 6.85 |
+| Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.08 | 7.05 | 6.78 | 6.88 | 6.97 |
 | Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.38 | 7.64 | 7.88 | 6.69 | 8.38 |
 | Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.5 | 6.0 | 6.5 | 4.6 | 4.2 |
 | Controller bench (`logic_bench`), failed cases of 34 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt; `signoff sim` on c44795e) | | | | |
@@ -128,15 +122,16 @@ of its final frequency 98.5 to 224.5 ns before the first count, and the release 
 `model_agreement` is the largest difference, over the 99 reference cycles after the
 settling run's 1 ns reference step, between the run's fb − ref (less its rest error)
 and the sampled loop model of the same pumps, filter and oscillator gains, in % of the
-step (`signoff sim` of bench loop at the five corners on c59a844, the runs of the table).
+step (bench loop at the five corners in the clean-clone CI run of 4c749b9, the runs of the table).
 
 The divider under mismatch (`divider_count_mismatch`, `swallow_window`):
 
-- tt: miscounts 0 in both samples; window margin mean − 3σ 242.1 ps over 2 samples
-  (`signoff sim` with 2 samples on 6ec723d, the filtered cells)
-- ss: miscounts 0 in every sample; window margin mean 134.9 ps, σ 2.7 ps, mean − 3σ 126.8 ps
-  over 8 samples (the `.ci/run` on a clean clone of e67f830, the unfiltered cells)
+- tt: miscounts 0 in every sample; window margin mean 247.2 ps, σ 3.4 ps, mean − 3σ 237.1 ps
+  over 8 samples
+- ss: miscounts 0 in every sample; window margin mean 129.6 ps, σ 3.2 ps, mean − 3σ 120.2 ps
+  over 8 samples
 
+(the clean-clone CI run of 4c749b9, computed from each sample's window_margin_ps).
 Each run tunes the ring in the lock deck's own netlist, so every lock deck of those
 samples ran at 1197.3 to 1208.4 MHz (note on the prescaler's lock frequency under
 mismatch).
@@ -205,27 +200,23 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 
 | Bench | What one run simulates | CPU min a run | Budget |
 |---|---|---|---|
-| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 2.2 to 2.6 (signoff sim, 618fed3) | 2 |
-| prescaler | a trim deck, then 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3) with the bias cell, and a bypass-off quadrature tail | 9.9 to 10.6 at tt with 2 samples (signoff sim, 6ec723d, beside up to seven other runs); 16.2 to 18.8 before the T/25 step (CI of 80e6173) | 5 |
-| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max | 4.5 to 4.9; 5.8 at ff (signoff sim, 618fed3) | 2 |
-| lockdet | the lock detector's window at both inputs | 0.5 to 0.6 | |
-| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 14.5 to 16.0 (signoff sim, c59a844, six runs at once) | 5 |
-| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole | 6.7 at tt (529e93e), 9.7 at ss_cold (fe67eba) | |
-| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 7.9 to 9.5 (signoff sim, 618fed3) | 5 |
-| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 11.6 (signoff sim, c44795e) | |
-| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.9 to 5.7 (signoff sim, 618fed3) | |
+| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 2.1 to 2.7 | 2 |
+| prescaler | a trim deck, then 4 lock decks of 250 prescaler cycles at 1.2 GHz (S = 0 to 3) with the bias cell, and a bypass-off quadrature tail | 8.8 to 9.9; 15.5 at ff | 5 |
+| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max | 2.9 to 3.8 | 2 |
+| lockdet | the lock detector's window at both inputs | 0.5 to 0.7 | |
+| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 11.5 to 13.5 | 5 |
+| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from en | 7.3 to 8.7 (tt, ss) | |
+| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 7.1 to 10.5 | 5 |
+| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 9.3 | |
+| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.8 to 4.6 | |
 
-The CPU minutes are the range over the five corners of `signoff sim`, on 1fb3ad3 unless
-the table names another commit; the runs on 618fed3 shared the machine with up to nine
-others, which inflates them. Bench prescaler's time limit is 25 minutes until a whole CI
-run shows the T/25 step's time, over the plan's 20 (open list). `.ci/run` runs eight bench
-runs at once. On a clean clone of 80e6173 its test step took 94 minutes (5649 s) and failed:
-tt sample 1 of bench prescaler and bench loop at ff and ss_cold, which 6ec723d, c1732b7 and
-c59a844 fix, and its time, over the plan's 90. On a clean clone of 50ff10c
-it took 76 minutes (4552 s) on 8 cores, with a verdict of SIGNOFF OPEN (jitter and the
-flow's three rows open) and the three planted faults caught; there bench prescaler's runs
-took 13.3 to 16.6 CPU minutes, inside its 20-minute limit, loop's 9.0 to 10.5, model's
-4.5 to 6.5 and logic's 6.9.
+The CPU minutes are each bench's runs in the clean-clone `.ci/run` of 4c749b9 (8 cores,
+eight bench runs at once): 4475 s, 74.6 minutes, within the plan's 90, with a verdict of
+SIGNOFF OPEN (the supply pushing and the flow's three rows open) and the three planted
+faults caught (loss_in_acquire's logic run 14.9 CPU minutes, short_rp's model runs 6.5 to
+9.4). Bench prescaler's time limit is 25 minutes and bench logic's 27, over the plan's 20
+(open list). On a clean clone of 792a43c `.ci/run` took 86.6 minutes with other runs
+beside it for part of the time.
 
 ## Repository
 
