@@ -53,3 +53,8 @@ static_phase_error and power gave no value. At tt, ss, ss_cold and ff_hot the lo
 were met (power 7.19 mW at tt). The cause at ff is not found. The cell is taken back, and
 the row stays open with its figures of the CI run of 792a43c (179.3 to 251.3 MHz/V). Next:
 bench loop at ff on the canceller, from the pre-run's start, before the cell comes back.
+
+A slip on the way: MCE was first drawn as an lvt pmos of L = 0.15 µm, which the kit's
+pfet_01v8_lvt has no bin for (its shortest length is 0.35 µm); bench osc and bench startup
+at ss_cold and ff stopped at their first deck with ngspice's "could not find a valid
+modelname". MCE became 128/0.35.
