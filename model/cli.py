@@ -9,7 +9,7 @@ import numpy as np
 from .blocks import read_inputs, sweep, worst, fit_bands, pump_currents
 from .codes import (CODE_MAX, COUNT_M, GAMMA_I, GAMMA_P, K_I_FIT, K_P_FIT, N_MIN, N_MAX,
                     UNITS_FIXED, band4_count, pump_code, search_counts, trim_codes)
-from .coldstart import (CAP_S, PACKAGE_PATH, TARGET_STEPS, Clamp, ColdStart, band_step, read_coldstart_inputs,
+from .coldstart import (CAP_S, PACKAGE_PATH, TARGET_STEPS, Clamp, ColdStart, read_coldstart_inputs,
                         read_package, sweep_cold_starts, window_source)
 from .errors import ModelError
 from .loop import Loop
@@ -260,6 +260,8 @@ def print_coldstart(args):
                              f"{len(case.attempts)} {band} {codes[0]} {codes[1]} {probes}\n")
     print(f"lock_time_us = {lock_us:.3f}")
     print(f"lock_quiet_us = {quiet_us:.3f}")
+
+
 def print_forced(args):
     """The cold start at one N with the search's counts given, over the band comb's positions:
     the model run at another run's own counts, band and codes."""
@@ -268,20 +270,18 @@ def print_forced(args):
     t_err, source = window_source(scalars, args.tw_ns)
     reset_s = scalars.get("pfd_reset_s", 0.0)
     period = 1 / scalars["f_ref_hz"]
-    bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"])
-    step = band_step(bands, scalars["vpreset_v"])
+    step, cases = sweep_cold_starts(scalars, tables, package, t_err, reset_s, n_values=[args.n], counts=args.counts)
     note(f"estimate: N {args.n}, the search's counts forced to {' '.join(map(str, args.counts))}; lockdet window "
          f"from {source}; band table scaled by 1 + d over {TARGET_STEPS} steps of the band step {100 * step:.2f} %")
     print("d_pct band code_int code_prop acquire_us quiet_us lock_us")
-    for j in range(TARGET_STEPS):
-        d = step * (j - TARGET_STEPS // 2) / TARGET_STEPS
-        case = ColdStart(scalars, tables, package, args.n, scale=1 + d, t_err=t_err, reset_s=reset_s).run(
-            counts=args.counts)
-        last = case.attempts[-1]
+    for case in cases:
+        d = case.scale - 1
+        last = case.attempts[-1] if case.attempts else None
+        band = last["band"] if last and last["band"] is not None else "-"
         if not case.locked or len(case.attempts) != 1:
-            print(f"{100 * d:.3f} {last['band']} - - - - FAILS: {case.reason or 'a retry'}")
+            print(f"{100 * d:.3f} {band} - - - - FAILS: {case.reason or 'a retry'}")
             continue
-        print(f"{100 * d:.3f} {last['band']} {last['codes'][0]} {last['codes'][1]} "
+        print(f"{100 * d:.3f} {band} {last['codes'][0]} {last['codes'][1]} "
               f"{last['acquire_edge'] * period * 1e6:.3f} {case.settled_edge * period * 1e6:.3f} "
               f"{case.lock_edge * period * 1e6:.3f}")
 

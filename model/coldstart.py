@@ -602,8 +602,9 @@ def window_source(scalars, tw_ns):
     return (up * 1e-9, dn * 1e-9), source
 
 
-def sweep_cold_starts(scalars, tables, package, t_err, reset_s, steps=TARGET_STEPS, n_values=None):
-    """Every N against the band comb scaled by 1 + d, d = step (j - steps / 2) / steps."""
+def sweep_cold_starts(scalars, tables, package, t_err, reset_s, steps=TARGET_STEPS, n_values=None, counts=None):
+    """Every N against the band comb scaled by 1 + d, d = step (j - steps / 2) / steps; counts, when
+    given, stand in for the search's own."""
     bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"])
     step = band_step(bands, scalars["vpreset_v"])
     cases = []
@@ -612,7 +613,7 @@ def sweep_cold_starts(scalars, tables, package, t_err, reset_s, steps=TARGET_STE
             d = step * (j - steps // 2) / steps
             start = ColdStart(scalars, tables, package, n, scale=1 + d, t_err=t_err, reset_s=reset_s)
             try:
-                case = start.run()
+                case = start.run(counts=counts)
             except UnmeasuredBand as error:
                 case = start.case
                 case.reason = str(error)
