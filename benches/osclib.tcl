@@ -334,7 +334,7 @@ proc ::osc::batch_run {name todo temp} {
     return $out
 }
 
-# osc_measure band vint dvprop ?-nset N? ?-ncnt N? ?-fmin Hz? ?-name NAME? ?-extra TEXT?
+# osc_measure band vint dvprop ?-nset N? ?-ncnt N? ?-fmin Hz? ?-name NAME? ?-extra TEXT? ?-write VECTORS?
 #   band    0..7, the band_dac code
 #   vint    integral control voltage (V)
 #   dvprop  vprop - vref (V), vprop follows the bias's vref
@@ -344,12 +344,13 @@ proc ::osc::batch_run {name todo temp} {
 #           nset+ncnt+2 cycles fit; a slower ring fails the measure rather than reads short
 #   -name   deck name (default osc_N)
 #   -extra  more deck lines (e.g. a probe), placed before .control
+#   -write  vectors written with wrdata to NAME.txt in $SIGNOFF_DIR (e.g. {v(ck) v(xvco.op2)})
 # One deck of its own at a step of ::osc::maxstep. Returns a dict: f (Hz), duty (ck high
 # fraction), p_osc (W, the vco cell's supply: ring + vtoi + band_dac + ring_buf), vring (V,
-# average), vref (V, average), deck.
+# average), vref (V, average), deck, and t1 and t2 (s, the first and last counted ck rise).
 proc osc_measure {band vint dvprop args} {
     ::osc::setup
-    set o [dict create -nset $::osc::nset -ncnt $::osc::ncnt -fmin $::osc::fmin_default -name "" -extra ""]
+    set o [dict create -nset $::osc::nset -ncnt $::osc::ncnt -fmin $::osc::fmin_default -name "" -extra "" -write ""]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "osc_measure: unknown option $k" }
         dict set o $k $v
@@ -368,10 +369,17 @@ proc osc_measure {band vint dvprop args} {
     append t ".tran $::osc::maxstep $tstop 0 $::osc::maxstep\n"
     append t ".control\nrun\n"
     append t [::osc::meas_lines m $nset $ncnt [expr {$vdd / 2.0}]]
+    if {[dict get $o -write] ne ""} {
+        set data [file join $::osc::dir $name.txt]
+        file delete -force $data
+        append t "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata $data [dict get $o -write]\n"
+    }
     append t ".endc\n.end\n"
     set log [::osc::run $name $t]
     set r [::osc::point_result $log m $ncnt $vdd]
     dict set r deck $name
+    dict set r t1 [::osc::value $log m_t1]
+    dict set r t2 [::osc::value $log m_t2]
     return $r
 }
 

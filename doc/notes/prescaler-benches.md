@@ -56,19 +56,28 @@ measured. In a run without a wrong period a failed window measure stops the benc
 ## Bench prescaler_top
 
 The search deck runs the same divider at band 7 and vpreset, the band search's highest
-probe, with P = 8 and S = 3 for 250 judged prescaler cycles. The front deck drives the
-prescaler alone (tspc_div2, quad_div2 and the mux as the phases' load) with a pulse at
-1.15 f_ring_max, where f_ring_max is band 7 with vint at vdd − 0.40 V and vprop − vref at
-+0.25 V. The pulse has the swing, duty and 20-80 % edge times that ck shows there. ph0 is
-checked against ck for 250 cycles at a ratio of 4. The two decks run one after the other.
+probe, with P = 8 and S = 3 for 250 judged prescaler cycles.
+
+The front deck runs the divide-by-2 stages at 1.15 f_ring_max, where f_ring_max is band 7
+with vint at vdd − 0.40 V and vprop − vref at +0.25 V. The ring cannot be pushed that far,
+so ring_buf's inputs are driven by two pulses in its place. Each pulse has the swing, duty
+and 20-80 % edge times that the ring's last stage (op2 and on2) shows at f_ring_max, and on2
+rises the same fraction of a period after op2 as in the ring. ck therefore comes out of
+ring_buf's output stage into the loads it has in the lock decks: the prescaler (tspc_div2,
+quad_div2 and the mux, pout into 10 fF) and outbuf into 200 fF. ph0 is checked against ck
+for 250 cycles at a ratio of 4, from the 33rd rise of ck. The front deck stops the bench
+when ck does not run at the pulses' frequency, because ring_buf then does not follow its
+drive. The two decks run one after the other.
 
 | Figure | Meaning |
 |---|---|
 | search_miscounts | wrong prescaler and divider periods of the search deck (row divider_search_count) |
 | front_lost_edges | lost and extra ph0 edges and wrong ph0 periods (row divider_headroom) |
 | search_window_margin_ps | smallest window margin in the search deck, printed when it has no wrong period |
-| f_search_mhz, f_ring_max_mhz, f_front_mhz | the frequencies of the two decks |
-
+| f_search_mhz, f_ring_max_mhz | the band search's top probe and f_ring_max, from oscillator decks |
+| f_front_mhz | ck's frequency at the prescaler's input in the front deck |
+| front_ck_rise_ps, front_ck_fall_ps | mean 20-80 % (of vdd) edge times of ck at the prescaler's input in the front deck, left out when ck misses either level |
+| ring_ck_rise_ps, ring_ck_fall_ps | the same on the ring's own ck at f_ring_max, for comparison |
 
 ## Run time
 
