@@ -18,18 +18,25 @@ proc ::div::ring_edges {file sig t0 t1} {
                 duty [expr {[dict get $d duty_pct] / 100.0}] at [dict get $r last_0]]
 }
 
-# Return the PULSE of one ring output at period T, its first rise's midpoint at t_rise
+# Return a B-source line of one ring output at period T, its first rise's midpoint at t_rise
 # The ring's 20-80 % edges are kept as they are at f_ring_max and stretched to 0-100 % ramps.
-proc ::div::ring_pulse {edges T t_rise} {
+# A trapezoid in a B-source in place of PULSE: PULSE's corners are breakpoints, which made
+# 78,000 time points of the 52,000 that the step allows and cost a third of the deck's time
+# at ff, for the same ck within 0.2 ps.
+proc ::div::ring_source {name node edges T t_rise} {
     set tr [expr {[dict get $edges rise] / 0.6}]
     set tf [expr {[dict get $edges fall] / 0.6}]
     set high [expr {[dict get $edges duty] * $T - 0.5 * ($tr + $tf)}]
     if {$high <= 0 || $high + $tr + $tf >= $T} {
         error "front: a ring output's edges ([dict get $edges rise], [dict get $edges fall] s) do not fit a period of $T s"
     }
-    set f %.6g
-    return [format "PULSE($f $f $f $f $f $f $f)" [dict get $edges lo] [dict get $edges hi] \
-                [expr {$t_rise - 0.5 * $tr}] $tr $tf $high $T]
+    set lo [format %.6g [dict get $edges lo]]
+    set swing [format %.6g [expr {[dict get $edges hi] - [dict get $edges lo]}]]
+    set t0 [format %.6g [expr {$t_rise - 0.5 * $tr}]]
+    set T [format %.6g $T]
+    set phase "(time-$t0-$T*floor((time-$t0)/$T))"
+    set end [format %.6g [expr {$tr + $high + $tf}]]
+    return "B$name $node 0 V=$lo+$swing*max(0,min(1,min($phase/[format %.6g $tr],($end-$phase)/[format %.6g $tf])))\n"
 }
 
 # Build the front deck: ring_buf driven at f with the ring's last stage, into the prescaler
@@ -48,7 +55,7 @@ proc ::div::front_deck {f op on tstop} {
     set t "* prescaler front at 1.15 f_ring_max through ring_buf\n.include $::osc::header\n.include $::osc::netlist\n"
     append t ".include [file join $root spice prescaler.sp]\n"
     append t "Vdd vdd 0 {vdd}\n"
-    append t "Vop op2 0 [ring_pulse $op $T $t_op]\nVon on2 0 [ring_pulse $on $T $t_on]\n"
+    append t [ring_source op op2 $op $T $t_op] [ring_source on on2 $on $T $t_on]
     append t "xbuf op2 on2 ck ckb vdd 0 ring_buf\nxob ck out vdd 0 outbuf\nCout out 0 200f\n"
     append t "xpre ck s1 s0 pout ph0 ph1 ph2 ph3 vdd 0 prescaler\nVs1 s1 0 0\nVs0 s0 0 0\nCp pout 0 10f\n"
     set step [format %.4g [expr {$T / 50.0}]]

@@ -60,13 +60,13 @@ probe, with P = 8 and S = 3 for 250 judged prescaler cycles.
 
 The front deck runs the divide-by-2 stages at 1.15 f_ring_max, where f_ring_max is band 7
 with vint at vdd − 0.40 V and vprop − vref at +0.25 V. The ring cannot be pushed that far,
-so ring_buf's inputs are driven by two pulses in its place. Each pulse has the swing, duty
+so ring_buf's inputs are driven by two trapezoid sources in its place. Each has the swing, duty
 and 20-80 % edge times that the ring's last stage (op2 and on2) shows at f_ring_max, and on2
 rises the same fraction of a period after op2 as in the ring. ck therefore comes out of
 ring_buf's output stage into the loads it has in the lock decks: the prescaler (tspc_div2,
 quad_div2 and the mux, pout into 10 fF) and outbuf into 200 fF. ph0 is checked against ck
 for 250 cycles at a ratio of 4, from the 33rd rise of ck. The front deck stops the bench
-when ck does not run at the pulses' frequency, because ring_buf then does not follow its
+when ck does not run at its drive's frequency, because ring_buf then does not follow its
 drive. The two decks run one after the other.
 
 | Figure | Meaning |
