@@ -79,9 +79,24 @@ drive. The two decks run one after the other.
 | front_ck_rise_ps, front_ck_fall_ps | mean 20-80 % (of vdd) edge times of ck at the prescaler's input in the front deck, left out when ck misses either level |
 | ring_ck_rise_ps, ring_ck_fall_ps | the same on the ring's own ck at f_ring_max, for comparison |
 
+`signoff sim signoff/falix.toml prescaler_top --corner CORNER` on eb3a0bd, one run at a
+time, gave these figures (edges in ps, frequencies in MHz):
+
+| Corner | f_ring_max | f_front | ck rise, fall at the prescaler | ring's ck rise, fall | front_lost_edges | search_miscounts | search window margin, ps | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1766.0 | 2030.9 | 44.7, 38.1 | 44.4, 37.1 | 0 | 0 | 121.4 | 2.39 |
+| ss | 1448.0 | 1665.2 | 55.2, 50.4 | 54.6, 49.3 | 0 | 0 | 135.1 | 2.45 |
+| ff | 2216.8 | 2549.3 | 37.3, 30.4 | 37.3, 30.0 | 0 | 0 | 87.8 | 3.05 |
+| ss_cold | 1488.9 | 1712.2 | 53.1, 40.6 | 52.7, 39.7 | 0 | 0 | 130.2 | 2.36 |
+| ff_hot | 1978.8 | 2275.6 | 42.0, 35.8 | 42.0, 35.3 | 0 | 0 | 102.9 | 2.37 |
+
+ring_buf's ck at 1.15 f_ring_max has the edges of the ring's own ck at f_ring_max within
+1.2 ps, and it swings rail to rail, passing either rail by at most 65 mV (above vdd at
+ss_cold).
+
 ## Run time
 
-The budget is 5 CPU minutes for a run of bench prescaler and 3 for bench prescaler_top.
+The budget is 5 CPU minutes for a run of bench prescaler and 2 for bench prescaler_top.
 Both are missed by far (see the results below). The lock decks are about 210,000 time
 points in all, at the step of T/50, and the tune costs under a minute.
 
@@ -104,3 +119,7 @@ started 18 ns late at tt and 31 ns late at ss_cold. Its period came within 0.2 %
 default solver's only after about 90 ns at tt, and at ss_cold it was still 1.3 % short after
 150 ns. A lock run with KLU would therefore not be at the tuned frequency for its first
 judged cycles.
+
+The search deck is most of bench prescaler_top's time. In the runs above it took 92 to 123
+s at the five corners, the front deck 30 to 32 s (52,000 time points at T/50), the
+f_ring_max deck 4 to 5 s, and the oscillator decks before them 7 to 18 s.
