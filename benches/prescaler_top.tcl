@@ -20,9 +20,9 @@ proc ::div::ring_edges {file sig t0 t1} {
 
 # Return a B-source line of one ring output at period T, its first rise's midpoint at t_rise
 # The ring's 20-80 % edges are kept as they are at f_ring_max and stretched to 0-100 % ramps.
-# A trapezoid in a B-source in place of PULSE: PULSE's corners are breakpoints, which made
-# 78,000 time points of the 52,000 that the step allows and cost a third of the deck's time
-# at ff, for the same ck within 0.2 ps.
+# The trapezoid is a B-source rather than a PULSE, because every corner of a PULSE is a
+# breakpoint. With PULSE the front deck at ff held 78,000 time points against the 52,000 that
+# its step allows and took half as long again, for the same ck within 0.2 ps.
 proc ::div::ring_source {name node edges T t_rise} {
     set tr [expr {[dict get $edges rise] / 0.6}]
     set tf [expr {[dict get $edges fall] / 0.6}]
