@@ -56,23 +56,47 @@ measured. In a run without a wrong period a failed window measure stops the benc
 ## Bench prescaler_top
 
 The search deck runs the same divider at band 7 and vpreset, the band search's highest
-probe, with P = 8 and S = 3 for 250 judged prescaler cycles. The front deck drives the
-prescaler alone (tspc_div2, quad_div2 and the mux as the phases' load) with a pulse at
-1.15 f_ring_max, where f_ring_max is band 7 with vint at vdd − 0.40 V and vprop − vref at
-+0.25 V. The pulse has the swing, duty and 20-80 % edge times that ck shows there. ph0 is
-checked against ck for 250 cycles at a ratio of 4. The two decks run one after the other.
+probe, with P = 8 and S = 3 for 250 judged prescaler cycles.
+
+The front deck runs the divide-by-2 stages at 1.15 f_ring_max, where f_ring_max is band 7
+with vint at vdd − 0.40 V and vprop − vref at +0.25 V. The ring cannot be pushed that far,
+so ring_buf's inputs are driven by two trapezoid sources in its place. Each has the swing, duty
+and 20-80 % edge times that the ring's last stage (op2 and on2) shows at f_ring_max, and on2
+rises the same fraction of a period after op2 as in the ring. ck therefore comes out of
+ring_buf's output stage into the loads it has in the lock decks: the prescaler (tspc_div2,
+quad_div2 and the mux, pout into 10 fF) and outbuf into 200 fF. ph0 is checked against ck
+for 250 cycles at a ratio of 4, from the 33rd rise of ck. The front deck stops the bench
+when ck does not run at its drive's frequency, because ring_buf then does not follow its
+drive. The two decks run one after the other.
 
 | Figure | Meaning |
 |---|---|
 | search_miscounts | wrong prescaler and divider periods of the search deck (row divider_search_count) |
 | front_lost_edges | lost and extra ph0 edges and wrong ph0 periods (row divider_headroom) |
 | search_window_margin_ps | smallest window margin in the search deck, printed when it has no wrong period |
-| f_search_mhz, f_ring_max_mhz, f_front_mhz | the frequencies of the two decks |
+| f_search_mhz, f_ring_max_mhz | the band search's top probe and f_ring_max, from oscillator decks |
+| f_front_mhz | ck's frequency at the prescaler's input in the front deck |
+| front_ck_rise_ps, front_ck_fall_ps | mean 20-80 % (of vdd) edge times of ck at the prescaler's input in the front deck, left out when ck misses either level |
+| ring_ck_rise_ps, ring_ck_fall_ps | the same on the ring's own ck at f_ring_max, for comparison |
 
+`signoff sim signoff/falix.toml prescaler_top --corner CORNER` on eb3a0bd, one run at a
+time, gave these figures (edges in ps, frequencies in MHz):
+
+| Corner | f_ring_max | f_front | ck rise, fall at the prescaler | ring's ck rise, fall | front_lost_edges | search_miscounts | search window margin, ps | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1766.0 | 2030.9 | 44.7, 38.1 | 44.4, 37.1 | 0 | 0 | 121.4 | 2.39 |
+| ss | 1448.0 | 1665.2 | 55.2, 50.4 | 54.6, 49.3 | 0 | 0 | 135.1 | 2.45 |
+| ff | 2216.8 | 2549.3 | 37.3, 30.4 | 37.3, 30.0 | 0 | 0 | 87.8 | 3.05 |
+| ss_cold | 1488.9 | 1712.2 | 53.1, 40.6 | 52.7, 39.7 | 0 | 0 | 130.2 | 2.36 |
+| ff_hot | 1978.8 | 2275.6 | 42.0, 35.8 | 42.0, 35.3 | 0 | 0 | 102.9 | 2.37 |
+
+ring_buf's ck at 1.15 f_ring_max has the edges of the ring's own ck at f_ring_max within
+1.2 ps, and it swings rail to rail, passing either rail by at most 65 mV (above vdd at
+ss_cold).
 
 ## Run time
 
-The budget is 5 CPU minutes for a run of bench prescaler and 3 for bench prescaler_top.
+The budget is 5 CPU minutes for a run of bench prescaler and 2 for bench prescaler_top.
 Both are missed by far (see the results below). The lock decks are about 210,000 time
 points in all, at the step of T/50, and the tune costs under a minute.
 
@@ -95,3 +119,7 @@ started 18 ns late at tt and 31 ns late at ss_cold. Its period came within 0.2 %
 default solver's only after about 90 ns at tt, and at ss_cold it was still 1.3 % short after
 150 ns. A lock run with KLU would therefore not be at the tuned frequency for its first
 judged cycles.
+
+The search deck is most of bench prescaler_top's time. In the runs above it took 92 to 123
+s at the five corners, the front deck 30 to 32 s (52,000 time points at T/50), the
+f_ring_max deck 4 to 5 s, and the oscillator decks before them 7 to 18 s.
