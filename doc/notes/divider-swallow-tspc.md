@@ -69,6 +69,19 @@ The same benches on the thermometer count (commit fcfd5ac) gave a window margin 
 249.17 ps at tt and a search window margin of 121.36 ps at tt and 87.79 ps at ff: the
 select path is the pointer's, which did not change.
 
+Under mismatch (`signoff sim signoff/falix.toml prescaler --corner tt,ss --samples 2`, the
+first two of the fixed-seed samples), no period was wrong, and the window margins lay
+within 1.2 ps of the thermometer count's in the same samples:
+
+| Sample | window_margin_ps, 15d52c6 | window_margin_ps, fcfd5ac |
+|---|---|---|
+| tt 1 | 243.40 | 243.64 |
+| tt 2 | 243.44 | 244.60 |
+| ss 1 | 125.42 | 126.06 |
+| ss 2 | 125.45 | 126.19 |
+
+The other six samples at each corner were not run.
+
 ## The planted slip
 
 The planted fault late_swallow swaps the clock pair of the sel0 pointer slave, so that
