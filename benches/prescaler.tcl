@@ -12,6 +12,8 @@ namespace eval ::div {
     # ring's start, so the first 24 pout periods after it are not judged. The ring starts
     # up to 30 ns late at ss and ss_cold, and pout and fb can pass a rail before it runs.
     variable entry_cycles 24
+    # Prescaler cycles judged for each swallow value
+    variable judged_cycles 250
     # Prescaler cycles of slack at each deck's end. The trim deck gives the ring's frequency
     # in the lock deck's own netlist within about 0.5 % (trim), 1.3 cycles over 250. A lock deck's
     # late start is held by start_allow.
@@ -22,7 +24,7 @@ namespace eval ::div {
     # length allows a start at 30 ns at least
     variable start_allow 30e-9
     variable trim_tol 0.004
-    # Each lock deck's own frequency, over its judged cycles, must lie this close to 1.2 GHz
+    # Each swallow value's frequency, over its judged cycles, must lie this close to 1.2 GHz
     variable lock_tol 0.01
     # The TSPC stages' internal nodes float at DC for one clock level, and the operating
     # point then needs gmin and source stepping that took minutes or failed. A 1 TOhm shunt
@@ -40,9 +42,16 @@ namespace eval ::div {
     # figures do not depend on the filters, whose DC point is the same either way.
     # Operating points of bias and the vco, by {band vint dvprop}
     variable points [dict create]
-    # Each lock deck's ring, over its first 56 periods after the entry, must run this close
+    # The ring, over the first 56 judged periods of each swallow value, must run this close
     # to the trim deck's frequency
     variable start_tol 0.005
+    # The lock deck's program changes, in VCO periods after hold rises. Under hold pout runs
+    # at 3 or 4 periods, so load is high at the change and the new program is loaded at
+    # least twice before the release.
+    variable hold_change 8
+    variable hold_release 16
+    # Decks' rising crossings, by {file modification time columns}
+    variable crossings [dict create]
     variable vectors {v(ck) v(ckb) v(xdiv.pout) v(fb) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3) v(xdiv.xpre.xmux.s1b) v(xdiv.xpre.xmux.s0b)}
 }
 
@@ -54,6 +63,9 @@ interp alias {} ::div::meas {} ::osc::meas
 # Read the rising crossings of vdd/2 in wrdata columns
 proc ::div::rises {file cols} {
     variable level
+    variable crossings
+    set key [list $file [file mtime $file] $cols]
+    if {[dict exists $crossings $key]} { return [dict get $crossings $key] }
     set fh [open $file]
     set names [regexp -all -inline {\S+} [gets $fh]]
     set idx {}
@@ -83,6 +95,7 @@ proc ::div::rises {file cols} {
         set prev $v
     }
     close $fh
+    dict set crossings $key $out
     return $out
 }
 
@@ -205,19 +218,67 @@ proc ::div::bias_point {band vint dvprop} {
 # from a 0 V source on vdd, as in the oscillator decks. Every node of bias and the vco
 # starts from the bias point.
 proc ::div::deck {name band vint dvprop f p s tstop {tail ""}} {
+    set program ""
+    foreach i {3 2 1 0} {
+        append program "Vp$i p$i 0 [expr {($p >> $i) & 1 ? "{vdd}" : 0}]\n"
+    }
+    foreach i {1 0} {
+        append program "Vs$i s$i 0 [expr {($s >> $i) & 1 ? "{vdd}" : 0}]\n"
+    }
+    append program "Vhold hold 0 0\n"
+    return [deck_text $name $band $vint $dvprop $f $program $tstop $tail]
+}
+
+# Build the lock deck: one started ring, the divider programmed to each case in turn
+# cases holds {s p t_hold} for each case, t_hold being the time at which hold rises to
+# load it (ignored for the first case, which is programmed from the start). P and S change
+# hold_change after hold rises and hold falls hold_release after it, so that both
+# counters are in load when the program changes and load the new one before the release.
+proc ::div::lock_deck {name band vint dvprop f cases tstop {tail ""}} {
+    variable vdd
+    variable hold_change
+    variable hold_release
+    set T [expr {1.0 / $f}]
+    set edge 20e-12
+    set levels [dict create]
+    set holds {0 0}
+    set first 1
+    foreach c $cases {
+        lassign $c s p t_hold
+        set bits [dict create p3 [expr {($p >> 3) & 1}] p2 [expr {($p >> 2) & 1}] p1 [expr {($p >> 1) & 1}] \
+                      p0 [expr {$p & 1}] s1 [expr {($s >> 1) & 1}] s0 [expr {$s & 1}]]
+        if {$first} {
+            dict for {pin b} $bits { dict set levels $pin [list 0 [expr {$b * $vdd}]] }
+            set first 0
+            continue
+        }
+        set t_change [expr {$t_hold + $hold_change * $T}]
+        set t_release [expr {$t_hold + $hold_release * $T}]
+        dict for {pin b} $bits {
+            set pts [dict get $levels $pin]
+            dict set levels $pin [concat $pts [list $t_change [lindex $pts end] [expr {$t_change + $edge}] [expr {$b * $vdd}]]]
+        }
+        lappend holds $t_hold 0 [expr {$t_hold + $edge}] $vdd $t_release $vdd [expr {$t_release + $edge}] 0
+    }
+
+    # Write the program's sources
+    set program ""
+    foreach pin {p3 p2 p1 p0 s1 s0} {
+        append program "V$pin $pin 0 PWL([join [lmap x [dict get $levels $pin] {format %.9g $x}]])\n"
+    }
+    append program "Vhold hold 0 PWL([join [lmap x $holds {format %.9g $x}]])\n"
+    return [deck_text $name $band $vint $dvprop $f $program $tstop $tail]
+}
+
+# Return the text of a divider deck whose P, S and hold sources are given in program
+proc ::div::deck_text {name band vint dvprop f program tstop tail} {
     variable dir
     variable rshunt
     variable vectors
     set ic [bias_point $band $vint $dvprop]
     set t [head "divider on the ring: $name" $band $vint $dvprop "{vdd}"]
     append t "xob ck out vdd 0 outbuf\nCout out 0 200f\n"
-    foreach i {3 2 1 0} {
-        append t "Vp$i p$i 0 [expr {($p >> $i) & 1 ? "{vdd}" : 0}]\n"
-    }
-    foreach i {1 0} {
-        append t "Vs$i s$i 0 [expr {($s >> $i) & 1 ? "{vdd}" : 0}]\n"
-    }
-    append t "Vhold hold 0 0\n"
+    append t $program
     append t "xdiv ck p3 p2 p1 p0 s1 s0 hold fb vdd 0 divider\nCfb fb 0 5f\n"
     foreach {node v} $ic { append t ".ic v($node)=$v\n" }
     append t ".option method=trap $::osc::options\n$rshunt\n"
@@ -367,11 +428,37 @@ proc ::div::pattern {p s} {
     return [join $out ,]
 }
 
+# Return the time from which one case of the lock deck is judged
+# That is a quarter period before the first fb rise after from and after the entry, so
+# that the rise is the first judged edge of fb. Without an fb rise it is from itself, and
+# the missing periods count as wrong. The case's span must hold ncyc cycles at the
+# ring's own frequency, with s of them short, or the deck's schedule was too short.
+proc ::div::case_start {label ck po fb from until n p s ncyc} {
+    variable entry_cycles
+    if {[llength $po] <= $entry_cycles} { error "$label: fewer than $entry_cycles pout rises after the ring's start" }
+    set t_from [expr {max($from, [lindex $po $entry_cycles])}]
+    set T [expr {([lindex $ck end] - [lindex $ck end-100]) / 100.0}]
+    set t0 $t_from
+    foreach x $fb {
+        if {$x > $t_from} { set t0 [expr {$x - 0.25 * $T}]; break }
+    }
+    if {$t0 >= $until} { set t0 $t_from }
+    set held [llength [lmap x $ck {expr {$x >= $t0 && $x < $until ? $x : [continue]}}]]
+    set need [expr {int(ceil(double($ncyc) * $n / $p)) + $s + 1}]
+    if {$held < $need} {
+        error "$label: [format %.1f [expr {$t0 * 1e9}]] to [format %.1f [expr {$until * 1e9}]] ns holds $held ck rises, $need needed for $ncyc cycles"
+    }
+    note "$label: judged from [format %.2f [expr {$t0 * 1e9}]] ns, $held ck rises before the next hold ($need needed)"
+    return $t0
+}
+
 # Judge one divider run: prescaler and divider periods, and the window margin
 # Returns a dict with prescaler and divider (wrong periods), f (ck's frequency in Hz),
 # margin (ps) and swallows. f and margin are "" when a miscounting run leaves them
-# nothing to measure.
-proc ::div::judge {label file p s ncyc} {
+# nothing to measure. A run of the lock deck gives the span of one case, from and until:
+# it is judged from the first fb rise after from and after the entry, and its judged
+# cycles must fit before until at the ring's own frequency.
+proc ::div::judge {label file p s ncyc {from ""} {until ""}} {
     variable level
     variable entry_cycles
     set n [expr {4 * $p - $s}]
@@ -382,19 +469,31 @@ proc ::div::judge {label file p s ncyc} {
     set po [lmap x $po {expr {$x >= $t_run ? $x : [continue]}}]
     set fb [lmap x $fb {expr {$x >= $t_run ? $x : [continue]}}]
     note "$label: ring runs from [format %.1f [expr {$t_run * 1e9}]] ns"
-    lassign [count_clock $ck $ckb [lrange $po $skip end]] col d
+    set t0 $t_run
+    set last_po end
+    set last_fb end
+    if {$from ne ""} {
+        set t0 [case_start $label $ck $po $fb $from $until $n $p $s $ncyc]
+        set po [lmap x $po {expr {$x >= $t0 ? $x : [continue]}}]
+        set fb [lmap x $fb {expr {$x >= $t0 ? $x : [continue]}}]
+        set skip 0
+        set skip_fb 0
+        set last_po $ncyc
+        set last_fb [expr {$ncyc / $p}]
+    }
+    lassign [count_clock $ck $ckb [lrange $po $skip $last_po]] col d
     note "$label: pout counted against $col, its rise [format %.2f $d] T from that clock's nearest rise"
     set r [meas divider $file --ck $col --out v(xdiv.pout) --level $level --pattern [pattern $p $s] \
-               --periods $ncyc --skip $skip --t0 $t_run]
+               --periods $ncyc --skip $skip --t0 $t0]
 
     # Count fb against its own clock column
     # fb follows pout by the program counter's delay, so its rise can sit on a ck rise
     # where pout's does not (ff_hot, 1.64 GHz).
-    lassign [count_clock $ck $ckb [lrange $fb $skip_fb end]] colfb d
-    note "$label: fb counted against $colfb, its rise [format %.2f $d] T from that clock's nearest rise"
     set nfb [expr {$ncyc / $p}]
+    lassign [count_clock $ck $ckb [lrange $fb $skip_fb $last_fb]] colfb d
+    note "$label: fb counted against $colfb, its rise [format %.2f $d] T from that clock's nearest rise"
     set rf [meas divider $file --ck $colfb --out v(fb) --level $level --pattern $n \
-                --periods $nfb --skip $skip_fb --t0 $t_run]
+                --periods $nfb --skip $skip_fb --t0 $t0]
     set wrong [expr {[dict get $r miscounts] + [dict get $rf miscounts]}]
     set result [dict create prescaler [dict get $r miscounts] divider [dict get $rf miscounts] margin "" swallows 0 f "" f_start ""]
     note "$label N=$n: prescaler periods wrong [dict get $r miscounts] of $ncyc, divider periods wrong [dict get $rf miscounts] of $nfb"
@@ -484,43 +583,50 @@ proc ::div::main {} {
     note "lock: band $band vint $vint f [expr {$flock / 1e6}] MHz"
     set T [expr {1.0 / $flock}]
 
-    # Run one deck for each swallow value
-    set ncyc 250
-    set cases {{0 7} {1 7} {2 8} {3 8}}
-    set names {}
-    set texts {}
+    # Schedule the swallow values on one started ring
+    # The first case follows the ring's start and the counters' entry. Each later one is
+    # loaded under hold when the case before it has held its judged cycles, with its first
+    # whole divider period, four VCO periods to the pout rise that starts it and the spare
+    # in its span. S = 0 comes last, so that the quadrature tail follows it.
+    set ncyc $::div::judged_cycles
+    set cases {{1 7} {2 8} {3 8} {0 7}}
+    set t_ready [expr {max($t_run, $::div::start_allow) + 2e-9 + $::div::entry_cycles * 4.0 * $T}]
+    set schedule {}
     foreach c $cases {
         lassign $c s p
-        set tstop [deck_time $t_run $T $p $s $ncyc]
-        set tail ""
-        if {$s == 0} {
-            set tail $tstop
-            set tstop [expr {$tail + ($::div::tail_settle + $::div::tail_periods + $::div::tail_end) * $T}]
-        }
-        lappend names lock_s$s
-        lappend texts [deck lock_s$s $band $vint 0 $flock $p $s $tstop $tail]
-        if {$s == 0} { set t_tail $tail }
+        set n [expr {4 * $p - $s}]
+        set t_end [expr {$t_ready + ($n + 4 + double($ncyc) * $n / $p + $s + 4 * $::div::spare) * $T}]
+        lappend schedule [list $s $p $t_ready $t_end]
+        set t_ready [expr {$t_end + $::div::hold_release * $T}]
     }
-    set files [run_decks $names $texts]
+    set t_tail $t_end
+    set tstop [expr {$t_tail + ($::div::tail_settle + $::div::tail_periods + $::div::tail_end) * $T}]
+    set program [lmap c $schedule {lassign $c s p t_ready; list $s $p [expr {$t_ready - $::div::hold_release * $T}]}]
+    note "lock: one deck of [format %.1f [expr {$tstop * 1e9}]] ns, S = [join [lmap c $cases {lindex $c 0}] {, }] in turn"
+    set file [lindex [run_decks lock [list [lock_deck lock $band $vint 0 $flock $program $tstop $t_tail]]] 0]
 
-    # Judge every deck
+    # Judge every swallow value
+    # The deck's operating point may need failed gmin stepping; its ring is then judged
+    # only through the check against the trim deck.
+    if {[gmin_failed lock]} { note "lock: dynamic gmin stepping failed; its ring is checked against the trim deck" }
     set miscounts 0
     set fb_errors 0
     set margins {}
     set unstepped {}
     set freqs {}
-    foreach c $cases file $files name $names {
-        lassign $c s p
-        set r [judge "lock S=$s" $file $p $s $ncyc]
+    set first 1
+    foreach c $schedule {
+        lassign $c s p t_ready t_end
+        set from [expr {$first ? 0.0 : $t_ready}]
+        set first 0
+        set r [judge "lock S=$s" $file $p $s $ncyc $from $t_end]
 
-        # Check the started ring against the trim deck
-        # A deck whose operating point failed gmin stepping is judged only through this check.
-        if {[gmin_failed $name]} { note "$name: dynamic gmin stepping failed; its ring is checked against the trim deck" }
+        # Check the ring against the trim deck
         if {[dict get $r f_start] ne ""} {
             set dev [expr {[dict get $r f_start] / $flock - 1.0}]
-            note "lock S=$s: ring at [format %.2f [expr {[dict get $r f_start] / 1e6}]] MHz over the first 56 periods after the entry, [format %+.3f [expr {100 * $dev}]] % from the trim deck"
+            note "lock S=$s: ring at [format %.2f [expr {[dict get $r f_start] / 1e6}]] MHz over the first 56 judged periods, [format %+.3f [expr {100 * $dev}]] % from the trim deck"
             if {abs($dev) > $::div::start_tol} {
-                error "lock S=$s: the ring started [format %+.2f [expr {100 * $dev}]] % from the trim deck's [format %.2f [expr {$flock / 1e6}]] MHz, more than [expr {100 * $::div::start_tol}] %"
+                error "lock S=$s: the ring ran [format %+.2f [expr {100 * $dev}]] % from the trim deck's [format %.2f [expr {$flock / 1e6}]] MHz, more than [expr {100 * $::div::start_tol}] %"
             }
         }
         incr miscounts [expr {[dict get $r prescaler] + [dict get $r divider]}]
@@ -535,10 +641,10 @@ proc ::div::main {} {
         }
     }
 
-    # Every lock deck must have run within lock_tol of 1.2 GHz
+    # Every swallow value's judged cycles must have run within lock_tol of 1.2 GHz
     foreach f $freqs {
         if {abs($f / 1.2e9 - 1.0) > $lock_tol} {
-            error "a lock deck ran at [format %.2f [expr {$f / 1e6}]] MHz, more than [expr {100 * $lock_tol}] % from 1200 MHz"
+            error "a swallow value ran at [format %.2f [expr {$f / 1e6}]] MHz, more than [expr {100 * $lock_tol}] % from 1200 MHz"
         }
     }
 
