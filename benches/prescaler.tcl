@@ -14,13 +14,13 @@ namespace eval ::div {
     variable entry_cycles 24
     # Prescaler cycles judged for each swallow value
     variable judged_cycles 250
-    # Prescaler cycles of slack at each deck's end. The trim deck gives the ring's frequency
-    # in the lock deck's own netlist within about 0.5 % (trim), 1.3 cycles over 250. A lock deck's
-    # late start is held by start_allow.
+    # Prescaler cycles of slack at the end of each deck and of each swallow value's span in
+    # the lock deck. The trim deck gives the ring's frequency in the lock deck's own netlist
+    # within about 0.5 % (trim), 1.3 cycles over 250. A late start is held by start_allow.
     variable spare 4
     # The trim deck: the ring's start is allowed this long, then 160 or 400 VCO periods
     variable trim_start 45e-9
-    # A lock deck's ring may start later than the trim deck's (note at ring_freq): its
+    # A divider deck's ring may start later than the trim deck's (note at ring_freq): its
     # length allows a start at 30 ns at least
     variable start_allow 30e-9
     variable trim_tol 0.004
@@ -428,6 +428,26 @@ proc ::div::pattern {p s} {
     return [join $out ,]
 }
 
+# Write the rows of a wrdata file from t0 to t1 into name.txt and return its path
+# Each swallow value's span of the lock deck is measured from its own slice, so that the
+# measures do not read the whole deck's rows each time.
+proc ::div::slice {file t0 t1 name} {
+    variable dir
+    set out [file join $dir $name.txt]
+    set in [open $file]
+    set fh [open $out w]
+    puts $fh [gets $in]
+    while {[gets $in line] >= 0} {
+        set t [lindex $line 0]
+        if {$t < $t0} continue
+        if {$t > $t1} break
+        puts $fh $line
+    }
+    close $in
+    close $fh
+    return $out
+}
+
 # Return the time from which one case of the lock deck is judged
 # That is a quarter period before the first fb rise after from and after the entry, so
 # that the rise is the first judged edge of fb. Without an fb rise it is from itself, and
@@ -474,6 +494,8 @@ proc ::div::judge {label file p s ncyc {from ""} {until ""}} {
     set last_fb end
     if {$from ne ""} {
         set t0 [case_start $label $ck $po $fb $from $until $n $p $s $ncyc]
+        set T [expr {([lindex $ck end] - [lindex $ck end-100]) / 100.0}]
+        set file [slice $file [expr {$t0 - 8.0 * $T}] $until "[file rootname [file tail $file]]_s$s"]
         set po [lmap x $po {expr {$x >= $t0 ? $x : [continue]}}]
         set fb [lmap x $fb {expr {$x >= $t0 ? $x : [continue]}}]
         set skip 0

@@ -12,25 +12,36 @@ samples, and each of them is a whole lock run.
 
 ## Bench prescaler
 
-The ring is tuned to 1.2 GHz by osc_tune (the band nearest 1.2 GHz at vpreset, then vint).
-Four decks then run one after the other, one for each swallow value, each from power-up with P and
-S fixed:
+The ring is tuned to 1.2 GHz by osc_tune (the band nearest 1.2 GHz at vpreset, then vint),
+and a trim deck of the lock deck's netlist checks the frequency there (note on the lock
+frequency under mismatch). One lock deck then starts the ring once and programs the
+divider to each swallow value in turn:
 
-| S | P | N | Prescaler cycles judged | Divider periods judged |
-|---|---|---|---|---|
-| 0 | 7 | 28 | 250 | 35 |
-| 1 | 7 | 27 | 250 | 35 |
-| 2 | 8 | 30 | 250 | 31 |
-| 3 | 8 | 29 | 250 | 31 |
+| Order | S | P | N | Prescaler cycles judged | Divider periods judged |
+|---|---|---|---|---|---|
+| 1 | 1 | 7 | 27 | 250 | 35 |
+| 2 | 2 | 8 | 30 | 250 | 31 |
+| 3 | 3 | 8 | 29 | 250 | 31 |
+| 4 | 0 | 7 | 28 | 250 | 35 |
 
-Each deck holds bias, vtoi, band_dac, ring and ring_buf as in the oscillator bench, with the
-ring's real loads (the divider and outbuf into 200 fF). fb drives 5 fF for the PFD input and
-hold is tied low. vmon is left out, because it is not on the divider's path. The counters have
-no reset, so the first two divider periods of each deck are not judged. The judged cycles
-take N/P VCO periods each, and the skip and a spare of eight cycles take four. A divider
-that fails to swallow therefore runs out of clock before its last periods, and `meas
-divider` counts each missing period as wrong because the clock still holds the periods
-that a right divider would have made.
+The deck holds bias, vtoi, band_dac, ring and ring_buf as in the oscillator bench, with the
+ring's real loads (the divider and outbuf into 200 fF). fb drives 5 fF for the PFD input.
+vmon is left out, because it is not on the divider's path. Every node of bias and the vco
+starts from the bias point deck's operating point (note on the divider decks' false
+operating point).
+
+The first swallow value is programmed from the start and hold is low. The counters have no
+reset, so its judged cycles start at the first fb rise after the 24th pout rise from the
+ring's start. Each later value is loaded through the divider's hold port, as the
+controller loads a new N: hold rises when the value before has had its span, P and S change
+8 VCO periods later, and hold falls 8 periods after that, so that both counters are in load
+while the program changes. The judged cycles start at the first fb rise after the release,
+which ends the first whole divider period. Each value's span holds that first period, the
+judged cycles at N/P VCO periods each, S periods and a spare of four cycles. The bench stops
+when a span holds fewer ck periods than the judged cycles need at the ring's own
+frequency. A divider that fails to swallow therefore runs past its span, and `meas
+divider` counts its wrong periods there. S = 0 comes last, so that the quadrature tail
+follows it with device bypass off.
 
 Every pout period is checked against the pattern of S periods of 3 and P − S periods of 4,
 and every fb period against N. pout is counted against ckb instead of ck when a pout rise
@@ -40,13 +51,13 @@ nodes (xmux.s1b, xmux.s0b).
 
 | Figure | Meaning |
 |---|---|
-| miscounts | wrong prescaler and divider periods over the four decks (row divider_count) |
+| miscounts | wrong prescaler and divider periods over the four swallow values (row divider_count) |
 | window_margin_ps | smallest window margin over every swallow (row swallow_window) |
 | t_path_max_ps | T − 150 ps − window_margin_ps, the longest select path |
-| f_lock_mhz, f_lock_max_mhz | lowest and highest ck frequency of the four decks over their judged cycles |
+| f_lock_mhz, f_lock_max_mhz | lowest and highest ck frequency of the four swallow values over their judged cycles |
 | f_tune_mhz | the frequency that osc_tune found |
 | fb_period_errors | wrong divider periods alone |
-| quad_spacing_err_ps | largest error of the phase spacing against T over 60 VCO periods of the S = 0 deck's tail, run with device bypass off at the same vint (note on the quadrature tail) |
+| quad_spacing_err_ps | largest error of the phase spacing against T over 60 VCO periods of the tail after S = 0, run with device bypass off at the same vint (note on the quadrature tail) |
 | quad_period_sigma_ps | the VCO period's standard deviation over the same tail, an upper bound of the spacing figure's floor |
 
 A run that miscounts may leave no select change to measure. Its miscounts are printed, and
