@@ -42,8 +42,8 @@ namespace eval ::div {
     # figures do not depend on the filters, whose DC point is the same either way.
     # Operating points of bias and the vco, by {band vint dvprop}
     variable points [dict create]
-    # The ring, over the first 56 judged periods of each swallow value, must run this close
-    # to the trim deck's frequency
+    # The ring, over the first 56 judged periods of the first swallow value, must run this
+    # close to the trim deck's frequency
     variable start_tol 0.005
     # The lock deck's program changes, in VCO periods after hold rises. Under hold pout runs
     # at 3 or 4 periods, so load is high at the change and the new program is loaded at
@@ -640,17 +640,21 @@ proc ::div::main {} {
     foreach c $schedule {
         lassign $c s p t_ready t_end
         set from [expr {$first ? 0.0 : $t_ready}]
-        set first 0
         set r [judge "lock S=$s" $file $p $s $ncyc $from $t_end]
+        file delete -force [file join $dir lock_s$s.txt]
 
-        # Check the ring against the trim deck
+        # Check the started ring against the trim deck
+        # Only the first swallow value follows the start. Later on, with device bypass on,
+        # the frequency over 56 periods wanders by up to 0.5 % at ff (1189.9 to 1203.1 MHz
+        # over the lock deck of signoff sim at ff on 6e53557), and lock_tol holds it.
         if {[dict get $r f_start] ne ""} {
             set dev [expr {[dict get $r f_start] / $flock - 1.0}]
             note "lock S=$s: ring at [format %.2f [expr {[dict get $r f_start] / 1e6}]] MHz over the first 56 judged periods, [format %+.3f [expr {100 * $dev}]] % from the trim deck"
-            if {abs($dev) > $::div::start_tol} {
-                error "lock S=$s: the ring ran [format %+.2f [expr {100 * $dev}]] % from the trim deck's [format %.2f [expr {$flock / 1e6}]] MHz, more than [expr {100 * $::div::start_tol}] %"
+            if {$first && abs($dev) > $::div::start_tol} {
+                error "lock S=$s: the ring started [format %+.2f [expr {100 * $dev}]] % from the trim deck's [format %.2f [expr {$flock / 1e6}]] MHz, more than [expr {100 * $::div::start_tol}] %"
             }
         }
+        set first 0
         incr miscounts [expr {[dict get $r prescaler] + [dict get $r divider]}]
         incr fb_errors [dict get $r divider]
         if {[dict get $r f] ne ""} { lappend freqs [dict get $r f] }
