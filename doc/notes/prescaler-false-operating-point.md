@@ -99,3 +99,46 @@ The filtered vtoi and band_dac, their `fast` port, bias's native V/R follower an
 divider decks' fix above are therefore not in this tree. They stay in the history of
 53ffb7b, which also gives bench model's vtoi its `fast` input: without it, bench model's
 .ac deck failed at tt and ss, because it instantiated vtoi with the old ports.
+
+## Late starts at ff (clean-clone CI run of 57449f9)
+
+Since b5ce73d the tree holds the filtered cells and the bias point deck above. The clean-clone CI
+run of 57449f9, before it, read lock decks at ff (S = 0 to 3) whose ring ran only from 19.6
+ns, and lock decks at ff_hot (S = 1 and 3) whose ring ran only from 30.4 ns.
+
+Seen: 57449f9's own trim deck and lock decks S = 1 and S = 3 at ff, built by that commit's
+deck procedure from its netlists and run outside signoff with one thread and no
+spiceinit, as signoff runs them (first 60 ns of each lock deck). The trim deck's ring ran
+from 19.5 ns and lock deck S = 3's from 19.50 ns (ck rises at 0.33 and 1.04 ns, then
+nothing until then), while lock deck S = 1's ran from 0.48 ns. Lock deck S = 0, run with
+ngspice's default thread count, ran from 19.55 ns. Each late deck's log reads "Dynamic
+gmin stepping failed" and "True gmin stepping completed"; the deck that started on time
+has no such line. At lock deck S = 3's operating point, bias's enable inverter (input en
+at 1.89 V) sat at 0.799 V and band_dac's select inverters (inputs at a rail) at 0.80 to
+0.82 V, against 0 V and the rails in deck S = 1. From there:
+
+| Node | Operating point | 3 ns | 10 ns | 19 ns | 59 ns |
+|---|---|---|---|---|---|
+| ivtoi (vtoi's diode) | 0.875 V | 0.904 V | 1.053 V | 1.094 V | 1.105 V |
+| vtoi nb (sink gate) | 0.774 V | 0.804 V | 0.746 V | 0.720 V | 0.698 V |
+| vring | 1.659 V | 0.489 V | 0.266 V | 0.792 V | 1.000 V |
+
+Cause: the deck's operating point, as in the tt case above. After failed dynamic gmin
+stepping, the returned state has the inverters of bias and band_dac near mid-rail, vtoi's
+mirror gates 0.23 V below their settled value and its sink gate 76 mV above it. The sink
+then leads the source, vring falls to 0.27 V within 5 ns, and the ring stands still until
+the mirror gates have moved to their settled values and vring has climbed back to about
+0.8 V. Which deck takes that solver path changes with small differences between decks (the
+program's sources, the frequency that sets the step), so that some swallow values started
+late and others did not. The same procedure at ff_hot, at the trim's point (band 2, vint
+0.8906 V), reached its operating point without gmin stepping and started at 0.45 ns in
+the S = 1 and S = 3 decks, so the 30.4 ns starts of that CI run were not reproduced.
+
+Fix: in the bench, and no cell is changed. The bias point deck's operating point holds every node of bias and the vco in the
+divider decks (section "Fix" above). With it the lock decks still need failed dynamic
+gmin stepping at ff, but the ring starts from the settled mirror gates: in the clean-clone
+CI run of 4c749b9 every ring of the 21 runs started by 0.4 to 0.7 ns, and the one lock
+deck of `signoff sim signoff/falix.toml prescaler --corner ff --samples 0` on 6e53557
+started at 0.5 ns. A start too late for the lock deck's first span leaves fewer ck periods
+than its judged cycles need, and the bench then stops instead of judging them. vtoi's difference of two large currents, which turns such a start
+into a collapse of vring, remains (review R36).
