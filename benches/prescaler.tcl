@@ -430,7 +430,9 @@ proc ::div::pattern {p s} {
 
 # Write the rows of a wrdata file from t0 to t1 into name.txt and return its path
 # Each swallow value's span of the lock deck is measured from its own slice, so that the
-# measures do not read the whole deck's rows each time.
+# measures do not read the whole deck's rows each time. The slice runs 8 VCO periods past
+# the span, so that a divider whose judged periods overrun it still has clock for its
+# missing periods to count as wrong.
 proc ::div::slice {file t0 t1 name} {
     variable dir
     set out [file join $dir $name.txt]
@@ -495,7 +497,7 @@ proc ::div::judge {label file p s ncyc {from ""} {until ""}} {
     if {$from ne ""} {
         set t0 [case_start $label $ck $po $fb $from $until $n $p $s $ncyc]
         set T [expr {([lindex $ck end] - [lindex $ck end-100]) / 100.0}]
-        set file [slice $file [expr {$t0 - 8.0 * $T}] $until "[file rootname [file tail $file]]_s$s"]
+        set file [slice $file [expr {$t0 - 8.0 * $T}] [expr {$until + 8.0 * $T}] "[file rootname [file tail $file]]_s$s"]
         set po [lmap x $po {expr {$x >= $t0 ? $x : [continue]}}]
         set fb [lmap x $fb {expr {$x >= $t0 ? $x : [continue]}}]
         set skip 0
