@@ -11,14 +11,18 @@ measured from its own slice of the deck's data.
 Not changed: the 1000 judged cycles, the trim deck, the step of T/25, the bias cell in the
 deck and the quadrature tail after S = 0.
 
-Runs: `signoff sim signoff/falix.toml prescaler --corner C --samples 0` (C = tt, ff) and
-`--corner tt --samples 2 -j 1`, beside other work on the machine (load average 4.5 to 7.3):
+Runs: `signoff sim signoff/falix.toml prescaler --corner C --samples 0` (C = tt, ss, ff,
+ss_cold, ff_hot) and `--corner tt --samples 2 -j 1`, beside other work on the machine (load
+average 4.5 to 7.3). Every ring started by 0.4 to 0.7 ns.
 
 | Run | Commit | cpu_min | Four lock decks, this machine (fcfd5ac) | Four lock decks, clean-clone CI run of 4c749b9 (eight at once) |
 |---|---|---|---|---|
 | tt | 2b0968d | 7.49 | 9.52 | 9.47 |
 | tt | 5a765e9 | 6.93 | 9.52 | 9.47 |
 | ff | 6e53557 | 12.44 | not run | 15.45 |
+| ss | edfbc36 | 6.98 | not run | 9.20 |
+| ff_hot | db86107 | 7.80 | not run | 9.23 |
+| ss_cold | db86107 | 7.44 | not run | 9.16 |
 | tt sample 1 | 5a765e9 | 7.48 | not run | 9.81 |
 | tt sample 2 | 5a765e9 | 7.30 | not run | 9.06 |
 
@@ -31,8 +35,14 @@ the others the clean-clone CI run of 4c749b9). No run had a wrong period.
 |---|---|---|---|---|---|---|
 | tt, one deck | 248.96 | 435.69 | 1197.50, 1197.95 | 1198.10 | 7.87 | 1.29 |
 | tt, four decks | 249.17 | 435.48 | 1196.96, 1197.66 | 1198.10 | 7.82 | 2.11 |
-| ff, one deck | 346.67 | 338.67 | 1196.5, 1197.9 | 1197.12 | 10.77 | 2.14 |
+| ff, one deck | 346.67 | 338.67 | 1196.54, 1197.91 | 1197.12 | 10.77 | 2.14 |
 | ff, four decks | 345.31 | 340.03 | 1196.46, 1198.81 | 1197.12 | 9.93 | 1.40 |
+| ss, one deck | 129.83 | 553.48 | 1199.57, 1200.01 | 1200.04 | 12.78 | 1.82 |
+| ss, four decks | 129.61 | 553.70 | 1199.61, 1200.05 | 1200.04 | 12.69 | 1.86 |
+| ff_hot, one deck | 319.98 | 362.89 | 1199.35, 1200.16 | 1200.68 | 7.44 | 2.11 |
+| ff_hot, four decks | 319.66 | 363.20 | 1199.41, 1200.21 | 1200.68 | 7.59 | 2.25 |
+| ss_cold, one deck | 116.39 | 564.89 | 1202.25, 1202.95 | 1202.95 | 16.87 | 1.66 |
+| ss_cold, four decks | 115.74 | 565.55 | 1202.38, 1203.18 | 1202.95 | 17.59 | 2.04 |
 | tt sample 1, one deck | 244.06 | 437.38 | 1201.34, 1202.21 | 1202.74 | 16.56 | 1.58 |
 | tt sample 1, four decks | 243.64 | 437.80 | 1201.75, 1202.34 | 1202.74 | 15.72 | 1.95 |
 | tt sample 2, one deck | 244.08 | 438.47 | 1200.57, 1201.34 | 1201.13 | 6.91 | 1.58 |

@@ -88,9 +88,9 @@ Both are missed by far (see the results below). The lock decks are about 210,000
 points in all, at the step of T/50, and the tune costs under a minute.
 
 Bench prescaler's lock deck now runs at a step of T/25 and holds about 107,000 time
-points (3.57 µs at tt), of which the judged cycles are about 96,000. It took 6.9 to 7.5
-CPU minutes a run at tt and 12.4 at ff (record budget.prescaler_cpu-4), against 9.5 and
-15.5 with four lock decks.
+points (3.57 µs at tt), of which the judged cycles are about 96,000. It took 6.9 to 7.8
+CPU minutes a run at tt, ss, ss_cold, ff_hot and two tt samples and 12.4 at ff (record
+budget.prescaler_cpu-4), against 9.1 to 9.8 and 15.5 with four lock decks.
 
 The cost of a time point was measured on 50 ns scratch decks at tt (3,600 points at a
 13.9 ps step, bypass on, two decks at a time, not benches):

@@ -138,7 +138,7 @@ Fix: in the bench, and no cell is changed. The bias point deck's operating point
 divider decks (section "Fix" above). With it the lock decks still need failed dynamic
 gmin stepping at ff, but the ring starts from the settled mirror gates: in the clean-clone
 CI run of 4c749b9 every ring of the 21 runs started by 0.4 to 0.7 ns, and the one lock
-deck of `signoff sim signoff/falix.toml prescaler --corner ff --samples 0` on 6e53557
-started at 0.5 ns. A start too late for the lock deck's first span leaves fewer ck periods
+deck of `signoff sim signoff/falix.toml prescaler --corner C --samples 0` started at
+0.5 ns at ff (6e53557) and at 0.4 ns at ff_hot (db86107). A start too late for the lock deck's first span leaves fewer ck periods
 than its judged cycles need, and the bench then stops instead of judging them. vtoi's difference of two large currents, which turns such a start
 into a collapse of vring, remains (review R36).
