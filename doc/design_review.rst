@@ -235,10 +235,12 @@ meaning only.
      - medium
      - program_ctr's schematic is its source; the bias cell in the divider decks; bias's
        V/R loop given headroom at ss_cold; a 2-bit TSPC swallow counter.
-     - Benches ``prescaler`` and ``prescaler_top`` run with the bias cell (``signoff sim`` at the five corners on 1fb3ad3: no
-       miscount, window margin 121 ps at ss_cold). Bias's native V/R follower for headroom at
-       ss_cold is in the cell. The swallow counter is *next issue* (the evidence and the
-       divider).
+     - Benches ``prescaler`` and ``prescaler_top`` run with the bias cell. Bias's native V/R
+       follower gives headroom at ss_cold. swallow_ctr's count is a 2-bit TSPC down counter
+       drawn with wires (note on the TSPC swallow count): no miscount and window margin 249.1,
+       129.3, 346.6, 117.4 and 318.8 ps at tt, ss, ff, ss_cold and ff_hot (``signoff sim``
+       on 15d52c6), within 0.7 ps of the C2MOS thermometer's at tt and ss; a held 1 stays at
+       1.44 V or above in the cell's own deck.
    * - R31
      - Filtered mirrors make the cold start miss its lock time.
      - high
@@ -319,7 +321,11 @@ meaning only.
      - The passive crossings can be run and move a row by 29 %.
      - medium
      - ``signoff/crossings.toml`` with the two passive corners.
-     - *next issue* (the evidence and the divider).
+     - ``signoff sim`` of ``signoff/crossings.toml`` on fcfd5ac, benches lockdet, osc, startup,
+       cpfilter, prescaler_top and model at ss_passives_low and ff_passives_high (record
+       crossings-passives): every row met but ``supply_pushing`` (200.4 and 248.2 MHz/V,
+       open as at every corner); t_w 0.771 and 1.278 ns; phase margin 57.0°; the search
+       deck's window margin 8.1 ps at ss_passives_low, listed as not judged under mismatch.
    * - R41
      - Missed budgets, a figure under its floor, a fault missing from the list.
      - low
@@ -329,12 +335,19 @@ meaning only.
      - The divider's headroom row is judged on an ideal clock.
      - medium
      - The front driven through ring_buf's output stage.
-     - *next issue* (the evidence and the divider).
+     - ``prescaler_top``'s front deck drives ring_buf with the ring's last-stage edges at
+       1.15 f_ring_max, so ck reaches the prescaler from ring_buf's output stage and load:
+       ``divider_headroom`` met at the five corners, ck edges 37.3 and 30.4 ps at 2549 MHz at
+       ff (``signoff sim`` on eb3a0bd); met.
    * - R43
      - The planted swallow fault is a 250-fold capacitor.
      - low
      - A slip of wiring or sizing aimed at ``prescaler_top``.
-     - *next issue* (the evidence and the divider).
+     - ``late_swallow`` swaps the clock pair of the sel0 pointer slave: 62 wrong periods in
+       ``prescaler_top``'s search deck at tt and ff (``signoff sim`` on a copy of a486066).
+       Slips that only delay the select pass ``divider_search_count`` until the select is
+       0.6 to 0.85 ns past the guarded window (note on the TSPC swallow count), so a slip
+       near the margin is judged by ``swallow_window`` only.
    * - R44
      - The ring followed the supply at 230 MHz/V.
      - high
@@ -368,8 +381,8 @@ meaning only.
      - The drawn block and the flow do not fit in what CI has left.
      - high
      - The prescaler's runs cut first.
-     - Bench ``prescaler``'s divider decks step at most T/25 instead of T/50: one lock
-       deck of tt sample 1 took 133 s against 170 s alone, its window margin within
-       0.8 ps; runs of 9.9 to 10.6 CPU minutes at tt with two samples (``signoff sim`` on
-       6ec723d) against 16.2 to 18.8 in the clean-clone CI of 80e6173. The lock decks
-       from one started ring: *next issue* (the evidence and the divider); listed.
+     - Bench ``prescaler`` runs its four swallow values in one lock deck from one started ring,
+       loaded in turn under hold, still 1000 judged prescaler cycles: 6.9 to 7.8 CPU minutes a
+       run and 12.4 at ff (``signoff sim`` on db86107) against 9.1 to 9.8 and 15.5 (clean-clone
+       CI of 4c749b9); steps at most T/25. The samples' smaller decks are not built; the drawn
+       block and the flow are still to fit (listed).
