@@ -136,6 +136,16 @@ Each run tunes the ring in the lock deck's own netlist, so every lock deck of th
 samples ran at 1197.3 to 1208.4 MHz (note on the prescaler's lock frequency under
 mismatch).
 
+The passive crossings run outside CI through `signoff/crossings.toml`, which adds ss
+devices with low resistors and capacitors at 125 °C and 1.71 V (`ss_passives_low`) and ff
+devices with high ones at −40 °C and 1.89 V (`ff_passives_high`); for example
+`signoff sim signoff/crossings.toml lockdet --corner ss_passives_low`. The blocks' shortest
+benches (lockdet, osc, startup, cpfilter, prescaler_top and model) met every row there but
+the supply pushing, 200.4 and 248.2 MHz/V (record crossings-passives, on fcfd5ac). The
+crossings set the lock detector's window to 0.771 and 1.278 ns and the phase margin to
+57.0° at ss_passives_low, and leave the search deck's window margin 8.1 ps there (with the
+TSPC swallow count and the front through ring_buf), which no row judges under mismatch.
+
 The whole loop on transistors (`make loop`, bench `loop_whole` on 97d1388's unfiltered cells, device bypass
 off) locked at all five corners from vpreset on the band the search keeps, with the codes
 the controller trims: within 100 ps of the reference 1.6 to 2.8 µs after the release, 0.3
