@@ -217,37 +217,71 @@ def settle_time(fb_times, err_ps, bound_ps):
     return float(f[out[-1] + 1] if len(out) else f[0])
 
 
-def track_floor_ps(times, err_ps):
-    """rms residual in ps of a phase-error track about e = a + b exp(-(t - t_0) / tau), the
-    loop's settling after a step: the spread that its smooth transient does not explain.
+def _settling_cost(x, e, tau, omega, tau2=None):
+    """Squared residual of e about a + exp(-x/tau) (b cos(omega x) + c sin(omega x)), or with
+    tau2 given, about a + b exp(-x/tau) + c exp(-x/tau2); omega = 0 takes a + (b + c x / x_end)
+    exp(-x/tau), the critically damped case."""
+    decay = np.exp(-x / tau)
+    if tau2 is not None:
+        third = np.exp(-x / tau2)
+        second = decay
+    elif omega > 0:
+        second, third = decay * np.cos(omega * x), decay * np.sin(omega * x)
+    else:
+        second, third = decay, decay * x / x[-1]
+    m = np.column_stack((np.ones_like(x), second, third))
+    coef, _, _, _ = np.linalg.lstsq(m, e, rcond=None)
+    return float(np.sum((e - m @ coef) ** 2))
 
-    a and b are least-squares values for each tau of a logarithmic grid from a tenth to a
-    hundred times the track's length, refined between the best point's neighbours, and
-    the smallest residual is kept; the rms divides by the points less 3. Needs at least
-    5 points.
+
+def track_floor_ps(times, err_ps):
+    """rms residual in ps of a phase-error track about a second-order loop's settling after a
+    step: the spread that its smooth transient does not explain.
+
+    The settling is either a damped oscillation, a + exp(-x/tau) (b cos(w x) + c sin(w x)),
+    or two real decays, a + b exp(-x/tau_1) + c exp(-x/tau_2), with x = t - t_0. a, b and c
+    are least-squares values for each point of a grid: tau from a tenth to a hundred times
+    the track's span, w from 0 to one turn over the span (w = 0 takes a + (b + c x) exp(-x/tau)).
+    The six best points of each form are refined eight times between their neighbours, and
+    the smaller residual is kept; the rms divides by the points less 5. A single decay,
+    a + b exp(-x/tau), is the case c = 0 of both forms. The limit of one turn keeps a cycle's
+    own error out of the fit: the loop's bandwidth allows no faster settling over the ten
+    cycles of a step. Needs at least 7 points.
     """
     t = np.asarray(times, dtype=float)
     e = np.asarray(err_ps, dtype=float)
     if t.ndim != 1 or t.shape != e.shape:
         raise MeasError("floor: times and errors differ in shape")
-    if len(t) < 5:
-        raise MeasError(f"floor: {len(t)} fb edges, at least 5 needed")
+    if len(t) < 7:
+        raise MeasError(f"floor: {len(t)} fb edges, at least 7 needed")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))):
         raise MeasError("floor: NaN in the track")
     span = t[-1] - t[0]
     if not span > 0 or np.any(np.diff(t) <= 0):
         raise MeasError("floor: the fb edges do not advance in time")
-    def residual(tau):
-        m = np.column_stack((np.ones_like(t), np.exp(-(t - t[0]) / tau)))
-        coef, _, _, _ = np.linalg.lstsq(m, e, rcond=None)
-        return float(np.sum((e - m @ coef) ** 2))
+    x = t - t[0]
 
-    grid = span * np.logspace(-1, 2, 301)
-    cost = [residual(tau) for tau in grid]
-    j = int(np.argmin(cost))
-    fine = np.linspace(grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)], 201)
-    best = min(min(cost), min(residual(tau) for tau in fine))
-    return float(np.sqrt(best / (len(e) - 3)))
+    # search one form over a grid of two parameters, then refine about its six best points
+    def refine(first, second, j, k, cost):
+        for _ in range(8):
+            first = np.linspace(first[max(j - 1, 0)], first[min(j + 1, len(first) - 1)], 9)
+            second = np.linspace(second[max(k - 1, 0)], second[min(k + 1, len(second) - 1)], 9)
+            table = np.array([[cost(p, q) for q in second] for p in first])
+            j, k = np.unravel_index(int(np.argmin(table)), table.shape)
+        return float(table[j, k])
+
+    def search(first, second, cost):
+        table = np.array([[cost(p, q) for q in second] for p in first])
+        starts = np.argsort(table, axis=None)[:6]
+        return min(refine(first, second, *np.unravel_index(int(i), table.shape), cost) for i in starts)
+
+    # fit both forms
+    taus = span * np.logspace(-1, 2, 61)
+    turns = 2 * np.pi / span * np.linspace(0.0, 1.0, 25)
+    oscillation = search(taus, turns, lambda tau, w: _settling_cost(x, e, tau, w))
+    decays = search(taus, taus, lambda tau, tau2: _settling_cost(x, e, tau, 0.0, tau2) if tau2 > tau * 1.001
+                    else _settling_cost(x, e, tau, 0.0))
+    return float(np.sqrt(min(oscillation, decays) / (len(e) - 5)))
 
 
 def waveform_values(t, v, t0, t1):

@@ -121,7 +121,7 @@ def add_commands(add):
     s.add_argument("--low", type=float, required=True, help="lower level in V, e.g. 0.1 vdd")
     s.add_argument("--high", type=float, required=True, help="upper level in V, e.g. 0.9 vdd")
 
-    s = add("floor", cmd_floor, "rms spread of fb - ref about an exponential settling over the window", window="required")
+    s = add("floor", cmd_floor, "rms spread of fb - ref about a second-order settling over the window", window="required")
     s.add_argument("--ref", required=True)
     s.add_argument("--fb", required=True)
 

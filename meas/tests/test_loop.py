@@ -296,9 +296,31 @@ def test_track_floor(sigma):
     assert floor == pytest.approx(sigma, abs=0.05 + 0.35 * sigma)
 
 
+@pytest.mark.parametrize("sigma", [0.0, 3.0])
+def test_track_floor_of_an_overshooting_step(sigma):
+    print(f"track floor: a 300 ps step's underdamped settling with {sigma} ps of seeded noise")
+    x = np.arange(10) * T_REF
+    smooth = 5.0 - 300.0 * np.exp(-x / 150e-9) * (np.cos(2 * np.pi * 1.2e6 * x) - 0.3 * np.sin(2 * np.pi * 1.2e6 * x))
+    noise = np.random.default_rng(11).normal(0.0, 1.0, len(x))
+    noise = sigma * (noise - noise.mean()) / noise.std()
+    floor = track_floor_ps(2e-7 + x, smooth + noise)
+    assert floor == pytest.approx(sigma, abs=0.05 + 0.35 * sigma)
+
+
+def test_track_floor_of_two_decays_and_of_alternating_errors():
+    print("track floor: two real decays alone, then with +-2 ps alternating cycle by cycle")
+    x = np.arange(10) * T_REF
+    smooth = -12.0 - 200.0 * np.exp(-x / 40e-9) + 90.0 * np.exp(-x / 300e-9)
+    assert track_floor_ps(x, smooth) < 0.05
+    floor = track_floor_ps(x, smooth + 2.0 * (-1.0) ** np.arange(10))
+    assert 2.0 < floor < 3.0
+
+
 def test_track_floor_refuses_short_or_garbled_tracks():
     with pytest.raises(MeasError):
         track_floor_ps(np.arange(4) * T_REF, np.ones(4))
+    with pytest.raises(MeasError):
+        track_floor_ps(np.arange(6) * T_REF, np.arange(6.0))
     with pytest.raises(MeasError):
         track_floor_ps(np.arange(8) * T_REF, np.append(np.ones(7), np.nan))
     with pytest.raises(MeasError):

@@ -52,7 +52,7 @@ rising unless stated.
 | `corrections` | `--ref COL --fb COL --vint COL --level V --rest-ps PS [--threshold-ps 30] --t0 --t1` | `wrong_corrections`: cycles whose phase error lies more than the threshold from the rest error and in which vint moved against that difference (below); `judged` |
 | `value` | `--sig COL --t0 --t1` | `first`, `last` (interpolated at the window's ends), `mean`, `pp`, `drift` = last − first, `absmax` (largest absolute value) |
 | `transition` | `--sig COL --low V --high V --t0 --t1` | `rise_ps`, `fall_ps`: mean time from one level to the other over the whole edges in the window (below); `rise_max_ps`, `fall_max_ps`, `rises`, `falls` |
-| `floor` | `--ref COL --fb COL --level V --t0 --t1` | `floor_ps`: rms residual of fb − nearest ref edge over the window about a + b exp(−(t − t_0)/τ), a, b and τ fitted, divided by the edges less 3; `fb_edges` |
+| `floor` | `--ref COL --fb COL --level V --t0 --t1` | `floor_ps`: rms residual of fb − nearest ref edge over the window about a second-order settling, a + e^(−x/τ)(b cos ωx + c sin ωx) or a + b e^(−x/τ₁) + c e^(−x/τ₂) with x = t − t_0, whichever fits better, divided by the edges less 5 (at least 7 edges); `fb_edges` |
 | `settle` | `--ref COL --fb COL --level V --bound-ps PS --t0 --t1` | `settle_s`: the first fb edge in the window from which fb − nearest ref edge stays within the bound to the window's end; `fb_edges` |
 | `edgetimes` | `--sig COL --level V --t0 --t1 [--last K]` | `edges` in the window, `last_0` (the latest) to `last_K-1` in s |
 | `pulses` | `--sig COL --level V --t0 --t1` | `pulses`: high pulses starting in the window and ending before the next; `pulse_min_ps`, `pulse_max_ps` |
