@@ -30,7 +30,7 @@ set TSEARCH 80e-9
 set TSEARCH_JUDGE 20e-9
 set OFFSET  0.04
 
-# transistor run: twenty judged cycles, the reference steps after ten
+# transistor run: twenty judged cycles with device bypass off, the reference steps after ten
 set TPRE    100e-9
 set LEAD    150e-12
 set RSTEP   300e-12
@@ -312,7 +312,8 @@ proc flat_nets {subckts cell prefix} {
 # Transistor decks
 # Each deck sets its own enables, preset and pulls in `sources`. The reference is a PWL of
 # ref_edges; it follows fb until `follow` (s), and throughout when ref_edges is empty.
-proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves control} {
+# Device bypass is on; with `tail` (s) given, the run stops there and resumes with it off.
+proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves control {tail ""}} {
     global NDIV band P S CODE_I CODE_P MAXSTEP root
     set t "* $title\n.include $::osc::header\n.include $::osc::netlist\n"
     foreach s {vco prescaler divider falix_core} { append t ".include [file join $root spice $s.sp]\n" }
@@ -340,9 +341,29 @@ proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves cont
     foreach {n v} $nodeset { append t ".nodeset v($n)=$v\n" }
     if {$saves ne ""} { append t ".save $saves\n" }
     append t ".option method=trap $::osc::options\n"
-    append t ".tran $MAXSTEP $tstop 0 $MAXSTEP\n"
-    append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n$control\n.endc\n.end\n"
+    append t ".tran $MAXSTEP $tstop 0 $MAXSTEP\n.control\n"
+
+    # Switch device bypass off for the tail
+    # The stop condition stays true once met, so it is deleted before the run resumes.
+    if {$tail ne ""} {
+        append t "stop when time > [format %.9g $tail]\nrun\noption bypass=0\ndelete all\nresume\n"
+    } else {
+        append t "run\n"
+    }
+    append t "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n$control\n.endc\n.end\n"
     return $t
+}
+
+# run_tail_deck name text tail: runs a deck that stops at `tail` and resumes
+# ngspice reports the stop as "run simulation interrupted", which the oscillator library
+# takes as an error. That one line is allowed here, once, after the stop condition is met.
+proc run_tail_deck {name text tail} {
+    set out [::osc::run $name $text {^run simulation interrupted\s*$}]
+    set stops [regexp -all -line {condition met: stop\s+when time > } $out]
+    set breaks [regexp -all -line {^run simulation interrupted\s*$} $out]
+    if {$stops < 1 || $breaks != 1} {
+        fail "$name did not stop once at [format %.4g $tail] s ($stops stop lines, $breaks interruptions; see $name.log)"
+    }
 }
 
 set subckts [read_subckts [concat [list $::osc::netlist] [lmap s {vco prescaler divider falix_core} {file join $root spice $s.sp}]]]
@@ -529,6 +550,25 @@ proc settling_deck {maxstep} {
     return $t
 }
 
+# Floors of the judged figures, each in its figure's unit
+# The settling run's floor is the rms spread of fb - ref about a smooth settling over its
+# last microsecond. The frequency comes from the first and last fb edge of that span.
+proc freq_error_floor_ppm {floor_ps span_s} {
+    return [expr {sqrt(2.0) * $floor_ps * 1e-12 / $span_s * 1e6}]
+}
+
+# The model error is the largest of 99 cycles' differences, so its floor is three times
+# the track's spread, in % of the step.
+proc model_error_floor_pct {floor_ps step_ps} {
+    return [expr {300.0 * $floor_ps / $step_ps}]
+}
+
+# The static error is the larger of the settling run's and the transistor run's, so its
+# floor is the larger of their floors.
+proc static_phase_error_floor_ps {settle_floor_ps run_floor_ps} {
+    return [expr {max($settle_floor_ps, $run_floor_ps)}]
+}
+
 # Run the settling run
 set clock_part [clock milliseconds]
 set log [::osc::run loop_settle [settling_deck $SETTLE_MAXSTEP]]
@@ -556,6 +596,8 @@ set settle [meas_batch [file join $dir loop_settle_meas.txt] [list \
     "vi: value $slow --sig vint --t0 $T0 --t1 $TSTOP" \
     "vs: value $slow --sig vint --t0 [expr {$THOLD - 20e-9}] --t1 $THOLD" \
     "vp: value $slow --sig vprop --t0 $T0 --t1 $TSTOP" \
+    "fl: floor $edges --ref ref --fb fb --level $half --t0 $T0 --t1 $TPH" \
+    "sh: pmspur $slow --phase th --unit cycles --f-ref [expr {$FREF / 2}] --t0 $T0 --t1 $TSTOP" \
     "lp: lockplot $edges $slow --ref ref --fb fb --level $half --t0 0 --t1 $TPH --png [file join $dir lock.png] --title \"loop settling run, corner $corner, N = $NDIV, band $band, from vpreset\"" \
 ]]
 set static_signed [dict get $settle ph phase_error_ps_signed]
@@ -563,13 +605,23 @@ set vint_end [dict get $settle vi last]
 set vprop_end [dict get $settle vp last]
 set settle_us [expr {([dict get $settle lk settle_s] - $THOLD) * 1e6}]
 
+set settle_floor [dict get $settle fl floor_ps]
+set span [expr {(int(($TSTOP - $T0) * $FREF) - 1) * $TREF}]
 puts "freq_error_ppm = [dict get $settle f freq_error_ppm]"
+puts "freq_error_floor_ppm = [freq_error_floor_ppm $settle_floor $span]"
+puts "settle_floor_ps = $settle_floor"
 puts stderr "loop.tcl: settling run: released at vint [format %.4f [dict get $settle vs last]] V with fb at\
     [format %.2f [expr {[dict get $settle sf freq_hz] * $NDIV / 1e6}]] MHz x N; within 100 ps of ref from\
     [format %.2f $settle_us] us after the release; static error $static_signed ps (positive: fb lags),\
     vint [format %.4f $vint_end] V, vint drift [format %.2f [expr {1000 * [dict get $settle vi drift]}]] mV\
     and vprop ripple [format %.1f [expr {1000 * [dict get $settle vp pp]}]] mV over the last microsecond"
+# The spur comes from the settling run's behavioural oscillator. That loop repeats every
+# reference cycle and has no tone at f_ref / 2, so the tone found there is numerical and
+# stands as the spur's floor.
 puts "ref_spur_dbc = [dict get $settle sp ref_spur_dbc]"
+puts "ref_spur_floor_dbc = [dict get $settle sh ref_spur_dbc]"
+puts stderr "loop.tcl: ref_spur_dbc and ref_spur_floor_dbc are the settling run's, behavioural oscillator and divider;\
+    the floor is its tone at f_ref / 2"
 puts "search_band = $search_band"
 puts "search_error_pct = $search_error_pct"
 puts "settle_search_error_pct = [expr {([dict get $settle sf freq_hz] * $NDIV / $FC - 1) * 100}]"
@@ -614,6 +666,7 @@ if {[catch {exec python3 -m model step $step_inputs [file join $dir loop_phase_s
         --write [file join $dir loop_model_step.txt] 2>@stderr} out]} { fail "python3 -m model step failed: $out" }
 if {![regexp {^model_error_pct = ([-+0-9.eE]+)$} [string trim $out] -> model_error]} { fail "unparsed model output: $out" }
 puts "model_error_pct = $model_error"
+puts "model_error_floor_pct = [model_error_floor_pct $settle_floor [expr {$DSTEP * 1e12}]]"
 puts stderr "loop.tcl: model comparison in [elapsed $clock_part] s"
 
 # Pre-run: loop open, vint and vprop held, fb as the reference
@@ -696,6 +749,10 @@ if {$fb_next - $LEAD < 1e-9} {
 }
 
 # Closed run: reference LEAD ahead of fb, RSTEP later after ten judged cycles
+# Device bypass goes off at the release, so the judged cycles, from which the rest error
+# and its floor come, run without it; the operating point is still solved with it on.
+# Switched off at the step instead, the ring's drift left vint falling at ff through the
+# twenty cycles after it with no cycle that raised vint (note on the transistor run's floor).
 set ref_edges {}
 for {set k 0} {$k <= $NJUDGE + 1} {incr k} {
     set te [expr {$fb_next - $LEAD + $k * $TREF}]
@@ -706,6 +763,7 @@ set release [expr {$fb_next - $LEAD + 0.5 * $TREF}]
 set judge0 $release
 set judge1 [expr {$release + $NJUDGE * $TREF}]
 set tstop [expr {[lindex $ref_edges end] + 1e-9}]
+set tail $release
 set ic {}
 dict for {n v} $final { if {$n ni {vint ref refs}} { lappend ic $n $v } }
 lappend ic vint $vint_run
@@ -715,8 +773,8 @@ set vectors "v(ref) v(fb) v(xpll.ck) v(xpll.xdiv.pout) v(xpll.up) v(xpll.dn) v(p
 set sources "Vcpen cp_en 0 {vdd}\nVpreset preset 0 0\n"
 append sources "Bhint vint 0 I = 1*(v(vint)-($vint_run))*(time < $release)\n"
 append sources "Bhprop vprop 0 I = 1*(v(vprop)-($vprop_end))*(time < $release)\n"
-::osc::run loop_closed [transistor_deck "FALIX transistor run, N = $NDIV, closed loop" $sources $ref_edges $follow $ic {} \
-    $tstop $vectors "wrdata $closed $vectors"]
+run_tail_deck loop_closed [transistor_deck "FALIX transistor run, N = $NDIV, closed loop" $sources $ref_edges $follow $ic {} \
+    $tstop $vectors "wrdata $closed $vectors" $tail] $tail
 set time_closed [elapsed $clock_part]
 puts stderr "loop.tcl: transistor run, [format %.0f [expr {$tstop * 1e9}]] ns, in $time_closed s"
 
@@ -741,6 +799,7 @@ set run [meas_batch [file join $dir loop_closed_meas.txt] [list \
     "fl: floor $closed --ref ref --fb fb --level $half --t0 [expr {$judge0 + 10.5 * $TREF}] --t1 $judge1" \
 ]]
 puts "static_phase_error_ps = [expr {max(abs($static_signed), abs($rest_ps))}]"
+puts "static_phase_error_floor_ps = [static_phase_error_floor_ps $settle_floor [dict get $run fl floor_ps]]"
 puts "settle_static_error_ps = $static_signed"
 puts "run_rest_error_ps = $rest_ps"
 puts "run_rest_bracket_ps = [dict get $rest rs bracket_ps]"
