@@ -184,6 +184,8 @@ proc ::startup::main {} {
     fig gap_max_ns [dict get $r gap_max_ns]
     fig settle_ns [dict get $r settle_ns]
     fig settle_margin_ns [expr {[t_count] * 1e9 - [dict get $r settle_ns]}]
+    # The settling time falls on a clock edge, so one period is its resolution.
+    fig settle_margin_floor_ns [expr {1e3 / [dict get $r f_final_mhz]}]
     fig fast_release_ns [dict get $r fast_release_ns]
     fig release_step_pct [dict get $r release_step_pct]
     fig release_offset_pct [expr {100.0 * ([dict get $r f_final_mhz] * 1e6 / $f_band - 1.0)}]
@@ -194,7 +196,9 @@ proc ::startup::main {} {
     fig edges_before_on [dict get $r edges_before_on]
     fig first_edge_ns [dict get $r first_edge_ns]
     fig out_duty_pct [dict get $r out_duty_pct]
+    fig out_duty_floor_pct [dict get $r out_duty_floor_pct]
     fig out_swing_v [dict get $r out_swing_v]
+    fig out_swing_floor_v [dict get $r out_swing_floor_v]
     fig out_rise_ps [dict get $r out_rise_ps]
     fig out_fall_ps [dict get $r out_fall_ps]
     fig outbuf_power_mw [dict get $r outbuf_power_mw]

@@ -163,7 +163,10 @@ def clock_pin(t, v, vdd, t0, t1):
 
     Periods run from one rising crossing of vdd/2 to the next. Returns a dict: duty_pct
     (mean high fraction), swing_v (the smallest of the periods' max - min), rise_ps
-    and fall_ps (the slowest 20-80 % edge of vdd in the window), periods.
+    and fall_ps (the slowest 20-80 % edge of vdd in the window), periods, and the floors
+    of the first two: duty_floor_pct (the standard error of the mean high fraction, the
+    periods' standard deviation over the square root of their number) and swing_floor_v
+    (the largest less the smallest of the periods' swings).
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -198,4 +201,6 @@ def clock_pin(t, v, vdd, t0, t1):
         falls.append(f20 - f80)
     return {"duty_pct": 100.0 * float(np.mean(highs)), "swing_v": float(np.min(swings)),
             "rise_ps": 1e12 * float(np.max(rises)), "fall_ps": 1e12 * float(np.max(falls)),
-            "periods": len(highs)}
+            "periods": len(highs),
+            "duty_floor_pct": 100.0 * float(np.std(highs, ddof=1) / np.sqrt(len(highs))),
+            "swing_floor_v": float(np.max(swings) - np.min(swings))}

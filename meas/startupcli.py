@@ -69,7 +69,8 @@ def cmd_startup(a, tr):
     tp, vp = tr.get(a.out)
     pin = clock_pin(tp, vp, a.vdd, t0 - 0.25 * period, t1 + 0.25 * period)
     return out + [("out_duty_pct", pin["duty_pct"]), ("out_swing_v", pin["swing_v"]),
-                  ("out_rise_ps", pin["rise_ps"]), ("out_fall_ps", pin["fall_ps"]), ("out_periods", pin["periods"])]
+                  ("out_rise_ps", pin["rise_ps"]), ("out_fall_ps", pin["fall_ps"]), ("out_periods", pin["periods"]),
+                  ("out_duty_floor_pct", pin["duty_floor_pct"]), ("out_swing_floor_v", pin["swing_floor_v"])]
 
 
 def add_commands(add):

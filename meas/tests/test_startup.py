@@ -259,6 +259,26 @@ def test_pin_known_duty_swing_edges():
     assert r["periods"] == 24 or r["periods"] == 25
 
 
+def test_pin_floors_of_alternating_periods():
+    print("pin floors: duty alternating 46 and 48 %, highs alternating 1.65 and 1.7 V")
+    period = 1e-9
+    t = np.arange(0, 40 * period, 0.5e-12)
+    narrow = trapezoid(t, period, 0.46e-9, 100e-12, 100e-12, 0.15, 1.65)
+    wide = trapezoid(t, period, 0.48e-9, 100e-12, 100e-12, 0.1, 1.7)
+    # switch waveforms in the low part of each period, three quarters after its rise
+    odd = np.floor(t / period + 0.25) % 2 == 1
+    r = clock_pin(t, np.where(odd, wide, narrow), 1.8, 4.75 * period, 25.25 * period)
+    assert r["periods"] == 20
+    assert r["duty_pct"] == pytest.approx(47.0, abs=0.01)
+    # ten periods at each duty: a standard deviation of 1.026 %, over the square root of 20
+    assert r["duty_floor_pct"] == pytest.approx(np.sqrt(20 / 19) / np.sqrt(20), abs=0.005)
+    # every period reaches the wide waveform's 0.1 V low, so the swings are 1.55 and 1.6 V
+    assert r["swing_v"] == pytest.approx(1.55, abs=1e-9)
+    assert r["swing_floor_v"] == pytest.approx(0.05, abs=1e-9)
+    steady = clock_pin(t, narrow, 1.8, 4.75 * period, 25.25 * period)
+    assert steady["duty_floor_pct"] < 1e-3 and steady["swing_floor_v"] < 1e-9
+
+
 def test_pin_worst_period_in_both_orders():
     period = 1e-9
     t = np.arange(0, 40 * period, 0.5e-12)

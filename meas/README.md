@@ -173,7 +173,9 @@ The pin (`--out`) is judged over the whole periods of the last `--last` clock pe
 each from one rising crossing of vdd/2 to the next: `out_duty_pct` is the mean high
 fraction, `out_swing_v` the smallest max − min of a period, `out_rise_ps` and
 `out_fall_ps` the slowest 20–80 % edge of vdd; a period without one whole edge each
-way fails the measure.
+way fails the measure. Their floors are `out_duty_floor_pct`, the standard error of the
+mean high fraction (the periods' standard deviation over the square root of their
+number), and `out_swing_floor_v`, the largest less the smallest swing of a period.
 
 ### lost
 
