@@ -26,6 +26,8 @@
 #                    sees at vprop falls 3 dB below its low-frequency plateau
 #                    (cp_prop with both switches off, loop_filter, vtoi's input)
 #   vprop_pole_50f_mhz  the same with 50 fF in place of vtoi
+#   vprop_pole_floor_mhz  vprop_pole_mhz's change when the .ac runs at half the
+#                    frequency step, its numerical floor
 #   rp_kohm          the plateau (R_P in parallel with the pump's output)
 #   cvprop_pf        total capacitance at vprop, 1/(2 pi R f_pole), with vtoi
 #   cvtoi_ff         vtoi's input capacitance so found: 50 fF plus the
@@ -211,11 +213,16 @@ meas ac fa WHEN vdb(vpa)=tha FALL=1
 meas ac zb FIND vm(vpb) AT=1k
 let thb = db(zb) - 3.0103
 meas ac fb WHEN vdb(vpb)=thb FALL=1
+* (b) again at half the frequency step, for the pole's floor
+ac dec 200 1k 1G
+meas ac zb_half FIND vm(vpb) AT=1k
+let thb_half = db(zb_half) - 3.0103
+meas ac fb_half WHEN vdb(vpb)=thb_half FALL=1
 .endc
 .end
 }
 set out [run_deck cpfilter_ac $ac]
-foreach k {za fa zb fb} {
+foreach k {za fa zb fb fb_half} {
     set $k [measure $out $k]
     if {[set $k] <= 0} {
         fail "$k = [set $k] is not positive"
@@ -223,6 +230,7 @@ foreach k {za fa zb fb} {
 }
 set twopi [expr {2 * acos(-1)}]
 set pole_mhz [expr {$fb / 1e6}]
+set pole_floor_mhz [expr {abs($fb - $fb_half) / 1e6}]
 set pole50_mhz [expr {$fa / 1e6}]
 set rp_kohm [expr {$zb / 1e3}]
 set cv_pf [expr {1e12 / ($twopi * $zb * $fb)}]
@@ -582,6 +590,7 @@ set on_ns(p) [expr {($tp90 - 20e-9) * 1e9}]
 set on_min $ip_min
 
 fig vprop_pole_mhz $pole_mhz %.3f
+fig vprop_pole_floor_mhz $pole_floor_mhz %.3g
 fig vprop_pole_50f_mhz $pole50_mhz %.3f
 fig rp_kohm $rp_kohm %.3f
 fig cvprop_pf $cv_pf %.4f
