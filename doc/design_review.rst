@@ -197,9 +197,10 @@ meaning only.
      - Bench ``prescaler`` takes the quadrature spacing from a bypass-off tail, and
        ``make loop`` (97d1388) runs with bypass off: 0.3 to 4.6 ppm at the five corners
        against 17.6 to 139.8 ppm with bypass on (doc/runs). Bench ``loop``'s transistor
-       run keeps bypass on: with it off (be407a5) four corners passed the bench's
-       20-minute limit beside other runs. Floors in each judged figure's unit: the
-       transistor run's rest error only (open, R34).
+       run turns bypass off at the release: ``run_floor_ps`` 0.12 to 0.76 ps at the five
+       corners against 4.9 to 47.8 ps with it on (``signoff sim`` on 0e19bdb and fcfd5ac),
+       8.97 to 11.94 CPU minutes a run beside other runs; its time in CI is still to be
+       seen (listed).
    * - R26
      - Tones below the reference were never measured.
      - medium
@@ -274,8 +275,13 @@ meaning only.
      - medium
      - The rest error where vint's per-cycle change crosses zero; floors in each
        figure's own unit.
-     - Bench ``loop`` prints ``run_rest_error_ps`` and ``run_floor_ps`` (14 to 25 ps,
-       ``signoff sim`` at the five corners on 1fb3ad3); known-answer tests of the rest error. Floors of the other figures are open.
+     - Bench ``loop`` prints ``run_rest_error_ps``, ``run_floor_ps`` and a floor for each
+       judged figure (``signoff sim`` at the five corners on 0e19bdb); benches cpfilter and
+       startup print floors for the vprop pole, the duty, the swing and the settle margin.
+       The floor measure fits a second-order settling, with known-answer tests. The rest
+       error at the zero crossing of vint's change reads the ring's drift as phase, about
+       25 ps at ss and ff (note on the transistor run's rest error); stall_ratio,
+       vring_low_pct and most of bench osc's figures print no floor (listed).
    * - R35
      - The 80-minute budget did not hold with the plan's additions.
      - high
@@ -330,7 +336,10 @@ meaning only.
      - Missed budgets, a figure under its floor, a fault missing from the list.
      - low
      - List them; floors in each figure's unit.
-     - *next issue* (the evidence and the divider); the layout fault is listed.
+     - ``budget.bandwidth`` is listed (1.42 to 2.71 MHz, clean-clone CI of 4c749b9). The
+       static phase error is 2.35 to 22.01 ps at the five corners with floors of at most
+       2.73 ps (bench ``loop``, ``signoff sim`` on 0e19bdb), inside the plan's 25 ps. The
+       layout fault is listed.
    * - R42
      - The divider's headroom row is judged on an ideal clock.
      - medium
