@@ -30,7 +30,7 @@ set TSEARCH 80e-9
 set TSEARCH_JUDGE 20e-9
 set OFFSET  0.04
 
-# transistor run: twenty judged cycles with device bypass off, the reference steps after ten
+# transistor run: twenty judged cycles, the reference steps after ten
 set TPRE    100e-9
 set LEAD    150e-12
 set RSTEP   300e-12
@@ -312,8 +312,7 @@ proc flat_nets {subckts cell prefix} {
 # Transistor decks
 # Each deck sets its own enables, preset and pulls in `sources`. The reference is a PWL of
 # ref_edges; it follows fb until `follow` (s), and throughout when ref_edges is empty.
-# Device bypass is on; with `tail` (s) given, the run stops there and resumes with it off.
-proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves control {tail ""}} {
+proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves control} {
     global NDIV band P S CODE_I CODE_P MAXSTEP root
     set t "* $title\n.include $::osc::header\n.include $::osc::netlist\n"
     foreach s {vco prescaler divider falix_core} { append t ".include [file join $root spice $s.sp]\n" }
@@ -341,29 +340,9 @@ proc transistor_deck {title sources ref_edges follow ic nodeset tstop saves cont
     foreach {n v} $nodeset { append t ".nodeset v($n)=$v\n" }
     if {$saves ne ""} { append t ".save $saves\n" }
     append t ".option method=trap $::osc::options\n"
-    append t ".tran $MAXSTEP $tstop 0 $MAXSTEP\n.control\n"
-
-    # Switch device bypass off for the tail
-    # The stop condition stays true once met, so it is deleted before the run resumes.
-    if {$tail ne ""} {
-        append t "stop when time > [format %.9g $tail]\nrun\noption bypass=0\ndelete all\nresume\n"
-    } else {
-        append t "run\n"
-    }
-    append t "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n$control\n.endc\n.end\n"
+    append t ".tran $MAXSTEP $tstop 0 $MAXSTEP\n"
+    append t ".control\nrun\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n$control\n.endc\n.end\n"
     return $t
-}
-
-# run_tail_deck name text tail: runs a deck that stops at `tail` and resumes
-# ngspice reports the stop as "run simulation interrupted", which the oscillator library
-# takes as an error. That one line is allowed here, once, after the stop condition is met.
-proc run_tail_deck {name text tail} {
-    set out [::osc::run $name $text {^run simulation interrupted\s*$}]
-    set stops [regexp -all -line {condition met: stop\s+when time > } $out]
-    set breaks [regexp -all -line {^run simulation interrupted\s*$} $out]
-    if {$stops < 1 || $breaks != 1} {
-        fail "$name did not stop once at [format %.4g $tail] s ($stops stop lines, $breaks interruptions; see $name.log)"
-    }
 }
 
 set subckts [read_subckts [concat [list $::osc::netlist] [lmap s {vco prescaler divider falix_core} {file join $root spice $s.sp}]]]
@@ -749,10 +728,6 @@ if {$fb_next - $LEAD < 1e-9} {
 }
 
 # Closed run: reference LEAD ahead of fb, RSTEP later after ten judged cycles
-# Device bypass goes off at the release, so the judged cycles, from which the rest error
-# and its floor come, run without it; the operating point is still solved with it on.
-# Switched off at the step instead, the ring's drift left vint falling at ff through the
-# twenty cycles after it with no cycle that raised vint (note on the transistor run's floor).
 set ref_edges {}
 for {set k 0} {$k <= $NJUDGE + 1} {incr k} {
     set te [expr {$fb_next - $LEAD + $k * $TREF}]
@@ -763,7 +738,6 @@ set release [expr {$fb_next - $LEAD + 0.5 * $TREF}]
 set judge0 $release
 set judge1 [expr {$release + $NJUDGE * $TREF}]
 set tstop [expr {[lindex $ref_edges end] + 1e-9}]
-set tail $release
 set ic {}
 dict for {n v} $final { if {$n ni {vint ref refs}} { lappend ic $n $v } }
 lappend ic vint $vint_run
@@ -773,8 +747,8 @@ set vectors "v(ref) v(fb) v(xpll.ck) v(xpll.xdiv.pout) v(xpll.up) v(xpll.dn) v(p
 set sources "Vcpen cp_en 0 {vdd}\nVpreset preset 0 0\n"
 append sources "Bhint vint 0 I = 1*(v(vint)-($vint_run))*(time < $release)\n"
 append sources "Bhprop vprop 0 I = 1*(v(vprop)-($vprop_end))*(time < $release)\n"
-run_tail_deck loop_closed [transistor_deck "FALIX transistor run, N = $NDIV, closed loop" $sources $ref_edges $follow $ic {} \
-    $tstop $vectors "wrdata $closed $vectors" $tail] $tail
+::osc::run loop_closed [transistor_deck "FALIX transistor run, N = $NDIV, closed loop" $sources $ref_edges $follow $ic {} \
+    $tstop $vectors "wrdata $closed $vectors"]
 set time_closed [elapsed $clock_part]
 puts stderr "loop.tcl: transistor run, [format %.0f [expr {$tstop * 1e9}]] ns, in $time_closed s"
 

@@ -197,10 +197,10 @@ meaning only.
      - Bench ``prescaler`` takes the quadrature spacing from a bypass-off tail, and
        ``make loop`` (97d1388) runs with bypass off: 0.3 to 4.6 ppm at the five corners
        against 17.6 to 139.8 ppm with bypass on (doc/runs). Bench ``loop``'s transistor
-       run turns bypass off at the release: ``run_floor_ps`` 0.12 to 0.76 ps at the five
-       corners against 4.9 to 47.8 ps with it on (``signoff sim`` on 0e19bdb and fcfd5ac),
-       8.97 to 11.94 CPU minutes a run beside other runs; its time in CI is still to be
-       seen (listed).
+       run keeps bypass on. With it off from the release its floor fell to 0.12 to 0.76 ps
+       (``signoff sim`` on 0e19bdb), but the run at ff_hot found no crossing of vint's
+       change in the clean-clone CI run of eee12e8, so it was taken back (note on the
+       transistor run's rest error); open.
    * - R26
      - Tones below the reference were never measured.
      - medium
@@ -276,12 +276,12 @@ meaning only.
      - The rest error where vint's per-cycle change crosses zero; floors in each
        figure's own unit.
      - Bench ``loop`` prints ``run_rest_error_ps``, ``run_floor_ps`` and a floor for each
-       judged figure (``signoff sim`` at the five corners on 0e19bdb); benches cpfilter and
-       startup print floors for the vprop pole, the duty, the swing and the settle margin.
-       The floor measure fits a second-order settling, with known-answer tests. The rest
-       error at the zero crossing of vint's change reads the ring's drift as phase, about
-       25 ps at ss and ff (note on the transistor run's rest error); stall_ratio,
-       vring_low_pct and most of bench osc's figures print no floor (listed).
+       judged figure; benches cpfilter and startup print floors for the vprop pole, the
+       duty, the swing and the settle margin. The floor measure fits a second-order
+       settling, with known-answer tests. The rest error at the zero crossing of vint's
+       change reads the ring's drift as phase, about 25 ps at ss and ff (note on the
+       transistor run's rest error); stall_ratio, vring_low_pct and most of bench osc's
+       figures print no floor (listed).
    * - R35
      - The 80-minute budget did not hold with the plan's additions.
      - high
@@ -336,10 +336,9 @@ meaning only.
      - Missed budgets, a figure under its floor, a fault missing from the list.
      - low
      - List them; floors in each figure's unit.
-     - ``budget.bandwidth`` is listed (1.42 to 2.71 MHz, clean-clone CI of 4c749b9). The
-       static phase error is 2.35 to 22.01 ps at the five corners with floors of at most
-       2.73 ps (bench ``loop``, ``signoff sim`` on 0e19bdb), inside the plan's 25 ps. The
-       layout fault is listed.
+     - ``budget.bandwidth`` (1.42 to 2.71 MHz, clean-clone CI of 4c749b9) and
+       ``budget.static_phase_error`` (the transistor run's floor too high at four corners
+       to judge the 25 ps budget) are listed, and so is the layout fault.
    * - R42
      - The divider's headroom row is judged on an ideal clock.
      - medium

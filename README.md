@@ -214,7 +214,7 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | prescaler | a trim deck, then one lock deck of 4 × 250 prescaler cycles at 1.2 GHz from one started ring (S = 1, 2, 3 and 0, each loaded under hold) with the bias cell, and a bypass-off quadrature tail | 8.8 to 9.9; 15.5 at ff | 5 |
 | prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max through ring_buf's output stage | 2.9 to 3.8 | 2 |
 | lockdet | the lock detector's window at both inputs | 0.5 to 0.7 | |
-| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors, bypass-off from the release | 11.5 to 13.5 | 5 |
+| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 11.5 to 13.5 | 5 |
 | cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from en | 7.3 to 8.7 (tt, ss) | |
 | model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 7.1 to 10.5 | 5 |
 | logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 9.3 | |

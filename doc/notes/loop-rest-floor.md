@@ -52,3 +52,23 @@ more; at ff_hot it fell.
 | ff | +1.27 / +16.51 | 47.75 / 0.28 | 11.45 / 16.51 | 1.07 / 1.51 |
 | ss_cold | -14.65 / -13.47 | 17.31 / 0.76 | 14.65 / 13.47 | 1.19 / 1.46 |
 | ff_hot | +4.34 / -2.88 | 8.27 / 0.12 | 4.34 / 2.88 | 1.57 / 1.50 |
+
+## Taken back: the bypass-off run at ff_hot
+
+In the clean-clone CI run of eee12e8, which has the TSPC swallow count, bench loop at ff_hot
+stopped on "rest error: vint's change never crosses zero". Over the 18 cycles that it
+judges, fb − ref went from -10.7 ps at the release to -108 ps before the step, then from
+-407 back to -39 ps after it. vint fell in every cycle, by 0.017 to 0.49 mV. Pre-run 1 had
+left the ring at -1026 ppm, and its correction should have brought it within about 150 ppm.
+The first cycles show the ring about 1300 ppm fast at the release, so the 20 cycles hold
+the loop's pull-in and no cycle at rest.
+
+Every run shows the ring fast at the release, with bypass on and off alike. Over its first
+eight cycles fb − ref falls by 113 ps at ff_hot and 165 ps at ff with bypass on (fcfd5ac),
+and by 90 and 74 ps with it off (0e19bdb). The cause is therefore the pre-runs, which measure
+the ring over 70 to 100 ns while it still drifts, and not bypass alone.
+
+The transistor run keeps bypass on, as on fcfd5ac, and its floors are again those of that
+run. The settling run's floors and the second-order floor fit stay. Two fixes are not
+built yet. Pre-run 1 could measure the ring's drift and aim vint at the middle of the
+judged cycles, or the run could hold more cycles.
