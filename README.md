@@ -35,11 +35,11 @@ at 179 to 251 MHz/V against the project's 60 MHz/V.
 
 ## Results
 
-Every row below is from the clean-clone `.ci/run` of 4c749b9 (8 cores, 74.6 minutes,
+Every row below is from the clean-clone `.ci/run` of eac4d94 (8 cores, 83.8 minutes,
 SIGNOFF OPEN), each at every corner; bench prescaler's mismatch rows ran there at 8 samples
 at tt and ss. The rows still open are the supply pushing and the flow's three, on the open
 list, `signoff/pending`, with every other open item. All cells are schematics with
-estimated wire loads; nothing is drawn yet.
+estimated wire loads; nothing is drawn yet. The swallow counter is the 2-bit TSPC count.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -49,12 +49,12 @@ estimated wire loads; nothing is drawn yet.
 | Divider, 1000 cycles at 1.2 GHz (`divider_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divider at the top search probe (`divider_search_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divide-by-2 stages at 1.15 f_ring_max (`divider_headroom`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 1.51 | 0.25 | 1.94 | 2.77 | 1.75 |
+| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 2.09 | 4.63 | 9.87 | 7.40 | 6.37 |
 | Count errors, transistor run (`lock_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong corrections, transistor run (`lock_correction`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Static phase error (`static_phase_error`), ps | ≤ 120 | 2.3 | 14.7 | 11.4 | 14.6 | 4.3 |
-| Reference spur (`reference_spur`), dBc | ≤ −33 | −49.9 | −54.5 | −43.6 | −49.7 | −57.9 |
-| Power at 1.2 GHz (`power`), mW (plan 7 at tt) | ≤ 14 (tt) | 6.59 | 5.47 | 7.98 | 5.37 | 8.23 |
+| Static phase error (`static_phase_error`), ps | ≤ 120 | 6.6 | 26.5 | 13.1 | 12.5 | 4.9 |
+| Reference spur (`reference_spur`), dBc | ≤ −33 | −49.1 | −54.3 | −43.2 | −50.9 | −68.1 |
+| Power at 1.2 GHz (`power`), mW (plan 7 at tt) | ≤ 14 (tt) | 6.59 | 5.49 | 8.00 | 5.38 | 8.25 |
 | Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.7 | 3.3 | 16.4 | 9.0 | 7.5 |
 | Supply pushing at 1.2 GHz (`supply_pushing`, project row), MHz/V, open | ≤ 60 | 204.6 | 199.5 | 237.2 | 251.3 | 179.3 |
 | Lock detector window (`lockdet_window`, project row), ns | 0.7 to 1.4 | 0.99 | 1.09 | 0.90 | 1.25 | 0.84 |
@@ -69,7 +69,7 @@ estimated wire loads; nothing is drawn yet.
 | Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.1 | 60.9 | 63.9 | 58.6 |
 | Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.08 | 7.05 | 6.78 | 6.88 | 6.97 |
 | Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.38 | 7.64 | 7.88 | 6.69 | 8.38 |
-| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.5 | 6.0 | 6.5 | 4.6 | 4.2 |
+| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.3 | 4.9 | 7.3 | 6.2 | 4.8 |
 | Controller bench (`logic_bench`), failed cases of 34 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt; `signoff sim` on c44795e) | | | | |
 
 The bandwidth rows are bench model's estimates over N = 20 to 30, the control window and
@@ -122,19 +122,52 @@ of its final frequency 98.5 to 224.5 ns before the first count, and the release 
 `model_agreement` is the largest difference, over the 99 reference cycles after the
 settling run's 1 ns reference step, between the run's fb − ref (less its rest error)
 and the sampled loop model of the same pumps, filter and oscillator gains, in % of the
-step (bench loop at the five corners in the clean-clone CI run of 4c749b9, the runs of the table).
+step (bench loop at the five corners in the clean-clone CI run of eac4d94, the runs of the table).
 
-The divider under mismatch (`divider_count_mismatch`, `swallow_window`):
+Bench loop prints the numerical floor of each figure it judges, in the figure's own unit.
+The frequency error, the spur and the model's agreement come from the settling run (a
+behavioural oscillator and divider), whose floor is the spread of fb − ref about its smooth
+settling over the last microsecond; the spur's floor is the same run's tone at f_ref/2. The
+static phase error is the larger of the two runs', and its floor is the transistor run's
+(device bypass on). Figure (floor), in the clean-clone CI run of eac4d94:
 
-- tt: miscounts 0 in every sample; window margin mean 247.2 ps, σ 3.4 ps, mean − 3σ 237.1 ps
+| Figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Frequency error, ppm | 2.09 (2.14) | 4.63 (0.67) | 9.87 (3.90) | 7.40 (1.03) | 6.37 (1.92) |
+| Static phase error, ps | 6.6 (8.2) | 6.6 | 26.5 | 13.1 | 12.5 | 4.9 
+| Reference spur, dBc | −49.1 (−62.1) | −49.1 | −54.3 | −43.2 | −50.9 | −68.1 
+| Model against the settling run, % | 4.30 (0.43) | 4.3 | 4.9 | 7.3 | 6.2 | 4.8 
+
+Every limit lies many floors away from its figure. The frequency error at tt, the static
+error at tt and ff_hot and the spur at ff_hot lie at or under their floors, so they show
+only that the figure is smaller than the floor. Against the plan's 25 ps for the static
+error no corner is judged, since its floor is above 5 ps (open list).
+
+The divider under mismatch (`divider_count_mismatch`, `swallow_window`), with the 2-bit TSPC
+swallow count:
+
+- tt: miscounts 0 in every sample; window margin mean 247.1 ps, σ 2.7 ps, mean − 3σ 239.2 ps
   over 8 samples
-- ss: miscounts 0 in every sample; window margin mean 129.6 ps, σ 3.2 ps, mean − 3σ 120.2 ps
+- ss: miscounts 0 in every sample; window margin mean 129.6 ps, σ 2.8 ps, mean − 3σ 121.0 ps
   over 8 samples
 
-(the clean-clone CI run of 4c749b9, computed from each sample's window_margin_ps).
-Each run tunes the ring in the lock deck's own netlist, so every lock deck of those
-samples ran at 1197.3 to 1208.4 MHz (note on the prescaler's lock frequency under
-mismatch).
+(the clean-clone CI run of eac4d94, computed from each sample's window_margin_ps). With the
+C2MOS thermometer count the means were 247.2 and 129.6 ps (clean-clone CI run of 4c749b9)
+and 254 and 135 ps (CI run of e67f830, before the bias cell entered the divider decks), so
+the TSPC count leaves the window margin where it was: its en settles in pout's high half,
+well before the fall that samples it (note on the TSPC swallow count).
+Each run tunes the ring in the lock deck's own netlist, so every swallow value of those
+samples ran at 1195.3 to 1202.0 MHz (note on the prescaler's lock frequency under
+mismatch). The search deck's window margin and the front's drive, on the schematic:
+
+| Figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Search deck's window margin (`search_window_margin_ps`), ps | 121.2 | 135.2 | 87.9 | 129.5 | 102.9 |
+| Front's ck at the prescaler, 20–80 % rise / fall, ps | 44.7 / 38.1 | 55.1 / 50.4 | 37.3 / 30.4 | 53.1 / 40.6 | 42.0 / 35.8 |
+| Front's drive, 1.15 f_ring_max, MHz | 2031 | 1665 | 2549 | 1712 | 2276 |
+
+(bench prescaler_top in the clean-clone CI run of eac4d94; the front reaches the prescaler
+through ring_buf's output stage and load).
 
 The passive crossings run outside CI through `signoff/crossings.toml`, which adds ss
 devices with low resistors and capacitors at 125 °C and 1.71 V (`ss_passives_low`) and ff
@@ -210,23 +243,24 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 
 | Bench | What one run simulates | CPU min a run | Budget |
 |---|---|---|---|
-| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 2.1 to 2.7 | 2 |
-| prescaler | a trim deck, then one lock deck of 4 × 250 prescaler cycles at 1.2 GHz from one started ring (S = 1, 2, 3 and 0, each loaded under hold) with the bias cell, and a bypass-off quadrature tail | 8.8 to 9.9; 15.5 at ff | 5 |
-| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max through ring_buf's output stage | 2.9 to 3.8 | 2 |
-| lockdet | the lock detector's window at both inputs | 0.5 to 0.7 | |
-| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 11.5 to 13.5 | 5 |
-| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from en | 7.3 to 8.7 (tt, ss) | |
-| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 7.1 to 10.5 | 5 |
-| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 9.3 | |
-| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.8 to 4.6 | |
+| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 2.8 to 3.4 (2.1 to 2.7) | 2 |
+| prescaler | a trim deck, then one lock deck of 4 × 250 prescaler cycles at 1.2 GHz from one started ring (S = 1, 2, 3 and 0, each loaded under hold) with the bias cell, and a bypass-off quadrature tail | 8.5 to 10.6; 16.3 at ff (8.8 to 9.9; 15.5 at ff, four lock decks) | 5 |
+| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max through ring_buf's output stage | 2.5 to 3.8 (2.9 to 3.8) | 2 |
+| lockdet | the lock detector's window at both inputs | 0.6 to 0.8 (0.5 to 0.7) | |
+| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 14.5 to 16.6 (11.5 to 13.5) | 5 |
+| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from en | 8.1 to 11.2 (7.3 to 8.7), tt and ss | |
+| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 8.4 to 12.3 (7.1 to 10.5) | 5 |
+| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 10.9 (9.3) | |
+| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 4.1 to 5.2 (3.8 to 4.6) | |
 
-The CPU minutes are each bench's runs in the clean-clone `.ci/run` of 4c749b9 (8 cores,
-eight bench runs at once): 4475 s, 74.6 minutes, within the plan's 90, with a verdict of
-SIGNOFF OPEN (the supply pushing and the flow's three rows open) and the three planted
-faults caught (loss_in_acquire's logic run 14.9 CPU minutes, short_rp's model runs 6.5 to
-9.4). Bench prescaler's time limit is 25 minutes and bench logic's 27, over the plan's 20
-(open list). On a clean clone of 792a43c `.ci/run` took 86.6 minutes with other runs
-beside it for part of the time.
+The CPU minutes are each bench's runs in the clean-clone `.ci/run` of eac4d94 (8 cores,
+eight bench runs at once), with those of the run of 4c749b9 in brackets: 5028 s, 83.8
+minutes, within the plan's 90, with a verdict of SIGNOFF OPEN (the supply pushing and the
+flow's three rows open) and the three planted faults caught. Every bench ran longer than
+in the run of 4c749b9, bench prescaler too, although its one lock deck took 6.9 to 7.8
+CPU minutes beside lighter load (record budget.prescaler_cpu-4). Bench prescaler's time
+limit is 25 minutes and bench logic's 27, over the plan's 20, and bench loop's worst run
+times 1.5 is over its 20 (open list).
 
 ## Repository
 
