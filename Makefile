@@ -4,21 +4,43 @@ SHELL      := /bin/bash
 CORNER     ?= tt
 CONFIG     := signoff/falix.toml
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN      := tspc_div2 quad_div2 phase_mux
+LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 PYTHON     ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS       ?= $(shell nproc)
 
 # Time limits of the test steps, in seconds
 MEAS_LIMIT    ?= 180
 SIGNOFF_LIMIT ?= 6300
+DRAWN_LIMIT   ?= 600
 
-.PHONY: all netlist loop osc prescaler lockdet cpfilter model startup logic lockplot test test-meas signoff clean
-# Later issues add: layout sweeps datasheet
+.PHONY: all netlist gds layout layoutplot loop osc prescaler lockdet cpfilter model startup logic lockplot test test-meas signoff signoff-drawn clean
+# Later issues add: sweeps datasheet
 
 all: netlist
 
 netlist: $(NETLISTS)
+
+# The drawn prescaler: Magic draws the three cells from layout/prescaler.tcl
+gds: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/prescaler.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prescaler.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@for f in $(LAYOUTS); do test -s $$f || { echo "Magic wrote no $$f"; exit 1; }; done
+
+# Draw, then DRC (Magic and KLayout), extraction and LVS (netgen) and the drawn block's row
+layout: netlist gds
+	signoff run signoff/prescaler.toml -j $(JOBS)
+
+# The layout's picture for the README, from the drawn cells
+layoutplot: gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout doc/plots/layout.png
 
 # Refuse an unconnected pin, which xschem netlists as an auto-named net (netN)
 build/netlist/%.spice: xschem/%.sch
@@ -71,10 +93,13 @@ endef
 test-meas:
 	$(call timed,meas,$(MEAS_LIMIT),$(PYTHON) -m pytest -q meas/tests model/tests tests/test_make_cases.py)
 
-signoff: netlist
+signoff: netlist gds
 	$(call timed,signoff,$(SIGNOFF_LIMIT),signoff run $(CONFIG) -j $(JOBS))
 
-test: netlist test-meas signoff
+signoff-drawn: netlist gds
+	$(call timed,signoff-drawn,$(DRAWN_LIMIT),signoff run signoff/prescaler.toml -j $(JOBS))
+
+test: netlist gds test-meas signoff-drawn signoff
 
 clean:
 	rm -rf build

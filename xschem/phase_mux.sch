@@ -189,95 +189,3 @@ C {devices/lab_pin.sym} 1680 800 0 0 {name=l110 lab=sel1}
 C {devices/lab_pin.sym} 1720 830 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1720 800 0 0 {name=l112 lab=vss}
 T {level-2 m1 branch (on for sel1 = 1): select nmos, rail side} 1760 790 0 0 0.15 0.15 {}
-C {devices/capa.sym} 200 1200 0 0 {name=Cw_b0n value=2f m=1}
-C {devices/lab_pin.sym} 200 1170 0 0 {name=l113 lab=b0n}
-C {devices/lab_pin.sym} 200 1230 0 0 {name=l114 lab=vss}
-T {wire load: 2 terminals} 220 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 450 1200 0 0 {name=Cw_b0p value=2f m=1}
-C {devices/lab_pin.sym} 450 1170 0 0 {name=l115 lab=b0p}
-C {devices/lab_pin.sym} 450 1230 0 0 {name=l116 lab=vss}
-T {wire load: 2 terminals} 470 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 700 1200 0 0 {name=Cw_b1n value=2f m=1}
-C {devices/lab_pin.sym} 700 1170 0 0 {name=l117 lab=b1n}
-C {devices/lab_pin.sym} 700 1230 0 0 {name=l118 lab=vss}
-T {wire load: 2 terminals} 720 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 950 1200 0 0 {name=Cw_b1p value=2f m=1}
-C {devices/lab_pin.sym} 950 1170 0 0 {name=l119 lab=b1p}
-C {devices/lab_pin.sym} 950 1230 0 0 {name=l120 lab=vss}
-T {wire load: 2 terminals} 970 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1200 1200 0 0 {name=Cw_b2n value=2f m=1}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l121 lab=b2n}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l122 lab=vss}
-T {wire load: 2 terminals} 1220 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1450 1200 0 0 {name=Cw_b2p value=2f m=1}
-C {devices/lab_pin.sym} 1450 1170 0 0 {name=l123 lab=b2p}
-C {devices/lab_pin.sym} 1450 1230 0 0 {name=l124 lab=vss}
-T {wire load: 2 terminals} 1470 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1700 1200 0 0 {name=Cw_b3n value=2f m=1}
-C {devices/lab_pin.sym} 1700 1170 0 0 {name=l125 lab=b3n}
-C {devices/lab_pin.sym} 1700 1230 0 0 {name=l126 lab=vss}
-T {wire load: 2 terminals} 1720 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1950 1200 0 0 {name=Cw_b3p value=2f m=1}
-C {devices/lab_pin.sym} 1950 1170 0 0 {name=l127 lab=b3p}
-C {devices/lab_pin.sym} 1950 1230 0 0 {name=l128 lab=vss}
-T {wire load: 2 terminals} 1970 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2200 1200 0 0 {name=Cw_c0n value=2f m=1}
-C {devices/lab_pin.sym} 2200 1170 0 0 {name=l129 lab=c0n}
-C {devices/lab_pin.sym} 2200 1230 0 0 {name=l130 lab=vss}
-T {wire load: 2 terminals} 2220 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2450 1200 0 0 {name=Cw_c0p value=2f m=1}
-C {devices/lab_pin.sym} 2450 1170 0 0 {name=l131 lab=c0p}
-C {devices/lab_pin.sym} 2450 1230 0 0 {name=l132 lab=vss}
-T {wire load: 2 terminals} 2470 1240 0 0 0.12 0.12 {}
-C {devices/capa.sym} 200 1400 0 0 {name=Cw_c1n value=2f m=1}
-C {devices/lab_pin.sym} 200 1370 0 0 {name=l133 lab=c1n}
-C {devices/lab_pin.sym} 200 1430 0 0 {name=l134 lab=vss}
-T {wire load: 2 terminals} 220 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 450 1400 0 0 {name=Cw_c1p value=2f m=1}
-C {devices/lab_pin.sym} 450 1370 0 0 {name=l135 lab=c1p}
-C {devices/lab_pin.sym} 450 1430 0 0 {name=l136 lab=vss}
-T {wire load: 2 terminals} 470 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 700 1400 0 0 {name=Cw_m0b value=6f m=1}
-C {devices/lab_pin.sym} 700 1370 0 0 {name=l137 lab=m0b}
-C {devices/lab_pin.sym} 700 1430 0 0 {name=l138 lab=vss}
-T {wire load: 6 terminals} 720 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 950 1400 0 0 {name=Cw_m1b value=6f m=1}
-C {devices/lab_pin.sym} 950 1370 0 0 {name=l139 lab=m1b}
-C {devices/lab_pin.sym} 950 1430 0 0 {name=l140 lab=vss}
-T {wire load: 6 terminals} 970 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1200 1400 0 0 {name=Cw_ph0 value=2f m=1}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=l141 lab=ph0}
-C {devices/lab_pin.sym} 1200 1430 0 0 {name=l142 lab=vss}
-T {wire load: 2 terminals} 1220 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1450 1400 0 0 {name=Cw_ph1 value=2f m=1}
-C {devices/lab_pin.sym} 1450 1370 0 0 {name=l143 lab=ph1}
-C {devices/lab_pin.sym} 1450 1430 0 0 {name=l144 lab=vss}
-T {wire load: 2 terminals} 1470 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1700 1400 0 0 {name=Cw_ph2 value=2f m=1}
-C {devices/lab_pin.sym} 1700 1370 0 0 {name=l145 lab=ph2}
-C {devices/lab_pin.sym} 1700 1430 0 0 {name=l146 lab=vss}
-T {wire load: 2 terminals} 1720 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1950 1400 0 0 {name=Cw_ph3 value=2f m=1}
-C {devices/lab_pin.sym} 1950 1370 0 0 {name=l147 lab=ph3}
-C {devices/lab_pin.sym} 1950 1430 0 0 {name=l148 lab=vss}
-T {wire load: 2 terminals} 1970 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2200 1400 0 0 {name=Cw_pout value=4f m=1}
-C {devices/lab_pin.sym} 2200 1370 0 0 {name=l149 lab=pout}
-C {devices/lab_pin.sym} 2200 1430 0 0 {name=l150 lab=vss}
-T {wire load: 4 terminals} 2220 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2450 1400 0 0 {name=Cw_s0b value=6f m=1}
-C {devices/lab_pin.sym} 2450 1370 0 0 {name=l151 lab=s0b}
-C {devices/lab_pin.sym} 2450 1430 0 0 {name=l152 lab=vss}
-T {wire load: 6 terminals} 2470 1440 0 0 0.12 0.12 {}
-C {devices/capa.sym} 200 1600 0 0 {name=Cw_s1b value=4f m=1}
-C {devices/lab_pin.sym} 200 1570 0 0 {name=l153 lab=s1b}
-C {devices/lab_pin.sym} 200 1630 0 0 {name=l154 lab=vss}
-T {wire load: 4 terminals} 220 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 450 1600 0 0 {name=Cw_sel0 value=6f m=1}
-C {devices/lab_pin.sym} 450 1570 0 0 {name=l155 lab=sel0}
-C {devices/lab_pin.sym} 450 1630 0 0 {name=l156 lab=vss}
-T {wire load: 6 terminals} 470 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 700 1600 0 0 {name=Cw_sel1 value=4f m=1}
-C {devices/lab_pin.sym} 700 1570 0 0 {name=l157 lab=sel1}
-C {devices/lab_pin.sym} 700 1630 0 0 {name=l158 lab=vss}
-T {wire load: 4 terminals} 720 1640 0 0 0.12 0.12 {}

@@ -17,18 +17,18 @@ C {devices/opin.sym} 0 -10 0 0 {name=p4 lab=ph2}
 C {devices/opin.sym} 0 20 0 0 {name=p5 lab=ph3}
 C {devices/iopin.sym} 0 50 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 0 80 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=1.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=ck2}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=cka}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=vdd}
-T {master clock path, first inverter} 260 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {master clock path, first inverter: 1.6 um (from 1.28 on the schematic's wire estimates) brings the master's clock level with the slave's pass gate on the drawn wiring, phase spacings within 10 ps of T at ss_cold, tt and ff} 260 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l5 lab=cka}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 lab=ck2}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l8 lab=vss}
-T {master clock path, first inverter} 760 -10 0 0 0.15 0.15 {}
+T {master clock path, first inverter nmos, half the pmos} 760 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M3 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=cka}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 2220 -30 0 0 {name=l17 lab=ck2}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l19 lab=ckt}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l20 lab=vss}
-T {always-on pass gate: matches the first inverter delay of the master path; 0.84 um puts the four phase spacings within 6 ps of T (tt, 1.2 GHz)} 2260 -10 0 0 0.15 0.15 {}
+T {always-on pass gate: matches the first inverter delay of the master path; 0.84 um put the four phase spacings within 6 ps of T on the schematic's wire estimates (tt, 1.2 GHz)} 2260 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=M6 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l21 lab=ckt}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l22 lab=vss}
@@ -257,87 +257,3 @@ C {devices/lab_pin.sym} 1680 1200 0 0 {name=l158 lab=lqbx}
 C {devices/lab_pin.sym} 1720 1230 0 0 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1720 1200 0 0 {name=l160 lab=vss}
 T {phase buffer, second stage: strong pmos, weaker nmos, sets the phase high time near 2T} 1760 1190 0 0 0.15 0.15 {}
-C {devices/capa.sym} 200 1600 0 0 {name=Cw_ck2 value=4f m=1}
-C {devices/lab_pin.sym} 200 1570 0 0 {name=l161 lab=ck2}
-C {devices/lab_pin.sym} 200 1630 0 0 {name=l162 lab=vss}
-T {wire load: 4 terminals} 220 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 450 1600 0 0 {name=Cw_cka value=4f m=1}
-C {devices/lab_pin.sym} 450 1570 0 0 {name=l163 lab=cka}
-C {devices/lab_pin.sym} 450 1630 0 0 {name=l164 lab=vss}
-T {wire load: 4 terminals} 470 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 700 1600 0 0 {name=Cw_ckm value=4f m=1}
-C {devices/lab_pin.sym} 700 1570 0 0 {name=l165 lab=ckm}
-C {devices/lab_pin.sym} 700 1630 0 0 {name=l166 lab=vss}
-T {wire load: 4 terminals} 720 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 950 1600 0 0 {name=Cw_cks value=4f m=1}
-C {devices/lab_pin.sym} 950 1570 0 0 {name=l167 lab=cks}
-C {devices/lab_pin.sym} 950 1630 0 0 {name=l168 lab=vss}
-T {wire load: 4 terminals} 970 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1200 1600 0 0 {name=Cw_ckt value=4f m=1}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l169 lab=ckt}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l170 lab=vss}
-T {wire load: 4 terminals} 1220 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1450 1600 0 0 {name=Cw_li value=8f m=1}
-C {devices/lab_pin.sym} 1450 1570 0 0 {name=l171 lab=li}
-C {devices/lab_pin.sym} 1450 1630 0 0 {name=l172 lab=vss}
-T {wire load: 8 terminals} 1470 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1700 1600 0 0 {name=Cw_lib value=8f m=1}
-C {devices/lab_pin.sym} 1700 1570 0 0 {name=l173 lab=lib}
-C {devices/lab_pin.sym} 1700 1630 0 0 {name=l174 lab=vss}
-T {wire load: 8 terminals} 1720 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1950 1600 0 0 {name=Cw_libx value=4f m=1}
-C {devices/lab_pin.sym} 1950 1570 0 0 {name=l175 lab=libx}
-C {devices/lab_pin.sym} 1950 1630 0 0 {name=l176 lab=vss}
-T {wire load: 4 terminals} 1970 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2200 1600 0 0 {name=Cw_lix value=4f m=1}
-C {devices/lab_pin.sym} 2200 1570 0 0 {name=l177 lab=lix}
-C {devices/lab_pin.sym} 2200 1630 0 0 {name=l178 lab=vss}
-T {wire load: 4 terminals} 2220 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2450 1600 0 0 {name=Cw_lq value=8f m=1}
-C {devices/lab_pin.sym} 2450 1570 0 0 {name=l179 lab=lq}
-C {devices/lab_pin.sym} 2450 1630 0 0 {name=l180 lab=vss}
-T {wire load: 8 terminals} 2470 1640 0 0 0.12 0.12 {}
-C {devices/capa.sym} 200 1800 0 0 {name=Cw_lqb value=8f m=1}
-C {devices/lab_pin.sym} 200 1770 0 0 {name=l181 lab=lqb}
-C {devices/lab_pin.sym} 200 1830 0 0 {name=l182 lab=vss}
-T {wire load: 8 terminals} 220 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 450 1800 0 0 {name=Cw_lqbx value=4f m=1}
-C {devices/lab_pin.sym} 450 1770 0 0 {name=l183 lab=lqbx}
-C {devices/lab_pin.sym} 450 1830 0 0 {name=l184 lab=vss}
-T {wire load: 4 terminals} 470 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 700 1800 0 0 {name=Cw_lqx value=4f m=1}
-C {devices/lab_pin.sym} 700 1770 0 0 {name=l185 lab=lqx}
-C {devices/lab_pin.sym} 700 1830 0 0 {name=l186 lab=vss}
-T {wire load: 4 terminals} 720 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 950 1800 0 0 {name=Cw_msa value=2f m=1}
-C {devices/lab_pin.sym} 950 1770 0 0 {name=l187 lab=msa}
-C {devices/lab_pin.sym} 950 1830 0 0 {name=l188 lab=vss}
-T {wire load: 2 terminals} 970 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1200 1800 0 0 {name=Cw_msb value=2f m=1}
-C {devices/lab_pin.sym} 1200 1770 0 0 {name=l189 lab=msb}
-C {devices/lab_pin.sym} 1200 1830 0 0 {name=l190 lab=vss}
-T {wire load: 2 terminals} 1220 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1450 1800 0 0 {name=Cw_ph0 value=2f m=1}
-C {devices/lab_pin.sym} 1450 1770 0 0 {name=l191 lab=ph0}
-C {devices/lab_pin.sym} 1450 1830 0 0 {name=l192 lab=vss}
-T {wire load: 2 terminals} 1470 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1700 1800 0 0 {name=Cw_ph1 value=2f m=1}
-C {devices/lab_pin.sym} 1700 1770 0 0 {name=l193 lab=ph1}
-C {devices/lab_pin.sym} 1700 1830 0 0 {name=l194 lab=vss}
-T {wire load: 2 terminals} 1720 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1950 1800 0 0 {name=Cw_ph2 value=2f m=1}
-C {devices/lab_pin.sym} 1950 1770 0 0 {name=l195 lab=ph2}
-C {devices/lab_pin.sym} 1950 1830 0 0 {name=l196 lab=vss}
-T {wire load: 2 terminals} 1970 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2200 1800 0 0 {name=Cw_ph3 value=2f m=1}
-C {devices/lab_pin.sym} 2200 1770 0 0 {name=l197 lab=ph3}
-C {devices/lab_pin.sym} 2200 1830 0 0 {name=l198 lab=vss}
-T {wire load: 2 terminals} 2220 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2450 1800 0 0 {name=Cw_ssa value=2f m=1}
-C {devices/lab_pin.sym} 2450 1770 0 0 {name=l199 lab=ssa}
-C {devices/lab_pin.sym} 2450 1830 0 0 {name=l200 lab=vss}
-T {wire load: 2 terminals} 2470 1840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 200 2000 0 0 {name=Cw_ssb value=2f m=1}
-C {devices/lab_pin.sym} 200 1970 0 0 {name=l201 lab=ssb}
-C {devices/lab_pin.sym} 200 2030 0 0 {name=l202 lab=vss}
-T {wire load: 2 terminals} 220 2040 0 0 0.12 0.12 {}

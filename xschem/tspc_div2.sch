@@ -90,39 +90,3 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l50 lab=q2}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l52 lab=vss}
 T {complement output, minimum: balances q2's load} 260 390 0 0 0.15 0.15 {}
-C {devices/capa.sym} 200 800 0 0 {name=Cw_a value=3f m=1}
-C {devices/lab_pin.sym} 200 770 0 0 {name=l53 lab=a}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l54 lab=vss}
-T {wire load: 3 terminals} 220 840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 450 800 0 0 {name=Cw_b value=4f m=1}
-C {devices/lab_pin.sym} 450 770 0 0 {name=l55 lab=b}
-C {devices/lab_pin.sym} 450 830 0 0 {name=l56 lab=vss}
-T {wire load: 4 terminals} 470 840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 700 800 0 0 {name=Cw_ck value=4f m=1}
-C {devices/lab_pin.sym} 700 770 0 0 {name=l57 lab=ck}
-C {devices/lab_pin.sym} 700 830 0 0 {name=l58 lab=vss}
-T {wire load: 4 terminals} 720 840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 950 800 0 0 {name=Cw_q2 value=4f m=1}
-C {devices/lab_pin.sym} 950 770 0 0 {name=l59 lab=q2}
-C {devices/lab_pin.sym} 950 830 0 0 {name=l60 lab=vss}
-T {wire load: 4 terminals} 970 840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1200 800 0 0 {name=Cw_q2b value=2f m=1}
-C {devices/lab_pin.sym} 1200 770 0 0 {name=l61 lab=q2b}
-C {devices/lab_pin.sym} 1200 830 0 0 {name=l62 lab=vss}
-T {wire load: 2 terminals} 1220 840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1450 800 0 0 {name=Cw_qi value=6f m=1}
-C {devices/lab_pin.sym} 1450 770 0 0 {name=l63 lab=qi}
-C {devices/lab_pin.sym} 1450 830 0 0 {name=l64 lab=vss}
-T {wire load: 6 terminals} 1470 840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1700 800 0 0 {name=Cw_x1 value=2f m=1}
-C {devices/lab_pin.sym} 1700 770 0 0 {name=l65 lab=x1}
-C {devices/lab_pin.sym} 1700 830 0 0 {name=l66 lab=vss}
-T {wire load: 2 terminals} 1720 840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1950 800 0 0 {name=Cw_x2 value=2f m=1}
-C {devices/lab_pin.sym} 1950 770 0 0 {name=l67 lab=x2}
-C {devices/lab_pin.sym} 1950 830 0 0 {name=l68 lab=vss}
-T {wire load: 2 terminals} 1970 840 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2200 800 0 0 {name=Cw_x3 value=2f m=1}
-C {devices/lab_pin.sym} 2200 770 0 0 {name=l69 lab=x3}
-C {devices/lab_pin.sym} 2200 830 0 0 {name=l70 lab=vss}
-T {wire load: 2 terminals} 2220 840 0 0 0.12 0.12 {}
