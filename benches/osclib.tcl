@@ -42,16 +42,18 @@ proc osc_cells {} {
 }
 
 # ::osc::setup: reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD once and
-# checks that the netlist holds the oscillator's cells.
+# checks that the netlist holds the oscillator's cells. A bench whose own cells lack the
+# oscillator sets ::osc::fixture, before it sources this file, to a netlist that holds
+# SIGNOFF_NETLIST's cells and the rest, and the decks then include that one.
 proc ::osc::setup {} {
     variable ready; variable header; variable netlist; variable dir; variable vdd; variable root
-    variable have_div
+    variable have_div; variable fixture
     if {$ready} return
     foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($v)] || $::env($v) eq ""} { error "osclib: $v is not set" }
     }
     set header  $::env(SIGNOFF_HEADER)
-    set netlist $::env(SIGNOFF_NETLIST)
+    if {[info exists fixture]} { set netlist $fixture } else { set netlist $::env(SIGNOFF_NETLIST) }
     set dir     $::env(SIGNOFF_DIR)
     foreach f [list $header $netlist [file join $root spice vco.sp]] {
         if {![file readable $f]} { error "osclib: cannot read $f" }

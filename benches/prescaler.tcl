@@ -558,10 +558,10 @@ proc ::div::judge {label file p s ncyc {from ""} {until ""}} {
 # VCO periods, T being ck's mean period there. The standard deviation of ck's periods over
 # the same span bounds the error's numerical floor from above: it also holds the divider
 # load's own pattern, about 0.1 % of the period. Returns {error sigma} in seconds.
-proc ::div::quad_tail {file t_tail} {
+proc ::div::quad_tail {file t_tail {cols {v(ck) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3)}}} {
     variable tail_settle
     variable tail_periods
-    lassign [rises $file {v(ck) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3)}] ck r0 r1 r2 r3
+    lassign [rises $file $cols] ck r0 r1 r2 r3
     set ck [lmap x $ck {expr {$x > $t_tail ? $x : [continue]}}]
     set first [expr {$tail_settle}]
     set last [expr {$tail_settle + $tail_periods}]

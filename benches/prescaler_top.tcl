@@ -145,5 +145,7 @@ proc ::div::top_main {} {
     fig ring_ck_fall_ps [dict get $ck_ring fall_ps]
 }
 
-::div::top_main
-puts [format "cpu_min = %.2f" [cpu_minutes]]
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    ::div::top_main
+    puts [format "cpu_min = %.2f" [cpu_minutes]]
+}
