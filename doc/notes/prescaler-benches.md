@@ -1,4 +1,4 @@
-# Benches prescaler and prescaler_top
+# Benches prescaler, prescaler_top and prescaler_block
 
 The divider is judged by two command benches on the ring's own edges. Bench prescaler
 holds the lock run, which the specification also asks for under mismatch, and bench
@@ -104,6 +104,59 @@ time, gave these figures (edges in ps, frequencies in MHz):
 ring_buf's ck at 1.15 f_ring_max has the edges of the ring's own ck at f_ring_max within
 1.2 ps, and it swings rail to rail, passing either rail by at most 65 mV (above vdd at
 ss_cold).
+
+## Bench prescaler_block
+
+Bench prescaler_block, in signoff/prescaler.toml, judges the drawn prescaler alone: the
+prescaler subcircuit of tspc_div2, quad_div2 and phase_mux, whose netlists come from the
+configuration (the extracted ones once the layout exists). Run it at one corner with:
+
+    make netlist && signoff sim signoff/prescaler.toml prescaler_block --corner tt
+
+The ring, its bias, vmon, ring_buf and outbuf are a fixture from their schematics in
+build/netlist. They measure the corner's ring and clock the prescaler as in the front
+deck of bench prescaler_top: two trapezoid sources with the ring's own op2 and on2 edges
+drive ring_buf, whose ck drives the prescaler and outbuf into 200 fF, and pout drives
+10 fF. f_ring_max is measured at band 7 with vint at vdd − 0.40 V and vprop − vref at
++0.25 V. The 1.2 GHz deck takes its edges from the ring at the band and vint that osc_tune
+finds within 2 % of 1.2 GHz.
+
+The stepped deck runs at 1.2 GHz. A behavioural swallow pointer (an XSPICE state machine)
+steps k to k − 1 on each fall of pout where its pattern asks for a swallow, and drives sel1
+and sel0 in Gray code. Its pattern repeats every 24 output periods, as three frames of
+eight with one, two and three swallows, so that every pointer step and runs of up to three
+swallows occur. The pointer's delay and ramps are those of swallow_ctr at ss_cold, its
+slowest corner, at every corner: the select's mid-level 255 ps after pout's fall when
+rising and 190 ps when falling, with 0-100 % ramps of 290 and 160 ps. After 24 entry
+periods, 1000 output periods are checked against that pattern, and the deck then runs a
+quadrature tail with device bypass off, as bench prescaler does. The top deck runs at
+1.15 f_ring_max with the select held on ph0, and checks 250 output periods of four.
+
+| Figure | Meaning |
+|---|---|
+| miscounts | output periods other than asked, both decks (row prescaler_drawn) |
+| stepped_miscounts, top_miscounts | the same for each deck |
+| window_margin_ps, select_window_margin_ps | smallest window margin over the stepped deck's select changes, measured as in bench prescaler |
+| quad_spacing_ps, phase_spacing_error_ps | largest error of the phase spacing against T over 60 VCO periods of the tail |
+| quad_period_sigma_ps | ck's period spread over the same tail, an upper bound of the spacing figure's floor |
+| f_stepped_mhz, f_top_mhz | ck's frequency at the prescaler in each deck |
+| f_ring_tune_mhz, f_ring_max_mhz | the ring points whose edges drive ring_buf |
+
+`signoff sim signoff/prescaler.toml prescaler_block --corner CORNER` on 6bf7b65, on the
+schematics, three runs at a time, gave these figures (margins and spacings in ps,
+frequencies in MHz):
+
+| Corner | miscounts | window margin | quad spacing | period sigma | f_ring_tune | f_ring_max | f_top | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 197.0 | 8.32 | 1.67 | 1218.5 | 1766.0 | 2030.9 | 4.02 |
+| ss | 0 | 117.5 | 12.15 | 2.38 | 1200.6 | 1448.0 | 1665.2 | 3.12 |
+| ff | 0 | 249.6 | 6.89 | 1.12 | 1205.5 | 2216.8 | 2549.3 | 5.27 |
+| ss_cold | 0 | 121.5 | 19.47 | 1.40 | 1181.7 | 1488.9 | 1712.2 | 3.68 |
+| ff_hot | 0 | 226.1 | 8.30 | 1.33 | 1204.4 | 1978.8 | 2275.6 | 4.42 |
+
+Each stepped deck held 249 select changes in its judged span. The stepped deck is most of
+the run: 150,000 to 235,000 time points, at steps that the truncation error holds to about
+T/50, and about 190 s at tt; the top deck took about 20 s and the ring's decks about 30 s.
 
 ## Run time
 
