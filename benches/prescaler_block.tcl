@@ -91,10 +91,10 @@ proc ::div::stepper_lines {} {
     set file [stepper_file]
     set t "Vlow low 0 0\n"
     append t "Aadc \[pout low\] \[dpout dlow\] adc_mid\n"
-    append t ".model adc_mid adc_bridge(in_low=[expr {$level - 1e-3}] in_high=[expr {$level + 1e-3}] rise_delay=1e-13 fall_delay=1e-13)\n"
-    append t "Ainv dpout dfall inv_ideal\n.model inv_ideal d_inverter(rise_delay=1e-13 fall_delay=1e-13)\n"
+    append t ".model adc_mid adc_bridge(in_low=[expr {$level - 1e-3}] in_high=[expr {$level + 1e-3}] rise_delay=1e-12 fall_delay=1e-12)\n"
+    append t "Ainv dpout dfall inv_ideal\n.model inv_ideal d_inverter(rise_delay=1e-12 fall_delay=1e-12)\n"
     append t "Astep \[dlow\] dfall dlow \[dsel1 dsel0\] stepper\n"
-    append t ".model stepper d_state(clk_delay=$sel_delay reset_delay=1e-13 state_file=\"$file\" reset_state=0)\n"
+    append t ".model stepper d_state(clk_delay=$sel_delay reset_delay=1e-12 state_file=\"$file\" reset_state=0)\n"
     append t "Adac \[dsel1 dsel0\] \[sel1 sel0\] dac_sel\n"
     append t ".model dac_sel dac_bridge(out_low=0 out_high=$vdd out_undef=$level t_rise=$sel_rise t_fall=$sel_fall)\n"
     return $t
