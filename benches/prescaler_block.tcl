@@ -40,7 +40,7 @@ namespace eval ::div {
     # select bit's mid-level up to 248 ps after pout's fall, with 20-80 % edges up to 173 ps
     # rising and 97 ps falling. Those values stand at every corner, because a later change is
     # the harder case for the window: the 0-100 % ramps are 290 ps and 160 ps, and the delay
-    # of 110 ps puts a rising bit's mid-level 255 ps after pout's fall.
+    # of 110 ps puts a rising bit's mid-level about 255 ps after pout's fall.
     variable sel_delay 110e-12
     variable sel_rise 290e-12
     variable sel_fall 160e-12
@@ -58,45 +58,49 @@ proc ::div::swallows {} {
     return $out
 }
 
-# Write the stepper's state file and return its path
-# State 4 j + k holds the pattern's position j and the pointer k. On each fall of pout the
-# pointer steps k -> k-1 where the pattern asks a swallow. Its output is k in Gray code
-# (sel1 sel0 = 00, 01, 11, 10 select ph0 to ph3), and its one input is tied low.
-proc ::div::stepper_file {} {
-    variable dir
-    set pattern [swallows]
-    set n [llength $pattern]
-    set path [file join $dir stepper.in]
-    set fh [open $path w]
-    puts $fh "* swallow pointer: state 4 j + k"
-    set gray {{0s 0s} {0s 1s} {1s 1s} {1s 0s}}
-    for {set j 0} {$j < $n} {incr j} {
-        for {set k 0} {$k < 4} {incr k} {
-            set next [expr {4 * (($j + 1) % $n) + ($k - [lindex $pattern $j] + 4) % 4}]
-            puts $fh "[expr {4 * $j + $k}] [lindex $gray $k] 0 -> $next"
-            puts $fh "[expr {4 * $j + $k}] [lindex $gray $k] 1 -> $next"
-        }
-    }
-    close $fh
-    return $path
-}
-
 # Return the stepper's deck lines: pout's fall clocks the pointer onto sel1 and sel0
+# The state 4 j + k (pattern position j, pointer k) is held as a voltage, 10 mV a state, on
+# a master and a slave capacitor. The master follows the next state while pout is above
+# 0.6 vdd and the slave follows the master below 0.4 vdd, so the state moves once on each
+# fall of pout. The pointer steps k -> k-1 where the pattern asks a swallow, and is decoded
+# to Gray code (sel1 sel0 = 00, 01, 11, 10 select ph0 to ph3). Each bit is delayed by an
+# ideal line and slewed at swallow_ctr's ramps, and drives the mux from an ideal source.
+# The stepper is analog because an XSPICE bridge on pout held the deck's steps near half
+# their 33 ps limit: 400 ns of the stepped deck at tt took 23,900 time points with it and
+# 12,900 with this one.
 proc ::div::stepper_lines {} {
     variable vdd
-    variable level
+    variable frame
+    variable frame_swallows
     variable sel_delay
     variable sel_rise
     variable sel_fall
-    set file [stepper_file]
-    set t "Vlow low 0 0\n"
-    append t "Aadc \[pout low\] \[dpout dlow\] adc_mid\n"
-    append t ".model adc_mid adc_bridge(in_low=[expr {$level - 1e-3}] in_high=[expr {$level + 1e-3}] rise_delay=1e-12 fall_delay=1e-12)\n"
-    append t "Ainv dpout dfall inv_ideal\n.model inv_ideal d_inverter(rise_delay=1e-12 fall_delay=1e-12)\n"
-    append t "Astep \[dlow\] dfall dlow \[dsel1 dsel0\] stepper\n"
-    append t ".model stepper d_state(clk_delay=$sel_delay reset_delay=1e-12 state_file=\"$file\" reset_state=0)\n"
-    append t "Adac \[dsel1 dsel0\] \[sel1 sel0\] dac_sel\n"
-    append t ".model dac_sel dac_bridge(out_low=0 out_high=$vdd out_undef=$level t_rise=$sel_rise t_fall=$sel_fall)\n"
+    set n [expr {$frame * [llength $frame_swallows]}]
+    set state "floor(v(slave)/0.01+0.5)"
+    set place "floor($state/4)"
+    set pointer "($state-4*floor($state/4))"
+    set slot "($place-$frame*floor($place/$frame))"
+    set terms {}
+    set i 0
+    foreach s $frame_swallows {
+        lappend terms "((floor($place/$frame) == $i) && ($slot < $s))"
+        incr i
+    }
+    set swallow "([join $terms { || }] ? 1 : 0)"
+    set next_place "($place+1-$n*floor(($place+1)/$n))"
+    set next_pointer "(($pointer-$swallow+4)-4*floor(($pointer-$swallow+4)/4))"
+    set t "Bnext next 0 V=0.01*(4*$next_place+$next_pointer)\n"
+    append t "Bmaster 0 master I=1m*(v(next)-v(master))*(v(pout) > [format %.6g [expr {0.6 * $vdd}]] ? 1 : 0)\nCmaster master 0 1f\n"
+    append t "Bslave 0 slave I=1m*(v(master)-v(slave))*(v(pout) < [format %.6g [expr {0.4 * $vdd}]] ? 1 : 0)\nCslave slave 0 1f\n"
+    append t "Bgray1 gray1 0 V=(($pointer == 2) || ($pointer == 3)) ? $vdd : 0\n"
+    append t "Bgray0 gray0 0 V=(($pointer == 1) || ($pointer == 2)) ? $vdd : 0\n"
+    set rise [format %.6g [expr {1e-15 * $vdd / $sel_rise}]]
+    set fall [format %.6g [expr {1e-15 * $vdd / $sel_fall}]]
+    foreach b {1 0} {
+        append t "Tdelay$b gray$b 0 late$b 0 Z0=1k TD=[format %.6g $sel_delay]\nRlate$b late$b 0 1k\n"
+        append t "Bramp$b 0 ramp$b I=max(-$fall, min($rise, 1m*(v(late$b)-v(ramp$b))))\nCramp$b ramp$b 0 1f\n"
+        append t "Bsel$b sel$b 0 V=v(ramp$b)\n"
+    }
     return $t
 }
 
