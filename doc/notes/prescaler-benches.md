@@ -121,13 +121,18 @@ drive ring_buf, whose ck drives the prescaler and outbuf into 200 fF, and pout d
 +0.25 V. The 1.2 GHz deck takes its edges from the ring at the band and vint that osc_tune
 finds within 2 % of 1.2 GHz.
 
-The stepped deck runs at 1.2 GHz. A behavioural swallow pointer (an XSPICE state machine)
-steps k to k − 1 on each fall of pout where its pattern asks for a swallow, and drives sel1
-and sel0 in Gray code. Its pattern repeats every 24 output periods, as three frames of
-eight with one, two and three swallows, so that every pointer step and runs of up to three
-swallows occur. The pointer's delay and ramps are those of swallow_ctr at ss_cold, its
-slowest corner, at every corner: the select's mid-level 255 ps after pout's fall when
-rising and 190 ps when falling, with 0-100 % ramps of 290 and 160 ps. After 24 entry
+The stepped deck runs at 1.2 GHz. A behavioural swallow pointer steps k to k − 1 on each
+fall of pout where its pattern asks for a swallow, and drives sel1 and sel0 in Gray code
+from ideal sources. It is built of analog behavioural elements: its state is a voltage on a
+master and a slave capacitor, switched by pout's level, and each select bit passes an ideal
+line for its delay and a slew-limited follower for its ramps. An XSPICE state machine did
+the same, but its bridge on pout held the whole deck's steps near half their limit, and
+400 ns of the deck at tt took 23,900 time points against 12,900. The pattern repeats
+every 24 output periods, as three frames of eight with one, two and three swallows, so
+that every pointer step and runs of up to three swallows occur. The pointer's delay and ramps are those of swallow_ctr at ss_cold, its
+slowest corner, at every corner: the select's mid-level about 255 ps after pout's fall
+when rising and 190 ps when falling, with 0-100 % ramps of 290 and 160 ps (240 to 267 ps
+and 173 to 202 ps in a 400 ns trial of the stepped deck at tt). After 24 entry
 periods, 1000 output periods are checked against that pattern, and the deck then runs a
 quadrature tail with device bypass off, as bench prescaler does. The top deck runs at
 1.15 f_ring_max with the select held on ph0, and checks 250 output periods of four.
@@ -138,25 +143,31 @@ quadrature tail with device bypass off, as bench prescaler does. The top deck ru
 | stepped_miscounts, top_miscounts | the same for each deck |
 | window_margin_ps, select_window_margin_ps | smallest window margin over the stepped deck's select changes, measured as in bench prescaler |
 | quad_spacing_ps, phase_spacing_error_ps | largest error of the phase spacing against T over 60 VCO periods of the tail |
-| quad_period_sigma_ps | ck's period spread over the same tail, an upper bound of the spacing figure's floor |
+| quad_period_sigma_ps | ck's period spread over the same tail, as in bench prescaler; the time step's share of the spacing figure can exceed it (below) |
 | f_stepped_mhz, f_top_mhz | ck's frequency at the prescaler in each deck |
 | f_ring_tune_mhz, f_ring_max_mhz | the ring points whose edges drive ring_buf |
 
-`signoff sim signoff/prescaler.toml prescaler_block --corner CORNER` on 6bf7b65, on the
-schematics, three runs at a time, gave these figures (margins and spacings in ps,
+`signoff sim signoff/prescaler.toml prescaler_block --corner CORNER` on a24d3c5, on the
+schematics, up to three runs at a time, gave these figures (margins and spacings in ps,
 frequencies in MHz):
 
 | Corner | miscounts | window margin | quad spacing | period sigma | f_ring_tune | f_ring_max | f_top | CPU min |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 197.0 | 8.32 | 1.67 | 1218.5 | 1766.0 | 2030.9 | 4.02 |
-| ss | 0 | 117.5 | 12.15 | 2.38 | 1200.6 | 1448.0 | 1665.2 | 3.12 |
-| ff | 0 | 249.6 | 6.89 | 1.12 | 1205.5 | 2216.8 | 2549.3 | 5.27 |
-| ss_cold | 0 | 121.5 | 19.47 | 1.40 | 1181.7 | 1488.9 | 1712.2 | 3.68 |
-| ff_hot | 0 | 226.1 | 8.30 | 1.33 | 1204.4 | 1978.8 | 2275.6 | 4.42 |
+| tt | 0 | 205.3 | 7.90 | 1.76 | 1218.5 | 1766.0 | 2030.9 | 2.38 |
+| ss | 0 | 128.8 | 12.31 | 1.89 | 1200.6 | 1448.0 | 1665.2 | 2.23 |
+| ff | 0 | 262.3 | 9.04 | 1.20 | 1205.5 | 2216.8 | 2549.3 | 3.76 |
+| ss_cold | 0 | 125.5 | 18.26 | 1.80 | 1181.7 | 1488.9 | 1712.2 | 2.34 |
+| ff_hot | 0 | 252.5 | 7.37 | 1.54 | 1204.4 | 1978.8 | 2275.6 | 2.55 |
 
-Each stepped deck held 249 select changes in its judged span. The stepped deck is most of
-the run: 150,000 to 235,000 time points, at steps that the truncation error holds to about
-T/50, and about 190 s at tt; the top deck took about 20 s and the ring's decks about 30 s.
+Each stepped deck held 249 select changes in its judged span and about 106,000 time points
+(116,000 at ff), at the step limit of T/25 for the most part. It is most of the run: 90 to
+160 s, against about 20 s for the top deck and about half a minute for the ring's decks. With the
+XSPICE stepper (signoff sim on 6bf7b65) the stepped deck held 150,000 to 235,000 time
+points and a run took 3.1 to 5.3 CPU minutes. Its spacing figures differed from these by
+0.2 to 2.2 ps (8.32, 12.15, 6.89, 19.47 and 8.30 ps at tt, ss, ff, ss_cold and ff_hot).
+The two decks differ in their time steps and by a few ps in the select's timing, so up to
+about 2 ps of the spacing figure is not the circuit's own, more than the period sigma
+suggests.
 
 ## Run time
 
