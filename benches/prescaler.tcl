@@ -50,9 +50,12 @@ namespace eval ::div {
     # least twice before the release.
     variable hold_change 8
     variable hold_release 16
+    # A mismatch sample's run (SIGNOFF_SEED set) serves only the rows that judge samples
+    variable sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
     # Decks' rising crossings, by {file modification time columns}
     variable crossings [dict create]
     variable vectors {v(ck) v(ckb) v(xdiv.pout) v(fb) v(xdiv.ph0) v(xdiv.ph1) v(xdiv.ph2) v(xdiv.ph3) v(xdiv.xpre.xmux.s1b) v(xdiv.xpre.xmux.s0b)}
+    variable divider "xdiv ck p3 p2 p1 p0 s1 s0 hold fb vdd 0 divider\nCfb fb 0 5f\n"
 }
 
 proc ::div::fig {name value} { puts [format "%s = %.6g" $name $value] }
@@ -218,6 +221,8 @@ proc ::div::bias_point {band vint dvprop} {
 # from a 0 V source on vdd, as in the oscillator decks. Every node of bias and the vco
 # starts from the bias point.
 proc ::div::deck {name band vint dvprop f p s tstop {tail ""}} {
+    variable divider
+    variable vectors
     set program ""
     foreach i {3 2 1 0} {
         append program "Vp$i p$i 0 [expr {($p >> $i) & 1 ? "{vdd}" : 0}]\n"
@@ -226,7 +231,18 @@ proc ::div::deck {name band vint dvprop f p s tstop {tail ""}} {
         append program "Vs$i s$i 0 [expr {($s >> $i) & 1 ? "{vdd}" : 0}]\n"
     }
     append program "Vhold hold 0 0\n"
-    return [deck_text $name $band $vint $dvprop $f $program $tstop $tail]
+    return [deck_text $name $band $vint $dvprop $f $program$divider $vectors $tstop $tail]
+}
+
+# Build a trim deck of a mismatch sample: the ring, its loads and the prescaler alone
+# The counters come after the prescaler in the divider, so every device before them draws
+# the same mismatch as in the lock deck. With S = 0 the select never moves, and here it
+# rests on ph0. The counters are most of a time point's cost: the first trim deck of tt
+# sample 1 (commit 06a9377) took 10 s without them against 25 s, and its ring ran at
+# 1222.76 against 1222.25 MHz. The lock deck's start is still checked against it.
+proc ::div::ring_deck {name band vint dvprop f tstop} {
+    set dut "Vsel1 sel1 0 0\nVsel0 sel0 0 0\nxpre ck sel1 sel0 pout ph0 ph1 ph2 ph3 vdd 0 prescaler\n"
+    return [deck_text $name $band $vint $dvprop $f $dut {v(ck)} $tstop ""]
 }
 
 # Build the lock deck: one started ring, the divider programmed to each case in turn
@@ -236,6 +252,8 @@ proc ::div::deck {name band vint dvprop f p s tstop {tail ""}} {
 # counters are in load when the program changes and load the new one before the release.
 proc ::div::lock_deck {name band vint dvprop f cases tstop {tail ""}} {
     variable vdd
+    variable divider
+    variable vectors
     variable hold_change
     variable hold_release
     set T [expr {1.0 / $f}]
@@ -267,19 +285,17 @@ proc ::div::lock_deck {name band vint dvprop f cases tstop {tail ""}} {
         append program "V$pin $pin 0 PWL([join [lmap x [dict get $levels $pin] {format %.9g $x}]])\n"
     }
     append program "Vhold hold 0 PWL([join [lmap x $holds {format %.9g $x}]])\n"
-    return [deck_text $name $band $vint $dvprop $f $program $tstop $tail]
+    return [deck_text $name $band $vint $dvprop $f $program$divider $vectors $tstop $tail]
 }
 
-# Return the text of a divider deck whose P, S and hold sources are given in program
-proc ::div::deck_text {name band vint dvprop f program tstop tail} {
+# Return the text of a deck of the ring, its loads and the lines of dut, saving saved
+proc ::div::deck_text {name band vint dvprop f dut saved tstop tail} {
     variable dir
     variable rshunt
-    variable vectors
     set ic [bias_point $band $vint $dvprop]
     set t [head "divider on the ring: $name" $band $vint $dvprop "{vdd}"]
     append t "xob ck out vdd 0 outbuf\nCout out 0 200f\n"
-    append t $program
-    append t "xdiv ck p3 p2 p1 p0 s1 s0 hold fb vdd 0 divider\nCfb fb 0 5f\n"
+    append t $dut
     foreach {node v} $ic { append t ".ic v($node)=$v\n" }
     append t ".option method=trap $::osc::options\n$rshunt\n"
     # Steps of at most T/25. One lock deck of tt sample 1 took 170, 133 and 128 s alone at
@@ -288,7 +304,7 @@ proc ::div::deck_text {name band vint dvprop f program tstop tail} {
     # margin 270.5, 271.2 and 266.7 ps (runs on c1732b7's cells).
     set step [format %.4g [expr {1.0 / $f / 25.0}]]
     # Save only the measured vectors: every node over 200 000 time points took 3.5 GB.
-    append t ".save $vectors\n.tran $step $tstop 0 $step\n"
+    append t ".save $saved\n.tran $step $tstop 0 $step\n"
     append t ".control\n"
 
     # Switch device bypass off for the tail
@@ -299,7 +315,7 @@ proc ::div::deck_text {name band vint dvprop f program tstop tail} {
         append t "run\n"
     }
     append t "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-    append t "wrdata [file join $dir $name.txt] $vectors\n.endc\n.end\n"
+    append t "wrdata [file join $dir $name.txt] $saved\n.endc\n.end\n"
     return $t
 }
 
@@ -339,6 +355,7 @@ proc ::div::ring_freq {ck} {
 }
 
 # Run a trim deck and return {t_run f}
+# A mismatch sample's trim decks hold the prescaler alone (ring_deck).
 # A deck of 160 VCO periods whose ring has not settled within 0.3 % is run again with 400.
 # Settled, the period of two patterns still wanders by up to 0.15 % over 400 periods at
 # ff_hot; a ring still settling from a late start moved by 0.6 to 1.6 % at 160 periods.
@@ -346,7 +363,12 @@ proc ::div::trim_deck {name band vint fosc} {
     variable trim_start
     foreach len {160 400} {
         set tstop [expr {$trim_start + $len / $fosc}]
-        set file [lindex [run_decks [list ${name}_$len] [list [deck ${name}_$len $band $vint 0 $fosc 7 0 $tstop]]] 0]
+        if {$::div::sample} {
+            set text [ring_deck ${name}_$len $band $vint 0 $fosc $tstop]
+        } else {
+            set text [deck ${name}_$len $band $vint 0 $fosc 7 0 $tstop]
+        }
+        set file [lindex [run_decks [list ${name}_$len] [list $text]] 0]
         if {[gmin_failed ${name}_$len]} { note "${name}_$len: dynamic gmin stepping failed; bias and the vco start from the bias point's .ic" }
         lassign [ring_freq [lindex [rises $file {v(ck)}] 0]] t_run f settle
         if {$settle <= 3e-3} { return [list $t_run $f] }
@@ -450,11 +472,12 @@ proc ::div::slice {file t0 t1 name} {
     return $out
 }
 
-# Return the time from which one case of the lock deck is judged
+# Return the time from which one case of the lock deck is judged, and ck's period
 # That is a quarter period before the first fb rise after from and after the entry, so
 # that the rise is the first judged edge of fb. Without an fb rise it is from itself, and
 # the missing periods count as wrong. The case's span must hold ncyc cycles at the
-# ring's own frequency, with s of them short, or the deck's schedule was too short.
+# ring's own frequency, with s of them short, or the deck's schedule was too short. The
+# period is taken over ck's last 100 rises. Returns {t0 T}.
 proc ::div::case_start {label ck po fb from until n p s ncyc} {
     variable entry_cycles
     if {[llength $po] <= $entry_cycles} { error "$label: fewer than $entry_cycles pout rises after the ring's start" }
@@ -471,7 +494,7 @@ proc ::div::case_start {label ck po fb from until n p s ncyc} {
         error "$label: [format %.1f [expr {$t0 * 1e9}]] to [format %.1f [expr {$until * 1e9}]] ns holds $held ck rises, $need needed for $ncyc cycles"
     }
     note "$label: judged from [format %.2f [expr {$t0 * 1e9}]] ns, $held ck rises before the next hold ($need needed)"
-    return $t0
+    return [list $t0 $T]
 }
 
 # Judge one divider run: prescaler and divider periods, and the window margin
@@ -495,8 +518,7 @@ proc ::div::judge {label file p s ncyc {from ""} {until ""}} {
     set last_po end
     set last_fb end
     if {$from ne ""} {
-        set t0 [case_start $label $ck $po $fb $from $until $n $p $s $ncyc]
-        set T [expr {([lindex $ck end] - [lindex $ck end-100]) / 100.0}]
+        lassign [case_start $label $ck $po $fb $from $until $n $p $s $ncyc] t0 T
         set file [slice $file [expr {$t0 - 8.0 * $T}] [expr {$until + 8.0 * $T}] "[file rootname [file tail $file]]_s$s"]
         set po [lmap x $po {expr {$x >= $t0 ? $x : [continue]}}]
         set fb [lmap x $fb {expr {$x >= $t0 ? $x : [continue]}}]
@@ -626,6 +648,18 @@ proc ::div::main {} {
     set t_tail $t_end
     set tstop [expr {$t_tail + ($::div::tail_settle + $::div::tail_periods + $::div::tail_end) * $T}]
     set program [lmap c $schedule {lassign $c s p t_ready; list $s $p [expr {$t_ready - $::div::hold_release * $T}]}]
+
+    # Leave the quadrature tail out of a mismatch sample's lock deck
+    # The sample rows judge miscounts and window_margin_ps: no miscount over the 1000
+    # judged cycles of S = 0 to 3 at 1.2 GHz, as at the corners, and the smallest margin
+    # over those cycles' swallows. The trim, the ring's start, the entry and every judged
+    # cycle therefore stay. Only the tail's phase spacing figures, which no sample row
+    # judges, are dropped, and the deck ends tail_end periods after S = 0's span, so that
+    # a divider that overruns it still has clock to count its missing periods against.
+    if {$::div::sample} {
+        set tstop [expr {$t_tail + $::div::tail_end * $T}]
+        set t_tail ""
+    }
     note "lock: one deck of [format %.1f [expr {$tstop * 1e9}]] ns, S = [join [lmap c $cases {lindex $c 0}] {, }] in turn"
     set file [lindex [run_decks lock [list [lock_deck lock $band $vint 0 $flock $program $tstop $t_tail]]] 0]
 
@@ -661,7 +695,7 @@ proc ::div::main {} {
         incr fb_errors [dict get $r divider]
         if {[dict get $r f] ne ""} { lappend freqs [dict get $r f] }
         if {$s == 0} {
-            lassign [quad_tail $file $t_tail] qerr qsigma
+            if {$t_tail ne ""} { lassign [quad_tail $file $t_tail] qerr qsigma }
         } elseif {[dict get $r margin] eq ""} {
             lappend unstepped $s
         } else {
@@ -691,8 +725,12 @@ proc ::div::main {} {
     }
     fig f_tune_mhz [expr {$flock / 1e6}]
     fig fb_period_errors $fb_errors
-    fig quad_spacing_err_ps [expr {$qerr * 1e12}]
-    fig quad_period_sigma_ps [expr {$qsigma * 1e12}]
+    if {$t_tail ne ""} {
+        fig quad_spacing_err_ps [expr {$qerr * 1e12}]
+        fig quad_period_sigma_ps [expr {$qsigma * 1e12}]
+    } else {
+        note "quad_spacing_err_ps and quad_period_sigma_ps not printed: a mismatch sample's lock deck has no quadrature tail"
+    }
     fig cpu_min [cpu_minutes]
 }
 
