@@ -64,6 +64,17 @@ A run that miscounts may leave no select change to measure. Its miscounts are pr
 window_margin_ps and t_path_max_ps are then left out, so that their row fails as not
 measured. In a run without a wrong period a failed window measure stops the bench.
 
+A mismatch sample's run (signoff sets SIGNOFF_SEED) serves only the rows
+divider_count_mismatch and swallow_window, and its decks hold what those two rows judge.
+The lock deck keeps the start, the entry and the 1000 judged cycles of the corner runs,
+because the count under mismatch is asked for over the same cycles, but it ends 8 VCO
+periods after S = 0's span, without the quadrature tail. quad_spacing_err_ps and
+quad_period_sigma_ps are therefore printed at the corners only. The trim decks hold the
+ring, its loads and the prescaler without the counters, with the select resting on ph0.
+The counters come after the prescaler in the deck, so every device before them draws the
+same mismatch as in the lock deck, and with S = 0 the select does not move in the trim
+deck either way. The corner runs' decks are unchanged.
+
 ## Bench prescaler_top
 
 The search deck runs the same divider at band 7 and vpreset, the band search's highest
@@ -114,7 +125,11 @@ points in all, at the step of T/50, and the tune costs under a minute.
 Bench prescaler's lock deck now runs at a step of T/25 and holds about 107,000 time
 points (3.57 µs at tt), of which the judged cycles are about 96,000. It took 6.9 to 7.8
 CPU minutes a run at tt, ss, ss_cold, ff_hot and two tt samples and 12.4 at ff (record
-budget.prescaler_cpu-4), against 9.1 to 9.8 and 15.5 with four lock decks.
+budget.prescaler_cpu-4), against 9.1 to 9.8 and 15.5 with four lock decks. A mismatch
+sample's run, with trim decks without the counters and no quadrature tail, took 6.7 to 8.1
+CPU minutes at tt and ss, about 8 % less than with the corner runs' decks (record
+budget.prescaler_cpu-5). Its lock deck is still about 85 % of the run, because it holds
+the same 1000 judged cycles.
 
 The cost of a time point was measured on 50 ns scratch decks at tt (3,600 points at a
 13.9 ps step, bypass on, two decks at a time, not benches):
