@@ -15,7 +15,7 @@ JOBS       ?= $(shell nproc)
 
 # Time limits of the test steps, in seconds
 MEAS_LIMIT    ?= 180
-SIGNOFF_LIMIT ?= 6300
+SIGNOFF_LIMIT ?= 5700
 DRAWN_LIMIT   ?= 600
 
 .PHONY: all netlist gds layout layoutplot loop osc prescaler lockdet cpfilter model startup logic lockplot test test-meas signoff signoff-drawn clean

@@ -14,8 +14,9 @@ cells) and its phase-domain model (bandwidth, phase margin, the reference step, 
 start to the lock flag and the random jitter by source, from the blocks measured at each
 corner). The ring's current comes through filtered mirrors, which the controller's `boost`
 and `fast` outputs charge at the start, so the jitter meets its limit with margin. The
-controller's flow and the layout are not built yet, and the ring still follows its supply
-at 179 to 251 MHz/V against the project's 60 MHz/V.
+prescaler's three cells are drawn in Magic and every bench simulates their extracted
+layout. The controller's flow is not built yet, and the ring still follows its supply at
+179 to 251 MHz/V against the project's 60 MHz/V.
 
 ## Block diagram
 
@@ -38,8 +39,9 @@ at 179 to 251 MHz/V against the project's 60 MHz/V.
 Every row below is from the clean-clone `.ci/run` of eac4d94 (8 cores, 83.8 minutes,
 SIGNOFF OPEN), each at every corner; bench prescaler's mismatch rows ran there at 8 samples
 at tt and ss. The rows still open are the supply pushing and the flow's three, on the open
-list, `signoff/pending`, with every other open item. All cells are schematics with
-estimated wire loads; nothing is drawn yet. The swallow counter is the 2-bit TSPC count.
+list, `signoff/pending`, with every other open item. The prescaler's cells (tspc_div2,
+quad_div2, phase_mux) are simulated from their extracted layout, every other cell from its
+schematic with estimated wire loads. The swallow counter is the 2-bit TSPC count.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -203,7 +205,8 @@ band 4, the band its search deck picked, with the 1 ns reference step at 4 µs:
   corners. Its last line is the verdict, and only a last line of **SIGNOFF PASS** is
   signed off. SIGNOFF OPEN means that every failure is on the list of open items,
   `signoff/pending`, which CI prints.
-- ngspice, xschem, Tcl (tclsh), Python 3 and the SKY130 kit under `$PDK_ROOT`.
+- ngspice, xschem, Magic, Tcl (tclsh), Python 3 and the SKY130 kit under `$PDK_ROOT`;
+  signoff calls Magic, KLayout and netgen for the drawn cells' checks.
   `.ci/run` installs NumPy, SciPy, matplotlib and pytest, and the Debian tools the
   tests call.
 
@@ -212,7 +215,8 @@ band 4, the band its search deck picked, with the 1 ns reference step at 4 µs:
 Two commands set everything up and run on a fresh machine:
 
     make loop        # the whole loop on transistors at tt (CORNER=ss for another corner)
-    make test        # measurement and model tests, then signoff run signoff/falix.toml
+    make test        # draws the prescaler, runs the measurement and model tests, then signoff run
+                     # of signoff/prescaler.toml (the drawn block) and signoff/falix.toml
 
 `make loop` runs bench `loop_whole`: every leaf cell on transistors, from a preset band
 and vint with a 1 ns reference step, to 6.5 µs. It takes about 45 minutes of one core and
@@ -228,6 +232,9 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make netlist` | xschem leaf cells to `build/netlist/` |
+| `make gds` | draws the prescaler's three cells in Magic (`layout/prescaler.tcl`) to `build/layout/` |
+| `make layout` | draws them, then `signoff run signoff/prescaler.toml`: DRC (Magic and KLayout), extraction, LVS (netgen), the drawn block's row and its planted fault |
+| `make layoutplot` | the picture of the three cells, `doc/plots/layout.png`, with KLayout's Python module |
 | `make osc` | bench osc: vmon's trip points, every band over the control window, drift |
 | `make prescaler` | benches prescaler (1000 cycles at 1.2 GHz) and prescaler_top |
 | `make lockdet` | bench lockdet: the lock detector's window |
@@ -266,12 +273,13 @@ times 1.5 is over its 20 (open list).
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells, one xschem schematic each, with wire-load estimates |
+| `xschem/` | leaf cells, one xschem schematic each, with wire-load estimates (the three drawn cells without) |
+| `layout/` | `prescaler.tcl`, the Magic script that draws tspc_div2, quad_div2 and phase_mux, and `plot.py`, their picture |
 | `spice/` | the levels above (`vco`, `prescaler`, `divider`, `falix_core`) and, in `behav/`, the behavioural blocks of the settling run |
 | `benches/` | Tcl benches that `signoff` runs |
 | `meas/` | measurement code (Python) and its known-answer tests |
 | `rtl/` | the controller (`falix_pkg.sv`, `falix_ctrl.sv`), its Icarus bench and the generator of its case files (`tests/cases/`); see `doc/controller.md` |
 | `model/` | the phase-domain model (NumPy, SciPy) and its known-answer tests |
-| `signoff/` | the configuration `falix.toml`, the passive crossings `crossings.toml` (outside CI), the locked limits and `pending` |
+| `signoff/` | the configuration `falix.toml`, the drawn prescaler's `prescaler.toml`, the passive crossings `crossings.toml` (outside CI), the locked limits and `pending` |
 | `tests/faults/` | planted faults, each a patch that a check applies to a copy |
 | `doc/` | `design_review.rst` (review findings and their tests), `notes/` (design failures met), `attempts/`, `runs/`, `plots/` |
