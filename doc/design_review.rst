@@ -394,3 +394,32 @@ meaning only.
        run and 12.4 at ff (``signoff sim`` on db86107) against 9.1 to 9.8 and 15.5 (clean-clone
        CI of 4c749b9); steps at most T/25. The samples' smaller decks are not built; the drawn
        block and the flow are still to fit (listed).
+   * - R49
+     - The drawn prescaler, one transistor a slot, ran its tracks over twice the slots the
+       circuit needs (1830 µm²; 108 and 93 fF of wiring in quad_div2 and phase_mux) and cost
+       the search deck 31 ps of window margin at tt.
+     - medium
+     - A slot holds a pmos over an nmos whose terminals share three columns, in an order the
+       layout script checks (note on the drawn prescaler's wiring).
+     - ``signoff run signoff/prescaler.toml``: DRC clean in Magic and KLayout, LVS matched,
+       1037 µm²; the search deck's margin 110.5 ps at tt and 82.6 at ff on the extracted
+       netlists against 121.2 and 87.9 on the schematic (``signoff sim`` on 10b96ab); met.
+   * - R50
+     - On the drawn quad_div2 the phases lay up to 31.6 ps off T at ss_cold: complementary
+       latch nodes on neighbouring tracks, and a slave clock 36 ps ahead of the master's that
+       the schematic's ck2 duty had hidden.
+     - medium
+     - Latch nodes' tracks in the order li, lq, lib, lqb; the master's first clock inverter
+       1.6/0.8 µm in schematic and layout.
+     - Bench ``prescaler`` at ss_cold 25.5 ps and at tt 4.3 ps (``signoff sim`` on 10b96ab);
+       bench ``prescaler_block`` 13.3 to 25.6 ps at the five corners; the rest follows the
+       mux's select-dependent input load; over the plan's 10 ps (``budget.quad_spacing``).
+   * - R51
+     - At the crossing ss_passives_low the search deck's select changes 11.6 ps after the
+       window on the drawn prescaler (8.1 ps inside it on the schematic).
+     - medium
+     - Not built: a faster select path (pointer and the mux's select inverters) or a lower
+       top probe.
+     - Bench ``prescaler_top`` at ss_passives_low (``signoff sim`` of
+       ``signoff/crossings.toml`` on 10b96ab): no wrong period, margin −11.6 ps; outside CI
+       (``crossings.search_margin``).

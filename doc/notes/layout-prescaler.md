@@ -44,3 +44,24 @@ schematic and the layout, which brings the master's clock level with the slave's
 same deck the largest spacing error came to 9.5, 4.5 and 2.5 ps at ss_cold, tt and ff
 (1.72/0.86 gave 4.8, 8.0 and 4.8). Bench prescaler's figures on the final draw are in the
 README, each naming its run.
+
+What is left: bench prescaler at ss_cold on this draw (`signoff sim` on 10b96ab) still put the
+largest spacing error at 25.5 ps, one spacing (ph2 to ph3) 25 ps short. The same deck of the
+three cells reads 11.8 ps with the select on ph0 and 20.0 ps with it on ph2, as in that
+bench's tail: a branch of the mux whose stack conducts loads its phase input more than one
+whose stack is open, so the spacing follows the select. It is listed against the plan's 10 ps.
+
+## The search deck's margin at the crossing ss_passives_low
+
+Seen: on the drawn prescaler, bench prescaler_top at the crossing ss_passives_low
+(`signoff sim` of signoff/crossings.toml on 10b96ab) put the select change 11.6 ps after the
+window at the search's top probe (1414.6 MHz), with no wrong period counted; on the schematic
+it was 8.1 ps inside (record crossings-passives). At the CI corners the drawn wiring costs the
+search deck 5 to 11 ps (110.5 ps at tt, 82.6 at ff).
+
+Cause: the select path (pointer flop, the mux's select inverters and first level) carries the
+drawn wiring, and at that crossing the top probe is fast (ss devices with low resistors at
+125 °C run the ring's bias high) while the ss devices are slow.
+
+Not fixed: listed (crossings.search_margin). A faster select path or a lower top probe are the
+candidates; the corner is outside CI and no row judges it.
