@@ -36,7 +36,7 @@ layout. The controller's flow is not built yet, and the ring still follows its s
 
 ## Results
 
-Every row below is from the clean-clone `.ci/run` of eac4d94 (8 cores, 83.8 minutes,
+Every row below is from the clean-clone `.ci/run` of e8ac26f (8 cores, 73.7 minutes,
 SIGNOFF OPEN), each at every corner; bench prescaler's mismatch rows ran there at 8 samples
 at tt and ss. The rows still open are the supply pushing and the flow's three, on the open
 list, `signoff/pending`, with every other open item. The prescaler's cells (tspc_div2,
@@ -51,27 +51,29 @@ schematic with estimated wire loads. The swallow counter is the 2-bit TSPC count
 | Divider, 1000 cycles at 1.2 GHz (`divider_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divider at the top search probe (`divider_search_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divide-by-2 stages at 1.15 f_ring_max (`divider_headroom`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 2.09 | 4.63 | 9.87 | 7.40 | 6.37 |
+| Drawn prescaler alone, extracted (`prescaler_drawn`, `signoff/prescaler.toml`) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Drawn prescaler's area (tspc_div2, quad_div2, phase_mux; DRC clean, LVS matched), µm² | | 1037.5 | | | | |
+| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 4.20 | 4.34 | 6.17 | 4.97 | 0.76 |
 | Count errors, transistor run (`lock_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong corrections, transistor run (`lock_correction`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Static phase error (`static_phase_error`), ps | ≤ 120 | 6.6 | 26.5 | 13.1 | 12.5 | 4.9 |
-| Reference spur (`reference_spur`), dBc | ≤ −33 | −49.1 | −54.3 | −43.2 | −50.9 | −68.1 |
-| Power at 1.2 GHz (`power`), mW (plan 7 at tt) | ≤ 14 (tt) | 6.59 | 5.49 | 8.00 | 5.38 | 8.25 |
+| Static phase error (`static_phase_error`), ps | ≤ 120 | 14.6 | 13.5 | 12.2 | 16.5 | 2.8 |
+| Reference spur (`reference_spur`), dBc | ≤ −33 | −49.6 | −53.6 | −43.8 | −52.3 | −58.3 |
+| Power at 1.2 GHz (`power`), mW (plan 7 at tt) | ≤ 14 (tt) | 6.67 | 5.55 | 8.07 | 5.43 | 8.31 |
 | Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.7 | 3.3 | 16.4 | 9.0 | 7.5 |
-| Supply pushing at 1.2 GHz (`supply_pushing`, project row), MHz/V, open | ≤ 60 | 204.6 | 199.5 | 237.2 | 251.3 | 179.3 |
+| Supply pushing at 1.2 GHz (`supply_pushing`, project row), MHz/V, open | ≤ 60 | 204.7 | 199.6 | 237.3 | 251.8 | 179.7 |
 | Lock detector window (`lockdet_window`, project row), ns | 0.7 to 1.4 | 0.99 | 1.09 | 0.90 | 1.25 | 0.84 |
 | vprop pole (`vprop_pole`, project row), MHz | ≥ 10.4 (tt, ss) | 22.5 | 16.8 |  |  |  |
-| Clock pin's duty (`out_duty`, project row), % | 45 to 55 | 49.6 | 47.7 | 49.5 | 48.8 | 52.7 |
+| Clock pin's duty (`out_duty`, project row), % | 45 to 55 | 49.7 | 47.8 | 49.5 | 49.0 | 52.7 |
 | Clock pin's swing (`out_swing`, project row), V | ≥ 1.54 | 1.81 | 1.65 | 1.92 | 1.69 | 1.90 |
 | Oscillator start, largest gap over the median of the periods before it (`osc_start`, project row) | ≤ 1.5 | 1.24 | 1.05 | 1.28 | 1.10 | 1.07 |
-| Settle margin to the first count (`osc_settle`, project row), ns | ≥ 0 | 224.5 | 193.3 | 98.5 | 98.8 | 199.2 |
+| Settle margin to the first count (`osc_settle`, project row), ns | ≥ 0 | 224.5 | 193.3 | 98.5 | 98.8 | 199.3 |
 | vring's lowest from the first edge (`vring_hold`, project row), % | ≥ 50 | 84.7 | 78.0 | 89.9 | 88.7 | 66.3 |
 | Bandwidth, lowest (`bandwidth_low`), MHz (model) | ≥ 1.3 | 1.63 | 1.42 | 1.88 | 1.81 | 1.48 |
-| Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.52 | 2.05 | 2.71 | 2.61 | 2.21 |
-| Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.1 | 60.9 | 63.9 | 58.6 |
+| Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.52 | 2.05 | 2.65 | 2.61 | 2.21 |
+| Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.1 | 60.9 | 63.8 | 58.6 |
 | Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.08 | 7.05 | 6.78 | 6.88 | 6.97 |
-| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.38 | 7.64 | 7.88 | 6.69 | 8.38 |
-| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.3 | 4.9 | 7.3 | 6.2 | 4.8 |
+| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.37 | 7.64 | 7.88 | 6.68 | 8.38 |
+| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.2 | 4.6 | 5.7 | 5.6 | 3.9 |
 | Controller bench (`logic_bench`), failed cases of 34 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt; `signoff sim` on c44795e) | | | | |
 
 The bandwidth rows are bench model's estimates over N = 20 to 30, the control window and
@@ -124,52 +126,97 @@ of its final frequency 98.5 to 224.5 ns before the first count, and the release 
 `model_agreement` is the largest difference, over the 99 reference cycles after the
 settling run's 1 ns reference step, between the run's fb − ref (less its rest error)
 and the sampled loop model of the same pumps, filter and oscillator gains, in % of the
-step (bench loop at the five corners in the clean-clone CI run of eac4d94, the runs of the table).
+step (bench loop at the five corners in the clean-clone CI run of e8ac26f, the runs of the table).
 
 Bench loop prints the numerical floor of each figure it judges, in the figure's own unit.
 The frequency error, the spur and the model's agreement come from the settling run (a
 behavioural oscillator and divider), whose floor is the spread of fb − ref about its smooth
 settling over the last microsecond; the spur's floor is the same run's tone at f_ref/2. The
 static phase error is the larger of the two runs', and its floor is the transistor run's
-(device bypass on). Figure (floor), in the clean-clone CI run of eac4d94:
+(device bypass on). Figure (floor), in the clean-clone CI run of e8ac26f:
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Frequency error, ppm | 2.09 (2.14) | 4.63 (0.67) | 9.87 (3.90) | 7.40 (1.03) | 6.37 (1.92) |
-| Static phase error, ps | 6.6 (8.2) | 6.6 | 26.5 | 13.1 | 12.5 | 4.9 
-| Reference spur, dBc | −49.1 (−62.1) | −49.1 | −54.3 | −43.2 | −50.9 | −68.1 
-| Model against the settling run, % | 4.30 (0.43) | 4.3 | 4.9 | 7.3 | 6.2 | 4.8 
+| Frequency error, ppm | 4.20 (2.67) | 4.34 (0.70) | 6.17 (4.16) | 4.97 (0.71) | 0.76 (3.12) |
+| Static phase error, ps | 14.6 (10.1) | 13.5 (6.3) | 12.2 (11.7) | 16.5 (10.9) | 2.8 (8.8) |
+| Reference spur, dBc | −49.6 (−65.8) | −53.6 (−72.7) | −43.8 (−70.9) | −52.3 (−73.3) | −58.3 (−63.3) |
+| Model against the settling run, % | 4.25 (0.54) | 4.63 (0.14) | 5.66 (0.84) | 5.63 (0.14) | 3.89 (0.63) |
 
-Every limit lies many floors away from its figure. The frequency error at tt, the static
-error at tt and ff_hot and the spur at ff_hot lie at or under their floors, so they show
-only that the figure is smaller than the floor. Against the plan's 25 ps for the static
-error no corner is judged, since its floor is above 5 ps (open list).
+Every limit lies many floors away from its figure. The frequency error and the static error
+at ff_hot lie under their floors, so they show only that the figure is smaller than the
+floor. Against the plan's 25 ps for the static error no corner is judged, since its floor is
+above 5 ps (open list).
 
-The divider under mismatch (`divider_count_mismatch`, `swallow_window`), with the 2-bit TSPC
-swallow count:
+The divider under mismatch (`divider_count_mismatch`, `swallow_window`), on the drawn
+prescaler's extracted netlists with the 2-bit TSPC swallow count:
 
-- tt: miscounts 0 in every sample; window margin mean 247.1 ps, σ 2.7 ps, mean − 3σ 239.2 ps
+- tt: miscounts 0 in every sample; window margin mean 236.4 ps, σ 1.1 ps, mean − 3σ 233.0 ps
   over 8 samples
-- ss: miscounts 0 in every sample; window margin mean 129.6 ps, σ 2.8 ps, mean − 3σ 121.0 ps
+- ss: miscounts 0 in every sample; window margin mean 110.2 ps, σ 1.9 ps, mean − 3σ 104.4 ps
   over 8 samples
 
-(the clean-clone CI run of eac4d94, computed from each sample's window_margin_ps). With the
-C2MOS thermometer count the means were 247.2 and 129.6 ps (clean-clone CI run of 4c749b9)
-and 254 and 135 ps (CI run of e67f830, before the bias cell entered the divider decks), so
-the TSPC count leaves the window margin where it was: its en settles in pout's high half,
-well before the fall that samples it (note on the TSPC swallow count).
+(the clean-clone CI run of e8ac26f, computed from each sample's window_margin_ps). On the
+schematic with wire-load estimates the means were 247.1 and 129.6 ps (clean-clone CI run of
+eac4d94). A sample's run holds the 1000 judged cycles but no quadrature tail, and trims its
+ring on the prescaler alone (record budget.prescaler_cpu-5).
 Each run tunes the ring in the lock deck's own netlist, so every swallow value of those
-samples ran at 1195.3 to 1202.0 MHz (note on the prescaler's lock frequency under
-mismatch). The search deck's window margin and the front's drive, on the schematic:
+samples ran at 1195.6 to 1203.2 MHz (note on the prescaler's lock frequency under
+mismatch). The search deck's window margin and the front's drive, on the drawn prescaler:
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Search deck's window margin (`search_window_margin_ps`), ps | 121.2 | 135.2 | 87.9 | 129.5 | 102.9 |
-| Front's ck at the prescaler, 20–80 % rise / fall, ps | 44.7 / 38.1 | 55.1 / 50.4 | 37.3 / 30.4 | 53.1 / 40.6 | 42.0 / 35.8 |
-| Front's drive, 1.15 f_ring_max, MHz | 2031 | 1665 | 2549 | 1712 | 2276 |
+| Search deck's window margin (`search_window_margin_ps`), ps | 110.3 | 116.3 | 82.6 | 109.8 | 97.7 |
+| Front's ck at the prescaler, 20–80 % rise / fall, ps | 43.0 / 36.2 | 53.0 / 48.7 | 36.2 / 29.1 | 50.5 / 38.9 | 40.8 / 34.5 |
+| Front's drive, 1.15 f_ring_max, MHz | 2031 | 1665 | 2550 | 1712 | 2275 |
 
-(bench prescaler_top in the clean-clone CI run of eac4d94; the front reaches the prescaler
+(bench prescaler_top in the clean-clone CI run of e8ac26f; the front reaches the prescaler
 through ring_buf's output stage and load).
+
+### The drawn prescaler
+
+The prescaler's three cells, tspc_div2, quad_div2 and phase_mux, are drawn in Magic by one
+script, `layout/prescaler.tcl` (`make gds`; `make layout` then runs
+`signoff run signoff/prescaler.toml`). Each cell is a row of slots, a pmos over an nmos
+whose terminals share three columns, over a channel of metal-1 tracks, one a net; the mux's
+four phase inputs and quad_div2's latch and buffer nodes run tracks of equal length, and no
+latch node runs beside its complement (note on the drawn prescaler's wiring). The drawn cells
+carry no wire-load estimates: every bench of `signoff/falix.toml` that holds them (osc,
+prescaler, prescaler_top, loop, model, startup) simulates the netlists that signoff extracts
+from the layout, capacitance only. The other cells are still schematics with estimated wire
+loads.
+
+![the drawn prescaler: tspc_div2, quad_div2 and phase_mux](doc/plots/layout.png)
+
+| Cell | Devices | Area, µm² | Wiring, fF |
+|---|---|---|---|
+| tspc_div2 | 13 | 90.3 | 13.5 |
+| quad_div2 | 40 | 569.2 | 83.3 |
+| phase_mux | 28 | 378.0 | 62.7 |
+| prescaler | 81 | 1037.5 | 159.5 |
+
+`signoff run signoff/prescaler.toml` in the clean-clone CI run of e8ac26f: SIGNOFF PASS; DRC
+clean in Magic's rules and the kit's KLayout deck, LVS matched for the three cells, and row
+`prescaler_drawn` (bench prescaler_block: the three extracted cells alone, clocked through
+ring_buf on the corner's measured ring edges, 1000 output periods at 1.2 GHz with a
+behavioural select stepper and 250 at 1.15 f_ring_max) met with no wrong period at the five
+corners; its planted layout fault, phase_mux's M10 gate on the ph2 track, was refused by LVS.
+The window margin and the largest error of the four phase spacings, schematic with
+wire-load estimates / extracted layout:
+
+| Figure, schematic / extracted | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Lock deck's window margin (bench prescaler), ps | 249.5 / 239.0 | 129.4 / 110.7 | 346.8 / 339.0 | 116.8 / 96.4 | 318.8 / 313.1 |
+| Lock deck's phase spacing error (bench prescaler), ps | 7.8 / 4.3 | 12.8 / 5.0 | 8.2 / 10.6 | 14.4 / 25.5 | 7.5 / 5.7 |
+| Stepped deck's window margin (bench prescaler_block), ps | 205.3 / 192.6 | 128.8 / 107.4 | 262.3 / 244.0 | 125.5 / 112.1 | 252.5 / 233.9 |
+| Stepped deck's phase spacing error (bench prescaler_block), ps | 7.9 / 15.7 | 12.3 / 15.9 | 9.0 / 17.3 | 18.3 / 25.6 | 7.4 / 13.3 |
+| Search deck's window margin (bench prescaler_top), ps | 121.2 / 110.3 | 135.2 / 116.3 | 87.9 / 82.6 | 129.5 / 109.8 | 102.9 / 97.7 |
+
+The schematic figures of benches prescaler and prescaler_top are from the clean-clone CI run
+of eac4d94, those of bench prescaler_block from `signoff sim` on a24d3c5 (the bench before
+the layout existed); the extracted ones from the clean-clone CI run of e8ac26f. The drawn
+wiring costs the window 5 to 21 ps. The phase spacing error stays over the plan's 10 ps at
+ss_cold and in the stepped deck: the mux loads a phase input more when its branch's stack
+conducts, so the spacing follows the select (open list, `budget.quad_spacing`).
 
 The passive crossings run outside CI through `signoff/crossings.toml`, which adds ss
 devices with low resistors and capacitors at 125 °C and 1.71 V (`ss_passives_low`) and ff
@@ -178,8 +225,11 @@ devices with high ones at −40 °C and 1.89 V (`ff_passives_high`); for example
 benches (lockdet, osc, startup, cpfilter, prescaler_top and model) met every row there but
 the supply pushing, 200.4 and 248.2 MHz/V (record crossings-passives, on fcfd5ac). The
 crossings set the lock detector's window to 0.771 and 1.278 ns and the phase margin to
-57.0° at ss_passives_low, and leave the search deck's window margin 8.1 ps there (with the
-TSPC swallow count and the front through ring_buf), which no row judges under mismatch.
+57.0° at ss_passives_low, and leave the search deck's window margin 8.1 ps there on the
+schematic (with the TSPC swallow count and the front through ring_buf). On the drawn
+prescaler it is −11.6 ps there (`signoff sim` of `signoff/crossings.toml` on 10b96ab): no
+wrong period was counted, but the select changes after the window at the search's top probe
+(open list, review R51).
 
 The whole loop on transistors (`make loop`, bench `loop_whole` on 97d1388's unfiltered cells, device bypass
 off) locked at all five corners from vpreset on the band the search keeps, with the codes
@@ -250,24 +300,26 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 
 | Bench | What one run simulates | CPU min a run | Budget |
 |---|---|---|---|
-| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 2.8 to 3.4 (2.1 to 2.7) | 2 |
-| prescaler | a trim deck, then one lock deck of 4 × 250 prescaler cycles at 1.2 GHz from one started ring (S = 1, 2, 3 and 0, each loaded under hold) with the bias cell, and a bypass-off quadrature tail | 8.5 to 10.6; 16.3 at ff (8.8 to 9.9; 15.5 at ff, four lock decks) | 5 |
-| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max through ring_buf's output stage | 2.5 to 3.8 (2.9 to 3.8) | 2 |
-| lockdet | the lock detector's window at both inputs | 0.6 to 0.8 (0.5 to 0.7) | |
-| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 14.5 to 16.6 (11.5 to 13.5) | 5 |
-| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from en | 8.1 to 11.2 (7.3 to 8.7), tt and ss | |
-| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 8.4 to 12.3 (7.1 to 10.5) | 5 |
-| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 10.9 (9.3) | |
-| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 4.1 to 5.2 (3.8 to 4.6) | |
+| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 1.9 to 2.4 (2.8 to 3.4) | 2 |
+| prescaler | a trim deck, then one lock deck of 4 × 250 prescaler cycles at 1.2 GHz from one started ring (S = 1, 2, 3 and 0, each loaded under hold) with the bias cell, and a bypass-off quadrature tail; a mismatch sample's run has no tail and trims on the prescaler alone | 7.4 to 9.0; 13.7 at ff (8.5 to 10.6; 16.3 at ff) | 5 |
+| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max through ring_buf's output stage | 3.1 to 3.8 (2.5 to 3.8) | 2 |
+| prescaler_block (`signoff/prescaler.toml`) | the drawn prescaler alone through ring_buf: 1000 output periods at 1.2 GHz with the select stepped and a bypass-off quadrature tail, 250 at 1.15 f_ring_max | 2.5 to 2.9; 4.3 at ff (new) | 3 |
+| lockdet | the lock detector's window at both inputs | 0.5 to 0.6 (0.6 to 0.8) | |
+| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 10.9 to 13.2 (14.5 to 16.6) | 5 |
+| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from en | 6.7 to 8.2 (8.1 to 11.2), tt and ss | |
+| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 6.7 to 9.8 (8.4 to 12.3) | 5 |
+| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 8.9 (10.9) | |
+| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.5 to 4.3 (4.1 to 5.2) | |
 
-The CPU minutes are each bench's runs in the clean-clone `.ci/run` of eac4d94 (8 cores,
-eight bench runs at once), with those of the run of 4c749b9 in brackets: 5028 s, 83.8
-minutes, within the plan's 90, with a verdict of SIGNOFF OPEN (the supply pushing and the
-flow's three rows open) and the three planted faults caught. Every bench ran longer than
-in the run of 4c749b9, bench prescaler too, although its one lock deck took 6.9 to 7.8
-CPU minutes beside lighter load (record budget.prescaler_cpu-4). Bench prescaler's time
-limit is 25 minutes and bench logic's 27, over the plan's 20, and bench loop's worst run
-times 1.5 is over its 20 (open list).
+The CPU minutes are each bench's runs in the clean-clone `.ci/run` of e8ac26f (8 cores,
+eight bench runs at once), with those of the run of eac4d94 in brackets: 4421 s, 73.7
+minutes, within the plan's 90, with verdicts of SIGNOFF PASS for `signoff/prescaler.toml`
+(261 s) and SIGNOFF OPEN for `signoff/falix.toml` (the supply pushing and the flow's three
+rows open), and the four planted faults caught. The runs of e8ac26f simulate the drawn
+prescaler's extracted netlists; most benches ran faster than in the run of eac4d94, beside a
+lighter mix of runs (a mismatch sample's run of bench prescaler is about 8 % shorter, record
+budget.prescaler_cpu-5). Bench prescaler's time limit is 25 minutes and bench logic's 27,
+over the plan's 20 (open list).
 
 ## Repository
 
