@@ -104,25 +104,16 @@ proc ::div::stepper_lines {} {
     return $t
 }
 
-# Build a deck of ring_buf, driven at f with the ring's last stage, into the prescaler
-# The ring's op2 and on2 edges are measured at this corner and kept as they are (swing,
-# 20-80 % edges, duty and on2's lag after op2), so that ck leaves ring_buf with the loads it
-# has in the lock decks. select is the stepper's lines, or sources that hold it.
+# Build a deck of the prescaler clocked at f through ring_buf (front_lines, bench
+# prescaler_top), on the ring's op2 and on2 edges as measured at this corner; select is the
+# stepper's lines, or sources that hold it.
 proc ::div::block_deck {name f op on tstop select {tail ""}} {
-    variable root
     variable dir
     variable rshunt
     variable block_vectors
     set T [expr {1.0 / $f}]
-    set T_ring [dict get $op period]
-    set lag [expr {fmod([dict get $on at] - [dict get $op at] + 100.0 * $T_ring, $T_ring) / $T_ring}]
-    set t_op 0.3e-9
-    set t_on [expr {$t_op + $lag * $T}]
-    set t "* drawn prescaler: $name at [format %.2f [expr {$f / 1e6}]] MHz through ring_buf\n"
-    append t ".include $::osc::header\n.include $::osc::netlist\n.include [file join $root spice prescaler.sp]\n"
-    append t "Vdd vdd 0 {vdd}\n"
-    append t [ring_source op op2 $op $T $t_op] [ring_source on on2 $on $T $t_on]
-    append t "xbuf op2 on2 ck ckb vdd 0 ring_buf\nxob ck out vdd 0 outbuf\nCout out 0 200f\n"
+    lassign [front_lines $f $op $on] lines lag
+    set t "* drawn prescaler: $name at [format %.2f [expr {$f / 1e6}]] MHz through ring_buf\n$lines"
     append t "xpre ck sel1 sel0 pout ph0 ph1 ph2 ph3 vdd 0 prescaler\nCp pout 0 10f\n"
     append t $select
     # Steps of at most T/25, as in bench prescaler's lock deck. The stepped deck at tt took

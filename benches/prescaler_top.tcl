@@ -39,24 +39,32 @@ proc ::div::ring_source {name node edges T t_rise} {
     return "B$name $node 0 V=$lo+$swing*max(0,min(1,min($phase/[format %.6g $tr],($end-$phase)/[format %.6g $tf])))\n"
 }
 
-# Build the front deck: ring_buf driven at f with the ring's last stage, into the prescaler
-# ring_buf's inputs follow the ring's op2 and on2 as measured at f_ring_max (swing, 20-80 %
+# Return the lines that clock the prescaler at f through ring_buf, and on2's lag in periods
+# ring_buf's inputs follow the ring's op2 and on2 as measured at the corner (swing, 20-80 %
 # edges, duty and the delay of on2's rise after op2's), so that ck comes out of ring_buf's
 # output stage with the loads it has in the lock decks: the prescaler and outbuf into 200 fF.
-proc ::div::front_deck {f op on tstop} {
+proc ::div::front_lines {f op on} {
     variable root
-    variable dir
-    variable rshunt
     set T [expr {1.0 / $f}]
     set T_ring [dict get $op period]
     set lag [expr {fmod([dict get $on at] - [dict get $op at] + 100.0 * $T_ring, $T_ring) / $T_ring}]
     set t_op 0.3e-9
     set t_on [expr {$t_op + $lag * $T}]
-    set t "* prescaler front at 1.15 f_ring_max through ring_buf\n.include $::osc::header\n.include $::osc::netlist\n"
+    set t ".include $::osc::header\n.include $::osc::netlist\n"
     append t ".include [file join $root spice prescaler.sp]\n"
     append t "Vdd vdd 0 {vdd}\n"
     append t [ring_source op op2 $op $T $t_op] [ring_source on on2 $on $T $t_on]
     append t "xbuf op2 on2 ck ckb vdd 0 ring_buf\nxob ck out vdd 0 outbuf\nCout out 0 200f\n"
+    return [list $t $lag]
+}
+
+# Build the front deck: the prescaler at f through ring_buf, its select held on ph0
+proc ::div::front_deck {f op on tstop} {
+    variable dir
+    variable rshunt
+    set T [expr {1.0 / $f}]
+    lassign [front_lines $f $op $on] lines lag
+    set t "* prescaler front at 1.15 f_ring_max through ring_buf\n$lines"
     append t "xpre ck s1 s0 pout ph0 ph1 ph2 ph3 vdd 0 prescaler\nVs1 s1 0 0\nVs0 s0 0 0\nCp pout 0 10f\n"
     set step [format %.4g [expr {$T / 50.0}]]
     append t ".option method=trap $::osc::options\n$rshunt\n"
