@@ -253,8 +253,8 @@ band 4, the band its search deck picked, with the 1 ns reference step at 4 µs:
 - `signoff`, the project's sign-off tool, on the PATH. `signoff run
   signoff/falix.toml` judges every binding row of the specification at the five
   corners, and `signoff run signoff/prescaler.toml` the drawn prescaler (DRC,
-  extraction, LVS and its own row). Each run's last line is the verdict, and only a last line of **SIGNOFF PASS** is
-  signed off. SIGNOFF OPEN means that every failure is on the list of open items,
+  extraction, LVS and its own row). Each run's last line is the verdict, and only a
+  last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is on the list of open items,
   `signoff/pending`, which CI prints.
 - ngspice, xschem, Magic, Tcl (tclsh), Python 3 and the SKY130 kit under `$PDK_ROOT`;
   signoff calls Magic, KLayout and netgen for the drawn cells' checks.
