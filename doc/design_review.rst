@@ -402,8 +402,9 @@ meaning only.
      - A slot holds a pmos over an nmos whose terminals share three columns, in an order the
        layout script checks (note on the drawn prescaler's wiring).
      - ``signoff run signoff/prescaler.toml``: DRC clean in Magic and KLayout, LVS matched,
-       1037 µm²; the search deck's margin 110.5 ps at tt and 82.6 at ff on the extracted
-       netlists against 121.2 and 87.9 on the schematic (``signoff sim`` on 10b96ab); met.
+       1037 µm²; the search deck's margin 110.3 ps at tt and 82.6 at ff on the extracted
+       netlists against 121.2 and 87.9 on the schematic (clean-clone CI runs of e8ac26f and
+       eac4d94); met.
    * - R50
      - On the drawn quad_div2 the phases lay up to 31.6 ps off T at ss_cold: complementary
        latch nodes on neighbouring tracks, and a slave clock 36 ps ahead of the master's that
@@ -411,9 +412,10 @@ meaning only.
      - medium
      - Latch nodes' tracks in the order li, lq, lib, lqb; the master's first clock inverter
        1.6/0.8 µm in schematic and layout.
-     - Bench ``prescaler`` at ss_cold 25.5 ps and at tt 4.3 ps (``signoff sim`` on 10b96ab);
-       bench ``prescaler_block`` 13.3 to 25.6 ps at the five corners; the rest follows the
-       mux's select-dependent input load; over the plan's 10 ps (``budget.quad_spacing``).
+     - Bench ``prescaler`` 4.3 to 10.6 ps at tt, ss, ff and ff_hot and 25.5 ps at ss_cold,
+       bench ``prescaler_block`` 13.3 to 25.6 ps at the five corners (clean-clone CI run of
+       e8ac26f); the rest follows the mux's select-dependent input load; over the plan's
+       10 ps (``budget.quad_spacing``).
    * - R51
      - At the crossing ss_passives_low the search deck's select changes 11.6 ps after the
        window on the drawn prescaler (8.1 ps inside it on the schematic).
