@@ -3,8 +3,8 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/prescaler.tcl
 #
-# writes build/layout/CELL.mag and CELL.gds for each cell (make layout runs it; nothing here is
-# committed but this script).
+# writes build/layout/CELL.mag and CELL.gds for each cell (make gds runs it, and make layout
+# before its checks; nothing it writes is committed).
 #
 # Each cell is one row, read left to right as its schematic's signal flows: a slot holds a pmos
 # above and an nmos below a channel of metal-1 tracks, one track a net, as a CMOS pair stands
@@ -123,8 +123,8 @@ proc lay::draw_mos {xc kind w l ln gn rn yp0 ypc_p yvdd yn1 ypc_n yvss} {
 
 # Draw the cell: slots, channel, rails, well, taps and port labels, then write it
 proc lay::finish {ports} {
-    variable cell; variable devs; variable track; variable slot; variable co; variable dx
-    variable tp; variable tw; variable pcn; variable pcp; variable tapgap; variable tapw
+    variable cell; variable devs; variable track; variable slot
+    variable tw; variable pcn; variable pcp; variable tapgap; variable tapw
     variable out; variable span [dict create]
 
     # Rows: tallest pmos and nmos set the rails
