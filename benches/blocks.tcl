@@ -36,10 +36,10 @@ proc ::blocks::pump_rows {name codes wl wh vpre {reach 0.04}} {
         append t "Vv$side vdd ivtoi_$side 0\nVa$side vdd idac_$side 0\n"
     }
     append t "Vb3 b3 0 0\nVb2 b2 0 0\nVb1 b1 0 0\nVb0 b0 0 0\n"
-    append t "Xiu vdd 0 0 vdd en 0 vpre_u b3 b2 b1 b0 icpi_u oiu vdd 0 cp_int\n"
-    append t "Xid 0 vdd vdd 0 en 0 vpre_d b3 b2 b1 b0 icpi_d oid vdd 0 cp_int\n"
-    append t "Xpu vdd 0 0 vdd en b3 b2 b1 b0 icpp_u opu vdd 0 cp_prop\n"
-    append t "Xpd 0 vdd vdd 0 en b3 b2 b1 b0 icpp_d opd vdd 0 cp_prop\n"
+    append t "Xiu vdd 0 0 vdd 0 vpre_u b3 b2 b1 b0 icpi_u oiu vdd 0 cp_int\n"
+    append t "Xid 0 vdd vdd 0 0 vpre_d b3 b2 b1 b0 icpi_d oid vdd 0 cp_int\n"
+    append t "Xpu vdd 0 0 vdd b3 b2 b1 b0 icpp_u opu vdd 0 cp_prop\n"
+    append t "Xpd 0 vdd vdd 0 b3 b2 b1 b0 icpp_d opd vdd 0 cp_prop\n"
     append t "Vo vo 0 $vpre\nViu vo oiu 0\nVid vo oid 0\nVpu vo opu 0\nVpd vo opd 0\n"
     append t ".control\nset wr_singlescale\nop\nprint v(vref_u) v(vref_d)\n"
     foreach code $codes {
@@ -75,8 +75,8 @@ proc ::blocks::filter {name code vpre vring fz} {
     foreach bit {3 2 1 0} { append t "Vb$bit b$bit 0 [level $code $bit]\n" }
     foreach c {a b} {
         append t "xb$c en boost icpi_$c icpp_$c ivtoi_$c idac_$c vref_$c vpre_$c vdd 0 bias\nVa$c vdd idac_$c 0\n"
-        append t "Xi$c 0 vdd 0 vdd en 0 vpre_$c b3 b2 b1 b0 icpi_$c vint_$c vdd 0 cp_int\n"
-        append t "Xp$c 0 vdd 0 vdd en b3 b2 b1 b0 icpp_$c vprop_$c vdd 0 cp_prop\n"
+        append t "Xi$c 0 vdd 0 vdd 0 vpre_$c b3 b2 b1 b0 icpi_$c vint_$c vdd 0 cp_int\n"
+        append t "Xp$c 0 vdd 0 vdd b3 b2 b1 b0 icpp_$c vprop_$c vdd 0 cp_prop\n"
         append t "Xf$c vint_$c vprop_$c vref_$c vdd 0 loop_filter\n"
         append t "Xv$c vint_$c vprop_$c vref_$c ivtoi_$c fast boost iring_$c vdd 0 vtoi\nVr$c iring_$c 0 $vring\n"
         append t "Xm$c vint_$c vlow_$c vhigh_$c vdd 0 vmon\nCl$c vlow_$c 0 5f\nCh$c vhigh_$c 0 5f\n"

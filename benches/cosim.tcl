@@ -1,4 +1,9 @@
 # cosim.tcl: the controller in Verilator with the transistor core
+#
+# tclsh benches/cosim.tcl [--n N] [--core]: with --n the controller's wrapper writes N in BIAS,
+# as firmware would; without it N stays at its reset value (30). The corner's case file gives
+# the behavioural ring and divider; with --core the controller runs the whole falix_core on
+# transistors instead (oscillator, divider and clock pin too), a long run outside CI.
 
 set root [pwd]
 source [file join $root benches cputime.tcl]
@@ -44,6 +49,28 @@ proc fail {text} {
     exit 1
 }
 
+set n_write 0
+set core 0
+set args_left $argv
+while {[llength $args_left]} {
+    set args_left [lassign $args_left option]
+    if {$option eq "--n" && [llength $args_left] && [string is integer -strict [lindex $args_left 0]]} {
+        set args_left [lassign $args_left n_write]
+    } elseif {$option eq "--core"} {
+        set core 1
+    } else {
+        fail "usage: tclsh benches/cosim.tcl \[--n N\] \[--core\]"
+    }
+}
+# The whole core: every leaf cell, a step for a 1.2 GHz ring (trap, 50 steps a period), and
+# 40 cycles after the flag, enough for the judged window's 32
+if {$core} {
+    set cells {bias pfd cp_int cp_prop loop_filter vtoi band_dac vmon lockdet ring ring_buf
+               tspc_div2 quad_div2 phase_mux swallow_ctr program_ctr outbuf}
+    set MAXSTEP 16p
+    set AFTER_LOCK_CYCLES 40
+}
+
 proc elapsed {start} { return [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]] }
 
 # Check the environment, the tools and the inputs
@@ -73,8 +100,9 @@ foreach path [concat $sources [list $header $::env(SIGNOFF_NETLIST) $cases]] {
 set fh [open $cases]; set text [read $fh]; close $fh
 set bands [dict create]
 foreach line [split $text "\n"] {
-    set words [regexp -all -inline {\S+} $line]
-    if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} continue
+    # a line's own comment, after its values, is no value
+    set words [regexp -all -inline {\S+} [regsub {#.*$} $line ""]]
+    if {![llength $words]} continue
     switch -- [lindex $words 0] {
         vdd_v    { set case_vdd [lindex $words 1] }
         f_ref_hz { set case_fref [lindex $words 1] }
@@ -113,7 +141,7 @@ set clock_part [clock milliseconds]
 set build [file join $dir cosim_build]
 file delete -force $build
 file mkdir $build
-set args [list -I$root --top-module falix_ctrl_cosim {*}[lmap s $sources {file join $root $s}]]
+set args [list -I$root --top-module falix_ctrl_cosim -GN_WRITE=$n_write {*}[lmap s $sources {file join $root $s}]]
 set here [pwd]
 cd $build
 set rc [catch {exec ngspice -b $vlnggen -- {*}$args > vlnggen.log 2>@1} msg]
@@ -184,12 +212,20 @@ append t "asense \[ref rst_n fb phase_ok vlow vhigh\] \[[join $din]\] sense\n"
 append t "actrl \[[join $din]\] \[[join $dout]\] controller\n"
 append t "adrive \[[join $dout]\] \[[join $pins_out]\] drive\n"
 
+if {$core} {
+    foreach level {vco prescaler divider falix_core} { append t ".include [file join $root spice $level.sp]\n" }
+    append t "\n* the whole core on transistors; the clock pin into 100 fF, up and dn probed\n"
+    append t "xcore ref out bias_en cp_en fast boost preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0\
+        p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
+    append t "Cout out 0 100f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\nCfb fb 0 5f\n"
+    append t "Eup up 0 xcore.up 0 1\nEdn dn 0 xcore.dn 0 1\n"
+} else {
 append t "\n* transistor cells; vtoi and band_dac are left out with the oscillator\n"
 append t "xbias bias_en 0 iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
-append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
+append t "xpfd ref fb cp_en up upb dn dnb vdd 0 pfd\n"
 append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
-append t "xcpi up upb dn dnb cp_en preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
-append t "xcpp up upb dn dnb cp_en icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
+append t "xcpi up upb dn dnb preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
+append t "xcpp up upb dn dnb icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
 append t "xlf vint vprop vref vdd 0 loop_filter\n"
 append t "xvmon vint vlow vhigh vdd 0 vmon\n"
 append t "Clow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\n"
@@ -205,9 +241,10 @@ append t "Cx x 0 1\nRx x 0 1e12\n"
 set phase "6.283185307179586*($FREF*time + v(x))"
 append t "Bfb fbs 0 V = v(held)*$vdd + (1 - v(held))*$vdd*0.5*(1 + tanh($gain*sin($phase)))\n"
 append t "Rfb fbs fb 50\nCfb fb 0 5f\n"
+}
 
 set edges_vectors {v(ref) v(fb) v(up) v(dn) v(phase_ok)}
-set slow_vectors {v(vint) v(vprop) v(vref) v(vpreset) v(x) v(fosc) v(vlow) v(vhigh)}
+set slow_vectors [expr {$core ? {v(vint) v(vprop) v(vlow) v(vhigh)} : {v(vint) v(vprop) v(vref) v(vpreset) v(x) v(fosc) v(vlow) v(vhigh)}}]
 set pin_vectors [concat {v(rst_n)} [lmap p $pins_out {string cat v( $p )}]]
 append t "\n.save [join [concat $edges_vectors $slow_vectors $pin_vectors]]\n"
 append t ".option method=trap klu bypass=0\n"
@@ -280,7 +317,7 @@ puts "cosim_pin_samples = [dict get $pin samples]"
 
 # Judge the lock: pulses both ways every cycle, no slip, vint settled
 if {[dict get $pin locked]} {
-    foreach k {lock_time_us lock_late lock_losses locked_us band_at_lock icpi_at_lock icpp_at_lock p_at_lock s_at_lock state_at_lock} {
+    foreach k {lock_time_us lock_late lock_losses locked_us acquire_start_us acquire_us band_at_lock icpi_at_lock icpp_at_lock p_at_lock s_at_lock state_at_lock} {
         if {![dict exists $pin $k]} { fail "meas.cosim printed no $k" }
     }
     if {[dict get $pin lock_late]} {
@@ -316,6 +353,8 @@ if {[dict get $pin locked]} {
     ]]
     set cycles [dict get $m rf edges]
     puts "cosim_lock_time_us = [dict get $pin lock_time_us]"
+    puts "cosim_acquire_start_us = [dict get $pin acquire_start_us]"
+    puts "cosim_acquire_us = [dict get $pin acquire_us]"
     puts "cosim_lock_losses = [dict get $pin lock_losses]"
     puts "cosim_locked_us = [dict get $pin locked_us]"
     puts "cosim_judged_cycles = $cycles"

@@ -65,19 +65,30 @@
 #                    the lowest code the controller's trim takes
 #   pfd_cp_power_uw  supply power of the PFD and both pumps (their bias branches
 #                    included, the bias cell on a supply of its own) over that cycle
-#   cpi_leak_na      DC: largest current out of or into the idle cp_int (enabled
-#                    at code 9, up and dn off, preset off) over vout = 0.40 .. vdd - 0.40 V
+#   cpi_leak_na      DC: largest current out of or into the idle cp_int (at code 9,
+#                    up and dn off, preset off) over vout = 0.40 .. vdd - 0.40 V
 #   cpi_leak_ps      the same as ps of a 25 ns reference cycle at its code-9 current
 #   cpi_preset_ns    transient: time for preset to bring vint (C_I) from 0.40 V
 #                    and from vdd - 0.40 V to within 10 mV of vpreset, the slower
-#   cpi_on_ns, cpp_on_ns
-#                    transient: time from en's rise until each pump, up held on at
-#                    code 9 into vout held at vdd/2, gives 90 % of its settled
-#                    current; the pumps' mirrors are gated by en, so this is the
-#                    delay between ACQUIRE's start and the pumps' full current
-#   cpp_on_min_ua    the least current cp_prop gives over that turn-on (negative:
-#                    it sinks while its mirrors start)
+#   cpi_up_on_ns, cpi_dn_on_ns, cpp_up_on_ns, cpp_dn_on_ns
+#                    transient: time from the first phase detector edge after the
+#                    pfd's en (cp_en) rises until each side of each pump, up (or dn)
+#                    then held on at code 15 into vout held at vdd/2, gives 90 % of
+#                    its settled current: the delay between ACQUIRE's first phase
+#                    comparison and that side's full current
+#   pump_on_ns       the largest of those four
+#   cpp_on_min_ua    the least current cp_prop gives with up held on from en's rise
+#                    (negative: it sinks)
 source [file join [pwd] benches cputime.tcl]
+
+# tclsh benches/cpfilter.tcl [--turn-on]: with --turn-on, the turn-on deck alone
+set turn_on_only 0
+if {$argv eq "--turn-on"} {
+    set turn_on_only 1
+} elseif {[llength $argv] != 0} {
+    puts stderr "cpfilter: usage: tclsh benches/cpfilter.tcl \[--turn-on\]"
+    exit 2
+}
 
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($v)] || $::env($v) eq ""} {
@@ -172,10 +183,93 @@ proc fig {name value fmt} {
 
 set common "* cpfilter\n.include $header\n.include $cells\n"
 
+# Supplies of the transient decks: the cells' vdd, the bias cells' vddb, and vpreset
+set rails {
+.option method=trap
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vss vss 0 0
+Vpre vpre 0 {vdd/2}
+}
+
 # One bias cell, enabled, on the supply vddb: its pump sinks into the nodes given,
 # its vtoi sink into the third node (vddb when unused), band_dac's sink to vddb.
 proc bias_inst {name cpi cpp {vtoi vddb}} {
     return "X$name vddb 0 $cpi $cpp $vtoi vddb vref_$name vpre_$name vddb 0 bias\n"
+}
+
+# ---------------------------------------------------------------- transient: turn-on
+# Each pump twice at code 15, the largest code: once driven up by a pfd whose ref rises and
+# whose fb stays low (the pump's source), once driven dn by a pfd whose fb rises and whose
+# ref stays low (its sink). The bias cells are enabled from the start, as bias_en is long
+# high when cp_en rises at ACQUIRE; the up-driven pair shares one bias cell and the
+# dn-driven pair another, each pump on a sink of its own. Both pfds' en (cp_en) rises at
+# 20 ns and the first edge comes at 21 ns. Each output is held at vdd/2 through an ammeter;
+# a side is on when its current first reaches 90 % of its mean over the last 200 ns of 1.5 us,
+# timed from the edge.
+set on $common
+append on [bias_inst bu icpiu icppu]
+append on [bias_inst bd icpid icppd]
+append on $rails
+append on {
+Ven en 0 PWL(0 0 20n 0 20.05n {vdd})
+Vedge edge 0 PWL(0 0 21n 0 21.05n {vdd})
+Vo vo 0 {vdd/2}
+Xfu edge vss en upu upbu dnu dnbu vdd vss pfd
+Xfd vss edge en upd upbd dnd dnbd vdd vss pfd
+Xiu upu upbu dnu dnbu vss vpre vdd vdd vdd vdd icpiu oiu vdd vss cp_int
+Xpu upu upbu dnu dnbu vdd vdd vdd vdd icppu opu vdd vss cp_prop
+Xid upd upbd dnd dnbd vss vpre vdd vdd vdd vdd icpid oid vdd vss cp_int
+Xpd upd upbd dnd dnbd vdd vdd vdd vdd icppd opd vdd vss cp_prop
+Vmiu vo oiu 0
+Vmpu vo opu 0
+Vmid vo oid 0
+Vmpd vo opd 0
+.control
+tran 0.05n 1.5u
+let iiu = 0 - i(vmiu)
+let ipu = 0 - i(vmpu)
+let iid = i(vmid)
+let ipd = i(vmpd)
+meas tran iiu_end avg iiu from=1.3u to=1.5u
+meas tran ipu_end avg ipu from=1.3u to=1.5u
+meas tran iid_end avg iid from=1.3u to=1.5u
+meas tran ipd_end avg ipd from=1.3u to=1.5u
+let thiu = 0.9 * iiu_end
+let thpu = 0.9 * ipu_end
+let thid = 0.9 * iid_end
+let thpd = 0.9 * ipd_end
+meas tran tiu90 when iiu=thiu rise=1
+meas tran tpu90 when ipu=thpu rise=1
+meas tran tid90 when iid=thid rise=1
+meas tran tpd90 when ipd=thpd rise=1
+meas tran ipu_min min ipu from=20n to=1.5u
+.endc
+.end
+}
+set out [run_deck cpfilter_on $on]
+foreach k {iiu_end ipu_end iid_end ipd_end tiu90 tpu90 tid90 tpd90 ipu_min} { set $k [measure $out $k] }
+foreach k {iiu_end ipu_end iid_end ipd_end} {
+    if {[set $k] <= 0} { fail "turn-on: settled current $k [set $k] A is not positive" }
+}
+foreach {side t} [list iu $tiu90 pu $tpu90 id $tid90 pd $tpd90] {
+    set on_ns($side) [expr {($t - 21e-9) * 1e9}]
+}
+set on_min $ipu_min
+
+proc turn_on_figures {} {
+    global on_ns on_min
+    fig cpi_up_on_ns $on_ns(iu) %.1f
+    fig cpi_dn_on_ns $on_ns(id) %.1f
+    fig cpp_up_on_ns $on_ns(pu) %.1f
+    fig cpp_dn_on_ns $on_ns(pd) %.1f
+    fig pump_on_ns [tcl::mathfunc::max $on_ns(iu) $on_ns(id) $on_ns(pu) $on_ns(pd)] %.1f
+    fig cpp_on_min_ua [expr {$on_min * 1e6}] %.3f
+}
+if {$turn_on_only} {
+    turn_on_figures
+    puts [format "cpu_min = %.2f" [cpu_minutes]]
+    exit 0
 }
 
 # ---------------------------------------------------------------- .ac: vprop pole
@@ -193,14 +287,14 @@ vddb vddb 0 {vdd}
 vss vss 0 0
 Vref vref 0 {vdd/2}
 Vint vint 0 {vdd/2}
-* (a) cp_prop at code 9, enabled, both currents steered to its dummy node
-Xpa vss vdd vss vdd vdd vdd vss vss vdd iba vpa vdd vss cp_prop
+* (a) cp_prop at code 9, both currents steered to its dummy node
+Xpa vss vdd vss vdd vdd vss vss vdd iba vpa vdd vss cp_prop
 Xfa vint vpa vref vdd vss loop_filter
 Cvtoi vpa vss 50f
 * unit test current into vprop: v(vprop) is the impedance
 Iaca vss vpa DC 0 AC 1
 * (b) the same with vtoi's input
-Xpb vss vdd vss vdd vdd vdd vss vss vdd ibb vpb vdd vss cp_prop
+Xpb vss vdd vss vdd vdd vss vss vdd ibb vpb vdd vss cp_prop
 Xfb vint vpb vref vdd vss loop_filter
 Vring iring 0 1.0
 Xvb vint vpb vref ibv vss vss iring vdd vss vtoi
@@ -239,7 +333,7 @@ set cvtoi_ff [expr {50.0 + 1e3 * ($cv_pf - $cv50_pf)}]
 
 # ---------------------------------------------------------------- DC: mismatch
 # One instance of each pump with up held on and one with dn held on, plus an
-# idle cp_int (enabled at code 9, up and dn off, preset off: its output current
+# idle cp_int (at code 9, up and dn off, preset off: its output current
 # is leakage). All outputs sit on one swept source vo through 0 V ammeters. The
 # code bits come from E-sources set by `alter` between sweeps, one sweep and one
 # data file per code (see the note on the pumps bench's run time: 33 instances
@@ -272,15 +366,15 @@ Eb3 b3 0 s3 0 {vdd}
 Eb2 b2 0 s2 0 {vdd}
 Eb1 b1 0 s1 0 {vdd}
 Eb0 b0 0 s0 0 {vdd}
-Xiu vdd vss vss vdd vdd vss vpre b3 b2 b1 b0 ibiu oiu vdd vss cp_int
+Xiu vdd vss vss vdd vss vpre b3 b2 b1 b0 ibiu oiu vdd vss cp_int
 Viu vo oiu 0
-Xid vss vdd vdd vss vdd vss vpre b3 b2 b1 b0 ibid oid vdd vss cp_int
+Xid vss vdd vdd vss vss vpre b3 b2 b1 b0 ibid oid vdd vss cp_int
 Vid vo oid 0
-Xpu vdd vss vss vdd vdd b3 b2 b1 b0 ibpu opu vdd vss cp_prop
+Xpu vdd vss vss vdd b3 b2 b1 b0 ibpu opu vdd vss cp_prop
 Vpu vo opu 0
-Xpd vss vdd vdd vss vdd b3 b2 b1 b0 ibpd opd vdd vss cp_prop
+Xpd vss vdd vdd vss b3 b2 b1 b0 ibpd opd vdd vss cp_prop
 Vpd vo opd 0
-XiL vss vdd vss vdd vdd vss vpre vdd vss vss vdd ibL oL vdd vss cp_int
+XiL vss vdd vss vdd vss vpre vdd vss vss vdd ibL oL vdd vss cp_int
 ViL vo oL 0
 .control
 set wr_singlescale
@@ -389,16 +483,12 @@ set leak_ps [expr {$leak * 25e-9 / $iavg(i) * 1e12}]
 set pr $common
 append pr [bias_inst ba ia vddb]
 append pr [bias_inst bb ib vddb]
+append pr $rails
 append pr {
-.option method=trap
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-vss vss 0 0
-Vpre vpre 0 {vdd/2}
 Vref vref 0 {vdd/2}
 Vpr preset 0 PWL(0 0 1n 0 1.05n {vdd})
-Xa vss vdd vss vdd vdd preset vpre vdd vss vss vdd ia vinta vdd vss cp_int
-Xb vss vdd vss vdd vdd preset vpre vdd vss vss vdd ib vintb vdd vss cp_int
+Xa vss vdd vss vdd preset vpre vdd vss vss vdd ia vinta vdd vss cp_int
+Xb vss vdd vss vdd preset vpre vdd vss vss vdd ib vintb vdd vss cp_int
 Xfa vinta vpa vref vdd vss loop_filter
 Xfb vintb vpb vref vdd vss loop_filter
 .ic v(vinta)=0.40 v(vintb)={vdd-0.40}
@@ -461,10 +551,10 @@ Vref ref 0 [pwl $refe]
 Vfb fb 0 [pwl $fbe]
 Vpre vpre 0 {vdd/2}
 Vvref vref 0 {vdd/2}
-Xpfd ref fb up upb dn dnb vdd vss pfd
-* code $code, enabled, preset off
-Xi up upb dn dnb vdd vss vpre $bits ibi vinti vdd vss cp_int
-Xp up upb dn dnb vdd $bits ibp vpropi vdd vss cp_prop
+Xpfd ref fb vdd up upb dn dnb vdd vss pfd
+* code $code, preset off
+Xi up upb dn dnb vss vpre $bits ibi vinti vdd vss cp_int
+Xp up upb dn dnb $bits ibp vpropi vdd vss cp_prop
 Xf vint vprop vref vdd vss loop_filter
 Cvtoi vprop vss 50f
 * the pumps' outputs are held by 0 V ammeters on held filter nodes
@@ -544,50 +634,6 @@ foreach tag {lo mid hi} {
 set power [expr {-$ivdd * $vddv * 1e6}]
 
 
-# ---------------------------------------------------------------- transient: turn-on
-# Both pumps at code 9 with up held on and dn off, their bias cells enabled from the
-# start; en rises at 20 ns, as cp_en does at ACQUIRE. Each output is held at vdd/2 through
-# an ammeter; a pump is on when its current first reaches 90 % of its mean over the last
-# 200 ns of 1.5 us.
-set on $common
-append on [bias_inst bi icpo vddb]
-append on [bias_inst bp vddb icpo2]
-append on {
-.option method=trap
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-vss vss 0 0
-Vpre vpre 0 {vdd/2}
-Ven en 0 PWL(0 0 20n 0 20.1n {vdd})
-Vup up 0 {vdd}
-Vupb upb 0 0
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-Vo vo 0 {vdd/2}
-Xi up upb dn dnb en vss vpre vdd vss vss vdd icpo oi vdd vss cp_int
-Xp up upb dn dnb en vdd vss vss vdd icpo2 op vdd vss cp_prop
-Vmi vo oi 0
-Vmp vo op 0
-.control
-tran 0.2n 1.5u
-let ii = 0 - i(vmi)
-let ip = 0 - i(vmp)
-meas tran ii_end avg ii from=1.3u to=1.5u
-meas tran ip_end avg ip from=1.3u to=1.5u
-let thi = 0.9 * ii_end
-let thp = 0.9 * ip_end
-meas tran ti90 when ii=thi rise=1
-meas tran tp90 when ip=thp rise=1
-meas tran ip_min min ip from=20n to=1.5u
-.endc
-.end
-}
-set out [run_deck cpfilter_on $on]
-foreach k {ii_end ip_end ti90 tp90 ip_min} { set $k [measure $out $k] }
-if {$ii_end <= 0 || $ip_end <= 0} { fail "turn-on: settled currents $ii_end and $ip_end A, not both positive" }
-set on_ns(i) [expr {($ti90 - 20e-9) * 1e9}]
-set on_ns(p) [expr {($tp90 - 20e-9) * 1e9}]
-set on_min $ip_min
 
 fig vprop_pole_mhz $pole_mhz %.3f
 fig vprop_pole_floor_mhz $pole_floor_mhz %.3g
@@ -626,7 +672,5 @@ fig pfd_cp_power_uw $power %.1f
 fig cpi_leak_na [expr {$leak * 1e9}] %.3f
 fig cpi_leak_ps $leak_ps %.3f
 fig cpi_preset_ns $preset_ns %.1f
-fig cpi_on_ns $on_ns(i) %.1f
-fig cpp_on_ns $on_ns(p) %.1f
-fig cpp_on_min_ua [expr {$on_min * 1e6}] %.3f
+turn_on_figures
 puts [format "cpu_min = %.2f" [cpu_minutes]]

@@ -119,7 +119,7 @@ proc copy {tag offsets} {
         append text [mos XPd_$net $net $source vdd vdd pfet 2.0 0.15]
         append text [mos XNd_$net $net $source 0 0 nfet 1.0 0.15]
     }
-    append text "Xpfd_$tag ref_$tag fb_$tag up_$tag upb_$tag dn_$tag dnb_$tag vdd 0 pfd\n"
+    append text "Xpfd_$tag ref_$tag fb_$tag vdd up_$tag upb_$tag dn_$tag dnb_$tag vdd 0 pfd\n"
 
     # Load each pfd output with both pumps' switch gates
     foreach net [list up_$tag upb_$tag] {

@@ -360,10 +360,10 @@ proc core_name {n} { return xpll.[string map {xvtoi. xvco.xvtoi. xdac. xvco.xdac
 # with their output on vring
 proc loop_cells {} {
     set t "xbias en boost iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
-    append t "xpfd ref fb up upb dn dnb vdd 0 pfd\n"
+    append t "xpfd ref fb cp_en up upb dn dnb vdd 0 pfd\n"
     append t "xlock ref up dn phase_ok vdd 0 lockdet\n"
-    append t "xcpi up upb dn dnb cp_en preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
-    append t "xcpp up upb dn dnb cp_en icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
+    append t "xcpi up upb dn dnb preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd 0 cp_int\n"
+    append t "xcpp up upb dn dnb icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd 0 cp_prop\n"
     append t "xlf vint vprop vref vdd 0 loop_filter\n"
     append t "xvmon vint vlow vhigh vdd 0 vmon\n"
     append t "xvtoi vint vprop vref iref_vtoi fast boost vring vdd 0 vtoi\n"

@@ -87,9 +87,9 @@ proc ::startup::deck {name band tstop step} {
     append t "xbias en boost icpi icpp ivtoi_b idac vref vpre vdd 0 bias\nVcpp vdd icpp 0\n"
     append t "* vtoi's reference current, which marks the oscillator on\nVmv ivtoi ivtoi_b 0\n"
     append t "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
-    append t "Vcpen cpen 0 0\nVpreset preset 0 {vdd}\n"
+    append t "Vpreset preset 0 {vdd}\n"
     append t "Vic3 icode3 0 0\nVic2 icode2 0 {vdd}\nVic1 icode1 0 {vdd}\nVic0 icode0 0 0\n"
-    append t "xcpi up upb dn dnb cpen preset vpre icode3 icode2 icode1 icode0 icpi vint vdd 0 cp_int\n"
+    append t "xcpi up upb dn dnb preset vpre icode3 icode2 icode1 icode0 icpi vint vdd 0 cp_int\n"
     append t "xfilter vint vprop vref vdd 0 loop_filter\n"
     append t "xmon vint vlow vhigh vdd 0 vmon\nClow vlow 0 5f\nChigh vhigh 0 5f\n"
 

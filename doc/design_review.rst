@@ -139,7 +139,8 @@ meaning only.
      - Bench ``logic`` sweeps fb's phase in 8 steps for writes of N in LOCKED, SEARCH and
        ACQUIRE: no period other than the old or new N and no change of P or S with hold
        low (``signoff sim`` on 87869c6). The pump codes now load at the search's end with
-       cp_en low, never under a running pump. The co-simulation runs no write of N.
+       cp_en low, never under a running pump. The co-simulations write N only in BIAS
+       (bench ``coldstart``) or not at all (bench ``logic``).
    * - R19
      - The plan's pump currents put the −3 dB bandwidth at its limit.
      - medium
@@ -313,11 +314,11 @@ meaning only.
        clamp and the pumps' compliance and is compared with the co-simulation.
      - Bench ``logic``'s case quiet_mid_window passes (flag 34 cycles after the quiet start).
        The model's cold start takes vtoi's proportional clamp and the pumps' compliance from
-       bench model's decks, and bench cpfilter prints the pumps' turn-on (73 and 287 ns at
-       tt). Against the co-simulation at tt (N = 30 in the CI run of 792a43c, N = 20 and 23
-       outside CI) the model flags 14 to 64 edges early, the pumps' turn-on being one cause
-       (record coldstart-cosim, note on the model against the co-simulation); the
-       co-simulation at ss did not run; listed.
+       bench model's decks. Against the co-simulation at tt (N = 30 in the CI run of 792a43c,
+       N = 20 and 23 outside CI) the model flagged 14 to 64 edges early, the pumps' turn-on
+       being one cause, since mended (R52; record coldstart-cosim, note on the model against
+       the co-simulation); bench ``coldstart`` now co-simulates N = 20 at tt, ss and ff;
+       listed.
    * - R39
      - A tied count kept the farther band.
      - medium
@@ -425,3 +426,9 @@ meaning only.
      - Bench ``prescaler_top`` at ss_passives_low (``signoff sim`` of
        ``signoff/crossings.toml`` on 10b96ab): no wrong period, margin −11.6 ps; outside CI
        (``crossings.search_margin``).
+   * - R52
+     - Pumps' sinks took up to 2.07 µs to turn on after cp_en (ss); the transistor loop
+       flagged lock at 8.10 µs.
+     - medium
+     - Legs follow the code alone; cp_en holds the pfd in reset.
+     - Rows ``pump_on`` (five corners) and ``lock_time_cosim`` (tt, ss, ff).

@@ -98,6 +98,14 @@ def figures(traces, ref, release, vdd, lock_max):
         lock_time = t_rise - release
         out += [("lock_time_us", lock_time * 1e6), ("lock_late", int(lock_time > lock_max)),
                 ("lock_losses", losses), ("locked_us", (t_end - t_rise) * 1e6)]
+        # ACQUIRE's span: from cp_en's last rise before the flag to the flag
+        t_en, v_en = traces.get("cp_en")
+        en_rises = edges(t_en, v_en, level, True)
+        en_rises = en_rises[(en_rises >= release) & (en_rises < t_rise)]
+        if len(en_rises) == 0:
+            raise MeasError("the lock flag rose with no rise of cp_en before it")
+        out += [("acquire_start_us", (float(en_rises[-1]) - release) * 1e6),
+                ("acquire_us", (t_rise - float(en_rises[-1])) * 1e6)]
         at = falls[falls > t_rise]
         if len(at) == 0:
             raise MeasError("no reference fall after the lock flag rose")

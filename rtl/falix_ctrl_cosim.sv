@@ -2,9 +2,13 @@
 
 // vlnggen orders the ports of the shared object by its own rule, so the controller is seen
 // through one input vector and one output vector. Bit 0 of each vector is its last element
-// on the d_cosim instance line. Register writes are tied off and the status register is
-// read, so the state and the loss bit come out beside the core pins.
-module falix_ctrl_cosim (
+// on the d_cosim instance line. The status register is read, so the state and the loss bit
+// come out beside the core pins. With N_WRITE = 0 no register is written and N stays at its
+// reset value; any other value is written to N on the fourth rising edge of clk_ref after
+// rst_n rises, in BIAS, as firmware would (the bench sets it with Verilator's -G).
+module falix_ctrl_cosim #(
+  parameter int N_WRITE = 0
+) (
   input  logic [5:0]  pins_in,
   output logic [27:0] pins_out
 );
@@ -18,12 +22,23 @@ module falix_ctrl_cosim (
 
   assign {clk_ref, rst_n, fb, phase_ok, vlow, vhigh} = pins_in;
 
+  // One write of N, or none
+  logic [2:0] since_reset;
+  logic       wr_en;
+  logic [1:0] addr;
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n)                 since_reset <= '0;
+    else if (since_reset != 3'd7) since_reset <= since_reset + 3'd1;
+  end
+  assign wr_en = N_WRITE != 0 && since_reset == 3'd3;
+  assign addr  = wr_en ? falix_pkg::ADDR_N : falix_pkg::ADDR_STATUS;
+
   falix_ctrl ctrl (
     .clk_ref  (clk_ref),
     .rst_n    (rst_n),
-    .wr_en    (1'b0),
-    .addr     (2'd3),
-    .wdata    (8'd0),
+    .wr_en    (wr_en),
+    .addr     (addr),
+    .wdata    (8'(N_WRITE)),
     .rdata    (rdata),
     .lock     (lock),
     .bias_en  (bias_en),

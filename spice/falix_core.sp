@@ -5,15 +5,15 @@
 * reference currents, vref and vpreset
 xbias bias_en boost iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd vss bias
 
-* phase detector and lock window
-xpfd ref fb up upb dn dnb vdd vss pfd
+* phase detector and lock window; cp_en low holds the phase detector in reset, so both
+* pumps keep their currents in their dummy nodes and vprop rests at vref during the band
+* search, while the pumps' mirrors stay biased for the release
+xpfd ref fb cp_en up upb dn dnb vdd vss pfd
 xlock ref up dn phase_ok vdd vss lockdet
 
-* pumps and loop filter
-* cp_en low stops both pumps, so vprop rests at vref during the band search; preset
-* holds vint at vpreset.
-xcpi up upb dn dnb cp_en preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd vss cp_int
-xcpp up upb dn dnb cp_en icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd vss cp_prop
+* pumps and loop filter; preset holds vint at vpreset
+xcpi up upb dn dnb preset vpreset icpi3 icpi2 icpi1 icpi0 iref_cpi vint vdd vss cp_int
+xcpp up upb dn dnb icpp3 icpp2 icpp1 icpp0 iref_cpp vprop vdd vss cp_prop
 xlf vint vprop vref vdd vss loop_filter
 
 * oscillator and window flags

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {pfd: tri-state phase-frequency detector. Two resettable flip-flops with D = 1 (single-phase dynamic: MP1..MN4 per side)
-and a NAND reset: up rises on ref's rising edge, dn on fb's. When both are high, R0 and the reset driver D0 clear both flops.
+and an AND-OR-invert reset: up rises on ref's rising edge, dn on fb's. When both are high, R0 and the reset driver D0 clear both flops.
+en low (cp_en, low until ACQUIRE) holds both flops in reset, so the pumps keep their currents in their dummy nodes until then.
 The reset loop (u1 or d1, R0, D0, x, y, u1) is the delay: it keeps both outputs high 150..300 ps each cycle at every corner,
 so there is no dead zone; the loop's devices are sized for that width, not for speed (cpfilter bench: pfd_reset_min_ps, pfd_reset_max_ps).
 Outputs: from the split point u7 (d7), upb (dnb) goes through I3 and I5, up (dn) through the pass gate and I4, two stages each;
@@ -13,6 +14,7 @@ a cross-coupled pair aligns each output with its complement for the current-stee
 The output drivers are strong because the pumps' net charge per cycle grows with slow edges at their switch gates.} 0 -570 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -240 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} 0 -210 0 0 {name=p2 lab=fb}
+C {devices/ipin.sym} 0 -195 0 0 {name=p9 lab=en}
 C {devices/opin.sym} 0 -180 0 0 {name=p3 lab=up}
 C {devices/opin.sym} 0 -150 0 0 {name=p4 lab=upb}
 C {devices/opin.sym} 0 -120 0 0 {name=p5 lab=dn}
@@ -332,13 +334,13 @@ C {devices/lab_pin.sym} 640 2010 0 0 {name=l207 lab=vss}
 C {devices/lab_pin.sym} 640 1980 0 0 {name=l208 lab=vss}
 T {other half of the cross-coupled pair} 680 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2200 0 0 {name=MPaR0 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 2170 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 220 2170 0 0 {name=l209 lab=p_r0}
 C {devices/lab_pin.sym} 180 2200 0 0 {name=l210 lab=u1}
 C {devices/lab_pin.sym} 220 2230 0 0 {name=l211 lab=r0}
 C {devices/lab_pin.sym} 220 2200 0 0 {name=l212 lab=vdd}
 T {both outputs high: start the reset} 260 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 2200 0 0 {name=MPbR0 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 2170 0 0 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 640 2170 0 0 {name=l213 lab=p_r0}
 C {devices/lab_pin.sym} 600 2200 0 0 {name=l214 lab=d1}
 C {devices/lab_pin.sym} 640 2230 0 0 {name=l215 lab=r0}
 C {devices/lab_pin.sym} 640 2200 0 0 {name=l216 lab=vdd}
@@ -483,3 +485,39 @@ C {devices/capa.sym} 1880 3940 0 0 {name=Cw_yu value=4f m=1}
 C {devices/lab_pin.sym} 1880 3910 0 0 {name=l289 lab=yu}
 C {devices/lab_pin.sym} 1880 3970 0 0 {name=l290 lab=vss}
 T {wire load: 4 terminals} 1900 3980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2420 0 0 {name=MPER0 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2390 0 0 {name=l3001 lab=vdd}
+C {devices/lab_pin.sym} 1020 2420 0 0 {name=l3002 lab=enb}
+C {devices/lab_pin.sym} 1060 2450 0 0 {name=l3003 lab=p_r0}
+C {devices/lab_pin.sym} 1060 2420 0 0 {name=l3004 lab=vdd}
+T {enable's series pmos over the R0 pair; twice their width, so the reset's end moves little} 1100 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2420 0 0 {name=MNER0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 2390 0 0 {name=l3005 lab=r0}
+C {devices/lab_pin.sym} 1440 2420 0 0 {name=l3006 lab=enb}
+C {devices/lab_pin.sym} 1480 2450 0 0 {name=l3007 lab=vss}
+C {devices/lab_pin.sym} 1480 2420 0 0 {name=l3008 lab=vss}
+T {en low: r0 low, rst high, both flops held in reset; minimum, static, so it loads r0 little and the reset width stays} 1520 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 2420 0 0 {name=MPEN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 2390 0 0 {name=l3009 lab=vdd}
+C {devices/lab_pin.sym} 1860 2420 0 0 {name=l3010 lab=en}
+C {devices/lab_pin.sym} 1900 2450 0 0 {name=l3011 lab=enb}
+C {devices/lab_pin.sym} 1900 2420 0 0 {name=l3012 lab=vdd}
+T {enb = not en; minimum, static} 1940 2410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2420 0 0 {name=MNEN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2390 0 0 {name=l3013 lab=enb}
+C {devices/lab_pin.sym} 2280 2420 0 0 {name=l3014 lab=en}
+C {devices/lab_pin.sym} 2320 2450 0 0 {name=l3015 lab=vss}
+C {devices/lab_pin.sym} 2320 2420 0 0 {name=l3016 lab=vss}
+T {enb = not en; minimum, static} 2360 2410 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1040 4600 0 0 {name=Cw_en value=3f m=1}
+C {devices/lab_pin.sym} 1040 4570 0 0 {name=l3017 lab=en}
+C {devices/lab_pin.sym} 1040 4630 0 0 {name=l3018 lab=vss}
+T {wire load: 3 terminals} 1060 4640 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1460 4600 0 0 {name=Cw_enb value=5f m=1}
+C {devices/lab_pin.sym} 1460 4570 0 0 {name=l3019 lab=enb}
+C {devices/lab_pin.sym} 1460 4630 0 0 {name=l3020 lab=vss}
+T {wire load: 5 terminals} 1480 4640 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1880 4600 0 0 {name=Cw_p_r0 value=3f m=1}
+C {devices/lab_pin.sym} 1880 4570 0 0 {name=l3021 lab=p_r0}
+C {devices/lab_pin.sym} 1880 4630 0 0 {name=l3022 lab=vss}
+T {wire load: 3 terminals} 1900 4640 0 0 0.15 0.15 {}

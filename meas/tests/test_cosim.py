@@ -21,12 +21,13 @@ def bus_columns(t, name_bits, value):
     return {n: const(t, (value >> (len(name_bits) - 1 - i)) & 1) for i, n in enumerate(name_bits)}
 
 
-def pins(t, lock_rises, lock_falls, values, changes=None):
+def pins(t, lock_rises, lock_falls, values, changes=None, cp_en_rises=(0.3e-6,), cp_en_falls=()):
     """Every pin of the wrapper: buses held at values, from changes[bus] = (time, new value) on."""
     cols = {"ref": pwl_wave(t, 10e-9 + np.arange(80) * T_REF, 22.5e-9 + np.arange(80) * T_REF),
             "lock": pwl_wave(t, lock_rises, lock_falls)}
-    for n in ["bias_en", "fast", "boost", "cp_en", "preset", "hold", "loss"]:
+    for n in ["bias_en", "fast", "boost", "preset", "hold", "loss"]:
         cols[n] = const(t, 0)
+    cols["cp_en"] = pwl_wave(t, list(cp_en_rises), list(cp_en_falls))
     for bus, names in BUSES.items():
         cols.update(bus_columns(t, names, values[bus]))
         if changes and bus in changes:
@@ -57,6 +58,8 @@ def test_lock_time_and_no_loss(tmp_path, grid):
     assert out["lock_time_us"] == pytest.approx(1.14, abs=1e-6)
     assert out["lock_losses"] == 0 and out["lock_late"] == 0
     assert out["locked_us"] == pytest.approx(0.8, abs=1e-6)
+    assert out["acquire_start_us"] == pytest.approx(0.24, abs=1e-6)
+    assert out["acquire_us"] == pytest.approx(0.9, abs=1e-6)
     assert out["unknown_samples"] == 0
     assert out["samples"] == 78
     for bus, value in VALUES.items():
@@ -135,3 +138,19 @@ def test_cli_prints_figures(tmp_path, grid, capsys):
     assert main([str(path)] + args) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "lock_losses = 1" in lines and "state_end = 4" in lines
+
+
+def test_acquire_from_the_last_enable(tmp_path, grid):
+    """A search sent back by a loss: ACQUIRE counts from cp_en's second rise."""
+    path = tmp_path / "pins.txt"
+    write_wrdata(path, grid, pins(grid, [1.5e-6], [], VALUES, cp_en_rises=[0.3e-6, 0.9e-6], cp_en_falls=[0.6e-6]))
+    out = as_dict(figures(read_wrdata(str(path)), "ref", RELEASE, VDD, 8e-6))
+    assert out["acquire_start_us"] == pytest.approx(0.84, abs=1e-6)
+    assert out["acquire_us"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_lock_with_no_enable_is_an_error(tmp_path, grid):
+    path = tmp_path / "pins.txt"
+    write_wrdata(path, grid, pins(grid, [1.5e-6], [], VALUES, cp_en_rises=[]))
+    with pytest.raises(MeasError):
+        figures(read_wrdata(str(path)), "ref", RELEASE, VDD, 8e-6)

@@ -20,7 +20,7 @@ The core pins match `falix_core`'s controller ports.
 | bias_en | out | bias cell enable |
 | fast | out | bypass of vtoi's and band_dac's gate filters, high for FAST_CYCLES from bias_en's rise |
 | boost | out | four times the reference currents into larger diode banks, high for BOOST_CYCLES from bias_en's rise |
-| cp_en | out | enable of both pumps |
+| cp_en | out | releases the loop: while it is low the phase detector is held in reset, so neither pump acts |
 | preset | out | holds vint at vpreset |
 | band[2:0] | out | oscillator band |
 | icpi[3:0], icpp[3:0] | out | integral and proportional pump codes, 6 + code units of current each |

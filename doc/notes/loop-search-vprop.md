@@ -15,10 +15,9 @@ Cause: cp_prop passes current into vprop while up is high although cp_en is low.
 is off by up to the search error, so its pulses can last most of a reference period, and
 vprop moves by tens of mV instead of staying at vref within a few mV.
 
-Fix: not made here. cp_prop's enable must stop the up and down currents themselves, not
-only their bias, so that no charge reaches vprop with cp_en low. The search deck's figure
-stays in bench `loop` to judge the fix; its window should then also hold a long PFD
-pulse, because the last 20 ns of the present deck hold a pulse of only 6 ns.
+Fix: cp_en now holds the phase detector in reset, so neither pump sees an up or dn pulse
+while it is low and no charge reaches vprop in the search (note on the pumps' turn-on).
+The search deck's figure stays in bench `loop`.
 
 The ring in the same deck had not reached its band's frequency at ss: over the last
 20 ns it ran at 1143.0 MHz, where the osclib decks give 1182.1 MHz at vpreset on band 7,
