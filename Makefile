@@ -18,7 +18,7 @@ MEAS_LIMIT    ?= 180
 SIGNOFF_LIMIT ?= 5700
 DRAWN_LIMIT   ?= 600
 
-.PHONY: all netlist gds layout layoutplot loop osc prescaler lockdet cpfilter model startup logic lockplot test test-meas signoff signoff-drawn clean
+.PHONY: all netlist gds layout layoutplot loop osc prescaler lockdet cpfilter coldstart coldstart-core model startup logic lockplot test test-meas signoff signoff-drawn clean
 # Later issues add: sweeps datasheet
 
 all: netlist
@@ -49,14 +49,15 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@if grep -Eq '(^| )net[0-9]+( |$$)' $@; then echo "$@: unconnected pin (auto-named net)"; grep -En '(^| )net[0-9]+( |$$)' $@; rm -f $@; exit 1; fi
 
-# Whole-transistor settling run, outside CI
-loop: netlist
+# Whole-transistor settling run, outside CI; benches that hold the prescaler simulate its
+# drawn cells, so they need the layouts
+loop: netlist gds
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 
-osc: netlist
+osc: netlist gds
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
-prescaler: netlist
+prescaler: netlist gds
 	signoff sim $(CONFIG) prescaler --corner $(CORNER)
 	signoff sim $(CONFIG) prescaler_top --corner $(CORNER)
 
@@ -66,11 +67,19 @@ lockdet: netlist
 cpfilter: netlist
 	signoff sim $(CONFIG) cpfilter --corner $(CORNER)
 
+# Cold start at N = 20: the controller's co-simulation with the transistor pumps (bench
+# coldstart), and the same with the whole core on transistors (outside CI, about 45 CPU minutes)
+coldstart: netlist
+	signoff sim $(CONFIG) coldstart --corner $(CORNER)
+
+coldstart-core: netlist gds
+	signoff sim $(CONFIG) coldstart_core --corner $(CORNER)
+
 # Bandwidth and margin over N and the control window, from this corner's block decks
-model: netlist
+model: netlist gds
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-startup: netlist
+startup: netlist gds
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
 # Controller: Icarus bench on the tt, ss and ff case files, then its co-simulation with the core at tt; make test runs it through signoff

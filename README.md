@@ -85,12 +85,16 @@ proportional pump and 2.0 to 7.0 µA for the integral pump, 4.98 and 34.6 µA at
 (note on the bandwidth's spread). The lock-time row is the model's cold start from the
 enable to the lock flag with the controller's own parameters (`rtl/falix_pkg.sv`), worst
 over N = 20 to 30 and eight positions of the band comb within a band step. It takes vtoi's
-proportional clamp and the pumps' compliance from the corner's block decks. Against the
-controller's co-simulation at tt, with the same search, band and codes, it flags 15 to 31
-edges early at N = 20 and one to two count windows early at N = 23 and 30 (record
-coldstart-cosim); the pumps' turn-on from en, 73 and 287 ns at tt (bench cpfilter), is one
-cause (note on the model against the co-simulation). The latest co-simulated flag, 7.43 µs
-at N = 20, is inside the limit.
+proportional clamp and the pumps' compliance from the corner's block decks, and takes the
+pumps' full current from ACQUIRE's first edge, as the cells now give it: their legs follow
+the code alone, so their mirrors are biased whenever the bias cell is, and cp_en holds the
+phase detector in reset until ACQUIRE, so each side of each pump gives 90 % of its current
+0.4 to 0.6 ns after the first phase detector edge at code 15 (`pump_on`; note on the pumps'
+turn-on). Beside it, `lock_time_cosim` is the controller's co-simulation of the cold start
+at N = 20, the transistor bias, phase detector, pumps, filter, lockdet and vmon with the
+corner's behavioural ring (bench coldstart). Before the pumps were mended the model flagged
+15 to 31 edges before the co-simulation at N = 20 at tt and one to two count windows before
+it at N = 23 and 30 (record coldstart-cosim); it has not been compared again since.
 
 The supply-pushing row steps the whole supply by 10 mV at the 1.2 GHz point with the loop
 open. vtoi's MPC and band_dac's legs raise the ring's current with vdd, which moves the ring
@@ -290,6 +294,8 @@ Other targets:
 | `make prescaler` | benches prescaler (1000 cycles at 1.2 GHz) and prescaler_top |
 | `make lockdet` | bench lockdet: the lock detector's window |
 | `make cpfilter` | bench cpfilter: pumps, filter and PFD |
+| `make coldstart` | bench coldstart: the controller's co-simulation of the cold start at N = 20 with the transistor pumps and the corner's behavioural ring (tt, ss and ff, whose case files hold the ring) |
+| `make coldstart-core` | the same cold start with the whole falix_core on transistors (bench coldstart_core, outside CI) |
 | `make model` | bench model: the blocks measured at the corner, then bandwidth, margin and crossover over N = 20 to 30, and the cold start's lock time |
 | `make logic` | bench logic: the controller's Icarus bench around a behavioural loop at the tt, ss and ff case files |
 | `make startup` | bench startup: the oscillator from bias_en, and the clock pin's duty and swing |
@@ -307,7 +313,7 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | prescaler_block (`signoff/prescaler.toml`) | the drawn prescaler alone through ring_buf: 1000 output periods at 1.2 GHz with the select stepped and a bypass-off quadrature tail, 250 at 1.15 f_ring_max | 2.5 to 2.9; 4.3 at ff (new) | 3 |
 | lockdet | the lock detector's window at both inputs | 0.5 to 0.6 (0.6 to 0.8) | |
 | loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 10.9 to 13.2 (14.5 to 16.6) | 5 |
-| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from en | 6.7 to 8.2 (8.1 to 11.2), tt and ss | |
+| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from the first phase detector edge after cp_en | 6.7 to 8.2 (8.1 to 11.2), tt and ss | |
 | model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 6.7 to 9.8 (8.4 to 12.3) | 5 |
 | logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 8.9 (10.9) | |
 | startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.5 to 4.3 (4.1 to 5.2) | |
