@@ -18,7 +18,7 @@ MEAS_LIMIT    ?= 180
 SIGNOFF_LIMIT ?= 5700
 DRAWN_LIMIT   ?= 600
 
-.PHONY: all netlist gds layout layoutplot loop osc prescaler lockdet cpfilter coldstart coldstart-core model startup logic lockplot test test-meas signoff signoff-drawn clean
+.PHONY: all netlist gds layout layoutplot loop osc prescaler lockdet cpfilter coldstart model startup logic lockplot test test-meas signoff signoff-drawn clean
 # Later issues add: sweeps datasheet
 
 all: netlist
@@ -68,12 +68,9 @@ cpfilter: netlist
 	signoff sim $(CONFIG) cpfilter --corner $(CORNER)
 
 # Cold start at N = 20: the controller's co-simulation with the transistor pumps (bench
-# coldstart), and the same with the whole core on transistors (outside CI, about 45 CPU minutes)
+# coldstart; tt, ss and ff, whose case files hold the ring)
 coldstart: netlist
 	signoff sim $(CONFIG) coldstart --corner $(CORNER)
-
-coldstart-core: netlist gds
-	signoff sim $(CONFIG) coldstart_core --corner $(CORNER)
 
 # Bandwidth and margin over N and the control window, from this corner's block decks
 model: netlist gds

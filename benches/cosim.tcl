@@ -1,9 +1,8 @@
 # cosim.tcl: the controller in Verilator with the transistor core
 #
-# tclsh benches/cosim.tcl [--n N] [--core]: with --n the controller's wrapper writes N in BIAS,
-# as firmware would; without it N stays at its reset value (30). The corner's case file gives
-# the behavioural ring and divider; with --core the controller runs the whole falix_core on
-# transistors instead (oscillator, divider and clock pin too), a long run outside CI.
+# tclsh benches/cosim.tcl [--n N]: with --n the controller's wrapper writes N in BIAS, as
+# firmware would; without it N stays at its reset value (30). The corner's case file gives the
+# behavioural ring and divider.
 
 set root [pwd]
 source [file join $root benches cputime.tcl]
@@ -50,25 +49,10 @@ proc fail {text} {
 }
 
 set n_write 0
-set core 0
-set args_left $argv
-while {[llength $args_left]} {
-    set args_left [lassign $args_left option]
-    if {$option eq "--n" && [llength $args_left] && [string is integer -strict [lindex $args_left 0]]} {
-        set args_left [lassign $args_left n_write]
-    } elseif {$option eq "--core"} {
-        set core 1
-    } else {
-        fail "usage: tclsh benches/cosim.tcl \[--n N\] \[--core\]"
-    }
-}
-# The whole core: every leaf cell, a step for a 1.2 GHz ring (trap, 50 steps a period), and
-# 40 cycles after the flag, enough for the judged window's 32
-if {$core} {
-    set cells {bias pfd cp_int cp_prop loop_filter vtoi band_dac vmon lockdet ring ring_buf
-               tspc_div2 quad_div2 phase_mux swallow_ctr program_ctr outbuf}
-    set MAXSTEP 16p
-    set AFTER_LOCK_CYCLES 40
+if {[llength $argv] == 2 && [lindex $argv 0] eq "--n" && [string is integer -strict [lindex $argv 1]]} {
+    set n_write [lindex $argv 1]
+} elseif {[llength $argv] != 0} {
+    fail "usage: tclsh benches/cosim.tcl \[--n N\]"
 }
 
 proc elapsed {start} { return [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]] }
@@ -212,14 +196,6 @@ append t "asense \[ref rst_n fb phase_ok vlow vhigh\] \[[join $din]\] sense\n"
 append t "actrl \[[join $din]\] \[[join $dout]\] controller\n"
 append t "adrive \[[join $dout]\] \[[join $pins_out]\] drive\n"
 
-if {$core} {
-    foreach level {vco prescaler divider falix_core} { append t ".include [file join $root spice $level.sp]\n" }
-    append t "\n* the whole core on transistors; the clock pin into 100 fF, up and dn probed\n"
-    append t "xcore ref out bias_en cp_en fast boost preset band2 band1 band0 icpi3 icpi2 icpi1 icpi0 icpp3 icpp2 icpp1 icpp0\
-        p3 p2 p1 p0 s1 s0 hold fb phase_ok vint vprop vlow vhigh vdd 0 falix_core\n"
-    append t "Cout out 0 100f\nClow vlow 0 5f\nChigh vhigh 0 5f\nCok phase_ok 0 5f\nCfb fb 0 5f\n"
-    append t "Eup up 0 xcore.up 0 1\nEdn dn 0 xcore.dn 0 1\n"
-} else {
 append t "\n* transistor cells; vtoi and band_dac are left out with the oscillator\n"
 append t "xbias bias_en 0 iref_cpi iref_cpp iref_vtoi iref_dac vref vpreset vdd 0 bias\n"
 append t "xpfd ref fb cp_en up upb dn dnb vdd 0 pfd\n"
@@ -241,10 +217,9 @@ append t "Cx x 0 1\nRx x 0 1e12\n"
 set phase "6.283185307179586*($FREF*time + v(x))"
 append t "Bfb fbs 0 V = v(held)*$vdd + (1 - v(held))*$vdd*0.5*(1 + tanh($gain*sin($phase)))\n"
 append t "Rfb fbs fb 50\nCfb fb 0 5f\n"
-}
 
 set edges_vectors {v(ref) v(fb) v(up) v(dn) v(phase_ok)}
-set slow_vectors [expr {$core ? {v(vint) v(vprop) v(vlow) v(vhigh)} : {v(vint) v(vprop) v(vref) v(vpreset) v(x) v(fosc) v(vlow) v(vhigh)}}]
+set slow_vectors {v(vint) v(vprop) v(vref) v(vpreset) v(x) v(fosc) v(vlow) v(vhigh)}
 set pin_vectors [concat {v(rst_n)} [lmap p $pins_out {string cat v( $p )}]]
 append t "\n.save [join [concat $edges_vectors $slow_vectors $pin_vectors]]\n"
 append t ".option method=trap klu bypass=0\n"

@@ -42,6 +42,16 @@ cell is, and the pumps have no enable of their own; cp_en goes to the pfd, whose
 becomes an and-or-invert that holds both flip-flops in reset while en is low, so no up or
 dn pulse reaches a pump before ACQUIRE and both currents stay in their dummy nodes. The
 pfd's outputs drive the switches directly, as before. The enable's series pmos (4 µm) sits
-over the reset's pmos pair and its nmos is minimum, so the reset width moved from 248.2
-to 258.0 ps at ss with a 2 µm nmos and less with the minimum one. This also ends the charge
-that a long pfd pulse in the search put on vprop (note on cp_prop moving vprop in the search).
+over the reset's pmos pair; its nmos on r0 is minimum, since with 2 µm the reset width grew
+from 248.2 to 258.0 ps at ss and cp_int's offset at the window's bottom with it. This also
+ends the charge that a long pfd pulse in the search put on vprop (note on cp_prop moving
+vprop in the search).
+
+After the fix (`signoff sim` on 4f96df6): each side of each pump at code 15 gives 90 % of its
+current 0.5, 0.6, 0.4, 0.6 and 0.4 ns after the first pfd edge at tt, ss, ff, ss_cold and
+ff_hot (bench pump_on). The co-simulation at N = 20 flags lock at 6.375, 7.150 and 6.800 µs
+at tt, ss and ff (bench coldstart; ACQUIRE 1.725, 2.500 and 2.150 µs), and at ss it keeps
+band 0 with icpi 2 and icpp 5 as before; bench logic's at N = 30 at tt 5.500 µs (6.30 in
+the CI run of 792a43c). The pfd's reset is 215.6 ps at tt and 284.0 ps at ss_cold (213.7
+and 282.1 before), and cp_int's net charge per cycle lies within 2.3 ps of before at tt and
+ss_cold (bench cpfilter).
