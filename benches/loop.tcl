@@ -757,14 +757,19 @@ puts stderr "loop.tcl: transistor run, [format %.0f [expr {$tstop * 1e9}]] ns, i
 # The rest is fitted from the third cycle after the release: the first two carry the charge
 # that the release's large first pulse leaves in the integral pump (ss_cold: vint rose in
 # the second cycle with fb 28 ps early, and the rest fell 40 ps off the later cycles').
+# The ring drifts under the loop (note on the transistor run's rest error); where it drifts
+# fast enough, the loop tracks it with every cycle moving vint one way, and the rest is the
+# root of a line through the cycles, taken no further past them than the STRIP_PS strip
+# about the rest in which wrong_corrections judges no cycle (note on the pumps' turn-on).
+set STRIP_PS 30
 set tpw [expr {$judge1 - 5 * $TREF}]
 set rest [meas_batch [file join $dir loop_closed_rest.txt] [list \
-    "rs: rest $closed --ref ref --fb fb --vint vint --level $half --t0 [expr {$judge0 + 2 * $TREF}] --t1 $judge1" \
+    "rs: rest $closed --ref ref --fb fb --vint vint --level $half --t0 [expr {$judge0 + 2 * $TREF}] --t1 $judge1 --max-past-ps $STRIP_PS" \
 ]]
 set rest_ps [dict get $rest rs rest_error_ps]
 set run [meas_batch [file join $dir loop_closed_meas.txt] [list \
     "ce: counts $closed --ck xpll.ck --fb fb --level $half --n $NDIV --t0 [expr {max(0.0, $judge0 - $TREF)}] --t1 $judge1 --periods $NJUDGE" \
-    "wc: corrections $closed --ref ref --fb fb --vint vint --level $half --rest-ps $rest_ps --t0 $judge0 --t1 $judge1" \
+    "wc: corrections $closed --ref ref --fb fb --vint vint --level $half --rest-ps $rest_ps --threshold-ps $STRIP_PS --t0 $judge0 --t1 $judge1" \
     "pw: power $closed --i i(vdd) --v-value $vdd --t0 $tpw --t1 $judge1" \
     "pr: divider $closed --ck xpll.ck --out xpll.xdiv.pout --level $half --pattern [join [concat [lrepeat $S 3] [lrepeat [expr {$P - $S}] 4]] ,] --periods [expr {$P * ($NJUDGE - 1)}] --t0 $judge0" \
     "tr: track $closed --ref ref --fb fb --level $half --t0 $judge0 --t1 $judge1 --write [file join $dir loop_closed_track.txt]" \
@@ -776,7 +781,9 @@ puts "static_phase_error_ps = [expr {max(abs($static_signed), abs($rest_ps))}]"
 puts "static_phase_error_floor_ps = [static_phase_error_floor_ps $settle_floor [dict get $run fl floor_ps]]"
 puts "settle_static_error_ps = $static_signed"
 puts "run_rest_error_ps = $rest_ps"
-puts "run_rest_bracket_ps = [dict get $rest rs bracket_ps]"
+# the bracket exists only where the cycles cross the rest; past_ps is 0 there
+if {[dict exists $rest rs bracket_ps]} { puts "run_rest_bracket_ps = [dict get $rest rs bracket_ps]" }
+puts "run_rest_past_ps = [dict get $rest rs past_ps]"
 puts "count_errors = [dict get $run ce count_errors]"
 puts "wrong_corrections = [dict get $run wc wrong_corrections]"
 puts "power_mw = [dict get $run pw power_mw]"

@@ -108,6 +108,17 @@ def cycle_changes(ref_edges, fb_edges, t_vint, vint, t0, t1):
     return err, np.interp(after, t, v) - np.interp(before, t, v)
 
 
+def _cycles(err_ps, dv, least, what):
+    """Phase errors and vint changes as two arrays of one shape, at least `least` cycles, no NaN."""
+    e = np.asarray(err_ps, dtype=float)
+    d = np.asarray(dv, dtype=float)
+    if e.ndim != 1 or e.shape != d.shape or len(e) < least:
+        raise MeasError(f"{what}: phase errors and vint changes differ in shape, or fewer than {least} cycles")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(d))):
+        raise MeasError(f"{what}: NaN in the phase errors or vint changes")
+    return e, d
+
+
 def rest_error_ps(err_ps, dv):
     """Phase error at which vint's change per cycle crosses zero, and the bracket's width.
 
@@ -124,12 +135,7 @@ def rest_error_ps(err_ps, dv):
     does not rise with the phase error over the cycles (a least-squares slope of zero
     or less).
     """
-    e = np.asarray(err_ps, dtype=float)
-    d = np.asarray(dv, dtype=float)
-    if e.ndim != 1 or e.shape != d.shape or len(e) < 2:
-        raise MeasError("rest error: phase errors and vint changes differ in shape, or fewer than 2 cycles")
-    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(d))):
-        raise MeasError("rest error: NaN in the phase errors or vint changes")
+    e, d = _cycles(err_ps, dv, 2, "rest error")
     down, up = np.nonzero(d < 0)[0], np.nonzero(d > 0)[0]
     if len(down) < 1 or len(up) < 1:
         raise MeasError("rest error: vint's change never crosses zero over the cycles")
@@ -156,6 +162,37 @@ def rest_error_ps(err_ps, dv):
                 total += np.sum(y[side] ** 2)
         cost[j] = total
     return float(grid[np.argmin(cost)]), width
+
+
+def rest_past_cycles_ps(err_ps, dv, max_past_ps):
+    """Rest error of a loop that tracks a drifting oscillator, and how far it lies past the cycles.
+
+    A loop that follows a frequency ramp holds a steady phase error at which its integral
+    pump still moves vint every cycle, so that every cycle moves vint one way and the rest
+    error, where vint's change per cycle crosses zero, lies past them. A straight line
+    dv = a + b e fitted by least squares over every cycle gives the rest as its root,
+    -a / b. Returns (rest, past), past being the rest's distance from the nearest cycle.
+    Raises MeasError unless every cycle that moved vint moved it the same way, when the
+    line does not rise with the phase error, when its root lies among the cycles or on the
+    side that their changes rule out, and when it lies more than max_past_ps past them.
+    """
+    e, d = _cycles(err_ps, dv, 3, "rest past the cycles")
+    if not max_past_ps > 0:
+        raise MeasError("rest past the cycles: the largest distance must be positive")
+    lowered, raised = np.any(d < 0), np.any(d > 0)
+    if lowered == raised:
+        raise MeasError("rest past the cycles: the cycles do not all move vint one way")
+    slope, intercept = np.polyfit(e, d, 1)
+    if slope <= 0:
+        raise MeasError("rest past the cycles: vint's change does not rise with the phase error")
+    rest = -intercept / slope
+    # every cycle lowered vint: the rest lies above them all; every cycle raised it: below
+    past = rest - np.max(e) if lowered else np.min(e) - rest
+    if past < 0:
+        raise MeasError(f"rest past the cycles: the line's root, {rest:.1f} ps, does not lie past the cycles")
+    if past > max_past_ps:
+        raise MeasError(f"rest past the cycles: the line's root lies {past:.1f} ps past the cycles, more than {max_past_ps:g}")
+    return float(rest), float(past)
 
 
 def wrong_corrections(ref_edges, fb_edges, t_vint, vint, rest_ps, t0, t1, threshold_ps=30.0):

@@ -6,7 +6,7 @@ import numpy as np
 
 from .errors import MeasError
 from .edges import edges, in_window, phase_errors_ps
-from .loop import (phase_spur_dbc, phase_tones_rad, count_errors, cycle_changes, rest_error_ps, wrong_corrections,
+from .loop import (phase_spur_dbc, phase_tones_rad, count_errors, cycle_changes, rest_error_ps, rest_past_cycles_ps, wrong_corrections,
                    waveform_values, transition_times_ps, settle_time, track_floor_ps)
 
 UNITS = {"rad": 1.0, "cycles": 2 * math.pi}
@@ -36,8 +36,12 @@ def cmd_counts(a, tr):
 def cmd_rest(a, tr):
     t, v = tr.get(a.vint)
     err, dv = cycle_changes(_edges(tr, a.ref, a.level), _edges(tr, a.fb, a.level), t, v, a.t0, a.t1)
+    one_way = not (np.any(dv < 0) and np.any(dv > 0))
+    if one_way and a.max_past_ps > 0:
+        rest, past = rest_past_cycles_ps(err, dv, a.max_past_ps)
+        return [("rest_error_ps", rest), ("past_ps", past), ("cycles", len(err))]
     rest, width = rest_error_ps(err, dv)
-    return [("rest_error_ps", rest), ("bracket_ps", width), ("cycles", len(err))]
+    return [("rest_error_ps", rest), ("bracket_ps", width), ("past_ps", 0.0), ("cycles", len(err))]
 
 
 def cmd_corrections(a, tr):
@@ -101,6 +105,8 @@ def add_commands(add):
     s.add_argument("--ref", required=True)
     s.add_argument("--fb", required=True)
     s.add_argument("--vint", required=True)
+    s.add_argument("--max-past-ps", type=float, default=0.0,
+                   help="where every cycle moves vint one way, the rest from a line through them, at most this far past them; 0: refused")
 
     s = add("corrections", cmd_corrections, "cycles whose vint moved against the phase error", window="required")
     s.add_argument("--ref", required=True)

@@ -270,3 +270,24 @@ def test_batch_no_job(tmp_path):
 def test_batch_missing_job_file(tmp_path):
     rc, out, err = run("batch", tmp_path / "nosuch.txt")
     assert rc == 1 and out == "" and "cannot read job file" in err
+
+
+def test_rest_past_the_cycles_from_the_command_line(tmp_path):
+    """A loop tracking a drifting ring: every cycle lowers vint; the rest, 20 ps past the
+    cycles, only with --max-past-ps."""
+    from .test_loop import drifting_loop
+    errors, (ref, fb, t, v) = drifting_loop(10.0, 20.0)
+    grid = np.arange(0, ref[-1] + 30e-9, 5e-12)
+    path = tmp_path / "run.txt"
+    write_wrdata(path, grid, {"v(ref)": pwl_wave(grid, ref, ref + 12.5e-9),
+                              "v(fb)": pwl_wave(grid, fb, fb + 12.5e-9),
+                              "v(vint)": np.interp(grid, t, v)})
+    window = ["--ref", "ref", "--fb", "fb", "--vint", "vint", "--level", VDD / 2, "--t0", ref[1], "--t1", ref[-2]]
+    rc, out, err = run("rest", path, *window)
+    assert rc != 0 and "never crosses zero" in err
+    rc, out, err = run("rest", path, *window, "--max-past-ps", 30)
+    assert rc == 0, err
+    f = figures(out)
+    assert f["rest_error_ps"] == pytest.approx(10.0, abs=0.05)
+    assert f["past_ps"] == pytest.approx(20.0, abs=0.05)
+    assert "bracket_ps" not in f and f["cycles"] == len(errors)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.loop import (phase_tones_rad, phase_spur_dbc, count_errors, cycle_changes, rest_error_ps, wrong_corrections,
+from meas.loop import (phase_tones_rad, phase_spur_dbc, count_errors, cycle_changes, rest_error_ps, rest_past_cycles_ps, wrong_corrections,
                        waveform_values, transition_times_ps, settle_time, track_floor_ps)
 from .signals import pwl_wave, write_wrdata, VDD
 
@@ -423,3 +423,54 @@ def test_command_line_fails_on_missing_or_garbled_input(tmp_path):
     assert rc == 1 and f == {} and "unreadable" in err
     rc, f, err = run("edgetimes", path, "--sig", "th", "--level", 0.05, "--t0", 0, "--t1", 2e-9)
     assert rc == 1 and f == {}
+
+
+def drifting_loop(rest_ps, past_ps, slope=1.0, lowered=True):
+    """A loop tracking a drifting ring: twenty cycles all on one side of the rest, the
+    nearest past_ps from it, with a 300 ps step after ten, and vint stepping by
+    slope * (error - rest) uV/ps each cycle."""
+    k = np.arange(10)
+    offsets = np.concatenate((60 * 0.8 ** k, 300 * 0.75 ** k))
+    offsets -= offsets.min()
+    side = -1.0 if lowered else 1.0
+    errors = rest_ps + side * (past_ps + offsets)
+    return errors, kinked_loop(errors, rest_ps, slope, slope)
+
+
+@pytest.mark.parametrize("lowered", [True, False])
+@pytest.mark.parametrize("rest", [10.0, -35.0])
+def test_rest_past_the_cycles_of_a_drifting_loop(rest, lowered):
+    print(f"drifting loop: rest {rest} ps, 20 ps past the cycles, every cycle {'lowers' if lowered else 'raises'} vint")
+    errors, (ref, fb, t, v) = drifting_loop(rest, 20.0, lowered=lowered)
+    e, dv = cycle_changes(ref, fb, t, v, ref[1], ref[-2])
+    assert np.all(dv < 0) if lowered else np.all(dv > 0)
+    with pytest.raises(MeasError):
+        rest_error_ps(e, dv)
+    found, past = rest_past_cycles_ps(e, dv, 30.0)
+    assert found == pytest.approx(rest, abs=0.01)
+    assert past == pytest.approx(20.0, abs=0.01)
+
+
+def test_rest_past_the_cycles_refuses_far_roots_and_mixed_signs():
+    errors, (ref, fb, t, v) = drifting_loop(10.0, 40.0)
+    e, dv = cycle_changes(ref, fb, t, v, ref[1], ref[-2])
+    # 40 ps past the cycles, beyond the 30 allowed
+    with pytest.raises(MeasError):
+        rest_past_cycles_ps(e, dv, 30.0)
+    assert rest_past_cycles_ps(e, dv, 50.0)[1] == pytest.approx(40.0, abs=0.01)
+    # a swapped pump: vint rises as fb leads more, so the line falls
+    with pytest.raises(MeasError):
+        rest_past_cycles_ps(e, -dv[::-1], 50.0)
+    # a loop that crosses its rest is rest_error_ps's
+    ref, fb, t, v = kinked_loop(two_steps(45.0), 45.0, 1.0, 1.0)
+    e2, dv2 = cycle_changes(ref, fb, t, v, ref[1], ref[-2])
+    with pytest.raises(MeasError):
+        rest_past_cycles_ps(e2, dv2, 30.0)
+    # the root on the side the changes rule out: every cycle lowered vint, yet it lies below them
+    e3 = np.array([50.0, 60.0, 70.0, 80.0])
+    with pytest.raises(MeasError):
+        rest_past_cycles_ps(e3, -0.001 * (e3 + 100.0) + 0.3, 500.0)
+    with pytest.raises(MeasError):
+        rest_past_cycles_ps(e, dv, 0.0)
+    with pytest.raises(MeasError):
+        rest_past_cycles_ps(e[:2], dv[:2], 30.0)

@@ -38,7 +38,9 @@ switches' gate edges and loaded the pfd's outputs, and the pumps' charge per cyc
 with slow edges at their switch gates.
 
 Fix: the legs follow the code alone, so both pumps' mirrors are biased whenever the bias
-cell is, and the pumps have no enable of their own; cp_en goes to the pfd, whose reset
+cell is (the fixed leg's gate behind an always-on pass gate, as the code legs' are behind
+theirs: tied straight to the bias lines it moved bench loop's transistor run, note on the
+transistor run's vint that never turned), and the pumps have no enable of their own; cp_en goes to the pfd, whose reset
 becomes an and-or-invert that holds both flip-flops in reset while en is low, so no up or
 dn pulse reaches a pump before ACQUIRE and both currents stay in their dummy nodes. The
 pfd's outputs drive the switches directly, as before. The enable's series pmos (4 µm) sits
