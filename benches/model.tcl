@@ -80,6 +80,8 @@ set vring_pick {}
 foreach p $points r [::osc::batch $points -name model_grid] {
     lassign $p b v d
     lappend osc_rows [format "osc %d %.6f %.4f %.6e" $b $v $d [dict get $r f]]
+    if {![info exists fgrid($b,$v)]} { set fgrid($b,$v) 0.0 }
+    set fgrid($b,$v) [expr {$fgrid($b,$v) + 0.5 * [dict get $r f]}]
     # vring nearest 30 f_ref at vpreset, for vtoi's iout in the .ac deck
     if {$v == $vpre} {
         set cost [expr {abs([dict get $r f] - $f_hi)}]
@@ -89,6 +91,33 @@ foreach p $points r [::osc::batch $points -name model_grid] {
 set vring [lindex $vring_pick 1]
 set clamp_band [lindex $vring_pick 2]
 puts stderr "model.tcl: bands $kept; oscillator points: 8 seeds, 32 at the window's edges, [expr {6 * [llength $kept]}] inside; vring [format %.3f $vring] V for the .ac deck"
+
+# The gains the loop sees: at both window edges and vpreset of the bands that the sweep and
+# the noise model take (python3 -m model bands), one transient from that operating point
+# steps vint by 2 DVPROP, then vprop by 2 DVPROP, each read over 12 periods from 2 ns after
+# its step (osc_gain_steps). A filtered bias gate that a step kicks holds the kick for tens of
+# us, so these gains, not the settled points' differences, set the loop's bandwidth and
+# margin (note on the held oscillator gain); the model interpolates their ratio to the
+# settled gains at the grid's other two points.
+set search_inputs [file join $dir model_search.txt]
+set fh [open $search_inputs w]
+puts $fh "# bench model, corner $corner: the osc records and the search's scalars, for python3 -m model bands"
+puts $fh "f_ref_hz $FREF\nwindow_v $wl $wh\nvpreset_v $vpre\ndvprop_v $DVPROP\nband4_hz $band4"
+puts $fh [join $osc_rows "\n"]
+close $fh
+set searched [lindex [python_lines bands $search_inputs] end]
+if {![regexp {^\d( \d)*$} $searched]} { fail "unparsed band list from the model: $searched" }
+set step_points {}
+foreach b $searched { foreach v [list $wl $vpre $wh] { lappend step_points [list $b $v $fgrid($b,$v)] } }
+set held_rows {}
+set steps [osc_gain_steps $step_points -dv [expr {2 * $DVPROP}] -name model_held]
+foreach p $step_points r $steps {
+    lassign $p b v f
+    lappend held_rows [format "held %d %.6f %.6e %.6e" $b $v [dict get $r k_int] [dict get $r k_prop]]
+}
+set floor [lindex $steps 0]
+puts [format "held_floor_mhz_per_v = %.4f" [expr {max(abs([dict get $floor floor_int]), abs([dict get $floor floor_prop])) / 1e6}]]
+puts stderr "model.tcl: held gains of bands $searched at [llength $step_points] points; the held run's floor [format %.3f [expr {[dict get $floor floor_int] / 1e6}]] and [format %.3f [expr {[dict get $floor floor_prop] / 1e6}]] MHz/V (K_I, K_P) at band [lindex $step_points 0 0], vint [lindex $step_points 0 1] V"
 
 # vtoi's proportional pair across its whole swing, for the cold start: the band nearest
 # 30 f_ref at vpreset, vprop - vref from -CLAMP_X to +CLAMP_X in eight steps (the pumps can
@@ -121,6 +150,7 @@ puts $fh "# bench model, corner $corner: block decks of this run"
 puts $fh "f_ref_hz $FREF\nwindow_v $wl $wh\nvpreset_v $vpre\nvref_v $vref\ndvprop_v $DVPROP\nband4_hz $band4"
 puts $fh [format "filter %.6e %.6e %.6e" $r_prop $c_prop $c_int]
 puts $fh [join $osc_rows "\n"]
+puts $fh [join $held_rows "\n"]
 puts $fh [join $pump_rows "\n"]
 puts $fh [join $clamp_rows "\n"]
 close $fh

@@ -655,3 +655,158 @@ proc osc_pushing {band vint f args} {
                 floor [expr {([dict get $still f_after] - [dict get $still f_before]) / $step}] \
                 f_before $fa f_after $fb vring [::osc::value $log s_vring]]
 }
+
+# ::osc::span_lines prefix nskip ncnt td level: control lines that measure ck's rising edges
+# nskip and nskip+ncnt after td (s), and the means of vint, vprop and vref between them, into
+# vectors named PREFIX_1, _2, _vi, _vp and _vr.
+proc ::osc::span_lines {prefix nskip ncnt td level} {
+    set t ""
+    append t "meas tran ${prefix}_1 when v(ck)=$level rise=$nskip td=$td\n"
+    append t "meas tran ${prefix}_2 when v(ck)=$level rise=[expr {$nskip + $ncnt}] td=$td\n"
+    append t "meas tran ${prefix}_vi avg v(vint) from=${prefix}_1 to=${prefix}_2\n"
+    append t "meas tran ${prefix}_vp avg v(vprop) from=${prefix}_1 to=${prefix}_2\n"
+    append t "meas tran ${prefix}_vr avg v(vref) from=${prefix}_1 to=${prefix}_2\n"
+    return $t
+}
+
+# ::osc::span_result log prefix ncnt: the dict {f vint dvprop t1 t2} of one span measured by
+# ::osc::span_lines. Errors when a measure failed or no cycle was counted.
+proc ::osc::span_result {log prefix ncnt} {
+    foreach k {1 2 vi vp vr} { set m($k) [::osc::value $log ${prefix}_$k] }
+    if {$m(2) <= $m(1)} { error "osclib: no cycles counted at $prefix" }
+    return [dict create f [expr {$ncnt / ($m(2) - $m(1))}] vint $m(vi) dvprop [expr {$m(vp) - $m(vr)}] t1 $m(1) t2 $m(2)]
+}
+
+# osc_gain_steps points ?-dv V? ?-nset N? ?-ncnt N? ?-still 0|1? ?-name NAME?
+#   points  a list of {band vint f}: the operating point (0..7, V) and its frequency (Hz),
+#           which places the steps and the stop time; each deck starts at vint - dv/2 and
+#           vprop - vref = -dv/2 and steps each by dv
+#   -dv     the step of vint and of vprop (V, default 0.1), each with a 1 ns edge
+#   -nset   periods run before the first span (default 8)
+#   -ncnt   periods in each span, even since ck's periods alternate with the divider's
+#           phase (default 12)
+#   -still  1 (default) runs the first point's transient again with both sources held,
+#           whose change between the spans is the numerical floor; 0 leaves it out
+#   -name   deck name (default osc_step_N)
+# The gains that the loop sees: for each point one transient from the operating point at its
+# start, with every filter of bias, vtoi and band_dac in and charged there, steps vint at ts1
+# and vprop at ts2. Each span starts at the first rising edge 2 ns or more after its step's
+# edge ends and counts ncnt periods (about 10 to 18 ns). The frequency before the first step,
+# after it and after the second give
+#     K_I = (f_b - f_a) / (vint_b - vint_a),  K_P = (f_c - f_b) / (dvprop_c - dvprop_b)
+# with each span's own mean of vint and of vprop - vref. All points run in one ngspice
+# process, the sources altered between them. Returns a list of dicts in the order of points:
+# k_int and k_prop (Hz/V), f_a, f_b, f_c (Hz), and on the first with -still 1 floor_int and
+# floor_prop (Hz/V, the held run's changes over the same spans divided by dv).
+proc osc_gain_steps {points args} {
+    ::osc::setup
+    set o [dict create -dv 0.1 -nset 8 -ncnt 12 -still 1 -name ""]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { error "osc_gain_steps: unknown option $k" }
+        dict set o $k $v
+    }
+    foreach k {dv nset ncnt still name} { set $k [dict get $o -$k] }
+    if {$ncnt % 2} { error "osc_gain_steps: -ncnt $ncnt is odd" }
+    if {$name eq ""} { set name "osc_step_[incr ::osc::seq]" }
+    if {![llength $points]} { error "osc_gain_steps: no points" }
+    lassign [::osc::gain_step_deck $name $points $dv $nset $ncnt $still 0.0] out floors
+    # a point whose transient stopped (ngspice found no time step at a step's corner, once
+    # at ff_hot) runs again alone with its steps a third of a period later and a shorter
+    # time step
+    foreach i [lsearch -all -exact $out ""] {
+        set r [lindex [::osc::gain_step_deck ${name}_again$i [list [lindex $points $i]] $dv $nset $ncnt 0 0.33] 0 0]
+        if {$r eq ""} { error "osc_gain_steps: point [lindex $points $i] counted no spans, twice" }
+        lset out $i $r
+    }
+    if {$still} {
+        set first [lindex $out 0]
+        foreach k {floor_int floor_prop} { dict set first $k [dict get $floors $k] }
+        lset out 0 $first
+    }
+    return $out
+}
+
+# ::osc::gain_step_deck name points dv nset ncnt still shift: one deck of osc_gain_steps, its
+# steps shift periods later than the plain timing and, when shift is not 0, its time step
+# 0.7 times as long. Returns {results floors}: results a list of one dict a point as
+# osc_gain_steps gives it, or "" for a point whose spans were not all counted; floors the
+# held run's dict {floor_int floor_prop} (empty when still is 0).
+proc ::osc::gain_step_deck {name points dv nset ncnt still shift} {
+    set vdd $::osc::vdd
+    set level [expr {$vdd / 2.0}]
+    set edge 1e-9
+    set t [::osc::common "gains inside one transient: [llength $points] points, steps of $dv V"]
+    append t "Vint vint 0 PWL(0 0 1 0)\nVdp vprop vref PWL(0 0 1 0)\nVb2 band2 0 0\nVb1 band1 0 0\nVb0 band0 0 0\n"
+    append t "Vosc vddo 0 {vdd}\n"
+    append t "xvco vint vprop vref band2 band1 band0 ivtoi idac fast boost ck ckb vddo 0 vco\n"
+    append t [::osc::loads]
+    append t "$::osc::ic\n.option method=trap $::osc::batch_options\n.control\n"
+    set runs {}
+    set i 0
+    foreach p $points {
+        lassign $p band vint f
+        if {![string is integer -strict $band] || $band < 0 || $band > 7} { error "osc_gain_steps: band $band not in 0..7" }
+        # the first edge 2 ns or more after each step's edge: nskip periods at up to 1.2 f
+        set nskip [expr {int(ceil(2e-9 * 1.2 * $f)) + 1}]
+        # the deck starts up to about 10 % below f, at vint - dv/2 and vprop - vref = -dv/2
+        set ts1 [expr {($nset + $ncnt + 3.0 + $shift) / (0.85 * $f)}]
+        set te1 [expr {$ts1 + $edge}]
+        set ts2 [expr {$te1 + ($nskip + $ncnt + 1.5) / (0.8 * $f)}]
+        set te2 [expr {$ts2 + $edge}]
+        set tstop [expr {$te2 + ($nskip + $ncnt + 2.0) / (0.8 * $f)}]
+        foreach v {ts1 te1 ts2 te2 tstop} { set $v [format %.5g [set $v]] }
+        set s [format %.3g [expr {($shift == 0 ? 1.0 : 0.7) * min(40e-12, max(5e-12, 1.0 / (60 * $f)))}]]
+        set v0 [expr {$vint - $dv / 2.0}]; set v1 [expr {$vint + $dv / 2.0}]
+        set p0 [expr {-$dv / 2.0}]; set p1 [expr {$dv / 2.0}]
+        set kinds [expr {$still && $i == 0 ? {s n} : {s}}]
+        foreach kind $kinds {
+            set run $kind$i
+            foreach b {2 1 0} { append t "alter vb$b dc=[expr {($band >> $b) & 1 ? $vdd : 0}]\n" }
+            if {$kind eq "s"} {
+                append t "alter @vint\[pwl\] = \[ 0 $v0 $ts1 $v0 $te1 $v1 \]\n"
+                append t "alter @vdp\[pwl\] = \[ 0 $p0 $ts2 $p0 $te2 $p1 \]\n"
+            } else {
+                append t "alter @vint\[pwl\] = \[ 0 $v0 $ts1 $v0 $te1 $v0 \]\n"
+                append t "alter @vdp\[pwl\] = \[ 0 $p0 $ts2 $p0 $te2 $p0 \]\n"
+            }
+            append t "tran $s $tstop 0 $s\n"
+            append t [::osc::span_lines ${run}a [expr {$nset + 1}] $ncnt 0 $level]
+            append t [::osc::span_lines ${run}b $nskip $ncnt $te1 $level]
+            append t [::osc::span_lines ${run}c $nskip $ncnt $te2 $level]
+            append t "destroy all\n"
+            lappend runs [list $run $i $kind $band $vint $ts1 $ts2]
+        }
+        incr i
+    }
+    append t ".endc\n.end\n"
+    set log [::osc::run $name $t {(?i)(measure|meas tran)\s+[sn][0-9]+[abc]_|[sn][0-9]+[abc]_\S+:? .*(failed|out of interval|cannot evaluate)|^Error: (measure|meas)|timestep too small|simulation\(s\) aborted}]
+
+    set out {}
+    set floors {}
+    foreach q $runs {
+        lassign $q run i kind band vint ts1 ts2
+        array unset r
+        if {[catch {foreach span {a b c} { set r($span) [::osc::span_result $log $run$span $ncnt] }}]} {
+            if {$kind eq "n"} { error "osc_gain_steps: the held run counted no spans (band $band, vint $vint)" }
+            lappend out ""
+            continue
+        }
+        if {[dict get $r(a) t2] >= $ts1 || [dict get $r(b) t2] >= $ts2} {
+            error "osc_gain_steps: a span reaches the next step (band $band, vint $vint)"
+        }
+        set fa [dict get $r(a) f]; set fb [dict get $r(b) f]; set fc [dict get $r(c) f]
+        set dvi [expr {[dict get $r(b) vint] - [dict get $r(a) vint]}]
+        set dvp [expr {[dict get $r(c) dvprop] - [dict get $r(b) dvprop]}]
+        if {$kind eq "s"} {
+            foreach {key d} [list vint $dvi dvprop $dvp] {
+                if {abs($d - $dv) > 1e-3 * $dv} { error "osc_gain_steps: $key moved $d V over its step of $dv V (band $band, vint $vint)" }
+            }
+            lappend out [dict create k_int [expr {($fb - $fa) / $dvi}] k_prop [expr {($fc - $fb) / $dvp}] \
+                             f_a $fa f_b $fb f_c $fc]
+        } else {
+            if {abs($dvi) > 1e-6 * $dv || abs($dvp) > 1e-6 * $dv} { error "osc_gain_steps: the held run moved vint $dvi V and vprop $dvp V" }
+            set floors [dict create floor_int [expr {($fb - $fa) / $dv}] floor_prop [expr {($fc - $fb) / $dv}]]
+        }
+    }
+    return [list $out $floors]
+}

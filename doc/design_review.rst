@@ -432,3 +432,9 @@ meaning only.
      - medium
      - Legs follow the code alone; cp_en holds the pfd in reset.
      - Rows ``pump_on`` (five corners) and ``lock_time_cosim`` (tt, ss, ff).
+   * - R53
+     - The loop saw 8 to 22 % less oscillator gain than the settled points gave (vtoi's
+       tails kicked their filtered gate); the bandwidth at ss fell to 1.24 MHz.
+     - medium
+     - Only I0x's tail on nbf, MG 320 µm, CFN 40 units, CVN from vdd.
+     - Bench ``model`` takes the gains inside one transient; ``bandwidth_low`` at the five corners.

@@ -15,6 +15,8 @@ from .loop import Loop
 # record: number of values after the record's name
 SCALARS = {"f_ref_hz": 1, "window_v": 2, "vpreset_v": 1, "vref_v": 1, "dvprop_v": 1, "filter": 3, "band4_hz": 1}
 TABLES = {"osc": 4, "pump": 6}
+# the gains inside one transient: band, vint V, K_I Hz/V, K_P Hz/V
+HELD = {"held": 4}
 
 
 def read_records(path, scalars_schema, tables_schema, ignored=()):
@@ -62,22 +64,35 @@ def read_inputs(path):
     """Records of bench model's input file.
 
     Scalars: f_ref_hz, window_v (low high), vpreset_v, vref_v, dvprop_v, filter (R_P ohm,
-    C_P F, C_I F), band4_hz (band 4 at vpreset and vprop = vref, the search's first probe). Tables: osc (band, vint V, vprop - vref V, f Hz) and pump (code, vout V,
-    integral up, integral dn, proportional up, proportional dn, each A and positive). The
-    cold start's clamp records are passed over.
+    C_P F, C_I F), band4_hz (band 4 at vpreset and vprop = vref, the search's first probe).
+    Tables: osc (band, vint V, vprop - vref V, f Hz), pump (code, vout V, integral up,
+    integral dn, proportional up, proportional dn, each A and positive) and held (band,
+    vint V, K_I Hz/V, K_P Hz/V: the gains inside one transient, see fit_bands). The cold
+    start's clamp records are passed over.
     """
-    return read_records(path, SCALARS, TABLES, ignored=("clamp",))
+    return read_records(path, SCALARS, dict(TABLES, **HELD), ignored=("clamp",))
 
 
 @dataclass
 class Band:
-    """One band over the control window's vint grid: f, K_I = df/dvint and K_P = df/dvprop."""
+    """One band over the control window's vint grid: f, and the gains the loop takes, K_I
+    and K_P, with the gains between settled operating points, K_I = df/dvint and K_P =
+    df/dvprop (k_int_dc, k_prop_dc). Without held gains the two are the same."""
 
     code: int
     vint: np.ndarray
     f: np.ndarray
     k_int: np.ndarray
     k_prop: np.ndarray
+    k_int_dc: np.ndarray = None
+    k_prop_dc: np.ndarray = None
+    held: bool = False
+
+    def __post_init__(self):
+        if self.k_int_dc is None:
+            self.k_int_dc = self.k_int
+        if self.k_prop_dc is None:
+            self.k_prop_dc = self.k_prop
 
     def holds(self, f):
         return self.f[0] <= f <= self.f[-1]
@@ -86,15 +101,17 @@ class Band:
         return float(CubicSpline(self.vint, self.f)(vint))
 
     def lock_point(self, f):
-        """vint, K_I and K_P where the band runs at f."""
+        """vint, K_I and K_P where the band runs at f: K_I the spline's slope there times the
+        ratio of the loop's K_I to the settled one, interpolated on the grid."""
         spline = CubicSpline(self.vint, self.f)
         vint = brentq(lambda v: spline(v) - f, self.vint[0], self.vint[-1], xtol=1e-9)
-        return vint, float(spline.derivative()(vint)), float(np.interp(vint, self.vint, self.k_prop))
+        held = float(np.interp(vint, self.vint, self.k_int / self.k_int_dc))
+        return vint, float(spline.derivative()(vint)) * held, float(np.interp(vint, self.vint, self.k_prop))
 
 
-def fit_bands(osc, dvprop, window):
+def fit_bands(osc, dvprop, window, held=None):
     """Bands from the osc table, each measured on one vint grid spanning the window with
-    vprop - vref = +-dvprop at every vint:
+    vprop - vref = +-dvprop at every vint, each point a settled operating point:
 
         f(vint) = (f(vint, +dvprop) + f(vint, -dvprop)) / 2
         K_P(vint) = (f(vint, +dvprop) - f(vint, -dvprop)) / (2 dvprop)
@@ -102,6 +119,15 @@ def fit_bands(osc, dvprop, window):
 
     The mean lies within about 0.1 % of f at vprop = vref (bench model at tt, 50 mV); the
     difference changes by under 0.1 % of K_I over the window.
+
+    held, the table of the gains inside one transient (band, vint, K_I, K_P), gives the gains
+    the loop takes when it is given: a step of vint or vprop moves the ring less within the
+    loop's time than between two settled points wherever a filtered bias gate is kicked by
+    the step and holds the kick (vtoi's tails, note on the held oscillator gain). A band it
+    holds, it must hold once at each of some vint of the band's grid, both ends included; at
+    the grid's other vint the ratio of held to settled gain is interpolated linearly in vint.
+    A band it does not hold keeps the settled gains and is marked as not held, which sweep
+    and the noise model refuse.
     """
     if dvprop <= 0:
         raise ModelError(f"dvprop_v must be positive, not {dvprop}")
@@ -132,9 +158,28 @@ def fit_bands(osc, dvprop, window):
         k_prop = (high[:, 3] - low[:, 3]) / (2 * dvprop)
         if np.any(k_int <= 0) or np.any(k_prop <= 0):
             raise ModelError(f"band {code}: K_I or K_P not positive over the window")
-        bands[code] = Band(code, grid, f, k_int, k_prop)
+        if held is None:
+            bands[code] = Band(code, grid, f, k_int, k_prop)
+            continue
+        rows = held[held[:, 0] == code]
+        if not len(rows):
+            bands[code] = Band(code, grid, f, k_int, k_prop)
+            continue
+        rows = rows[np.argsort(rows[:, 1])]
+        index = [int(np.argmin(np.abs(grid - v))) for v in rows[:, 1]]
+        if (len(set(index)) != len(index) or not np.allclose(rows[:, 1], grid[index], atol=1e-6, rtol=0)
+                or index[0] != 0 or index[-1] != len(grid) - 1):
+            raise ModelError(f"band {code}: the held gains are not given once at each of some vint of its grid "
+                             f"that include both ends")
+        if np.any(rows[:, 2:] <= 0):
+            raise ModelError(f"band {code}: a held gain is not positive")
+        held_int = k_int * np.interp(grid, grid[index], rows[:, 2] / k_int[index])
+        held_prop = k_prop * np.interp(grid, grid[index], rows[:, 3] / k_prop[index])
+        bands[code] = Band(code, grid, f, held_int, held_prop, k_int, k_prop, held=True)
     if not bands:
         raise ModelError("no band measured over the control window")
+    if held is not None and not set(np.unique(held[:, 0]).astype(int)) <= set(bands):
+        raise ModelError("held gains of a band with no osc records")
     return bands
 
 
@@ -160,6 +205,24 @@ def kept_bands(bands, band4_hz, n, f_ref, vpreset, package):
     return search_outcomes(package, readings)
 
 
+SEARCH_SCALARS = {name: SCALARS[name] for name in ("f_ref_hz", "window_v", "vpreset_v", "dvprop_v", "band4_hz")}
+
+
+def searched_bands(path, package):
+    """The bands that the sweep and the noise model take, from a file of the osc records and
+    the scalars the search needs: every band the search can keep at some N (kept_bands),
+    and the band locked_band gives at each N. Other records are passed over."""
+    scalars, tables = read_records(path, SEARCH_SCALARS, {"osc": TABLES["osc"]},
+                                   ignored=("pump", "clamp", "held", "vref_v", "filter"))
+    bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"])
+    f_ref = scalars["f_ref_hz"]
+    codes = set()
+    for n in range(N_MIN, N_MAX + 1):
+        codes.update(code for _, code in kept_bands(bands, scalars["band4_hz"], n, f_ref, scalars["vpreset_v"], package))
+        codes.add(locked_band(bands, n * f_ref, scalars["vpreset_v"]).code)
+    return sorted(codes)
+
+
 def pump_currents(pump, code, vout):
     """Mean of up and dn of both pumps at a code, each interpolated at vout:
     (integral A, proportional A, integral mismatch, proportional mismatch)."""
@@ -179,19 +242,21 @@ def pump_currents(pump, code, vout):
 def sweep(scalars, tables, package):
     """Every case of the loop: for each N, each first count and band that the search can end
     on (kept_bands) with the codes the controller takes from that count, at every vint of the
-    control window's grid, with K_I and K_P there, the integral pump's current at vout = vint and the
+    control window's grid, with the held K_I and K_P there, the integral pump's current at vout = vint and the
     proportional pump's at vref. Returns a list of dicts: n, count, code_i, code_p, band, vint
     and the loop's figures."""
     window = scalars["window_v"]
     if not window[0] < scalars["vpreset_v"] < window[1]:
         raise ModelError(f"vpreset {scalars['vpreset_v']} V outside the window {window}")
     r_prop, c_prop, c_int = scalars["filter"]
-    bands = fit_bands(tables["osc"], scalars["dvprop_v"], window)
+    bands = fit_bands(tables["osc"], scalars["dvprop_v"], window, tables["held"])
     f_ref = scalars["f_ref_hz"]
     cases = []
     for n in range(N_MIN, N_MAX + 1):
         for count, code in kept_bands(bands, scalars["band4_hz"], n, f_ref, scalars["vpreset_v"], package):
             band = bands[code]
+            if not band.held:
+                raise ModelError(f"N {n}: the search can keep band {code}, whose held gains are not measured")
             if not band.holds(n * f_ref):
                 raise ModelError(f"N {n}: the search can keep band {code}, which does not reach "
                                  f"{n * f_ref / 1e6:.1f} MHz over the control window")

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .blocks import read_inputs, sweep, worst, fit_bands, pump_currents
+from .blocks import read_inputs, searched_bands, sweep, worst, fit_bands, pump_currents
 from .codes import (CODE_MAX, COUNT_M, GAMMA_I, GAMMA_P, K_I_FIT, K_P_FIT, N_MIN, N_MAX,
                     UNITS_FIXED, band4_count, pump_code, search_counts, trim_codes)
 from .coldstart import (CAP_S, PACKAGE_PATH, TARGET_STEPS, Clamp, ColdStart, read_coldstart_inputs,
@@ -99,15 +99,22 @@ def print_sweep(args):
     cases = sweep(scalars, tables, read_package(args.package))
 
     # Report each N at its lock point and over the window
-    bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"])
+    bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"], tables["held"])
     r_prop, c_prop, c_int = scalars["filter"]
     f_ref = scalars["f_ref_hz"]
     note(f"R_P {r_prop / 1e3:.2f} kOhm, C_P {c_prop * 1e12:.3f} pF, C_I {c_int * 1e12:.3f} pF, "
          f"PFD delay T_ref/2 = {0.5e9 / f_ref:.2f} ns")
-    for band in bands.values():
+    held_int, held_prop = [], []
+    for band in (b for b in bands.values() if b.held):
+        ratio_int = band.k_int / band.k_int_dc - 1
+        ratio_prop = band.k_prop / band.k_prop_dc - 1
+        held_int.extend(ratio_int)
+        held_prop.extend(ratio_prop)
         note(f"band {band.code}: {band.f[0] / 1e6:.1f} to {band.f[-1] / 1e6:.1f} MHz over the window, "
-             f"K_I {band.k_int.min() / 1e6:.0f} to {band.k_int.max() / 1e6:.0f}, "
-             f"K_P {band.k_prop.min() / 1e6:.0f} to {band.k_prop.max() / 1e6:.0f} MHz/V")
+             f"held K_I {band.k_int.min() / 1e6:.0f} to {band.k_int.max() / 1e6:.0f} "
+             f"({100 * ratio_int.min():+.1f} to {100 * ratio_int.max():+.1f} % of the settled), "
+             f"held K_P {band.k_prop.min() / 1e6:.0f} to {band.k_prop.max() / 1e6:.0f} MHz/V "
+             f"({100 * ratio_prop.min():+.1f} to {100 * ratio_prop.max():+.1f} %)")
     for n in range(N_MIN, N_MAX + 1):
         for code in sorted({c["band"] for c in cases if c["n"] == n}):
             mine = [c for c in cases if c["n"] == n and c["band"] == code]
@@ -139,7 +146,8 @@ def print_sweep(args):
     pm_min = worst(cases, "pm_deg", min)
     note("every figure below is an estimate of the phase-domain model from this corner's block decks, "
          f"over N = {N_MIN} to {N_MAX}, the search's counts +-1 and the locked band's vint grid over the control window "
-         f"({len(cases)} cases)")
+         f"({len(cases)} cases), with the gains held inside one transient; held_* is the held gain less the settled one, "
+         f"in % of the settled, over every band and vint measured")
     for label, case in (("lowest -3 dB", bw_min), ("highest -3 dB", bw_max), ("lowest margin", pm_min)):
         note(f"{label}: N {case['n']} count {case['count']} codes {case['code_i']} {case['code_p']} band {case['band']} vint {case['vint']:.3f} V")
     figures = [
@@ -156,9 +164,17 @@ def print_sweep(args):
         ("bw_max_band", bw_max["band"], "%d"),
         ("pm_min_n", pm_min["n"], "%d"),
         ("pm_min_band", pm_min["band"], "%d"),
+        ("held_int_min_pct", 100 * min(held_int), "%.2f"),
+        ("held_int_max_pct", 100 * max(held_int), "%.2f"),
+        ("held_prop_min_pct", 100 * min(held_prop), "%.2f"),
+        ("held_prop_max_pct", 100 * max(held_prop), "%.2f"),
     ]
     for name, value, fmt in figures:
         print(f"{name} = {fmt % value}")
+
+
+def print_bands(args):
+    print(" ".join(str(code) for code in searched_bands(args.inputs, read_package(args.package))))
 
 
 def print_step(args):
@@ -364,6 +380,10 @@ def main(argv=None):
     run.add_argument("--package", default=PACKAGE_PATH, help="the controller's parameter package")
     run.add_argument("--write", help="file for every case's figures")
     run.set_defaults(run=print_sweep)
+    bands = commands.add_parser("bands", help="the bands the sweep and the noise model take, from the osc records")
+    bands.add_argument("inputs")
+    bands.add_argument("--package", default=PACKAGE_PATH, help="the controller's parameter package")
+    bands.set_defaults(run=print_bands)
     step = commands.add_parser("step", help="the reference-step response against a settling run's track")
     step.add_argument("inputs")
     step.add_argument("track")

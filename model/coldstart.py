@@ -84,7 +84,7 @@ def read_coldstart_inputs(path):
         raise ModelError(f"cannot read {path}: {error}") from error
     scalars = dict(SCALARS)
     scalars.update({name: width for name, width in OPTIONAL_SCALARS.items() if name in present})
-    return read_records(path, scalars, COLDSTART_TABLES)
+    return read_records(path, scalars, COLDSTART_TABLES, ignored=("held",))
 
 
 class Curve:

@@ -239,8 +239,10 @@ def lock_loop(scalars, tables, n):
     Returns (loop, band, vint, code_i, code_p)."""
     r_prop, c_prop, c_int = scalars["filter"]
     f_ref = scalars["f_ref_hz"]
-    bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"])
+    bands = fit_bands(tables["osc"], scalars["dvprop_v"], scalars["window_v"], tables["held"])
     band = locked_band(bands, n * f_ref, scalars["vpreset_v"])
+    if not band.held:
+        raise ModelError(f"N {n}: band {band.code}'s held gains are not measured")
     code_i, code_p = trim_codes(band4_count(scalars["band4_hz"], n, f_ref))
     vint, k_int, k_prop = band.lock_point(n * f_ref)
     i_int, _, _, _ = pump_currents(tables["pump"], code_i, vint)

@@ -33,6 +33,9 @@ def read_records(path):
             values = [float(word) for word in words]
         except ValueError:
             raise CaseError(f"{path}:{number}: unparsed line: {raw}")
+        if key in ("clamp", "held"):
+            # the cold start's clamp and the sweep's held gains, which the cases do not take
+            continue
         if key == "osc":
             osc.append(values)
         elif key == "pump":

@@ -12,7 +12,10 @@ Proportional path: a degenerated pair on vprop/vref with the same sign trick; it
 All currents mirror ibias (vref/R from bias): vtoi's span and band_dac's step follow the same resistor type.
 The mirror gates pbf and nbf and the common gate's vrf sit behind res_high_po / MOS capacitor filters with corners
 below 20 kHz, which keep bias's noise out of the ring. fast high closes a switch across each filter resistor,
-so the gates settle within the bias wait. The proportional pair's vref gate is not filtered: vprop - vref keeps vref itself.} 0 -590 0 0 0.3 0.3 {}
+so the gates settle within the bias wait. The proportional pair's vref gate is not filtered: vprop - vref keeps vref itself.
+A filtered gate holds whatever a moving drain kicks into it for tens of us, inside the loop's time, so only I0x's tail,
+whose drain s2 the wide common gate holds nearly still, sits on nbf; the small tails under s1, p1 and p2, whose drains
+follow vint and vprop, sit on the diode nb (note on the held oscillator gain).} 0 -590 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -250 0 0 {name=p1 lab=vint}
 C {devices/ipin.sym} 0 -220 0 0 {name=p2 lab=vprop}
 C {devices/ipin.sym} 0 -190 0 0 {name=p3 lab=vref}
@@ -46,30 +49,30 @@ C {devices/lab_pin.sym} 1720 130 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l15 lab=nb}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l16 lab=vss}
 T {nmos diode, 8 units of 16/2 (wide: low Vdsat for the tails; long for flicker)} 1760 90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=MNX L=2 W=16 nf=1 mult=100 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=MNX L=2 W=16 nf=1 mult=96 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 70 0 0 {name=l17 lab=s2}
 C {devices/lab_pin.sym} 2220 130 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l19 lab=nbf}
 C {devices/lab_pin.sym} 2220 100 0 0 {name=l20 lab=vss}
-T {I0x tail, 100 units: above the largest I_RI so the common gate never turns off} 2260 90 0 0 0.15 0.15 {}
+T {I0x tail, 96 units: above the largest I_RI so the common gate never turns off; with MG at 320 um, band 4 at vpreset lies at 1.21 GHz at tt} 2260 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 100 0 0 {name=MNS L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 70 0 0 {name=l21 lab=s1}
 C {devices/lab_pin.sym} 2720 130 0 0 {name=l22 lab=vss}
-C {devices/lab_pin.sym} 2680 100 0 0 {name=l23 lab=nbf}
+C {devices/lab_pin.sym} 2680 100 0 0 {name=l23 lab=nb}
 C {devices/lab_pin.sym} 2720 100 0 0 {name=l24 lab=vss}
-T {I0s, 2 units: keeps the follower on at the window's low end} 2760 90 0 0 0.15 0.15 {}
+T {I0s, 2 units: keeps the follower on at the window's low end; gate on the diode nb, since s1 follows vint and a filtered gate would hold the kick of its drain} 2760 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 300 0 0 {name=MF L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l26 lab=s1}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l27 lab=vint}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l28 lab=vss}
 T {native follower, minimum L: Vgs near 0 V, so s1 tracks vint over the window; wide for a small 1/gm beside RI} 260 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 300 0 0 {name=MG L=0.15 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 300 0 0 {name=MG L=0.15 W=320 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 0 {name=l29 lab=iout}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l30 lab=s2}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l31 lab=vrf}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l32 lab=vss}
-T {common gate on vref, lvt and wide: s2 (0.15..0.45 V over corners) stays above its tail's Vdsat, Vds > 0.3 V at the lowest vring} 760 290 0 0 0.15 0.15 {}
+T {common gate on vrf, lvt, 320 um: gm high enough that s2 moves about 3 mV for 0.1 V of vint, so MNX's Cgd kicks nbf little (note on the held oscillator gain); s2 (0.2..0.45 V over corners) stays above its tail's Vdsat} 760 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RI W=2 L=6.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l33 lab=s1}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l34 lab=s2}
@@ -95,15 +98,15 @@ T {RP: with the pair's 2/gm sets K_P near 470 MHz/V at tt; I0p sets the clamp, r
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MNP1 L=2 W=16 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l47 lab=p1}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l48 lab=vss}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l49 lab=nbf}
+C {devices/lab_pin.sym} 180 500 0 0 {name=l49 lab=nb}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l50 lab=vss}
-T {I0p tail, 9 units} 260 490 0 0 0.15 0.15 {}
+T {I0p tail, 9 units; gate on the diode nb, not the filtered nbf: p1 follows vprop, and a filtered gate would hold the kick of its Cgd and move I0x with it} 260 490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 500 0 0 {name=MNP2 L=2 W=16 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 470 0 0 {name=l51 lab=p2}
 C {devices/lab_pin.sym} 720 530 0 0 {name=l52 lab=vss}
-C {devices/lab_pin.sym} 680 500 0 0 {name=l53 lab=nbf}
+C {devices/lab_pin.sym} 680 500 0 0 {name=l53 lab=nb}
 C {devices/lab_pin.sym} 720 500 0 0 {name=l54 lab=vss}
-T {I0p tail, 9 units} 760 490 0 0 0.15 0.15 {}
+T {I0p tail, 9 units; gate on nb, as MNP1} 760 490 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1200 500 0 0 {name=Cw_ibias value=5f m=1}
 C {devices/lab_pin.sym} 1200 470 0 0 {name=l55 lab=ibias}
 C {devices/lab_pin.sym} 1200 530 0 0 {name=l56 lab=vss}
@@ -112,10 +115,10 @@ C {devices/capa.sym} 1700 500 0 0 {name=Cw_iout value=3f m=1}
 C {devices/lab_pin.sym} 1700 470 0 0 {name=l57 lab=iout}
 C {devices/lab_pin.sym} 1700 530 0 0 {name=l58 lab=vss}
 T {wire load: 3 terminals} 1760 490 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2200 500 0 0 {name=Cw_nb value=5f m=1}
+C {devices/capa.sym} 2200 500 0 0 {name=Cw_nb value=8f m=1}
 C {devices/lab_pin.sym} 2200 470 0 0 {name=l59 lab=nb}
 C {devices/lab_pin.sym} 2200 530 0 0 {name=l60 lab=vss}
-T {wire load: 5 terminals} 2260 490 0 0 0.15 0.15 {}
+T {wire load: 8 terminals} 2260 490 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2700 500 0 0 {name=Cw_p1 value=3f m=1}
 C {devices/lab_pin.sym} 2700 470 0 0 {name=l61 lab=p1}
 C {devices/lab_pin.sym} 2700 530 0 0 {name=l62 lab=vss}
@@ -184,12 +187,12 @@ C {devices/lab_pin.sym} 200 1070 0 0 {name=l98 lab=nb}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l99 lab=nbf}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l100 lab=vss}
 T {nmos gate filter, about 2.3 MOhm} 260 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1100 0 0 {name=CFN L=8 W=10 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1100 0 0 {name=CFN L=8 W=10 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1070 0 0 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 720 1130 0 0 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 680 1100 0 0 {name=l103 lab=nbf}
 C {devices/lab_pin.sym} 720 1100 0 0 {name=l104 lab=vss}
-T {MOS capacitor, about 6 pF to vss beside the tails' own 6 pF} 760 1090 0 0 0.15 0.15 {}
+T {MOS capacitor, 40 units (about 24 pF) to vss beside MNX's gate: holds nbf against the kick of s2 through MNX's Cgd} 760 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1100 0 0 {name=SFN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1070 0 0 {name=l105 lab=nb}
 C {devices/lab_pin.sym} 1220 1130 0 0 {name=l106 lab=nbf}
@@ -223,10 +226,10 @@ C {devices/capa.sym} 700 1300 0 0 {name=Cw_pbf value=6f m=1}
 C {devices/lab_pin.sym} 700 1270 0 0 {name=l124 lab=pbf}
 C {devices/lab_pin.sym} 700 1330 0 0 {name=l125 lab=vss}
 T {wire load: 6 terminals} 760 1290 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 1300 0 0 {name=Cw_nbf value=7f m=1}
+C {devices/capa.sym} 1200 1300 0 0 {name=Cw_nbf value=5f m=1}
 C {devices/lab_pin.sym} 1200 1270 0 0 {name=l126 lab=nbf}
 C {devices/lab_pin.sym} 1200 1330 0 0 {name=l127 lab=vss}
-T {wire load: 7 terminals} 1260 1290 0 0 0.15 0.15 {}
+T {wire load: 5 terminals} 1260 1290 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1700 1300 0 0 {name=Cw_vrf value=5f m=1}
 C {devices/lab_pin.sym} 1700 1270 0 0 {name=l128 lab=vrf}
 C {devices/lab_pin.sym} 1700 1330 0 0 {name=l129 lab=vss}
@@ -303,3 +306,7 @@ C {devices/capa.sym} 2700 1900 0 0 {name=Cw_boostb value=3f m=1}
 C {devices/lab_pin.sym} 2700 1870 0 0 {name=l182 lab=boostb}
 C {devices/lab_pin.sym} 2700 1930 0 0 {name=l183 lab=vss}
 T {wire load: 3 terminals} 2760 1890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1900 0 0 {name=CVN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1870 0 0 {name=l184 lab=nbf}
+C {devices/lab_pin.sym} 200 1930 0 0 {name=l185 lab=vdd}
+T {supply coupling into nbf, about 70 fF: a rise of vdd raises I0x above the filter's corner and takes back part of what MPC's and band_dac's output conductance add to the ring; sized so that the supply pushing lies within 10 % of its figure when the small tails sat on nbf and their kicks cancelled as much (note on the held oscillator gain)} 260 1890 0 0 0.15 0.15 {}

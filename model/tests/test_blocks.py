@@ -8,7 +8,7 @@ import pytest
 
 from model import Loop, ModelError
 from model.codes import search_counts, trim_codes
-from model.blocks import read_inputs, fit_bands, kept_bands, locked_band, pump_currents, sweep, worst
+from model.blocks import read_inputs, fit_bands, kept_bands, locked_band, pump_currents, searched_bands, sweep, worst
 from model.coldstart import PACKAGE_PATH, read_package
 
 PACKAGE = read_package(PACKAGE_PATH)
@@ -33,6 +33,10 @@ def k_prop(band, vint):
     return 450e6 * (1 + 0.2 * (vint - VPRESET)) * (1 + 0.05 * band)
 
 
+# the gains inside one transient, as fractions of the settled ones
+HELD_INT, HELD_PROP = 0.91, 0.84
+
+
 def unit_current(code, vout):
     """Integral pump current at a code; the proportional pump has five times as much."""
     return 0.6e-6 * (6 + code) * (1 + 0.05 * (vout - VREF))
@@ -46,6 +50,7 @@ def input_lines(bands=range(8), drop=None, extra=()):
             for dv in (-DVPROP, DVPROP):
                 f = band_f0(band) + K_INT * (vint - VPRESET) + k_prop(band, vint) * dv
                 lines.append(f"osc {band} {vint} {dv} {f:.9e}")
+            lines.append(f"held {band} {vint} {HELD_INT * K_INT:.9e} {HELD_PROP * k_prop(band, vint):.9e}")
     for code in range(16):
         for vout in np.arange(0.38, 1.43, 0.04):
             i = unit_current(code, vout)
@@ -67,10 +72,12 @@ def test_read_inputs(tmp_path):
     assert scalars["filter"] == [R_P, C_P, C_I]
     assert tables["osc"].shape == (8 * len(GRID) * 2, 4)
     assert tables["pump"].shape[1] == 6
+    assert tables["held"].shape == (8 * len(GRID), 4)
 
 
 @pytest.mark.parametrize("change", [
-    ("drop", "filter"), ("drop", "vref_v"), ("drop", "pump"), ("drop", "osc"),
+    ("drop", "filter"), ("drop", "vref_v"), ("drop", "pump"), ("drop", "osc"), ("drop", "held"),
+    ("extra", "held 1 0.5 4e8"),
     ("extra", "filter 1 2"), ("extra", "vref_v 0.9"), ("extra", "gain 3"),
     ("extra", "osc 1 0.5 0.05 1.2x9"), ("extra", "pump 2 0.5 nan 1 1 1"), ("extra", "dvprop_v"),
 ])
@@ -99,6 +106,72 @@ def test_fit_bands_known_gains(tmp_path):
         vint, k_i, k_p = band.lock_point(band_f0(code) + K_INT * 0.1)
         assert vint == pytest.approx(VPRESET + 0.1, abs=1e-9)
         assert k_p == pytest.approx(k_prop(code, VPRESET + 0.1), rel=1e-3)
+
+
+def test_fit_bands_held_gains(tmp_path):
+    print("the held gains replace the settled ones, which stay beside them")
+    scalars, tables = read_inputs(write(tmp_path, input_lines()))
+    bands = fit_bands(tables["osc"], DVPROP, WINDOW, tables["held"])
+    for code, band in bands.items():
+        assert band.k_int == pytest.approx(np.full(len(GRID), HELD_INT * K_INT), rel=1e-9)
+        assert band.k_int_dc == pytest.approx(np.full(len(GRID), K_INT), rel=1e-9)
+        assert band.k_prop == pytest.approx([HELD_PROP * k_prop(code, v) for v in GRID], rel=1e-9)
+        assert band.k_prop_dc == pytest.approx([k_prop(code, v) for v in GRID], rel=1e-9)
+        vint, k_i, k_p = band.lock_point(band_f0(code) + K_INT * 0.1)
+        assert vint == pytest.approx(VPRESET + 0.1, abs=1e-9)
+        assert k_i == pytest.approx(HELD_INT * K_INT, rel=1e-6)
+        assert k_p == pytest.approx(HELD_PROP * k_prop(code, VPRESET + 0.1), rel=1e-3)
+
+
+def test_fit_bands_held_between_points(tmp_path):
+    print("held gains at the grid's ends and middle, the ratio interpolated between them")
+    lines = [line for line in input_lines(bands=[3])
+             if not (line.startswith("held") and float(line.split()[2]) in (0.66, 1.14))]
+    lines = [line.replace(f"held 3 {VPRESET} {HELD_INT * K_INT:.9e}", f"held 3 {VPRESET} {0.95 * K_INT:.9e}")
+             for line in lines]
+    scalars, tables = read_inputs(write(tmp_path, lines))
+    assert len(tables["held"]) == 3
+    band = fit_bands(tables["osc"], DVPROP, WINDOW, tables["held"])[3]
+    ratio_int = [HELD_INT, (HELD_INT + 0.95) / 2, 0.95, (HELD_INT + 0.95) / 2, HELD_INT]
+    assert band.k_int == pytest.approx([r * K_INT for r in ratio_int], rel=1e-9)
+    assert band.k_prop == pytest.approx([HELD_PROP * k_prop(3, v) for v in GRID], rel=1e-9)
+
+
+@pytest.mark.parametrize("fault,message", [
+    (lambda held: held[held[:, 1] != 0.42], "both ends"),
+    (lambda held: held[held[:, 1] != 1.38], "both ends"),
+    (lambda held: np.vstack([held, held[:1]]), "once at each"),
+    (lambda held: held + np.array([0, 0.01, 0, 0]), "once at each"),
+    (lambda held: held * np.array([1, 1, -1, 1]), "not positive"),
+    (lambda held: np.vstack([held, [[9, 0.9, 4e8, 4e8]]]), "no osc records"),
+])
+def test_fit_bands_held_faults(tmp_path, fault, message):
+    print(f"held gains: {message}")
+    scalars, tables = read_inputs(write(tmp_path, input_lines(bands=[2, 3])))
+    with pytest.raises(ModelError, match=message):
+        fit_bands(tables["osc"], DVPROP, WINDOW, fault(tables["held"]))
+
+
+def test_searched_bands(tmp_path):
+    print("the bands the sweep takes, from the osc records alone")
+    path = write(tmp_path, input_lines(drop=("pump", "held", "filter", "vref_v")))
+    scalars, tables = read_inputs(write(tmp_path, input_lines(), "whole.txt"))
+    bands = fit_bands(tables["osc"], DVPROP, WINDOW)
+    expected = set()
+    for n in range(20, 31):
+        expected.update(code for _, code in kept_bands(bands, band_f0(4), n, F_REF, VPRESET, PACKAGE))
+        expected.add(locked_band(bands, n * F_REF, VPRESET).code)
+    assert searched_bands(path, PACKAGE) == sorted(expected)
+    assert 1 < len(expected) < 8
+
+
+def test_sweep_refuses_a_band_not_held(tmp_path):
+    print("the search can keep a band whose held gains are missing")
+    scalars, tables = read_inputs(write(tmp_path, input_lines()))
+    kept = searched_bands(write(tmp_path, input_lines(), "same.txt"), PACKAGE)
+    tables["held"] = tables["held"][tables["held"][:, 0] != kept[0]]
+    with pytest.raises(ModelError, match="held gains are not measured"):
+        sweep(scalars, tables, PACKAGE)
 
 
 def test_fit_bands_refuses(tmp_path):
@@ -190,7 +263,7 @@ def test_sweep_worst_cases(tmp_path):
             band = bands[code]
             code_i, code_p = trim_codes(c)
             for vint in GRID:
-                loop = Loop(k_int=K_INT, k_prop=k_prop(band.code, vint), i_int=unit_current(code_i, vint),
+                loop = Loop(k_int=HELD_INT * K_INT, k_prop=HELD_PROP * k_prop(band.code, vint), i_int=unit_current(code_i, vint),
                             i_prop=5 * unit_current(code_p, VREF), c_int=C_I, r_prop=R_P, c_prop=C_P,
                             n=n, f_ref=F_REF)
                 expected.append((loop.bandwidth(), loop.phase_margin(), n, band.code, vint, c))
@@ -223,6 +296,10 @@ def test_cli_prints_figures(tmp_path):
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
     assert names[:6] == ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "fc_min_mhz", "fc_max_mhz", "zero_min_khz"]
     assert "estimate" in run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["held_int_min_pct"]) == pytest.approx(100 * (HELD_INT - 1), abs=0.01)
+    assert float(figures["held_int_max_pct"]) == pytest.approx(100 * (HELD_INT - 1), abs=0.01)
+    assert float(figures["held_prop_min_pct"]) == pytest.approx(100 * (HELD_PROP - 1), abs=0.01)
 
 
 def test_cli_garbled_file_fails(tmp_path):

@@ -358,10 +358,14 @@ def test_clamp_faults_raise(change, message):
 
 
 def test_clamp_records_required_by_the_cold_start(tmp_path):
-    print("the cold start's inputs need clamp records; the sweep's pass them over")
+    print("the cold start's inputs need clamp records; the sweep's pass them over, and the cold start the held gains")
     from model.blocks import read_inputs
     scalars, tables = inputs()
     path = write_inputs(tmp_path / "in.txt", scalars, tables)
+    assert len(read_coldstart_inputs(path)[1]["clamp"]) == 9
+    # the sweep's own held gains, which the cold start passes over
+    held = [f"held {b:.0f} {v:.9g} 4e8 4e8" for b, v in {(row[0], row[1]) for row in tables["osc"]}]
+    path = write_inputs(tmp_path / "in.txt", scalars, tables, extra=held)
     assert len(read_coldstart_inputs(path)[1]["clamp"]) == 9
     assert "clamp" not in read_inputs(path)[1]
     text = "\n".join(line for line in path.read_text().splitlines() if not line.startswith("clamp"))
