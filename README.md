@@ -41,7 +41,10 @@ SIGNOFF OPEN), each at every corner; bench prescaler's mismatch rows ran there a
 at tt and ss. The rows still open are the supply pushing and the flow's three, on the open
 list, `signoff/pending`, with every other open item. The prescaler's cells (tspc_div2,
 quad_div2, phase_mux) are simulated from their extracted layout, every other cell from its
-schematic with estimated wire loads. The swallow counter is the 2-bit TSPC count.
+schematic with estimated wire loads, except where a row names its run: bench loop's
+settling run has a behavioural oscillator and divider (the floors paragraph below), and the
+model rows are the phase-domain model's estimates from the corner's block decks. The
+swallow counter is the 2-bit TSPC count.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -56,8 +59,8 @@ schematic with estimated wire loads. The swallow counter is the 2-bit TSPC count
 | Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 4.20 | 4.34 | 6.17 | 4.97 | 0.76 |
 | Count errors, transistor run (`lock_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong corrections, transistor run (`lock_correction`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Static phase error (`static_phase_error`), ps | ≤ 120 | 14.6 | 13.5 | 12.2 | 16.5 | 2.8 |
-| Reference spur (`reference_spur`), dBc | ≤ −33 | −49.6 | −53.6 | −43.8 | −52.3 | −58.3 |
+| Static phase error, settling run and 20 transistor cycles started in lock (`static_phase_error`), ps | ≤ 120 | 14.6 | 13.5 | 12.2 | 16.5 | 2.8 |
+| Reference spur, settling run with behavioural oscillator and divider (`reference_spur`), dBc | ≤ −33 | −49.6 | −53.6 | −43.8 | −52.3 | −58.3 |
 | Power at 1.2 GHz (`power`), mW (plan 7 at tt) | ≤ 14 (tt) | 6.67 | 5.55 | 8.07 | 5.43 | 8.31 |
 | Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.7 | 3.3 | 16.4 | 9.0 | 7.5 |
 | Supply pushing at 1.2 GHz (`supply_pushing`, project row), MHz/V, open | ≤ 60 | 204.7 | 199.6 | 237.3 | 251.8 | 179.7 |

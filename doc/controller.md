@@ -58,10 +58,12 @@ samples through two flip-flops, so a count window reads within one edge of the t
 
 Address 2 reads back the first count C4 in bits 15:8, icpi in bits 7:4 and icpp in bits
 3:0. Each pump keeps its own override enable and code, both reset to 0, so one pump can be
-forced while the other follows the rule below. P = ceil(N/4) and S = 4P − N. A write in
-RESET or BIAS is stored and used by the first search. A write in any other state, LOCKED
-included, goes back to SEARCH at once, so N, the band and the codes never change under a
-locked loop.
+forced while the other follows the rule below. P = ceil(N/4) and S = 4P − N. A write is
+taken from the third rising edge of clk_ref after rst_n rises; an earlier one is lost, with
+no flag, since every register is held in reset until rst_n has passed its two-flop
+synchroniser. A write in RESET or BIAS is stored and used by the first search. A write in
+any other state, LOCKED included, goes back to SEARCH at once, so N, the band and the codes
+never change under a locked loop.
 
 ## Pump codes
 
