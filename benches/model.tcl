@@ -24,6 +24,38 @@ proc python_lines {args} {
 
 ::osc::setup
 set vdd $::osc::vdd
+
+# Check the step deck's measure on a clock of known gains: its frequency is
+# f0 + K_I (vint - v0) + K_P (vprop - vref), its phase the integral of that on a 1 F
+# capacitor, and vint and vprop step as osc_gain_steps steps them
+proc known_steps {f0 k_int k_prop} {
+    set vdd $::osc::vdd
+    set nset 8; set ncnt 12; set nskip 4; set dv 0.1; set v0 0.85
+    set ts1 [expr {($nset + $ncnt + 3.0) / $f0}]
+    set ts2 [expr {$ts1 + 1e-9 + ($nskip + $ncnt + 1.5) / $f0}]
+    set tstop [expr {$ts2 + 1e-9 + ($nskip + $ncnt + 2.0) / $f0}]
+    set t "* known answer: a clock of [expr {$f0 / 1e6}] MHz, K_I [expr {$k_int / 1e6}] and K_P [expr {$k_prop / 1e6}] MHz/V\n"
+    append t ".include $::osc::header\nVref vref 0 0.9\n"
+    append t "Vint vint 0 PWL(0 $v0 $ts1 $v0 [expr {$ts1 + 1e-9}] [expr {$v0 + $dv}])\n"
+    append t "Vdp vprop vref PWL(0 0 $ts2 0 [expr {$ts2 + 1e-9}] $dv)\n"
+    append t "Bf 0 phase I=$f0+$k_int*(v(vint)-$v0)+$k_prop*(v(vprop)-v(vref))\nCphase phase 0 1\n.ic v(phase)=0\n"
+    append t "Bck ck 0 V=[expr {$vdd / 2.0}]+[expr {0.45 * $vdd}]*sin(6.283185307179586*v(phase))\n"
+    append t ".tran 2p $tstop 0 2p uic\n.control\nrun\n"
+    set level [expr {$vdd / 2.0}]
+    append t [::osc::span_lines ka [expr {$nset + 1}] $ncnt 0 $level]
+    append t [::osc::span_lines kb $nskip $ncnt [expr {$ts1 + 1e-9}] $level]
+    append t [::osc::span_lines kc $nskip $ncnt [expr {$ts2 + 1e-9}] $level]
+    append t ".endc\n.end\n"
+    set log [::osc::run "model_known_[incr ::osc::seq]" $t]
+    lassign [::osc::step_gains [::osc::span_result $log ka $ncnt] [::osc::span_result $log kb $ncnt] \
+                 [::osc::span_result $log kc $ncnt]] ki kp
+    foreach {name got want} [list K_I $ki $k_int K_P $kp $k_prop] {
+        if {abs($got - $want) > 2e-3 * $want} { fail "known answer $name: [expr {$got / 1e6}] MHz/V, expected [expr {$want / 1e6}]" }
+    }
+}
+known_steps 1.0e9 450e6 320e6
+known_steps 1.4e9 800e6 600e6
+puts stderr "model.tcl: the step deck's measure passed its known answers"
 set dir $::osc::dir
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]
 set clock_bench [clock milliseconds]

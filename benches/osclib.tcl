@@ -677,6 +677,16 @@ proc ::osc::span_result {log prefix ncnt} {
     return [dict create f [expr {$ncnt / ($m(2) - $m(1))}] vint $m(vi) dvprop [expr {$m(vp) - $m(vr)}] t1 $m(1) t2 $m(2)]
 }
 
+# ::osc::step_gains a b c: {k_int k_prop} (Hz/V) from the three spans of a step deck, each a
+# dict of ::osc::span_result: K_I = (f_b - f_a) / (vint_b - vint_a) and
+# K_P = (f_c - f_b) / (dvprop_c - dvprop_b), each span with its own mean of the inputs.
+proc ::osc::step_gains {a b c} {
+    set dvi [expr {[dict get $b vint] - [dict get $a vint]}]
+    set dvp [expr {[dict get $c dvprop] - [dict get $b dvprop]}]
+    if {$dvi == 0 || $dvp == 0} { error "osclib: a step deck's input did not move between its spans" }
+    return [list [expr {([dict get $b f] - [dict get $a f]) / $dvi}] [expr {([dict get $c f] - [dict get $b f]) / $dvp}]]
+}
+
 # osc_gain_steps points ?-dv V? ?-nset N? ?-ncnt N? ?-still 0|1? ?-name NAME?
 #   points  a list of {band vint f}: the operating point (0..7, V) and its frequency (Hz),
 #           which places the steps and the stop time; each deck starts at vint - dv/2 and
@@ -801,8 +811,8 @@ proc ::osc::gain_step_deck {name points dv nset ncnt still shift} {
             foreach {key d} [list vint $dvi dvprop $dvp] {
                 if {abs($d - $dv) > 1e-3 * $dv} { error "osc_gain_steps: $key moved $d V over its step of $dv V (band $band, vint $vint)" }
             }
-            lappend out [dict create k_int [expr {($fb - $fa) / $dvi}] k_prop [expr {($fc - $fb) / $dvp}] \
-                             f_a $fa f_b $fb f_c $fc]
+            lassign [::osc::step_gains $r(a) $r(b) $r(c)] k_int k_prop
+            lappend out [dict create k_int $k_int k_prop $k_prop f_a $fa f_b $fb f_c $fc]
         } else {
             if {abs($dvi) > 1e-6 * $dv || abs($dvp) > 1e-6 * $dv} { error "osc_gain_steps: the held run moved vint $dvi V and vprop $dvp V" }
             set floors [dict create floor_int [expr {($fb - $fa) / $dv}] floor_prop [expr {($fc - $fb) / $dv}]]
