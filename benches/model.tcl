@@ -30,7 +30,7 @@ set vdd $::osc::vdd
 # capacitor, and vint and vprop step as osc_gain_steps steps them
 proc known_steps {f0 k_int k_prop} {
     set vdd $::osc::vdd
-    set nset 8; set ncnt 12; set nskip 4; set dv 0.1; set v0 0.85
+    set nset 6; set ncnt 8; set nskip 4; set dv 0.1; set v0 0.85
     set ts1 [expr {($nset + $ncnt + 3.0) / $f0}]
     set ts2 [expr {$ts1 + 1e-9 + ($nskip + $ncnt + 1.5) / $f0}]
     set tstop [expr {$ts2 + 1e-9 + ($nskip + $ncnt + 2.0) / $f0}]
@@ -126,7 +126,7 @@ puts stderr "model.tcl: bands $kept; oscillator points: 8 seeds, 32 at the windo
 
 # The gains the loop sees: at both window edges and vpreset of the bands that the sweep and
 # the noise model take (python3 -m model bands), one transient from that operating point
-# steps vint by 2 DVPROP, then vprop by 2 DVPROP, each read over 12 periods from 2 ns after
+# steps vint by 2 DVPROP, then vprop by 2 DVPROP, each read over 8 periods from 2 ns after
 # its step (osc_gain_steps). A filtered bias gate that a step kicks holds the kick for tens of
 # us, so these gains, not the settled points' differences, set the loop's bandwidth and
 # margin (note on the held oscillator gain); the model interpolates their ratio to the

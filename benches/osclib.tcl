@@ -692,17 +692,17 @@ proc ::osc::step_gains {a b c} {
 #           which places the steps and the stop time; each deck starts at vint - dv/2 and
 #           vprop - vref = -dv/2 and steps each by dv
 #   -dv     the step of vint and of vprop (V, default 0.1), each with a 1 ns edge
-#   -nset   periods run before the first span (default 8)
+#   -nset   periods run before the first span (default 6)
 #   -ncnt   periods in each span, even since ck's periods alternate with the divider's
-#           phase (default 12)
+#           phase (default 8)
 #   -still  1 (default) runs the first point's transient again with both sources held,
 #           whose change between the spans is the numerical floor; 0 leaves it out
 #   -name   deck name (default osc_step_N)
 # The gains that the loop sees: for each point one transient from the operating point at its
 # start, with every filter of bias, vtoi and band_dac in and charged there, steps vint at ts1
 # and vprop at ts2. Each span starts at the first rising edge 2 ns or more after its step's
-# edge ends and counts ncnt periods (about 10 to 18 ns). The frequency before the first step,
-# after it and after the second give
+# edge ends and counts ncnt periods (about 7 to 12 ns at the default). The frequency before
+# the first step, after it and after the second give
 #     K_I = (f_b - f_a) / (vint_b - vint_a),  K_P = (f_c - f_b) / (dvprop_c - dvprop_b)
 # with each span's own mean of vint and of vprop - vref. All points run in one ngspice
 # process, the sources altered between them. Returns a list of dicts in the order of points:
@@ -710,7 +710,7 @@ proc ::osc::step_gains {a b c} {
 # floor_prop (Hz/V, the held run's changes over the same spans divided by dv).
 proc osc_gain_steps {points args} {
     ::osc::setup
-    set o [dict create -dv 0.1 -nset 8 -ncnt 12 -still 1 -name ""]
+    set o [dict create -dv 0.1 -nset 6 -ncnt 8 -still 1 -name ""]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "osc_gain_steps: unknown option $k" }
         dict set o $k $v

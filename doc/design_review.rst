@@ -437,4 +437,5 @@ meaning only.
        tails kicked their filtered gate); the bandwidth at ss fell to 1.24 MHz.
      - medium
      - Only I0x's tail on nbf, MG 320 µm, CFN 40 units, CVN from vdd.
-     - Bench ``model`` takes the gains inside one transient; ``bandwidth_low`` at the five corners.
+     - Bench ``model`` takes the gains inside one transient: held within 5.5 %,
+       ``bandwidth_low`` 1.44 MHz at worst (clean-clone CI run of 882d670).

@@ -16,7 +16,7 @@ corner). The ring's current comes through filtered mirrors, which the controller
 and `fast` outputs charge at the start, so the jitter meets its limit with margin. The
 prescaler's three cells are drawn in Magic and every bench simulates their extracted
 layout. The controller's flow is not built yet, and the ring still follows its supply at
-179 to 251 MHz/V against the project's 60 MHz/V.
+180 to 258 MHz/V against the project's 60 MHz/V.
 
 ## Block diagram
 
@@ -36,9 +36,10 @@ layout. The controller's flow is not built yet, and the ring still follows its s
 
 ## Results
 
-Every row below is from the clean-clone `.ci/run` of e8ac26f (8 cores, 73.7 minutes,
-SIGNOFF OPEN), each at every corner; bench prescaler's mismatch rows ran there at 8 samples
-at tt and ss. The rows still open are the supply pushing and the flow's three, on the open
+Every row below is from the clean-clone `.ci/run` of 882d670 on 8 cores, each at every
+corner: its spec checks met 32 of 36 items, every failure on the open list, and its fault
+checks then ran out of time (Benches and their time); bench prescaler's mismatch rows ran
+there at 8 samples at tt and ss. The rows still open are the supply pushing and the flow's three, on the open
 list, `signoff/pending`, with every other open item. The prescaler's cells (tspc_div2,
 quad_div2, phase_mux) are simulated from their extracted layout, every other cell from its
 schematic with estimated wire loads, except where a row names its run: bench loop's
@@ -48,40 +49,47 @@ swallow counter is the 2-bit TSPC count.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Output range, low (`range_low`) | ≤ 800 MHz | 560 | 527 | 617 | 467 | 686 |
-| Output range, high (`range_high`) | ≥ 1200 MHz | 1685 | 1390 | 2113 | 1434 | 1885 |
-| Band overlap (`band_overlap`) | ≥ 1 % | 36.0 | 30.7 | 40.4 | 40.9 | 30.6 |
+| Output range, low (`range_low`) | ≤ 800 MHz | 541 | 491 | 614 | 447 | 660 |
+| Output range, high (`range_high`) | ≥ 1200 MHz | 1682 | 1377 | 2121 | 1433 | 1875 |
+| Band overlap (`band_overlap`) | ≥ 1 % | 36.8 | 32.3 | 40.7 | 42.3 | 31.3 |
 | Divider, 1000 cycles at 1.2 GHz (`divider_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divider at the top search probe (`divider_search_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Divide-by-2 stages at 1.15 f_ring_max (`divider_headroom`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Drawn prescaler alone, extracted (`prescaler_drawn`, `signoff/prescaler.toml`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Drawn prescaler's area (tspc_div2, quad_div2, phase_mux; DRC clean, LVS matched), µm² | | 1037.5 | | | | |
-| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 4.20 | 4.34 | 6.17 | 4.97 | 0.76 |
+| Lock, settling run (`lock`, `lock_typical`), ppm | ≤ 100 | 2.10 | 0.54 | 12.46 | 9.27 | 0.05 |
 | Count errors, transistor run (`lock_count`) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong corrections, transistor run (`lock_correction`) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Static phase error, settling run and 20 transistor cycles started in lock (`static_phase_error`), ps | ≤ 120 | 14.6 | 13.5 | 12.2 | 16.5 | 2.8 |
-| Reference spur, settling run with behavioural oscillator and divider (`reference_spur`), dBc | ≤ −33 | −49.6 | −53.6 | −43.8 | −52.3 | −58.3 |
-| Power at 1.2 GHz (`power`), mW (plan 7 at tt) | ≤ 14 (tt) | 6.67 | 5.55 | 8.07 | 5.43 | 8.31 |
-| Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.7 | 3.3 | 16.4 | 9.0 | 7.5 |
-| Supply pushing at 1.2 GHz (`supply_pushing`, project row), MHz/V, open | ≤ 60 | 204.7 | 199.6 | 237.3 | 251.8 | 179.7 |
+| Static phase error, settling run and 20 transistor cycles started in lock (`static_phase_error`), ps | ≤ 120 | 27.4 | 17.9 | 18.2 | 26.7 | 15.7 |
+| Reference spur, settling run with behavioural oscillator and divider (`reference_spur`), dBc | ≤ −33 | −48.9 | −54.6 | −44.8 | −53.5 | −48.8 |
+| Power at 1.2 GHz (`power`), mW (plan 7 at tt) | ≤ 14 (tt) | 6.61 | 5.51 | 8.01 | 5.40 | 8.12 |
+| Reach margin (`drift_hold`, project row) | ≥ 0 % | 9.0 | 4.5 | 14.8 | 9.9 | 4.9 |
+| Supply pushing at 1.2 GHz (`supply_pushing`, project row), MHz/V, open | ≤ 60 | 197.4 | 200.5 | 226.3 | 258.3 | 179.9 |
 | Lock detector window (`lockdet_window`, project row), ns | 0.7 to 1.4 | 0.99 | 1.09 | 0.90 | 1.25 | 0.84 |
 | vprop pole (`vprop_pole`, project row), MHz | ≥ 10.4 (tt, ss) | 22.5 | 16.8 |  |  |  |
-| Clock pin's duty (`out_duty`, project row), % | 45 to 55 | 49.7 | 47.8 | 49.5 | 49.0 | 52.7 |
-| Clock pin's swing (`out_swing`, project row), V | ≥ 1.54 | 1.81 | 1.65 | 1.92 | 1.69 | 1.90 |
-| Oscillator start, largest gap over the median of the periods before it (`osc_start`, project row) | ≤ 1.5 | 1.24 | 1.05 | 1.28 | 1.10 | 1.07 |
-| Settle margin to the first count (`osc_settle`, project row), ns | ≥ 0 | 224.5 | 193.3 | 98.5 | 98.8 | 199.3 |
-| vring's lowest from the first edge (`vring_hold`, project row), % | ≥ 50 | 84.7 | 78.0 | 89.9 | 88.7 | 66.3 |
-| Bandwidth, lowest (`bandwidth_low`), MHz (model) | ≥ 1.3 | 1.63 | 1.42 | 1.88 | 1.81 | 1.48 |
-| Bandwidth, highest (`bandwidth_high`), MHz (model) | ≤ 3.0 | 2.52 | 2.05 | 2.65 | 2.61 | 2.21 |
-| Phase margin (`phase_margin`), ° (model) | ≥ 55 | 63.3 | 62.1 | 60.9 | 63.8 | 58.6 |
-| Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.08 | 7.05 | 6.78 | 6.88 | 6.97 |
-| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.37 | 7.64 | 7.88 | 6.68 | 8.38 |
-| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 4.2 | 4.6 | 5.7 | 5.6 | 3.9 |
-| Controller bench (`logic_bench`), failed cases of 34 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt; `signoff sim` on c44795e) | | | | |
+| Clock pin's duty (`out_duty`, project row), % | 45 to 55 | 49.7 | 47.8 | 49.5 | 49.0 | 52.8 |
+| Clock pin's swing (`out_swing`, project row), V | ≥ 1.54 | 1.81 | 1.66 | 1.92 | 1.70 | 1.89 |
+| Oscillator start, largest gap over the median of the periods before it (`osc_start`, project row) | ≤ 1.5 | 1.18 | 1.10 | 1.32 | 1.17 | 1.12 |
+| Settle margin to the first count (`osc_settle`, project row), ns | ≥ 0 | 173.2 | 152.5 | 178.9 | 215.3 | 161.4 |
+| vring's lowest from the first edge (`vring_hold`, project row), % | ≥ 50 | 84.9 | 78.0 | 90.0 | 89.2 | 69.2 |
+| Pumps' turn-on from the first phase detector edge after cp_en (`pump_on`, project row), ns | ≤ 25 | 0.5 | 0.6 | 0.4 | 0.6 | 0.4 |
+| Bandwidth, lowest (`bandwidth_low`), MHz (model, held gains) | ≥ 1.3 | 1.61 | 1.44 | 1.86 | 1.75 | 1.48 |
+| Bandwidth, highest (`bandwidth_high`), MHz (model, held gains) | ≤ 3.0 | 2.51 | 2.16 | 2.62 | 2.56 | 2.26 |
+| Phase margin (`phase_margin`), ° (model, held gains) | ≥ 55 | 63.0 | 61.6 | 60.8 | 63.6 | 57.9 |
+| Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.00 | 7.00 | 6.75 | 6.80 | 6.88 |
+| Lock time, co-simulation at N = 20 (`lock_time_cosim`, project row), µs | ≤ 8 (tt, ss, ff) | 6.38 | 7.18 | 6.85 |  |  |
+| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.49 | 7.87 | 7.91 | 6.97 | 8.51 |
+| Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 3.9 | 4.8 | 5.2 | 5.6 | 3.1 |
+| Controller bench (`logic_bench`), failed cases of 34 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt) | | | | |
 
 The bandwidth rows are bench model's estimates over N = 20 to 30, the control window and
 every count the search's first probe can read (the count ±1), from the corner's block
-decks. K_P/f of the ring spreads 3.3:1 over corners and N, more than the window's 2.3:1,
+decks, with the oscillator's gains as the loop sees them: a 0.1 V step of vint and then of
+vprop inside one transient from each operating point, read from 2 ns after the step, at
+both window edges and vpreset of every band the sweep takes. They lie 0 to 5.5 % under the
+gains between settled points (held_* figures of bench model), since vtoi's filtered gates
+hold what a step kicks into them for tens of µs; vtoi keeps only I0x's tail on its filtered
+gate nbf for that reason (note on the held oscillator gain). K_P/f of the ring spreads 3.3:1 over corners and N, more than the window's 2.3:1,
 so the controller sets both pump codes from its first count of band 4 at vpreset
 (`model/codes.py`, the table in `rtl/falix_pump_table.svh`): 14 to 49 µA for the
 proportional pump and 2.0 to 7.0 µA for the integral pump, 4.98 and 34.6 µA at N = 30 at tt
@@ -95,27 +103,30 @@ phase detector in reset until ACQUIRE, so each side of each pump gives 90 % of i
 0.4 to 0.6 ns after the first phase detector edge at code 15 (`pump_on`; note on the pumps'
 turn-on). Beside it, `lock_time_cosim` is the controller's co-simulation of the cold start
 at N = 20, the transistor bias, phase detector, pumps, filter, lockdet and vmon with the
-corner's behavioural ring (bench coldstart). Before the pumps were mended the model flagged
+corner's behavioural ring (bench coldstart): ACQUIRE took 1.72, 2.52 and 2.20 µs of the
+6.38, 7.18 and 6.85 µs at tt, ss and ff. Before the pumps were mended the model flagged
 15 to 31 edges before the co-simulation at N = 20 at tt and one to two count windows before
 it at N = 23 and 30 (record coldstart-cosim); it has not been compared again since.
 
 The supply-pushing row steps the whole supply by 10 mV at the 1.2 GHz point with the loop
 open. vtoi's MPC and band_dac's legs raise the ring's current with vdd, which moves the ring
-by 179 to 251 MHz/V (the clean-clone CI run of 792a43c). A supply canceller in vtoi, a
+by 180 to 258 MHz/V (the clean-clone CI run of 882d670). A 72 fF capacitor from vdd into
+vtoi's nbf holds back part of it, as the kicks of the small tails once did by chance before
+they left nbf (note on the held oscillator gain). A supply canceller in vtoi, a
 resistor from vdd into an nmos diode mirrored into a sink from the ring's node, met the row
 at the five corners (−1.9 to +53.8 MHz/V) but stopped bench loop's transistor run at ff in
 a clean-clone CI run, so it is not in this tree (records supply_pushing-1 to -4, note on
 the supply pushing); the row stays open.
 
-The jitter row is bench model's estimate at N = 30's lock point (`signoff sim` on
-618fed3): `.noise` of bias, vtoi, band_dac and R_P into the ring's current, of both pumps
+The jitter row is bench model's estimate at N = 30's lock point (the clean-clone CI run
+of 882d670): `.noise` of bias, vtoi, band_dac and R_P into the ring's current, of both pumps
 while on (weighted by the reset width), and the ring's own devices through its impulse
 sensitivity function from 24 charge kicks in one transient, closed through the loop and
 integrated from 10 kHz to 20 MHz. vtoi's and band_dac's mirror gates sit behind filters
 with a corner near 5 kHz, and vtoi's mirrors are 2 µm long, so at ss the ring's current
-carries 2.8e-11 A/√Hz at 1 MHz (bench osc). Of the 7.64 ps at ss, vtoi gives 5.35 ps, the
-ring's devices 3.08, the integral and proportional pumps 2.78 and 2.38, bias 2.00,
-band_dac 1.42 and R_P 0.93 ps (53.8 ps with unfiltered mirrors on 08188c3). vtoi's own
+carries 2.9e-11 A/√Hz at 1 MHz (bench osc). Of the 7.87 ps at ss, vtoi gives 5.81 ps, the
+ring's devices 3.10, the integral and proportional pumps 2.82 and 2.38, band_dac 1.44,
+bias 1.28 and R_P 1.11 ps (53.8 ps with unfiltered mirrors on 08188c3). vtoi's own
 devices still set the largest share, above the plan's 4 ps for vtoi, band_dac and bias
 together.
 
@@ -125,34 +136,37 @@ sinks four times vtoi's and band_dac's reference currents into diode banks four 
 larger; it falls after 14 reference cycles, and `fast` opens the filters' bypass after 24,
 four cycles before the first count window (`rtl/falix_pkg.sv`, note on the fast start).
 Bench startup runs this sequence from bias_en at every corner: the ring is within 0.5 %
-of its final frequency 98.5 to 224.5 ns before the first count, and the release leaves it
-−0.09 to +1.04 % from the frequency its filters settle to.
+of its final frequency 152 to 215 ns before the first count, and the release leaves it
++0.15 to +1.02 % from the frequency its filters settle to (the clean-clone CI run of
+882d670).
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 `model_agreement` is the largest difference, over the 99 reference cycles after the
 settling run's 1 ns reference step, between the run's fb − ref (less its rest error)
 and the sampled loop model of the same pumps, filter and oscillator gains, in % of the
-step (bench loop at the five corners in the clean-clone CI run of e8ac26f, the runs of the table).
+step (bench loop at the five corners in the clean-clone CI run of 882d670, the runs of the table).
 
 Bench loop prints the numerical floor of each figure it judges, in the figure's own unit.
 The frequency error, the spur and the model's agreement come from the settling run (a
 behavioural oscillator and divider), whose floor is the spread of fb − ref about its smooth
 settling over the last microsecond; the spur's floor is the same run's tone at f_ref/2. The
 static phase error is the larger of the two runs', and its floor is the transistor run's
-(device bypass on). Figure (floor), in the clean-clone CI run of e8ac26f:
+(device bypass on). Figure (floor), in the clean-clone CI run of 882d670:
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Frequency error, ppm | 4.20 (2.67) | 4.34 (0.70) | 6.17 (4.16) | 4.97 (0.71) | 0.76 (3.12) |
-| Static phase error, ps | 14.6 (10.1) | 13.5 (6.3) | 12.2 (11.7) | 16.5 (10.9) | 2.8 (8.8) |
-| Reference spur, dBc | −49.6 (−65.8) | −53.6 (−72.7) | −43.8 (−70.9) | −52.3 (−73.3) | −58.3 (−63.3) |
-| Model against the settling run, % | 4.25 (0.54) | 4.63 (0.14) | 5.66 (0.84) | 5.63 (0.14) | 3.89 (0.63) |
+| Frequency error, ppm | 2.10 (2.09) | 0.54 (0.55) | 12.46 (3.06) | 9.27 (1.87) | 0.05 (0.84) |
+| Static phase error, ps | 27.4 (9.8) | 17.9 (7.2) | 18.2 (13.9) | 26.7 (13.3) | 15.7 (8.6) |
+| Reference spur, dBc | −48.9 (−75.7) | −54.6 (−86.6) | −44.8 (−81.0) | −53.5 (−73.5) | −48.8 (−76.8) |
+| Model against the settling run, % | 3.91 (0.42) | 4.77 (0.11) | 5.21 (0.62) | 5.59 (0.38) | 3.07 (0.17) |
 
-Every limit lies many floors away from its figure. The frequency error and the static error
-at ff_hot lie under their floors, so they show only that the figure is smaller than the
-floor. Against the plan's 25 ps for the static error no corner is judged, since its floor is
-above 5 ps (open list).
+Every limit lies many floors away from its figure. The frequency error lies at or under its
+floor at tt, ss and ff_hot, so there it shows only that the figure is no larger than the
+floor. The static error is the transistor run's rest at every corner; at tt, 27.4 ps, it is
+the root of a line through the run's cycles 21 ps past them (note on the transistor run's
+vint that never turned). Against the plan's 25 ps, which tt and ss_cold pass, no corner is
+judged, since the run's floor is above 5 ps (open list).
 
 The divider under mismatch (`divider_count_mismatch`, `swallow_window`), on the drawn
 prescaler's extracted netlists with the 2-bit TSPC swallow count:
@@ -244,8 +258,10 @@ the controller trims: within 100 ps of the reference 1.6 to 2.8 µs after the re
 to 4.6 ppm and a static phase error of 1.3 to 24.1 ps over the last microsecond. The model's
 response to its 1 ns reference step lies within 3.7 to 5.5 % of the step of the run's
 (doc/runs). `make loop` now starts with the controller's `boost` and `fast` sequence and
-releases the loop where the first count would start; it has not been run on the filtered
-cells. The controller's co-simulation (Verilator in ngspice, bench logic in the clean-clone
+releases the loop where the first count would start. On the filtered cells, a fresh clone
+of 64079c6 (before vtoi's small tails left nbf) locked at tt with pump codes 8 and 9: fb
+within 100 ps of ref 1.855 µs after the release, 12.0 ppm and a static phase error of
+5.5 ps (run 3 in doc/runs); it has not been run at the other corners on those cells. The controller's co-simulation (Verilator in ngspice, bench logic in the clean-clone
 CI run of 792a43c) with the transistor bias, PFD, pumps, filter, lockdet and vmon and a
 behavioural oscillator locked N = 30 at tt 6.30 µs after the reset's release, with one up
 and one dn pulse each cycle, no slip over the 126 cycles after the flag, fb − ref at most
@@ -277,8 +293,8 @@ Two commands set everything up and run on a fresh machine:
                      # of signoff/prescaler.toml (the drawn block) and signoff/falix.toml
 
 `make loop` runs bench `loop_whole`: every leaf cell on transistors, from a preset band
-and vint with a 1 ns reference step, to 6.5 µs. It takes about 45 minutes of one core and
-prints ngspice's progress, then the frequency error, the static phase error and its CPU
+and vint with a 1 ns reference step, to 6.5 µs. It takes about 85 minutes of one core (84.1
+in run 3 of doc/runs) and prints ngspice's progress, then the frequency error, the static phase error and its CPU
 time. The record of its runs is in `doc/runs/`.
 
 `.ci/run` installs what the tests use, netlists the cells, calls `make test` and prints
@@ -309,26 +325,30 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 
 | Bench | What one run simulates | CPU min a run | Budget |
 |---|---|---|---|
-| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 1.9 to 2.4 (2.8 to 3.4) | 2 |
-| prescaler | a trim deck, then one lock deck of 4 × 250 prescaler cycles at 1.2 GHz from one started ring (S = 1, 2, 3 and 0, each loaded under hold) with the bias cell, and a bypass-off quadrature tail; a mismatch sample's run has no tail and trims on the prescaler alone | 7.4 to 9.0; 13.7 at ff (8.5 to 10.6; 16.3 at ff) | 5 |
-| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max through ring_buf's output stage | 3.1 to 3.8 (2.5 to 3.8) | 2 |
-| prescaler_block (`signoff/prescaler.toml`) | the drawn prescaler alone through ring_buf: 1000 output periods at 1.2 GHz with the select stepped and a bypass-off quadrature tail, 250 at 1.15 f_ring_max | 2.5 to 2.9; 4.3 at ff (new) | 3 |
-| lockdet | the lock detector's window at both inputs | 0.5 to 0.6 (0.6 to 0.8) | |
-| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 10.9 to 13.2 (14.5 to 16.6) | 5 |
-| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from the first phase detector edge after cp_en | 6.7 to 8.2 (8.1 to 11.2), tt and ss | |
-| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 6.7 to 9.8 (8.4 to 12.3) | 5 |
-| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 8.9 (10.9) | |
-| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.5 to 4.3 (4.1 to 5.2) | |
+| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 2.7 to 3.3 (1.9 to 2.4) | 2 |
+| prescaler | a trim deck, then one lock deck of 4 × 250 prescaler cycles at 1.2 GHz from one started ring (S = 1, 2, 3 and 0, each loaded under hold) with the bias cell, and a bypass-off quadrature tail; a mismatch sample's run has no tail and trims on the prescaler alone | 11.8 to 13.1; 18.5 at ff; samples 10.6 to 13.3 (7.4 to 9.0; 13.7 at ff) | 5 |
+| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max through ring_buf's output stage | 4.0 to 4.9 (3.1 to 3.8) | 2 |
+| prescaler_block (`signoff/prescaler.toml`) | the drawn prescaler alone through ring_buf: 1000 output periods at 1.2 GHz with the select stepped and a bypass-off quadrature tail, 250 at 1.15 f_ring_max | 3.3 to 4.0; 5.9 at ff (2.5 to 2.9; 4.3 at ff) | 3 |
+| lockdet | the lock detector's window at both inputs | 0.6 to 0.8 (0.5 to 0.6) | |
+| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 15.6 to 18.4 (10.9 to 13.2) | 5 |
+| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from the first phase detector edge after cp_en | 9.2 to 11.0 (6.7 to 8.2), tt and ss | |
+| pump_on | bench cpfilter's turn-on deck alone, at every corner | 2.5 to 3.2 | |
+| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the held gains' step decks at three vint of each band the sweep takes, the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 11.0 to 14.1 (6.7 to 9.8) | 5 |
+| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 9.1 (8.9) | |
+| coldstart | the controller's co-simulation of the cold start at N = 20 with the transistor bias, pfd, pumps, filter, lockdet and vmon, tt, ss and ff | 3.7 to 4.1 | |
+| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.9 to 4.8 (3.5 to 4.3) | |
 
-The CPU minutes are each bench's runs in the clean-clone `.ci/run` of e8ac26f (8 cores,
-eight bench runs at once), with those of the run of eac4d94 in brackets: 4421 s, 73.7
-minutes, within the plan's 90, with verdicts of SIGNOFF PASS for `signoff/prescaler.toml`
-(261 s) and SIGNOFF OPEN for `signoff/falix.toml` (the supply pushing and the flow's three
-rows open), and the four planted faults caught. The runs of e8ac26f simulate the drawn
-prescaler's extracted netlists; most benches ran faster than in the run of eac4d94, beside a
-lighter mix of runs (a mismatch sample's run of bench prescaler is about 8 % shorter, record
-budget.prescaler_cpu-5). Bench prescaler's time limit is 25 minutes and bench logic's 27,
-over the plan's 20 (open list).
+The CPU minutes are each bench's runs in the clean-clone `.ci/run` of 882d670 (8 cores,
+eight bench runs at once), with those of the run of e8ac26f in brackets. That run took
+6150 s: `signoff/prescaler.toml` gave SIGNOFF PASS (358 s), and `signoff/falix.toml`'s spec
+checks met 32 of 36 items (4088 s) with only the open items failing, but its fault checks
+ran out of the signoff step's 5700 s, the planted fault short_rp's fifth bench model run
+(ff_hot) unfinished, so the run had no verdict and failed. Every bench ran about 1.4 to 1.6
+times as long as in the run of e8ac26f (73.7 minutes), bench prescaler's included, whose
+code is the same; the held gains' step decks add about 3.4 minutes to a bench model run,
+and their spans were cut from 12 to 8 periods after that run. The landing CI of 56a16a4, on
+the machine that lands the work, passed in 4430 s. Bench prescaler's time limit is 25
+minutes and bench logic's 27, over the plan's 20 (open list).
 
 ## Repository
 
