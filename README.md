@@ -314,7 +314,7 @@ Other targets:
 | `make lockdet` | bench lockdet: the lock detector's window |
 | `make cpfilter` | bench cpfilter: pumps, filter and PFD |
 | `make coldstart` | bench coldstart: the controller's co-simulation of the cold start at N = 20 with the transistor pumps and the corner's behavioural ring (tt, ss and ff, whose case files hold the ring) |
-| `make model` | bench model: the blocks measured at the corner, then bandwidth, margin and crossover over N = 20 to 30, and the cold start's lock time |
+| `make model` | bench model: the blocks measured at the corner, the oscillator's gains inside one transient, then bandwidth, margin and crossover over N = 20 to 30, and the cold start's lock time |
 | `make logic` | bench logic: the controller's Icarus bench around a behavioural loop at the tt, ss and ff case files |
 | `make startup` | bench startup: the oscillator from bias_en, and the clock pin's duty and swing |
 | `make lockplot` | copies the lock transient of the last bench loop run at tt |
