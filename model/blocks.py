@@ -158,10 +158,7 @@ def fit_bands(osc, dvprop, window, held=None):
         k_prop = (high[:, 3] - low[:, 3]) / (2 * dvprop)
         if np.any(k_int <= 0) or np.any(k_prop <= 0):
             raise ModelError(f"band {code}: K_I or K_P not positive over the window")
-        if held is None:
-            bands[code] = Band(code, grid, f, k_int, k_prop)
-            continue
-        rows = held[held[:, 0] == code]
+        rows = () if held is None else held[held[:, 0] == code]
         if not len(rows):
             bands[code] = Band(code, grid, f, k_int, k_prop)
             continue
