@@ -62,3 +62,14 @@ periods: at ss, ss_cold and ff_hot (`signoff sim`, three runs at once) the lowes
 moved under 0.3 % (1.436, 1.744 and 1.474 MHz), the held gains under 0.6 points (K_I −4.1,
 −5.4 and −1.9 % at worst), the floor stayed under 1 MHz/V, and the runs took 10.8, 12.3 and
 9.8 CPU minutes.
+
+Two failures of the step deck itself. At ff_hot one transient of bench model's step deck
+stopped on "timestep too small" at the corner of the vprop step (band 1, vint at the window's
+top; the ring ran normally up to it), and the bench failed on the missing spans (`signoff
+sim` on 8aacc87's tree): a point whose spans are not all counted now runs again alone, its
+steps a third of a period later and its time step 0.7 times as long, and fails if that
+counts none either. And in the clean-clone CI run of 882d670 the planted fault short_rp's
+five bench model runs, each about 3.4 minutes longer with the steps, did not finish inside
+the signoff step's 5700 s on this machine (every bench there ran 1.4 to 1.6 times as long
+as in e8ac26f's run); the spans went from 12 to 8 periods, as above, and a faults-only run
+on a clean clone of 01e5fea caught all three faults in 43 minutes.
