@@ -13,6 +13,12 @@ PYTHON     ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS       ?= $(shell nproc)
 
+# Give the tools a HOME of their own where it is unset, missing or unwritable, as .ci/run
+# does: xschem stops with no message without one
+ifneq ($(shell test -n "$$HOME" && test -d "$$HOME" && test -w "$$HOME" && echo ok),ok)
+export HOME := $(shell mktemp -d /tmp/falix-home.XXXXXX)
+endif
+
 # Time limits of the test steps, in seconds
 MEAS_LIMIT    ?= 180
 SIGNOFF_LIMIT ?= 5700

@@ -79,9 +79,12 @@
 #   pump_on_ns       the largest of those four
 #   cpp_on_min_ua    the least current cp_prop gives with up held on from en's rise
 #                    (negative: it sinks)
+# The last six come from the turn-on deck, which runs alone with --turn-on (bench pump_on,
+# at every corner); the other figures come from a run without it.
 source [file join [pwd] benches cputime.tcl]
 
-# tclsh benches/cpfilter.tcl [--turn-on]: with --turn-on, the turn-on deck alone
+# tclsh benches/cpfilter.tcl [--turn-on]: with --turn-on, the turn-on deck alone; without,
+# every other deck
 set turn_on_only 0
 if {$argv eq "--turn-on"} {
     set turn_on_only 1
@@ -247,27 +250,21 @@ meas tran ipu_min min ipu from=20n to=1.5u
 .endc
 .end
 }
-set out [run_deck cpfilter_on $on]
-foreach k {iiu_end ipu_end iid_end ipd_end tiu90 tpu90 tid90 tpd90 ipu_min} { set $k [measure $out $k] }
-foreach k {iiu_end ipu_end iid_end ipd_end} {
-    if {[set $k] <= 0} { fail "turn-on: settled current $k [set $k] A is not positive" }
-}
-foreach {side t} [list iu $tiu90 pu $tpu90 id $tid90 pd $tpd90] {
-    set on_ns($side) [expr {($t - 21e-9) * 1e9}]
-}
-set on_min $ipu_min
-
-proc turn_on_figures {} {
-    global on_ns on_min
+if {$turn_on_only} {
+    set out [run_deck cpfilter_on $on]
+    foreach k {iiu_end ipu_end iid_end ipd_end tiu90 tpu90 tid90 tpd90 ipu_min} { set $k [measure $out $k] }
+    foreach k {iiu_end ipu_end iid_end ipd_end} {
+        if {[set $k] <= 0} { fail "turn-on: settled current $k [set $k] A is not positive" }
+    }
+    foreach {side t} [list iu $tiu90 pu $tpu90 id $tid90 pd $tpd90] {
+        set on_ns($side) [expr {($t - 21e-9) * 1e9}]
+    }
     fig cpi_up_on_ns $on_ns(iu) %.1f
     fig cpi_dn_on_ns $on_ns(id) %.1f
     fig cpp_up_on_ns $on_ns(pu) %.1f
     fig cpp_dn_on_ns $on_ns(pd) %.1f
     fig pump_on_ns [tcl::mathfunc::max $on_ns(iu) $on_ns(id) $on_ns(pu) $on_ns(pd)] %.1f
-    fig cpp_on_min_ua [expr {$on_min * 1e6}] %.3f
-}
-if {$turn_on_only} {
-    turn_on_figures
+    fig cpp_on_min_ua [expr {$ipu_min * 1e6}] %.3f
     puts [format "cpu_min = %.2f" [cpu_minutes]]
     exit 0
 }
@@ -672,5 +669,4 @@ fig pfd_cp_power_uw $power %.1f
 fig cpi_leak_na [expr {$leak * 1e9}] %.3f
 fig cpi_leak_ps $leak_ps %.3f
 fig cpi_preset_ns $preset_ns %.1f
-turn_on_figures
 puts [format "cpu_min = %.2f" [cpu_minutes]]

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, again after the first loop's CI ran
-out of time, a third time after the first loop landed (R20 to R35), and a fourth time
-after the calibrated loop (R36 to R48). Each finding below is a failing case worked through the plan, its
-severity, the fix the plan now carries, and the test or run in this project that covers
-it with its latest result. A finding marked *next issue* has no test yet and stands in
+out of time, a third time after the first loop landed (R20 to R35), a fourth time after
+the calibrated loop (R36 to R48), and twice after the drawn prescaler (R52 to R60; R49 to
+R51 are this project's own findings on the drawn block). Each finding below is a failing
+case worked through the plan, its severity, the fix the plan now carries, and the test or
+run in this project that covers it with its latest result. A finding marked *next issue* has no test yet and stands in
 ``signoff/pending`` under ``review.R<n>``. Severity: *high* stops the PLL from locking
 or meeting a binding row; *medium* costs margin or a budget; *low* affects a figure's
 meaning only.
@@ -316,7 +317,7 @@ meaning only.
        The model's cold start takes vtoi's proportional clamp and the pumps' compliance from
        bench model's decks. Against the co-simulation at tt (N = 30 in the CI run of 792a43c,
        N = 20 and 23 outside CI) the model flagged 14 to 64 edges early, the pumps' turn-on
-       being one cause, since mended (R52; record coldstart-cosim, note on the model against
+       being one cause, since mended (R53; record coldstart-cosim, note on the model against
        the co-simulation); bench ``coldstart`` now co-simulates N = 20 at tt, ss and ff;
        listed.
    * - R39
@@ -427,15 +428,56 @@ meaning only.
        ``signoff/crossings.toml`` on 10b96ab): no wrong period, margin −11.6 ps; outside CI
        (``crossings.search_margin``).
    * - R52
-     - Pumps' sinks took up to 2.07 µs to turn on after cp_en (ss); the transistor loop
-       flagged lock at 8.10 µs.
-     - medium
-     - Legs follow the code alone; cp_en holds the pfd in reset.
-     - Rows ``pump_on`` (five corners) and ``lock_time_cosim`` (tt, ss, ff).
-   * - R53
      - The loop saw 8 to 22 % less oscillator gain than the settled points gave (vtoi's
        tails kicked their filtered gate); the bandwidth at ss fell to 1.24 MHz.
      - medium
      - Only I0x's tail on nbf, MG 320 µm, CFN 40 units, CVN from vdd.
      - Bench ``model`` takes the gains inside one transient: held within 5.5 %,
-       ``bandwidth_low`` 1.44 MHz at worst (clean-clone CI run of 882d670).
+       ``bandwidth_low`` 1.44 MHz at worst (clean-clone CI run of 882d670); bench osc's
+       ratio row is R58's, listed.
+   * - R53
+     - The model flagged lock up to 64 edges before the co-simulation; the pumps' sinks took
+       up to 2.07 µs to turn on after cp_en (ss).
+     - medium
+     - Pump legs follow the code alone; cp_en holds the pfd in reset.
+     - Rows ``pump_on`` (five corners) and ``lock_time_cosim`` (tt, ss, ff); the model
+       against the co-simulation at ss and ss_cold is listed (``review.R53``).
+   * - R54
+     - A 50 to 60 mV supply droop throws a locked loop into a new search.
+     - high
+     - *next issue*: loss of phase alone keeps band and codes and returns to ACQUIRE.
+     - Listed (``review.R54``).
+   * - R55
+     - ``make loop`` had not run on the filtered cells; with HOME unset, ``make netlist``
+       stopped with no message.
+     - low
+     - Every simulating target builds the layouts; the Makefile gives the tools a HOME.
+     - ``env -u HOME make netlist`` netlists every cell in a fresh clone; ``make loop`` on
+       the current cells is listed (``review.R55``).
+   * - R56
+     - The lock-time rule could sign off a co-simulated flag past 8 µs.
+     - high
+     - *next issue*: the model's worst plus its largest early flag against same-case
+       co-simulations, under 7.2 µs with a shorter search.
+     - Listed (``review.R56``).
+   * - R57
+     - Loss of phase is reached before any search cause can act.
+     - medium
+     - *next issue*: a recovery state that keeps the search causes armed.
+     - Listed (``review.R57``).
+   * - R58
+     - Step gains in every bench do not fit the time limits.
+     - medium
+     - *next issue*: bench osc alone measures both gains; its ratio row licenses the DC
+       gains elsewhere.
+     - Listed (``review.R58``); bench model still runs the step decks.
+   * - R59
+     - The co-simulation shares the model's oscillator.
+     - medium
+     - *next issue*: ``make loop`` at ss beside a co-simulation with the same band and codes.
+     - Listed (``review.R59``).
+   * - R60
+     - A 90 mV droop lowers vmon's high trip by 90 mV.
+     - medium
+     - *next issue*: the upper reach holds the droop, or the case is listed with its figure.
+     - Listed (``review.R60``).

@@ -581,11 +581,17 @@ module falix_ctrl_tb;
              ($realtime - case_start) / 1000);
   endtask
 
+  // A case is decided at its first failed check: its verdict can no longer change, so its
+  // waits end there and it runs on to its end without waiting out any limit
+  function automatic bit decided();
+    return case_fails != 0;
+  endfunction
+
   // Wait for a condition, polling every 5 ns
   task automatic wait_lock(input real limit, output bit ok, output real at);
     real t_end;
     t_end = $realtime + limit;
-    while (lock !== 1'b1 && $realtime < t_end) #5;
+    while (lock !== 1'b1 && $realtime < t_end && !decided()) #5;
     ok = lock === 1'b1;
     at = $realtime;
   endtask
@@ -593,7 +599,7 @@ module falix_ctrl_tb;
   task automatic wait_state(input state_t target, input real limit, output bit ok);
     real t_end;
     t_end = $realtime + limit;
-    while (dut.state !== target && $realtime < t_end) #1;
+    while (dut.state !== target && $realtime < t_end && !decided()) #1;
     ok = dut.state === target;
   endtask
 
@@ -758,7 +764,7 @@ module falix_ctrl_tb;
     flagged = 0;
     t_flag = INF;
     locked = 0;
-    while ($realtime - t0 < 45000.0 && dut.state !== S_FAIL) begin
+    while ($realtime - t0 < 45000.0 && dut.state !== S_FAIL && !decided()) begin
       #25;
       if (!flagged && status_bits(11, 1)) begin
         flagged = 1;
@@ -791,7 +797,7 @@ module falix_ctrl_tb;
     t0 = $realtime;
     no_fb_seen = 0;
     t_seen = INF;
-    while ($realtime - t0 < 45000.0 && dut.state !== S_FAIL) begin
+    while ($realtime - t0 < 45000.0 && dut.state !== S_FAIL && !decided()) begin
       #25;
       if (!no_fb_seen && status_bits(12, 1)) begin
         no_fb_seen = 1;
@@ -834,7 +840,7 @@ module falix_ctrl_tb;
     wait_state(target, 40000.0, ok);
     if (phase_code >= 0) begin
       t0 = $realtime;
-      while (dut.search_phase !== phase_code && $realtime - t0 < 10000.0) #1;
+      while (dut.search_phase !== phase_code && $realtime - t0 < 10000.0 && !decided()) #1;
       ok = ok && dut.search_phase === phase_code;
     end
     check(ok, $sformatf("state for the write in %s not reached", label));
@@ -904,7 +910,7 @@ module falix_ctrl_tb;
     wait_state(S_ACQUIRE, 2000.0, ok);
     t0 = $realtime;
     off_band = 0;
-    while ($realtime - t0 < 30000.0 && dut.state !== S_FAIL && lock !== 1'b1) begin
+    while ($realtime - t0 < 30000.0 && dut.state !== S_FAIL && lock !== 1'b1 && !decided()) begin
       #25;
       if (band != 0) off_band = 1;
     end
@@ -936,7 +942,7 @@ module falix_ctrl_tb;
     write_reg(ADDR_PUMP, 8'h80);
     t0 = $realtime;
     wait_state(S_SEARCH, 1000.0, ok);
-    while (lock !== 1'b1 && dut.state !== S_FAIL && $realtime - t0 < SETTLE_LIMIT) #25;
+    while (lock !== 1'b1 && dut.state !== S_FAIL && $realtime - t0 < SETTLE_LIMIT && !decided()) #25;
     $display("  pump codes 0 at N 30: lock %0d, state %0d, retries %0d at %.3f us", lock, dut.state, status_bits(8, 2),
              ($realtime - t0) / 1000);
     check(icpi == 0 && icpp == 0, "pump override not applied");
@@ -1019,7 +1025,7 @@ module falix_ctrl_tb;
     t_drop = INF;
     t_relock = INF;
     rate = (warming ? 165.0 : -165.0) / 100000.0;
-    while ($realtime - t0 < 100000.0 && $realtime - t_trip < SETTLE_LIMIT && t_relock == INF) begin
+    while ($realtime - t0 < 100000.0 && $realtime - t_trip < SETTLE_LIMIT && t_relock == INF && !decided()) begin
       #5;
       temp_c += rate * 5;
       if (t_trip == INF && (vlow || vhigh)) t_trip = $realtime;
@@ -1072,7 +1078,7 @@ module falix_ctrl_tb;
     next_fall = INF;
     next_rise = phase + f * (target - $realtime) * 1.0e-9;
     searches = 0;
-    while (lock !== 1'b1 && $realtime - t0 < SETTLE_LIMIT) begin
+    while (lock !== 1'b1 && $realtime - t0 < SETTLE_LIMIT && !decided()) begin
       #5;
       if (dut.state === S_SEARCH) searches++;
     end

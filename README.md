@@ -312,7 +312,7 @@ Other targets:
 | `make osc` | bench osc: vmon's trip points, every band over the control window, drift |
 | `make prescaler` | benches prescaler (1000 cycles at 1.2 GHz) and prescaler_top |
 | `make lockdet` | bench lockdet: the lock detector's window |
-| `make cpfilter` | bench cpfilter: pumps, filter and PFD |
+| `make cpfilter` | bench cpfilter: pumps, filter and PFD (the pumps' turn-on deck runs in bench pump_on, at every corner) |
 | `make coldstart` | bench coldstart: the controller's co-simulation of the cold start at N = 20 with the transistor pumps and the corner's behavioural ring (tt, ss and ff, whose case files hold the ring) |
 | `make model` | bench model: the blocks measured at the corner, the oscillator's gains inside one transient, then bandwidth, margin and crossover over N = 20 to 30, and the cold start's lock time |
 | `make logic` | bench logic: the controller's Icarus bench around a behavioural loop at the tt, ss and ff case files |
@@ -331,8 +331,8 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | prescaler_block (`signoff/prescaler.toml`) | the drawn prescaler alone through ring_buf: 1000 output periods at 1.2 GHz with the select stepped and a bypass-off quadrature tail, 250 at 1.15 f_ring_max | 3.3 to 4.0; 5.9 at ff (2.5 to 2.9; 4.3 at ff) | 3 |
 | lockdet | the lock detector's window at both inputs | 0.6 to 0.8 (0.5 to 0.6) | |
 | loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 15.6 to 18.4 (10.9 to 13.2) | 5 |
-| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole, the pumps' turn-on from the first phase detector edge after cp_en | 9.2 to 11.0 (6.7 to 8.2), tt and ss | |
-| pump_on | bench cpfilter's turn-on deck alone, at every corner | 2.5 to 3.2 | |
+| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole | 9.2 to 11.0 (6.7 to 8.2), tt and ss | |
+| pump_on | bench cpfilter's turn-on deck, the pumps' turn-on from the first phase detector edge after cp_en, at every corner | 2.5 to 3.2 | |
 | model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the held gains' step decks at three vint of each band the sweep takes, the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 11.0 to 14.1 (6.7 to 9.8) | 5 |
 | logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 9.1 (8.9) | |
 | coldstart | the controller's co-simulation of the cold start at N = 20 with the transistor bias, pfd, pumps, filter, lockdet and vmon, tt, ss and ff | 3.7 to 4.1 | |

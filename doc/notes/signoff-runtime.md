@@ -77,6 +77,30 @@ Cause: with the fault no case reaches LOCKED, so each of the Icarus bench's case
 its settle limit and the co-simulation runs to its cycle limit. The same run had passed in
 the CI run before, so the margin was thin.
 
-Fix: bench logic's limit is 27 minutes, over the plan's 20 for a bench that a row uses, and
-`budget.logic_minutes` in the open list says so. Ending a case at a loss that rules out its
-lock would bring the faulted run back under 20; it is not built.
+Fix: a case ends at its first failed check, whose verdict nothing after it can change: the
+bench's waits for a lock or a state, and its watch loops, stop once the case has failed.
+With the fault, Icarus ran tt's cases in 126 s against 286 s, with the same 31 failed cases
+of 34 (vvp alone on a copy of the tree with the fault), and the whole faulted run of bench
+logic took 9.5 CPU minutes (`signoff sim` on that copy) against 17.2; without the fault
+every line the bench prints is the same. The bench's limit is the plan's 20 minutes again.
+
+## The landing CI of 882d670 ran out of the signoff step
+
+Seen: the landing CI of 882d670 failed after 6235 s, its signoff step stopped at 5700 s in
+the fault checks, as the clean-clone run on this machine had (6150 s). Its bench runs took
+up to 1.4 times their CPU minutes in that clean-clone run (bench prescaler 14.1 to 18.4
+against 10.6 to 13.3), and a run of one bench at tt on 56a16a4's cells and on 882d670's,
+side by side here, took the same time (prescaler 12.9 and 13.5, loop 17.4 and 16.8 CPU
+minutes), so the cells did not slow the benches: the machines ran slower.
+
+Cause: the fault checks ran bench model five times for short_rp, two at a time, three waves
+of 10 to 13 CPU minutes with the held gains' step decks (about 36 minutes in a faults-only
+run on a clean clone of 01e5fea), and loss_in_acquire's bench logic run
+waited out every case's limit (17.2 CPU minutes), while the spec checks took 68 minutes.
+
+Fix: short_rp is aimed at the jitter row, judged at ss alone, which the fault moves to 22.6
+ps against 15 (one bench model run in place of five); bench logic's cases end at their first
+failed check (above); bench cpfilter leaves the pumps' turn-on deck to bench pump_on, which
+runs it at every corner (about 2.5 CPU minutes a run at tt and ss). The benches' time limits
+follow the landing CI's slowest runs: prescaler 28 minutes, loop 28, prescaler_top 9 and
+pump_on 7 (open list for the two over the plan's 20).
