@@ -19,10 +19,13 @@ ifneq ($(shell test -n "$$HOME" && test -d "$$HOME" && test -w "$$HOME" && echo 
 export HOME := $(shell mktemp -d /tmp/falix-home.XXXXXX)
 endif
 
-# Time limits of the test steps, in seconds
+# Time limits of the test steps, in seconds. The drawn block's configuration runs beside
+# signoff/falix.toml, two bench runs at a time (DRAWN_JOBS) beside its JOBS, so the two
+# share the test step's time: 180 + 6250 s inside .ci/run's 6500.
 MEAS_LIMIT    ?= 180
-SIGNOFF_LIMIT ?= 5700
-DRAWN_LIMIT   ?= 600
+SIGNOFF_LIMIT ?= 6250
+DRAWN_LIMIT   ?= 1500
+DRAWN_JOBS    ?= 2
 
 .PHONY: all netlist gds layout layoutplot loop osc prescaler lockdet cpfilter coldstart model startup logic lockplot test test-meas signoff signoff-drawn clean
 # Later issues add: sweeps datasheet
@@ -109,9 +112,11 @@ signoff: netlist gds
 	$(call timed,signoff,$(SIGNOFF_LIMIT),signoff run $(CONFIG) -j $(JOBS))
 
 signoff-drawn: netlist gds
-	$(call timed,signoff-drawn,$(DRAWN_LIMIT),signoff run signoff/prescaler.toml -j $(JOBS))
+	$(call timed,signoff-drawn,$(DRAWN_LIMIT),signoff run signoff/prescaler.toml -j $(DRAWN_JOBS))
 
-test: netlist gds test-meas signoff-drawn signoff
+# The two configurations run side by side; each one's output is printed when it ends
+test: netlist gds test-meas
+	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-drawn signoff
 
 clean:
 	rm -rf build

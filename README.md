@@ -290,7 +290,7 @@ Two commands set everything up and run on a fresh machine:
 
     make loop        # the whole loop on transistors at tt (CORNER=ss for another corner)
     make test        # draws the prescaler, runs the measurement and model tests, then signoff run
-                     # of signoff/prescaler.toml (the drawn block) and signoff/falix.toml
+                     # of signoff/prescaler.toml (the drawn block) beside signoff/falix.toml
 
 `make loop` runs bench `loop_whole`: every leaf cell on transistors, from a preset band
 and vint with a 1 ns reference step, to 6.5 µs. It takes about 85 minutes of one core (84.1
