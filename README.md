@@ -339,16 +339,27 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.9 to 4.8 (3.5 to 4.3) | |
 
 The CPU minutes are each bench's runs in the clean-clone `.ci/run` of 882d670 (8 cores,
-eight bench runs at once), with those of the run of e8ac26f in brackets. That run took
+eight bench runs at once), with those of the run of e8ac26f in brackets; bench cpfilter's
+then held the pumps' turn-on deck, which bench pump_on now runs alone. That run took
 6150 s: `signoff/prescaler.toml` gave SIGNOFF PASS (358 s), and `signoff/falix.toml`'s spec
 checks met 32 of 36 items (4088 s) with only the open items failing, but its fault checks
 ran out of the signoff step's 5700 s, the planted fault short_rp's fifth bench model run
-(ff_hot) unfinished, so the run had no verdict and failed. Every bench ran about 1.4 to 1.6
-times as long as in the run of e8ac26f (73.7 minutes), bench prescaler's included, whose
-code is the same; the held gains' step decks add about 3.4 minutes to a bench model run,
-and their spans were cut from 12 to 8 periods after that run. The landing CI of 56a16a4, on
-the machine that lands the work, passed in 4430 s. Bench prescaler's time limit is 25
-minutes and bench logic's 27, over the plan's 20 (open list).
+(ff_hot) unfinished, so the run had no verdict and failed; the landing CI of 882d670 failed
+the same way after 6235 s, its bench runs up to 1.4 times as long. Since then short_rp is
+aimed at the jitter row, judged at ss alone (one bench model run in place of five), the
+controller bench's cases end at their first failed check, and `make test` runs the drawn
+block's configuration beside `signoff/falix.toml`, the two sharing the test step (signoff
+6250 s, the drawn block 1500 s). A faults-only run (`signoff run signoff/falix.toml --only
+faults -j 8`) on a clean clone of 6f6288c caught the three faults in 16.3 minutes:
+late_swallow 62 wrong periods at the five corners, loss_in_acquire 94 failed cases (bench
+logic 11.4 CPU minutes, against 17.2 when each case waited out its limit), short_rp a
+jitter of 22.6 ps at ss against 15. No whole `.ci/run` has passed on this machine since
+56a16a4's landing (4430 s): a clean-clone run of 6f6288c was stopped after its drawn block
+passed (1167 s beside the spec checks), its first five bench prescaler runs taking 19.0 to
+21.1 CPU minutes against 11.8 to 12.8 for the same five in the run of 882d670; scaled by
+that ratio, the spec checks alone would pass the signoff step's limit (an estimate, not
+run to its end). Bench prescaler's and bench loop's time
+limits are 28 minutes, over the plan's 20 (open list).
 
 ## Repository
 

@@ -101,6 +101,19 @@ waited out every case's limit (17.2 CPU minutes), while the spec checks took 68 
 Fix: short_rp is aimed at the jitter row, judged at ss alone, which the fault moves to 22.6
 ps against 15 (one bench model run in place of five); bench logic's cases end at their first
 failed check (above); bench cpfilter leaves the pumps' turn-on deck to bench pump_on, which
-runs it at every corner (about 2.5 CPU minutes a run at tt and ss). The benches' time limits
-follow the landing CI's slowest runs: prescaler 28 minutes, loop 28, prescaler_top 9 and
-pump_on 7 (open list for the two over the plan's 20).
+runs it at every corner (about 2.5 CPU minutes a run at tt and ss); and `make test` runs the
+drawn block's configuration beside `signoff/falix.toml`, two bench runs at a time, the two
+sharing the test step (signoff 6250 s, the drawn block 1500 s). The benches' time limits
+follow the slowest runs of 882d670's two CI runs: prescaler 28 minutes, loop 28,
+prescaler_top 9, pump_on 7 and prescaler_block 11 (open list for the two over the plan's
+20).
+
+Result: a faults-only run on a clean clone of 6f6288c (`signoff run signoff/falix.toml
+--only faults -j 8`) caught the three faults in 16.3 minutes: late_swallow 62 wrong periods
+at the five corners, loss_in_acquire 94 failed cases (11.4 CPU minutes), short_rp a jitter
+of 22.6 ps at ss. A clean-clone `.ci/run` of 6f6288c on this machine was stopped once its
+drawn block had passed (1167 s beside the spec checks): its first five bench prescaler runs
+took 19.0 to 21.1 CPU minutes against 11.8 to 12.8 for the same runs of 882d670, and at
+that pace the spec checks alone would outrun the signoff step. The same faults-only run
+without HOME set had its faults' extractions stop with Magic's segmentation fault (exit
+-11); `.ci/run` and the Makefile give the tools a HOME.
