@@ -114,6 +114,13 @@ at the five corners, loss_in_acquire 94 failed cases (11.4 CPU minutes), short_r
 of 22.6 ps at ss. A clean-clone `.ci/run` of 6f6288c on this machine was stopped once its
 drawn block had passed (1167 s beside the spec checks): its first five bench prescaler runs
 took 19.0 to 21.1 CPU minutes against 11.8 to 12.8 for the same runs of 882d670, and at
-that pace the spec checks alone would outrun the signoff step. The same faults-only run
-without HOME set had its faults' extractions stop with Magic's segmentation fault (exit
+that pace the spec checks alone would outrun the signoff step. A clean-clone run of c798e57
+ran its first bench prescaler runs at 16.4 to 19.6 CPU minutes, and its run at ff reached
+the bench's 28 minutes and was stopped; that `.ci/run` was stopped there. Bench prescaler's
+limit and the signoff step's hold together: a machine on which the ff run passes 28
+minutes is about 1.5 times as slow as the one that ran 882d670's clean-clone CI, and on it
+the spec and fault checks would run past the step's 6250 s anyway (an estimate: there the spec
+checks took 68 minutes, and the fault checks now take about 11 at that pace, from the 16.3
+minutes of the faults-only run of 6f6288c here). A first try of that faults-only run,
+started without HOME, had its faults' extractions stop with Magic's segmentation fault (exit
 -11); `.ci/run` and the Makefile give the tools a HOME.
