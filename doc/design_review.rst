@@ -6,10 +6,10 @@ out of time, a third time after the first loop landed (R20 to R35), a fourth tim
 the calibrated loop (R36 to R48), and twice after the drawn prescaler (R52 to R60; R49 to
 R51 are this project's own findings on the drawn block). Each finding below is a failing
 case worked through the plan, its severity, the fix the plan now carries, and the test or
-run in this project that covers it with its latest result. A finding marked *next issue* has no test yet and stands in
-``signoff/pending`` under ``review.R<n>``. Severity: *high* stops the PLL from locking
-or meeting a binding row; *medium* costs margin or a budget; *low* affects a figure's
-meaning only.
+run in this project that covers it with its latest result. A finding marked *next issue*
+has no test yet and stands in ``signoff/pending`` under ``review.R<n>``. Severity: *high*
+stops the PLL from locking or meeting a binding row; *medium* costs margin or a budget;
+*low* affects a figure's meaning only.
 
 .. list-table::
    :header-rows: 1

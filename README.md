@@ -357,7 +357,7 @@ jitter of 22.6 ps at ss against 15. No whole `.ci/run` has passed on this machin
 56a16a4's landing (4430 s): a clean-clone run of 6f6288c was stopped after its drawn block
 passed (1167 s beside the spec checks), its first five bench prescaler runs taking 19.0 to
 21.1 CPU minutes against 11.8 to 12.8 for the same five in the run of 882d670; scaled by
-that ratio, the spec checks alone would pass the signoff step's limit (an estimate, not
+that ratio, the spec checks alone would run past the signoff step's limit (an estimate, not
 run to its end). A clean-clone run of c798e57 then passed its drawn block (1068 s), ran
 bench prescaler at 16.4 to 19.6 CPU minutes (tt, ss, ss_cold, ff_hot and five tt samples),
 and its run at ff reached the bench's 28 minutes and was stopped, so `divider_count` had no
