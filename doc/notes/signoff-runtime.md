@@ -116,7 +116,10 @@ drawn block had passed (1167 s beside the spec checks): its first five bench pre
 took 19.0 to 21.1 CPU minutes against 11.8 to 12.8 for the same runs of 882d670, and at
 that pace the spec checks alone would outrun the signoff step. A clean-clone run of c798e57
 ran its first bench prescaler runs at 16.4 to 19.6 CPU minutes, and its run at ff reached
-the bench's 28 minutes and was stopped; that `.ci/run` was stopped there. Bench prescaler's
+the bench's 28 minutes and was stopped; that `.ci/run` was stopped there. Run afterwards
+with one other run beside it (`signoff sim` at ff, no samples), the same ff run took 22.9 CPU
+minutes (no wrong period, window margin 337.8 ps), against 18.5 with eight at once in
+882d670's clean-clone CI. Bench prescaler's
 limit and the signoff step's hold together: a machine on which the ff run passes 28
 minutes is about 1.5 times as slow as the one that ran 882d670's clean-clone CI, and on it
 the spec and fault checks would run past the step's 6250 s anyway (an estimate: there the spec
