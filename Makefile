@@ -19,11 +19,12 @@ ifneq ($(shell test -n "$$HOME" && test -d "$$HOME" && test -w "$$HOME" && echo 
 export HOME := $(shell mktemp -d /tmp/falix-home.XXXXXX)
 endif
 
-# Time limits of the test steps, in seconds. The drawn block's configuration runs beside
-# signoff/falix.toml, two bench runs at a time (DRAWN_JOBS) beside its JOBS, so the two
-# share the test step's time: 180 + 6250 s inside .ci/run's 6500.
+# Time limits of the test steps, in seconds. The measurement tests and the drawn block's
+# configuration (two bench runs at a time, DRAWN_JOBS) run beside signoff/falix.toml (JOBS
+# bench runs), so the three share the test step's time: 6450 s, after the layout is drawn,
+# inside .ci/run's 6570.
 MEAS_LIMIT    ?= 180
-SIGNOFF_LIMIT ?= 6250
+SIGNOFF_LIMIT ?= 6450
 DRAWN_LIMIT   ?= 1500
 DRAWN_JOBS    ?= 2
 
@@ -114,9 +115,10 @@ signoff: netlist gds
 signoff-drawn: netlist gds
 	$(call timed,signoff-drawn,$(DRAWN_LIMIT),signoff run signoff/prescaler.toml -j $(DRAWN_JOBS))
 
-# The two configurations run side by side; each one's output is printed when it ends
-test: netlist gds test-meas
-	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-drawn signoff
+# The measurement tests and the two configurations run side by side; each one's output is
+# printed when it ends
+test: netlist gds
+	$(MAKE) --no-print-directory -j 3 --output-sync=target test-meas signoff-drawn signoff
 
 clean:
 	rm -rf build
