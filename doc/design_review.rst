@@ -445,8 +445,10 @@ stops the PLL from locking or meeting a binding row; *medium* costs margin or a 
    * - R54
      - A 50 to 60 mV supply droop throws a locked loop into a new search.
      - high
-     - *next issue*: loss of phase alone keeps band and codes and returns to ACQUIRE.
-     - Listed (``review.R54``).
+     - Loss of phase alone goes to RECOVER, which keeps band, codes and pumps and runs
+       ACQUIRE's lock test again.
+     - Bench logic's ``supply_droop_90mv`` at tt, ss and ff: no search, lock back in 1.35
+       to 1.60 µs; the droop in the model is listed (``review.R54``).
    * - R55
      - ``make loop`` had not run on the filtered cells; with HOME unset, ``make netlist``
        stopped with no message.
@@ -463,8 +465,10 @@ stops the PLL from locking or meeting a binding row; *medium* costs margin or a 
    * - R57
      - Loss of phase is reached before any search cause can act.
      - medium
-     - *next issue*: a recovery state that keeps the search causes armed.
-     - Listed (``review.R57``).
+     - RECOVER keeps every search cause armed, a stopped fb among them (its count
+       unchanged over two edges), and a search cause wins over phase on the same edge.
+     - Bench logic's ``fb_stopped_in_lock`` at tt, ss and ff: SEARCH 4.5 reference cycles
+       after fb stops, no retry spent.
    * - R58
      - Step gains in every bench do not fit the time limits.
      - medium
@@ -480,4 +484,5 @@ stops the PLL from locking or meeting a binding row; *medium* costs margin or a 
      - A 90 mV droop lowers vmon's high trip by 90 mV.
      - medium
      - *next issue*: the upper reach holds the droop, or the case is listed with its figure.
-     - Listed (``review.R60``).
+     - ``supply_droop_90mv`` lowers the trip with vdd at N = 30's lock point; the highest
+       lock point is listed (``review.R60``).

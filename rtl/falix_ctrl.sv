@@ -125,7 +125,7 @@ module falix_ctrl
 
   // Synchronise the core's flags and the fb count
   logic [1:0]   low_sync, high_sync, dead_sync;
-  logic [W-1:0] gray_sync1, gray_sync2;
+  logic [W-1:0] gray_sync1, gray_sync2, gray_last1, gray_last2;
   logic         phase_ok_fall, phase_ok_q;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
@@ -135,6 +135,8 @@ module falix_ctrl
       dead_sync  <= '0;
       gray_sync1 <= '0;
       gray_sync2 <= '0;
+      gray_last1 <= '0;
+      gray_last2 <= '0;
       dead_ack   <= 1'b0;
     end else begin
       low_sync   <= {low_sync[0], vlow};
@@ -142,6 +144,8 @@ module falix_ctrl
       dead_sync  <= {dead_sync[0], ref_dead};
       gray_sync1 <= fb_gray;
       gray_sync2 <= gray_sync1;
+      gray_last1 <= gray_sync2;
+      gray_last2 <= gray_last1;
       dead_ack   <= dead_sync[1];
     end
 
@@ -155,10 +159,13 @@ module falix_ctrl
     else            phase_ok_q <= phase_ok_fall;
 
   logic [W-1:0] fb_now;
-  logic         dead_event;
+  logic         dead_event, fb_stopped;
 
   assign fb_now     = from_gray(gray_sync2);
   assign dead_event = dead_sync[1] && !dead_ack;
+  // In lock fb rises once a reference cycle, so its count moves at every edge or, with an
+  // fb edge on the sampling edge, over two; unchanged over two edges, fb has stopped
+  assign fb_stopped = gray_sync2 == gray_last1 && gray_last1 == gray_last2;
 
   // Registers and state
   state_t        state;
@@ -222,6 +229,13 @@ module falix_ctrl
   assign phase_lost   = ones({fail_history[6:0], !phase_ok_q}) >= 4'(LOSS_PHASE_FAILS);
   assign ok_long      = ok_run >= 5'(LOCK_OK_CYCLES);
   assign quiet_start  = phase_ok_q && ok_run == '0;
+
+  // The causes that send a locked or recovering loop to the search: vint at a trip point,
+  // a dead reference, a stopped fb, or a full count window off by LOSS_COUNTS or more.
+  // Loss of phase alone leaves band and codes and goes to RECOVER.
+  logic search_cause;
+
+  assign search_cause = low_sync[1] || high_sync[1] || dead_event || fb_stopped || (window_end && count_lost);
 
   // Band search: the next probe from this count
   logic       slow;
@@ -332,7 +346,8 @@ module falix_ctrl
       end
 
       // Judge every finished count window
-      if (window_end && ((state == S_SEARCH && search_phase == SP_COUNT) || state == S_ACQUIRE || state == S_LOCKED))
+      if (window_end && ((state == S_SEARCH && search_phase == SP_COUNT) || state == S_ACQUIRE || state == S_LOCKED ||
+                         state == S_RECOVER))
         no_fb <= window_count == '0;
 
       // Track the phase check
@@ -455,7 +470,7 @@ module falix_ctrl
             end
           end
 
-          // Loss tests, armed on entry
+          // Loss tests, armed on entry. A search cause wins over loss of phase on the same edge.
           S_LOCKED: begin
             if (window_end) begin
               fb_mark <= fb_now;
@@ -463,14 +478,53 @@ module falix_ctrl
             end else begin
               timer <= timer + 1'b1;
             end
-            if (low_sync[1] || high_sync[1] || dead_event || phase_lost || (window_end && count_lost)) begin
+            if (search_cause) begin
               state       <= S_LOST;
               lock_q      <= 1'b0;
               loss_sticky <= 1'b1;
+            end else if (phase_lost) begin
+              state        <= S_RECOVER;
+              lock_q       <= 1'b0;
+              loss_sticky  <= 1'b1;
+              acquire_time <= ACQUIRE_WIDTH'(1);
+              fb_mark      <= fb_now;
+              timer        <= 6'd1;
             end
           end
 
           S_LOST: start_search();
+
+          // Loss of phase alone, as a supply droop gives: band, codes and the pumps stay, and
+          // ACQUIRE's quiet-run check and timeout run again, while every search cause stays
+          // armed and goes to the search without spending a retry
+          S_RECOVER: begin
+            acquire_time <= acquire_time + 1'b1;
+            if (search_cause) begin
+              start_search();
+            end else if (window_end && ok_long && count_locked) begin
+              state        <= S_LOCKED;
+              lock_q       <= 1'b1;
+              retries      <= '0;
+              fail_history <= '0;
+              fb_mark      <= fb_now;
+              timer        <= 6'd1;
+            end else if (acquire_time == ACQUIRE_WIDTH'(ACQUIRE_CYCLES)) begin
+              if (retries == 2'(RETRY_MAX)) begin
+                state  <= S_FAIL;
+                hold   <= 1'b1;
+                preset <= 1'b1;
+                cp_en  <= 1'b0;
+              end else begin
+                retries <= retries + 1'b1;
+                start_search();
+              end
+            end else if (window_end || quiet_start) begin
+              fb_mark <= fb_now;
+              timer   <= 6'd1;
+            end else begin
+              timer <= timer + 1'b1;
+            end
+          end
 
           S_FAIL: ;
 

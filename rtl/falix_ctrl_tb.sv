@@ -58,6 +58,7 @@ module falix_ctrl_tb;
   bit  ideal_fb = 0;
   bit  ref_run = 1;
   bit  force_high = 0;
+  real trip_shift = 0.0;
   bit  phase_forced_low = 0;
   integer slip_every = 0;
   real f_limit = INF;
@@ -436,7 +437,7 @@ module falix_ctrl_tb;
     if (vprop > vdd) vprop = vdd;
     phase += f * dt * 1.0e-9;
     vlow = bias_en === 1'b1 && vint < win_low - TRIP_OFFSET;
-    vhigh = (bias_en === 1'b1 && vint > win_high + TRIP_OFFSET) || force_high;
+    vhigh = (bias_en === 1'b1 && vint > win_high + TRIP_OFFSET - trip_shift) || force_high;
   endtask
 
   function automatic bit ring_on();
@@ -609,6 +610,7 @@ module falix_ctrl_tb;
     ideal_fb = 0;
     ring_dead = 0;
     force_high = 0;
+    trip_shift = 0.0;
     #(3 * T_REF + 1.3);
     vint = vdd - 0.18;
     vprop = vref;
@@ -1297,6 +1299,101 @@ module falix_ctrl_tb;
     end_case();
   endtask
 
+  // fb stops in LOCKED: loss of phase comes first and enters RECOVER, where the stopped fb
+  // count sends the loop to SEARCH within a few edges, no retry spent
+  task automatic case_fb_stop_in_lock();
+    bit ok;
+    real t_stop, t_recover, t_search, at;
+    string what;
+    begin_case("fb_stopped_in_lock");
+    start_locked(30, ok);
+    @(negedge clk_ref);
+    ring_dead = 1;
+    t_stop = $realtime;
+    t_recover = INF;
+    t_search = INF;
+    while ($realtime - t_stop < 2000.0 && t_search == INF && !decided()) begin
+      #1;
+      if (t_recover == INF && dut.state === S_RECOVER) t_recover = $realtime;
+      if (dut.state === S_SEARCH) t_search = $realtime;
+    end
+    if (t_recover == INF) what = "no RECOVER";
+    else what = $sformatf("RECOVER after %.0f ns", t_recover - t_stop);
+    $display("  fb stopped at %.3f us: %s, SEARCH after %.0f ns (%.1f reference cycles), retries %0d, loss %0d",
+             t_stop / 1000, what, t_search - t_stop, (t_search - t_stop) / T_REF, status_bits(8, 2),
+             status_bits(7, 1));
+    check(t_search - t_stop <= 32 * T_REF, "SEARCH not reached within 32 reference cycles of fb's stop");
+    check(status_bits(8, 2) == 0, "a retry spent on the stopped fb");
+    check(status_bits(7, 1) == 1, "no loss recorded");
+    check(lock !== 1'b1, "lock high with fb stopped");
+    ring_dead = 0;
+    wait_lock(SETTLE_LIMIT, ok, at);
+    check(ok, "no relock within 20 us of fb's return");
+    end_case();
+  endtask
+
+  // A supply droop on a locked loop: 90 mV in 10 ns, held 20 us, then back in 10 ns. The
+  // ring moves by the supply pushing, 252 MHz/V at its worst corner (bench osc at ss_cold,
+  // clean-clone CI run of 882d670), and vmon's high trip follows vdd down by the droop.
+  // Loss of phase alone must keep band and codes: the flag returns within the lock-time
+  // row and no search runs.
+  task automatic case_droop();
+    bit ok;
+    real t0, t_drop, t_back, f, excursion, vint_peak, step_f;
+    integer searches, recovers, band0, k;
+    state_t was;
+    string  what, edge_name;
+    begin_case("supply_droop_90mv");
+    start_locked(30, ok);
+    band0 = band;
+    step_f = 252.0e6 * 0.090 / (30 * f_ref);
+    excursion = 0.0;
+    vint_peak = vint;
+    searches = 0;
+    recovers = 0;
+    was = S_LOCKED;
+    for (int phase_k = 0; phase_k < 2; phase_k++) begin
+      t0 = $realtime;
+      t_drop = INF;
+      t_back = INF;
+      // the supply's edge, in 1 ns steps
+      for (k = 1; k <= 10; k++) begin
+        #1;
+        freq_scale = phase_k == 0 ? 1.0 - step_f * k / 10.0 : 1.0 - step_f * (10 - k) / 10.0;
+        trip_shift = phase_k == 0 ? 0.090 * k / 10.0 : 0.090 * (10 - k) / 10.0;
+      end
+      while ($realtime - t0 < 20000.0 && !decided()) begin
+        #5;
+        f = ring_on() ? vco_freq(band, vint, vprop) : 0.0;
+        if ($abs(f / (30 * f_ref) - 1.0) > excursion) excursion = $abs(f / (30 * f_ref) - 1.0);
+        if (vint > vint_peak) vint_peak = vint;
+        if (t_drop == INF && lock !== 1'b1) t_drop = $realtime;
+        if (t_drop < INF && t_back == INF && lock === 1'b1) t_back = $realtime;
+        if (dut.state === S_SEARCH && was !== S_SEARCH) searches++;
+        if (dut.state === S_RECOVER && was !== S_RECOVER) recovers++;
+        was = dut.state;
+      end
+      if (t_drop == INF) what = "held";
+      else if (t_back == INF) what = $sformatf("fell %.3f us after the edge and did not return", (t_drop - t0) / 1000);
+      else what = $sformatf("fell %.3f us after the edge, back %.3f us after it", (t_drop - t0) / 1000,
+                            (t_back - t0) / 1000);
+      edge_name = "return";
+      if (phase_k == 0) edge_name = "droop";
+      $display("  %s at %.3f us: lock %s; RECOVER entered %0d and SEARCH %0d times so far, band %0d",
+               edge_name, t0 / 1000, what, recovers, searches, band);
+      check(t_drop == INF || t_back - t0 <= LOCK_LIMIT_US * 1000.0,
+            $sformatf("lock not back within %.1f us of the %s", LOCK_LIMIT_US, edge_name));
+    end
+    $display("  largest frequency excursion of the core clock %.3f %%, vint up to %.3f V against the high trip %.3f V at the droop",
+             100.0 * excursion, vint_peak, win_high + TRIP_OFFSET - 0.090);
+    check(searches == 0, $sformatf("%0d searches on a droop", searches));
+    check(band == band0, "the band changed on a droop");
+    check(status_bits(8, 2) == 0, "a retry spent on a droop");
+    freq_scale = 1.0;
+    trip_shift = 0.0;
+    end_case();
+  endtask
+
   task automatic case_reset_every_state();
     bit ok;
     real at;
@@ -1379,6 +1476,8 @@ module falix_ctrl_tb;
     if (selected("tie_keeps_last_band")) case_tie();
     if (selected("slipping_loop_times_out")) case_slipping_loop();
     if (selected("fast_after_bias")) case_fast();
+    if (selected("fb_stopped_in_lock")) case_fb_stop_in_lock();
+    if (selected("supply_droop_90mv")) case_droop();
 
     if (cases == 0) begin
       $display("bench error: no case named %s", only);

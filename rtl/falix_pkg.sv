@@ -59,7 +59,8 @@ package falix_pkg;
     S_ACQUIRE = 3'd3,
     S_LOCKED  = 3'd4,
     S_LOST    = 3'd5,
-    S_FAIL    = 3'd6
+    S_FAIL    = 3'd6,
+    S_RECOVER = 3'd7
   } state_t;
 
 endpackage

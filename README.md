@@ -7,7 +7,8 @@ prescaler with reverse switching and no retiming, a charge-pump loop with separa
 integral and proportional paths, and a three-stage pseudo-differential ring with a
 3-bit band DAC. The controller finds the band by frequency count and trims both pump
 currents from its first count, which holds the loop's bandwidth in its window over
-corners and N. This repository holds its transistor-level design (xschem leaf cells
+corners and N; after a loss of phase alone, as a supply droop gives, it reacquires on the
+same band and codes without a new search. This repository holds its transistor-level design (xschem leaf cells
 and the SPICE levels above them), its benches, its measurement code, its controller (SystemVerilog,
 with a self-checking Icarus bench and a Verilator co-simulation with the transistor
 cells) and its phase-domain model (bandwidth, phase margin, the reference step, the cold
@@ -80,7 +81,7 @@ swallow counter is the 2-bit TSPC count.
 | Lock time, co-simulation at N = 20 (`lock_time_cosim`, project row), µs | ≤ 8 (tt, ss, ff) | 6.38 | 7.18 | 6.85 |  |  |
 | Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.49 | 7.87 | 7.91 | 6.97 | 8.51 |
 | Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 3.9 | 4.8 | 5.2 | 5.6 | 3.1 |
-| Controller bench (`logic_bench`), failed cases of 34 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt) | | | | |
+| Controller bench (`logic_bench`), failed cases of 36 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt) | | | | |
 
 The bandwidth rows are bench model's estimates over N = 20 to 30, the control window and
 every count the search's first probe can read (the count ±1), from the corner's block
@@ -334,7 +335,7 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 | cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole | 9.2 to 11.0 (6.7 to 8.2), tt and ss | |
 | pump_on | bench cpfilter's turn-on deck, the pumps' turn-on from the first phase detector edge after cp_en, at every corner | 2.5 to 3.2 | |
 | model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the held gains' step decks at three vint of each band the sweep takes, the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 11.0 to 14.1 (6.7 to 9.8) | 5 |
-| logic | the controller's Icarus bench, 34 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 9.1 (8.9) | |
+| logic | the controller's Icarus bench, 36 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 9.1 (8.9) | |
 | coldstart | the controller's co-simulation of the cold start at N = 20 with the transistor bias, pfd, pumps, filter, lockdet and vmon, tt, ss and ff | 3.7 to 4.1 | |
 | startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.9 to 4.8 (3.5 to 4.3) | |
 

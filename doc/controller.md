@@ -1,7 +1,8 @@
 # FALIX controller
 
 The controller (`rtl/falix_ctrl.sv`) starts the analog core, picks its oscillator band,
-releases the loop, reports lock and restarts the search when lock is lost. It is
+releases the loop, reports lock, reacquires without a search after loss of phase alone and
+restarts the search for every other cause of lost lock. It is
 synchronous logic clocked by the 40 MHz reference (clk_ref), with one small domain clocked
 by fb. Every search and lock parameter lives in `rtl/falix_pkg.sv`; the times below are in
 reference cycles of 25 ns.
@@ -46,7 +47,7 @@ samples through two flip-flops, so a count window reads within one edge of the t
 
 | Status bits | Field |
 |---|---|
-| 2:0 | state (RESET 0, BIAS 1, SEARCH 2, ACQUIRE 3, LOCKED 4, LOST 5, FAIL 6) |
+| 2:0 | state (RESET 0, BIAS 1, SEARCH 2, ACQUIRE 3, LOCKED 4, LOST 5, FAIL 6, RECOVER 7) |
 | 5:3 | band |
 | 6 | lock |
 | 7 | loss, sticky |
@@ -96,12 +97,14 @@ hold through ACQUIRE and LOCKED.
 
 ```
 RESET ──► BIAS ──(20 cycles)──► SEARCH ──(band chosen)──► ACQUIRE ──(lock test)──► LOCKED
-                                  ▲  ▲                      │                        │
-                                  │  └─(160 cycles, retry)──┘                        │
-                                  │                         └──(3rd retry)──► FAIL   │
-                                  └──── LOST ◄──(count, phase, vmon or watchdog)─────┘
+                                ▲ ▲  ▲                      │                      │  ▲
+                                │ │  └─(160 cycles, retry)──┘                      │  │
+                                │ │                         └──(3rd retry)──► FAIL │  │
+                                │ └─── LOST ◄──(search cause)──────────────────────┤  │
+                                │                                   (phase alone)  ▼  │(lock test)
+                                └──(search cause, or 160 cycles with a retry)── RECOVER
   any state but RESET and BIAS ──(write of N or an override)──► SEARCH
-  state code 7 ──► RESET
+  search cause: a window off by 2 or more, vmon's vlow or vhigh, fb stopped, or the watchdog
 ```
 
 - RESET: everything off, preset on, hold on. One cycle after reset, bias_en rises, and
@@ -128,9 +131,16 @@ RESET ──► BIAS ──(20 cycles)──► SEARCH ──(band chosen)──
   which no restart of the window holds off, and after 160 cycles without lock sends the
   controller back to SEARCH with a retry. The third retry ends in FAIL. A window that
   locks on the timeout's own cycle gives lock.
-- LOCKED: lock is high. The loss tests are armed on entry: a window off by 2 or more
-  counts, phase_ok failing twice in 8 cycles, vlow or vhigh, or the fb watchdog. Any of
-  them goes to LOST, which sets the sticky loss bit and searches again.
+- LOCKED: lock is high. The loss tests are armed on entry. A search cause (a window off by
+  2 or more counts, vlow or vhigh, fb's count unchanged over two reference edges, or the fb
+  watchdog) goes to LOST, which clears lock, sets the sticky loss bit and searches again
+  without spending a retry. phase_ok failing twice in 8 cycles with no search cause on the
+  same edge goes to RECOVER.
+- RECOVER: loss of phase alone, as a supply droop or a runt reference pulse gives. lock
+  falls and the sticky loss bit is set, but the band, the codes and the pumps stay. The
+  count window and the quiet-run test run as in ACQUIRE, from the entry, and so does the
+  160-cycle timeout with its retry; every search cause stays armed on every cycle and goes
+  to SEARCH at once, without spending a retry.
 - FAIL: pumps off, vint at vpreset, counters held. It is left by a register write or a
   reset.
 
@@ -145,6 +155,7 @@ RESET ──► BIAS ──(20 cycles)──► SEARCH ──(band chosen)──
 | RANGE_COUNTS | 3 | an end band more than 3 counts (9.4 %) off is reported out of range |
 | LOCK_OK_CYCLES, LOCK_COUNTS | 16, ±1 | lock on 16 quiet cycles and the count window that ends after them |
 | LOSS_COUNTS, LOSS_PHASE_FAILS in LOSS_PHASE_SPAN | 2, 2 in 8 | a slip shows as a count off by 2 or repeated phase failures |
+| fb stopped | count unchanged over 2 reference edges | in lock fb rises once a reference cycle, so its synchronised count moves at every edge, or over two when an fb edge falls on the sampling edge |
 | ACQUIRE_CYCLES | 160 (4 µs) | well past a settling loop's first qualifying window, so a normal acquisition never times out. Its own counter lets a loop that slips before every window's end still retry |
 | BOOST_CYCLES | 14 (0.35 µs) | long enough for the boosted currents to slew the filtered gates, which carry 20 to 30 pF; it must end before fast, and elaboration stops otherwise |
 | FAST_CYCLES | 24 (0.6 µs) | 10 cycles after boost, so the gates follow their diodes at the normal currents before they are held (note on the fast start); it may not exceed BIAS_CYCLES + SETTLE_CYCLES, so that fast is low before the first count window, and elaboration stops otherwise |
@@ -194,6 +205,8 @@ logic runs once, at tt, for the row `logic_bench`.
 | reference_stopped | lock falls within 2 µs of a 5 µs stop, loss is recorded and the loop relocks |
 | temperature_ramp_up, _down | a 165 °C ramp in 100 µs with a 40 % drift drives vint to a trip point; lock falls within 2 µs of the trip and of the first slip, and relocks |
 | runt_reference_pulse | a 1 ns runt: the loop is locked again within 20 µs |
+| fb_stopped_in_lock | fb stops at N = 30 in LOCKED: SEARCH within 32 reference cycles, no retry spent, loss recorded, lock low, and a relock once fb returns |
+| supply_droop_90mv | a supply droop on a loop locked at N = 30: the ring falls by 252 MHz/V × 90 mV in 10 ns and vmon's high trip by 90 mV, held 20 µs, then both return in 10 ns; lock back within 8 µs of each edge, no search, the same band, no retry spent; the largest frequency excursion of the core clock printed |
 | release_fb_8ns_late, _early | fb 8 ns off at release locks on the first acquisition |
 | reset_in_every_state | reset in BIAS, SEARCH, ACQUIRE, LOCKED and LOST gives known reset levels and a relock |
 | quiet_mid_window | ideal fb with phase_ok held failing into ACQUIRE's second window and released at its cycle 4, 12, 16, 17, 24 or 31: the flag comes 32 to 36 cycles after the release, on the first acquisition |
@@ -211,11 +224,14 @@ a measured drift.
 
 Bench logic on the committed case files (`signoff sim signoff/falix.toml logic --corner tt` on
 commit ad6a4dc; the fast and boost row from the same bench on c44795e, whose other figures
-match):
+match). The commit that added RECOVER ran the Icarus bench again at the three case files
+(vvp on each, and the same bench in `signoff sim` at tt): every figure below is the same
+but ss's release with fb 8 ns late (1.30 µs before, as its case now starts at another
+reference phase), and the last four rows are its own:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Failed cases of 34 | 0 | 0 | 0 |
+| Failed cases of 36 | 0 | 0 | 0 |
 | Cold-start lock time, worst over N = 20 to 30 (µs) | 6.59 (N 20) | 6.74 (N 21) | 6.49 (N 21) |
 | Cold-start lock time at N = 30 (µs) | 5.24 | 5.27 | 4.92 |
 | Reference cycles from ACQUIRE to the flag, ideal fb | 33 | 33 | 33 |
@@ -223,10 +239,14 @@ match):
 | Ties in tie_keeps_last_band, bands 0 and 1, bands 4 and 5 (of 24 searches each) | 17, 19 | 16, 18 | 15, 20 |
 | Slipping loop: acquisitions, cycles each, cycles to FAIL | 4, 160, 1160 | 4, 160, 1160 | 4, 160, 1160 |
 | fast and boost high from bias_en's rise (reference cycles) | 24, 14 | 24, 14 | 24, 14 |
-| Lock after a release with fb 8 ns late, early (µs from ACQUIRE) | 1.53, 1.83 | 1.30, 1.98 | 1.10, 1.63 |
+| Lock after a release with fb 8 ns late, early (µs from ACQUIRE) | 1.53, 1.83 | 1.60, 1.98 | 1.10, 1.63 |
 | Lock low after the reference stopped (µs) | 0.64 | 0.53 | 0.75 |
 | Lock low after vint met a trip point, ramp up, down (µs) | 0.075, 0.075 | 0.075, 0.075 | 0.075, 0.075 |
 | Relock after the trip, ramp up, down (µs) | 4.33, 4.60 | 4.35, 5.30 | 4.68, 4.78 |
+| Relock after a 1 ns runt reference pulse, through RECOVER (µs) | 3.00 | 3.00 | 3.00 |
+| fb stopped in LOCKED: reference cycles to SEARCH, retries spent | 4.5, 0 | 4.5, 0 | 4.5, 0 |
+| 90 mV droop: lock back after the droop's edge, after the return's (µs) | 1.45, 1.48 | 1.58, 1.60 | 1.35, 1.35 |
+| 90 mV droop: largest instantaneous frequency excursion of the core clock (%) | 3.32 | 2.13 | 4.33 |
 
 The whole bench took 9.2 CPU minutes, 3.9 of them in the co-simulation. The cold starts
 gave these first counts and codes (C4: icpi, icpp), the same as before the rules of this
@@ -264,9 +284,10 @@ ACQUIRE, and FAIL follows the third retry 1160 cycles after the reset's release.
 case at every corner ended each search on the band the rule gives, the last band probed on
 every tie (band 0 after four counts, band 5 after three).
 
-The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on commit
-ad6a4dc gave 1187 cells and 227 flip-flops (11 774 µm² at the typical library). The check
-is run by hand and is not part of CI. The OpenROAD flow is not built yet.
+The RTL maps to sky130_fd_sc_hd with no latch: `yosys -c rtl/synth_check.tcl` on the
+commit that added RECOVER gave 1352 cells and 244 flip-flops (13 036 µm² at the typical
+library), against 1192 cells and 228 flip-flops (11 885 µm²) on its parent. The check is
+run by hand and is not part of CI. The OpenROAD flow is not built yet.
 
 ## Co-simulation with the core
 
