@@ -22,10 +22,13 @@ endif
 # Time limits of the test steps, in seconds. The measurement tests and the drawn block's
 # configuration (two bench runs at a time, DRAWN_JOBS) run beside signoff/falix.toml (JOBS
 # bench runs), so the three share the test step's time: 6450 s, after the layout is drawn,
-# inside .ci/run's 6570.
-MEAS_LIMIT    ?= 180
+# inside .ci/run's 6570. The measurement tests took 116 s beside the sign-off runs in the
+# clean-clone CI run of 4c665ad, so 300. The drawn block's configuration took 1068 to 1167 s
+# in the clean-clone runs of 6f6288c and c798e57, and the landing machines have run benches
+# up to 1.4 times as long, so 2400.
+MEAS_LIMIT    ?= 300
 SIGNOFF_LIMIT ?= 6450
-DRAWN_LIMIT   ?= 1500
+DRAWN_LIMIT   ?= 2400
 DRAWN_JOBS    ?= 2
 
 .PHONY: all netlist gds layout layoutplot loop osc prescaler lockdet cpfilter coldstart model startup logic lockplot test test-meas signoff signoff-drawn clean

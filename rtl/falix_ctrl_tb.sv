@@ -1333,8 +1333,9 @@ module falix_ctrl_tb;
   endtask
 
   // A supply droop on a locked loop: 90 mV in 10 ns, held 20 us, then back in 10 ns. The
-  // ring moves by the supply pushing, 252 MHz/V at its worst corner (bench osc at ss_cold,
-  // clean-clone CI run of 882d670), and vmon's high trip follows vdd down by the droop.
+  // ring moves by the supply pushing at ss_cold as the design review's droop finding (R54)
+  // takes it, 252 MHz/V (bench osc gave 258.3 at ss_cold in the clean-clone CI run of
+  // 882d670, 2.5 % more), and vmon's high trip follows vdd down by the droop.
   // Loss of phase alone must keep band and codes: the flag returns within the lock-time
   // row and no search runs.
   task automatic case_droop();

@@ -206,7 +206,7 @@ logic runs once, at tt, for the row `logic_bench`.
 | temperature_ramp_up, _down | a 165 °C ramp in 100 µs with a 40 % drift drives vint to a trip point; lock falls within 2 µs of the trip and of the first slip, and relocks |
 | runt_reference_pulse | a 1 ns runt: the loop is locked again within 20 µs |
 | fb_stopped_in_lock | fb stops at N = 30 in LOCKED: SEARCH within 32 reference cycles, no retry spent, loss recorded, lock low, and a relock once fb returns |
-| supply_droop_90mv | a supply droop on a loop locked at N = 30: the ring falls by 252 MHz/V × 90 mV in 10 ns and vmon's high trip by 90 mV, held 20 µs, then both return in 10 ns; lock back within 8 µs of each edge, no search, the same band, no retry spent; the largest frequency excursion of the core clock printed |
+| supply_droop_90mv | a supply droop on a loop locked at N = 30: the ring falls by 252 MHz/V × 90 mV in 10 ns (the design review's ss_cold pushing; bench osc gave 258.3 MHz/V there in the clean-clone CI run of 882d670) and vmon's high trip by 90 mV, held 20 µs, then both return in 10 ns; lock back within 8 µs of each edge, no search, the same band, no retry spent; the largest frequency excursion of the core clock printed |
 | release_fb_8ns_late, _early | fb 8 ns off at release locks on the first acquisition |
 | reset_in_every_state | reset in BIAS, SEARCH, ACQUIRE, LOCKED and LOST gives known reset levels and a relock |
 | quiet_mid_window | ideal fb with phase_ok held failing into ACQUIRE's second window and released at its cycle 4, 12, 16, 17, 24 or 31: the flag comes 32 to 36 cycles after the release, on the first acquisition |

@@ -19,7 +19,8 @@ and fb's synchronised count unchanged over two reference edges, a new test) stay
 RECOVER on every cycle and go to SEARCH without spending a retry, and in LOCKED they win
 over phase on the same edge. Bench logic's new cases show it at the tt, ss and ff case
 files (vvp on each file, on the commit that added RECOVER): a 90 mV droop held 20 µs, with
-the ring moved by 252 MHz/V and vmon's high trip lowered by the droop, relocks 1.35 to 1.60
+the ring moved by 252 MHz/V (the review's ss_cold pushing; bench osc gave 258.3 there in
+the clean-clone CI run of 882d670) and vmon's high trip lowered by the droop, relocks 1.35 to 1.60
 µs after each edge with no search and the same band; a stopped fb reaches SEARCH 4.5
 reference cycles after its last edge, with no retry spent. A runt reference pulse now
 relocks in 3.0 µs against 4.7 µs through the search. The droop in the model, and at the
