@@ -20,16 +20,17 @@ export HOME := $(shell mktemp -d /tmp/falix-home.XXXXXX)
 endif
 
 # Time limits of the test steps, in seconds. The measurement tests and the drawn block's
-# configuration (two bench runs at a time, DRAWN_JOBS) run beside signoff/falix.toml (JOBS
-# bench runs), so the three share the test step's time: 6450 s, after the layout is drawn,
-# inside .ci/run's 6570. The measurement tests took 116 s beside the sign-off runs in the
-# clean-clone CI run of 4c665ad, so 300. The drawn block's configuration took 1068 to 1167 s
-# in the clean-clone runs of 6f6288c and c798e57, and the landing machines have run benches
-# up to 1.4 times as long, so 2400.
+# configuration run beside signoff/falix.toml (JOBS bench runs), so the three share the test
+# step's time: 6450 s, after the layout is drawn, inside .ci/run's 6570. The measurement
+# tests took 116 s beside the sign-off runs in a clean-clone CI run of 4c665ad, so 300.
+# Under make test the drawn block's configuration starts when signoff/falix.toml begins its
+# fault checks, whose seven bench runs leave cores idle within a few minutes, and runs
+# DRAWN_JOBS bench runs at once; it took 865 s two at a time beside the spec checks in the
+# clean-clone CI run of 8db8098, so 2400.
 MEAS_LIMIT    ?= 300
 SIGNOFF_LIMIT ?= 6450
 DRAWN_LIMIT   ?= 2400
-DRAWN_JOBS    ?= 2
+DRAWN_JOBS    ?= 5
 
 .PHONY: all netlist gds layout layoutplot loop osc prescaler lockdet cpfilter coldstart model startup logic lockplot test test-meas signoff signoff-drawn clean
 # Later issues add: sweeps datasheet
@@ -102,9 +103,10 @@ lockplot:
 	mkdir -p doc/plots
 	cp build/signoff/falix.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
 
-# Run a step under a time limit and print its wall time; $(1) name, $(2) seconds, $(3) command
+# Run a step under a time limit and print its wall time; $(1) name, $(2) seconds, $(3) command,
+# $(4) shell commands run first in the same shell (optional)
 define timed
-	@start=$$(date +%s); rc=0; timeout --kill-after=30 $(2) $(3) || rc=$$?; \
+	@$(4) start=$$(date +%s); rc=0; timeout --kill-after=30 $(2) $(3) || rc=$$?; \
 	echo "step $(1): $$(( $$(date +%s) - start )) s of $(2) s allowed, exit $$rc"; \
 	if [ $$rc -eq 124 ] || [ $$rc -eq 137 ]; then echo "step $(1) timed out"; fi; exit $$rc
 endef
@@ -112,16 +114,24 @@ endef
 test-meas:
 	$(call timed,meas,$(MEAS_LIMIT),$(PYTHON) -m pytest -q meas/tests model/tests tests/test_make_cases.py)
 
+# signoff/falix.toml; build/falix.ended marks its end, however it ends
 signoff: netlist gds
-	$(call timed,signoff,$(SIGNOFF_LIMIT),signoff run $(CONFIG) -j $(JOBS))
+	$(call timed,signoff,$(SIGNOFF_LIMIT),signoff run $(CONFIG) -j $(JOBS),trap 'touch build/falix.ended' EXIT;)
 
+# The drawn block's configuration. With DRAWN_AFTER=faults (make test) it first waits until
+# signoff/falix.toml has begun its fault checks in this make test, or has ended.
 signoff-drawn: netlist gds
+	@if [ "$(DRAWN_AFTER)" = faults ]; then start=$$(date +%s); \
+	  until { [ -d build/signoff/falix/faults ] && [ build/signoff/falix/faults -nt build/test.start ]; } || \
+	        [ -f build/falix.ended ]; do sleep 5; done; \
+	  echo "step signoff-drawn: started $$(( $$(date +%s) - start )) s after signoff/falix.toml"; fi
 	$(call timed,signoff-drawn,$(DRAWN_LIMIT),signoff run signoff/prescaler.toml -j $(DRAWN_JOBS))
 
 # The measurement tests and the two configurations run side by side; each one's output is
 # printed when it ends
 test: netlist gds
-	$(MAKE) --no-print-directory -j 3 --output-sync=target test-meas signoff-drawn signoff
+	@mkdir -p build; rm -f build/falix.ended; touch build/test.start
+	$(MAKE) --no-print-directory -j 3 --output-sync=target DRAWN_AFTER=faults test-meas signoff-drawn signoff
 
 clean:
 	rm -rf build
