@@ -37,10 +37,11 @@ layout. The controller's flow is not built yet, and the ring still follows its s
 
 ## Results
 
-Every row below is from the clean-clone `.ci/run` of 882d670 on 8 cores, each at every
-corner: its spec checks met 32 of 36 items, every failure on the open list, and its fault
-checks then ran out of time (Benches and their time); bench prescaler's mismatch rows ran
-there at 8 samples at tt and ss. The rows still open are the supply pushing and the flow's three, on the open
+Every row below is from the clean-clone `.ci/run` of 43ce35c on 8 cores, each at every
+corner: its spec checks met 32 of 36 items, every failure on the open list, its fault
+checks caught the three planted faults, and the drawn block's configuration passed
+(Benches and their time); bench prescaler's mismatch rows ran there at 8 samples at tt and
+ss. The rows still open are the supply pushing and the flow's three, on the open
 list, `signoff/pending`, with every other open item. The prescaler's cells (tspc_div2,
 quad_div2, phase_mux) are simulated from their extracted layout, every other cell from its
 schematic with estimated wire loads, except where a row names its run: bench loop's
@@ -74,12 +75,12 @@ swallow counter is the 2-bit TSPC count.
 | Settle margin to the first count (`osc_settle`, project row), ns | ≥ 0 | 173.2 | 152.5 | 178.9 | 215.3 | 161.4 |
 | vring's lowest from the first edge (`vring_hold`, project row), % | ≥ 50 | 84.9 | 78.0 | 90.0 | 89.2 | 69.2 |
 | Pumps' turn-on from the first phase detector edge after cp_en (`pump_on`, project row), ns | ≤ 25 | 0.5 | 0.6 | 0.4 | 0.6 | 0.4 |
-| Bandwidth, lowest (`bandwidth_low`), MHz (model, held gains) | ≥ 1.3 | 1.61 | 1.44 | 1.86 | 1.75 | 1.48 |
-| Bandwidth, highest (`bandwidth_high`), MHz (model, held gains) | ≤ 3.0 | 2.51 | 2.16 | 2.62 | 2.56 | 2.26 |
-| Phase margin (`phase_margin`), ° (model, held gains) | ≥ 55 | 63.0 | 61.6 | 60.8 | 63.6 | 57.9 |
+| Bandwidth, lowest (`bandwidth_low`), MHz (model, held gains) | ≥ 1.3 | 1.61 | 1.44 | 1.86 | 1.74 | 1.47 |
+| Bandwidth, highest (`bandwidth_high`), MHz (model, held gains) | ≤ 3.0 | 2.51 | 2.16 | 2.62 | 2.53 | 2.26 |
+| Phase margin (`phase_margin`), ° (model, held gains) | ≥ 55 | 63.0 | 61.6 | 60.8 | 63.5 | 57.9 |
 | Lock time, cold start to the flag (`lock_time`), µs (model) | ≤ 8 | 7.00 | 7.00 | 6.75 | 6.80 | 6.88 |
 | Lock time, co-simulation at N = 20 (`lock_time_cosim`, project row), µs | ≤ 8 (tt, ss, ff) | 6.38 | 7.18 | 6.85 |  |  |
-| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.49 | 7.87 | 7.91 | 6.97 | 8.51 |
+| Jitter, 10 kHz to 20 MHz at 1.2 GHz (`jitter`, stretch 12), ps rms (model, estimate) | ≤ 15 (ss) | 7.49 | 7.87 | 7.91 | 6.99 | 8.52 |
 | Model against the settling run (`model_agreement`), % of the step | ≤ 20 | 3.9 | 4.8 | 5.2 | 5.6 | 3.1 |
 | Controller bench (`logic_bench`), failed cases of 36 at each case file and the co-simulation | 0 | 0 (tt, ss and ff case files in one run, and the co-simulation at tt) | | | | |
 
@@ -111,7 +112,7 @@ it at N = 23 and 30 (record coldstart-cosim); it has not been compared again sin
 
 The supply-pushing row steps the whole supply by 10 mV at the 1.2 GHz point with the loop
 open. vtoi's MPC and band_dac's legs raise the ring's current with vdd, which moves the ring
-by 180 to 258 MHz/V (the clean-clone CI run of 882d670). A 72 fF capacitor from vdd into
+by 180 to 258 MHz/V (the clean-clone CI run of 43ce35c). A 72 fF capacitor from vdd into
 vtoi's nbf holds back part of it, as the kicks of the small tails once did by chance before
 they left nbf (note on the held oscillator gain). A supply canceller in vtoi, a
 resistor from vdd into an nmos diode mirrored into a sink from the ring's node, met the row
@@ -120,7 +121,7 @@ a clean-clone CI run, so it is not in this tree (records supply_pushing-1 to -4,
 the supply pushing); the row stays open.
 
 The jitter row is bench model's estimate at N = 30's lock point (the clean-clone CI run
-of 882d670): `.noise` of bias, vtoi, band_dac and R_P into the ring's current, of both pumps
+of 43ce35c): `.noise` of bias, vtoi, band_dac and R_P into the ring's current, of both pumps
 while on (weighted by the reset width), and the ring's own devices through its impulse
 sensitivity function from 24 charge kicks in one transient, closed through the loop and
 integrated from 10 kHz to 20 MHz. vtoi's and band_dac's mirror gates sit behind filters
@@ -139,21 +140,21 @@ four cycles before the first count window (`rtl/falix_pkg.sv`, note on the fast 
 Bench startup runs this sequence from bias_en at every corner: the ring is within 0.5 %
 of its final frequency 152 to 215 ns before the first count, and the release leaves it
 +0.15 to +1.02 % from the frequency its filters settle to (the clean-clone CI run of
-882d670).
+43ce35c).
 
 ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 `model_agreement` is the largest difference, over the 99 reference cycles after the
 settling run's 1 ns reference step, between the run's fb − ref (less its rest error)
 and the sampled loop model of the same pumps, filter and oscillator gains, in % of the
-step (bench loop at the five corners in the clean-clone CI run of 882d670, the runs of the table).
+step (bench loop at the five corners in the clean-clone CI run of 43ce35c, the runs of the table).
 
 Bench loop prints the numerical floor of each figure it judges, in the figure's own unit.
 The frequency error, the spur and the model's agreement come from the settling run (a
 behavioural oscillator and divider), whose floor is the spread of fb − ref about its smooth
 settling over the last microsecond; the spur's floor is the same run's tone at f_ref/2. The
 static phase error is the larger of the two runs', and its floor is the transistor run's
-(device bypass on). Figure (floor), in the clean-clone CI run of 882d670:
+(device bypass on). Figure (floor), in the clean-clone CI run of 43ce35c:
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -290,8 +291,9 @@ band 4, the band its search deck picked, with the 1 ns reference step at 4 µs:
 Two commands set everything up and run on a fresh machine:
 
     make loop        # the whole loop on transistors at tt (CORNER=ss for another corner)
-    make test        # draws the prescaler, runs the measurement and model tests, then signoff run
-                     # of signoff/prescaler.toml (the drawn block) beside signoff/falix.toml
+    make test        # draws the prescaler, then runs the measurement and model tests and signoff
+                     # run of signoff/falix.toml, and of signoff/prescaler.toml (the drawn
+                     # block) once falix.toml's fault checks begin
 
 `make loop` runs bench `loop_whole`: every leaf cell on transistors, from a preset band
 and vint with a 1 ns reference step, to 6.5 µs. It takes about 85 minutes of one core (84.1
@@ -326,44 +328,33 @@ Each of them takes `CORNER=` (default tt) and runs `signoff sim` at that corner.
 
 | Bench | What one run simulates | CPU min a run | Budget |
 |---|---|---|---|
-| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 2.7 to 3.3 (1.9 to 2.4) | 2 |
-| prescaler | a trim deck, then one lock deck of 4 × 250 prescaler cycles at 1.2 GHz from one started ring (S = 1, 2, 3 and 0, each loaded under hold) with the bias cell, and a bypass-off quadrature tail; a mismatch sample's run has no tail and trims on the prescaler alone | 11.8 to 13.1; 18.5 at ff; samples 10.6 to 13.3 (7.4 to 9.0; 13.7 at ff) | 5 |
-| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max through ring_buf's output stage | 4.0 to 4.9 (3.1 to 3.8) | 2 |
-| prescaler_block (`signoff/prescaler.toml`) | the drawn prescaler alone through ring_buf: 1000 output periods at 1.2 GHz with the select stepped and a bypass-off quadrature tail, 250 at 1.15 f_ring_max | 3.3 to 4.0; 5.9 at ff (2.5 to 2.9; 4.3 at ff) | 3 |
-| lockdet | the lock detector's window at both inputs | 0.6 to 0.8 (0.5 to 0.6) | |
-| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 15.6 to 18.4 (10.9 to 13.2) | 5 |
-| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole | 9.2 to 11.0 (6.7 to 8.2), tt and ss | |
-| pump_on | bench cpfilter's turn-on deck, the pumps' turn-on from the first phase detector edge after cp_en, at every corner | 2.5 to 3.2 | |
-| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the held gains' step decks at three vint of each band the sweep takes, the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 11.0 to 14.1 (6.7 to 9.8) | 5 |
-| logic | the controller's Icarus bench, 36 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 9.1 (8.9) | |
-| coldstart | the controller's co-simulation of the cold start at N = 20 with the transistor bias, pfd, pumps, filter, lockdet and vmon, tt, ss and ff | 3.7 to 4.1 | |
-| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 3.9 to 4.8 (3.5 to 4.3) | |
+| osc | vmon's trip points; 8 bands at 6 control points, vprop across its clamp; 3 temperatures; the ring current's noise; the 10 mV supply step | 2.9 to 3.4 (2.7 to 3.2) | 2 |
+| prescaler | a trim deck, then one lock deck of 4 × 250 prescaler cycles at 1.2 GHz from one started ring (S = 1, 2, 3 and 0, each loaded under hold) with the bias cell, and a bypass-off quadrature tail; a mismatch sample's run has no tail and trims on the prescaler alone | 13.3 to 15.4; 21.7 at ff; samples 10.8 to 15.2 (13.0 to 15.7; 21.2 at ff; samples 10.9 to 14.1) | 5 |
+| prescaler_top | 250 cycles at the top search probe (S = 3), and the front at 1.15 f_ring_max through ring_buf's output stage | 4.2 to 5.4 (3.7 to 4.9) | 2 |
+| prescaler_block (`signoff/prescaler.toml`) | the drawn prescaler alone through ring_buf: 1000 output periods at 1.2 GHz with the select stepped and a bypass-off quadrature tail, 250 at 1.15 f_ring_max | 3.3 to 4.1; 5.9 at ff (3.5 to 3.8; 5.8 at ff) | 3 |
+| lockdet | the lock detector's window at both inputs | 0.7 to 0.9 (0.7 to 0.8) | |
+| loop | oscillator fit, the search deck of falix_core, the settling run (6.5 µs) and the model's reference step, two pre-runs, 20 reference cycles on transistors | 17.4 to 20.9 (19.2 to 22.1) | 5 |
+| cpfilter | pumps' currents and match over the window at seven codes, offsets at the codes of 15, 10 and 6 units, PFD reset, the vprop pole | 7.2 to 10.3 (7.9 to 10.1), tt and ss | |
+| pump_on | bench cpfilter's turn-on deck, the pumps' turn-on from the first phase detector edge after cp_en, at every corner | 3.3 to 4.6 (3.2 to 3.7) | |
+| model | the blocks at the corner (oscillator gains per band, pump currents, R_P, C_P, C_I), the held gains' step decks at three vint of each band the sweep takes, the loop over N, the window and the counts, the cold start, and the noise decks at N = 30's lock point | 11.1 to 14.6 (12.2 to 15.1) | 5 |
+| logic | the controller's Icarus bench, 36 cases at each of the tt, ss and ff case files, and the co-simulation at tt | 10.4 (11.3) | |
+| coldstart | the controller's co-simulation of the cold start at N = 20 with the transistor bias, pfd, pumps, filter, lockdet and vmon, tt, ss and ff | 5.2 to 5.8 (3.9 to 4.0) | |
+| startup | bias, preset, oscillator and outbuf from bias_en on the band nearest 1.2 GHz, boost and fast released by the sequencer | 4.2 to 5.1 (4.6 to 5.5) | |
 
-The CPU minutes are each bench's runs in the clean-clone `.ci/run` of 882d670 (8 cores,
-eight bench runs at once), with those of the run of e8ac26f in brackets; bench cpfilter's
-then held the pumps' turn-on deck, which bench pump_on now runs alone. That run took
-6150 s: `signoff/prescaler.toml` gave SIGNOFF PASS (358 s), and `signoff/falix.toml`'s spec
-checks met 32 of 36 items (4088 s) with only the open items failing, but its fault checks
-ran out of the signoff step's 5700 s, the planted fault short_rp's fifth bench model run
-(ff_hot) unfinished, so the run had no verdict and failed; the landing CI of 882d670 failed
-the same way after 6235 s, its bench runs up to 1.4 times as long. Since then short_rp is
-aimed at the jitter row, judged at ss alone (one bench model run in place of five), the
-controller bench's cases end at their first failed check, and `make test` runs the drawn
-block's configuration beside `signoff/falix.toml`, the two sharing the test step (signoff
-6250 s, the drawn block 1500 s). A faults-only run (`signoff run signoff/falix.toml --only
-faults -j 8`) on a clean clone of 6f6288c caught the three faults in 16.3 minutes:
-late_swallow 62 wrong periods at the five corners, loss_in_acquire 94 failed cases (bench
-logic 11.4 CPU minutes, against 17.2 when each case waited out its limit), short_rp a
-jitter of 22.6 ps at ss against 15. No whole `.ci/run` has passed on this machine since
-56a16a4's landing (4430 s): a clean-clone run of 6f6288c was stopped after its drawn block
-passed (1167 s beside the spec checks), its first five bench prescaler runs taking 19.0 to
-21.1 CPU minutes against 11.8 to 12.8 for the same five in the run of 882d670; scaled by
-that ratio, the spec checks alone would run past the signoff step's limit (an estimate, not
-run to its end). A clean-clone run of c798e57 then passed its drawn block (1068 s), ran
-bench prescaler at 16.4 to 19.6 CPU minutes (tt, ss, ss_cold, ff_hot and five tt samples),
-and its run at ff reached the bench's 28 minutes and was stopped, so `divider_count` had no
-figure at ff; that run was stopped there. Bench prescaler's and bench loop's time
-limits are 28 minutes, over the plan's 20 (open list).
+The CPU minutes are each bench's runs in the clean-clone `.ci/run` of 43ce35c (8 cores,
+eight bench runs at once), with those of the run of 8db8098 in brackets. That run took
+5448 s: the measurement tests passed beside the sign-off runs (102 s), `signoff/falix.toml`'s
+spec checks met 32 of 36 items (4573 s) with only the open items failing, its fault checks
+caught the three faults (869 s), and `signoff/prescaler.toml`, started 4575 s after it when
+its fault checks began, gave SIGNOFF PASS in 390 s; the signoff step took 5443 of its 6450 s.
+The run of 8db8098, with the drawn block two at a time beside the spec checks, took 5354 s
+(spec checks 4584 s, fault checks 764 s, the drawn block 865 s). The landing CI of f78ffb0
+failed its spec checks after 6167 s of the signoff step; the failed item is not in the part
+of its output on record, and its likeliest cause is a bench run past its time limit on a
+slower machine (note on sign-off run time). Each bench's limit is now its worst run in the
+CI run of 8db8098 times 1.5; bench prescaler's (32 minutes), bench loop's (34) and bench
+model's (24) are over the plan's 20 (open list), and `.ci/run` prints the items that
+signoff's reports give as not passed at the very end.
 
 ## Repository
 

@@ -127,3 +127,40 @@ checks took 68 minutes, and the fault checks now take about 11 at that pace, fro
 minutes of the faults-only run of 6f6288c here). A first try of that faults-only run,
 started without HOME, had its faults' extractions stop with Magic's segmentation fault (exit
 -11); `.ci/run` and the Makefile give the tools a HOME.
+
+## The landing CI of f78ffb0 failed its spec checks
+
+Seen: the landing CI of f78ffb0 ended after 6273 s, its signoff step SIGNOFF FAIL on the
+spec checks after 6167 s of 6250 with the fault checks passed (772 s). The part of its
+output on record starts below the failed items; it gives bench prescaler's runs from ss
+sample 4 on at 13.4 to 18.2 CPU minutes, and not bench model's, loop's or cpfilter's.
+
+Cause: not read, since the failed item is not in the part on record. The clean-clone CI
+run of 8db8098 here (below) shows the likeliest: its worst runs took 21.2 CPU minutes
+(bench prescaler at ff) and 22.1 (bench loop at ff) against limits of 28, 15.1 (bench
+model at ss_cold) against 20 and 10.1 (bench cpfilter at tt) against 15, and the landing
+machines have run the same benches 1.15 to 1.4 times as long, so a run that passes its
+limit fails every row it serves as a time-out.
+
+Fix: each bench's limit is its worst run in the CI run of 8db8098 times 1.5: prescaler 32,
+loop 34, model 24, cpfilter 17 (the first three over the plan's 20, on the open list).
+`make test` runs the measurement tests beside the sign-off runs (limit 300 s) and starts
+the drawn block's configuration when `signoff/falix.toml` begins its fault checks, whose
+seven bench runs leave most cores idle once bench prescaler_top's five runs end, with five
+bench runs at once (limit 2400 s); the signoff step has 6450 s inside a test step of 6570
+s, and the step limits add up to 114.8 minutes. `.ci/run` prints the items that signoff's
+reports give as not passed after everything else, where a short log of the run shows
+them. Tried and not kept: looser Newton tolerances in the prescaler decks (the record
+budget.prescaler_cpu-6): the trim deck's ring then wandered by 1.75 % after 160 periods.
+
+Result: the clean-clone CI run of 8db8098 (bench prescaler's and bench loop's limits
+still 28, the drawn block two at a time beside the spec checks) passed in 5354 s: signoff step 5348 s,
+spec checks 4584 s (568 CPU minutes of bench runs, 275 of them bench prescaler's, the
+eight cores busy until the last four minutes), fault checks 764 s, the drawn block
+SIGNOFF PASS in 865 s.
+The clean-clone CI run of 43ce35c, with the limits above and the drawn block started with
+the fault checks, passed in 5448 s: signoff step 5443 s, spec checks 4573 s, fault checks
+869 s with the drawn block's configuration beside them (SIGNOFF PASS in 390 s, five bench
+runs at once, started 4575 s into the signoff step). Bench prescaler's runs took about 10 %
+longer than in the run of 8db8098 (its tt samples 10.8 to 15.2 CPU minutes against 10.9 to
+14.1), so the two spec phases are not a measure of the drawn block's move on their own.
