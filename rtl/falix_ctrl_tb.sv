@@ -1299,8 +1299,8 @@ module falix_ctrl_tb;
     end_case();
   endtask
 
-  // fb stops in LOCKED: loss of phase comes first and enters RECOVER, where the stopped fb
-  // count sends the loop to SEARCH within a few edges, no retry spent
+  // fb stops in LOCKED: the stopped fb count, or loss of phase and then that count in
+  // RECOVER, must send the loop to SEARCH within 32 edges, no retry spent
   task automatic case_fb_stop_in_lock();
     bit ok;
     real t_stop, t_recover, t_search, at;
